@@ -1,0 +1,116 @@
+#!/usr/bin/env python3
+"""Operating point of the whole slice at a corner: Vds and Vgs of every conducting transistor, as a Markdown table."""
+import argparse
+import re
+import sys
+from pathlib import Path
+
+sys.dont_write_bytecode = True
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import lane  # noqa: E402
+
+ROOT = lane.ROOT
+LEAST_VDS = 0.1
+CMOS = {"xclkdiv", "xdes_ev", "xdes_od", "xret"}
+
+
+def devices():
+    """(block instance, device, drain, gate, source, kind, fins) of every transistor in rx_slice, by full net name."""
+    slice_text = (ROOT / "rx/rx_slice.sp").read_text()
+    # the slice's ports keep their names at the top of the deck (lane.slice_line), vss being ground
+    top = set(re.search(r"(?m)^\.subckt rx_slice (.*)$", slice_text)[1].split())
+    found = []
+    for line in slice_text.splitlines():
+        words = line.split()
+        if not words or not words[0].startswith("x"):
+            continue
+        instance, cell = words[0], next(word for word in words if word.startswith("rx_"))
+        nets = words[1:words.index(cell)]
+        text = (ROOT / f"rx/{cell}.sp").read_text()
+        ports = re.search(rf"(?m)^\.subckt {cell} (.*?) params:", text)[1].split()
+        outside = dict(zip(ports, nets))
+
+        def net(name):
+            inner = outside.get(name)
+            if inner is None:
+                return f"xslice.{instance}.{name}"
+            if inner in top:
+                return "0" if inner == "vss" else inner
+            return f"xslice.{inner}"
+
+        for words in (line.split() for line in text.splitlines()):
+            if words and words[0].startswith("N"):
+                fins = re.search(r"nfin=\{?([^ }]+)", " ".join(words))[1]
+                found.append((instance, words[0], net(words[1]), net(words[2]), net(words[3]), words[5], fins))
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="ss")
+    parser.add_argument("--temp", type=float, help="override the corner's temperature")
+    parser.add_argument("--res-scale", type=float, help="override the corner's res_scale")
+    args = parser.parse_args(argv)
+    setup = lane.Setup(args.corner, "headroom")
+    if args.temp is not None or args.res_scale is not None:
+        text = setup.header.read_text()
+        if args.temp is not None:
+            text = re.sub(r"(?m)^\.temp .*$", f".temp {args.temp:g}", text)
+        if args.res_scale is not None:
+            text = re.sub(r"res_scale=[0-9.]+", f"res_scale={args.res_scale:g}", text)
+        setup.header.write_text(text)
+    codes = {"ctle": 10, "tap": 8, "thr": 20, "trimd": 0, "trime": 0}
+    every = devices()
+    nets = sorted({net for _, _, *terminals, _, _ in every for net in terminals if net != "0"})
+    body = "\n".join([
+        f".include {ROOT}/rx/rx_slice.sp", f".include {ROOT}/bench/sources.sp", "Rinp inp 0 1meg", "Rinn inn 0 1meg",
+        lane.slice_line(),
+        lane.sources(setup, codes), ".control", "op",
+        *(f"print v({net})" for net in nets), ".endc",
+    ])
+    text = lane.ngspice(setup, "headroom", body).replace("Doing analysis", "")
+    volts = {name.lower(): float(value) for name, value in re.findall(r"(?m)^v\(([^)]+)\) = ([-+0-9.eE]+)", text)}
+    volts["0"] = 0.0
+    if missing := [net for net in nets if net.lower() not in volts]:
+        raise lane.LaneError(f"the operating point printed no voltage for {missing[0]}")
+
+    header = re.search(r"(?m)^\.temp (.*)$", setup.header.read_text())[1]
+    scale = re.search(r"res_scale=([0-9.]+)", setup.header.read_text())[1]
+    print(f"Headroom at {setup.corner}, {setup.vdd} V, {header} C, R x{scale}: tap 8, threshold 20, CTLE 10, "
+          f"clock source static (ckp low), pads open. Written by bench/headroom.py.\n")
+    print("| block | device | kind | fins | Vds (V) | Vgs (V) | note |\n|---|---|---|---|---|---|---|")
+    tails, flags = [], 0
+    # a vbn device under another vbn device is the lower half of a stacked mirror: the pair is one tail
+    stacked = {source for _, _, _, gate, source, _, _ in every if gate == "xslice.vbn" and source != "0"}
+    for instance, name, drain, gate, source, kind, fins in every:
+        if instance in CMOS:
+            continue
+        sign = -1 if kind.startswith("pmos") else 1
+        vd, vg, vs = (volts[node.lower()] for node in (drain, gate, source))
+        if sign * (vd - vs) < 0:
+            vd, vs = vs, vd
+        vds, vgs = sign * (vd - vs), sign * (vg - vs)
+        note = ""
+        if gate == "xslice.vbn" and drain in stacked:
+            note = "lower half of a stacked mirror"
+        elif gate == "xslice.vbn":
+            whole = vd if source in stacked else vds
+            tails.append(whole)
+            note = ("stacked tail, " if source in stacked else "tail, ") + f"{whole:.3f} V to ground"
+            if whole < LEAST_VDS:
+                note += ", below 0.1 V"
+                flags += 1
+        elif vgs > 0.2 and vds < LEAST_VDS:
+            note = "on below 0.1 V: a switch in triode, or a stack short of headroom"
+        print(f"| {instance} | {name} | {kind} | {fins} | {vds:.3f} | {vgs:.3f} | {note} |")
+    print(f"\nThe CMOS blocks ({', '.join(sorted(CMOS))}) are left out: their devices sit at the rails.\n")
+    print(f"tail_vds_min = {min(tails):.3f}\ntails_below_0v1 = {flags}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except lane.LaneError as error:
+        print(f"headroom failed: {error}", file=sys.stderr)
+        sys.exit(1)

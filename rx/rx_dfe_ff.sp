@@ -1,0 +1,86 @@
+* rx_dfe_ff: merged-summer DFE flip-flop, samples on the rising edge of ckp - ckn
+.subckt rx_dfe_ff dp dn ckp ckn qp qn fbp fbn tapp tapn thrp thrn trimp trimn vbn vdd vss params: sigvt=25m
+
+* master loads, the summing nodes
+Rmp vdd sump {600*res_scale}   $ 60k/100: 0.3 V with the 500 uA tail
+Rmn vdd sumn {600*res_scale}
+
+* input pair, degenerated between split tails
+Nip sumn dp srcp vss nmos_lvt l=20n nfin=96 delvtrand={agauss(0,sigvt/sqrt(96),1)}   $ 4 uA/fin at balance: source above 0.16 V at ss and 0 C
+Nin sump dn srcn vss nmos_lvt l=20n nfin=96 delvtrand={agauss(0,sigvt/sqrt(96),1)}
+Rdeg srcp srcn {600*res_scale}   $ linear to about 0.25 V; no DC drop at balance
+Ntrp srcp ckn tailp vss nmos_lvt l=20n nfin=64 delvtrand={agauss(0,sigvt/sqrt(64),1)}   $ track switch in triode, 25 mV at 250 uA
+Ntrn srcn ckn tailn vss nmos_lvt l=20n nfin=64 delvtrand={agauss(0,sigvt/sqrt(64),1)}
+
+* cross pair, on while ckp is high
+Nxp sumn sump cross vss nmos_lvt l=20n nfin=48 delvtrand={agauss(0,sigvt/sqrt(48),1)}   $ gm*R near 2 at 0.3 V swing; wider adds more load than gm
+Nxn sump sumn cross vss nmos_lvt l=20n nfin=48 delvtrand={agauss(0,sigvt/sqrt(48),1)}
+Nrgp cross ckp tailp vss nmos_lvt l=20n nfin=32 delvtrand={agauss(0,sigvt/sqrt(32),1)}
+Nrgn cross ckp tailn vss nmos_lvt l=20n nfin=32 delvtrand={agauss(0,sigvt/sqrt(32),1)}
+
+* tails
+Ntlp tailp vbn vss vss nmos_lvt l=20n nfin=50 delvtrand={agauss(0,sigvt/sqrt(50),1)}   $ 250 uA at 5 uA/fin
+Ntln tailn vbn vss vss nmos_lvt l=20n nfin=50 delvtrand={agauss(0,sigvt/sqrt(50),1)}
+
+* tap pairs: tapp raises the threshold after a 1, tapn lowers it
+* Each tail is steered by the clock: to the pair while the master tracks, to vdd while it
+* regenerates, so the DAC's node stays put and the cross pair holds the whole swing.
+Ntpp sump fbp tapsrcp vss nmos_lvt l=20n nfin=24 delvtrand={agauss(0,sigvt/sqrt(24),1)}   $ full-scale tap at 16 uA/fin; the DAC needs its node above 0.2 V
+Ntpn sumn fbn tapsrcp vss nmos_lvt l=20n nfin=24 delvtrand={agauss(0,sigvt/sqrt(24),1)}
+Ntps tapsrcp ckn tapp vss nmos_lvt l=20n nfin=32 delvtrand={agauss(0,sigvt/sqrt(32),1)}
+Ntpd vdd ckp tapp vss nmos_lvt l=20n nfin=32 delvtrand={agauss(0,sigvt/sqrt(32),1)}
+Ntmp sumn fbp tapsrcn vss nmos_lvt l=20n nfin=24 delvtrand={agauss(0,sigvt/sqrt(24),1)}
+Ntmn sump fbn tapsrcn vss nmos_lvt l=20n nfin=24 delvtrand={agauss(0,sigvt/sqrt(24),1)}
+Ntms tapsrcn ckn tapn vss nmos_lvt l=20n nfin=32 delvtrand={agauss(0,sigvt/sqrt(32),1)}
+Ntmd vdd ckp tapn vss nmos_lvt l=20n nfin=32 delvtrand={agauss(0,sigvt/sqrt(32),1)}
+
+* threshold and trim currents, steered the same way
+Nhps sump ckn thrp vss nmos_lvt l=20n nfin=24 delvtrand={agauss(0,sigvt/sqrt(24),1)}   $ full-scale threshold at 17 uA/fin
+Nhpd vdd ckp thrp vss nmos_lvt l=20n nfin=24 delvtrand={agauss(0,sigvt/sqrt(24),1)}
+Nhns sumn ckn thrn vss nmos_lvt l=20n nfin=24 delvtrand={agauss(0,sigvt/sqrt(24),1)}
+Nhnd vdd ckp thrn vss nmos_lvt l=20n nfin=24 delvtrand={agauss(0,sigvt/sqrt(24),1)}
+Nmps sump ckn trimp vss nmos_lvt l=20n nfin=8 delvtrand={agauss(0,sigvt/sqrt(8),1)}   $ trim full scale near 100 uA
+Nmpd vdd ckp trimp vss nmos_lvt l=20n nfin=8 delvtrand={agauss(0,sigvt/sqrt(8),1)}
+Nmns sumn ckn trimn vss nmos_lvt l=20n nfin=8 delvtrand={agauss(0,sigvt/sqrt(8),1)}
+Nmnd vdd ckp trimn vss nmos_lvt l=20n nfin=8 delvtrand={agauss(0,sigvt/sqrt(8),1)}
+
+* slave, transparent while ckp is high
+Rsp vdd qp {750*res_scale}   $ 60k/80 for the 0.3 V swing
+Rsn vdd qn {750*res_scale}
+Nsip qn sump slvin vss nmos_lvt l=20n nfin=32 delvtrand={agauss(0,sigvt/sqrt(32),1)}   $ 6 uA/fin at balance; the master's load
+Nsin qp sumn slvin vss nmos_lvt l=20n nfin=32 delvtrand={agauss(0,sigvt/sqrt(32),1)}
+Nshp qn qp slvhold vss nmos_lvt l=20n nfin=48 delvtrand={agauss(0,sigvt/sqrt(48),1)}   $ gm*R near 2 holds the full swing
+Nshn qp qn slvhold vss nmos_lvt l=20n nfin=48 delvtrand={agauss(0,sigvt/sqrt(48),1)}
+Nsck slvin ckp slvtail vss nmos_lvt l=20n nfin=48 delvtrand={agauss(0,sigvt/sqrt(48),1)}
+Nshk slvhold ckn slvtail vss nmos_lvt l=20n nfin=48 delvtrand={agauss(0,sigvt/sqrt(48),1)}
+Nstl slvtail vbn vss vss nmos_lvt l=20n nfin=80 delvtrand={agauss(0,sigvt/sqrt(80),1)}   $ 400 uA for the fb pairs and the demux
+
+* wire loads
+Cw1 dp vss {0.15f*wire_load}
+Cw2 dn vss {0.15f*wire_load}
+Cw3 ckp vss {0.15f*wire_load}
+Cw4 ckn vss {0.15f*wire_load}
+Cw5 qp vss {0.15f*wire_load}
+Cw6 qn vss {0.15f*wire_load}
+Cw7 fbp vss {0.15f*wire_load}
+Cw8 fbn vss {0.15f*wire_load}
+Cw9 tapp vss {0.15f*wire_load}
+Cw10 tapn vss {0.15f*wire_load}
+Cw11 thrp vss {0.15f*wire_load}
+Cw12 thrn vss {0.15f*wire_load}
+Cw13 trimp vss {0.15f*wire_load}
+Cw14 trimn vss {0.15f*wire_load}
+Cw15 vbn vss {0.15f*wire_load}
+Cw16 sump vss {0.15f*wire_load}
+Cw17 sumn vss {0.15f*wire_load}
+Cw18 srcp vss {0.15f*wire_load}
+Cw19 srcn vss {0.15f*wire_load}
+Cw20 tailp vss {0.15f*wire_load}
+Cw21 tailn vss {0.15f*wire_load}
+Cw22 cross vss {0.15f*wire_load}
+Cw23 tapsrcp vss {0.15f*wire_load}
+Cw24 tapsrcn vss {0.15f*wire_load}
+Cw25 slvin vss {0.15f*wire_load}
+Cw26 slvhold vss {0.15f*wire_load}
+Cw27 slvtail vss {0.15f*wire_load}
+.ends rx_dfe_ff

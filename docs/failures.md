@@ -1,0 +1,154 @@
+# Design failures
+
+Each entry is a failure met while designing the slice: what was seen, why, and what changed.
+
+## Bias
+
+**Swing 10 % low at the slow corners.** The first replica bias sensed the replica at half swing
+with a single-stage error amplifier, and the swing came out 0.269 V at ss_rlow and 0.312 V at ff
+against 0.30 V. The amplifier's gain of about 5 left the loop error in the swing. Stacking two
+devices in the amplifier for gain starved its pair of headroom and made it worse. Fix: a second
+stage, a PMOS at the mirror diode's density driving the tails' diode, so the first stage sits
+balanced at every corner, and sensing the replica at full swing. The swing then tracks 3/7 of vdd
+within 1 % without mismatch.
+
+**Mismatch moves the swing by 5 %.** With 25 mV per fin, a 10-fin replica and diode gave a swing
+10 % low on seed 1. Fix: 20-fin replica and diode, 32-fin amplifier pair. A 5 % shift on seed 1
+remains; every tail's own mismatch adds to it.
+
+## Channel
+
+**PWL from a file.** `pwl file="..."` gave "parameter value out of range" and no run: ngspice 45
+has no `file=` on PWL. Fix: stimulus.py writes an inline PWL inside `.subckt tx_pattern`.
+
+**Run length after the preamble.** A `1100` preamble followed by PRBS7 from seed 0x7F gave a run of
+eight zeros, longer than any in PRBS7, because the preamble ends in 00 and the sequence opens with
+six zeros. Fix: a `0011` preamble.
+
+**Inverse FFT of a lossless line.** A lossless 1 ns delay through the inverse FFT was 4.2 % off the
+input pulse: Gibbs ringing from the spectrum's cut at 40.96 GHz. Fix: the test uses a Gaussian
+low-pass; in the bench the line's 57 dB at 40 GHz makes the cut negligible.
+
+**Ladder impedance.** A loss-only ladder with skin R-L in series and dielectric G-C in shunt, and
+no L or C of the line, had an image impedance near 25 ohm at 10 GHz (Z/Y is not 50 squared). Fix:
+each G-C branch is the dual of an R-L branch (G = R/2500, C = L/2500), Heaviside's condition.
+
+## Front end
+
+**Input impedance drifts with R.** Pure shunt-shunt feedback gave Zin of 42-71 ohm over corners,
+because every current scales as 1/R and gm/Id falls when hot. A 250 ohm resistor across the inputs
+narrowed it to 41.7-63.6 ohm; the present TIA (below) gives 42.4-57.7 ohm, still outside the plan's
+45-56 ohm at ss, ss_rlow and ff. Return loss meets both rows at every corner.
+
+**The first front end was a limiting amplifier.** The first lane run at tt showed the isolated pulse
+at the latch input clipped flat and 2.6 UI wide (h0 293 mV, h1 267 mV, h3 -132 mV), far past the tap's
+reach. The TIA's feedback resistors loaded its outputs, so it clipped near +-0.14 V, which the pad's
++-0.2 V transitions reach on every bit; an active termination would have to sink about 2.5 mA a side
+at 0.25 V on the pad to stay linear. Fix: a 116 ohm differential shunt carries about 86 % of the
+termination, the TIA's pair is degenerated (gain 0.57-0.68, 1 dB point 262-280 mV at the pad), and the
+CTLE's gain was cut so the pulse is about one UI wide. The termination is then mostly a resistor with
+shunt feedback around it, which departs from the plan's wording.
+
+**CTLE pulse spread over corners.** The CTLE's high-frequency gain followed gm/Id, which falls when
+hot and at R x0.85, so h0 spread 1.87x between tt and ss_rlow. Fix: 145 ohm in series with the source
+capacitor and a 300-fin pair, which makes the gain half a resistor ratio; the spread is 1.6x.
+
+**CTLE boost spread.** With resistor-only degeneration, code 15 gave 11.3 dB at ss_rlow against
+13.9 dB at tt, since gm*Rs follows gm/Id. Fix: an always-on NMOS in series with the code-15 resistor,
+whose resistance rises where gm falls.
+
+**Code 0 boost too low.** Too much switched conductance pushed the degeneration zero above 10 GHz
+(0.1 dB, later 2.3 dB). Fix: a weight-1 branch of 4090 ohm; code 0 gives 3.7-4.3 dB.
+
+**CTLE swing short at the slow corners.** The tails sit at a lower Vds than the bias replica's and
+run a few percent short. Fix: 342 ohm loads, 0.284-0.317 V.
+
+**Calibration common mode off by 38 mV** after the TIA change. Fix: the calibration replica resistor
+to 8.3k; the error is -7.1 to +3.4 mV.
+
+## DFE flip-flop and DACs
+
+**Master did not regenerate.** A 24-fin cross pair had gm*R near 1 at 0.3 V of swing. Fix: 48 fins.
+
+**Tap reach short (111 mV).** A 16-fin tap pair pulled the DAC's node below its compliance. Fix:
+24-fin pairs and 32-fin gating switches. Still short at ss (172 mV) and ss_rlow (141 mV) against the
+plan's 1.25 x the largest h1; open.
+
+**Full-scale threshold collapses the summing nodes (open).** At full threshold plus full tap about
+0.8 mA of DAC current flows into the master's loads while it tracks, so the summing nodes fall near
+0.3 V, the input pair drops into triode, and regeneration starts from a collapsed common mode: the
+regenerated swing at full-scale threshold is 88-215 mV over corners against 250 mV. The gating
+switches, with their drains that low, hand the DAC current to the dump switches a few ps before the
+track switch opens, so the error latch sees its input without the threshold at the end of tracking.
+Resizing the gating switches and raising the DACs made it worse and was reverted.
+
+**Ungated tap tried and dropped.** A tap pair that keeps its current through regeneration settles
+1 ps sooner (15.3 against 16.2 ps at tt) but unbalances the regenerated state: the master's swing
+with full tap fell from 91 to 2 mV and one bit in 21 failed.
+
+## Clock path and CML back end
+
+**Weak swings, latches never holding.** The divider and demux outputs reached 0.2-0.25 V and the demux
+latches stayed transparent: the data and hold pairs ran at 17-19 uA a fin and could not steer fully on
+a partial swing. Fix: pairs at 5-6 uA a fin.
+
+**Tails starved at ss and 0 C.** Tail Vds fell to about 0.10 V with switches stacked at 15-17 uA a
+fin. Fix: clock, data and hold devices at 0.8 x the tail's fins; tails at 0.14 V or more.
+
+**Swing short of the load rule.** R = 60k/N gave 0.26-0.27 V in three-high stacks, whose tail runs at
+a lower Vds than the replica's. Fix: 67-70k/N for the latches.
+
+**Divider start phase varied with the mismatch seed**, and could start near its metastable point.
+Fix: a 10 uA built-in imbalance on one latch node.
+
+**Operating point failed with two seeds.** A weak cross-coupled inverter pair in rx_c2c made a second
+bistable after a high-gain converter. Fix: removed; the duty cycle stays within 50-51.4 %.
+
+## TSPC back end
+
+**Retimer paired with the wrong word.** A 10 GHz flop followed by one ck1g25 flop held a bit of the
+next word, and sampling the 10 GHz flop on ck1g25, which lags ck by three divider delays, left no hold
+at ff. Fix: a flop on ck's rising edge, then one on ck1g25's falling edge and one on its rising edge;
+err pairs with q6 of the even deserialiser, word bit 12.
+
+**Capture window off-centre.** With ck straight into the capture flop the passing range of d's change
+was -41 to +34 ps, too little set-up for a 25 ps CML clock-to-q at ss. Fix: the capture clock delayed
+by two inverters; the range is -25 to +47 ps.
+
+**TSPC output glitches** up to half supply right after a clock edge, the usual race of the output
+stage against the middle node. Fix: 2-fin middle-stage devices; glitches below 90 mV.
+
+**No operating point with TSPC stages.** Dynamic nodes float at DC, and the whole slice's operating
+point failed at every corner. Fix: the lane's decks set ngspice's rshunt, a resistor to ground on every
+node (a simulator option, not a circuit element). 1 Gohm converged at tt only; 100 Mohm at tt, ss,
+ss_rlow and ff, but not with the slow process at 0 C and R x0.85, and no longer at tt once the DACs had
+their bleed; 10 Mohm converges everywhere tried. It leaks 70 nA a node and droops a 0.3 fF TSPC node by
+about 90 mV over the longest hold, so it errs against the TSPC stages. A bisection showed the analog
+blocks and the divider converge without it; the deserialisers and the retimer do not.
+
+**DAC outputs float at a zero code.** With every unit dumped to vdd, a DAC's outputs and the
+flip-flop's steering nets behind them had no DC path. Fix: a one-fin bleed on each output, equal on
+both sides; the data flip-flop's unused threshold inputs share its trim nets instead of being left
+open. This did not cure the operating point above.
+
+**Time-step failures above 1-2 ps.** A 2 ps maximum step aborted the TSPC bench at ff ("timestep too
+small"); the lane runs at 2 ps and its decks are checked for that message.
+
+## Benches
+
+**The lane's error check matched node names.** The first log check flagged any line containing
+"error", and the operating-point listing of the error flip-flop (`xerror.sump`) failed a good run.
+Fix: only lines that start with "Error", or name a time-step failure or an abort, fail a run.
+
+**Hand-run seeds ignored.** A second `.option seed` after the corner's include does not take effect
+in ngspice 45. Fix: write the seed into the header itself.
+
+**`compose ... 0 -2 -4` reads as a subtraction** in an ngspice control script. Fix: compose positive
+values and offset them.
+
+**Lost vectors and quoted names.** In ngspice control scripts `echo "boost_code$code""_db"` prints
+the quotes, and vectors of an earlier analysis are gone after the next one. Fix: `$code$suffix` with
+`set suffix = "_db"`, and values kept as strings with `set x = "$&vec"`.
+
+**Two runs of one bench clobber each other.** `signoff sim` empties a bench's run folder at start,
+so two runs of the same bench at once overwrite each other. Fix: run them one after another.
