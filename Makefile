@@ -11,6 +11,7 @@ all: build
 build: build/verilator/Vlane_word_tb lint
 
 build/verilator/Vlane_word_tb: rtl/rx_word.sv tb/lane_word_tb.sv
+	mkdir -p build/verilator
 	verilator --binary --timing -Wall -Wno-UNUSEDSIGNAL -Wno-ZERODLY -j 1 --top-module lane_word_tb \
 	  -Mdir build/verilator rtl/rx_word.sv tb/lane_word_tb.sv
 
