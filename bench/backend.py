@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Back end from the DFE flip-flops to rxd, err and the word register: capture timing at every stage and the err pairing."""
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -9,6 +8,7 @@ import numpy as np
 
 sys.dont_write_bytecode = True
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import headroom  # noqa: E402
 import lane  # noqa: E402
 import measure  # noqa: E402
 import stimulus  # noqa: E402
@@ -18,48 +18,23 @@ UI = lane.UI
 WORDS = 3
 
 
-def tspc_flops(cell, instance):
-    """Data and clock nets of each TSPC flop of a cell inside rx_slice, and its capture edge.
+def tspc_flops(instance):
+    """Data and clock nets of each TSPC flop of one block of rx_slice, and its capture edge.
 
     A flop is the devices N<name>1, N<name>2, ...: the first has the data on its gate, the second
     the clock. A PMOS clock device makes the master transparent while the clock is low, so the flop
-    captures on the rising edge; an NMOS one, on the falling edge. A net that is a port of the cell
-    is named by the slice's net on that port."""
-    text = (ROOT / f"rx/{cell}.sp").read_text()
-    ports = re.search(rf"(?m)^\.subckt {cell} (.*?) params:", text)[1].split()
-    line = re.search(rf"(?m)^{instance} (.*) {cell}\b", (ROOT / "rx/rx_slice.sp").read_text())[1].split()
-    outside = dict(zip(ports, line))
-
-    def net(name):
-        return f"xslice.{outside[name]}" if name in outside else f"xslice.{instance}.{name}"
-
-    devices = {words[0]: words for words in (line.split() for line in text.splitlines()) if words and words[0].startswith("N")}
+    captures on the rising edge; an NMOS one, on the falling edge."""
+    devices = {name: (drain, gate, source, kind) for block, name, drain, gate, source, kind, _ in headroom.devices()
+               if block == instance}
     flops = []
-    for name, words in devices.items():
-        if not name.endswith("1") or name[:-1] + "2" not in devices:
+    for name, (drain, gate, _, _) in devices.items():
+        clock = devices.get(name[:-1] + "2")
+        if not name.endswith("1") or clock is None or not drain.endswith("_m") or clock[2] != drain:
             continue
-        clock = devices[name[:-1] + "2"]
-        if not words[1].endswith("_m") or clock[3] != words[1]:
-            continue
-        flops.append((f"{instance}.{name[1:-1]}", net(words[2]), net(clock[2]), clock[5].startswith("pmos")))
+        flops.append((f"{instance}.{name[1:-1]}", gate, clock[1], clock[3].startswith("pmos")))
     if not flops:
-        raise lane.LaneError(f"found no TSPC flop in rx/{cell}.sp")
+        raise lane.LaneError(f"found no TSPC flop in {instance}")
     return flops
-
-
-def window(data_times, edges):
-    """Least set-up and hold over the clock edges, from the data's crossings nearest each edge."""
-    if len(edges) == 0 or len(data_times) == 0:
-        return None
-    setups, holds = [], []
-    for edge in edges:
-        before = data_times[data_times <= edge]
-        after = data_times[data_times > edge]
-        if len(before):
-            setups.append(edge - before[-1])
-        if len(after):
-            holds.append(after[0] - edge)
-    return (min(setups) if setups else np.inf, min(holds) if holds else np.inf)
 
 
 def main(argv=None):
@@ -73,11 +48,12 @@ def main(argv=None):
     bits = WORDS * 32 + 32
     sent = stimulus.write_stimulus(str(pattern), bits, preamble_ui=lane.PREAMBLE_UI, ui=UI)
     codes = {"ctle": 0, "tap": 0, "thr": 0, "trimd": 0, "trime": 0}
-    flops = tspc_flops("rx_deser8", "xdes_ev") + tspc_flops("rx_deser8", "xdes_od") + tspc_flops("rx_retime", "xret")
+    flops = tspc_flops("xdes_ev") + tspc_flops("xdes_od") + tspc_flops("xret")
     cml = [("demux_even", "xslice.qdp", "xslice.qdn", False), ("demux_odd", "xslice.qdp", "xslice.qdn", True),
            ("error_demux_even", "xslice.qep", "xslice.qen", False)]
     nets = sorted({net for _, data, clock, _ in flops for net in (data, clock)})
     stop = sent["t_first"] + (bits + 40) * UI
+    lane.operating_point(setup, codes)
     body = "\n".join([
         f".include {ROOT}/rx/rx_slice.sp", f".include {ROOT}/bench/sources.sp", f".include {pattern}",
         "Xdrv inp inn 0 tx_driver", "Xpadr inp inn 0 pad_esd", lane.slice_line(), lane.sources(setup, codes),
@@ -105,23 +81,23 @@ def main(argv=None):
     report = {}
     t = analog["time"]
     for name, key, rising in (("demux_even", "data", False), ("demux_odd", "data", True), ("error_demux_even", "error", False)):
-        data = np.sort(np.concatenate([measure.crossings(t, analog[key], 0, True), measure.crossings(t, analog[key], 0, False)]))
+        data = measure.transitions(t, analog[key], 0)
         edges = measure.crossings(t, analog["clock"], 0, rising)
-        report[name] = window(data[data > start], edges[edges > start])
+        report[name] = measure.capture_window(data[data > start], edges[edges > start])
     level = setup.vdd / 2
     for flop, data, clock, rising in flops:
         d = tspc[data]
-        transitions = np.sort(np.concatenate([measure.crossings(tspc["time"], d, level, True), measure.crossings(tspc["time"], d, level, False)]))
+        transitions = measure.transitions(tspc["time"], d, level)
         edges = measure.crossings(tspc["time"], tspc[clock], level, rising)
-        found = window(transitions[transitions > start], edges[edges > start])
+        found = measure.capture_window(transitions[transitions > start], edges[edges > start])
         if found:
             report[flop] = found
     ck = digital["ck625"]
     for bit in range(16):
         d = digital[f"rxd{bit}"]
-        transitions = np.sort(np.concatenate([measure.crossings(digital["time"], d, level, True), measure.crossings(digital["time"], d, level, False)]))
-        edges = np.sort(np.concatenate([measure.crossings(digital["time"], ck, level, True), measure.crossings(digital["time"], ck, level, False)]))
-        found = window(transitions[transitions > start], edges[edges > start])
+        transitions = measure.transitions(digital["time"], d, level)
+        edges = measure.transitions(digital["time"], ck, level)
+        found = measure.capture_window(transitions[transitions > start], edges[edges > start])
         if found:
             report[f"word_rxd{bit}"] = found
 

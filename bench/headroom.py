@@ -61,23 +61,16 @@ def main(argv=None):
         setup.header.write_text(text)
     codes = {"ctle": 10, "tap": 8, "thr": 20, "trimd": 0, "trime": 0}
     every = devices()
-    nets = sorted({net for _, _, *terminals, _, _ in every for net in terminals if net != "0"})
-    body = "\n".join([
-        f".include {ROOT}/rx/rx_slice.sp", f".include {ROOT}/bench/sources.sp", "Rinp inp 0 1meg", "Rinn inn 0 1meg",
-        lane.slice_line(),
-        lane.sources(setup, codes), ".control", "op",
-        *(f"print v({net})" for net in nets), ".endc",
-    ])
-    text = lane.ngspice(setup, "headroom", body).replace("Doing analysis", "")
-    volts = {name.lower(): float(value) for name, value in re.findall(r"(?m)^v\(([^)]+)\) = ([-+0-9.eE]+)", text)}
+    volts = lane.operating_point(setup, codes)
     volts["0"] = 0.0
+    nets = sorted({net for _, _, *terminals, _, _ in every for net in terminals})
     if missing := [net for net in nets if net.lower() not in volts]:
         raise lane.LaneError(f"the operating point printed no voltage for {missing[0]}")
 
     header = re.search(r"(?m)^\.temp (.*)$", setup.header.read_text())[1]
     scale = re.search(r"res_scale=([0-9.]+)", setup.header.read_text())[1]
     print(f"Headroom at {setup.corner}, {setup.vdd} V, {header} C, R x{scale}: tap 8, threshold 20, CTLE 10, "
-          f"clock source static (ckp low), pads open. Written by bench/headroom.py.\n")
+          f"clock source at rest (ckp low), pads open. Written by bench/headroom.py.\n")
     print("| block | device | kind | fins | Vds (V) | Vgs (V) | note |\n|---|---|---|---|---|---|---|")
     tails, flags = [], 0
     # a vbn device under another vbn device is the lower half of a stacked mirror: the pair is one tail

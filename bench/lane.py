@@ -23,12 +23,14 @@ ERR_INDEX = 12
 RESET_RELEASE = 0.3e-9
 MAX_STEP = "2p"
 # TSPC nodes float at DC, so the slice's operating point needs a path to ground on every node. ngspice's
-# rshunt puts one there; it is a simulator option, not a circuit element. 100 Mohm and 1 Gohm fail the
-# operating point at some corners; 10 Mohm holds at all of them. It leaks 70 nA a node at 0.7 V, far more
-# than the kit's devices, and droops a 0.3 fF TSPC node by about 90 mV over the longest hold (400 ps),
-# so it errs against the TSPC stages. Gmin stepping never finds this operating point and costs about
-# 40 s a run before ngspice turns to source stepping, which does, so it is switched off.
+# rshunt puts one there; it is a simulator option, not a circuit element. 10 Mohm leaks 70 nA a node at
+# 0.7 V, far more than the kit's devices, and droops a 0.3 fF TSPC node by about 90 mV over the longest
+# hold (400 ps), so it errs against the TSPC stages.
 SHUNT = 1e7
+# Even so, no one continuation method finds the whole slice's operating point at every corner. The
+# first one is searched with each of these in turn (a later option overrides an earlier one); every run
+# that follows starts its own operating point from that one through .nodeset.
+CONTINUATIONS = ("", "gminsteps=0", "rshunt=1e8", "rshunt=1e9")
 
 # probes inside rx_slice
 LATCH_IN = ("xslice.dp", "xslice.dn")
@@ -60,6 +62,7 @@ class Setup:
         else:
             self.corner = corner
             self._hand_run(corner)
+        self.nodeset = ""
 
     def _hand_run(self, name):
         limits = tomllib.loads((ROOT / "signoff/anolat.limits.toml").read_text())
@@ -84,12 +87,13 @@ class Setup:
         self.environment = dict(os.environ) | {"SPICE_USERINIT_DIR": str(init)}
 
 
-def ngspice(setup, name, body):
+def ngspice(setup, name, body, options=""):
     """Run one deck in the run folder; any error in the log fails the lane."""
     deck = setup.folder / f"{name}.sp"
     log = setup.folder / f"{name}.log"
+    start = setup.nodeset if "rx_slice.sp" in body else ""
     deck.write_text(f"* anolat lane: {name}\n.include {setup.header}\n.include {setup.netlist}\n"
-                    f".option rshunt={SHUNT:g} gminsteps=0\n{body}\n.end\n")
+                    f".option rshunt={SHUNT:g} {options}\n{start}\n{body}\n.end\n")
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=setup.folder, stdout=out, stderr=subprocess.STDOUT,
                               env=setup.environment)
@@ -98,6 +102,34 @@ def ngspice(setup, name, body):
     if done.returncode != 0 or bad or "Doing analysis" not in text:
         raise LaneError(f"ngspice {name} failed: {bad[0].strip() if bad else 'exit ' + str(done.returncode)}; see {log}")
     return text
+
+
+def operating_point(setup, codes, cal=0):
+    """The slice's operating point with its pads open and the clock at rest; later runs start from it.
+
+    Returns every node's voltage by lower-case name, and keeps the slice's own nodes as .nodeset."""
+    body = "\n".join([
+        f".include {ROOT}/rx/rx_slice.sp", f".include {ROOT}/bench/sources.sp", "Rinp inp 0 1meg", "Rinn inn 0 1meg",
+        slice_line(), sources(setup, codes, cal=cal), ".control", "op", "print all", ".endc",
+    ])
+    failures = []
+    for options in CONTINUATIONS:
+        try:
+            text = ngspice(setup, "op", body, options)
+            break
+        except LaneError as error:
+            failures.append(f"{options or 'ngspice defaults'}: {error}")
+    else:
+        raise LaneError("no operating point: " + "; ".join(failures))
+    if failures:
+        print(f"# operating point found with .option {options}, after {len(failures)} other tries")
+    volts = {name.lower(): float(value) for name, value in re.findall(r"(?m)^([\w.#]+) = ([-+0-9.eE]+)$", text)}
+    inside = [(name, value) for name, value in volts.items() if name.startswith("xslice.")]
+    if len(inside) < 100:
+        raise LaneError(f"the operating point printed {len(inside)} of the slice's nodes")
+    setup.nodeset = "\n".join(".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in inside[k:k + 8])
+                              for k in range(0, len(inside), 8))
+    return volts
 
 
 def figures(text):
@@ -231,6 +263,7 @@ def trim_search(setup, codes, delay):
     trim code moves toward the side where the latch decides half ones. Returns signed codes and
     whether each hit an end stop."""
     low, high = {"d": -31, "e": -31}, {"d": 31, "e": 31}
+    operating_point(setup, codes, cal=1)
     ends = {}
 
     def ones(trim):
@@ -344,6 +377,8 @@ def main(argv=None):
     gain = flip["track_gain"]
     codes = {"ctle": ctle_code(setup, flip["tap_fs_mv"]), "tap": 0, "thr": 0, "trimd": 0, "trime": 0}
 
+    operating_point(setup, codes)
+
     # phase: put the latch's aperture centre on the pulse's peak
     t, response, t_peak, wave = pulse(setup, codes, 0.0)
     edges = measure.crossings(wave["time"], wave["clock"])
@@ -366,6 +401,7 @@ def main(argv=None):
           f"trim_end_stops = {int(ends['d']) + int(ends['e'])}")
 
     # the whole slice with PRBS7
+    operating_point(setup, codes)
     sent, analog, digital = lane(setup, codes, delay, args.bits)
     words = replay(setup, events(setup, digital))
     report(setup, sent, analog, words, gain, args.eye)

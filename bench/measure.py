@@ -45,6 +45,28 @@ def crossings(time, value, level=0.0, rising=True):
     return time[index] + (level - v0) / (v1 - v0) * (time[index + 1] - time[index])
 
 
+def transitions(time, value, level=0.0):
+    """Times of every crossing of level, either way, in order."""
+    return np.sort(np.concatenate([crossings(time, value, level, True), crossings(time, value, level, False)]))
+
+
+def capture_window(data_times, edges):
+    """Least set-up and hold over the clock edges, from the data's crossings either side of each edge.
+
+    An edge with no crossing on one side gives no figure for that side; no edge or no crossing gives None."""
+    data_times, edges = np.sort(np.asarray(data_times, dtype=float)), np.asarray(edges, dtype=float)
+    if len(edges) == 0 or len(data_times) == 0:
+        return None
+    setups, holds = [], []
+    for edge in edges:
+        before, after = data_times[data_times <= edge], data_times[data_times > edge]
+        if len(before):
+            setups.append(edge - before[-1])
+        if len(after):
+            holds.append(after[0] - edge)
+    return (min(setups) if setups else np.inf, min(holds) if holds else np.inf)
+
+
 def sample(time, value, at):
     at = np.asarray(at, dtype=float)
     if at.size and (at.min() < time[0] or at.max() > time[-1]):

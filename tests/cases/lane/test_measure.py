@@ -26,7 +26,17 @@ def test_crossings():
     falling = measure.crossings(t, v, 0.0, False)
     assert np.allclose(rising, [0.5e-9], atol=1e-13), rising
     assert np.allclose(falling, [0.25e-9, 0.75e-9], atol=1e-13), falling
+    assert np.allclose(measure.transitions(t, v, 0.0), [0.25e-9, 0.5e-9, 0.75e-9], atol=1e-13)
     assert np.allclose(measure.crossings(t, v, 0.5, True), [np.arcsin(0.5) / (2 * np.pi * 2e9) + 0.5e-9], atol=1e-13)
+
+
+def test_capture_window():
+    # set-up 20 and 25, hold 15 and 20: the least of each, whichever order the edges come in
+    assert measure.capture_window([10, 45, 90], [30, 70]) == (20, 15)
+    assert measure.capture_window([90, 10, 45], [70, 30]) == (20, 15)
+    assert measure.capture_window([10, 55, 90], [30, 70]) == (15, 20)
+    assert measure.capture_window([], [30]) is None
+    assert measure.capture_window([10], []) is None
 
 
 def test_sample():

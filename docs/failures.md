@@ -119,12 +119,14 @@ by two inverters; the range is -25 to +47 ps.
 stage against the middle node. Fix: 2-fin middle-stage devices; glitches below 90 mV.
 
 **No operating point with TSPC stages.** Dynamic nodes float at DC, and the whole slice's operating
-point failed at every corner. Fix: the lane's decks set ngspice's rshunt, a resistor to ground on every
-node (a simulator option, not a circuit element). 1 Gohm converged at tt only; 100 Mohm at tt, ss,
-ss_rlow and ff, but not with the slow process at 0 C and R x0.85, and no longer at tt once the DACs had
-their bleed; 10 Mohm converges everywhere tried. It leaks 70 nA a node and droops a 0.3 fF TSPC node by
-about 90 mV over the longest hold, so it errs against the TSPC stages. A bisection showed the analog
-blocks and the divider converge without it; the deserialisers and the retimer do not.
+point failed at every corner. The lane's decks set ngspice's rshunt, a resistor to ground on every node
+(a simulator option, not a circuit element): 1 Gohm converged at tt only, 100 Mohm at four corners but
+not with the slow process at 0 C, and 10 Mohm at more, though with gmin stepping switched off it failed
+at ff and ss_rlow. A bisection showed the analog blocks and the divider converge without a shunt, and
+the deserialisers and the retimer do not. Fix: the lane keeps 10 Mohm (it droops a 0.3 fF TSPC node by
+about 90 mV over the longest hold, against the TSPC stages), searches one operating point per set of
+conditions with several continuation settings in turn, and starts every later run from it through
+.nodeset, which also cut each run's operating point from about a minute to seconds.
 
 **DAC outputs float at a zero code.** With every unit dumped to vdd, a DAC's outputs and the
 flip-flop's steering nets behind them had no DC path. Fix: a one-fin bleed on each output, equal on
