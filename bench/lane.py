@@ -27,10 +27,11 @@ MAX_STEP = "2p"
 # 0.7 V, far more than the kit's devices, and droops a 0.3 fF TSPC node by about 90 mV over the longest
 # hold (400 ps), so it errs against the TSPC stages.
 SHUNT = 1e7
-# Even so, no one continuation method finds the whole slice's operating point at every corner. The
-# first one is searched with each of these in turn (a later option overrides an earlier one); every run
-# that follows starts its own operating point from that one through .nodeset.
-CONTINUATIONS = ("", "gminsteps=0", "rshunt=1e8", "rshunt=1e9")
+# Even so, no one continuation method finds the whole slice's operating point at every corner and code,
+# so a run whose operating point fails is repeated with each of these in turn (a later option overrides
+# an earlier one); and the operating point of each set of conditions is found once and handed to the
+# runs that follow through .nodeset.
+CONTINUATIONS = ("", "gminsteps=0", "rshunt=1e8")
 
 # probes inside rx_slice
 LATCH_IN = ("xslice.dp", "xslice.dn")
@@ -87,17 +88,23 @@ class Setup:
         self.environment = dict(os.environ) | {"SPICE_USERINIT_DIR": str(init)}
 
 
-def ngspice(setup, name, body, options=""):
-    """Run one deck in the run folder; any error in the log fails the lane."""
+def ngspice(setup, name, body):
+    """Run one deck in the run folder; any error in the log fails the lane.
+
+    A deck of the slice whose operating point fails is run again with the next continuation setting."""
     deck = setup.folder / f"{name}.sp"
     log = setup.folder / f"{name}.log"
     start = setup.nodeset if "rx_slice.sp" in body else ""
-    deck.write_text(f"* anolat lane: {name}\n.include {setup.header}\n.include {setup.netlist}\n"
-                    f".option rshunt={SHUNT:g} {options}\n{start}\n{body}\n.end\n")
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=setup.folder, stdout=out, stderr=subprocess.STDOUT,
-                              env=setup.environment)
-    text = log.read_text(errors="replace")
+    for options in CONTINUATIONS:
+        deck.write_text(f"* anolat lane: {name}\n.include {setup.header}\n.include {setup.netlist}\n"
+                        f".option rshunt={SHUNT:g} {options}\n{start}\n{body}\n.end\n")
+        with open(log, "w") as out:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=setup.folder, stdout=out, stderr=subprocess.STDOUT,
+                                  env=setup.environment)
+        text = log.read_text(errors="replace")
+        if "operating point could not be simulated" not in text:
+            break
+        print(f"# {name}: no operating point with .option rshunt={SHUNT:g} {options}".rstrip())
     bad = re.search(r"(?im)^\s*(error\b.*|.*timestep too small.*|.*simulation interrupted.*|.*aborted.*)$", text)
     if done.returncode != 0 or bad or "Doing analysis" not in text:
         raise LaneError(f"ngspice {name} failed: {bad[0].strip() if bad else 'exit ' + str(done.returncode)}; see {log}")
@@ -112,17 +119,7 @@ def operating_point(setup, codes, cal=0):
         f".include {ROOT}/rx/rx_slice.sp", f".include {ROOT}/bench/sources.sp", "Rinp inp 0 1meg", "Rinn inn 0 1meg",
         slice_line(), sources(setup, codes, cal=cal), ".control", "op", "print all", ".endc",
     ])
-    failures = []
-    for options in CONTINUATIONS:
-        try:
-            text = ngspice(setup, "op", body, options)
-            break
-        except LaneError as error:
-            failures.append(f"{options or 'ngspice defaults'}: {error}")
-    else:
-        raise LaneError("no operating point: " + "; ".join(failures))
-    if failures:
-        print(f"# operating point found with .option {options}, after {len(failures)} other tries")
+    text = ngspice(setup, "op", body)
     volts = {name.lower(): float(value) for name, value in re.findall(r"(?m)^([\w.#]+) = ([-+0-9.eE]+)$", text)}
     inside = [(name, value) for name, value in volts.items() if name.startswith("xslice.")]
     if len(inside) < 100:
