@@ -53,17 +53,16 @@ def main(argv=None):
            ("error_demux_even", "xslice.qep", "xslice.qen", False)]
     nets = sorted({net for _, data, clock, _ in flops for net in (data, clock)})
     stop = sent["t_first"] + (bits + 40) * UI
-    lane.operating_point(setup, codes)
-    body = "\n".join([
+    circuit = "\n".join([
         f".include {ROOT}/rx/rx_slice.sp", f".include {ROOT}/bench/sources.sp", f".include {pattern}",
         "Xdrv inp inn 0 tx_driver", "Xpadr inp inn 0 pad_esd", lane.slice_line(), lane.sources(setup, codes),
-        f".tran 1p {stop:.4e} 0 {lane.MAX_STEP}", ".control", "run",
+    ])
+    lane.operating_point(setup, circuit)
+    lane.transient(setup, "backend", circuit, stop, [
         "wrdata backend_cml.txt v(xslice.qdp,xslice.qdn) v(xslice.qep,xslice.qen) v(xslice.ck10p,xslice.ck10n)",
         "wrdata backend_tspc.txt " + " ".join(f"v({net})" for net in nets),
         f"wrdata lane_digital.txt v(ck625) v(err) {' '.join(f'v(rxd{bit})' for bit in range(16))}",
-        ".endc",
     ])
-    lane.ngspice(setup, "backend", body)
     analog = measure.read_wrdata(setup.folder / "backend_cml.txt", ["data", "error", "clock"])
     tspc = measure.read_wrdata(setup.folder / "backend_tspc.txt", nets)
     digital = measure.read_wrdata(setup.folder / "lane_digital.txt", ["ck625", "err"] + [f"rxd{bit}" for bit in range(16)])

@@ -23,15 +23,16 @@ ERR_INDEX = 12
 RESET_RELEASE = 0.3e-9
 MAX_STEP = "2p"
 # TSPC nodes float at DC, so the slice's operating point needs a path to ground on every node. ngspice's
-# rshunt puts one there; it is a simulator option, not a circuit element. 10 Mohm leaks 70 nA a node at
-# 0.7 V, far more than the kit's devices, and droops a 0.3 fF TSPC node by about 90 mV over the longest
-# hold (400 ps), so it errs against the TSPC stages.
+# rshunt puts one there; it is a simulator option, not a circuit element, and only the operating-point
+# runs carry it. 10 Mohm leaks 70 nA a node at 0.7 V, far more than the kit's devices.
 SHUNT = 1e7
 # Even so, no one continuation method finds the whole slice's operating point at every corner and code,
-# so a run whose operating point fails is repeated with each of these in turn (a later option overrides
-# an earlier one); and the operating point of each set of conditions is found once and handed to the
-# runs that follow through .nodeset.
+# so an operating point that fails is searched again with each of these in turn (a later option
+# overrides an earlier one).
 CONTINUATIONS = ("", "gminsteps=0", "rshunt=1e8")
+# The search costs minutes (source stepping) where the transient itself costs seconds, so it is done once
+# for each circuit and set of codes, and the transients start from it (.ic of every node and uic) with no
+# shunt: a dynamic node then keeps its charge as the kit's devices let it.
 
 # probes inside rx_slice
 LATCH_IN = ("xslice.dp", "xslice.dn")
@@ -63,7 +64,7 @@ class Setup:
         else:
             self.corner = corner
             self._hand_run(corner)
-        self.nodeset = ""
+        self.start = ""
 
     def _hand_run(self, name):
         limits = tomllib.loads((ROOT / "signoff/anolat.limits.toml").read_text())
@@ -88,45 +89,51 @@ class Setup:
         self.environment = dict(os.environ) | {"SPICE_USERINIT_DIR": str(init)}
 
 
-def ngspice(setup, name, body):
+def ngspice(setup, name, body, shunt=False):
     """Run one deck in the run folder; any error in the log fails the lane.
 
-    A deck of the slice whose operating point fails is run again with the next continuation setting."""
+    With shunt, the deck searches an operating point, and is run again with the next continuation
+    setting while that fails."""
     deck = setup.folder / f"{name}.sp"
     log = setup.folder / f"{name}.log"
-    start = setup.nodeset if "rx_slice.sp" in body else ""
-    for options in CONTINUATIONS:
+    for options in CONTINUATIONS if shunt else (None,):
+        option = f".option rshunt={SHUNT:g} {options}".rstrip() if shunt else "* no shunt: this run starts from .ic"
         deck.write_text(f"* anolat lane: {name}\n.include {setup.header}\n.include {setup.netlist}\n"
-                        f".option rshunt={SHUNT:g} {options}\n{start}\n{body}\n.end\n")
+                        f"{option}\n{body}\n.end\n")
         with open(log, "w") as out:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=setup.folder, stdout=out, stderr=subprocess.STDOUT,
                                   env=setup.environment)
         text = log.read_text(errors="replace")
         if "operating point could not be simulated" not in text:
             break
-        print(f"# {name}: no operating point with .option rshunt={SHUNT:g} {options}".rstrip())
+        print(f"# {name}: no operating point with {option[1:]}")
     bad = re.search(r"(?im)^\s*(error\b.*|.*timestep too small.*|.*simulation interrupted.*|.*aborted.*)$", text)
     if done.returncode != 0 or bad or "Doing analysis" not in text:
         raise LaneError(f"ngspice {name} failed: {bad[0].strip() if bad else 'exit ' + str(done.returncode)}; see {log}")
     return text
 
 
-def operating_point(setup, codes, cal=0):
-    """The slice's operating point with its pads open and the clock at rest; later runs start from it.
+def operating_point(setup, circuit, name="op"):
+    """The operating point of a circuit (every line but the analysis), with the clock at rest and the
+    pattern at zero; the transients of the same circuit start from it.
 
-    Returns every node's voltage by lower-case name, and keeps the slice's own nodes as .nodeset."""
-    body = "\n".join([
-        f".include {ROOT}/rx/rx_slice.sp", f".include {ROOT}/bench/sources.sp", "Rinp inp 0 1meg", "Rinn inn 0 1meg",
-        slice_line(), sources(setup, codes, cal=cal), ".control", "op", "print all", ".endc",
-    ])
-    text = ngspice(setup, "op", body)
+    Returns every node's voltage by lower-case name, and keeps them all as the .ic of later runs."""
+    text = ngspice(setup, name, "\n".join([circuit, ".control", "op", "print all", ".endc"]), shunt=True)
     volts = {name.lower(): float(value) for name, value in re.findall(r"(?m)^([\w.#]+) = ([-+0-9.eE]+)$", text)}
-    inside = [(name, value) for name, value in volts.items() if name.startswith("xslice.")]
-    if len(inside) < 100:
-        raise LaneError(f"the operating point printed {len(inside)} of the slice's nodes")
-    setup.nodeset = "\n".join(".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in inside[k:k + 8])
-                              for k in range(0, len(inside), 8))
+    nodes = [(node, value) for node, value in volts.items() if "#" not in node]
+    if len([node for node, _ in nodes if node.startswith("xslice.")]) < 100:
+        raise LaneError(f"the operating point printed {len(nodes)} nodes, too few for the slice")
+    setup.start = "\n".join(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in nodes[k:k + 8])
+                             for k in range(0, len(nodes), 8))
     return volts
+
+
+def transient(setup, name, circuit, stop, control):
+    """A transient of the circuit from the last operating point found (uic), then the control lines."""
+    if not setup.start:
+        raise LaneError(f"{name}: no operating point to start from")
+    body = "\n".join([circuit, setup.start, f".tran 1p {stop:.4e} 0 {MAX_STEP} uic", ".control", "run", *control, ".endc"])
+    return ngspice(setup, name, body)
 
 
 def figures(text):
@@ -172,6 +179,20 @@ def front(pattern):
     ])
 
 
+def pads_open(setup, codes, cal=0, delay=0.0):
+    """The slice alone, its pads held by 1 Mohm: the circuit of the trim search and the headroom table."""
+    return "\n".join([f".include {ROOT}/rx/rx_slice.sp", f".include {ROOT}/bench/sources.sp",
+                      "Rinp inp 0 1meg", "Rinn inn 0 1meg", slice_line(), sources(setup, codes, cal=cal, delay=delay)])
+
+
+def quiet_front(setup, codes):
+    """Driver, backplane and slice with the pattern at rest: the operating point of every pattern deck,
+    each of whose patterns is zero until after 4 UI."""
+    pattern = setup.folder / "rest_pattern.sp"
+    pattern.write_text(".subckt tx_pattern sym gnd\nVsym sym gnd 0\n.ends tx_pattern\n")
+    return "\n".join([front(pattern), sources(setup, codes)])
+
+
 def signed(code):
     """Sign-magnitude code of the DACs: bit 5 is the sign."""
     return (32 if code < 0 else 0) | min(abs(code), 31)
@@ -205,7 +226,7 @@ def ctle_code(setup, tap_fs_mv):
         lines += [f"ac lin {count} {step:g} {count * step:g}", "let re = real(v(dp)-v(dn))", "let im = imag(v(dp)-v(dn))",
                   f"wrdata ac{code}.txt re im"]
     lines += [".endc"]
-    ngspice(setup, "ctle_ac", "\n".join(lines))
+    ngspice(setup, "ctle_ac", "\n".join(lines), shunt=True)
     best = None
     for code in range(16):
         wave = measure.read_wrdata(setup.folder / f"ac{code}.txt", ["re", "im"])
@@ -236,15 +257,8 @@ def pulse(setup, codes, delay):
     levels = [0] * 4 + [1] + [0] * 40
     points = stimulus.pwl_points(levels, UI)
     pattern.write_text(".subckt tx_pattern sym gnd\nVsym sym gnd pwl(\n" + stimulus.pwl_text(points) + "\n+ )\n.ends tx_pattern\n")
-    stop = 1.8e-9
-    body = "\n".join([
-        front(pattern), sources(setup, codes, delay=delay),
-        f".tran 1p {stop:.3e} 0 {MAX_STEP}",
-        ".control", "run",
-        f"wrdata pulse.txt v({LATCH_IN[0]},{LATCH_IN[1]}) v({CLOCK[0]},{CLOCK[1]})",
-        ".endc",
-    ])
-    ngspice(setup, "pulse", body)
+    transient(setup, "pulse", "\n".join([front(pattern), sources(setup, codes, delay=delay)]), 1.8e-9,
+              [f"wrdata pulse.txt v({LATCH_IN[0]},{LATCH_IN[1]}) v({CLOCK[0]},{CLOCK[1]})"])
     wave = measure.read_wrdata(setup.folder / "pulse.txt", ["latch", "clock"])
     t, v = wave["time"], wave["latch"]
     base = np.median(v[(t > 0.5e-9) & (t < 1.0e-9)])
@@ -260,19 +274,15 @@ def trim_search(setup, codes, delay):
     trim code moves toward the side where the latch decides half ones. Returns signed codes and
     whether each hit an end stop."""
     low, high = {"d": -31, "e": -31}, {"d": 31, "e": 31}
-    operating_point(setup, codes, cal=1)
+    # every step starts from the operating point at trim 0: the trim DACs settle in a few ps, long
+    # before the first edge counted
+    operating_point(setup, pads_open(setup, codes, cal=1), "op_cal")
     ends = {}
 
     def ones(trim):
         run_codes = codes | {"trimd": signed(trim["d"]), "trime": signed(trim["e"])}
-        stop = 0.45e-9
-        body = "\n".join([
-            f".include {ROOT}/rx/rx_slice.sp", f".include {ROOT}/bench/sources.sp",
-            "Rinp inp 0 1meg", "Rinn inn 0 1meg", slice_line(), sources(setup, run_codes, cal=1, delay=delay),
-            f".tran 1p {stop:.3e} 0 {MAX_STEP}", ".control", "run",
-            f"wrdata trim.txt v({DATA_Q[0]},{DATA_Q[1]}) v({ERROR_Q[0]},{ERROR_Q[1]}) v({CLOCK[0]},{CLOCK[1]})", ".endc",
-        ])
-        ngspice(setup, "trim", body)
+        transient(setup, "trim", pads_open(setup, run_codes, cal=1, delay=delay), 0.45e-9,
+                  [f"wrdata trim.txt v({DATA_Q[0]},{DATA_Q[1]}) v({ERROR_Q[0]},{ERROR_Q[1]}) v({CLOCK[0]},{CLOCK[1]})"])
         wave = measure.read_wrdata(setup.folder / "trim.txt", ["d", "e", "clock"])
         edges = measure.crossings(wave["time"], wave["clock"])
         edges = edges[edges > 0.25e-9][:-1]
@@ -303,16 +313,11 @@ def lane(setup, codes, delay, prbs_bits):
     # flight about 22 UI and latency about 20 UI, so the last whole word is loaded well before the end
     stop = sent["t_first"] + (prbs_bits + 60) * UI
     rxd = " ".join(f"v(rxd{bit})" for bit in range(16))
-    body = "\n".join([
-        front(pattern), sources(setup, codes, delay=delay),
-        f".tran 1p {stop:.4e} 0 {MAX_STEP}",
-        ".control", "run",
+    transient(setup, "lane", "\n".join([front(pattern), sources(setup, codes, delay=delay)]), stop, [
         f"wrdata lane_analog.txt v(inp,inn) v({LATCH_IN[0]},{LATCH_IN[1]}) v({MASTER[0]},{MASTER[1]}) "
         f"v({CLOCK[0]},{CLOCK[1]}) i(vslice)",
         f"wrdata lane_digital.txt v(ck625) v(err) {rxd}",
-        ".endc",
     ])
-    ngspice(setup, "lane", body)
     analog = measure.read_wrdata(setup.folder / "lane_analog.txt", ["pad", "latch", "master", "clock", "supply"])
     digital = measure.read_wrdata(setup.folder / "lane_digital.txt", ["ck625", "err"] + [f"rxd{bit}" for bit in range(16)])
     return sent, analog, digital
@@ -374,7 +379,7 @@ def main(argv=None):
     gain = flip["track_gain"]
     codes = {"ctle": ctle_code(setup, flip["tap_fs_mv"]), "tap": 0, "thr": 0, "trimd": 0, "trime": 0}
 
-    operating_point(setup, codes)
+    operating_point(setup, quiet_front(setup, codes))
 
     # phase: put the latch's aperture centre on the pulse's peak
     t, response, t_peak, wave = pulse(setup, codes, 0.0)
@@ -398,7 +403,7 @@ def main(argv=None):
           f"trim_end_stops = {int(ends['d']) + int(ends['e'])}")
 
     # the whole slice with PRBS7
-    operating_point(setup, codes)
+    operating_point(setup, quiet_front(setup, codes))
     sent, analog, digital = lane(setup, codes, delay, args.bits)
     words = replay(setup, events(setup, digital))
     report(setup, sent, analog, words, gain, args.eye)
@@ -443,7 +448,7 @@ def report(setup, sent, analog, words, gain, eye):
           f"latency_ui = {max(latency):.2f}\nenergy_pj_per_bit = {power / 20e9 * 1e12:.4f}\n"
           f"power_mw = {power * 1e3:.3f}\npad_mean_preamble_mv = {pad_mean * 1e3:.2f}\n"
           f"flight_ps = {flight * 1e12:.1f}\nbits_simulated = {len(stream)}\nmargin_bits = {usable}\n"
-          f"shunt_mohm = {SHUNT / 1e6:g}")
+          f"op_shunt_mohm = {SHUNT / 1e6:g}")
     if eye:
         plot_eye(analog, edges, master_mv[:usable], bits[shift:shift + usable], eye, setup)
 

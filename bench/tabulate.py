@@ -7,7 +7,7 @@ from pathlib import Path
 FIGURES = {
     "lane": ["prbs7_errors", "prbs7_bits", "margin_mv", "latency_ui", "energy_pj_per_bit", "power_mw", "ctle_code",
              "tap_code", "thr_code", "trim_d_code", "trim_e_code", "offset_d_mv", "offset_e_mv", "h0_mv", "h1_mv",
-             "clock_delay_ps", "pad_mean_preamble_mv", "bits_simulated", "margin_bits", "shunt_mohm"],
+             "clock_delay_ps", "pad_mean_preamble_mv", "bits_simulated", "margin_bits", "op_shunt_mohm"],
     "backend": ["backend_errors", "backend_bits", "err_mismatches", "err_words", "captures", "setup_min_ps", "hold_min_ps"],
     "dfe_ff": ["tap_settle_ps", "clk_to_q_ps", "track_gain", "aperture_center_ps", "aperture_width_ps", "tap_fs_mv",
                "thr_fs_mv", "trim_pos_mv", "trim_neg_mv", "swing_thr_fs_mv", "q_swing_mv", "idd_ma"],

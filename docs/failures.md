@@ -123,10 +123,21 @@ point failed at every corner. The lane's decks set ngspice's rshunt, a resistor 
 (a simulator option, not a circuit element): 1 Gohm converged at tt only, 100 Mohm at four corners but
 not with the slow process at 0 C, and 10 Mohm at more, though with gmin stepping switched off it failed
 at ff and ss_rlow. A bisection showed the analog blocks and the divider converge without a shunt, and
-the deserialisers and the retimer do not. Fix: the lane keeps 10 Mohm (it droops a 0.3 fF TSPC node by
-about 90 mV over the longest hold, against the TSPC stages), searches one operating point per set of
-conditions with several continuation settings in turn, and starts every later run from it through
-.nodeset, which also cut each run's operating point from about a minute to seconds.
+the deserialisers and the retimer do not. Fix: the lane's operating-point runs keep 10 Mohm and search
+with several continuation settings in turn, once for each circuit and set of codes (see the next note
+for how the transients start from it).
+
+**The lane timed out in CI.** The first CI run on record stopped the lane with the wire load doubled at
+tt after 40 minutes (exit 2 after 4538 s). Cause: each transient deck searched its own operating point
+from the .nodeset of an earlier one; from there Newton failed, gmin stepping failed and source stepping
+took about three minutes a deck, where the transient itself took seconds (a 0.3 ns pulse deck at tt,
+0 C, R x0.85: 184 s with the search, 8.3 s started from the operating point with uic). ngspice's KLU
+solver cut the search to about a minute but failed it in this deck, and did not speed the transient.
+Fix: the operating point is searched once for each circuit and set of codes, with the pattern at rest,
+and every transient of that circuit starts from it (.ic on every node, uic) with no shunt, so dynamic
+nodes keep their charge as the kit's devices let them. A lane run at tt now takes 13 minutes on one
+core (`signoff sim signoff/anolat.toml lane --corner tt`, 176 bits simulated: 0 errors, margin 80.95 mV,
+against 78.2 mV from the earlier method with its 10 Mohm shunt in the transient).
 
 **DAC outputs float at a zero code.** With every unit dumped to vdd, a DAC's outputs and the
 flip-flop's steering nets behind them had no DC path. Fix: a one-fin bleed on each output, equal on
