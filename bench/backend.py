@@ -38,6 +38,7 @@ def tspc_flops(instance):
 
 
 def main(argv=None):
+    sys.stdout.reconfigure(line_buffering=True)  # a run stopped by its time-out still shows how far it got
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     args = parser.parse_args(argv)
@@ -53,12 +54,16 @@ def main(argv=None):
            ("error_demux_even", "xslice.qep", "xslice.qen", False)]
     nets = sorted({net for _, data, clock, _ in flops for net in (data, clock)})
     stop = sent["t_first"] + (bits + 40) * UI
-    circuit = "\n".join([
-        f".include {ROOT}/rx/rx_slice.sp", f".include {ROOT}/bench/sources.sp", f".include {pattern}",
-        "Xdrv inp inn 0 tx_driver", "Xpadr inp inn 0 pad_esd", lane.slice_line(), lane.sources(setup, codes),
-    ])
-    lane.operating_point(setup, circuit)
-    lane.transient(setup, "backend", circuit, stop, [
+    def circuit(rest):
+        """The driver straight on the pads; at rest (the operating point) its pattern stays at zero."""
+        return "\n".join([
+            f".include {ROOT}/rx/rx_slice.sp", f".include {ROOT}/bench/sources.sp",
+            f".include {lane.rest_pattern(setup) if rest else pattern}",
+            "Xdrv inp inn 0 tx_driver", "Xpadr inp inn 0 pad_esd", lane.slice_line(),
+            lane.sources(setup, codes),
+        ])
+    lane.front_point(setup, codes, lambda: circuit(True))
+    lane.transient(setup, "backend", circuit(False), stop, [
         "wrdata backend_cml.txt v(xslice.qdp,xslice.qdn) v(xslice.qep,xslice.qen) v(xslice.ck10p,xslice.ck10n)",
         "wrdata backend_tspc.txt " + " ".join(f"v({net})" for net in nets),
         f"wrdata lane_digital.txt v(ck625) v(err) {' '.join(f'v(rxd{bit})' for bit in range(16))}",

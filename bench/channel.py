@@ -135,6 +135,8 @@ def backplane_text(R, L, fit_err):
                "fitted loss %.2f / %.2f / %.2f / %.2f dB at 2.5 / 5 / 10 / 20 GHz"
                % (SKIN_DB, DIEL_DB, fit_err, *il))
     out.append("* ports: ap an (one end), bp bn (other end), gnd; ap->bp and an->bn, uncoupled")
+    out.append("* vp, vn: each side's DC voltage, the T line's state when a transient starts from .ic with uic "
+               "(ignored otherwise); the line carries no DC current behind AC coupling")
     out.append("")
     out.append(".subckt backplane_z a b")
     for k in range(len(R)):
@@ -155,17 +157,17 @@ def backplane_text(R, L, fit_err):
         out.append("R%d a y%d %s" % (k + 1, k + 1, v(Z0 ** 2 / R[k])))
         out.append("C%d y%d gnd %s" % (k + 1, k + 1, v(L[k] / Z0 ** 2)))
     out.append(".ends backplane_y")
-    out.append(".subckt backplane_side in out gnd")
+    out.append(".subckt backplane_side in out gnd params: vdc=0")
     out.append("Xz0 in s1 backplane_zhalf")
     for i in range(1, N_SECTIONS + 1):
         out.append("Xy%d s%d gnd backplane_y" % (i, i))
         nxt = "s%d" % (i + 1) if i < N_SECTIONS else "lossout"
         out.append("Xz%d s%d %s %s" % (i, i, nxt, "backplane_z" if i < N_SECTIONS else "backplane_zhalf"))
-    out.append("T1 lossout gnd out gnd z0=50 td=%gn rel=10" % (TD * 1e9))
+    out.append("T1 lossout gnd out gnd z0=50 td=%gn rel=10 ic={vdc},0,{vdc},0" % (TD * 1e9))
     out.append(".ends backplane_side")
-    out.append(".subckt backplane ap an bp bn gnd")
-    out.append("Xp ap bp gnd backplane_side")
-    out.append("Xn an bn gnd backplane_side")
+    out.append(".subckt backplane ap an bp bn gnd params: vp=0 vn=0")
+    out.append("Xp ap bp gnd backplane_side vdc={vp}")
+    out.append("Xn an bn gnd backplane_side vdc={vn}")
     out.append(".ends backplane")
     return "\n".join(out) + "\n"
 

@@ -61,7 +61,7 @@ def main(argv=None):
         setup.header.write_text(text)
     codes = {"ctle": 10, "tap": 8, "thr": 20, "trimd": 0, "trime": 0}
     every = devices()
-    volts = lane.operating_point(setup, lane.pads_open(setup, codes))
+    volts = lane.slice_point(setup, codes)
     volts["0"] = 0.0
     nets = sorted({net for _, _, *terminals, _, _ in every for net in terminals})
     if missing := [net for net in nets if net.lower() not in volts]:

@@ -26,13 +26,16 @@ MAX_STEP = "2p"
 # rshunt puts one there; it is a simulator option, not a circuit element, and only the operating-point
 # runs carry it. 10 Mohm leaks 70 nA a node at 0.7 V, far more than the kit's devices.
 SHUNT = 1e7
-# Even so, no one continuation method finds the whole slice's operating point at every corner and code,
-# so an operating point that fails is searched again with each of these in turn (a later option
-# overrides an earlier one).
+# Searched at 10 Mohm from nothing, the slice's operating point takes source stepping (20 s to a minute)
+# and at ff with some codes fails. From 10 kohm, where every dynamic node is held firmly, it converges in
+# seconds, so the search follows the shunt up to 10 Mohm, each step seeded with the last; between 50 and
+# 100 kohm a bistable node folds over, which that step passes by source stepping.
+SHUNTS = (1e4, 2e4, 5e4, 1e5, 1e6, SHUNT)
+# A step that fails is run again with gmin stepping off; if the whole continuation fails, the search
+# at 10 Mohm alone is tried with these in turn (a later option overrides an earlier one).
 CONTINUATIONS = ("", "gminsteps=0", "rshunt=1e8")
-# The search costs minutes (source stepping) where the transient itself costs seconds, so it is done once
-# for each circuit and set of codes, and the transients start from it (.ic of every node and uic) with no
-# shunt: a dynamic node then keeps its charge as the kit's devices let it.
+# The transients start from an operating point (.ic of every node, uic) with no shunt, so a dynamic
+# node keeps its charge as the kit's devices let it; the search is done once for each set of codes.
 
 # probes inside rx_slice
 LATCH_IN = ("xslice.dp", "xslice.dn")
@@ -64,7 +67,8 @@ class Setup:
         else:
             self.corner = corner
             self._hand_run(corner)
-        self.start = ""
+        self.start = {}
+        self.pads = (0.0, 0.0)
 
     def _hand_run(self, name):
         limits = tomllib.loads((ROOT / "signoff/anolat.limits.toml").read_text())
@@ -89,15 +93,15 @@ class Setup:
         self.environment = dict(os.environ) | {"SPICE_USERINIT_DIR": str(init)}
 
 
-def ngspice(setup, name, body, shunt=False):
+def ngspice(setup, name, body, shunt=None, continuations=CONTINUATIONS):
     """Run one deck in the run folder; any error in the log fails the lane.
 
-    With shunt, the deck searches an operating point, and is run again with the next continuation
+    With a shunt, the deck searches an operating point, and is run again with the next continuation
     setting while that fails."""
     deck = setup.folder / f"{name}.sp"
     log = setup.folder / f"{name}.log"
-    for options in CONTINUATIONS if shunt else (None,):
-        option = f".option rshunt={SHUNT:g} {options}".rstrip() if shunt else "* no shunt: this run starts from .ic"
+    for options in continuations if shunt else (None,):
+        option = f".option rshunt={shunt:g} {options}".rstrip() if shunt else "* no shunt"
         deck.write_text(f"* anolat lane: {name}\n.include {setup.header}\n.include {setup.netlist}\n"
                         f"{option}\n{body}\n.end\n")
         with open(log, "w") as out:
@@ -113,26 +117,67 @@ def ngspice(setup, name, body, shunt=False):
     return text
 
 
-def operating_point(setup, circuit, name="op"):
+def operating_point(setup, circuit, name, seed=None, shunt=SHUNT, continuations=CONTINUATIONS):
     """The operating point of a circuit (every line but the analysis), with the clock at rest and the
-    pattern at zero; the transients of the same circuit start from it.
+    pattern at zero. seed, node voltages by name, goes in as .nodeset.
 
-    Returns every node's voltage by lower-case name, and keeps them all as the .ic of later runs."""
-    text = ngspice(setup, name, "\n".join([circuit, ".control", "op", "print all", ".endc"]), shunt=True)
+    Returns every node's voltage by lower-case name, and keeps them as the .ic that the circuit's
+    transients start from, under the operating point's name."""
+    lines = [circuit]
+    if seed:
+        items = sorted(seed.items())
+        lines += [".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in items[k:k + 8])
+                  for k in range(0, len(items), 8)]
+    text = ngspice(setup, name, "\n".join(lines + [".control", "op", "print all", ".endc"]), shunt, continuations)
     volts = {name.lower(): float(value) for name, value in re.findall(r"(?m)^([\w.#]+) = ([-+0-9.eE]+)$", text)}
     nodes = [(node, value) for node, value in volts.items() if "#" not in node]
     if len([node for node, _ in nodes if node.startswith("xslice.")]) < 100:
         raise LaneError(f"the operating point printed {len(nodes)} nodes, too few for the slice")
-    setup.start = "\n".join(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in nodes[k:k + 8])
-                             for k in range(0, len(nodes), 8))
+    setup.start[name] = "\n".join(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in nodes[k:k + 8])
+                                   for k in range(0, len(nodes), 8))
     return volts
 
 
-def transient(setup, name, circuit, stop, control):
-    """A transient of the circuit from the last operating point found (uic), then the control lines."""
-    if not setup.start:
-        raise LaneError(f"{name}: no operating point to start from")
-    body = "\n".join([circuit, setup.start, f".tran 1p {stop:.4e} 0 {MAX_STEP} uic", ".control", "run", *control, ".endc"])
+def slice_point(setup, codes, cal=0):
+    """The operating point of the slice with its pads open, by continuation in the shunt (SHUNTS)."""
+    circuit = pads_open(setup, codes, cal=cal)
+    name = "op_cal" if cal else "op_open"
+    seed = None
+    try:
+        for shunt in SHUNTS:
+            volts = operating_point(setup, circuit, name, seed, shunt, CONTINUATIONS[:2])
+            seed = {node: value for node, value in volts.items() if "#" not in node}
+    except LaneError as error:
+        print(f"# {name}: the continuation in the shunt stopped ({error}); searching at {SHUNT:g} alone")
+        volts = operating_point(setup, circuit, name)
+    return volts
+
+
+def front_point(setup, codes, build):
+    """The operating point of a circuit with a driver (and a backplane) on the pads, from the slice's own.
+
+    The AC coupling and the line's shunt branches carry no DC current, so every node between the coupling
+    capacitors and the slice sits at its pad's voltage. Seeded with every node of the slice's operating
+    point and so, the whole is found in about a second, where a search from the slice's inner nodes alone
+    took a minute or more, and at ff failed. build() makes the circuit once the pads' voltages are known
+    (the T line's state for a start with uic)."""
+    seed = {node: value for node, value in slice_point(setup, codes).items() if "#" not in node}
+    setup.pads = (seed["inp"], seed["inn"])
+    circuit = build()
+    if re.search(r"(?m)^X\w+ tp tn ", circuit):
+        seed |= {"tp": seed["inp"], "tn": seed["inn"]}
+    return operating_point(setup, circuit, "op_front", seed)
+
+
+def transient(setup, name, circuit, stop, control, start="op_front"):
+    """A transient of the circuit from an operating point found before (uic), then the control lines.
+
+    The codes may differ from those of the operating point: a DAC settles within 0.1 ns
+    (docs/failures.md), long before anything is counted."""
+    if start not in setup.start:
+        raise LaneError(f"{name}: no operating point {start} to start from")
+    body = "\n".join([circuit, setup.start[start], f".tran 1p {stop:.4e} 0 {MAX_STEP} uic", ".control", "run",
+                      *control, ".endc"])
     return ngspice(setup, name, body)
 
 
@@ -165,7 +210,9 @@ def slice_line():
             f"{bus('trime', 6)} {bus('rxd', 16)} err ck625 vdd 0 rx_slice")
 
 
-def front(pattern):
+def front(setup, pattern):
+    """Driver, backplane with each side's DC voltage (for a start from .ic), pads and slice."""
+    vp, vn = setup.pads
     return "\n".join([
         f".include {ROOT}/rx/rx_slice.sp",
         f".include {ROOT}/bench/backplane.sp",
@@ -173,7 +220,7 @@ def front(pattern):
         f".include {pattern}",
         "Xdrv tp tn 0 tx_driver",
         "Xpadt tp tn 0 pad_esd",
-        "Xline tp tn inp inn 0 backplane",
+        f"Xline tp tn inp inn 0 backplane vp={vp:.6g} vn={vn:.6g}",
         "Xpadr inp inn 0 pad_esd",
         slice_line(),
     ])
@@ -188,9 +235,14 @@ def pads_open(setup, codes, cal=0, delay=0.0):
 def quiet_front(setup, codes):
     """Driver, backplane and slice with the pattern at rest: the operating point of every pattern deck,
     each of whose patterns is zero until after 4 UI."""
+    return "\n".join([front(setup, rest_pattern(setup)), sources(setup, codes)])
+
+
+def rest_pattern(setup):
+    """A driver pattern that stays at zero."""
     pattern = setup.folder / "rest_pattern.sp"
     pattern.write_text(".subckt tx_pattern sym gnd\nVsym sym gnd 0\n.ends tx_pattern\n")
-    return "\n".join([front(pattern), sources(setup, codes)])
+    return pattern
 
 
 def signed(code):
@@ -226,7 +278,7 @@ def ctle_code(setup, tap_fs_mv):
         lines += [f"ac lin {count} {step:g} {count * step:g}", "let re = real(v(dp)-v(dn))", "let im = imag(v(dp)-v(dn))",
                   f"wrdata ac{code}.txt re im"]
     lines += [".endc"]
-    ngspice(setup, "ctle_ac", "\n".join(lines), shunt=True)
+    ngspice(setup, "ctle_ac", "\n".join(lines), shunt=SHUNT)
     best = None
     for code in range(16):
         wave = measure.read_wrdata(setup.folder / f"ac{code}.txt", ["re", "im"])
@@ -257,7 +309,7 @@ def pulse(setup, codes, delay):
     levels = [0] * 4 + [1] + [0] * 40
     points = stimulus.pwl_points(levels, UI)
     pattern.write_text(".subckt tx_pattern sym gnd\nVsym sym gnd pwl(\n" + stimulus.pwl_text(points) + "\n+ )\n.ends tx_pattern\n")
-    transient(setup, "pulse", "\n".join([front(pattern), sources(setup, codes, delay=delay)]), 1.8e-9,
+    transient(setup, "pulse", "\n".join([front(setup, pattern), sources(setup, codes, delay=delay)]), 1.8e-9,
               [f"wrdata pulse.txt v({LATCH_IN[0]},{LATCH_IN[1]}) v({CLOCK[0]},{CLOCK[1]})"])
     wave = measure.read_wrdata(setup.folder / "pulse.txt", ["latch", "clock"])
     t, v = wave["time"], wave["latch"]
@@ -274,15 +326,15 @@ def trim_search(setup, codes, delay):
     trim code moves toward the side where the latch decides half ones. Returns signed codes and
     whether each hit an end stop."""
     low, high = {"d": -31, "e": -31}, {"d": 31, "e": 31}
-    # every step starts from the operating point at trim 0: the trim DACs settle in a few ps, long
-    # before the first edge counted
-    operating_point(setup, pads_open(setup, codes, cal=1), "op_cal")
+    # every step starts from the operating point at cal = 1 and trim 0
+    slice_point(setup, codes, cal=1)
     ends = {}
 
     def ones(trim):
         run_codes = codes | {"trimd": signed(trim["d"]), "trime": signed(trim["e"])}
         transient(setup, "trim", pads_open(setup, run_codes, cal=1, delay=delay), 0.45e-9,
-                  [f"wrdata trim.txt v({DATA_Q[0]},{DATA_Q[1]}) v({ERROR_Q[0]},{ERROR_Q[1]}) v({CLOCK[0]},{CLOCK[1]})"])
+                  [f"wrdata trim.txt v({DATA_Q[0]},{DATA_Q[1]}) v({ERROR_Q[0]},{ERROR_Q[1]}) v({CLOCK[0]},{CLOCK[1]})"],
+                  start="op_cal")
         wave = measure.read_wrdata(setup.folder / "trim.txt", ["d", "e", "clock"])
         edges = measure.crossings(wave["time"], wave["clock"])
         edges = edges[edges > 0.25e-9][:-1]
@@ -313,7 +365,7 @@ def lane(setup, codes, delay, prbs_bits):
     # flight about 22 UI and latency about 20 UI, so the last whole word is loaded well before the end
     stop = sent["t_first"] + (prbs_bits + 60) * UI
     rxd = " ".join(f"v(rxd{bit})" for bit in range(16))
-    transient(setup, "lane", "\n".join([front(pattern), sources(setup, codes, delay=delay)]), stop, [
+    transient(setup, "lane", "\n".join([front(setup, pattern), sources(setup, codes, delay=delay)]), stop, [
         f"wrdata lane_analog.txt v(inp,inn) v({LATCH_IN[0]},{LATCH_IN[1]}) v({MASTER[0]},{MASTER[1]}) "
         f"v({CLOCK[0]},{CLOCK[1]}) i(vslice)",
         f"wrdata lane_digital.txt v(ck625) v(err) {rxd}",
@@ -367,6 +419,7 @@ def replay(setup, path):
 
 
 def main(argv=None):
+    sys.stdout.reconfigure(line_buffering=True)  # a run stopped by its time-out still shows how far it got
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", help="corner for a hand run (signoff sets its own)")
     parser.add_argument("--bits", type=int, default=160, help="PRBS7 bits sent: five words")
@@ -379,7 +432,7 @@ def main(argv=None):
     gain = flip["track_gain"]
     codes = {"ctle": ctle_code(setup, flip["tap_fs_mv"]), "tap": 0, "thr": 0, "trimd": 0, "trime": 0}
 
-    operating_point(setup, quiet_front(setup, codes))
+    front_point(setup, codes, lambda: quiet_front(setup, codes))
 
     # phase: put the latch's aperture centre on the pulse's peak
     t, response, t_peak, wave = pulse(setup, codes, 0.0)
@@ -403,7 +456,7 @@ def main(argv=None):
           f"trim_end_stops = {int(ends['d']) + int(ends['e'])}")
 
     # the whole slice with PRBS7
-    operating_point(setup, quiet_front(setup, codes))
+    front_point(setup, codes, lambda: quiet_front(setup, codes))
     sent, analog, digital = lane(setup, codes, delay, args.bits)
     words = replay(setup, events(setup, digital))
     report(setup, sent, analog, words, gain, args.eye)

@@ -133,11 +133,36 @@ from the .nodeset of an earlier one; from there Newton failed, gmin stepping fai
 took about three minutes a deck, where the transient itself took seconds (a 0.3 ns pulse deck at tt,
 0 C, R x0.85: 184 s with the search, 8.3 s started from the operating point with uic). ngspice's KLU
 solver cut the search to about a minute but failed it in this deck, and did not speed the transient.
-Fix: the operating point is searched once for each circuit and set of codes, with the pattern at rest,
-and every transient of that circuit starts from it (.ic on every node, uic) with no shunt, so dynamic
-nodes keep their charge as the kit's devices let them. A lane run at tt now takes 13 minutes on one
-core (`signoff sim signoff/anolat.toml lane --corner tt`, 176 bits simulated: 0 errors, margin 80.95 mV,
-against 78.2 mV from the earlier method with its 10 Mohm shunt in the transient).
+Fix: the transients start from an operating point found before (.ic on every node, uic), with no shunt,
+so dynamic nodes keep their charge as the kit's devices let them. A lane run at tt now takes 13 minutes
+on one core (`signoff sim signoff/anolat.toml lane --corner tt`, 176 bits simulated: 0 errors, margin
+80.95 mV, against 78.2 mV from the earlier method with its 10 Mohm shunt in the transient).
+
+**No operating point with the backplane at ff.** Searched with the driver and the backplane on the pads,
+the operating point failed at ff with every continuation setting (CI, second run: the lane at ff exited
+with "Transient op failed"); with the pads open and every code at zero (the back-end bench) it failed
+at ff too, and ngspice's last resort, a transient of 10 us in 100 ns steps, ran on for minutes. Seeded
+from a slice's operating point the search went no faster when the seed was a transient's state or the
+point at other codes (the cal = 1 point from the cal = 0 one took 530 s at ff). A settling transient
+from zero in place of the operating point was tried and dropped: after 1 ns the bias's error amplifier,
+whose 1 pF pole sits at a high-impedance node, still held vbn at 0.45-0.48 V against 0.333 V at DC.
+Cause: at 10 Mohm the dynamic nodes barely load the matrix, and a search from zero wanders. Fix: the
+search follows the shunt from 10 kohm, where it converges in 3-6 s, through 20 k, 50 k, 100 k and 1 M
+to 10 Mohm, each step seeded with the last (about 45 s in all at tt and at ff with every code at zero;
+the 100 kohm step passes a bistable node's fold by source stepping). At tt, CTLE code 7, its analog
+nodes (bias, TIA, CTLE, DACs, pads) match the plain search's within 3 uV; the odd half's latches and
+deserialiser rest in the other of their states, both DC solutions with the clock still. The circuit with driver and backplane is then solved from every node of the
+slice's point, with both ends of the line at their pad's voltage, since the coupling capacitors and the
+line's shunt branches carry no DC current: 0.8 s at ff. Starting from .ic with uic, a T line takes its
+own initial state, zero unless given, which held a pad at half its voltage for the line's 1 ns; the
+backplane now takes each side's DC voltage for it (Xline's vp and vn).
+
+**Trim search on the new start.** The trim search at tt now ends at codes -4 and -13 where it ended at
+-10 to -12 and -11 with the shunt in every transient. Runs of 1.2 ns at both trims -16, -12, -8 and -4,
+started from the slice's operating point at cal = 0 and again at cal = 1, and runs at -12 and -4 from
+their own operating points, decide alike in 0.25-0.45 ns (the search's window) and in 0.6-1.2 ns, so
+the search's short runs, which start from the point at cal = 1 and trim 0, are settled; the earlier
+codes carried the shunt's leakage.
 
 **DAC outputs float at a zero code.** With every unit dumped to vdd, a DAC's outputs and the
 flip-flop's steering nets behind them had no DC path. Fix: a one-fin bleed on each output, equal on

@@ -352,20 +352,20 @@ Headroom at ss, 0.665 V, 105 C, R x1.15: tap 8, threshold 20, CTLE 10, clock sou
 | xdmx_d | Ne3dn | nmos_lvt | 32 | 0.082 | 0.383 | on below 0.1 V: a switch in triode, or a stack short of headroom |
 | xdmx_d | Ne3hp | nmos_lvt | 32 | 0.302 | 0.001 |  |
 | xdmx_d | Ne3hn | nmos_lvt | 32 | 0.001 | 0.302 | on below 0.1 V: a switch in triode, or a stack short of headroom |
-| xdmx_d | No1tl | nmos_lvt | 36 | 0.219 | 0.328 | tail, 0.219 V to ground |
-| xdmx_d | No1tk | nmos_lvt | 28 | 0.296 | 0.140 |  |
-| xdmx_d | No1hd | nmos_lvt | 28 | 0.061 | 0.445 | on below 0.1 V: a switch in triode, or a stack short of headroom |
-| xdmx_d | No1dp | nmos_lvt | 32 | 0.160 | 0.047 |  |
-| xdmx_d | No1dn | nmos_lvt | 32 | 0.144 | 0.142 |  |
-| xdmx_d | No1hp | nmos_lvt | 32 | 0.075 | 0.379 | on below 0.1 V: a switch in triode, or a stack short of headroom |
-| xdmx_d | No1hn | nmos_lvt | 32 | 0.379 | 0.075 |  |
-| xdmx_d | No2tl | nmos_lvt | 36 | 0.225 | 0.328 | tail, 0.225 V to ground |
-| xdmx_d | No2tk | nmos_lvt | 28 | 0.061 | 0.439 | on below 0.1 V: a switch in triode, or a stack short of headroom |
-| xdmx_d | No2hd | nmos_lvt | 28 | 0.137 | 0.134 |  |
-| xdmx_d | No2dp | nmos_lvt | 32 | 0.078 | 0.374 | on below 0.1 V: a switch in triode, or a stack short of headroom |
-| xdmx_d | No2dn | nmos_lvt | 32 | 0.378 | 0.070 |  |
-| xdmx_d | No2hp | nmos_lvt | 32 | 0.001 | 0.302 | on below 0.1 V: a switch in triode, or a stack short of headroom |
-| xdmx_d | No2hn | nmos_lvt | 32 | 0.302 | 0.001 |  |
+| xdmx_d | No1tl | nmos_lvt | 36 | 0.182 | 0.328 | tail, 0.182 V to ground |
+| xdmx_d | No1tk | nmos_lvt | 28 | 0.286 | 0.177 |  |
+| xdmx_d | No1hd | nmos_lvt | 28 | 0.049 | 0.482 | on below 0.1 V: a switch in triode, or a stack short of headroom |
+| xdmx_d | No1dp | nmos_lvt | 32 | 0.051 | -0.065 |  |
+| xdmx_d | No1dn | nmos_lvt | 32 | 0.039 | 0.190 |  |
+| xdmx_d | No1hp | nmos_lvt | 32 | 0.287 | 0.276 |  |
+| xdmx_d | No1hn | nmos_lvt | 32 | 0.276 | 0.287 |  |
+| xdmx_d | No2tl | nmos_lvt | 36 | 0.184 | 0.328 | tail, 0.184 V to ground |
+| xdmx_d | No2tk | nmos_lvt | 28 | 0.048 | 0.481 | on below 0.1 V: a switch in triode, or a stack short of headroom |
+| xdmx_d | No2hd | nmos_lvt | 28 | 0.190 | 0.176 |  |
+| xdmx_d | No2dp | nmos_lvt | 32 | 0.290 | 0.275 |  |
+| xdmx_d | No2dn | nmos_lvt | 32 | 0.284 | 0.287 |  |
+| xdmx_d | No2hp | nmos_lvt | 32 | 0.148 | 0.141 |  |
+| xdmx_d | No2hn | nmos_lvt | 32 | 0.141 | 0.148 |  |
 | xdmx_e | Ne1tl | nmos_lvt | 36 | 0.223 | 0.328 | tail, 0.223 V to ground |
 | xdmx_e | Ne1tk | nmos_lvt | 28 | 0.058 | 0.441 | on below 0.1 V: a switch in triode, or a stack short of headroom |
 | xdmx_e | Ne1hd | nmos_lvt | 28 | 0.137 | 0.136 |  |
@@ -414,19 +414,19 @@ Headroom at ss, 0.665 V, 105 C, R x1.15: tap 8, threshold 20, CTLE 10, clock sou
 | xc2c_ev | Nny1 | nmos_lvt | 2 | 0.664 | 0.004 |  |
 | xc2c_ev | Npo | pmos_lvt | 6 | 0.665 | 0.001 |  |
 | xc2c_ev | Nno | nmos_lvt | 6 | 0.000 | 0.664 | on below 0.1 V: a switch in triode, or a stack short of headroom |
-| xc2c_od | Ntl | nmos_lvt | 30 | 0.221 | 0.328 | tail, 0.221 V to ground |
-| xc2c_od | Nip | nmos_lvt | 24 | 0.055 | 0.443 | on below 0.1 V: a switch in triode, or a stack short of headroom |
-| xc2c_od | Nin | nmos_lvt | 24 | 0.311 | 0.142 |  |
-| xc2c_od | Npa | pmos_lvt | 20 | 0.389 | 0.389 |  |
-| xc2c_od | Npb | pmos_lvt | 20 | 0.133 | 0.133 |  |
-| xc2c_od | Npup | pmos_lvt | 20 | 0.003 | 0.389 | on below 0.1 V: a switch in triode, or a stack short of headroom |
-| xc2c_od | Npdn | pmos_lvt | 20 | 0.481 | 0.133 |  |
-| xc2c_od | Nnbd | nmos_lvt | 12 | 0.184 | 0.184 |  |
-| xc2c_od | Nndn | nmos_lvt | 12 | 0.662 | 0.184 |  |
-| xc2c_od | Npy1 | pmos_lvt | 2 | 0.665 | 0.003 |  |
-| xc2c_od | Nny1 | nmos_lvt | 2 | 0.000 | 0.662 | on below 0.1 V: a switch in triode, or a stack short of headroom |
-| xc2c_od | Npo | pmos_lvt | 6 | 0.000 | 0.665 | on below 0.1 V: a switch in triode, or a stack short of headroom |
-| xc2c_od | Nno | nmos_lvt | 6 | 0.665 | 0.000 |  |
+| xc2c_od | Ntl | nmos_lvt | 30 | 0.222 | 0.328 | tail, 0.222 V to ground |
+| xc2c_od | Nip | nmos_lvt | 24 | 0.117 | 0.293 |  |
+| xc2c_od | Nin | nmos_lvt | 24 | 0.132 | 0.299 |  |
+| xc2c_od | Npa | pmos_lvt | 20 | 0.325 | 0.325 |  |
+| xc2c_od | Npb | pmos_lvt | 20 | 0.311 | 0.311 |  |
+| xc2c_od | Npup | pmos_lvt | 20 | 0.168 | 0.325 |  |
+| xc2c_od | Npdn | pmos_lvt | 20 | 0.322 | 0.311 |  |
+| xc2c_od | Nnbd | nmos_lvt | 12 | 0.343 | 0.343 |  |
+| xc2c_od | Nndn | nmos_lvt | 12 | 0.497 | 0.343 |  |
+| xc2c_od | Npy1 | pmos_lvt | 2 | 0.660 | 0.168 |  |
+| xc2c_od | Nny1 | nmos_lvt | 2 | 0.005 | 0.497 | on below 0.1 V: a switch in triode, or a stack short of headroom |
+| xc2c_od | Npo | pmos_lvt | 6 | 0.000 | 0.660 | on below 0.1 V: a switch in triode, or a stack short of headroom |
+| xc2c_od | Nno | nmos_lvt | 6 | 0.665 | 0.005 |  |
 | xc2c_ck | Ntl | nmos_lvt | 30 | 0.222 | 0.328 | tail, 0.222 V to ground |
 | xc2c_ck | Nip | nmos_lvt | 24 | 0.057 | 0.442 | on below 0.1 V: a switch in triode, or a stack short of headroom |
 | xc2c_ck | Nin | nmos_lvt | 24 | 0.317 | 0.137 |  |
@@ -558,15 +558,15 @@ Headroom at ss, 0.665 V, 0 C, R x0.85: tap 8, threshold 20, CTLE 10, clock sourc
 | xdfe_e | Ntps | nmos_lvt | 32 | 0.046 | 0.415 | on below 0.1 V: a switch in triode, or a stack short of headroom |
 | xdfe_e | Ntpd | nmos_lvt | 32 | 0.415 | 0.113 |  |
 | xdfe_e | Ntmp | nmos_lvt | 24 | 0.097 | 0.020 |  |
-| xdfe_e | Ntmn | nmos_lvt | 24 | 0.009 | 0.278 | on below 0.1 V: a switch in triode, or a stack short of headroom |
-| xdfe_e | Ntms | nmos_lvt | 32 | 0.005 | 0.285 | on below 0.1 V: a switch in triode, or a stack short of headroom |
+| xdfe_e | Ntmn | nmos_lvt | 24 | 0.009 | 0.277 | on below 0.1 V: a switch in triode, or a stack short of headroom |
+| xdfe_e | Ntms | nmos_lvt | 32 | 0.005 | 0.284 | on below 0.1 V: a switch in triode, or a stack short of headroom |
 | xdfe_e | Ntmd | nmos_lvt | 32 | 0.285 | -0.017 |  |
 | xdfe_e | Nhps | nmos_lvt | 24 | 0.206 | 0.477 |  |
 | xdfe_e | Nhpd | nmos_lvt | 24 | 0.478 | 0.176 |  |
 | xdfe_e | Nhns | nmos_lvt | 24 | 0.039 | 0.222 | on below 0.1 V: a switch in triode, or a stack short of headroom |
 | xdfe_e | Nhnd | nmos_lvt | 24 | 0.222 | -0.080 |  |
 | xdfe_e | Nmps | nmos_lvt | 8 | 0.015 | 0.286 | on below 0.1 V: a switch in triode, or a stack short of headroom |
-| xdfe_e | Nmpd | nmos_lvt | 8 | 0.287 | -0.015 |  |
+| xdfe_e | Nmpd | nmos_lvt | 8 | 0.286 | -0.015 |  |
 | xdfe_e | Nmns | nmos_lvt | 8 | 0.064 | 0.246 | on below 0.1 V: a switch in triode, or a stack short of headroom |
 | xdfe_e | Nmnd | nmos_lvt | 8 | 0.247 | -0.055 |  |
 | xdfe_e | Nsip | nmos_lvt | 32 | 0.139 | 0.114 |  |
@@ -760,10 +760,10 @@ Headroom at ss, 0.665 V, 0 C, R x0.85: tap 8, threshold 20, CTLE 10, clock sourc
 | xdac_trime | Nsd3 | nmos_lvt | 4*unit | 0.385 | 0.383 |  |
 | xdac_trime | Nso4 | nmos_lvt | 8*unit | 0.125 | -0.253 |  |
 | xdac_trime | Nsd4 | nmos_lvt | 8*unit | 0.412 | 0.410 |  |
-| xdac_trime | Nsp | nmos_lvt | 16*unit | 0.001 | 0.286 | on below 0.1 V: a switch in triode, or a stack short of headroom |
+| xdac_trime | Nsp | nmos_lvt | 16*unit | 0.001 | 0.285 | on below 0.1 V: a switch in triode, or a stack short of headroom |
 | xdac_trime | Nsn | nmos_lvt | 16*unit | 0.041 | -0.378 |  |
 | xdac_trime | Nbpl | nmos_lvt | 1 | 0.037 | 0.372 | lower half of a stacked mirror |
-| xdac_trime | Nbpu | nmos_lvt | 1 | 0.341 | 0.334 | stacked tail, 0.378 V to ground |
+| xdac_trime | Nbpu | nmos_lvt | 1 | 0.341 | 0.334 | stacked tail, 0.379 V to ground |
 | xdac_trime | Nbnl | nmos_lvt | 1 | 0.056 | 0.372 | lower half of a stacked mirror |
 | xdac_trime | Nbnu | nmos_lvt | 1 | 0.363 | 0.316 | stacked tail, 0.418 V to ground |
 | xclkbuf | Ncm | nmos_lvt | 10 | 0.515 | 0.372 | tail, 0.515 V to ground |
@@ -845,7 +845,7 @@ Headroom at ss, 0.665 V, 0 C, R x0.85: tap 8, threshold 20, CTLE 10, clock sourc
 | xdmx_e | Ne3hp | nmos_lvt | 32 | 0.000 | 0.301 | on below 0.1 V: a switch in triode, or a stack short of headroom |
 | xdmx_e | Ne3hn | nmos_lvt | 32 | 0.301 | 0.000 |  |
 | xdmx_e | No1tl | nmos_lvt | 36 | 0.191 | 0.372 | tail, 0.191 V to ground |
-| xdmx_e | No1tk | nmos_lvt | 28 | 0.165 | 0.169 |  |
+| xdmx_e | No1tk | nmos_lvt | 28 | 0.165 | 0.170 |  |
 | xdmx_e | No1hd | nmos_lvt | 28 | 0.065 | 0.474 | on below 0.1 V: a switch in triode, or a stack short of headroom |
 | xdmx_e | No1dp | nmos_lvt | 32 | 0.000 | 0.307 | on below 0.1 V: a switch in triode, or a stack short of headroom |
 | xdmx_e | No1dn | nmos_lvt | 32 | 0.309 | 0.063 |  |
