@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit existed (R1 to R10), and a second reading of the plan and the
 specification found two more cases (S1, S2). Each row gives the failing case, how severe it is, what
-was done, and the test or run that covers it now. Figures name their run; "open" means the row is not
+was done, and the test or run that covers it now. Figures over the corners are from the whole
+``signoff run`` of CI on commit 286506d, tabulated in ``runs/signoff.md``; "open" means the row is not
 yet met and stands in ``signoff/pending`` or in the notes below.
 
 .. list-table::
@@ -21,7 +22,7 @@ yet met and stands in ``signoff/pending`` or in the notes below.
      - Tap, threshold and trim currents are steered by the clock: into the summing nodes while the
        master tracks, to vdd while it regenerates.
      - ``dfe_ff`` (both instances, full-scale threshold, +-trim), ``backend`` (err pairs with word bit
-       12). Open: at full threshold plus full tap the regenerated swing is 88-215 mV over the corners
+       12). Open: at full threshold plus full tap the regenerated swing is 80-196 mV over the corners
        against 250 mV, and the summing nodes fall into the input pair's triode region.
    * - R2
      - A fixed bias current lets I*R, swing, boost and h0 move +-15 % with R over the corners.
@@ -42,20 +43,20 @@ yet met and stands in ``signoff/pending`` or in the notes below.
      - A trim span designed at its locked minimum fails at ff and 0 C.
      - medium
      - Trim units sized for +-48 mV at tt.
-     - ``dfe_ff``: +46.7/-46.7 to +49.7/-49.6 mV over the corners. The locked row waits for the
+     - ``dfe_ff``: +48.2/-48.4 to +56.8/-56.9 mV over the corners. The locked row waits for the
        ``offset`` bench (pending).
    * - R5
      - Calibration meant different things in silicon, the model and the lane.
      - high
      - The lane measures both latches' offsets on the ``rx_slice`` netlist itself with ``cal = 1``,
        by a successive-approximation search of each trim code on the latch's decisions.
-     - ``lane`` prints the trim codes and offsets (tt: -12 and -11 codes, -18.8 and -17.2 mV). The
+     - ``lane`` prints the trim codes and offsets (tt: -4 and -13 codes, -7.2 and -23.3 mV). The
        model and the sequencer's CTLE-then-cal order are not built yet (pending).
    * - R6
      - Fixed tap and threshold ranges let the LMS settle at a wrong point.
      - medium
-     - Not yet: the threshold DAC reaches 196-242 mV against h0 up to about 220 mV at the chosen
-       codes, short of 1.25 x h0.
+     - Not yet: the threshold DAC reaches 195-241 mV against h0 up to 212 mV at the chosen codes,
+       short of 1.25 x h0.
      - ``dfe_ff`` prints the full scales; ``training_timeouts`` waits for the logic (pending).
    * - R7
      - Nothing set launch and capture edges below 20 GHz.
@@ -63,26 +64,30 @@ yet met and stands in ``signoff/pending`` or in the notes below.
      - ``rx_div2`` toggles on the samplers' opposite edge; each TSPC stage captures on the edge
        opposite its launch; ``ck625`` toggles on the falling edge of ``ck1g25``; the error retimer
        pairs with the even deserialiser's q6.
-     - ``backend`` at every corner: set-up and hold over 67 captures (tt: 32.7 and 14.6 ps at
-       least), err against word bit 12 on every word (tt: 5 of 5).
+     - ``backend`` at every corner: set-up and hold over 67 captures (at least 27.1 and 13.4 ps
+       over the corners), err against word bit 12 on every word (3 of 3 at each corner).
    * - R8
      - The model's phase ignored the aperture, and the lane's margin was partly the model's.
      - high
      - ``dfe_ff`` measures the aperture and the tracking gain; the lane's margin is the data master's
        differential at each sampling edge over that gain.
-     - ``lane``: margin 78.5 mV at tt over 197 bits. The model half waits for the model (pending).
+     - ``lane``: margin 84.5 mV at tt over 157 bits, 47.4-88.8 mV over the corners and doubled wire
+       loads. The model half waits for the model (pending).
    * - R9
      - The AC coupling stored the first bit at the operating point.
      - high
      - The driver sits at zero through the operating point and 4 UI, then sends a 0011 preamble.
-     - ``lane`` prints the pad's mean differential over the preamble (tt: -18 mV).
+     - ``lane`` prints the pad's mean differential over the preamble (-16.3 to -18.6 mV over the
+       corners).
    * - R10
      - CI had no time budget.
      - medium
      - Front-end pulses for the code choice from AC and an inverse FFT; one trim search of eight
-       short runs; the lane at five words after its preamble.
-     - Measured at tt on this machine: flip-flop run 75 s, AC code sweep 5 s, pulse 52 s, trim
-       search 160 s, lane transient 10 min.
+       short runs; the lane at five words after its preamble. Each operating point is searched once
+       and the transients start from it (uic), where each deck had searched its own.
+     - The lane at tt in CI (eight runs at once on eight cores): flip-flop run 84 s, AC code sweep
+       8 s, three operating points about a minute each, pulse 80 s, trim search 3 min, lane
+       transient 9 min; 19 min in all. The whole CI took 34 min against its 30-minute aim.
    * - S1
      - A clock-gated tap cannot start to move the threshold before the master stops regenerating,
        25 ps after the sampling edge; a bench that times from the tracking edge would hide a late tap.
@@ -91,7 +96,7 @@ yet met and stands in ``signoff/pending`` or in the notes below.
        simulated and dropped: it settled 1 ps sooner but cut the master's swing at full tap from 91
        to 2 mV at tt and made a bit error. The gated tap was kept, because the decision depends only
        on the last 5-7 ps before the next edge (aperture centre -4 to -6 ps).
-     - ``dfe_ff``: ``tap_settle_ps`` 13.3-17.7 over the corners, defined as clock-to-q plus the lead
+     - ``dfe_ff``: ``tap_settle_ps`` 14.1-17.4 over the corners, defined as clock-to-q plus the lead
        fb needs before the next decision. A direct trace of the tap's share of the master against
        time is not printed yet (pending).
    * - S2
@@ -99,5 +104,5 @@ yet met and stands in ``signoff/pending`` or in the notes below.
        more tail current and higher thresholds.
      - high
      - The headroom table is also made there, and the lane runs there as a project row.
-     - ``docs/headroom.md`` (second table); row ``lane_cold_errors`` (``lane`` at ss, 0 C,
-       R x0.85).
+     - ``docs/headroom.md`` (second table: tails at least 0.113 V, against 0.146 V at ss); row
+       ``lane_cold_errors`` (``lane`` at ss, 0 C, R x0.85): 0 errors in 128 bits, margin 67.8 mV.

@@ -28,23 +28,27 @@ for layout. A short transient proves no low error rate; the bit counts are those
 | figure | value | limit | run |
 |---|---|---|---|
 | PRBS7 errors at the word output | 0 of 128 bits | 0, at least 127 bits | `make lane` (tt, 176 bits sent after 4 UI of rest: 16 preamble, 160 PRBS7) |
-| sampling margin at the latch input | 78.2 mV (157 bits) | at least 25 mV | same run |
+| sampling margin at the latch input | 84.5 mV (157 bits) | at least 25 mV | same run |
 | latency, last bit at the pad to the word register | 19.3 UI | at most 96 UI | same run |
-| energy, whole slice with clocks, bias and DACs | 0.507 pJ/bit (10.1 mW) | at most 1.4 pJ/bit | same run |
-| pad return loss, 0.1-5 GHz / 5-10 GHz | -18.3 / -12.5 dB | -10 / -8 dB | `signoff sim signoff/anolat.toml pad --corner tt` (AC) |
-| CTLE boost at 10 GHz, code 15 | 15.8 dB | at least 11 dB | `signoff sim signoff/anolat.toml ctle --corner tt` (AC) |
-| DFE threshold shift, 90 % from the launching edge | 16.2 ps | at most 35 ps | `signoff sim signoff/anolat.toml dfe_ff --corner tt` (21 bits) |
-| backplane loss at 10 GHz; pulse against inverse FFT | 16.00 dB; 0.004 % | 15.75-16.25 dB; 5 % | `python3 bench/channel.py` |
-| capture set-up / hold below 20 GHz, least of 67 | 32.7 / 14.6 ps | 10 ps each (project row) | `signoff sim signoff/anolat.toml backend --corner tt` (96 bits) |
+| energy, whole slice with clocks, bias and DACs | 0.504 pJ/bit (10.1 mW) | at most 1.4 pJ/bit | same run |
+| pad return loss, 0.1-5 GHz / 5-10 GHz | -18.3 / -12.5 dB | -10 / -8 dB | `signoff run` in CI, tt (AC) |
+| CTLE boost at 10 GHz, code 15 | 15.8 dB | at least 11 dB | `signoff run` in CI, tt (AC) |
+| DFE threshold shift, 90 % from the launching edge | 15.4 ps | at most 35 ps | `signoff run` in CI, tt (`dfe_ff`, 21 bits) |
+| backplane loss at 10 GHz; pulse against inverse FFT | 16.00 dB; 0.004 % | 15.75-16.25 dB; 5 % | `signoff run` in CI (`channel`) |
+| capture set-up / hold below 20 GHz, least of 67 | 33.1 / 15.0 ps | 10 ps each (project row) | `signoff run` in CI, tt (`backend`, 96 bits) |
 
-The lane at the other corners, and with every wire load doubled, is in `runs/signoff.md`, tabulated
-from the last whole `signoff run` by `bench/tabulate.py`. The codes the lane used at tt were CTLE 7,
-tap 13, threshold 29, trims -10 and -11 (offsets -17.9 and -19.7 mV measured on the slice with
-`cal = 1`), from a first-cut calculation on block runs; the model and the logic's loops that will
-choose them are not built yet.
+Over the locked corners (tt, ss, ss_rlow, ff), with every wire load doubled, and at ss with 0 °C and
+R x0.85, the lane made no error in 128 bits at each, with a margin of 47.4 to 88.8 mV, a latency of
+18.7 to 20.7 UI and 0.40 to 0.66 pJ/bit; the back end met set-up and hold by at least 27.1 and 13.4 ps.
+These are from the whole `signoff run` of CI on commit 286506d (176 bits simulated a lane run),
+tabulated in `runs/signoff.md` by `bench/tabulate.py`. That run's verdict was FAIL for one reason only:
+a pending row (the stretch row `eye_width`, which waits for the model) under which nothing failed; the
+row has gone since. The codes the lane used at tt were CTLE 7, tap 12, threshold 28, trims -4 and -13
+(offsets -7.2 and -23.3 mV measured on the slice with `cal = 1`), from a first-cut calculation on
+block runs; the model and the logic's loops that will choose them are not built yet.
 
 ![Backplane loss](docs/channel_loss.png)
-![Eye at the latch input and the margin of each bit at tt](docs/eye_tt.png)
+![Eye at the latch input and the margin of each bit: make lane at tt, 176 bits simulated, 157 scored](docs/eye_tt.png)
 
 What is not met yet, and every part of the specification not built yet, is listed in `signoff/pending`.
 
@@ -63,7 +67,11 @@ every failing row stands in `signoff/pending`; `SIGNOFF FAIL` means something fa
 
 Other targets: `make lane CORNER=ss`, `make channel` (the backplane's loss plot), `make headroom`
 (the operating-point table at the slow corners), `make corners` (the lane at every corner, recorded in
-`runs/`).
+`runs/`), `make tabulate` (the figures of the last whole `signoff run`, into `runs/signoff.md`).
+
+A lane run takes 17 to 19 minutes of one core while other runs share the machine's eight, and a whole
+`.ci/run` took 34 minutes (measured on commit 286506d), over CI's aim of 30 minutes: the lane runs nine
+times (four corners, doubled wire loads at each, the cold slow corner).
 
 ## Repository
 
