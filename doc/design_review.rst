@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit existed (R1 to R10), and a second reading of the plan and the
 specification found two more cases (S1, S2). Each row gives the failing case, how severe it is, what
 was done, and the test or run that covers it now. Figures over the corners are from the whole
-``signoff run`` of CI on commit 286506d, tabulated in ``runs/signoff.md``; "open" means the row is not
+``signoff run`` of CI on commit 30f7587, tabulated in ``runs/signoff.md``; "open" means the row is not
 yet met and stands in ``signoff/pending`` or in the notes below.
 
 .. list-table::
@@ -87,7 +87,8 @@ yet met and stands in ``signoff/pending`` or in the notes below.
        and the transients start from it (uic), where each deck had searched its own.
      - The lane at tt in CI (eight runs at once on eight cores): flip-flop run 84 s, AC code sweep
        8 s, three operating points about a minute each, pulse 80 s, trim search 3 min, lane
-       transient 9 min; 19 min in all. The whole CI took 34 min against its 30-minute aim.
+       transient 9 min; 19 min in all (commit 286506d). The whole CI took 34 min there and 29 min
+       on commit 30f7587, against its 30-minute aim.
    * - S1
      - A clock-gated tap cannot start to move the threshold before the master stops regenerating,
        25 ps after the sampling edge; a bench that times from the tracking edge would hide a late tap.

@@ -40,10 +40,9 @@ for layout. A short transient proves no low error rate; the bit counts are those
 Over the locked corners (tt, ss, ss_rlow, ff), with every wire load doubled, and at ss with 0 °C and
 R x0.85, the lane made no error in 128 bits at each, with a margin of 47.4 to 88.8 mV, a latency of
 18.7 to 20.7 UI and 0.40 to 0.66 pJ/bit; the back end met set-up and hold by at least 27.1 and 13.4 ps.
-These are from the whole `signoff run` of CI on commit 286506d (176 bits simulated a lane run),
-tabulated in `runs/signoff.md` by `bench/tabulate.py`. That run's verdict was FAIL for one reason only:
-a pending row (the stretch row `eye_width`, which waits for the model) under which nothing failed; the
-row has gone since. The codes the lane used at tt were CTLE 7, tap 12, threshold 28, trims -4 and -13
+These are from the whole `signoff run` of CI on a clean clone of commit 30f7587 (176 bits simulated a
+lane run), tabulated in `runs/signoff.md` by `bench/tabulate.py`; its verdict was `SIGNOFF OPEN`, every
+failing row standing in `signoff/pending`. The codes the lane used at tt were CTLE 7, tap 12, threshold 28, trims -4 and -13
 (offsets -7.2 and -23.3 mV measured on the slice with `cal = 1`), from a first-cut calculation on
 block runs; the model and the logic's loops that will choose them are not built yet.
 
@@ -70,8 +69,8 @@ Other targets: `make lane CORNER=ss`, `make channel` (the backplane's loss plot)
 `runs/`), `make tabulate` (the figures of the last whole `signoff run`, into `runs/signoff.md`).
 
 A lane run takes 17 to 19 minutes of one core while other runs share the machine's eight, and a whole
-`.ci/run` took 34 minutes (measured on commit 286506d), over CI's aim of 30 minutes: the lane runs nine
-times (four corners, doubled wire loads at each, the cold slow corner).
+`.ci/run` took 34 minutes on commit 286506d and 29 on 30f7587, at CI's aim of 30 minutes: the lane runs
+nine times (four corners, doubled wire loads at each, the cold slow corner).
 
 ## Repository
 

@@ -190,3 +190,8 @@ the quotes, and vectors of an earlier analysis are gone after the next one. Fix:
 
 **Two runs of one bench clobber each other.** `signoff sim` empties a bench's run folder at start,
 so two runs of the same bench at once overwrite each other. Fix: run them one after another.
+
+**A pending row with nothing under it.** Once the lane ran at every corner, CI on commit 286506d
+failed only on `anolat:spec:eye_width`: a stretch row that is not measured does not fail, so its row in
+`signoff/pending` had nothing under it, which signoff counts as a failure. Fix: the row went; the
+`model` key says the stretch row waits for the model.
