@@ -123,34 +123,40 @@ def operating_point(setup, circuit, name, seed=None, shunt=SHUNT, continuations=
 
     Returns every node's voltage by lower-case name, and keeps them as the .ic that the circuit's
     transients start from, under the operating point's name."""
-    lines = [circuit]
-    if seed:
-        items = sorted(seed.items())
-        lines += [".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in items[k:k + 8])
-                  for k in range(0, len(items), 8)]
-    text = ngspice(setup, name, "\n".join(lines + [".control", "op", "print all", ".endc"]), shunt, continuations)
-    volts = {name.lower(): float(value) for name, value in re.findall(r"(?m)^([\w.#]+) = ([-+0-9.eE]+)$", text)}
-    nodes = [(node, value) for node, value in volts.items() if "#" not in node]
-    if len([node for node, _ in nodes if node.startswith("xslice.")]) < 100:
-        raise LaneError(f"the operating point printed {len(nodes)} nodes, too few for the slice")
-    setup.start[name] = "\n".join(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in nodes[k:k + 8])
-                                   for k in range(0, len(nodes), 8))
+    lines = [circuit, node_lines(".nodeset", seed or {}), ".control", "op", "print all", ".endc"]
+    text = ngspice(setup, name, "\n".join(lines), shunt, continuations)
+    volts = {node.lower(): float(value) for node, value in re.findall(r"(?m)^([\w.#]+) = ([-+0-9.eE]+)$", text)}
+    if len([node for node in nodes(volts) if node.startswith("xslice.")]) < 100:
+        raise LaneError(f"the operating point printed {len(nodes(volts))} nodes, too few for the slice")
+    setup.start[name] = node_lines(".ic", nodes(volts))
     return volts
 
 
+def nodes(volts):
+    """The node voltages of an operating point's printout, without the branch currents."""
+    return {node: value for node, value in volts.items() if "#" not in node}
+
+
+def node_lines(directive, voltages):
+    """.nodeset or .ic lines setting each node's voltage, eight nodes a line."""
+    items = sorted(voltages.items())
+    return "\n".join(f"{directive} " + " ".join(f"v({node})={value:.6g}" for node, value in items[k:k + 8])
+                     for k in range(0, len(items), 8))
+
+
 def slice_point(setup, codes, cal=0):
-    """The operating point of the slice with its pads open, by continuation in the shunt (SHUNTS)."""
+    """The node voltages of the slice's operating point with its pads open, by continuation in the shunt
+    (SHUNTS)."""
     circuit = pads_open(setup, codes, cal=cal)
     name = "op_cal" if cal else "op_open"
     seed = None
     try:
         for shunt in SHUNTS:
-            volts = operating_point(setup, circuit, name, seed, shunt, CONTINUATIONS[:2])
-            seed = {node: value for node, value in volts.items() if "#" not in node}
+            seed = nodes(operating_point(setup, circuit, name, seed, shunt, CONTINUATIONS[:2]))
     except LaneError as error:
         print(f"# {name}: the continuation in the shunt stopped ({error}); searching at {SHUNT:g} alone")
-        volts = operating_point(setup, circuit, name)
-    return volts
+        seed = nodes(operating_point(setup, circuit, name))
+    return seed
 
 
 def front_point(setup, codes, build):
@@ -161,7 +167,7 @@ def front_point(setup, codes, build):
     point and so, the whole is found in about a second, where a search from the slice's inner nodes alone
     took a minute or more, and at ff failed. build() makes the circuit once the pads' voltages are known
     (the T line's state for a start with uic)."""
-    seed = {node: value for node, value in slice_point(setup, codes).items() if "#" not in node}
+    seed = slice_point(setup, codes)
     setup.pads = (seed["inp"], seed["inn"])
     circuit = build()
     if re.search(r"(?m)^X\w+ tp tn ", circuit):
