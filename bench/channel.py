@@ -13,7 +13,7 @@ Prints (name = number):
 Exits non-zero if ngspice fails or a figure can't be computed.
 
   python3 bench/channel.py            run the bench (in $SIGNOFF_DIR, else a new temp folder)
-  python3 bench/channel.py --plot     also write docs/channel_loss.png
+  python3 bench/channel.py --plot     also write doc/channel_loss.png
   python3 bench/channel.py --fit      refit the ladder and rewrite bench/backplane.sp (no simulation)
 
 The line (bench/backplane.sp, written by --fit): each side is a ladder of N_SECTIONS T sections that
@@ -60,7 +60,7 @@ T_MAXSTEP = 0.25e-12
 DT_FFT = 1e-12                             # time step of the inverse FFT (spectrum zero-padded)
 
 BACKPLANE = os.path.join(HERE, "backplane.sp")
-PLOT = os.path.join(ROOT, "docs", "channel_loss.png")
+PLOT = os.path.join(ROOT, "doc", "channel_loss.png")
 
 
 class BenchError(Exception):
@@ -426,7 +426,7 @@ def bench(workdir, plot=False):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description="channel bench: backplane loss and pulse check")
-    ap.add_argument("--plot", action="store_true", help="also write docs/channel_loss.png")
+    ap.add_argument("--plot", action="store_true", help="also write doc/channel_loss.png")
     ap.add_argument("--fit", action="store_true", help="refit and rewrite bench/backplane.sp, then stop")
     args = ap.parse_args(argv)
     if args.fit:

@@ -179,7 +179,7 @@ def transient(setup, name, circuit, stop, control, start="op_front"):
     """A transient of the circuit from an operating point found before (uic), then the control lines.
 
     The codes may differ from those of the operating point: a DAC settles within 0.1 ns
-    (docs/failures.md), long before anything is counted."""
+    (doc/failures.md), long before anything is counted."""
     if start not in setup.start:
         raise LaneError(f"{name}: no operating point {start} to start from")
     body = "\n".join([circuit, setup.start[start], f".tran 1p {stop:.4e} 0 {MAX_STEP} uic", ".control", "run",

@@ -31,7 +31,7 @@ yet met and stands in ``signoff/pending`` or in the notes below.
        holds its drop at 3/7 of vdd; every tail and DAC unit mirrors it.
      - Hand operating-point runs of the replica: swing 0.284-0.314 V over the corners without
        mismatch, 5 % lower on seed 1. Headroom tables at ss (0.665 V, R x1.15) and at ss, 0 C,
-       R x0.85 in ``docs/headroom.md`` (``bench/headroom.py``).
+       R x0.85 in ``doc/headroom.md`` (``bench/headroom.py``).
    * - R3
      - 276 fF of shunt capacitance per pad cannot meet the return-loss budget.
      - medium
@@ -105,5 +105,5 @@ yet met and stands in ``signoff/pending`` or in the notes below.
        more tail current and higher thresholds.
      - high
      - The headroom table is also made there, and the lane runs there as a project row.
-     - ``docs/headroom.md`` (second table: tails at least 0.113 V, against 0.146 V at ss); row
+     - ``doc/headroom.md`` (second table: tails at least 0.113 V, against 0.146 V at ss); row
        ``lane_cold_errors`` (``lane`` at ss, 0 C, R x0.85): 0 errors in 128 bits, margin 67.8 mV.

@@ -46,8 +46,8 @@ failing row standing in `signoff/pending`. The codes the lane used at tt were CT
 (offsets -7.2 and -23.3 mV measured on the slice with `cal = 1`), from a first-cut calculation on
 block runs; the model and the logic's loops that will choose them are not built yet.
 
-![Backplane loss](docs/channel_loss.png)
-![Eye at the latch input and the margin of each bit: make lane at tt, 176 bits simulated, 157 scored](docs/eye_tt.png)
+![Backplane loss](doc/channel_loss.png)
+![Eye at the latch input and the margin of each bit: make lane at tt, 176 bits simulated, 157 scored](doc/eye_tt.png)
 
 What is not met yet, and every part of the specification not built yet, is listed in `signoff/pending`.
 
@@ -81,5 +81,5 @@ nine times (four corners, doubled wire loads at each, the cold slow corner).
 | `rtl/`, `tb/` | the final 1:2 (`rx_word`) and the replay bench that runs it on the lane's captured rxd |
 | `signoff/` | the configuration, the locked limits, the pending list |
 | `tests/` | unit tests of the measurements (`tests/cases/`), planted faults (`tests/faults/`) |
-| `docs/`, `doc/` | design failures, headroom tables, plots; the design review table |
+| `doc/` | design review table, design failures, headroom tables, plots |
 | `runs/` | results of the longer sweeps |
