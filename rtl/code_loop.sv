@@ -1,0 +1,106 @@
+`timescale 1ps/1ps
+// One bang-bang loop on a signed DAC code (-31..+31): an offset trim or one of the two LMS codes.
+// It sums signed samples while the sequencer says accumulate and, on the sequencer's update, steps
+// the code by one toward the sign of the sum (no step on a zero sum). The search is done once the
+// step direction has reversed DITHER times (counted only while count_reversals is high); it times
+// out after LIMIT updates without that, or at once when END_STOP is set and a step pushes against
+// +-31. The code saturates there and never wraps; done and timeout only report, and the code keeps
+// moving for as long as run is high.
+module code_loop #(
+    parameter int SAMPLE_WIDTH = 6,
+    parameter int SUM_WIDTH    = 10,
+    parameter int DITHER       = 8,
+    parameter int LIMIT        = 127,
+    parameter bit END_STOP     = 1'b1
+) (
+    input  logic                           ck625,
+    input  logic                           rst_n,
+    input  logic                           begin_search,
+    input  logic                           zero,
+    input  logic                           load,
+    input  logic signed [5:0]              load_code,
+    input  logic                           run,
+    input  logic                           accumulate,
+    input  logic                           update,
+    input  logic                           count_reversals,
+    input  logic signed [SAMPLE_WIDTH-1:0] sample,
+    output logic signed [5:0]              code,
+    output logic                           done,
+    output logic                           timeout
+);
+
+    localparam logic [6:0] UPDATES_LAST   = 7'(LIMIT - 1);
+    localparam logic [3:0] REVERSALS_LAST = 4'(DITHER - 1);
+
+    logic signed [SUM_WIDTH-1:0] total;
+    logic signed [SUM_WIDTH-1:0] sum;
+    logic [6:0]                  updates;
+    logic [3:0]                  reversals;
+    logic                        last_up;
+    logic                        stepped;
+    logic                        up;
+    logic                        down;
+    logic                        step;
+    logic                        blocked;
+    logic                        reversal;
+
+    assign sum      = total + SUM_WIDTH'(sample);
+    assign up       = (sum > 0);
+    assign down     = (sum < 0);
+    assign step     = run && accumulate && update && (up || down);
+    assign blocked  = (up && code == 6'sd31) || (down && code == -6'sd31);
+    assign reversal = step && stepped && (up != last_up) && count_reversals;
+
+    // code
+    always_ff @(posedge ck625 or negedge rst_n) begin
+        if (!rst_n)
+            code <= '0;
+        else if (zero)
+            code <= '0;
+        else if (load)
+            code <= load_code;
+        else if (step && !blocked)
+            code <= up ? code + 6'sd1 : code - 6'sd1;
+    end
+
+    // sum, direction and the search's own counts
+    always_ff @(posedge ck625 or negedge rst_n) begin
+        if (!rst_n) begin
+            total     <= '0;
+            updates   <= '0;
+            reversals <= '0;
+            last_up   <= 1'b0;
+            stepped   <= 1'b0;
+            done      <= 1'b0;
+            timeout   <= 1'b0;
+        end else if (begin_search) begin
+            total     <= '0;
+            updates   <= '0;
+            reversals <= '0;
+            stepped   <= 1'b0;
+            done      <= 1'b0;
+            timeout   <= 1'b0;
+        end else if (run && accumulate) begin
+            total <= update ? '0 : sum;
+            if (step) begin
+                last_up <= up;
+                stepped <= 1'b1;
+            end
+            if (reversal && reversals != REVERSALS_LAST)
+                reversals <= reversals + 4'd1;
+            if (update && !done) begin
+                updates <= updates + 7'd1;
+                if (END_STOP && step && blocked) begin
+                    done    <= 1'b1;
+                    timeout <= 1'b1;
+                end else if (reversal && reversals == REVERSALS_LAST) begin
+                    done <= 1'b1;
+                end else if (updates == UPDATES_LAST) begin
+                    done    <= 1'b1;
+                    timeout <= 1'b1;
+                end
+            end
+        end
+    end
+
+endmodule

@@ -1,0 +1,121 @@
+`timescale 1ps/1ps
+// Bring-up sequencer: load the CTLE code, trim both latches with cal high, settle, adapt the tap and
+// threshold by sign-sign LMS, freeze and hand over to the PRBS check. Every loop step follows the
+// same rhythm: HOLD_WORDS words left alone after a step (for the codes to reach the slice and its
+// decisions to come back), then a number of samples summed into one update: TRIM_SAMPLES words for a
+// trim (its sample is the data word's ones less its zeros over two, or +-1 from err) and LMS_SAMPLES
+// words with d[ERR_INDEX] = 1 for the LMS (+-1 from err for thr, (2e-1)*dp for the tap).
+module rx_sequencer
+    import rx_logic_pkg::*;
+#(
+    parameter int ERR_INDEX    = 12,
+    parameter int HOLD_WORDS   = 8,
+    parameter int TRIM_SAMPLES = 16,
+    parameter int LMS_SAMPLES  = 64,
+    parameter int LOAD_WORDS   = 16,
+    parameter int SETTLE_WORDS = 64
+) (
+    input  logic              ck625,
+    input  logic              rst_n,
+    input  logic              start,
+    input  logic              ctle_written,
+    input  logic [31:0]       word,
+    input  logic              word_err,
+    input  logic              trim_d_done,
+    input  logic              trim_e_done,
+    input  logic              tap_done,
+    input  logic              thr_done,
+    output logic [3:0]        state,
+    output logic              cal,
+    output logic              begin_trim_d,
+    output logic              begin_trim_e,
+    output logic              begin_lms,
+    output logic              zero_lms,
+    output logic              run_trim_d,
+    output logic              run_trim_e,
+    output logic              run_lms,
+    output logic              accumulate,
+    output logic              update,
+    output logic signed [5:0] trim_d_sample,
+    output logic signed [5:0] error_sample,
+    output logic signed [5:0] tap_sample,
+    output logic              mission,
+    output logic              clear_counters
+);
+
+    localparam logic [6:0] HOLD_LAST   = 7'(HOLD_WORDS - 1);
+    localparam logic [6:0] TRIM_UPDATE = 7'(HOLD_WORDS + TRIM_SAMPLES - 1);
+    localparam logic [6:0] LMS_UPDATE  = 7'(HOLD_WORDS + LMS_SAMPLES - 1);
+    localparam logic [6:0] LOAD_LAST   = 7'(LOAD_WORDS - 1);
+    localparam logic [6:0] SETTLE_LAST = 7'(SETTLE_WORDS - 1);
+
+    logic [3:0] next;
+    logic [6:0] count;
+    logic       restart;
+    logic       looping;
+    logic       holding;
+    logic       sample_valid;
+    logic [6:0] ones;
+
+    // samples
+    assign ones          = {1'b0, popcount(word)};
+    assign trim_d_sample = 6'(signed'(ones) - 7'sd16);
+    assign error_sample  = word_err ? 6'sd1 : -6'sd1;
+    assign tap_sample    = (word_err == word[ERR_INDEX - 1]) ? 6'sd1 : -6'sd1;
+
+    // loop rhythm
+    assign looping      = (state == STATE_CAL_D) || (state == STATE_CAL_E) || (state == STATE_ADAPT);
+    assign holding      = (count <= HOLD_LAST);
+    assign sample_valid = (state != STATE_ADAPT) || word[ERR_INDEX];
+    assign accumulate   = looping && !holding && sample_valid;
+    assign update       = accumulate && (count == ((state == STATE_ADAPT) ? LMS_UPDATE : TRIM_UPDATE));
+
+    assign run_trim_d     = (state == STATE_CAL_D);
+    assign run_trim_e     = (state == STATE_CAL_E);
+    assign run_lms        = (state == STATE_ADAPT);
+    assign mission        = (state == STATE_MISSION);
+    assign clear_counters = (state == STATE_FREEZE);
+
+    // next state
+    assign restart = start || (ctle_written && state != STATE_IDLE);
+    always_comb begin
+        next = state;
+        case (state)
+            STATE_LOAD:   if (count == LOAD_LAST) next = STATE_CAL_D;
+            STATE_CAL_D:  if (trim_d_done) next = STATE_CAL_E;
+            STATE_CAL_E:  if (trim_e_done) next = STATE_SETTLE;
+            STATE_SETTLE: if (count == SETTLE_LAST) next = STATE_ADAPT;
+            STATE_ADAPT:  if (tap_done && thr_done) next = STATE_FREEZE;
+            STATE_FREEZE: next = STATE_MISSION;
+            default:      next = state;
+        endcase
+        if (restart) next = STATE_LOAD;
+    end
+
+    assign begin_trim_d = (next == STATE_CAL_D) && (state != STATE_CAL_D);
+    assign begin_trim_e = (next == STATE_CAL_E) && (state != STATE_CAL_E);
+    assign begin_lms    = (next == STATE_ADAPT) && (state != STATE_ADAPT);
+    assign zero_lms     = (next == STATE_LOAD);
+
+    always_ff @(posedge ck625 or negedge rst_n) begin
+        if (!rst_n) begin
+            state <= STATE_IDLE;
+            count <= '0;
+            cal   <= 1'b0;
+        end else begin
+            state <= next;
+            cal   <= (next == STATE_LOAD) || (next == STATE_CAL_D) || (next == STATE_CAL_E);
+            if (restart || next != state)
+                count <= '0;
+            else if (state == STATE_LOAD || state == STATE_SETTLE)
+                count <= count + 7'd1;
+            else if (!looping)
+                count <= count;
+            else if (holding)
+                count <= count + 7'd1;
+            else if (sample_valid)
+                count <= update ? '0 : count + 7'd1;
+        end
+    end
+
+endmodule
