@@ -4,11 +4,14 @@ PYTHON ?= python3
 CORNER ?= tt
 BITS ?= 160
 
-.PHONY: all build lint lane channel headroom unit test signoff tabulate corners clean
+.PHONY: all build lint logic-synth logic reset training-trace lane channel headroom unit test signoff tabulate corners clean
+
+# the logic's sources, package first
+RTL := $(shell cat rtl/rx_logic.f)
 
 all: build
 
-build: build/verilator/Vlane_word_tb lint
+build: build/verilator/Vlane_word_tb build/logic/Vlogic_bench lint logic-synth
 
 build/verilator/Vlane_word_tb: rtl/rx_word.sv tb/lane_word_tb.sv
 	mkdir -p build/verilator
@@ -17,6 +20,32 @@ build/verilator/Vlane_word_tb: rtl/rx_word.sv tb/lane_word_tb.sv
 
 lint:
 	verilator --lint-only -Wall rtl/rx_word.sv
+	verilator --lint-only -Wall --top-module rx_logic $(RTL)
+	verilator --lint-only -Wall --top-module logic_bench $(RTL) tb/logic_bench.sv
+
+# the logic's Verilator harness around the slice model
+build/logic/Vlogic_bench: $(RTL) tb/logic_bench.sv tb/logic_harness.cpp tb/slice_model.h
+	mkdir -p build/logic
+	verilator --cc --exe --build -Wall -j 2 --top-module logic_bench -Mdir build/logic -o Vlogic_bench \
+	  $(RTL) tb/logic_bench.sv tb/logic_harness.cpp
+
+# generic synthesis of rx_logic, a check that it synthesises
+logic-synth: build/logic/synth.log
+
+build/logic/synth.log: $(RTL)
+	mkdir -p build/logic
+	yosys -q -l $@.part -p "read_slang $(RTL) --top rx_logic; synth -top rx_logic; stat" && mv $@.part $@
+
+logic:
+	$(PYTHON) bench/logic.py
+
+reset:
+	$(PYTHON) bench/reset.py
+
+# the tt slice trained from reset, its codes and state against the word count
+training-trace: build/logic/Vlogic_bench
+	$(PYTHON) bench/logic.py --slice tests/cases/logic/slice_tt.txt --trace build/logic/trace_tt.csv
+	$(PYTHON) bench/logic.py --plot build/logic/trace_tt.csv doc/training_tt.png
 
 # the lane at one corner: errors, margin, energy, and an eye diagram
 lane:
@@ -34,6 +63,8 @@ headroom:
 unit:
 	$(PYTHON) tests/cases/lane/test_measure.py
 	$(PYTHON) tests/cases/channel/test_channel.py
+	$(PYTHON) tests/cases/logic/test_logic.py
+	$(PYTHON) tests/cases/logic/test_reset.py
 
 signoff:
 	signoff run signoff/anolat.toml

@@ -1,0 +1,538 @@
+#!/usr/bin/env python3
+"""The logic bench: rx_logic in Verilator trains slice models and checks PRBS, or trains one slice file."""
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+HARNESS = ROOT / "build/logic/Vlogic_bench"
+TT_SLICE = ROOT / "tests/cases/logic/slice_tt.txt"
+SEED = 1
+ERR_INDEX = 12
+CODES = 16
+TABLE = 63
+FLAGS = ("trim_d", "trim_e", "tap", "thr")
+TABLES = ("tap_mv", "thr_mv", "trim_d_mv", "trim_e_mv")
+INTEGERS = ("err_index", "mission_ctle", "cursor_first")
+REALS = ("ui_ps", "phase_ps", "tap_fraction", "noise_mv", "offset_d_mv", "offset_e_mv", "tia_offset_mv")
+KEYS = ("corner",) + INTEGERS + REALS + TABLES
+# the harness's exit codes: a bad slice file, and a logic that did not behave
+BAD_FILE = 2
+MISBEHAVED = 3
+# PRBS7 after training in --slice mode
+SLICE_PRBS7_BITS = 65536
+# tolerances of the trained codes against the codes the slice file asks for
+TRIM_TOLERANCE = 1
+LMS_TOLERANCE = 2
+
+
+class LogicError(RuntimeError):
+    pass
+
+
+# ---- slice files ----
+
+def _number(text, key, where, integer=False):
+    try:
+        value = int(text) if integer else float(text)
+    except ValueError:
+        raise LogicError(f"{where}: {key}: '{text}' is not {'an integer' if integer else 'a number'}") from None
+    if not integer and not math.isfinite(value):
+        raise LogicError(f"{where}: {key}: '{text}' is not a number")
+    return value
+
+
+def read_slice(path):
+    """The slice file as a dict; anything but the format raises LogicError naming the line."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise LogicError(f"slice file {path}: cannot open ({error})") from None
+    slice_ = {"cursors_mv": {}}
+    headed = False
+    count = None
+    for number, line in enumerate(lines, 1):
+        where = f"slice file {path} line {number}"
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        if not headed:
+            if words != ["anolat_slice", "1"]:
+                raise LogicError(f"{where}: the first line must be 'anolat_slice 1'")
+            headed = True
+            continue
+        key, values = words[0], words[1:]
+        if key == "cursors_mv":
+            if len(values) < 2:
+                raise LogicError(f"{where}: cursors_mv needs a code and its cursors")
+            code = _number(values[0], key, where, integer=True)
+            if not 0 <= code < CODES:
+                raise LogicError(f"{where}: cursors_mv: code {code} is not 0..15")
+            if code in slice_["cursors_mv"]:
+                raise LogicError(f"{where}: cursors_mv: code {code} given twice")
+            count = len(values) - 1 if count is None else count
+            if len(values) - 1 != count:
+                raise LogicError(f"{where}: cursors_mv: {len(values) - 1} cursors where the first line had {count}")
+            slice_["cursors_mv"][code] = [_number(v, key, where) for v in values[1:]]
+            continue
+        if key not in KEYS:
+            raise LogicError(f"{where}: unknown key '{key}'")
+        if key in slice_:
+            raise LogicError(f"{where}: {key} given twice")
+        if key in TABLES:
+            if len(values) != TABLE:
+                raise LogicError(f"{where}: {key}: {len(values)} values, not {TABLE}")
+            slice_[key] = [_number(v, key, where) for v in values]
+            continue
+        if len(values) != 1:
+            raise LogicError(f"{where}: {key}: one value expected, {len(values)} given")
+        if key == "corner":
+            slice_[key] = values[0]
+            continue
+        value = _number(values[0], key, where, integer=key in INTEGERS)
+        if key == "err_index" and value != ERR_INDEX:
+            raise LogicError(f"{where}: err_index {value}: the logic pairs err with word bit {ERR_INDEX}")
+        if key == "mission_ctle" and not 0 <= value < CODES:
+            raise LogicError(f"{where}: mission_ctle {value} is not 0..15")
+        if key == "cursor_first" and value > 0:
+            raise LogicError(f"{where}: cursor_first {value} leaves out h0")
+        if (key == "ui_ps" and value <= 0) or (key in ("noise_mv", "tap_fraction") and value < 0):
+            raise LogicError(f"{where}: {key} {value} is out of range")
+        slice_[key] = value
+    where = f"slice file {path} line {len(lines) + 1}"
+    if not headed:
+        raise LogicError(f"{where}: no 'anolat_slice 1' line (end of file)")
+    for key in KEYS:
+        if key not in slice_:
+            raise LogicError(f"{where}: missing key {key} (end of file)")
+    for code in range(CODES):
+        if code not in slice_["cursors_mv"]:
+            raise LogicError(f"{where}: no cursors_mv line for code {code} (end of file)")
+    if slice_["cursor_first"] + count - 1 < 8:
+        raise LogicError(f"{where}: cursors_mv lines end before h8 (end of file)")
+    return slice_
+
+
+def write_slice(slice_, path, note):
+    lines = [f"# {note}", "anolat_slice 1"]
+    for key in ("corner",) + INTEGERS + REALS:
+        lines.append(f"{key} {slice_[key]}")
+    for code in range(CODES):
+        lines.append(f"cursors_mv {code} " + " ".join(f"{v:.6g}" for v in slice_["cursors_mv"][code]))
+    for key in TABLES:
+        lines.append(f"{key} " + " ".join(f"{v:.6g}" for v in slice_[key]))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def cursor(slice_, ctle, k):
+    return slice_["cursors_mv"][ctle][k - slice_["cursor_first"]]
+
+
+def ideal_codes(slice_, ctle, trim_e=None):
+    """The codes that cancel the slice file's offsets, match h1 with the tap and put the error latch's
+    threshold at h0. The threshold is taken with the trim_e code given (the one trained), or the ideal."""
+    def best(table, target):
+        return min(range(-31, 32), key=lambda code: abs(table[code + 31] - target))
+    codes = {"trim_d": best(slice_["trim_d_mv"], -slice_["offset_d_mv"]),
+             "trim_e": best(slice_["trim_e_mv"], -slice_["offset_e_mv"])}
+    trim_e = codes["trim_e"] if trim_e is None else trim_e
+    codes["tap"] = best([slice_["tap_fraction"] * v for v in slice_["tap_mv"]], cursor(slice_, ctle, 1))
+    threshold = slice_["offset_e_mv"] + slice_["tia_offset_mv"] + slice_["trim_e_mv"][trim_e + 31]
+    codes["thr"] = best(slice_["thr_mv"], cursor(slice_, ctle, 0) - threshold)
+    return codes
+
+
+# ---- the harness ----
+
+def parse_figures(text):
+    """'name = value' lines: numbers as int or float, other values as text; a name twice is an error."""
+    figures = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*([A-Za-z_]\w*)\s*=\s*(\S.*?)\s*", line)
+        if not match:
+            continue
+        name, value = match.groups()
+        if name in figures:
+            raise LogicError(f"figure {name} printed twice")
+        if re.fullmatch(r"[-+]?\d+", value):
+            value = int(value)
+        else:
+            try:
+                value = float(value)
+            except ValueError:
+                pass
+        figures[name] = value
+    return figures
+
+
+def need(figures, *names):
+    missing = [name for name in names if not isinstance(figures.get(name), (int, float))]
+    if missing:
+        raise LogicError("the harness printed no " + ", ".join(missing))
+    return [figures[name] for name in names]
+
+
+def build():
+    done = subprocess.run(["make", "-s", "-C", str(ROOT), "build/logic/Vlogic_bench"], capture_output=True, text=True)
+    if done.returncode != 0 or not HARNESS.exists():
+        raise LogicError("building the harness failed:\n" + done.stdout[-2000:] + done.stderr[-2000:])
+
+
+def run_harness(*args):
+    """Runs the harness; returns (exit code, figures, error text). A crash is an error of the bench."""
+    done = subprocess.run([str(HARNESS), *map(str, args)], capture_output=True, text=True)
+    if done.returncode not in (0, BAD_FILE, MISBEHAVED):
+        raise LogicError(f"the harness ended with code {done.returncode}: {done.stderr[-1000:]}")
+    return done.returncode, parse_figures(done.stdout), done.stderr.strip()
+
+
+def train(slice_path, *args, seed=SEED):
+    """A run on a slice file that must be good; a logic that misbehaves is the case's failure."""
+    code, figures, error = run_harness("--slice", slice_path, "--seed", seed, *args)
+    if code == BAD_FILE:
+        raise LogicError(error)
+    return figures, ([error] if code else [])
+
+
+# ---- cases ----
+
+def check_codes(figures, slice_, ctle, prefix=""):
+    problems = []
+    trained = dict(zip(FLAGS, need(figures, *(f"{prefix}{name}_code" for name in FLAGS))))
+    ideal = ideal_codes(slice_, ctle, trim_e=trained["trim_e"])
+    for name in FLAGS:
+        tolerance = TRIM_TOLERANCE if name.startswith("trim") else LMS_TOLERANCE
+        if abs(trained[name] - ideal[name]) > tolerance:
+            problems.append(f"{prefix}{name} code {trained[name]}, the slice asks for {ideal[name]} +-{tolerance}")
+    return problems
+
+
+def no_flags(figures, prefix=""):
+    raised = [name for name in FLAGS if need(figures, f"{prefix}flag_{name}")[0]]
+    return [f"{prefix}time-out flag {name} raised" for name in raised]
+
+
+def clean_check(figures, name, bits):
+    lock, counted, errors, channel, lost = need(figures, f"{name}_lock", f"{name}_bits", f"{name}_errors",
+                                                f"{name}_channel_errors", f"{name}_lock_lost")
+    problems = []
+    if not lock or lost:
+        problems.append(f"{name}: no lock, or lock lost")
+    if counted < bits:
+        problems.append(f"{name}: {counted} bits checked, not {bits}")
+    if errors or channel:
+        problems.append(f"{name}: {errors} errors counted, {channel} decisions wrong")
+    return problems
+
+
+def case_tt(folder, slice_path):
+    """The tt slice trains with no flag, then PRBS7 and 10^7 bits of PRBS31 check with no error."""
+    slice_ = read_slice(slice_path)
+    figures, problems = train(slice_path, "--trace", folder / "trace_tt.csv", "--prbs7-bits", 1_000_000,
+                              "--prbs31-bits", 10_000_000)
+    if problems:
+        return problems, figures
+    problems += no_flags(figures) + check_codes(figures, slice_, slice_["mission_ctle"])
+    problems += clean_check(figures, "prbs7", 1_000_000) + clean_check(figures, "prbs31", 10_000_000)
+    return problems, figures
+
+
+def offset_beyond_trim(folder, slice_path):
+    slice_ = read_slice(slice_path)
+    slice_["offset_d_mv"] = -(slice_["trim_d_mv"][-1] + 20.0)
+    path = folder / "slice_offset_beyond_trim.txt"
+    write_slice(slice_, path, f"{slice_path} with offset_d_mv {slice_['offset_d_mv']:.1f}, past the trim's reach")
+    return path
+
+
+def h0_beyond_threshold(folder, slice_path):
+    slice_ = read_slice(slice_path)
+    ctle = slice_["mission_ctle"]
+    scale = 1.25 * slice_["thr_mv"][-1] / cursor(slice_, ctle, 0)
+    for code in range(CODES):
+        slice_["cursors_mv"][code] = [v * scale for v in slice_["cursors_mv"][code]]
+    path = folder / "slice_h0_beyond_threshold.txt"
+    write_slice(slice_, path, f"{slice_path} with every cursor x{scale:.3f}, h0 at 1.25 x the threshold's full scale")
+    return path
+
+
+def case_offset_beyond_trim(folder, slice_path):
+    """An offset past the trim's reach ends in trim_d's time-out at its end stop, and mission is reached."""
+    figures, problems = train(offset_beyond_trim(folder, slice_path), "--prbs7-bits", 32768)
+    if problems:
+        return problems, figures
+    flag, code, state = need(figures, "flag_trim_d", "trim_d_code", "words_to_mission")
+    if not flag:
+        problems.append("trim_d's time-out flag not raised")
+    if code != 31:
+        problems.append(f"trim_d code {code}, not at its end stop 31")
+    return problems, figures
+
+
+def case_h0_beyond_threshold(folder, slice_path):
+    """h0 beyond the threshold DAC's reach raises the threshold loop's flag (design review R6)."""
+    figures, problems = train(h0_beyond_threshold(folder, slice_path), "--prbs7-bits", 32768)
+    if problems:
+        return problems, figures
+    if not need(figures, "flag_thr")[0]:
+        problems.append("the threshold loop's flag not raised")
+    return problems, figures
+
+
+def case_ctle_rewrite(folder, slice_path):
+    """A CTLE code written in mission re-runs cal, and the codes retrain to the new code's cursors."""
+    slice_ = read_slice(slice_path)
+    mission = slice_["mission_ctle"]
+    other = mission + 3 if mission + 3 < CODES else mission - 3
+    figures, problems = train(slice_path, "--prbs7-bits", 65536, "--retrain", other)
+    if problems:
+        return problems, figures
+    cal, ctle = need(figures, "retrain_cal_seen", "retrain_ctle_code")
+    if not cal:
+        problems.append("cal was not raised again after the CTLE write")
+    if ctle != other:
+        problems.append(f"CTLE code {ctle} after the write of {other}")
+    problems += no_flags(figures, "retrain_") + check_codes(figures, slice_, other, "retrain_")
+    problems += clean_check(figures, "prbs7", 65536) + clean_check(figures, "retrain_prbs7", 65536)
+    return problems, figures
+
+
+def case_injected_errors(folder, slice_path):
+    """Errors injected into PRBS31 at known places are counted exactly, each once."""
+    injected = 100
+    figures, problems = train(slice_path, "--prbs31-bits", 2_000_000, "--inject", injected)
+    if problems:
+        return problems, figures
+    lock, errors, channel, lost, placed = need(figures, "prbs31_lock", "prbs31_errors", "prbs31_channel_errors",
+                                               "prbs31_lock_lost", "prbs31_injected_errors")
+    if placed != injected:
+        problems.append(f"{placed} errors placed, not {injected}")
+    if not lock or lost:
+        problems.append("no lock, or lock lost")
+    if errors != placed or channel:
+        problems.append(f"{errors} errors counted for {placed} injected, and {channel} decisions off the bits sent")
+    return problems, figures
+
+
+def case_lock_regained(folder, slice_path):
+    """A burst of 8 inverted words drops lock; the checker finds the pattern again and counts no more."""
+    figures, problems = train(slice_path, "--prbs7-bits", 32768, "--burst")
+    if problems:
+        return problems, figures
+    lost, relock, counted, after = need(figures, "burst_lock_lost", "burst_relock", "burst_errors_counted",
+                                        "burst_errors_after_relock")
+    if not lost:
+        problems.append("lock held through 256 bit errors")
+    if not relock:
+        problems.append("lock not found again")
+    if counted <= 16 or after:
+        problems.append(f"{counted} errors counted in the burst, {after} after lock came back")
+    return problems, figures
+
+
+def case_generator(folder, slice_path):
+    """The transmitter's PRBS7 and PRBS31 against a bit-serial form of x^7+x^6+1 and x^31+x^28+1."""
+    bits = 200_064
+    code, figures, error = run_harness("--generator-check", bits)
+    if code:
+        return [error], figures
+    problems = []
+    # PRBS7 runs six zeros in every period; PRBS31 never more than 30
+    for name, longest in (("prbs7", range(6, 7)), ("prbs31", range(20, 31))):
+        mismatches, ones, zeros = need(figures, f"generator_{name}_mismatches", f"generator_{name}_ones",
+                                       f"generator_{name}_longest_zeros")
+        if mismatches:
+            problems.append(f"{name}: {mismatches} bits off the reference")
+        if abs(ones / bits - 0.5) > 0.01 or zeros not in longest:
+            problems.append(f"{name}: {ones} ones in {bits} bits, longest run of zeros {zeros}")
+    if need(figures, "generator_prbs7_period")[0] != 127:
+        problems.append(f"PRBS7 period {figures['generator_prbs7_period']}, not 127")
+    return problems, figures
+
+
+def case_seeds(folder, slice_path):
+    """The tt slice, the offset past the trim and h0 past the threshold, each with twenty other seeds."""
+    slice_ = read_slice(slice_path)
+    beyond_trim = offset_beyond_trim(folder, slice_path)
+    beyond_threshold = h0_beyond_threshold(folder, slice_path)
+    problems = []
+    for seed in range(SEED + 1, SEED + 21):
+        figures, failed = train(slice_path, "--prbs7-bits", 32768, seed=seed)
+        if not failed:
+            failed = no_flags(figures) + check_codes(figures, slice_, slice_["mission_ctle"])
+            failed += clean_check(figures, "prbs7", 32768)
+        for path, flag in ((beyond_trim, "flag_trim_d"), (beyond_threshold, "flag_thr")):
+            figures, trouble = train(path, "--prbs7-bits", 32768, seed=seed)
+            failed += trouble or ([] if need(figures, flag)[0] else [f"{path.name}: {flag} not raised"])
+        problems += [f"seed {seed}: {problem}" for problem in failed]
+    return problems, {}
+
+
+def case_missing_file(folder, slice_path):
+    """A slice file that is not there ends the harness with an error."""
+    code, figures, error = run_harness("--slice", folder / "no_such_slice.txt")
+    if code != BAD_FILE or "cannot open" not in error:
+        return [f"a missing file gave exit code {code}: {error or 'no message'}"], figures
+    return [], figures
+
+
+def garbles(text):
+    """Broken copies of a good slice file, each with the line the harness must name."""
+    lines = text.splitlines()
+    index = {line.split()[0]: n for n, line in enumerate(lines, 1) if line.split() and not line.startswith("#")}
+    header = index["anolat_slice"]
+    noise = index["noise_mv"]
+    tap = index["tap_mv"]
+    first_cursor = next(n for n, line in enumerate(lines, 1) if line.startswith("cursors_mv"))
+
+    def replaced(number, line):
+        return "\n".join(lines[:number - 1] + [line] + lines[number:]) + "\n"
+
+    def dropped(number):
+        return "\n".join(lines[:number - 1] + lines[number:]) + "\n"
+
+    tap_values = lines[tap - 1].split()
+    cursor_values = lines[first_cursor].split()
+    end = len(lines)
+    return [
+        ("wrong version", replaced(header, "anolat_slice 2"), header),
+        ("not a number", replaced(noise, "noise_mv 1.5mV"), noise),
+        ("62 tap values", replaced(tap, " ".join(tap_values[:-1])), tap),
+        ("unknown key", replaced(noise, "noise_rms_mv 1.5"), noise),
+        ("key twice", replaced(noise, lines[tap - 1]), max(noise, tap)),
+        ("cursor count", replaced(first_cursor + 1, " ".join(cursor_values[:-1])), first_cursor + 1),
+        ("missing key", dropped(tap), end),
+        ("cut short", "\n".join(lines[:first_cursor + 3]) + "\n", first_cursor + 4),
+        ("no header", "\n".join(line for line in lines if not line.startswith("anolat_slice")) + "\n", header),
+    ]
+
+
+def case_garbled_file(folder, slice_path):
+    """Garbled slice files end the harness with an error that names the line."""
+    problems = []
+    for name, text, line in garbles(Path(slice_path).read_text()):
+        path = folder / f"garbled_{name.replace(' ', '_')}.txt"
+        path.write_text(text)
+        code, _, error = run_harness("--slice", path)
+        if code != BAD_FILE or f"line {line}:" not in error:
+            problems.append(f"{name}: exit code {code}, '{error}' (line {line} expected)")
+    return problems, {}
+
+
+CASES = [
+    ("tt_trains_and_checks", case_tt),
+    ("offset_beyond_trim", case_offset_beyond_trim),
+    ("h0_beyond_threshold", case_h0_beyond_threshold),
+    ("ctle_rewrite_retrains", case_ctle_rewrite),
+    ("injected_errors_counted", case_injected_errors),
+    ("missing_slice_file", case_missing_file),
+    ("garbled_slice_file", case_garbled_file),
+    ("generator_reference", case_generator),
+    ("lock_lost_and_regained", case_lock_regained),
+    ("twenty_seeds", case_seeds),
+]
+
+
+def bench(folder):
+    print(f"logic bench in {folder}, harness {HARNESS.relative_to(ROOT)}, slice {TT_SLICE.relative_to(ROOT)}, seed {SEED}")
+    failures = 0
+    for name, case in CASES:
+        problems, figures = case(folder, TT_SLICE)
+        failures += bool(problems)
+        print(f"case {name}: {'FAILED: ' + '; '.join(problems) if problems else 'ok'}")
+        if name == "tt_trains_and_checks":
+            for key in ("words_to_mission", "tap_code", "thr_code", "trim_d_code", "trim_e_code", "prbs31_bits"):
+                if key in figures:
+                    print(f"tt_{key} = {figures[key]}")
+    print(f"failures = {failures}\ncases = {len(CASES)}")
+
+
+def one_slice(path, seed, trace):
+    """Trains one slice file from reset and checks PRBS7 briefly; the model's bench reads these figures."""
+    args = ["--slice", path, "--seed", seed, "--prbs7-bits", SLICE_PRBS7_BITS]
+    if trace:
+        args += ["--trace", trace]
+    code, figures, error = run_harness(*args)
+    if code:
+        raise LogicError(error)
+    names = [f"{name}_code" for name in ("ctle",) + FLAGS] + [f"flag_{name}" for name in FLAGS]
+    names += ["timeouts", "prbs7_errors", "prbs7_bits", "words_to_mission"]
+    values = dict(zip(names, need(figures, *names)))
+    if not need(figures, "prbs7_lock")[0]:
+        raise LogicError("the PRBS7 checker found no lock after training, so mission errors can't be counted")
+    print(f"seed = {seed}")
+    for name in names[:-3]:
+        print(f"{name} = {values[name]}")
+    print(f"mission_errors = {values['prbs7_errors']}\nmission_bits = {values['prbs7_bits']}\n"
+          f"words_to_mission = {values['words_to_mission']}")
+
+
+def read_trace(path):
+    lines = Path(path).read_text().splitlines()
+    match = re.fullmatch(r"# slice (\S+) seed (\d+)", lines[0]) if lines else None
+    if not match or len(lines) < 3 or lines[1] != "word,state,cal,ctle,tap,thr,trim_d,trim_e,flags":
+        raise LogicError(f"{path} is not a training trace")
+    columns = lines[1].split(",")
+    try:
+        rows = [[int(v) for v in line.split(",")] for line in lines[2:]]
+    except ValueError:
+        raise LogicError(f"{path}: a field that is not an integer") from None
+    if any(len(row) != len(columns) for row in rows):
+        raise LogicError(f"{path}: a row with the wrong number of fields")
+    return match.group(1), int(match.group(2)), {name: [row[i] for row in rows] for i, name in enumerate(columns)}
+
+
+def plot(trace, png):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    slice_path, seed, data = read_trace(trace)
+    figure, axis = plt.subplots(figsize=(6.4, 3.2), dpi=100)
+    for name in ("tap", "thr", "trim_d", "trim_e"):
+        axis.step(data["word"], data[name], where="post", label=name, linewidth=1)
+    states = axis.twinx()
+    states.step(data["word"], data["state"], where="post", color="0.6", linewidth=0.8, linestyle="--")
+    states.set_yticks(range(8), ["idle", "load", "cal d", "cal e", "settle", "adapt", "freeze", "mission"],
+                      fontsize=6)
+    states.set_ylim(-0.5, 7.5)
+    axis.set_xlabel("word (625 MHz)", fontsize=7)
+    axis.set_ylabel("code", fontsize=7)
+    states.set_ylabel("state (dashed)", fontsize=7)
+    axis.tick_params(labelsize=7)
+    axis.legend(fontsize=6, loc="upper left", ncol=4)
+    axis.set_title(f"training from reset: {slice_path}, seed {seed}", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(png)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--slice", help="train this slice file alone and print its codes and flags")
+    parser.add_argument("--seed", type=int, default=SEED)
+    parser.add_argument("--trace", help="with --slice: write the codes and state against the word count here")
+    parser.add_argument("--plot", nargs=2, metavar=("CSV", "PNG"), help="plot a training trace")
+    args = parser.parse_args(argv)
+    try:
+        if args.plot:
+            plot(*args.plot)
+            return 0
+        build()
+        if args.slice:
+            one_slice(args.slice, args.seed, args.trace)
+            return 0
+        folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/logic/run").resolve()
+        folder.mkdir(parents=True, exist_ok=True)
+        bench(folder)
+    except LogicError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,253 @@
+// Slice file reader and the slice's decision model for the logic harness
+#pragma once
+
+#include <array>
+#include <cerrno>
+#include <cmath>
+#include <cstdint>
+#include <cstdlib>
+#include <fstream>
+#include <map>
+#include <random>
+#include <set>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+constexpr int ERR_INDEX = 12;
+constexpr int CODES = 16;
+constexpr int TABLE = 63;  // signed codes -31..+31
+
+struct SliceError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+struct Slice {
+    std::string path;
+    std::string corner;
+    double ui_ps = 0;
+    int err_index = 0;
+    int mission_ctle = 0;
+    double phase_ps = 0;
+    int cursor_first = 0;
+    std::vector<std::vector<double>> cursors_mv;  // [ctle code][k - cursor_first]
+    double tap_fraction = 0;
+    double noise_mv = 0;
+    double offset_d_mv = 0;
+    double offset_e_mv = 0;
+    double tia_offset_mv = 0;
+    std::array<double, TABLE> tap_mv{};
+    std::array<double, TABLE> thr_mv{};
+    std::array<double, TABLE> trim_d_mv{};
+    std::array<double, TABLE> trim_e_mv{};
+};
+
+inline bool parse_number(const std::string& text, double& value) {
+    const char* start = text.c_str();
+    char* end = nullptr;
+    errno = 0;
+    value = std::strtod(start, &end);
+    return end != start && *end == '\0' && errno == 0 && std::isfinite(value);
+}
+
+inline bool parse_integer(const std::string& text, long& value) {
+    const char* start = text.c_str();
+    char* end = nullptr;
+    errno = 0;
+    value = std::strtol(start, &end, 10);
+    return end != start && *end == '\0' && errno == 0;
+}
+
+// Reads the slice file; anything but the format raises SliceError naming the file and the line.
+inline Slice read_slice(const std::string& path) {
+    std::ifstream file(path);
+    if (!file) throw SliceError("slice file " + path + ": cannot open");
+    Slice slice;
+    slice.path = path;
+    slice.cursors_mv.assign(CODES, {});
+
+    const std::set<std::string> keys = {"corner", "ui_ps", "err_index", "mission_ctle", "phase_ps",
+                                        "cursor_first", "tap_fraction", "noise_mv", "offset_d_mv",
+                                        "offset_e_mv", "tia_offset_mv", "tap_mv", "thr_mv",
+                                        "trim_d_mv", "trim_e_mv"};
+    std::set<std::string> seen;
+    std::set<int> codes_seen;
+    size_t cursor_count = 0;
+    bool headed = false;
+    std::string line;
+    int number = 0;
+
+    auto fail = [&](const std::string& why) {
+        throw SliceError("slice file " + path + " line " + std::to_string(number) + ": " + why);
+    };
+    auto real = [&](const std::string& key, const std::string& text) {
+        double value;
+        if (!parse_number(text, value)) fail(key + ": '" + text + "' is not a number");
+        return value;
+    };
+    auto integer = [&](const std::string& key, const std::string& text) {
+        long value;
+        if (!parse_integer(text, value)) fail(key + ": '" + text + "' is not an integer");
+        return value;
+    };
+
+    while (std::getline(file, line)) {
+        ++number;
+        std::istringstream fields(line);
+        std::vector<std::string> words;
+        for (std::string word; fields >> word;) words.push_back(word);
+        if (words.empty() || words[0][0] == '#') continue;
+
+        if (!headed) {
+            if (words.size() != 2 || words[0] != "anolat_slice" || words[1] != "1")
+                fail("the first line must be 'anolat_slice 1'");
+            headed = true;
+            continue;
+        }
+
+        const std::string key = words[0];
+        const std::vector<std::string> values(words.begin() + 1, words.end());
+        if (key == "cursors_mv") {
+            if (values.size() < 2) fail("cursors_mv needs a code and its cursors");
+            long code = integer(key, values[0]);
+            if (code < 0 || code >= CODES) fail("cursors_mv: code " + values[0] + " is not 0..15");
+            if (!codes_seen.insert(int(code)).second) fail("cursors_mv: code " + values[0] + " given twice");
+            if (cursor_count == 0) cursor_count = values.size() - 1;
+            if (values.size() - 1 != cursor_count)
+                fail("cursors_mv: " + std::to_string(values.size() - 1) + " cursors where the first line had " +
+                     std::to_string(cursor_count));
+            for (size_t i = 1; i < values.size(); ++i) slice.cursors_mv[code].push_back(real(key, values[i]));
+            continue;
+        }
+        if (!keys.count(key)) fail("unknown key '" + key + "'");
+        if (!seen.insert(key).second) fail(key + " given twice");
+
+        if (key == "tap_mv" || key == "thr_mv" || key == "trim_d_mv" || key == "trim_e_mv") {
+            if (values.size() != TABLE)
+                fail(key + ": " + std::to_string(values.size()) + " values, not " + std::to_string(TABLE));
+            auto& table = key == "tap_mv" ? slice.tap_mv : key == "thr_mv" ? slice.thr_mv
+                        : key == "trim_d_mv" ? slice.trim_d_mv : slice.trim_e_mv;
+            for (int i = 0; i < TABLE; ++i) table[i] = real(key, values[i]);
+            continue;
+        }
+        if (values.size() != 1) fail(key + ": one value expected, " + std::to_string(values.size()) + " given");
+        const std::string& value = values[0];
+        if (key == "corner") {
+            slice.corner = value;
+        } else if (key == "err_index") {
+            slice.err_index = int(integer(key, value));
+            if (slice.err_index != ERR_INDEX)
+                fail("err_index " + value + ": the logic pairs err with word bit " + std::to_string(ERR_INDEX));
+        } else if (key == "mission_ctle") {
+            slice.mission_ctle = int(integer(key, value));
+            if (slice.mission_ctle < 0 || slice.mission_ctle >= CODES) fail("mission_ctle " + value + " is not 0..15");
+        } else if (key == "cursor_first") {
+            slice.cursor_first = int(integer(key, value));
+            if (slice.cursor_first > 0) fail("cursor_first " + value + " leaves out h0");
+        } else {
+            double number_value = real(key, value);
+            if (key == "ui_ps") slice.ui_ps = number_value;
+            else if (key == "phase_ps") slice.phase_ps = number_value;
+            else if (key == "tap_fraction") slice.tap_fraction = number_value;
+            else if (key == "noise_mv") slice.noise_mv = number_value;
+            else if (key == "offset_d_mv") slice.offset_d_mv = number_value;
+            else if (key == "offset_e_mv") slice.offset_e_mv = number_value;
+            else slice.tia_offset_mv = number_value;
+            if ((key == "ui_ps" && number_value <= 0) || (key == "noise_mv" && number_value < 0) ||
+                (key == "tap_fraction" && number_value < 0))
+                fail(key + " " + value + " is out of range");
+        }
+    }
+
+    ++number;
+    if (!headed) fail("no 'anolat_slice 1' line (end of file)");
+    for (const auto& key : keys)
+        if (!seen.count(key)) fail("missing key " + key + " (end of file)");
+    for (int code = 0; code < CODES; ++code)
+        if (!codes_seen.count(code)) fail("no cursors_mv line for code " + std::to_string(code) + " (end of file)");
+    if (slice.cursor_first + int(cursor_count) - 1 < 8) fail("cursors_mv lines end before h8 (end of file)");
+    return slice;
+}
+
+struct Codes {
+    int ctle = 0;
+    int tap = 0;
+    int thr = 0;
+    int trim_d = 0;
+    int trim_e = 0;
+    bool cal = false;
+};
+
+// Decisions of one word with the slice's equations, bit n from the symbols s (+-1) sent:
+//   x(n)  = sum over k of h_k(ctle) s(n-k), or 0 while cal = 1
+//   Td(n) = offset_d + tia (cal = 0 only) + trim_d_mv[trim_d] + tap_fraction tap_mv[tap] p(n)
+//   Te(n) = offset_e + tia (cal = 0 only) + trim_e_mv[trim_e] + thr_mv[thr] + tap_fraction tap_mv[tap] p(n)
+//   d(n)  = x(n) + noise > Td(n),  e(n) = x(n) + noise > Te(n),  p(n) = 2 d(n-1) - 1
+// with independent Gaussian noise for every latch and decision.
+class SliceModel {
+  public:
+    SliceModel(const Slice& slice, uint64_t seed) : slice_(slice), random_(seed) {}
+
+    struct Word {
+        uint32_t data = 0;
+        bool err_first = false;   // e of bit ERR_INDEX, held with the first half
+        bool err_second = false;  // e of bit ERR_INDEX + 16, held with the second half
+    };
+
+    // symbols: the whole stream sent so far; first: the word's first bit, with one cursor's look-ahead
+    Word decide(const std::vector<int8_t>& symbols, size_t first, const Codes& codes) {
+        Word word;
+        const auto& h = slice_.cursors_mv[codes.ctle];
+        const double shared = codes.cal ? 0.0 : slice_.tia_offset_mv;
+        const double tap = slice_.tap_fraction * slice_.tap_mv[codes.tap + 31];
+        const double data_threshold = slice_.offset_d_mv + shared + slice_.trim_d_mv[codes.trim_d + 31];
+        const double error_threshold = slice_.offset_e_mv + shared + slice_.trim_e_mv[codes.trim_e + 31] +
+                                       slice_.thr_mv[codes.thr + 31];
+        for (int bit = 0; bit < 32; ++bit) {
+            const long n = long(first) + bit;
+            double x = 0.0;
+            if (!codes.cal) {
+                for (size_t i = 0; i < h.size(); ++i) {
+                    const long at = n - (slice_.cursor_first + long(i));
+                    if (at >= 0 && at < long(symbols.size())) x += h[i] * symbols[at];
+                }
+            }
+            const double feedback = tap * (last_ ? 1.0 : -1.0);
+            const bool d = x + slice_.noise_mv * normal() > data_threshold + feedback;
+            if (bit == ERR_INDEX || bit == ERR_INDEX + 16) {
+                const bool e = x + slice_.noise_mv * normal() > error_threshold + feedback;
+                (bit == ERR_INDEX ? word.err_first : word.err_second) = e;
+            }
+            if (d) word.data |= 1u << bit;
+            last_ = d;
+        }
+        return word;
+    }
+
+  private:
+    // Marsaglia's polar method on mt19937_64, whose sequence the standard fixes
+    double normal() {
+        if (spare_ready_) {
+            spare_ready_ = false;
+            return spare_;
+        }
+        double u, v, s;
+        do {
+            u = 2.0 * uniform() - 1.0;
+            v = 2.0 * uniform() - 1.0;
+            s = u * u + v * v;
+        } while (s >= 1.0 || s == 0.0);
+        const double scale = std::sqrt(-2.0 * std::log(s) / s);
+        spare_ = v * scale;
+        spare_ready_ = true;
+        return u * scale;
+    }
+    double uniform() { return double(random_() >> 11) * 0x1.0p-53; }
+
+    const Slice& slice_;
+    std::mt19937_64 random_;
+    bool last_ = false;
+    bool spare_ready_ = false;
+    double spare_ = 0.0;
+};

@@ -1,0 +1,120 @@
+#!/usr/bin/env python3
+"""Known answers for the logic bench's slice files, expected codes, figures and traces."""
+import sys
+import tempfile
+from pathlib import Path
+
+sys.dont_write_bytecode = True
+sys.path.insert(0, str(Path(__file__).resolve().parents[3] / "bench"))
+import logic  # noqa: E402
+
+HERE = Path(__file__).resolve().parent
+
+
+def raises(call, *args, says=""):
+    try:
+        call(*args)
+    except logic.LogicError as error:
+        assert says in str(error), f"'{error}' does not say '{says}'"
+        return
+    raise AssertionError(f"{call.__name__} accepted a bad input")
+
+
+def linear_slice():
+    """A slice with round numbers: 2 mV a trim code, 6 mV a tap code, 8 mV a threshold code."""
+    table = lambda step: [step * code for code in range(-31, 32)]
+    return {
+        "corner": "tt", "ui_ps": 50.0, "err_index": 12, "mission_ctle": 3, "phase_ps": -5.0, "cursor_first": -1,
+        "cursors_mv": {code: [10.0, 200.0 - code, 60.0, 20.0, 8, 4, 2, 1, 0.5, 0.25] for code in range(16)},
+        "tap_fraction": 0.5, "noise_mv": 1.5, "offset_d_mv": -8.0, "offset_e_mv": 21.0, "tia_offset_mv": 3.0,
+        "tap_mv": table(6.0), "thr_mv": table(8.0), "trim_d_mv": table(2.0), "trim_e_mv": table(2.0),
+    }
+
+
+def test_tt_file():
+    slice_ = logic.read_slice(HERE / "slice_tt.txt")
+    assert slice_["mission_ctle"] == 7 and slice_["cursor_first"] == -1
+    assert slice_["offset_d_mv"] == -7.2 and slice_["offset_e_mv"] == -23.3
+    assert logic.cursor(slice_, 7, 0) == 212.0 and logic.cursor(slice_, 7, 1) == 76.0
+    assert abs(slice_["tap_mv"][-1] - 193.0) < 0.01 and abs(slice_["thr_mv"][0] + 239.0) < 0.01
+    assert slice_["tap_mv"][31] == 0.0 and len(slice_["trim_e_mv"]) == 63
+
+
+def test_round_trip():
+    slice_ = linear_slice()
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "slice.txt"
+        logic.write_slice(slice_, path, "round trip")
+        again = logic.read_slice(path)
+    assert again == slice_, "a written slice file reads back different"
+
+
+def test_ideal_codes():
+    slice_ = linear_slice()
+    # trims cancel the offsets: -8 mV needs +4 codes of 2 mV, +21 mV needs -10 or -11 (-10.5)
+    codes = logic.ideal_codes(slice_, 3)
+    assert codes["trim_d"] == 4, codes
+    assert codes["trim_e"] in (-10, -11), codes
+    # tap: 0.5 x 6 mV a code against h1 = 60 mV gives 20
+    assert codes["tap"] == 20, codes
+    # threshold against h0 = 197 mV with trim_e -10: 21 + 3 - 20 + 8 thr = 197 gives 24.125, so 24
+    assert logic.ideal_codes(slice_, 3, trim_e=-10)["thr"] == 24
+    # the threshold follows h0 of the CTLE code asked for (h0 = 200 - code): code 11 gives 189, thr 23
+    assert logic.ideal_codes(slice_, 11, trim_e=-10)["thr"] == 23
+    # a positive offset needs a negative trim
+    slice_["offset_d_mv"] = 8.0
+    assert logic.ideal_codes(slice_, 3)["trim_d"] == -4
+
+
+def test_garbled_files():
+    text = (HERE / "slice_tt.txt").read_text()
+    with tempfile.TemporaryDirectory() as folder:
+        for name, garbled, line in logic.garbles(text):
+            path = Path(folder) / "garbled.txt"
+            path.write_text(garbled)
+            raises(logic.read_slice, path, says=f"line {line}:")
+        raises(logic.read_slice, Path(folder) / "none.txt", says="cannot open")
+        path = Path(folder) / "more.txt"
+        for bad, says in (
+            (text.replace("err_index 12", "err_index 11"), "err_index"),
+            (text.replace("mission_ctle 7", "mission_ctle 16"), "mission_ctle"),
+            (text.replace("cursors_mv 3 ", "cursors_mv 2 "), "given twice"),
+            (text.replace("noise_mv 1.5", "noise_mv nan"), "not a number"),
+            (text.replace("ui_ps 50", "ui_ps 0"), "out of range"),
+            (text.replace("corner tt", "corner tt ss"), "one value"),
+        ):
+            path.write_text(bad)
+            raises(logic.read_slice, path, says=says)
+
+
+def test_figures():
+    text = "slice = tests/x.txt\nseed = 1\ntap_code = -13\nprbs31_bits = 10000160\nphase = -5.5e-1\nnoise\n"
+    figures = logic.parse_figures(text)
+    assert figures == {"slice": "tests/x.txt", "seed": 1, "tap_code": -13, "prbs31_bits": 10000160, "phase": -0.55}
+    assert logic.need(figures, "tap_code", "seed") == [-13, 1]
+    raises(logic.need, figures, "thr_code", says="thr_code")
+    raises(logic.need, figures, "slice", says="slice")
+    raises(logic.parse_figures, "tap_code = 1\ntap_code = 2\n", says="twice")
+
+
+def test_trace():
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "trace.csv"
+        path.write_text("# slice tests/cases/logic/slice_tt.txt seed 3\nword,state,cal,ctle,tap,thr,trim_d,trim_e,flags\n"
+                        "9,1,1,7,0,0,0,0,0\n10,2,1,7,0,0,-1,0,0\n")
+        name, seed, data = logic.read_trace(path)
+        assert name == "tests/cases/logic/slice_tt.txt" and seed == 3
+        assert data["word"] == [9, 10] and data["trim_d"] == [0, -1] and data["state"] == [1, 2]
+        path.write_text("word,state\n1,2\n")
+        raises(logic.read_trace, path, says="not a training trace")
+        path.write_text("# slice a seed 1\nword,state,cal,ctle,tap,thr,trim_d,trim_e,flags\n1,2,3\n")
+        raises(logic.read_trace, path, says="wrong number")
+        path.write_text("# slice a seed 1\nword,state,cal,ctle,tap,thr,trim_d,trim_e,flags\n1,2,3,4,5,6,7,8,x\n")
+        raises(logic.read_trace, path, says="not an integer")
+
+
+if __name__ == "__main__":
+    for name, test in list(globals().items()):
+        if name.startswith("test_"):
+            test()
+    print("logic tests passed")
