@@ -1,0 +1,221 @@
+# The slice's logic
+
+`rx_logic` (in `rtl/`) runs on `ck625` from the slice. It turns the deserialisers' two 16-bit halves
+into the 32-bit word, trims both latches' offsets, adapts the DFE tap and the error latch's threshold,
+and then checks a PRBS7 or PRBS31 pattern. A host talks to it through a small synchronous register port;
+everything else is automatic once it writes the start bit. Reset is asserted asynchronously and
+released on the second rising edge of `ck625` after `rst_n` rises. Every output comes from a flop, so
+the DAC codes, `ctle` and `cal` never glitch.
+
+Bit k of the word is the k-th bit in time, and `err` pairs with word bit 12 (`ERR_INDEX`). The
+final 1:2 (`rx_word`) takes the first half on the falling edge of `ck625` and loads the word on the
+rising edge, with `err` taken from the first half.
+
+| module | file | contents |
+|---|---|---|
+| `rx_logic` | `rx_logic.sv` | the top: instances below, output registers of the codes and flags |
+| `rx_word` | `rx_word.sv` | final 1:2 and word register |
+| `reset_sync` | `reset_sync.sv` | reset synchroniser, two flops |
+| `rx_registers` | `rx_registers.sv` | register block |
+| `rx_sequencer` | `rx_sequencer.sv` | bring-up states, the loops' update rhythm and samples |
+| `code_loop` | `code_loop.sv` | one bang-bang loop on a signed code (four instances) |
+| `prbs_check` | `prbs_check.sv` | self-synchronising checker with lock and counters |
+| `prbs_gen` | `prbs_gen.sv` | PRBS7 (x^7 + x^6 + 1) and PRBS31 (x^31 + x^28 + 1), 32 bits a clock |
+| `rx_logic_pkg` | `rx_logic_pkg.sv` | state and register numbers, pattern step, popcount, sign-magnitude |
+
+`rtl/rx_logic.f` lists the files in compile order (package first) for Verilator, Icarus and Yosys.
+
+## Ports
+
+| port | width | direction | meaning |
+|---|---|---|---|
+| `ck625`, `rst_n` | 1 | in | clock from the slice; active-low reset |
+| `rxd`, `err` | 16, 1 | in | halves of a word from the deserialisers, the error latch's bit |
+| `reg_address`, `reg_write_data`, `reg_write` | 4, 32, 1 | in | register port, written on the rising edge with `reg_write` high |
+| `reg_read_data` | 32 | out | the register at `reg_address`, one clock later |
+| `ctle` | 4 | out | CTLE code |
+| `tap`, `thr`, `trim_d`, `trim_e` | 6 each | out | DAC codes, sign-magnitude (bit 5 set for negative) |
+| `cal` | 1 | out | input short at the CTLE, high in load and both trims |
+| `word`, `word_err` | 32, 1 | out | the word register and its `err` |
+| `lock`, `flags`, `state` | 1, 4, 4 | out | checker lock; time-out flags as in `STATUS[11:8]`; sequencer state |
+
+## Registers
+
+Unused addresses and bits read 0. Codes are written and read in the DACs' sign-magnitude form.
+
+| address | register | bits | field | reset | access |
+|---|---|---|---|---|---|
+| 0 | `CONTROL` | 0 | `start`: restart bring-up from load, from any state | 0 | write 1, reads 0 |
+| | | 1 | `prbs31`: pattern checked in mission (0 PRBS7) | 0 | read/write |
+| | | 2 | `clear`: clear the bit and error counters | 0 | write 1, reads 0 |
+| 1 | `CTLE` | 3:0 | CTLE code; a write in any state but idle restarts from load, so cal runs again | 0 | read/write |
+| 2 | `CODES` | 5:0 | `tap` | 0 | read/write |
+| | | 13:8 | `thr` | 0 | read/write |
+| | | 21:16 | `trim_d` | 0 | read/write |
+| | | 29:24 | `trim_e` | 0 | read/write |
+| 3 | `STATUS` | 3:0 | sequencer state (table below) | 0 | read |
+| | | 4 | checker lock | 0 | read |
+| | | 8 | time-out flag of trim_d | 0 | read |
+| | | 9 | time-out flag of trim_e | 0 | read |
+| | | 10 | time-out flag of the tap | 0 | read |
+| | | 11 | time-out flag of the threshold | 0 | read |
+| | | 12 | `cal` | 0 | read |
+| 4 | `BITS` | 31:0 | bits checked while locked, saturating | 0 | read |
+| 5 | `ERRORS` | 31:0 | bit errors while locked, saturating | 0 | read |
+
+A write to `CODES` loads all four codes at once, for running with fixed codes. The loops overwrite
+them while they train, and load zeroes the tap and threshold.
+
+## Bring-up
+
+The host writes the mission CTLE code to `CTLE`, then `start` (with the pattern bit) to `CONTROL`.
+
+| state | code | `cal` | what happens | leaves when |
+|---|---|---|---|---|
+| idle | 0 | 0 | nothing | `start` is written |
+| load | 1 | 1 | the CTLE code settles, tap and threshold go to 0 | 16 words |
+| cal d | 2 | 1 | trim_d search on the data latch | trim_d done |
+| cal e | 3 | 1 | trim_e search on the error latch | trim_e done |
+| settle | 4 | 0 | the input short opens | 64 words |
+| adapt | 5 | 0 | sign-sign LMS on threshold and tap | both done |
+| freeze | 6 | 0 | codes held, counters cleared | one word |
+| mission | 7 | 0 | PRBS check | `start`, or a write to `CTLE` |
+
+A loop is done when its steps have changed direction 8 times (it dithers), or when it times out. A
+time-out sets the loop's flag and the sequencer goes on with the code the loop has. The trims time out
+after 127 updates, or at once when a step pushes against code ±31; the LMS loops time out after 127
+updates. A flag is cleared when its loop starts again. Codes saturate at ±31 and never wrap.
+
+### Loops
+
+Each loop sums signed samples and, at each update, moves its code one step toward the sign of the
+sum (no step on a zero sum). After every update the sequencer leaves 8 words alone, so that the new
+code reaches the slice and its decisions come back before they count. The loop's latency in the slice
+model is about 6 words.
+
+| loop | sample | samples an update | update every |
+|---|---|---|---|
+| trim_d (cal) | ones less 16 in each data word, that is (ones − zeros)/2 | 16 words | 24 words |
+| trim_e (cal) | +1 for `err` = 1, −1 for 0 | 16 words | 24 words |
+| thr (adapt) | +1 for `err` = 1, −1 for 0, on words with d[12] = 1 | 64 such words | about 136 words |
+| tap (adapt) | (2e − 1)·dp with dp = 2·d[11] − 1, on words with d[12] = 1 | 64 such words | about 136 words |
+
+The sign conventions follow the DACs: a positive code raises its latch's threshold (the tap's after a
+previous 1). In cal the input is shorted, so more ones than zeros means the threshold is too low and
+the trim goes up. In adapt the threshold follows the median of the filtered samples (h0), and the tap
+moves up when the error latch sees more than the tap removes after a 1, or less after a 0 (h1).
+
+Both LMS loops start from zero and run until both are done. The tap counts its direction changes only
+once the threshold is done: while the threshold is still far below h0, every `err` is 1, the tap's
+steps follow dp at random and would look like dithering. With 16 samples an update the LMS stopped
+one to two codes short of h1 on most seeds, because near the answer the tap's drift (about 0.1 a
+sample) was lost in the sum's noise, so the LMS takes 64.
+
+On the hand-written tt slice with seed 1 the logic reaches mission in 6947 words (11.1 µs): trim_d 5
+and trim_e 13 (the file asks for 4 and 13), tap 13 and threshold 28 (the equilibria are at 13.6 and
+27.5 codes). A trim ends on a change of direction, so it lies within one code of the answer (1.8 mV at
+tt). Over seeds 1 to 60, run once with the harness, no flag was raised, every code ended within one
+code of the one the file asks for (the tap 0 or 1 below, the threshold 0 or 1 above), no PRBS7 error
+was counted, and mission came after 6798 to 7504 words. When the threshold cannot reach h0
+both LMS loops time out after 127 updates (about 18,000 words to mission).
+
+## PRBS checker
+
+While seeking, the checker loads its own generator from one received word (31 bits of history; an
+all-zero word is skipped, since neither pattern holds 32 zeros in a row). From then on it predicts
+every word from its own generator, so an error in the received bits counts once and never enters the
+prediction. Three matching words in a row give lock. While locked, each word adds 32 to `BITS` and its
+mismatches to `ERRORS`. More than 16 bit errors inside one window of 256 words drop lock, and the
+search starts again, as it does when the pattern bit changes. The checker runs only in mission.
+
+## The logic bench
+
+`bench/logic.py` (bench `logic`) builds `build/logic/Vlogic_bench` through `make -s` and runs the
+cases below with seed 1. The harness (`tb/logic_harness.cpp`, `tb/slice_model.h`, wrapper
+`tb/logic_bench.sv`) holds `rx_logic` and a second `prbs_gen` as the transmitter, decides every bit
+with the slice file's equations and drives the logic through its register port like a host. It prints
+`failures` and `cases`; a case that misbehaves is counted, while a harness that cannot run or a bad tt
+file ends the bench with an error.
+
+| case | passes when |
+|---|---|
+| `tt_trains_and_checks` | no flag; every code within one (trims) or two (LMS) codes of the one the file asks for; 10^6 bits of PRBS7 and 10^7 of PRBS31 with no error |
+| `offset_beyond_trim` | offset_d 20 mV past the trim's reach: trim_d's flag, trim_d at 31, mission reached |
+| `h0_beyond_threshold` | every cursor scaled so h0 is 1.25 × the threshold's full scale: the threshold's flag, mission reached |
+| `ctle_rewrite_retrains` | a CTLE code (mission + 3) written in mission raises `cal` again, and the codes retrain to that code's cursors with no flag and no PRBS7 error |
+| `injected_errors_counted` | 100 errors at known places in 2·10^6 bits of PRBS31 (one a word, every tenth word two) count exactly 100 |
+| `missing_slice_file` | the harness refuses a file that is not there |
+| `garbled_slice_file` | nine broken copies of the tt file (version, non-number, count, unknown key, key twice, cursor count, missing key, cut short, no header) are each refused, with the right line named |
+| `generator_reference` | the transmitter matches a bit-serial form of each recurrence over 200,064 bits; PRBS7 has period 127 |
+| `lock_lost_and_regained` | eight inverted words drop lock, lock returns and no error is counted after it |
+| `twenty_seeds` | seeds 2 to 21: the tt slice as in the first case (PRBS7 only), and both flags of the two failing slices |
+
+The whole bench takes about 9 s of one core. For the tt case it writes `trace_tt.csv` (codes and
+state against the word) in its run folder; `make training-trace` writes the same trace for
+`tests/cases/logic/slice_tt.txt` and plots it.
+
+![Training from reset on the tt slice](training_tt.png)
+
+The model's bench calls `python3 bench/logic.py --slice FILE [--seed N] [--trace CSV]`, which writes
+the file's mission CTLE code, trains from reset, checks 65,536 bits of PRBS7 and prints `ctle_code`,
+the four codes, `flag_trim_d`, `flag_trim_e`, `flag_tap`, `flag_thr`, `timeouts`, `mission_errors`,
+`mission_bits` and `words_to_mission`. It exits non-zero when the file is bad, the harness cannot run,
+or the sequencer does not reach mission.
+
+### Slice model
+
+For bit n, with s = ±1 the bits sent and p(n) = 2·d(n−1) − 1 the previous data decision:
+
+    x(n)  = Σk hk(ctle)·s(n−k)                      (0 while cal = 1)
+    Td(n) = offset_d + tia + trim_d_mv[trim_d] + tap_fraction·tap_mv[tap]·p(n)
+    Te(n) = offset_e + tia + trim_e_mv[trim_e] + thr_mv[thr] + tap_fraction·tap_mv[tap]·p(n)
+    d(n)  = x(n) + νd > Td(n),   e(n) = x(n) + νe > Te(n)
+
+The TIA's offset (`tia`) counts only while cal = 0. ν is Gaussian noise of `noise_mv` rms, drawn
+independently for each latch and decision from a Mersenne twister (mt19937_64) seeded with the seed the
+harness prints. Each word's first half carries `err` = e of bit 12, the second half e of bit 28, as the
+retimer holds it. The decisions are two words behind the transmitter (h−1 needs the next bit), and the
+slice decides with the codes the logic drove three words earlier.
+
+### Slice file
+
+The model writes it; the harness and `bench/logic.py` read it and refuse anything else, naming the
+line. Comment lines start with `#`, blank lines are ignored, and every other line is a key and its
+values. The first of them is `anolat_slice 1`; after it every key comes exactly once, in any order.
+
+| key | values |
+|---|---|
+| `corner` | a word |
+| `ui_ps` | UI in ps |
+| `err_index` | 12, the word bit `err` pairs with |
+| `mission_ctle` | the CTLE code the model chose, 0 to 15 |
+| `phase_ps` | the bench clock delay the model chose (information only) |
+| `cursor_first` | k of the first value on each `cursors_mv` line (0 or less) |
+| `cursors_mv` | one line for each CTLE code 0 to 15: the code, then hk in mV from `cursor_first` on, the same count on every line and at least up to h8 |
+| `tap_fraction` | share of the tap's static threshold shift present at the decision |
+| `noise_mv` | rms noise at the latch input |
+| `offset_d_mv`, `offset_e_mv` | each latch's threshold with every code at zero and cal = 1 |
+| `tia_offset_mv` | threshold shift added only while cal = 0 |
+| `tap_mv` | 63 values: threshold shift for tap codes −31 to +31, after a previous 1 |
+| `thr_mv`, `trim_d_mv`, `trim_e_mv` | 63 values each, for codes −31 to +31 |
+
+`tests/cases/logic/slice_tt.txt` was written by hand from the transistor runs at tt (h0 212 mV and
+h1 76 mV at CTLE code 7, offsets −7.2 and −23.3 mV, DAC full scales 193, 239 and 55.6 mV, all linear).
+The other codes' cursors are scaled from code 7's, and the TIA offset (0.8 mV) and noise (1.5 mV) are
+placeholders. The model will write this file in its place.
+
+## Reset test
+
+`bench/reset.py` (bench `reset`) compiles `rx_logic` with `tb/reset_tb.sv` in Icarus 13 (`-g2012`)
+and checks all 103 output bits five times: reset asserted before any clock with every input unknown,
+four clocks later, four more with the inputs known, then after a release, a start and 200 clocks of
+random input, with reset asserted between two clock edges and again two clocks later. It prints
+`x_outputs` (bits unknown at any check), `bits_checked`, and `wrong_reset_values` (bits off their
+reset value of 0). It also prints `active_bits_before_reset`, the outputs that were 1 before the second
+reset; with none, that check would prove nothing and the bench ends with an error.
+
+## Synthesis
+
+`make logic-synth` runs Yosys's generic `synth` on `rx_logic` (`read_slang`, built in): 357 flops
+(17 on the falling edge, in the final 1:2) and 2256 cells in all. `make lint` runs Verilator's
+`-Wall` on the logic and on the harness wrapper. The logic has not been through the OpenROAD flow yet.
