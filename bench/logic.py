@@ -266,7 +266,7 @@ def case_offset_beyond_trim(folder, slice_path):
     figures, problems = train(offset_beyond_trim(folder, slice_path), "--prbs7-bits", 32768)
     if problems:
         return problems, figures
-    flag, code, state = need(figures, "flag_trim_d", "trim_d_code", "words_to_mission")
+    flag, code = need(figures, "flag_trim_d", "trim_d_code")
     if not flag:
         problems.append("trim_d's time-out flag not raised")
     if code != 31:
