@@ -1,0 +1,337 @@
+"""Block runs at the corner that the model and the lane take their parameters from."""
+import re
+import time
+
+import numpy as np
+
+import decks
+import measure
+import operating_point
+import spice
+import stimulus
+from corner import ROOT
+from decks import CLOCK, DATA_Q, ERROR_Q, LATCH_IN, UI
+from spice import SimulationError
+
+CODES = range(16)
+AC_POINTS, AC_STEP = 512, 100e6
+NOISE_POINTS, NOISE_STEP = 400, 250e6
+
+
+def timed(name, call, *args, **keywords):
+    """Run one block run and print its time."""
+    began = time.time()
+    result = call(*args, **keywords)
+    print(f"# {name}: {time.time() - began:.1f} s")
+    return result
+
+
+# ---- front end ----
+
+def front_end_circuit(setup):
+    """Channel, pads, TIA and CTLE with two flip-flops as their load, the driver's symbol as the AC source."""
+    pattern = setup.folder / "ac_pattern.sp"
+    pattern.write_text(".subckt tx_pattern sym gnd\nVsym sym gnd dc 0 ac 1\n.ends tx_pattern\n")
+    lines = [
+        f".include {ROOT}/bench/backplane.sp", f".include {ROOT}/bench/sources.sp", f".include {pattern}",
+        "Xdrv tp tn 0 tx_driver", "Xpadt tp tn 0 pad_esd", "Xline tp tn inp inn 0 backplane", "Xpadr inp inn 0 pad_esd",
+        "Vdd vdd 0 {vdd}", "Iref vdd iref 50u", "xbias iref vbn vdd 0 rx_bias",
+        "xtia inp inn tiap tian vbn vdd 0 rx_tia",
+        "xctle tiap tian dp dn cal ctle3 ctle2 ctle1 ctle0 vbn vdd 0 rx_ctle", "Vcal cal 0 0",
+        "Vckp ckp 0 {vdd-0.3}", "Vckn ckn 0 {vdd}",
+    ]
+    for instance in ("d", "e"):
+        lines.append(f"xff{instance} dp dn ckp ckn q{instance}p q{instance}n q{instance}p q{instance}n "
+                     + " ".join(f"open{instance}{k}" for k in range(6)) + " vbn vdd 0 rx_dfe_ff")
+    lines += [f"Vctle{bit} ctle{bit} 0 0" for bit in range(4)]
+    return lines
+
+
+def ctle_bits(setup, code):
+    return [f"alter Vctle{bit} = {setup.vdd if (code >> bit) & 1 else 0}" for bit in range(4)]
+
+
+def front_end(setup):
+    """The small-signal pulse at the latch input at every CTLE code, {code: (time, pulse)}.
+
+    The front end in AC at every code; the pulse is the inverse FFT of the response times the spectrum
+    of one UI of the driver's symbol, centred on t = 0."""
+    lines = front_end_circuit(setup) + [".control"]
+    for code in CODES:
+        lines += ctle_bits(setup, code)
+        lines += [f"ac lin {AC_POINTS} {AC_STEP:g} {AC_POINTS * AC_STEP:g}", "let re = real(v(dp)-v(dn))",
+                  "let im = imag(v(dp)-v(dn))", f"wrdata ac{code}.txt re im"]
+    lines += [".endc"]
+    spice.run(setup, "ctle_ac", "\n".join(lines), shunt=operating_point.SHUNT)
+    pulses = {}
+    for code in CODES:
+        wave = measure.read_wrdata(setup.folder / f"ac{code}.txt", ["re", "im"])
+        pulses[code] = measure.pulse_from_ac(wave["time"], wave["re"] + 1j * wave["im"], UI,
+                                             stimulus.ramp_time(stimulus.EDGE_2080))
+    return pulses
+
+
+def front_end_noise(setup, code):
+    """The noise density at the latch input (V/sqrt(Hz)) at one CTLE code, from .noise, as (frequency, density).
+
+    The driver's pattern source is the noise input: ngspice wants one with an AC value. The solver is
+    ngspice's default, since KLU breaks .noise."""
+    lines = front_end_circuit(setup) + [".control", *ctle_bits(setup, code),
+                                        f"noise v(dp,dn) v.xdrv.xpattern.vsym lin {NOISE_POINTS} {NOISE_STEP:g} "
+                                        f"{NOISE_POINTS * NOISE_STEP:g}", "setplot noise1",
+                                        "wrdata noise.txt onoise_spectrum", ".endc"]
+    spice.run(setup, "front_end_noise", "\n".join(lines), shunt=operating_point.SHUNT)
+    density = measure.read_wrdata(setup.folder / "noise.txt", ["onoise"])
+    if len(density["time"]) != NOISE_POINTS or not np.all(np.isfinite(density["onoise"])):
+        raise SimulationError(f"the noise run at CTLE code {code} gave no whole spectrum")
+    return density["time"], density["onoise"]
+
+
+# ---- flip-flop ----
+
+def flip_flop(setup):
+    """The flip-flop bench at this corner: its figures, and the DACs' threshold shift against code.
+
+    Returns (figures, curves): figures has track_gain, aperture_center_ps, aperture_width_ps,
+    tap_fraction, sensitivity_mv, tap_fs_mv, thr_fs_mv, trim_pos_mv, trim_neg_mv; curves has tap_mv,
+    thr_mv and trim_mv, 63 values each for the signed codes -31..+31, in mV of threshold shift at the
+    latch input, positive raising the threshold (tap: after a previous 1)."""
+    deck = (ROOT / "bench/dfe_ff.sp").read_text()
+    text = spice.run(setup, "dfe_ff", deck.split("\n", 1)[1].replace(".end\n", "\n"))
+    return flip_flop_today(text)
+
+
+def flip_flop_today(text):
+    """The reading of today's flip-flop deck, from its printout, with linear DAC curves.
+
+    When bench/flipflop.py is in the tree, flipflop.measure(setup.folder) and flipflop.dac_curves(setup.folder)
+    take the place of this function in flip_flop(); nothing else depends on which one is used.
+    Today's deck measures no sensitivity, so the plan's budget of 5 mV stands in for it, and it gives
+    the tap's share only relative to a tap settled a UI ahead: that share at the loop's timing (fb a
+    clock-to-q after the launching edge) stands in for tap_fraction."""
+    values = spice.figures(text)
+    need = ["track_gain", "aperture_center_ps", "aperture_width_ps", "tap_fs_mv", "thr_fs_mv", "trim_pos_mv",
+            "trim_neg_mv", "clk_to_q_ps"]
+    if missing := [name for name in need if name not in values]:
+        raise SimulationError(f"the flip-flop run printed no {', '.join(missing)}")
+    table = re.search(r"(?ms)^Index\s+sval\s+frac\s*\n-+\n((?:\d+\s+\S+\s+\S+\s*\n)+)", text)
+    if table is None:
+        raise SimulationError("the flip-flop run printed no table of the tap's share (sval, frac)")
+    rows = np.array([[float(word) for word in line.split()[1:3]] for line in table[1].strip().splitlines()])
+    lead = UI * 1e12 - values["clk_to_q_ps"]
+    order = np.argsort(rows[:, 0])
+    if not rows[0, 0] >= lead >= rows[:, 0].min():
+        raise SimulationError(f"the fb lead {lead:.1f} ps lies outside the tap's share table")
+    figures = {name: values[name] for name in need}
+    figures["tap_fraction"] = float(np.interp(lead, rows[order, 0], rows[order, 1]))
+    figures["sensitivity_mv"] = 5.0
+    codes = np.arange(-31, 32)
+    curves = {"tap_mv": values["tap_fs_mv"] * codes / 31, "thr_mv": values["thr_fs_mv"] * codes / 31,
+              "trim_mv": np.where(codes >= 0, values["trim_pos_mv"], values["trim_neg_mv"]) * codes / 31}
+    return figures, curves
+
+
+# ---- slice transients ----
+
+def pulse(setup, codes, delay):
+    """An isolated one-UI pulse through channel and front end, with the clock running: the cursors at the latch input."""
+    pattern = setup.folder / "pulse_pattern.sp"
+    levels = [0] * 4 + [1] + [0] * 40
+    points = stimulus.pwl_points(levels, UI)
+    pattern.write_text(".subckt tx_pattern sym gnd\nVsym sym gnd pwl(\n" + stimulus.pwl_text(points) + "\n+ )\n.ends tx_pattern\n")
+    operating_point.transient(setup, "pulse", "\n".join([decks.front(setup, pattern), decks.sources(setup, codes, delay=delay)]),
+                              1.8e-9, [f"wrdata pulse.txt v({LATCH_IN[0]},{LATCH_IN[1]}) v({CLOCK[0]},{CLOCK[1]})"])
+    wave = measure.read_wrdata(setup.folder / "pulse.txt", ["latch", "clock"])
+    t, v = wave["time"], wave["latch"]
+    base = np.median(v[(t > 0.5e-9) & (t < 1.0e-9)])
+    response = v - base
+    peak = int(np.argmax(response))
+    return t, response, t[peak], wave
+
+
+def trim_search(setup, codes, delay):
+    """Successive approximation of both latches' trim codes on the slice with cal = 1 (R5), a run a step.
+
+    Each step runs the slice with the input shorted and counts each latch's decisions; the signed
+    trim code moves toward the side where the latch decides half ones. Returns signed codes and
+    whether each hit an end stop."""
+    low, high = {"d": -31, "e": -31}, {"d": 31, "e": 31}
+    # every step starts from the operating point at cal = 1 and trim 0
+    operating_point.slice_point(setup, codes, cal=1)
+    ends = {}
+
+    def ones(trim):
+        run_codes = codes | {"trimd": decks.signed(trim["d"]), "trime": decks.signed(trim["e"])}
+        operating_point.transient(setup, "trim", decks.pads_open(setup, run_codes, cal=1, delay=delay), 0.45e-9,
+                                  [f"wrdata trim.txt v({DATA_Q[0]},{DATA_Q[1]}) v({ERROR_Q[0]},{ERROR_Q[1]}) "
+                                   f"v({CLOCK[0]},{CLOCK[1]})"], start="op_cal")
+        wave = measure.read_wrdata(setup.folder / "trim.txt", ["d", "e", "clock"])
+        edges = measure.crossings(wave["time"], wave["clock"])
+        edges = edges[edges > 0.25e-9][:-1]
+        at = edges + 0.5 * UI
+        return {latch: float(np.mean(measure.sample(wave["time"], wave[latch], at) > 0)) for latch in ("d", "e")}
+
+    top = ones(high)
+    bottom = ones(low)
+    for latch in ("d", "e"):
+        ends[latch] = top[latch] == bottom[latch]
+    rising = {latch: top[latch] >= bottom[latch] for latch in ("d", "e")}
+    for _ in range(6):
+        middle = {latch: (low[latch] + high[latch]) // 2 for latch in ("d", "e")}
+        fraction = ones(middle)
+        for latch in ("d", "e"):
+            if (fraction[latch] > 0.5) == rising[latch]:
+                high[latch] = middle[latch]
+            else:
+                low[latch] = middle[latch]
+    return {latch: (low[latch] + high[latch] + 1) // 2 for latch in ("d", "e")}, ends
+
+
+# ---- offsets, TIA offset and clock path on the slice ----
+
+class EdgeSearch:
+    """The code at which a latch held in a state leaves it, by bisection over the signed codes.
+
+    m = sign * code runs the same way as the threshold. A latch held at one stays there below its edge
+    and leaves above it; held at zero, the other way round. The edge lies between low and high once
+    they are adjacent; an end of -32 or +32 was never probed and means the edge lies beyond the trim's
+    reach. Six probes settle it, from any start."""
+
+    def __init__(self, state):
+        self.state = state
+        self.low, self.high = -32, 32
+
+    def probe(self):
+        return (self.low + self.high) // 2
+
+    def record(self, m, decision):
+        stays = decision == self.state
+        if stays == (self.state == 1):
+            self.low = m
+        else:
+            self.high = m
+
+    def done(self):
+        return self.high - self.low <= 1
+
+
+PROBES = 12
+LATE = 5e-12
+
+
+def slice_offsets(setup, codes, trim_mv):
+    """Both latches' thresholds with cal = 1 on the rx_slice netlist itself, the TIA's offset, and the
+    clock path's delay (R5).
+
+    One operating point, at cal = 1 by the quick continuation, serves both cal states: a DC sweep of
+    cal down to 0 from it gives the latch input's DC differential at cal = 0 in two seconds, where a
+    second search took 13-55 s.
+
+    The latches remember their last decision: held at one, a latch keeps deciding one up to a higher
+    trim code than the one at which a latch held at zero starts deciding one. So each latch's two edges
+    are found, and its threshold is their middle. Each probe sets the trim to its far end for one clock
+    edge, which puts the latch in the state to be held, then to the code probed for the next edge,
+    whose decision is the probe's answer. The two searches take turns, six probes each, in one transient
+    that is stopped LATE after a clock crossing at the flip-flops while the next code is chosen; the
+    DAC then has most of a UI before the next crossing, and a code set after a crossing no longer moves
+    that crossing's decision (the trim is dumped while the master regenerates).
+
+    trim_mv: the trim curve, 63 values for the signed codes -31..+31. Returns a dict of offset_d_mv and
+    offset_e_mv (each latch's threshold with every code at zero: minus the trim at the middle of its
+    edges), memory_d_mv and memory_e_mv (the trim between the edges), trim_d and trim_e (the codes
+    nearest each threshold), end_d and end_e (an edge beyond the trim's reach), tia_offset_mv (the
+    threshold shift that cal = 0 adds: minus the change of the latch input's DC differential),
+    clock_path_ps, and probes."""
+    trim_mv = np.asarray(trim_mv, dtype=float)
+    if trim_mv.shape != (63,) or not np.all(np.isfinite(trim_mv)):
+        raise SimulationError("the trim curve needs 63 finite values")
+    began = time.time()
+    rest = codes | {"trimd": 0, "trime": 0}
+    sweep = [f"dc vcal {setup.vdd} 0 {-setup.vdd / 14:.6g}", f"let latch = v({LATCH_IN[0]})-v({LATCH_IN[1]})", "print latch"]
+    operating_point.slice_point(setup, rest, cal=1, shunts=operating_point.QUICK_SHUNTS,
+                                continuations=operating_point.QUICK_CONTINUATIONS, control=sweep)
+    rows = re.findall(r"(?m)^\d+\s+([-+0-9.eE]+)\s+([-+0-9.eE]+)\s*$", setup.after_op)
+    if len(rows) != 15 or abs(float(rows[0][0]) - setup.vdd) > 1e-6 or abs(float(rows[-1][0])) > 1e-6:
+        raise SimulationError("the sweep of cal printed no whole table of the latch input")
+    tia_offset_mv = -(float(rows[-1][1]) - float(rows[0][1])) * 1e3
+
+    print(f"# operating point at cal = 1 and the sweep of cal: {time.time() - began:.1f} s")
+    began = time.time()
+    sign = 1 if trim_mv[-1] > trim_mv[0] else -1
+    searches = {latch: (EdgeSearch(1), EdgeSearch(0)) for latch in ("d", "e")}
+    session = spice.Session(setup, "trim_session", "\n".join([decks.pads_open(setup, rest, cal=1), setup.start["op_cal"]]))
+    probes = []
+
+    def run_to(until):
+        session.send("delete all", f"stop when time > {until:.5e}", "resume" if started else
+                     f"tran 1p 4e-9 0 {operating_point.MAX_STEP} uic")
+        session.send(f"wrdata trim_session.txt v({DATA_Q[0]},{DATA_Q[1]}) v({ERROR_Q[0]},{ERROR_Q[1]}) "
+                     f"v({CLOCK[0]},{CLOCK[1]})")
+        return measure.read_wrdata(setup.folder / "trim_session.txt", ["d", "e", "clock"])
+
+    def set_codes(m):
+        session.send(*[line for latch in ("d", "e")
+                       for line in decks.alter_code(setup, f"trim{latch}", decks.signed(sign * m[latch]))])
+
+    def decision(wave, crossing, latch):
+        return int(measure.sample(wave["time"], wave[latch], [crossing + 0.5 * UI])[0] > 0)
+
+    # the clock path, from the first crossing at the flip-flops
+    started = False
+    wave = run_to(70e-12)
+    started = True
+    while len(measure.crossings(wave["time"], wave["clock"])) == 0:
+        wave = run_to(wave["time"][-1] + UI)
+    path = measure.crossings(wave["time"], wave["clock"])[0] - UI
+
+    def read(wave, probe):
+        held, counted, side, m = probe
+        crossings = measure.crossings(wave["time"], wave["clock"])
+        for latch in ("d", "e"):
+            at = [crossings[np.argmin(np.abs(crossings - key * UI - path))] for key in (held, counted)]
+            state = searches[latch][side].state
+            answer = decision(wave, at[1], latch)
+            if decision(wave, at[0], latch) != state:
+                # not even the trim's far end puts the latch in this state: its edge lies beyond the reach
+                answer = 1 - state
+            searches[latch][side].record(m[latch], answer)
+            probes.append((latch, state, sign * m[latch], answer))
+
+    # probe i holds the latch at edge held and counts the next; the codes change LATE after a crossing
+    held = int(np.floor((wave["time"][-1] - path - LATE) / UI)) + 2
+    pending = None
+    for index in range(PROBES):
+        side = index % 2
+        run_to((held - 1) * UI + path + LATE)
+        set_codes({latch: -31 if searches[latch][side].state == 1 else 31 for latch in ("d", "e")})
+        wave = run_to(held * UI + path + LATE)
+        path = measure.crossings(wave["time"], wave["clock"])[-1] - held * UI
+        if pending:
+            read(wave, pending)
+        m = {latch: searches[latch][side].probe() for latch in ("d", "e")}
+        set_codes(m)
+        pending = (held, held + 1, side, m)
+        held += 2
+    wave = run_to((held - 1) * UI + path + 0.6 * UI)
+    read(wave, pending)
+    session.close()
+    print(f"# trim searches, one transient of {wave['time'][-1] * 1e9:.2f} ns: {time.time() - began:.1f} s")
+
+    edges_at_source = np.arange(1, held) * UI
+    crossings = measure.crossings(wave["time"], wave["clock"])
+    if len(crossings) < len(edges_at_source) or np.ptp(crossings[2:len(edges_at_source)] - edges_at_source[2:]) > 2e-12:
+        raise SimulationError("the clock at the flip-flops does not follow the source edge for edge")
+    found = {"clock_path_ps": float(np.mean(crossings[2:len(edges_at_source)] - edges_at_source[2:])) * 1e12,
+             "tia_offset_mv": tia_offset_mv, "probes": probes}
+    for latch in ("d", "e"):
+        edges, beyond = [], False
+        for search in searches[latch]:
+            if not search.done():
+                raise SimulationError(f"the {latch} latch's trim search did not settle")
+            inside = [m for m in (search.low, search.high) if abs(m) < 32]
+            beyond |= len(inside) < 2
+            edges.append(float(np.mean([trim_mv[sign * m + 31] for m in inside])))
+        offset = -float(np.mean(edges))
+        found |= {f"offset_{latch}_mv": offset, f"memory_{latch}_mv": abs(edges[0] - edges[1]),
+                  f"trim_{latch}": int(np.argmin(np.abs(offset + trim_mv))) - 31, f"end_{latch}": beyond}
+    return found
