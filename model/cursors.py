@@ -1,0 +1,95 @@
+"""Cursors of the pulse at the latch input, as the latch's aperture sees it.
+
+The aperture is taken as a Gaussian window of unit area: its centre and its full width at half maximum
+are those that the flip-flop bench measures on the decision. Unit area keeps a DC input at its own value,
+so every cursor is in volts at the latch input (the tracking gain stays with the transistor readout).
+"""
+import numpy as np
+
+FWHM_PER_SIGMA = 2.0 * np.sqrt(2.0 * np.log(2.0))
+
+
+class CursorError(ValueError):
+    pass
+
+
+def aperture(step, width):
+    """a(u) on a grid of `step` seconds, for |u| up to five sigma: a Gaussian of unit area, FWHM `width`."""
+    if not (np.isfinite(width) and width > 0 and step > 0):
+        raise CursorError(f"an aperture needs a positive width, not {width}")
+    sigma = width / FWHM_PER_SIGMA
+    half = int(np.ceil(5 * sigma / step))
+    u = np.arange(-half, half + 1) * step
+    window = np.exp(-0.5 * (u / sigma) ** 2)
+    return u, window / window.sum()
+
+
+def settled(time, pulse, ui):
+    """The pulse less its level before it arrives (the median from 12 to 4 UI ahead of its peak).
+
+    An inverse FFT whose DC point is only an estimate adds a constant over the whole record; a causal
+    pulse is zero before it arrives, so that constant is the level found there."""
+    time, pulse = np.asarray(time, dtype=float), np.asarray(pulse, dtype=float)
+    peak = time[int(np.argmax(pulse))]
+    before = (time > peak - 12 * ui) & (time < peak - 4 * ui)
+    if np.count_nonzero(before) < 8:
+        raise CursorError("the pulse's record starts too close to its peak to find its level before it")
+    return pulse - np.median(pulse[before])
+
+
+def sampled(time, pulse, width):
+    """y(t) = sum over u of p(t + u) a(u): the pulse as a latch samples it with its aperture centred at t."""
+    time, pulse = np.asarray(time, dtype=float), np.asarray(pulse, dtype=float)
+    if time.ndim != 1 or time.shape != pulse.shape or len(time) < 8 or not np.all(np.isfinite(pulse)):
+        raise CursorError("a pulse needs matching time and value arrays of finite numbers")
+    step = np.diff(time)
+    if not np.allclose(step, step[0], rtol=1e-6) or step[0] <= 0:
+        raise CursorError("a pulse must lie on a uniform, rising time grid")
+    _, window = aperture(step[0], width)
+    if len(window) >= len(pulse):
+        raise CursorError("the aperture is wider than the pulse's record")
+    return np.convolve(pulse, window, mode="same")
+
+
+def at(time, y, tau, ui, first, last):
+    """h_k = y(tau + k UI) for k = first..last, as {k: value}."""
+    k = np.arange(first, last + 1)
+    instants = tau + k * ui
+    if instants[0] < time[0] or instants[-1] > time[-1]:
+        raise CursorError("a cursor falls outside the pulse's record")
+    return dict(zip(k.tolist(), np.interp(instants, time, y).tolist()))
+
+
+def signal(symbols, h):
+    """x_n = sum over k of h_k s_(n-k) for the symbols s (+1, -1, or 0 at rest); s is 0 before the
+    sequence. Returns x and a mask of the n whose every s_(n-k) lies inside the sequence or before it."""
+    symbols = np.asarray(symbols, dtype=float)
+    if symbols.ndim != 1 or not np.all(np.isin(symbols, (-1, 0, 1))):
+        raise CursorError("symbols must be +1, -1 or 0")
+    first, last = min(h), max(h)
+    x = np.zeros(len(symbols))
+    for k, value in h.items():
+        shifted = np.zeros(len(symbols))
+        if k >= 0:
+            shifted[k:] = symbols[:len(symbols) - k] if k else symbols
+        else:
+            shifted[:k] = symbols[-k:]
+        x += value * shifted
+    known = np.arange(len(symbols)) - first < len(symbols)
+    known &= symbols != 0
+    return x, known
+
+
+def bit_margins(symbols, h, threshold, tap_shift):
+    """Each decision's margin s_n (x_n - T_n), with T_n = threshold + tap_shift s_(n-1): the data latch
+    with the tap's share tap_shift (tap_fraction times tap_mv at its code) and the previous decision
+    taken as right. Returns the margins of the bits whose cursors all fall inside the sequence, and
+    their indices."""
+    if 0 not in h or 1 not in h:
+        raise CursorError("the margin needs h0 and h1")
+    symbols = np.asarray(symbols, dtype=float)
+    x, known = signal(symbols, h)
+    previous = np.concatenate([[0.0], symbols[:-1]])
+    margins = symbols * (x - threshold - tap_shift * previous)
+    index = np.nonzero(known)[0]
+    return margins[index], index

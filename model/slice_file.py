@@ -1,0 +1,123 @@
+"""The slice file: what the logic's slice model reads, written from the model.
+
+    x_n = sum over k of h_k(ctle) s_(n-k)        (s = +-1; 0 while cal = 1)
+    T_d = offset_d + (cal ? 0 : tia_offset) + trim_d_mv[trim_d] + tap_fraction tap_mv[tap] p_n
+    T_e = offset_e + (cal ? 0 : tia_offset) + trim_e_mv[trim_e] + thr_mv[thr] + tap_fraction tap_mv[tap] p_n
+    d_n = (x_n + v > T_d), e_n = (x_n + v > T_e), v ~ N(0, noise_mv), p_n the previous data decision (+-1)
+"""
+import math
+from pathlib import Path
+
+VERSION = ("anolat_slice", "1")
+CODES = 16
+CURVES = ("tap_mv", "thr_mv", "trim_d_mv", "trim_e_mv")
+NUMBERS = ("ui_ps", "phase_ps", "tap_fraction", "noise_mv", "offset_d_mv", "offset_e_mv", "tia_offset_mv")
+INTEGERS = ("err_index", "mission_ctle", "cursor_first")
+LAST_CURSOR = 8
+
+
+class SliceFileError(ValueError):
+    pass
+
+
+def number(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise SliceFileError(f"not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise SliceFileError(f"not a finite number: {text!r}")
+    return value
+
+
+def integer(text):
+    try:
+        return int(text)
+    except ValueError:
+        raise SliceFileError(f"not an integer: {text!r}") from None
+
+
+def check(slice_):
+    """Every rule of the format, on the values of one slice; returns the slice."""
+    for key in ("corner", *NUMBERS, *INTEGERS, "cursors_mv", *CURVES):
+        if key not in slice_:
+            raise SliceFileError(f"no {key}")
+    if not slice_["corner"] or len(slice_["corner"].split()) != 1:
+        raise SliceFileError("the corner must be one word")
+    if not 0 <= slice_["mission_ctle"] < CODES:
+        raise SliceFileError(f"mission_ctle {slice_['mission_ctle']} lies outside 0..15")
+    if slice_["ui_ps"] <= 0 or slice_["noise_mv"] < 0 or slice_["tap_fraction"] <= 0:
+        raise SliceFileError("ui_ps and tap_fraction must be positive, noise_mv not negative")
+    cursors = slice_["cursors_mv"]
+    if sorted(cursors) != list(range(CODES)):
+        raise SliceFileError("cursors_mv needs one line for each CTLE code 0..15")
+    counts = {len(values) for values in cursors.values()}
+    if len(counts) != 1:
+        raise SliceFileError("every cursors_mv line must hold the same count of cursors")
+    if slice_["cursor_first"] > 0 or slice_["cursor_first"] + counts.pop() - 1 < LAST_CURSOR:
+        raise SliceFileError(f"the cursors must run from cursor_first <= 0 to at least h_{LAST_CURSOR}")
+    for key in CURVES:
+        if len(slice_[key]) != 63:
+            raise SliceFileError(f"{key} needs 63 values, for the codes -31..+31")
+    for value in [slice_[key] for key in NUMBERS] + [v for values in cursors.values() for v in values] \
+            + [v for key in CURVES for v in slice_[key]]:
+        if not math.isfinite(value):
+            raise SliceFileError("every value must be a finite number")
+    return slice_
+
+
+def write(path, slice_, comments=()):
+    """Write a slice (a dict of the format's keys; cursors_mv is {code: [h_k in mV]}) with comment lines first."""
+    check(slice_)
+    lines = [f"# {line}" for line in comments] + [" ".join(VERSION), f"corner {slice_['corner']}"]
+    lines += [f"{key} {slice_[key]:.6g}" for key in ("ui_ps",)]
+    lines += [f"err_index {slice_['err_index']}", f"mission_ctle {slice_['mission_ctle']}",
+              f"phase_ps {slice_['phase_ps']:.3f}", f"cursor_first {slice_['cursor_first']}"]
+    lines += [f"cursors_mv {code} " + " ".join(f"{value:.4f}" for value in slice_["cursors_mv"][code]) for code in range(CODES)]
+    lines += [f"{key} {slice_[key]:.5g}" for key in ("tap_fraction", "noise_mv", "offset_d_mv", "offset_e_mv", "tia_offset_mv")]
+    lines += [f"{key} " + " ".join(f"{value:.4f}" for value in slice_[key]) for key in CURVES]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read(path):
+    """Read a slice file; anything outside the format raises SliceFileError."""
+    path = Path(path)
+    if not path.is_file():
+        raise SliceFileError(f"no slice file {path}")
+    slice_ = {"cursors_mv": {}}
+    version = None
+    for number_, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        where = f"{path}:{number_}"
+        if version is None:
+            version = tuple(words)
+            if version != VERSION:
+                raise SliceFileError(f"{where}: the first line must be '{' '.join(VERSION)}'")
+            continue
+        key, values = words[0], words[1:]
+        if key == "cursors_mv":
+            if len(values) < 2:
+                raise SliceFileError(f"{where}: cursors_mv needs a code and its cursors")
+            code = integer(values[0])
+            if code in slice_["cursors_mv"]:
+                raise SliceFileError(f"{where}: a second cursors_mv line for code {code}")
+            slice_["cursors_mv"][code] = [number(value) for value in values[1:]]
+            continue
+        if key in slice_:
+            raise SliceFileError(f"{where}: a second {key} line")
+        if key in CURVES:
+            slice_[key] = [number(value) for value in values]
+        elif key in NUMBERS + INTEGERS + ("corner",):
+            if len(values) != 1:
+                raise SliceFileError(f"{where}: {key} takes one value")
+            slice_[key] = values[0] if key == "corner" else integer(values[0]) if key in INTEGERS else number(values[0])
+        else:
+            raise SliceFileError(f"{where}: unknown key {key}")
+    if version is None:
+        raise SliceFileError(f"{path} holds no slice")
+    try:
+        return check(slice_)
+    except SliceFileError as error:
+        raise SliceFileError(f"{path}: {error}") from None
