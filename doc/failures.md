@@ -195,3 +195,36 @@ so two runs of the same bench at once overwrite each other. Fix: run them one af
 failed only on `anolat:spec:eye_width`: a stretch row that is not measured does not fail, so its row in
 `signoff/pending` had nothing under it, which signoff counts as a failure. Fix: the row went; the
 `model` key says the stretch row waits for the model.
+
+## Model
+
+**Every precursor at -0.6 mV.** The first model run at tt put h-4 to h-2 at -0.6 mV at CTLE code 7 and
+-1.0 mV at code 0, and the peak-distortion sum over 60 cursors took about 36 mV of it. The inverse FFT's
+DC point is the real part of the 100 MHz response, and the backplane's 1 ns delay turns that response by
+36 degrees there, so the DC point is low and a constant lies over the whole record. Fix: the model
+subtracts the pulse's level before it arrives (12 to 4 UI ahead of the peak); the lane's first cut,
+which only compares codes, keeps its pulse as it was.
+
+**Two trim searches, two answers.** At tt the lane's search put the data latch's balance between trim
+-5 and -4, and a bisection inside one stopped transient put it between -1 and 0. Probing with the latch
+held first at one and then at zero showed why: each latch remembers its last decision. With the data
+latch held at one it kept deciding one up to trim +6 (at CTLE code 8), held at zero it kept zero down to
+-16, a band of 41 mV at the latch input; the error latch's band was 18-22 mV. A search's answer then
+depends on the state it arrives in. Fix: the model finds both edges, each probe holding the latch at its
+state with the trim at its far end for one clock edge, and takes the middle as the offset; the band is
+printed as `memory_d_mv` and `memory_e_mv`. The memory itself stays open: it acts on the data latch like
+an extra 20 mV of h1, which the slice file cannot carry.
+
+**Gmin stepping at the fold.** The slice's operating point by continuation took 125 s at tt, 55 s of it
+in the 100 kohm step, where gmin stepping fails before source stepping passes the back end's fold.
+Fix: the model's search tries source stepping first and takes the shunt from 10 kohm to 1 Mohm and
+10 Mohm in two steps: 16-19 s at tt and ff, with the same latch input differential to 0.1 uV.
+
+**A second operating point for cal = 0.** Seeded with the cal = 1 point, the slice's operating point at
+cal = 0 took 13 s at one corner and 55 s at another, and a transient that switched cal drifted 0.3 mV
+over 1 ns after its first 150 ps. Fix: a DC sweep of cal from vdd to 0 from the cal = 1 point, in the
+same run: 2 s, and its last point equals the searched cal = 0 point within 0.1 uV.
+
+**`.noise` without an AC source.** With the calibration source as the noise input, ngspice warned
+"Noise input source vcal has no AC value" and the noise run stopped with "Too many iterations without
+convergence". Fix: the driver's pattern source, which carries the AC value, is the noise input.
