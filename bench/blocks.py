@@ -131,62 +131,6 @@ def flip_flop_today(text):
     return figures, curves
 
 
-# ---- slice transients ----
-
-def pulse(setup, codes, delay):
-    """An isolated one-UI pulse through channel and front end, with the clock running: the cursors at the latch input."""
-    pattern = setup.folder / "pulse_pattern.sp"
-    levels = [0] * 4 + [1] + [0] * 40
-    points = stimulus.pwl_points(levels, UI)
-    pattern.write_text(".subckt tx_pattern sym gnd\nVsym sym gnd pwl(\n" + stimulus.pwl_text(points) + "\n+ )\n.ends tx_pattern\n")
-    operating_point.transient(setup, "pulse", "\n".join([decks.front(setup, pattern), decks.sources(setup, codes, delay=delay)]),
-                              1.8e-9, [f"wrdata pulse.txt v({LATCH_IN[0]},{LATCH_IN[1]}) v({CLOCK[0]},{CLOCK[1]})"])
-    wave = measure.read_wrdata(setup.folder / "pulse.txt", ["latch", "clock"])
-    t, v = wave["time"], wave["latch"]
-    base = np.median(v[(t > 0.5e-9) & (t < 1.0e-9)])
-    response = v - base
-    peak = int(np.argmax(response))
-    return t, response, t[peak], wave
-
-
-def trim_search(setup, codes, delay):
-    """Successive approximation of both latches' trim codes on the slice with cal = 1 (R5), a run a step.
-
-    Each step runs the slice with the input shorted and counts each latch's decisions; the signed
-    trim code moves toward the side where the latch decides half ones. Returns signed codes and
-    whether each hit an end stop."""
-    low, high = {"d": -31, "e": -31}, {"d": 31, "e": 31}
-    # every step starts from the operating point at cal = 1 and trim 0
-    operating_point.slice_point(setup, codes, cal=1)
-    ends = {}
-
-    def ones(trim):
-        run_codes = codes | {"trimd": decks.signed(trim["d"]), "trime": decks.signed(trim["e"])}
-        operating_point.transient(setup, "trim", decks.pads_open(setup, run_codes, cal=1, delay=delay), 0.45e-9,
-                                  [f"wrdata trim.txt v({DATA_Q[0]},{DATA_Q[1]}) v({ERROR_Q[0]},{ERROR_Q[1]}) "
-                                   f"v({CLOCK[0]},{CLOCK[1]})"], start="op_cal")
-        wave = measure.read_wrdata(setup.folder / "trim.txt", ["d", "e", "clock"])
-        edges = measure.crossings(wave["time"], wave["clock"])
-        edges = edges[edges > 0.25e-9][:-1]
-        at = edges + 0.5 * UI
-        return {latch: float(np.mean(measure.sample(wave["time"], wave[latch], at) > 0)) for latch in ("d", "e")}
-
-    top = ones(high)
-    bottom = ones(low)
-    for latch in ("d", "e"):
-        ends[latch] = top[latch] == bottom[latch]
-    rising = {latch: top[latch] >= bottom[latch] for latch in ("d", "e")}
-    for _ in range(6):
-        middle = {latch: (low[latch] + high[latch]) // 2 for latch in ("d", "e")}
-        fraction = ones(middle)
-        for latch in ("d", "e"):
-            if (fraction[latch] > 0.5) == rising[latch]:
-                high[latch] = middle[latch]
-            else:
-                low[latch] = middle[latch]
-    return {latch: (low[latch] + high[latch] + 1) // 2 for latch in ("d", "e")}, ends
-
-
 # ---- offsets, TIA offset and clock path on the slice ----
 
 class EdgeSearch:

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""The lane: block runs at the corner, first-cut codes and phase, then the whole transistor slice with PRBS7."""
+"""The lane: the model's half (block runs, model, the logic trained on its slice), then the whole transistor
+slice with PRBS7 at the codes the logic reached and the model's phase."""
 import argparse
 import re
 import subprocess
@@ -9,31 +10,28 @@ from pathlib import Path
 import numpy as np
 
 sys.dont_write_bytecode = True
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+# the project's root ahead of bench/, so that `model` is the package, not bench/model.py
+sys.path[:0] = [str(Path(__file__).resolve().parent.parent), str(Path(__file__).resolve().parent)]
 import blocks  # noqa: E402
 import measure  # noqa: E402
+import model_half  # noqa: E402
+import operating_point  # noqa: E402
 import stimulus  # noqa: E402
 # backend.py and headroom.py reach these through lane
 from corner import ROOT, Setup  # noqa: E402,F401
-from decks import (CLOCK, ERR_INDEX, LATCH_IN, MASTER, PREAMBLE_UI, RESET_RELEASE, UI, front, quiet_front,  # noqa: E402,F401
-                   rest_pattern, signed, slice_line, sources)
+from decks import (CLOCK, DATA_Q, ERR_INDEX, ERROR_Q, LATCH_IN, MASTER, PREAMBLE_UI, RESET_RELEASE, UI,  # noqa: E402,F401
+                   front, quiet_front, rest_pattern, signed, slice_line, sources)
+from model import budget, cursors, slice_file  # noqa: E402
 from operating_point import SHUNT, front_point, slice_point, transient  # noqa: E402,F401
 from spice import SimulationError as LaneError  # noqa: E402
 
-
-def ctle_code(setup, tap_fs_mv):
-    """The boost code whose small-signal pulse at the latch input leaves the widest margin with the tap."""
-    pulses = blocks.front_end(setup)
-    best = None
-    for code, (t, p) in pulses.items():
-        cursors = measure.cursors(t, p, UI, before=2, after=8)
-        h0, h1 = cursors[0], cursors[1]
-        rest = sum(abs(value) for key, value in cursors.items() if key not in (0, 1))
-        merit = h0 * 1e3 - abs(h1 * 1e3 - min(max(h1 * 1e3, 0), tap_fs_mv)) - rest * 1e3
-        print(f"# code {code}: h0 {h0 * 1e3:.1f} mV, h1 {h1 * 1e3:.1f} mV, other cursors {rest * 1e3:.1f} mV, margin {merit:.1f} mV")
-        if best is None or merit > best[1]:
-            best = (code, merit)
-    return best[0]
+# Bits of the error latch whose input lies closer to its threshold than this are not compared with err: the
+# latch input is read from its waveform through the model's aperture, which is good to a few mV.
+ERR_GUARD_MV = 15.0
+# a decision is read from q in the slave's hold phase, this far after its clock crossing
+Q_READ = 0.6 * UI
+# stop once the last whole word has been loaded: flight about 22 UI and latency about 21 UI
+STOP_AFTER_UI = 48
 
 
 # ---- the lane ----
@@ -42,14 +40,15 @@ def lane(setup, codes, delay, prbs_bits):
     pattern = setup.folder / "lane_pattern.sp"
     sent = stimulus.write_stimulus(str(pattern), prbs_bits, preamble_ui=PREAMBLE_UI, ui=UI)
     # flight about 22 UI and latency about 20 UI, so the last whole word is loaded well before the end
-    stop = sent["t_first"] + (prbs_bits + 60) * UI
+    stop = sent["t_first"] + (prbs_bits + STOP_AFTER_UI) * UI
     rxd = " ".join(f"v(rxd{bit})" for bit in range(16))
     transient(setup, "lane", "\n".join([front(setup, pattern), sources(setup, codes, delay=delay)]), stop, [
         f"wrdata lane_analog.txt v(inp,inn) v({LATCH_IN[0]},{LATCH_IN[1]}) v({MASTER[0]},{MASTER[1]}) "
-        f"v({CLOCK[0]},{CLOCK[1]}) i(vslice)",
+        f"v({CLOCK[0]},{CLOCK[1]}) i(vslice) v({DATA_Q[0]},{DATA_Q[1]}) v({ERROR_Q[0]},{ERROR_Q[1]})",
         f"wrdata lane_digital.txt v(ck625) v(err) {rxd}",
     ])
-    analog = measure.read_wrdata(setup.folder / "lane_analog.txt", ["pad", "latch", "master", "clock", "supply"])
+    analog = measure.read_wrdata(setup.folder / "lane_analog.txt",
+                                 ["pad", "latch", "master", "clock", "supply", "data_q", "error_q"])
     digital = measure.read_wrdata(setup.folder / "lane_digital.txt", ["ck625", "err"] + [f"rxd{bit}" for bit in range(16)])
     return sent, analog, digital
 
@@ -107,46 +106,44 @@ def main(argv=None):
     setup = Setup(args.corner)
     print(f"lane at {setup.corner}, vdd {setup.vdd} V, in {setup.folder}")
 
-    flip, _ = blocks.flip_flop(setup)
-    gain = flip["track_gain"]
-    codes = {"ctle": ctle_code(setup, flip["tap_fs_mv"]), "tap": 0, "thr": 0, "trimd": 0, "trime": 0}
+    # the model's half: its codes and phase, and the codes the logic reached on its slice
+    half = model_half.run(setup)
+    model_half.report(half.choice_figures())
+    trained = half.figures(half.codes)
+    model_half.report([line for line in trained if line[0].endswith("_code")])
+    model_half.report([line for line in trained if not line[0].endswith("_code")], "model_")
+    model_half.report([(name, value, "d") for name, value in sorted(half.flags.items())]
+                      + [("timeouts", int(half.logic["timeouts"]), "d")])
+    codes = {"ctle": half.choice.code, "tap": signed(half.codes["tap"]), "thr": signed(half.codes["thr"]),
+             "trimd": signed(half.codes["trim_d"]), "trime": signed(half.codes["trim_e"])}
 
-    front_point(setup, codes, lambda: quiet_front(setup, codes))
-
-    # phase: put the latch's aperture centre on the pulse's peak
-    t, response, t_peak, wave = blocks.pulse(setup, codes, 0.0)
-    edges = measure.crossings(wave["time"], wave["clock"])
-    edge = edges[np.argmin(np.abs(edges - t_peak))]
-    delay = ((t_peak - flip["aperture_center_ps"] * 1e-12 - edge) + UI / 2) % UI - UI / 2
-    cursors = measure.sample(t, response, t_peak + UI * np.arange(-1, 4))
-    h0, h1 = cursors[1] * 1e3, cursors[2] * 1e3
-    tap_code = int(np.clip(round(h1 / (flip["tap_fs_mv"] / 31)), 0, 31))
-    thr_code = int(np.clip(round(h0 / (flip["thr_fs_mv"] / 31)), 0, 31))
-    codes |= {"tap": tap_code, "thr": thr_code}
-    print(f"h0_mv = {h0:.2f}\nh1_mv = {h1:.2f}\nclock_delay_ps = {delay * 1e12:.2f}\n"
-          f"tap_code = {tap_code}\nthr_code = {thr_code}\nctle_code = {codes['ctle']}")
-
-    # offsets on the slice itself with cal = 1
-    trims, ends = blocks.trim_search(setup, codes | {"tap": 0, "thr": 0}, delay)
-    codes |= {"trimd": signed(trims["d"]), "trime": signed(trims["e"])}
-    lsb = (flip["trim_pos_mv"] + abs(flip["trim_neg_mv"])) / 62
-    print(f"trim_d_code = {trims['d']}\ntrim_e_code = {trims['e']}\n"
-          f"offset_d_mv = {trims['d'] * lsb:.2f}\noffset_e_mv = {trims['e'] * lsb:.2f}\n"
-          f"trim_end_stops = {int(ends['d']) + int(ends['e'])}")
-
-    # the whole slice with PRBS7
-    front_point(setup, codes, lambda: quiet_front(setup, codes))
-    sent, analog, digital = lane(setup, codes, delay, args.bits)
+    # the whole slice with PRBS7, from an operating point searched once
+    blocks.timed("operating point of the lane", front_point, setup, codes, lambda: quiet_front(setup, codes),
+                 shunts=operating_point.QUICK_SHUNTS, continuations=operating_point.QUICK_CONTINUATIONS)
+    sent, analog, digital = blocks.timed("lane transient", lane, setup, codes, half.delay, args.bits)
     words = replay(setup, events(setup, digital))
-    report(setup, sent, analog, words, gain, args.eye)
+    report(setup, sent, analog, words, half, args.eye)
     return 0
 
 
-def report(setup, sent, analog, words, gain, eye):
+def read_decisions(time, q, edges):
+    """Each clock crossing's decision, read from q in the slave's hold phase."""
+    return (measure.sample(time, q, edges + Q_READ) > 0).astype(int)
+
+
+def through_aperture(time, value, instants, width):
+    """The waveform as a latch with the model's aperture (centred on each instant) sees it."""
+    u, window = cursors.aperture(0.25e-12, width)
+    return np.array([np.dot(measure.sample(time, value, instant + u), window) for instant in instants])
+
+
+def report(setup, sent, analog, words, half, eye):
     t = analog["time"]
     bits = np.array(sent["bits"])
     stream = np.concatenate([np.array(sent["preamble"]), bits])
-    start = sent["t_first"] - len(sent["preamble"]) * UI
+    first = len(sent["preamble"])
+    start = sent["t_first"] - first * UI
+    gain = half.flip["track_gain"]
 
     # pad timing: the flight time that best lines the pad's sign up with the bits sent
     trials = np.arange(0.5e-9, 2.0e-9, 1e-12)
@@ -160,10 +157,9 @@ def report(setup, sent, analog, words, gain, eye):
 
     # words: bit k of a word is the k-th bit in time
     got = np.array([[(value >> k) & 1 for k in range(32)] for _, value, _ in words])
-    offset, errors, compared = measure.word_alignment(got, stream, len(sent["preamble"]))
-    latency = [(at - (start + (offset + 32 * index + 31.5) * UI + flight)) / UI
-               for index, (at, _, _) in enumerate(words)
-               if offset + 32 * index >= len(sent["preamble"]) and offset + 32 * index + 32 <= len(stream)]
+    offset, errors, compared = measure.word_alignment(got, stream, first)
+    whole = [index for index in range(len(words)) if first <= offset + 32 * index <= len(stream) - 32]
+    latency = [(words[index][0] - (start + (offset + 32 * index + 31.5) * UI + flight)) / UI for index in whole]
 
     # margin: the master's differential at the start of regeneration, over the tracking gain (R8)
     edges = measure.crossings(t, analog["clock"])
@@ -174,9 +170,48 @@ def report(setup, sent, analog, words, gain, eye):
     usable = min(len(decided), len(bits) - shift)
     worst, _ = measure.margin(master_mv[:usable], bits[shift:shift + usable])
 
+    # the model on the same bits and phase: each decision's margin from the cursors, the data latch's
+    # trimmed offset, the TIA's offset and the tap's share at the codes the logic reached; the
+    # latch's sensitivity is left out, as the readout above leaves it out
+    offset_d, offset_e = half.offsets(half.codes)
+    tap_shift = half.tap_shift(half.codes)
+    symbols = 2.0 * stream - 1
+    margins, index = cursors.bit_margins(symbols, half.h, offset_d + half.found["tia_offset_mv"], tap_shift)
+    # (the last bit decided has no model margin: its precursor was never sent)
+    by_bit = dict(zip(index.tolist(), margins.tolist()))
+    both = [j for j in range(usable) if first + shift + j in by_bit]
+    if len(both) < usable - 1:
+        raise LaneError(f"the model has margins for {len(both)} of the {usable} bits the transistors decided")
+    signed = np.where(bits[shift:shift + usable] == 1, master_mv[:usable], -master_mv[:usable])
+    model_worst = min(by_bit[first + shift + j] for j in both)
+    transistor_worst = float(signed[both].min())
+    if transistor_worst <= 0:
+        raise LaneError(f"the transistors' margin is {transistor_worst:.2f} mV: no agreement can be taken against it")
+    model_error = abs(model_worst - transistor_worst) / transistor_worst * 100
+
+    # the error latch against its threshold (L3): each decision, and each err of the words, against the
+    # sign of the latch input, corrected by the tap, less the threshold
+    centre = half.flip["aperture_center_ps"] * 1e-12
+    latch_mv = through_aperture(t, analog["latch"], edges[:usable] + centre, half.flip["aperture_width_ps"] * 1e-12) * 1e3
+    previous = 2.0 * np.concatenate([[bits[shift - 1] if shift else stream[first - 1]], decided[:usable - 1]]) - 1
+    threshold = (offset_e + half.found["tia_offset_mv"] + budget.shift(half.curves["thr_mv"], half.codes["thr"])
+                 + tap_shift * previous)
+    expected = (latch_mv > threshold).astype(int)
+    clear = np.abs(latch_mv - threshold) > ERR_GUARD_MV
+    error_latch = read_decisions(t, analog["error_q"], edges[:usable])
+    latch_mismatches = int(np.count_nonzero(clear & (error_latch != expected)))
+    word_checks = [(expected[n - first - shift], flag) for index, (_, _, flag) in enumerate(words) if index in whole
+                   for n in [offset + 32 * index + ERR_INDEX] if 0 <= n - first - shift < usable and clear[n - first - shift]]
+    word_mismatches = sum(int(want != flag) for want, flag in word_checks)
+
     window = (t >= sent["t_first"] + flight) & (t <= sent["t_first"] + flight + len(bits) * UI)
     power = measure.mean_power(t, -analog["supply"], setup.vdd, t[window][0], t[window][-1])
     print(f"prbs7_errors = {errors}\nprbs7_bits = {compared}\nmargin_mv = {worst:.2f}\n"
+          f"model_margin_same_bits_mv = {model_worst:.2f}\ntransistor_margin_same_bits_mv = {transistor_worst:.2f}\n"
+          f"model_error_pct = {model_error:.2f}\n"
+          f"err_threshold_mismatches = {latch_mismatches + word_mismatches}\n"
+          f"err_threshold_decisions = {int(np.count_nonzero(clear))}\nerr_threshold_words = {len(word_checks)}\n"
+          f"error_latch_ones = {int(np.count_nonzero(error_latch[clear]))}\n"
           f"latency_ui = {max(latency):.2f}\nenergy_pj_per_bit = {power / 20e9 * 1e12:.4f}\n"
           f"power_mw = {power * 1e3:.3f}\npad_mean_preamble_mv = {pad_mean * 1e3:.2f}\n"
           f"flight_ps = {flight * 1e12:.1f}\nbits_simulated = {len(stream)}\nmargin_bits = {usable}\n"
@@ -207,6 +242,6 @@ def plot_eye(analog, edges, master_mv, bits, path, setup):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (LaneError, measure.MeasureError) as error:
+    except (LaneError, measure.MeasureError, cursors.CursorError, budget.BudgetError, slice_file.SliceFileError) as error:
         print(f"lane failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -73,7 +73,7 @@ def slice_point(setup, codes, cal=0, shunts=SHUNTS, continuations=spice.CONTINUA
     return seed
 
 
-def front_point(setup, codes, build):
+def front_point(setup, codes, build, shunts=SHUNTS, continuations=spice.CONTINUATIONS[:2]):
     """The operating point of a circuit with a driver (and a backplane) on the pads, from the slice's own.
 
     The AC coupling and the line's shunt branches carry no DC current, so every node between the coupling
@@ -81,7 +81,7 @@ def front_point(setup, codes, build):
     point and so, the whole is found in about a second, where a search from the slice's inner nodes alone
     took a minute or more, and at ff failed. build() makes the circuit once the pads' voltages are known
     (the T line's state for a start with uic)."""
-    seed = slice_point(setup, codes)
+    seed = slice_point(setup, codes, shunts=shunts, continuations=continuations)
     setup.pads = (seed["inp"], seed["inn"])
     circuit = build()
     if re.search(r"(?m)^X\w+ tp tn ", circuit):

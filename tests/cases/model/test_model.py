@@ -323,11 +323,7 @@ def test_flip_flop_reading():
 
 
 def test_clock_delay():
-    sys.path.insert(0, str(ROOT / "bench"))
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "bench/model.py")
-    bench = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(bench)
+    import model_half as bench
     # aperture centre wanted 1072.4 ps after a bit's centre; the bit is centred 25 ps after a whole UI;
     # the flip-flops sample 4.45 ps ahead of a crossing that comes 4.24 ps after the source's
     delay = bench.clock_delay(1072.4e-12, -4.45e-12, 4.24e-12)
