@@ -40,6 +40,17 @@ because every current scales as 1/R and gm/Id falls when hot. A 250 ohm resistor
 narrowed it to 41.7-63.6 ohm; the present TIA (below) gives 42.4-57.7 ohm, still outside the plan's
 45-56 ohm at ss, ss_rlow and ff. Return loss meets both rows at every corner.
 
+**The front end compressed long runs, and h0 outgrew the threshold DAC.** The model, taken from the
+small-signal pulse, put the lane's worst bit at 188 mV at tt where the latch input itself gave about
+130 mV, and h0 at the mission code (236 mV) lay beyond the threshold DAC's reach (0.80 of the largest
+h0 over the CTLE codes), so the LMS ran thr to its end stop and timed out. A transient of the front end
+alone (driver, backplane, TIA, CTLE, two flip-flop loads) on the lane's pattern gave a latch input of
+0.80 times the inverse-FFT prediction, and 1.00 times it with the driver at 0.1 Vppd: the TIA's 1 dB
+point was 262-280 mV at the pad, where runs of PRBS7 put 0.38 V. Fix: the TIA's degeneration from 130
+to 270 ohm, a gain of 0.35 and a 1 dB point of 422 mV (`signoff sim signoff/anolat.toml pad --corner tt`);
+the same transient then gives 0.94 times the prediction, h0 at the mission code falls to 139 mV and the
+threshold DAC reaches 1.38 times the largest h0 (`signoff sim signoff/anolat.toml model --corner tt`).
+
 **The first front end was a limiting amplifier.** The first lane run at tt showed the isolated pulse
 at the latch input clipped flat and 2.6 UI wide (h0 293 mV, h1 267 mV, h3 -132 mV), far past the tap's
 reach. The TIA's feedback resistors loaded its outputs, so it clipped near +-0.14 V, which the pad's
