@@ -6,8 +6,10 @@ Vddt vddt 0 {vdd}
 Iref vdd iref 50u
 xbias iref vbn vdd 0 rx_bias
 
-* front end: TIA into the CTLE at code 15, cal off
-xtia padp padn tiap tian vbn vddt 0 rx_tia
+* front end: TIA into the CTLE at code 15, cal off; the probes read the current into each TIA pin
+Vprobep padp tinp 0
+Vproben padn tinn 0
+xtia tinp tinn tiap tian vbn vddt 0 rx_tia
 xctle tiap tian outp outn cal c3 c2 c1 c0 vbn vdd 0 rx_ctle
 Vcal cal 0 0
 V3 c3 0 {vdd}
@@ -60,6 +62,18 @@ let cin_ff = 1e15*cside_1g
 echo "cin_ff = $&cin_ff"
 let tia_gain_vv = mag((v(tiap) - v(tian))/vd)
 meas ac tia_gain find tia_gain_vv at=1e9
+
+* Share of the termination not carried by the feedback resistors, at 100 MHz: each pin's current less
+* its feedback resistor's current, over the pin's current (real parts, the conductances). All of it
+* flows in a shunt resistor if there is one; a shunt-free design leaves only device leakage here.
+let feedback_p = (v(tinp) - v(tian))/@r.xtia.rfp[resistance]
+let feedback_n = (v(tinn) - v(tiap))/@r.xtia.rfn[resistance]
+let share_p = 100*real(i(Vprobep) - feedback_p)/real(i(Vprobep))
+let share_n = 100*real(i(Vproben) - feedback_n)/real(i(Vproben))
+meas ac shunt_p find share_p at=1e8
+meas ac shunt_n find share_n at=1e8
+let shunt_share_pct = max(shunt_p, shunt_n)
+echo "shunt_share_pct = $&shunt_share_pct"
 
 * 1 dB compression of the TIA, pad differential to TIA output, each polarity from the operating point
 dc Ihard 0 6m 0.05m

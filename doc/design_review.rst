@@ -38,7 +38,8 @@ yet met and stands in ``signoff/pending`` or in the notes below.
      - Shunt capacitance per pad 163-165 fF with the 150 fF pad; a resistive shunt carries most of the
        termination.
      - ``pad``: -16.6 to -18.3 dB to 5 GHz, -11.6 to -12.6 dB to 10 GHz over the corners (met). Zin is
-       42.4-57.7 ohm against the plan's 45-56 ohm (open, no row).
+       42.4-57.7 ohm against the plan's 45-56 ohm: row ``input_impedance``, open, and out of reach
+       without a trim (L6).
    * - R4
      - A trim span designed at its locked minimum fails at ff and 0 C.
      - medium
@@ -107,3 +108,15 @@ yet met and stands in ``signoff/pending`` or in the notes below.
      - The headroom table is also made there, and the lane runs there as a project row.
      - ``doc/headroom.md`` (second table: tails at least 0.113 V, against 0.146 V at ss); row
        ``lane_cold_errors`` (``lane`` at ss, 0 C, R x0.85): 0 errors in 128 bits, margin 67.8 mV.
+   * - L6
+     - The TIA does not form the termination: a 116 ohm differential shunt carries 86 % of it, the
+       feedback 14 %.
+     - medium
+     - Not made. Four shunt-free TIAs within the 6 mA budget (class-AB inverters biased from vbn or
+       from a constant-gm cell, a class-A pair with PMOS loads) moved Zin over 33-65 ohm and the gain
+       over 0.14-1.09 across the corners, against 42.4-57.7 ohm and 0.57-0.68 now, because a gain near
+       0.65 moves about twice as fast as the transconductance. Without a trim no front end can hold
+       45-56 ohm at both ss and ss_rlow (``doc/failures.md``, Front end). The present TIA is kept.
+     - ``pad`` prints ``shunt_share_pct`` (86.1-86.9 %) and ``zin_ohm``; rows ``termination_share``
+       and ``input_impedance``, both open (``signoff sim signoff/anolat.toml pad`` at each corner on
+       this branch).

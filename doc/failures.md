@@ -40,6 +40,33 @@ because every current scales as 1/R and gm/Id falls when hot. A 250 ohm resistor
 narrowed it to 41.7-63.6 ohm; the present TIA (below) gives 42.4-57.7 ohm, still outside the plan's
 45-56 ohm at ss, ss_rlow and ff. Return loss meets both rows at every corner.
 
+**A termination formed by feedback alone moves with gm (open).** With no shunt, Zin is Rf/(1 + A),
+and at a gain A near 0.65 the amplifier's transconductance G sets A through A(1 + Rf/Rload) = G Rf - 1,
+so A moves about twice as fast as G and Zin follows 1/G. G times R at the bias's current falls to
+0.65-0.81 of its tt value at ss and ss_rlow and rises to 1.10-1.14 at ff (one fin of each type,
+3 uA/fin at tt, hand runs at the four corners). Four shunt-free front ends, each in `bench/pad.sp` at
+the four corners with rx_tia replaced, all missed (Zin a side at 1 GHz; pad-to-output gain; TIA current):
+
+| attempt | Zin (ohm) | gain | current (mA) |
+|---|---|---|---|
+| class-AB inverter pair, PMOS gates AC-coupled and mirrored from vbn, 82.5 ohm feedback | 33.4-65.3 | 0.14-1.09 | 2.2-3.4 |
+| NMOS gates AC-coupled from vbn, PMOS self-biased, 80 ohm across the outputs | 40.2-65.0 | 0.33-0.74 | 2.4-3.5 |
+| the same with the NMOS gates biased from a constant-gm cell | 40.4-62.8 | 0.36-0.73 | 3.3-4.3 |
+| class A: degenerated NMOS pair on 600-fin split tails, PMOS loads with common-mode sensing | 39.5-63.3 | 0.31-0.78 | 3.3-5.4 |
+
+Each has its lowest gain at ss_rlow, where h0 is already the smallest in the lane. The class-A pair
+also starves its tails (about 0.07 V) and compresses by 1 dB at 94-129 mV at the pad, because an
+output stage of class A must carry the 2.5 mA a side of the termination current on both sides. Holding
+G against the corners by degeneration needs gm several times 1/Rf (12 mS), which costs more than the
+6 mA budget. Beyond that, no front end without a trim can hold 45-56 ohm: ss and ss_rlow have the same
+devices and differ only in R (x1.15 against x0.85), so their Zin ratio is 1.353^s, where s is the share
+of the termination that follows R. 56/45 needs s at most 0.72, that is at least 28 % of the termination
+from an element that does not follow R and is no weaker at ss than at tt, while each device type's
+transconductance at the bias's current is 19-35 % weaker at ss and ss_rlow (0.93 and 0.81 of tt in
+the constant-gm cell's own device). Kept: the present TIA, whose Zin follows R alone (42.4-57.7 ohm,
+`signoff sim signoff/anolat.toml pad` at each corner); `pad` prints `shunt_share_pct` (86.1-86.9 %),
+and the rows `input_impedance` and `termination_share` stand in `signoff/pending`.
+
 **The first front end was a limiting amplifier.** The first lane run at tt showed the isolated pulse
 at the latch input clipped flat and 2.6 UI wide (h0 293 mV, h1 267 mV, h3 -132 mV), far past the tap's
 reach. The TIA's feedback resistors loaded its outputs, so it clipped near +-0.14 V, which the pad's
