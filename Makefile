@@ -34,6 +34,7 @@ headroom:
 unit:
 	$(PYTHON) tests/cases/lane/test_measure.py
 	$(PYTHON) tests/cases/channel/test_channel.py
+	$(PYTHON) tests/cases/backend/test_threshold.py
 
 signoff:
 	signoff run signoff/anolat.toml

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Back end from the DFE flip-flops to rxd, err and the word register: capture timing at every stage and the err pairing."""
+"""Back end from the DFE flip-flops to rxd, err and the word register: capture timing at every stage, the err
+pairing, and the error sampler against its threshold."""
 import argparse
 import sys
 from pathlib import Path
@@ -16,6 +17,28 @@ import stimulus  # noqa: E402
 ROOT = lane.ROOT
 UI = lane.UI
 WORDS = 3
+
+# threshold sweep after the words checked at thr = 0
+# At the driver's full swing the latch input settles at 226-302 mV at CTLE code 0 over the corners,
+# past the threshold DAC's full scale (195-241 mV), so the sweep drives a fifth of the swing: the input
+# then settles at 71-137 mV, and the first bit after a zero reaches about 120-210 mV.
+SWEEP_AMPLITUDE = 0.2
+SWEEP_CODES = (3, 8, 14, 20, 26, 31)
+SWEEP_HOLD_UI = 10
+# Each code sees mostly ones, at three levels: the first after a zero, the second, and settled. A zero
+# input decides nothing about the threshold.
+SWEEP_UNIT = (1, 1, 0, 1, 1, 1, 0, 1, 1, 1)
+# a code's DAC current settles within 0.1 ns, its bits switch in 20 ps, and the latch takes the
+# threshold in the half UI before its edge
+SWEEP_SETTLE = 0.15e-9
+CODE_EDGE = 20e-12
+# The latch input is read at the clock's crossing, so each bit's guard band adds how far the input
+# moves across the latch's aperture; the trims stay at zero here, so the error latch keeps its
+# untrimmed offset (about 20 mV on seed 1): 15 mV for the readout and 25 mV for the offset.
+GUARD_MV = 40
+# At a clock delay of zero the latch input crossed zero 7-12 ps after the sampling edges (tt), so
+# the clock comes 10 ps earlier and the aperture's centre falls mid-eye.
+CLOCK_DELAY = -10e-12
 
 
 def tspc_flops(instance):
@@ -37,6 +60,96 @@ def tspc_flops(instance):
     return flops
 
 
+def sweep_pattern(path, prbs_bits, sweep_bits):
+    """The driver pattern: the preamble and prbs_bits of PRBS7 at full swing, then sweep_bits of SWEEP_UNIT
+    repeated, at SWEEP_AMPLITUDE. Returns the bits sent, the preamble and the first PRBS bit's time."""
+    bits = stimulus.prbs7(prbs_bits) + [SWEEP_UNIT[k % len(SWEEP_UNIT)] for k in range(sweep_bits)]
+    preamble = stimulus.preamble(lane.PREAMBLE_UI)
+    symbols = ([0] * stimulus.LEAD_UI + [1 if b else -1 for b in preamble]
+               + [1 if b else -1 for b in bits[:prbs_bits]]
+               + [SWEEP_AMPLITUDE if b else -SWEEP_AMPLITUDE for b in bits[prbs_bits:]])
+    points = stimulus.pwl_points(symbols, UI)
+    Path(path).write_text(".subckt tx_pattern sym gnd\nVsym sym gnd pwl(\n" + stimulus.pwl_text(points)
+                          + "\n+ )\n.ends tx_pattern\n")
+    return {"bits": bits, "preamble": preamble, "t_first": (stimulus.LEAD_UI + lane.PREAMBLE_UI) * UI}
+
+
+def code_sources(name, width, start, codes, hold, vdd):
+    """PWL sources for the bits of a code bus: 0 until start, then each code for hold seconds, the last held."""
+    lines = []
+    for bit in range(width):
+        points = [(0.0, 0.0)]
+        level = 0.0
+        for index, code in enumerate(codes):
+            new = vdd if (code >> bit) & 1 else 0.0
+            if new != level:
+                at = start + index * hold
+                points += [(at - CODE_EDGE / 2, level), (at + CODE_EDGE / 2, new)]
+                level = new
+        text = " ".join(f"{t:.5e} {v:.4g}" for t, v in points)
+        lines.append(f"V{name}{bit} {name}{bit} 0 pwl({text})")
+    return "\n".join(lines)
+
+
+def code_at(edges, start, codes, hold, settle):
+    """The code in force at each edge, or -1 where none is settled (before the sweep, within settle of a
+    change, or after it)."""
+    edges = np.asarray(edges, dtype=float)
+    index = np.floor((edges - start) / hold).astype(int)
+    inside = (edges >= start) & (index < len(codes)) & (edges - start - index * hold >= settle)
+    return np.where(inside, np.asarray(codes)[np.clip(index, 0, len(codes) - 1)], -1)
+
+
+def follows(inputs_mv, decisions, guard_mv):
+    """Share of decisions equal to the input's sign, over the inputs beyond guard_mv of zero."""
+    inputs_mv, decisions = np.asarray(inputs_mv, dtype=float), np.asarray(decisions, dtype=int)
+    if inputs_mv.shape != decisions.shape:
+        raise measure.MeasureError("one decision is needed for each input")
+    clear = np.abs(inputs_mv) > guard_mv
+    if not np.any(clear):
+        raise measure.MeasureError("no input lies beyond the guard band")
+    return float(np.mean(decisions[clear] == (inputs_mv[clear] > 0)))
+
+
+def settled_level(inputs_mv, decisions, run=3):
+    """h0: the median input where the decision and the run-1 before it are all ones."""
+    inputs_mv, decisions = np.asarray(inputs_mv, dtype=float), np.asarray(decisions, dtype=int)
+    if inputs_mv.shape != decisions.shape or len(decisions) < run:
+        raise measure.MeasureError("one decision is needed for each input, and a run of them")
+    ones = np.ones(len(decisions) - run + 1, dtype=bool)
+    for k in range(run):
+        ones &= decisions[k:len(decisions) - run + 1 + k] == 1
+    if not np.any(ones):
+        raise measure.MeasureError(f"no run of {run} ones to read the settled level from")
+    return float(np.median(inputs_mv[run - 1:][ones]))
+
+
+def aperture_swing(time, value, edges, center, width, points=5):
+    """How far value moves across the aperture at each edge: its range over center +- width/2 from the edge."""
+    if not width > 0:
+        raise measure.MeasureError(f"an aperture of {width} s has no width")
+    offsets = center + width * np.linspace(-0.5, 0.5, points)
+    samples = np.stack([measure.sample(time, value, np.asarray(edges) + offset) for offset in offsets])
+    return samples.max(axis=0) - samples.min(axis=0)
+
+
+def threshold_check(inputs_mv, thresholds_mv, errors, guard_mv):
+    """Error decisions against the sign of input less threshold, beyond guard_mv (one a bit, or one for all).
+
+    Returns (mismatches, bits compared, bits above the threshold, bits with a positive input below it)."""
+    inputs_mv = np.asarray(inputs_mv, dtype=float)
+    thresholds_mv, errors = np.asarray(thresholds_mv, dtype=float), np.asarray(errors, dtype=int)
+    guard_mv = np.broadcast_to(np.asarray(guard_mv, dtype=float), inputs_mv.shape)
+    if not (inputs_mv.shape == thresholds_mv.shape == errors.shape) or not np.all(np.isfinite(inputs_mv)):
+        raise measure.MeasureError("the threshold check needs one finite input, threshold and decision a bit")
+    above = inputs_mv > thresholds_mv + guard_mv
+    below = inputs_mv < thresholds_mv - guard_mv
+    compared = above | below
+    mismatches = int(np.count_nonzero(compared & (errors != above)))
+    return mismatches, int(np.count_nonzero(compared)), int(np.count_nonzero(above)), \
+        int(np.count_nonzero(below & (inputs_mv > guard_mv)))
+
+
 def main(argv=None):
     sys.stdout.reconfigure(line_buffering=True)  # a run stopped by its time-out still shows how far it got
     parser = argparse.ArgumentParser(description=__doc__)
@@ -44,31 +157,44 @@ def main(argv=None):
     args = parser.parse_args(argv)
     setup = lane.Setup(args.corner, "backend")
 
-    # the pads driven straight by the driver, no backplane; tap and threshold at zero
+    # the threshold DAC's mV per code and the latch's aperture, from the flip-flop bench at this corner
+    flip = lane.flip_flop(setup)
+    thr_lsb_mv = flip["thr_fs_mv"] / 31
+    if "aperture_width_ps" not in flip:
+        raise lane.LaneError("the flip-flop run printed no aperture_width_ps")
+
+    # the pads driven straight by the driver, no backplane; tap at zero, threshold at zero until the sweep
     pattern = setup.folder / "backend_pattern.sp"
     bits = WORDS * 32 + 32
-    sent = stimulus.write_stimulus(str(pattern), bits, preamble_ui=lane.PREAMBLE_UI, ui=UI)
+    sweep_ui = len(SWEEP_CODES) * SWEEP_HOLD_UI
+    sent = sweep_pattern(pattern, bits, sweep_ui)
+    sweep_start = sent["t_first"] + bits * UI
     codes = {"ctle": 0, "tap": 0, "thr": 0, "trimd": 0, "trime": 0}
     flops = tspc_flops("xdes_ev") + tspc_flops("xdes_od") + tspc_flops("xret")
     cml = [("demux_even", "xslice.qdp", "xslice.qdn", False), ("demux_odd", "xslice.qdp", "xslice.qdn", True),
            ("error_demux_even", "xslice.qep", "xslice.qen", False)]
     nets = sorted({net for _, data, clock, _ in flops for net in (data, clock)})
-    stop = sent["t_first"] + (bits + 40) * UI
+    stop = sweep_start + (sweep_ui + 1) * UI
     def circuit(rest):
-        """The driver straight on the pads; at rest (the operating point) its pattern stays at zero."""
+        """The driver straight on the pads; at rest (the operating point) its pattern stays at zero and the
+        threshold code at zero."""
+        supplies = lane.sources(setup, codes, delay=CLOCK_DELAY)
+        if not rest:
+            supplies = "\n".join(line for line in supplies.splitlines() if not line.startswith("Vthr"))
+            supplies += "\n" + code_sources("thr", 6, sweep_start, SWEEP_CODES, SWEEP_HOLD_UI * UI, setup.vdd)
         return "\n".join([
             f".include {ROOT}/rx/rx_slice.sp", f".include {ROOT}/bench/sources.sp",
             f".include {lane.rest_pattern(setup) if rest else pattern}",
-            "Xdrv inp inn 0 tx_driver", "Xpadr inp inn 0 pad_esd", lane.slice_line(),
-            lane.sources(setup, codes),
+            "Xdrv inp inn 0 tx_driver", "Xpadr inp inn 0 pad_esd", lane.slice_line(), supplies,
         ])
     lane.front_point(setup, codes, lambda: circuit(True))
     lane.transient(setup, "backend", circuit(False), stop, [
-        "wrdata backend_cml.txt v(xslice.qdp,xslice.qdn) v(xslice.qep,xslice.qen) v(xslice.ck10p,xslice.ck10n)",
+        "wrdata backend_cml.txt v(xslice.qdp,xslice.qdn) v(xslice.qep,xslice.qen) v(xslice.ck10p,xslice.ck10n) "
+        f"v({lane.LATCH_IN[0]},{lane.LATCH_IN[1]}) v({lane.CLOCK[0]},{lane.CLOCK[1]})",
         "wrdata backend_tspc.txt " + " ".join(f"v({net})" for net in nets),
         f"wrdata lane_digital.txt v(ck625) v(err) {' '.join(f'v(rxd{bit})' for bit in range(16))}",
     ])
-    analog = measure.read_wrdata(setup.folder / "backend_cml.txt", ["data", "error", "clock"])
+    analog = measure.read_wrdata(setup.folder / "backend_cml.txt", ["data", "error", "clock", "latch", "sample_clock"])
     tspc = measure.read_wrdata(setup.folder / "backend_tspc.txt", nets)
     digital = measure.read_wrdata(setup.folder / "lane_digital.txt", ["ck625", "err"] + [f"rxd{bit}" for bit in range(16)])
 
@@ -76,14 +202,40 @@ def main(argv=None):
     words = lane.replay(setup, lane.events(setup, digital))
     stream = np.concatenate([np.array(sent["preamble"]), np.array(sent["bits"])])
     got = np.array([[(value >> k) & 1 for k in range(32)] for _, value, _ in words])
-    offset, errors, compared = measure.word_alignment(got, stream, len(sent["preamble"]), least=WORDS * 32 - 32)
+    offset, errors, compared_bits = measure.word_alignment(got, stream, len(sent["preamble"]), least=WORDS * 32 - 32)
+    # only words whose err bit was sent 3 UI or more before the sweep, while thr was still zero
+    def sent_at(position):
+        return sent["t_first"] + (position - len(sent["preamble"])) * UI
     paired = [(value >> lane.ERR_INDEX) & 1 == flag for index, (_, value, flag) in enumerate(words)
-              if offset + 32 * index >= len(sent["preamble"]) and offset + 32 * index + 32 <= len(stream)]
+              if offset + 32 * index >= len(sent["preamble"]) and offset + 32 * index + 32 <= len(stream)
+              and sent_at(offset + 32 * index + lane.ERR_INDEX) + 3 * UI <= sweep_start]
+
+    # error sampler against its threshold: the input at each sampling edge, the data and error decisions
+    # half a UI after it, and the code in force
+    t = analog["time"]
+    sampling = measure.crossings(t, analog["sample_clock"])
+    sampling = sampling[(sampling > sent["t_first"]) & (sampling < t[-1] - UI)]
+    inputs_mv = measure.sample(t, analog["latch"], sampling) * 1e3
+    decided = (measure.sample(t, analog["data"], sampling + UI / 2) > 0).astype(int)
+    flagged = (measure.sample(t, analog["error"], sampling + UI / 2) > 0).astype(int)
+    agreement = follows(inputs_mv, decided, GUARD_MV)
+    if agreement < 0.95:
+        raise measure.MeasureError(f"the data decisions half a UI after the edges follow the input's sign on only "
+                                   f"{agreement:.0%} of the bits, so the edges are not where the latches decide")
+    full = sampling < sweep_start - UI
+    reduced = sampling > sweep_start + 3 * UI
+    h0_full_mv = settled_level(inputs_mv[full], decided[full])
+    h0_sweep_mv = settled_level(inputs_mv[reduced], decided[reduced])
+    code = code_at(sampling, sweep_start, SWEEP_CODES, SWEEP_HOLD_UI * UI, SWEEP_SETTLE)
+    swept = code >= 0
+    moves_mv = aperture_swing(t, analog["latch"], sampling[swept], flip["aperture_center_ps"] * 1e-12,
+                              flip["aperture_width_ps"] * 1e-12) * 1e3
+    mismatches, compared, above, below = threshold_check(inputs_mv[swept], code[swept] * thr_lsb_mv,
+                                                         flagged[swept], GUARD_MV + moves_mv)
 
     # capture windows: CML demux masters on the 10 GHz clock, every TSPC flop, and the word register
     start = lane.RESET_RELEASE + 2e-9
     report = {}
-    t = analog["time"]
     for name, key, rising in (("demux_even", "data", False), ("demux_odd", "data", True), ("error_demux_even", "error", False)):
         data = measure.transitions(t, analog[key], 0)
         edges = measure.crossings(t, analog["clock"], 0, rising)
@@ -110,9 +262,15 @@ def main(argv=None):
     for name, (setup_s, hold_s) in report.items():
         print(f"# {name}: set-up {setup_s * 1e12:.1f} ps, hold {hold_s * 1e12:.1f} ps")
     print(f"# worst set-up at {worst_setup[0]}, worst hold at {worst_hold[0]}")
-    print(f"backend_errors = {errors}\nbackend_bits = {compared}\nerr_mismatches = {paired.count(False)}\n"
+    print(f"# threshold sweep: codes {', '.join(map(str, SWEEP_CODES))}, {SWEEP_HOLD_UI} UI each, "
+          f"{thr_lsb_mv:.2f} mV a code; guard band {GUARD_MV} mV plus the input's move across the aperture")
+    print(f"backend_errors = {errors}\nbackend_bits = {compared_bits}\nerr_mismatches = {paired.count(False)}\n"
           f"err_words = {len(paired)}\ncaptures = {len(report)}\n"
-          f"setup_min_ps = {worst_setup[1][0] * 1e12:.2f}\nhold_min_ps = {worst_hold[1][1] * 1e12:.2f}")
+          f"setup_min_ps = {worst_setup[1][0] * 1e12:.2f}\nhold_min_ps = {worst_hold[1][1] * 1e12:.2f}\n"
+          f"err_threshold_mismatches = {mismatches}\nerr_threshold_bits = {compared}\n"
+          f"err_threshold_above = {above}\nerr_threshold_below = {below}\n"
+          f"err_threshold_sides = {min(above, below)}\nh0_sweep_mv = {h0_sweep_mv:.1f}\nh0_full_mv = {h0_full_mv:.1f}\n"
+          f"thr_fs_mv = {thr_lsb_mv * 31:.1f}\ndata_follow_pct = {agreement * 100:.1f}")
     return 0
 
 

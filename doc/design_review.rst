@@ -108,6 +108,20 @@ yet met and stands in ``signoff/pending`` or in the notes below.
      - The headroom table is also made there, and the lane runs there as a project row.
      - ``doc/headroom.md`` (second table: tails at least 0.113 V, against 0.146 V at ss); row
        ``lane_cold_errors`` (``lane`` at ss, 0 C, R x0.85): 0 errors in 128 bits, margin 67.8 mV.
+   * - L3
+     - The error sampler is never checked at the threshold it works at: ``backend`` checked err only
+       at thr = 0, where err equal to the data is right, so an error latch that ignores its threshold
+       passes every bench.
+     - high
+     - Back-end part: after the words checked at thr = 0, ``backend`` steps the threshold code through
+       3, 8, 14, 20, 26 and 31 (10 UI each) with the driver at a fifth of its swing, so that the latch
+       input settles inside the DAC's reach, and compares each error-latch decision with the sign of
+       the latch input at the clock's crossing less code x ``thr_fs_mv``/31 from ``dfe_ff``, beyond
+       40 mV plus the input's move across the aperture. The lane's part is not done yet.
+     - Rows ``err_threshold``, ``err_threshold_bits`` (28-30 compared) and ``err_threshold_sides``
+       (8-10 a side). Open: every positive input below the threshold read err = 1 (10, 12, 16 and 10
+       bits at tt, ss, ss_rlow, ff; ``signoff sim signoff/anolat.toml backend`` at each corner on this
+       branch), because the master decides after the threshold is dumped (L2).
    * - L6
      - The TIA does not form the termination: a 116 ohm differential shunt carries 86 % of it, the
        feedback 14 %.

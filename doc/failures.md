@@ -113,6 +113,16 @@ Resizing the gating switches and raising the DACs made it worse and was reverted
 1 ps sooner (15.3 against 16.2 ps at tt) but unbalances the regenerated state: the master's swing
 with full tap fell from 91 to 2 mV and one bit in 21 failed.
 
+**The error latch ignores its threshold (open).** `backend` steps the threshold code through 3, 8,
+14, 20, 26 and 31 with the latch input settled at 71-137 mV, and at every corner the error latch called
+every positive input a one whatever the code. Every decision with a positive input below the threshold
+by more than the guard band was wrong (10 of 10 at tt, 12 of 12 at ss, 16 of 16 at ss_rlow, 10 of 10
+at ff; `signoff sim signoff/anolat.toml backend` at each corner, 209 UI simulated), and every one above
+it was right. In a hand run at ss_rlow an input of 108-114 mV read err = 1 at code 31 (195 mV). Cause: the master decides after the clock's crossing, when the threshold current is already
+dumped (design review L2), so with the input held the decision is the input's sign; `dfe_ff` finds the
+threshold by a DC search and the lane discards err, so neither saw it. Fix: the flip-flop must commit
+at the crossing; the row `err_threshold` stands in `signoff/pending` until it does.
+
 ## Clock path and CML back end
 
 **Weak swings, latches never holding.** The divider and demux outputs reached 0.2-0.25 V and the demux
@@ -222,3 +232,19 @@ so two runs of the same bench at once overwrite each other. Fix: run them one af
 failed only on `anolat:spec:eye_width`: a stretch row that is not measured does not fail, so its row in
 `signoff/pending` had nothing under it, which signoff counts as a failure. Fix: the row went; the
 `model` key says the stretch row waits for the model.
+
+**The threshold sweep could not cross h0 at full swing.** With the driver at full swing straight on the
+pads and CTLE code 0, the latch input in `backend` settles at 226-302 mV over the corners, past the
+threshold DAC's 195-241 mV, so no code could make err flip on a settled one. Fix: the sweep drives a
+fifth of the swing, where the input settles at 71-137 mV, about the lane's h0.
+
+**Latch input read on its slopes.** At a clock delay of zero the sampling edges fell 7-12 ps before the
+latch input's zero crossings (tt), so the input at the crossing moved by up to 10 mV/ps and read up to
+40 mV away from its value 5 ps earlier, where the aperture is centred. Fix: the back end's clock comes
+10 ps earlier, which puts the aperture mid-eye, and each bit's guard band adds the input's move across
+the aperture that `dfe_ff` measures.
+
+**Few decisions where the threshold matters.** With PRBS7 in the sweep, of about 30 decisions compared
+only 2 had a positive input below the threshold at tt and 3 an input above it at ss_rlow; zeros decide
+nothing about the threshold. Fix: a
+sweep pattern of mostly ones (1101110111 at each code), which gives 8-16 a side.
