@@ -77,6 +77,7 @@ unit:
 	$(PYTHON) tests/cases/logic/test_logic.py
 	$(PYTHON) tests/cases/logic/test_reset.py
 	$(PYTHON) tests/cases/model/test_model.py
+	$(PYTHON) tests/cases/backend/test_threshold.py
 
 signoff:
 	signoff run signoff/anolat.toml

@@ -51,6 +51,33 @@ to 270 ohm, a gain of 0.35 and a 1 dB point of 422 mV (`signoff sim signoff/anol
 the same transient then gives 0.94 times the prediction, h0 at the mission code falls to 139 mV and the
 threshold DAC reaches 1.38 times the largest h0 (`signoff sim signoff/anolat.toml model --corner tt`).
 
+**A termination formed by feedback alone moves with gm (open).** With no shunt, Zin is Rf/(1 + A),
+and at a gain A near 0.65 the amplifier's transconductance G sets A through A(1 + Rf/Rload) = G Rf - 1,
+so A moves about twice as fast as G and Zin follows 1/G. G times R at the bias's current falls to
+0.65-0.81 of its tt value at ss and ss_rlow and rises to 1.10-1.14 at ff (one fin of each type,
+3 uA/fin at tt, hand runs at the four corners). Four shunt-free front ends, each in `bench/pad.sp` at
+the four corners with rx_tia replaced, all missed (Zin a side at 1 GHz; pad-to-output gain; TIA current):
+
+| attempt | Zin (ohm) | gain | current (mA) |
+|---|---|---|---|
+| class-AB inverter pair, PMOS gates AC-coupled and mirrored from vbn, 82.5 ohm feedback | 33.4-65.3 | 0.14-1.09 | 2.2-3.4 |
+| NMOS gates AC-coupled from vbn, PMOS self-biased, 80 ohm across the outputs | 40.2-65.0 | 0.33-0.74 | 2.4-3.5 |
+| the same with the NMOS gates biased from a constant-gm cell | 40.4-62.8 | 0.36-0.73 | 3.3-4.3 |
+| class A: degenerated NMOS pair on 600-fin split tails, PMOS loads with common-mode sensing | 39.5-63.3 | 0.31-0.78 | 3.3-5.4 |
+
+Each has its lowest gain at ss_rlow, where h0 is already the smallest in the lane. The class-A pair
+also starves its tails (about 0.07 V) and compresses by 1 dB at 94-129 mV at the pad, because an
+output stage of class A must carry the 2.5 mA a side of the termination current on both sides. Holding
+G against the corners by degeneration needs gm several times 1/Rf (12 mS), which costs more than the
+6 mA budget. Beyond that, no front end without a trim can hold 45-56 ohm: ss and ss_rlow have the same
+devices and differ only in R (x1.15 against x0.85), so their Zin ratio is 1.353^s, where s is the share
+of the termination that follows R. 56/45 needs s at most 0.72, that is at least 28 % of the termination
+from an element that does not follow R and is no weaker at ss than at tt, while each device type's
+transconductance at the bias's current is 19-35 % weaker at ss and ss_rlow (0.93 and 0.81 of tt in
+the constant-gm cell's own device). Kept: the present TIA, whose Zin follows R alone (42.4-57.7 ohm,
+`signoff sim signoff/anolat.toml pad` at each corner); `pad` prints `shunt_share_pct` (86.1-86.9 %),
+and the rows `input_impedance` and `termination_share` stand in `signoff/pending`.
+
 **The first front end was a limiting amplifier.** The first lane run at tt showed the isolated pulse
 at the latch input clipped flat and 2.6 UI wide (h0 293 mV, h1 267 mV, h3 -132 mV), far past the tap's
 reach. The TIA's feedback resistors loaded its outputs, so it clipped near +-0.14 V, which the pad's
@@ -96,6 +123,16 @@ Resizing the gating switches and raising the DACs made it worse and was reverted
 **Ungated tap tried and dropped.** A tap pair that keeps its current through regeneration settles
 1 ps sooner (15.3 against 16.2 ps at tt) but unbalances the regenerated state: the master's swing
 with full tap fell from 91 to 2 mV and one bit in 21 failed.
+
+**The error latch ignores its threshold (open).** `backend` steps the threshold code through 3, 8,
+14, 20, 26 and 31 with the latch input settled at 71-137 mV, and at every corner the error latch called
+every positive input a one whatever the code. Every decision with a positive input below the threshold
+by more than the guard band was wrong (10 of 10 at tt, 12 of 12 at ss, 16 of 16 at ss_rlow, 10 of 10
+at ff; `signoff sim signoff/anolat.toml backend` at each corner, 209 UI simulated), and every one above
+it was right. In a hand run at ss_rlow an input of 108-114 mV read err = 1 at code 31 (195 mV). Cause: the master decides after the clock's crossing, when the threshold current is already
+dumped (design review L2), so with the input held the decision is the input's sign; `dfe_ff` finds the
+threshold by a DC search and the lane discards err, so neither saw it. Fix: the flip-flop must commit
+at the crossing; the row `err_threshold` stands in `signoff/pending` until it does.
 
 ## Clock path and CML back end
 
@@ -239,3 +276,19 @@ same run: 2 s, and its last point equals the searched cal = 0 point within 0.1 u
 **`.noise` without an AC source.** With the calibration source as the noise input, ngspice warned
 "Noise input source vcal has no AC value" and the noise run stopped with "Too many iterations without
 convergence". Fix: the driver's pattern source, which carries the AC value, is the noise input.
+
+**The threshold sweep could not cross h0 at full swing.** With the driver at full swing straight on the
+pads and CTLE code 0, the latch input in `backend` settles at 226-302 mV over the corners, past the
+threshold DAC's 195-241 mV, so no code could make err flip on a settled one. Fix: the sweep drives a
+fifth of the swing, where the input settles at 71-137 mV, about the lane's h0.
+
+**Latch input read on its slopes.** At a clock delay of zero the sampling edges fell 7-12 ps before the
+latch input's zero crossings (tt), so the input at the crossing moved by up to 10 mV/ps and read up to
+40 mV away from its value 5 ps earlier, where the aperture is centred. Fix: the back end's clock comes
+10 ps earlier, which puts the aperture mid-eye, and each bit's guard band adds the input's move across
+the aperture that `dfe_ff` measures.
+
+**Few decisions where the threshold matters.** With PRBS7 in the sweep, of about 30 decisions compared
+only 2 had a positive input below the threshold at tt and 3 an input above it at ss_rlow; zeros decide
+nothing about the threshold. Fix: a
+sweep pattern of mostly ones (1101110111 at each code), which gives 8-16 a side.
