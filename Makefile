@@ -7,7 +7,7 @@ BITS ?= 160
 # the logic's sources, package first
 RTL := $(shell cat rtl/rx_logic.f)
 
-.PHONY: all build lint logic-synth logic reset training-trace lane model slice channel headroom unit test signoff tabulate corners clean
+.PHONY: all build lint logic-synth logic reset training-trace lane model slice channel headroom unit test signoff tabulate corners clean crossed
 
 all: build
 
@@ -97,3 +97,8 @@ corners:
 
 clean:
 	rm -rf build
+
+# each block's shortest bench at the crossings of the specified ranges, outside CI, recorded in runs/
+crossed:
+	mkdir -p runs
+	$(PYTHON) bench/crossed.py > runs/crossed.md
