@@ -33,6 +33,7 @@ headroom:
 
 unit:
 	$(PYTHON) tests/cases/lane/test_measure.py
+	$(PYTHON) tests/cases/dfe_ff/test_flipflop.py
 	$(PYTHON) tests/cases/channel/test_channel.py
 
 signoff:

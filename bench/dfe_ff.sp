@@ -1,341 +1,657 @@
-dfe_ff: merged-summer DFE flip-flops at 20 GHz, tap settling, aperture, gain, swing, trim and DAC reach
-* Four rx_dfe_ff instances share one 20 GHz clock (sampling edges at k*50 ps at the source):
-*   xdata, xerror: wired as in the slice (data fb = own q, error fb = data q, same tap code, full tap;
-*     error at full-scale threshold; both trims at +full scale for bits 1-12, -full scale from bit 13,
-*     with the threshold sign flipped there too, so both regenerated states are seen at full scale).
-*   xgain: DC threshold searches (tap, threshold and trim reach), tracking gain and aperture; sigvt=0.
-*   xtap: threshold shift against the arrival time of fb; sigvt=0, tap code 16 of 31 to stay linear.
-*
-* Threshold shift (tap_settle_ps). The merged summer has no node that holds input minus threshold:
-* the master adds input and tap currents on its loads only while it tracks, and the decision is the
-* sign of the master differential where regeneration starts. So the threshold the next bit sees is
-* the tap's part of that differential at the sampling edge, over the tracking gain. xtap gets a test
-* bit at zero input after a strong set bit (same previous state each time) and an fb edge s ps before
-* the test bit's sampling edge; F(s) is the tap's part of the master differential at that edge, as a
-* fraction of its value with fb settled a whole UI earlier (s = 48 ps, the earliest the loop can
-* deliver it). s90 is the smallest s with F >= 0.9. In the loop fb crosses clk_to_q_ps after the
-* edge that launches it, so a sampling edge clk_to_q_ps + s90 after the launching edge sees 90 % of
-* the shift: tap_settle_ps = clk_to_q_ps + s90, timed from that launching edge. The slice samples 50 ps
-* after it.
+dfe_ff: merged-summer DFE flip-flops at 20 GHz, waveforms for bench/flipflop.py
+* Three stages share this deck (.if on stage); each writes its waveforms into the run folder.
+*   1 DC: the static threshold of every tap, threshold and trim code with the clock held in the track
+*     phase (dc_curves.txt).
+*   2 bisection: eighteen flip-flops, each with its own input level, stepped together eight times
+*     (bisect<step>.txt): the aperture from short pulses around the edge, the sensitivity, and the
+*     threshold of the zero code and of the DACs at full scale, all on the latches' own decisions.
+*   3 20 GHz (main.txt): the data flip-flop with h1 at the tap's static reach and the input held against
+*     each decision for 20 ps after the edge; the error flip-flop at full-scale threshold; two probes
+*     whose fb is the data flip-flop's q and its complement, for the tap's share of the master.
+* Every flip-flop, DAC, buffer and the bias have sigvt = 0: this deck checks the design, the offset
+* bench the mismatch. Each group of two flip-flops has its own rx_clkbuf, loaded as in the slice.
+* Inputs are driven through 100 ohm a side, and levels are the source's differential.
 
-.param h1=0.2 gainoffset=0 p1tap=0 p1thr=0 p1trim=0 p1trimsign=0
+.param stage=1
+.param amargin=0.06 h1=0.19 trimpos=0.05 trimneg=0.05 apulse=0.06
+.param vcm={vdd-0.15}
 
-* supplies: the bias and probes, then each slice instance with its own DACs
+* supplies: bench, then each slice flip-flop with its own DACs
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vdd}
 Vdde vdde 0 {vdd}
 Iref vdd iref 50u
-xbias iref vbn vdd 0 rx_bias
+xbias iref vbn vdd 0 rx_bias sigvt=0
 
-* clock: CML levels behind 100 ohm a side, 10 ps 20-80 % edges, (ckp - ckn) rising at k*50 ps
-Vckp ckps 0 pulse({vdd-0.3} {vdd} 41.667p 16.667p 16.667p 8.333p 50p)
-Vckn ckns 0 pulse({vdd} {vdd-0.3} 41.667p 16.667p 16.667p 8.333p 50p)
-Rckp ckps ckp 100
-Rckn ckns ckn 100
+* bench clock: 0.6 Vppd behind 50 ohm a side, 10 ps 20-80 % edges, first rising crossing at `first`
+.subckt bench_clock ckp ckn params: first=50p
+Vp sp 0 pulse({vdd-0.45} {vdd+0.15} {first-8.3333p} 16.6667p 16.6667p 8.3333p 50p)
+Vn sn 0 pulse({vdd+0.15} {vdd-0.45} {first-8.3333p} 16.6667p 16.6667p 8.3333p 50p)
+Rp sp ckp 50
+Rn sn ckn 50
+.ends bench_clock
 
-* data into xdata and xerror: 0.12*b(k) + h1*b(k-1), h1 at the tap's reach, b = 1 1 1 0 1 0 0 1 1 0 1 1 1 0 0 1 0 1 1 0 0 0 1 0 1 (k = 0..24)
-Vpata pata 0 pwl( 0.000p 1 105.000p 1 115.000p -1 155.000p -1 165.000p 1 205.000p 1 215.000p -1 305.000p -1
-+ 315.000p 1 405.000p 1 415.000p -1 455.000p -1 465.000p 1 605.000p 1 615.000p -1 705.000p -1 715.000p 1
-+ 755.000p 1 765.000p -1 805.000p -1 815.000p 1 905.000p 1 915.000p -1 1055.000p -1 1065.000p 1 1105.000p 1
-+ 1115.000p -1 1155.000p -1 1165.000p 1)
-Vpatb patb 0 pwl( 0.000p 1 155.000p 1 165.000p -1 205.000p -1 215.000p 1 255.000p 1 265.000p -1 355.000p -1
-+ 365.000p 1 455.000p 1 465.000p -1 505.000p -1 515.000p 1 655.000p 1 665.000p -1 755.000p -1 765.000p 1
-+ 805.000p 1 815.000p -1 855.000p -1 865.000p 1 955.000p 1 965.000p -1 1105.000p -1 1115.000p 1 1155.000p 1
-+ 1165.000p -1)
-Edin din 0 vol='0.12*v(pata)+h1*v(patb)'
-Edp dps 0 vol='vdd-0.15+v(din)/2'
-Edn dns 0 vol='vdd-0.15-v(din)/2'
-Rdp dps dp 100
-Rdn dns dn 100
+* The clock of two flip-flops as in the slice: a clock buffer loaded by them and by the divider's
+* clock gates, for which 80 fins a side stand in. At tt the pins cross within 0.1 ps of a real
+* rx_div2's; with the divider itself each operating point took source stepping.
+.subckt clock_group ckp ckn vbn vdd params: first=50p
+xsource inp inn bench_clock first={first}
+xbuffer inp inn ckp ckn vbn vdd 0 rx_clkbuf sigvt=0
+Nloadp 0 ckp 0 0 nmos_lvt l=20n nfin=80
+Nloadn 0 ckn 0 0 nmos_lvt l=20n nfin=80
+.ends clock_group
 
-* slice instances and their DACs: full tap (+), full threshold, full trim
-Vsgn segment 0 pwl(0 0 600p 0 610p {vdd})
-xtapd 0 vdd vdd vdd vdd vdd tapdp tapdn vbn vddd 0 rx_idac unit=5 lower=7
-xtrimd segment vdd vdd vdd vdd vdd trimdp trimdn vbn vddd 0 rx_idac unit=1 lower=3
-xdata dp dn ckp ckn qdp qdn qdp qdn tapdp tapdn thrdp thrdn trimdp trimdn vbn vddd 0 rx_dfe_ff
-xtape 0 vdd vdd vdd vdd vdd tapep tapen vbn vdde 0 rx_idac unit=5 lower=7
-xthr segment vdd vdd vdd vdd vdd threp thren vbn vdde 0 rx_idac unit=5 lower=8
-xtrime segment vdd vdd vdd vdd vdd trimep trimen vbn vdde 0 rx_idac unit=1 lower=3
-xerror dp dn ckp ckn qep qen qdp qdn tapep tapen threp thren trimep trimen vbn vdde 0 rx_dfe_ff
-
-* demux input stand-in on each q
-xloadd qdp qdn vbn vdd 0 demux_input
-xloade qep qen vbn vdd 0 demux_input
-.subckt demux_input inp inn vbn vdd vss
-Nip drn inp tail vss nmos_lvt l=20n nfin=16
-Nin drp inn tail vss nmos_lvt l=20n nfin=16
-Ntl tail vbn vss vss nmos_lvt l=20n nfin=20
+* demultiplexer input stand-in on each q
+.subckt demux_input inp inn vbn vdd
+Nip drn inp tail 0 nmos_lvt l=20n nfin=16
+Nin drp inn tail 0 nmos_lvt l=20n nfin=16
+Ntl tail vbn 0 0 nmos_lvt l=20n nfin=20
 Rp vdd drp 3k
 Rn vdd drn 3k
 .ends demux_input
 
-* gain and aperture probe: set bits +-0.1 V, test bits +-10 mV, then +20 mV with 40 mV pulses of 5 ps
-Vgain gainlevel 0 pwl( 0.000p 0 5.000p 0 15.000p 0.1 255.000p 0.1 265.000p 0.01 305.000p 0.01 315.000p 0.1
-+ 355.000p 0.1 365.000p -0.01 405.000p -0.01 415.000p -0.1 455.000p -0.1 465.000p 0.01 505.000p 0.01 515.000p
-+ -0.1 555.000p -0.1 565.000p -0.01 605.000p -0.01 615.000p 0.02)
-Vpulse gainpulse 0 pwl( 0 0 760.500p 0 762.500p 0.04 765.500p 0.04 767.500p 0 813.500p 0 815.500p 0.04 818.500p
-+ 0.04 820.500p 0 866.500p 0 868.500p 0.04 871.500p 0.04 873.500p 0 919.500p 0 921.500p 0.04 924.500p 0.04
-+ 926.500p 0 972.500p 0 974.500p 0.04 977.500p 0.04 979.500p 0 1025.500p 0 1027.500p 0.04 1030.500p 0.04
-+ 1032.500p 0 1078.500p 0 1080.500p 0.04 1083.500p 0.04 1085.500p 0 1131.500p 0 1133.500p 0.04 1136.500p 0.04
-+ 1138.500p 0 1184.500p 0 1186.500p 0.04 1189.500p 0.04 1191.500p 0 1237.500p 0 1239.500p 0.04 1242.500p 0.04
-+ 1244.500p 0 1290.500p 0 1292.500p 0.04 1295.500p 0.04 1297.500p 0 1343.500p 0 1345.500p 0.04 1348.500p 0.04
-+ 1350.500p 0 1396.500p 0 1398.500p 0.04 1401.500p 0.04 1403.500p 0 1449.500p 0 1451.500p 0.04 1454.500p 0.04
-+ 1456.500p 0 1502.500p 0 1504.500p 0.04 1507.500p 0.04 1509.500p 0 1555.500p 0 1557.500p 0.04 1560.500p 0.04
-+ 1562.500p 0)
-Vsearch search 0 0
-Egp gps 0 vol='vdd-0.15+(v(gainlevel)+v(gainpulse)+v(search))/2'
-Egn gns 0 vol='vdd-0.15-(v(gainlevel)+v(gainpulse)+v(search))/2'
-Rgp gps gp 100
-Rgn gns gn 100
-Vgfbp gfbp 0 {vdd}
-Vgfbn gfbn 0 {vdd-0.3}
-Vgtap gtap 0 {p1tap*vdd}
-Vgthr gthr 0 {p1thr*vdd}
-Vgtrim gtrim 0 {p1trim*vdd}
-Vgtrims gtrims 0 {p1trimsign*vdd}
-xgtap 0 gtap gtap gtap gtap gtap gtapp gtapn vbn vdd 0 rx_idac unit=5 lower=7
-xgthr 0 gthr gthr gthr gthr gthr gthrp gthrn vbn vdd 0 rx_idac unit=5 lower=8
-xgtrim gtrims gtrim gtrim gtrim gtrim gtrim gtrimp gtrimn vbn vdd 0 rx_idac unit=1 lower=3
-xgain gp gn ckp ckn qgp qgn gfbp gfbn gtapp gtapn gthrp gthrn gtrimp gtrimn vbn vdd 0 rx_dfe_ff sigvt=0
-xloadg qgp qgn vbn vdd 0 demux_input
+* DAC inputs at code zero: one bleed fin a side, as in rx_idac
+.subckt dac_bleed outp outn vbn
+Nbp outp vbn 0 0 nmos_lvt l=20n nfin=1
+Nbn outn vbn 0 0 nmos_lvt l=20n nfin=1
+.ends dac_bleed
 
-* tap probe: set bits +0.3 V, test bits 0 V; fb from a CML source, 10 ps 20-80 % edges
-Vset setlevel 0 pwl( 0.000p 1 205.000p 1 215.000p 0 255.000p 0 265.000p 1 305.000p 1 315.000p 0 355.000p 0
-+ 365.000p 1 405.000p 1 415.000p 0 455.000p 0 465.000p 1 505.000p 1 515.000p 0 555.000p 0 565.000p 1 605.000p 1
-+ 615.000p 0 655.000p 0 665.000p 1 705.000p 1 715.000p 0 755.000p 0 765.000p 1 805.000p 1 815.000p 0 855.000p 0
-+ 865.000p 1 905.000p 1 915.000p 0 955.000p 0 965.000p 1 1005.000p 1 1015.000p 0 1055.000p 0 1065.000p 1
-+ 1105.000p 1 1115.000p 0 1155.000p 0 1165.000p 1 1205.000p 1 1215.000p 0 1255.000p 0 1265.000p 1 1305.000p 1
-+ 1315.000p 0 1355.000p 0 1365.000p 1 1405.000p 1 1415.000p 0 1455.000p 0 1465.000p 1)
-Vfbpat fbpattern 0 pwl( 0.000p -1 196.000p -1 208.000p 1 264.000p 1 276.000p -1 324.000p -1 336.000p 1 364.000p
-+ 1 376.000p -1 428.000p -1 440.000p 1 464.000p 1 476.000p -1 532.000p -1 544.000p 1 564.000p 1 576.000p -1
-+ 634.000p -1 646.000p 1 664.000p 1 676.000p -1 736.000p -1 748.000p 1 764.000p 1 776.000p -1 838.000p -1
-+ 850.000p 1 864.000p 1 876.000p -1 940.000p -1 952.000p 1 964.000p 1 976.000p -1 1042.000p -1 1054.000p 1
-+ 1064.000p 1 1076.000p -1 1144.000p -1 1156.000p 1 1164.000p 1 1176.000p -1 1246.000p -1 1258.000p 1 1264.000p
-+ 1 1276.000p -1 1348.000p -1 1360.000p 1 1364.000p 1 1376.000p -1)
-Etp tps 0 vol='vdd-0.15+0.15*v(setlevel)'
-Etn tns 0 vol='vdd-0.15-0.15*v(setlevel)'
-Rtp tps tp 100
-Rtn tns tn 100
-Efp tfbps 0 vol='vdd-0.15+0.15*v(fbpattern)'
-Efn tfbns 0 vol='vdd-0.15-0.15*v(fbpattern)'
-Rfp tfbps tfbp 100
-Rfn tfbns tfbn 100
-xttap 0 vdd 0 0 0 0 ttapp ttapn vbn vdd 0 rx_idac unit=5 lower=7
-xtap tp tn ckp ckn qtp qtn tfbp tfbn ttapp ttapn tidle1 tidle2 tidle3 tidle4 vbn vdd 0 rx_dfe_ff sigvt=0
-xloadt qtp qtn vbn vdd 0 demux_input
+* a differential level behind 100 ohm a side
+.subckt input_drive dp dn level params: scale=1
+Ep sp 0 vol='vcm + scale*v(level)/2'
+En sn 0 vol='vcm - scale*v(level)/2'
+Rp sp dp 100
+Rn sn dn 100
+.ends input_drive
+
+* fb held at +1
+Vfbp sfbp 0 {vdd}
+Vfbn sfbn 0 {vdd-0.3}
+
+.if (stage == 1)
+
+* ---- stage 1: static thresholds ----
+* One sweep of s walks the codes 0..31 in Gray order, 33 points a code. Over the first 16 the one bit
+* that changes moves in steps (a jump made Newton restart the operating point); from the last of them
+* x takes 18 points, -0.0625..1, up and down in turn, so that each point starts from the one before.
+* Each flip-flop takes its own scale of x. The tables read s alone: chained sources also made Newton
+* restart.
+xsource inp inn bench_clock first=1
+xbuffer inp inn ckp ckn vbn vdd 0 rx_clkbuf sigvt=0
+Vwalk s 0 0
+Bx x 0 v=pwl(v(s), 0,-0.0625, 15,-0.0625, 32,1, 33,1, 48,1, 65,-0.0625, 66,-0.0625, 81,-0.0625, 98,1, 99,1, 114,1,
++ 131,-0.0625, 132,-0.0625, 147,-0.0625, 164,1, 165,1, 180,1, 197,-0.0625, 198,-0.0625,
++ 213,-0.0625, 230,1, 231,1, 246,1, 263,-0.0625, 264,-0.0625, 279,-0.0625, 296,1, 297,1, 312,1,
++ 329,-0.0625, 330,-0.0625, 345,-0.0625, 362,1, 363,1, 378,1, 395,-0.0625, 396,-0.0625,
++ 411,-0.0625, 428,1, 429,1, 444,1, 461,-0.0625, 462,-0.0625, 477,-0.0625, 494,1, 495,1, 510,1,
++ 527,-0.0625, 528,-0.0625, 543,-0.0625, 560,1, 561,1, 576,1, 593,-0.0625, 594,-0.0625,
++ 609,-0.0625, 626,1, 627,1, 642,1, 659,-0.0625, 660,-0.0625, 675,-0.0625, 692,1, 693,1, 708,1,
++ 725,-0.0625, 726,-0.0625, 741,-0.0625, 758,1, 759,1, 774,1, 791,-0.0625, 792,-0.0625,
++ 807,-0.0625, 824,1, 825,1, 840,1, 857,-0.0625, 858,-0.0625, 873,-0.0625, 890,1, 891,1, 906,1,
++ 923,-0.0625, 924,-0.0625, 939,-0.0625, 956,1, 957,1, 972,1, 989,-0.0625, 990,-0.0625,
++ 1005,-0.0625, 1022,1, 1023,1, 1038,1, 1055,-0.0625, 1056,-0.0625)
+Bcode code 0 v=pwl(v(s), 0,0, 32.5,0, 32.6,1, 65.5,1, 65.6,3, 98.5,3, 98.6,2, 131.5,2, 131.6,6, 164.5,6, 164.6,7, 197.5,7,
++ 197.6,5, 230.5,5, 230.6,4, 263.5,4, 263.6,12, 296.5,12, 296.6,13, 329.5,13, 329.6,15, 362.5,15,
++ 362.6,14, 395.5,14, 395.6,10, 428.5,10, 428.6,11, 461.5,11, 461.6,9, 494.5,9, 494.6,8, 527.5,8,
++ 527.6,24, 560.5,24, 560.6,25, 593.5,25, 593.6,27, 626.5,27, 626.6,26, 659.5,26, 659.6,30,
++ 692.5,30, 692.6,31, 725.5,31, 725.6,29, 758.5,29, 758.6,28, 791.5,28, 791.6,20, 824.5,20,
++ 824.6,21, 857.5,21, 857.6,23, 890.5,23, 890.6,22, 923.5,22, 923.6,18, 956.5,18, 956.6,19,
++ 989.5,19, 989.6,17, 1022.5,17, 1022.6,16, 1056,16)
+Bsettled settled 0 v=pwl(v(s), 14.5,0, 14.6,1, 32.5,1, 32.6,0, 47.5,0, 47.6,1, 65.5,1, 65.6,0, 80.5,0, 80.6,1, 98.5,1, 98.6,0,
++ 113.5,0, 113.6,1, 131.5,1, 131.6,0, 146.5,0, 146.6,1, 164.5,1, 164.6,0, 179.5,0, 179.6,1,
++ 197.5,1, 197.6,0, 212.5,0, 212.6,1, 230.5,1, 230.6,0, 245.5,0, 245.6,1, 263.5,1, 263.6,0,
++ 278.5,0, 278.6,1, 296.5,1, 296.6,0, 311.5,0, 311.6,1, 329.5,1, 329.6,0, 344.5,0, 344.6,1,
++ 362.5,1, 362.6,0, 377.5,0, 377.6,1, 395.5,1, 395.6,0, 410.5,0, 410.6,1, 428.5,1, 428.6,0,
++ 443.5,0, 443.6,1, 461.5,1, 461.6,0, 476.5,0, 476.6,1, 494.5,1, 494.6,0, 509.5,0, 509.6,1,
++ 527.5,1, 527.6,0, 542.5,0, 542.6,1, 560.5,1, 560.6,0, 575.5,0, 575.6,1, 593.5,1, 593.6,0,
++ 608.5,0, 608.6,1, 626.5,1, 626.6,0, 641.5,0, 641.6,1, 659.5,1, 659.6,0, 674.5,0, 674.6,1,
++ 692.5,1, 692.6,0, 707.5,0, 707.6,1, 725.5,1, 725.6,0, 740.5,0, 740.6,1, 758.5,1, 758.6,0,
++ 773.5,0, 773.6,1, 791.5,1, 791.6,0, 806.5,0, 806.6,1, 824.5,1, 824.6,0, 839.5,0, 839.6,1,
++ 857.5,1, 857.6,0, 872.5,0, 872.6,1, 890.5,1, 890.6,0, 905.5,0, 905.6,1, 923.5,1, 923.6,0,
++ 938.5,0, 938.6,1, 956.5,1, 956.6,0, 971.5,0, 971.6,1, 989.5,1, 989.6,0, 1004.5,0, 1004.6,1,
++ 1022.5,1, 1022.6,0, 1037.5,0, 1037.6,1, 1055.5,1, 1055.6,0, 1056,0)
+Bb0 b0 0 v=vdd*pwl(v(s), 0,0, 32,0, 48,1, 98,1, 114,0, 164,0, 180,1, 230,1, 246,0, 296,0, 312,1, 362,1, 378,0, 428,0,
++ 444,1, 494,1, 510,0, 560,0, 576,1, 626,1, 642,0, 692,0, 708,1, 758,1, 774,0, 824,0, 840,1, 890,1,
++ 906,0, 956,0, 972,1, 1022,1, 1038,0, 1056,0)
+Bb1 b1 0 v=vdd*pwl(v(s), 0,0, 65,0, 81,1, 197,1, 213,0, 329,0, 345,1, 461,1, 477,0, 593,0, 609,1, 725,1, 741,0, 857,0,
++ 873,1, 989,1, 1005,0, 1056,0)
+Bb2 b2 0 v=vdd*pwl(v(s), 0,0, 131,0, 147,1, 395,1, 411,0, 659,0, 675,1, 923,1, 939,0, 1056,0)
+Bb3 b3 0 v=vdd*pwl(v(s), 0,0, 263,0, 279,1, 791,1, 807,0, 1056,0)
+Bb4 b4 0 v=vdd*pwl(v(s), 0,0, 527,0, 543,1, 1056,1)
+xintap dctp dctn x input_drive scale=0.3
+xdactap 0 b4 b3 b2 b1 b0 dctapp dctapn vbn vdd 0 rx_idac unit=5 lower=7 sigvt=0
+xbltap dctblp dctbln vbn dac_bleed
+xdctap dctp dctn ckp ckn dctqp dctqn sfbp sfbn dctapp dctapn dctblp dctbln dctblp dctbln vbn vdd 0 rx_dfe_ff sigvt=0
+xinthr dchp dchn x input_drive scale=0.4
+xdacthr 0 b4 b3 b2 b1 b0 dcthrp dcthrn vbn vdd 0 rx_idac unit=5 lower=8 sigvt=0
+xblthr dchblp dchbln vbn dac_bleed
+xdcthr dchp dchn ckp ckn dchqp dchqn sfbp sfbn dchblp dchbln dcthrp dcthrn dchblp dchbln vbn vdd 0 rx_dfe_ff sigvt=0
+xintrim dcmp dcmn x input_drive scale=0.09
+xdactrim 0 b4 b3 b2 b1 b0 dctrimp dctrimn vbn vdd 0 rx_idac unit=1 lower=3 sigvt=0
+xbltrim dcmblp dcmbln vbn dac_bleed
+xdctrim dcmp dcmn ckp ckn dcmqp dcmqn sfbp sfbn dcmblp dcmbln dcmblp dcmbln dctrimp dctrimn vbn vdd 0 rx_dfe_ff sigvt=0
+
+.elseif (stage == 2)
+
+* ---- stage 2: bisection on the latches' decisions ----
+* Rising crossings at the sources at 10 ps (a set bit) and 60 ps (the test bit). Each input is its
+* level plus a set offset of +-0.1 V until 30 ps, so each latch regenerates to a known state before
+* the test bit. Aperture flip-flops add a 2 ps pulse at one time around the test edge.
+Vsetp setp 0 pwl(0 0.1 30p 0.1 40p 0)
+Vsetm setm 0 pwl(0 -0.1 30p -0.1 40p 0)
+Vpulse0 pulse0 0 pwl(0 0 47.5p 0 48.5p {apulse} 49.5p {apulse} 50.5p 0)
+Vpulse1 pulse1 0 pwl(0 0 50.5p 0 51.5p {apulse} 52.5p {apulse} 53.5p 0)
+Vpulse2 pulse2 0 pwl(0 0 53.5p 0 54.5p {apulse} 55.5p {apulse} 56.5p 0)
+Vpulse3 pulse3 0 pwl(0 0 55.5p 0 56.5p {apulse} 57.5p {apulse} 58.5p 0)
+Vpulse4 pulse4 0 pwl(0 0 57.5p 0 58.5p {apulse} 59.5p {apulse} 60.5p 0)
+Vpulse5 pulse5 0 pwl(0 0 59.5p 0 60.5p {apulse} 61.5p {apulse} 62.5p 0)
+Vpulse6 pulse6 0 pwl(0 0 61.5p 0 62.5p {apulse} 63.5p {apulse} 64.5p 0)
+Vpulse7 pulse7 0 pwl(0 0 64.5p 0 65.5p {apulse} 66.5p {apulse} 67.5p 0)
+Vpulse8 pulse8 0 pwl(0 0 67.5p 0 68.5p {apulse} 69.5p {apulse} 70.5p 0)
+Vpulse9 pulse9 0 pwl(0 0 71.5p 0 72.5p {apulse} 73.5p {apulse} 74.5p 0)
+
+* levels, one a flip-flop, altered by the bisection
+Vlevel0 level0 0 0
+Vlevel1 level1 0 0
+Vlevel2 level2 0 0
+Vlevel3 level3 0 0
+Vlevel4 level4 0 0
+Vlevel5 level5 0 0
+Vlevel6 level6 0 0
+Vlevel7 level7 0 0
+Vlevel8 level8 0 0
+Vlevel9 level9 0 0
+Vlevel10 level10 0 0
+Vlevel11 level11 0 0
+Vlevel12 level12 0 0
+Vlevel13 level13 0 0
+Vlevel14 level14 0 0
+Vlevel15 level15 0 0
+Vlevel16 level16 0 0
+Vlevel17 level17 0 0
+
+* flip-flops 0-9: aperture, a pulse each, previous decision 0
+* flip-flop 10: aperture reference, no pulse, previous decision 0
+* flip-flop 11: sensitivity, previous decision 0
+* flip-flop 12: zero code, previous decision 1
+* flip-flops 13-17: tap +31, threshold +31, threshold -31, trim +31, trim -31, previous decision 1
+Ein0 in0 0 vol='v(level0)+v(setm)+v(pulse0)'
+Ein1 in1 0 vol='v(level1)+v(setm)+v(pulse1)'
+Ein2 in2 0 vol='v(level2)+v(setm)+v(pulse2)'
+Ein3 in3 0 vol='v(level3)+v(setm)+v(pulse3)'
+Ein4 in4 0 vol='v(level4)+v(setm)+v(pulse4)'
+Ein5 in5 0 vol='v(level5)+v(setm)+v(pulse5)'
+Ein6 in6 0 vol='v(level6)+v(setm)+v(pulse6)'
+Ein7 in7 0 vol='v(level7)+v(setm)+v(pulse7)'
+Ein8 in8 0 vol='v(level8)+v(setm)+v(pulse8)'
+Ein9 in9 0 vol='v(level9)+v(setm)+v(pulse9)'
+Ein10 in10 0 vol='v(level10)+v(setm)'
+Ein11 in11 0 vol='v(level11)+v(setm)'
+Ein12 in12 0 vol='v(level12)+v(setp)'
+Ein13 in13 0 vol='v(level13)+v(setp)'
+Ein14 in14 0 vol='v(level14)+v(setp)'
+Ein15 in15 0 vol='v(level15)+v(setp)'
+Ein16 in16 0 vol='v(level16)+v(setp)'
+Ein17 in17 0 vol='v(level17)+v(setp)'
+
+xclock0 ck0p ck0n vbn vdd clock_group first=10p
+xclock1 ck1p ck1n vbn vdd clock_group first=10p
+xclock2 ck2p ck2n vbn vdd clock_group first=10p
+xclock3 ck3p ck3n vbn vdd clock_group first=10p
+xclock4 ck4p ck4n vbn vdd clock_group first=10p
+xclock5 ck5p ck5n vbn vdd clock_group first=10p
+xclock6 ck6p ck6n vbn vdd clock_group first=10p
+xclock7 ck7p ck7n vbn vdd clock_group first=10p
+xclock8 ck8p ck8n vbn vdd clock_group first=10p
+
+xd0 d0p d0n in0 input_drive
+xb0 b0p b0n vbn dac_bleed
+xf0 d0p d0n ck0p ck0n q0p q0n sfbp sfbn b0p b0n b0p b0n b0p b0n vbn vdd 0 rx_dfe_ff sigvt=0
+xl0 q0p q0n vbn vdd demux_input
+xd1 d1p d1n in1 input_drive
+xb1 b1p b1n vbn dac_bleed
+xf1 d1p d1n ck0p ck0n q1p q1n sfbp sfbn b1p b1n b1p b1n b1p b1n vbn vdd 0 rx_dfe_ff sigvt=0
+xl1 q1p q1n vbn vdd demux_input
+xd2 d2p d2n in2 input_drive
+xb2 b2p b2n vbn dac_bleed
+xf2 d2p d2n ck1p ck1n q2p q2n sfbp sfbn b2p b2n b2p b2n b2p b2n vbn vdd 0 rx_dfe_ff sigvt=0
+xl2 q2p q2n vbn vdd demux_input
+xd3 d3p d3n in3 input_drive
+xb3 b3p b3n vbn dac_bleed
+xf3 d3p d3n ck1p ck1n q3p q3n sfbp sfbn b3p b3n b3p b3n b3p b3n vbn vdd 0 rx_dfe_ff sigvt=0
+xl3 q3p q3n vbn vdd demux_input
+xd4 d4p d4n in4 input_drive
+xb4 b4p b4n vbn dac_bleed
+xf4 d4p d4n ck2p ck2n q4p q4n sfbp sfbn b4p b4n b4p b4n b4p b4n vbn vdd 0 rx_dfe_ff sigvt=0
+xl4 q4p q4n vbn vdd demux_input
+xd5 d5p d5n in5 input_drive
+xb5 b5p b5n vbn dac_bleed
+xf5 d5p d5n ck2p ck2n q5p q5n sfbp sfbn b5p b5n b5p b5n b5p b5n vbn vdd 0 rx_dfe_ff sigvt=0
+xl5 q5p q5n vbn vdd demux_input
+xd6 d6p d6n in6 input_drive
+xb6 b6p b6n vbn dac_bleed
+xf6 d6p d6n ck3p ck3n q6p q6n sfbp sfbn b6p b6n b6p b6n b6p b6n vbn vdd 0 rx_dfe_ff sigvt=0
+xl6 q6p q6n vbn vdd demux_input
+xd7 d7p d7n in7 input_drive
+xb7 b7p b7n vbn dac_bleed
+xf7 d7p d7n ck3p ck3n q7p q7n sfbp sfbn b7p b7n b7p b7n b7p b7n vbn vdd 0 rx_dfe_ff sigvt=0
+xl7 q7p q7n vbn vdd demux_input
+xd8 d8p d8n in8 input_drive
+xb8 b8p b8n vbn dac_bleed
+xf8 d8p d8n ck4p ck4n q8p q8n sfbp sfbn b8p b8n b8p b8n b8p b8n vbn vdd 0 rx_dfe_ff sigvt=0
+xl8 q8p q8n vbn vdd demux_input
+xd9 d9p d9n in9 input_drive
+xb9 b9p b9n vbn dac_bleed
+xf9 d9p d9n ck4p ck4n q9p q9n sfbp sfbn b9p b9n b9p b9n b9p b9n vbn vdd 0 rx_dfe_ff sigvt=0
+xl9 q9p q9n vbn vdd demux_input
+xd10 d10p d10n in10 input_drive
+xb10 b10p b10n vbn dac_bleed
+xf10 d10p d10n ck5p ck5n q10p q10n sfbp sfbn b10p b10n b10p b10n b10p b10n vbn vdd 0 rx_dfe_ff sigvt=0
+xl10 q10p q10n vbn vdd demux_input
+xd11 d11p d11n in11 input_drive
+xb11 b11p b11n vbn dac_bleed
+xf11 d11p d11n ck5p ck5n q11p q11n sfbp sfbn b11p b11n b11p b11n b11p b11n vbn vdd 0 rx_dfe_ff sigvt=0
+xl11 q11p q11n vbn vdd demux_input
+xd12 d12p d12n in12 input_drive
+xb12 b12p b12n vbn dac_bleed
+xf12 d12p d12n ck6p ck6n q12p q12n sfbp sfbn b12p b12n b12p b12n b12p b12n vbn vdd 0 rx_dfe_ff sigvt=0
+xl12 q12p q12n vbn vdd demux_input
+* tap +31
+xd13 d13p d13n in13 input_drive
+xdac13 0 vdd vdd vdd vdd vdd t13p t13n vbn vdd 0 rx_idac unit=5 lower=7 sigvt=0
+xb13 b13p b13n vbn dac_bleed
+xf13 d13p d13n ck6p ck6n q13p q13n sfbp sfbn t13p t13n b13p b13n b13p b13n vbn vdd 0 rx_dfe_ff sigvt=0
+xl13 q13p q13n vbn vdd demux_input
+* threshold +31
+xd14 d14p d14n in14 input_drive
+xdac14 0 vdd vdd vdd vdd vdd t14p t14n vbn vdd 0 rx_idac unit=5 lower=8 sigvt=0
+xb14 b14p b14n vbn dac_bleed
+xf14 d14p d14n ck7p ck7n q14p q14n sfbp sfbn b14p b14n t14p t14n b14p b14n vbn vdd 0 rx_dfe_ff sigvt=0
+xl14 q14p q14n vbn vdd demux_input
+* threshold -31
+xd15 d15p d15n in15 input_drive
+xdac15 vdd vdd vdd vdd vdd vdd t15p t15n vbn vdd 0 rx_idac unit=5 lower=8 sigvt=0
+xb15 b15p b15n vbn dac_bleed
+xf15 d15p d15n ck7p ck7n q15p q15n sfbp sfbn b15p b15n t15p t15n b15p b15n vbn vdd 0 rx_dfe_ff sigvt=0
+xl15 q15p q15n vbn vdd demux_input
+* trim +31
+xd16 d16p d16n in16 input_drive
+xdac16 0 vdd vdd vdd vdd vdd t16p t16n vbn vdd 0 rx_idac unit=1 lower=3 sigvt=0
+xb16 b16p b16n vbn dac_bleed
+xf16 d16p d16n ck8p ck8n q16p q16n sfbp sfbn b16p b16n b16p b16n t16p t16n vbn vdd 0 rx_dfe_ff sigvt=0
+xl16 q16p q16n vbn vdd demux_input
+* trim -31
+xd17 d17p d17n in17 input_drive
+xdac17 vdd vdd vdd vdd vdd vdd t17p t17n vbn vdd 0 rx_idac unit=1 lower=3 sigvt=0
+xb17 b17p b17n vbn dac_bleed
+xf17 d17p d17n ck8p ck8n q17p q17n sfbp sfbn b17p b17n b17p b17n t17p t17n vbn vdd 0 rx_dfe_ff sigvt=0
+xl17 q17p q17n vbn vdd demux_input
+
+.else
+
+* ---- stage 3: 20 GHz ----
+* Rising crossings at the sources at 50 + 50k ps, k = 0..27. Bit k's level holds until 20 ps after
+* its edge, then ramps in 10 ps. Data bits b = 1 1 0 0 1 0 1 1 0 1 0 0 1 1 1 0 1 1 0 0 1 0 1 1 0 1 0 0:
+* pattern is b(k) and previous b(k-1), both +-1; score marks the bits counted (not the first two, nor
+* the two after the DACs' signs change at 720 ps).
+Vpattern pattern 0 pwl(0p 1 120p 1 130p -1 220p -1 230p 1 270p 1 280p -1 320p -1 330p 1 420p 1 430p -1
++ 470p -1 480p 1 520p 1 530p -1 620p -1 630p 1 770p 1 780p -1 820p -1 830p 1 920p 1 930p -1 1020p -1
++ 1030p 1 1070p 1 1080p -1 1120p -1 1130p 1 1220p 1 1230p -1 1270p -1 1280p 1 1320p 1 1330p -1)
+Vprevious previous 0 pwl(0p 1 170p 1 180p -1 270p -1 280p 1 320p 1 330p -1 370p -1 380p 1 470p 1 480p -1
++ 520p -1 530p 1 570p 1 580p -1 670p -1 680p 1 820p 1 830p -1 870p -1 880p 1 970p 1 980p -1 1070p -1
++ 1080p 1 1120p 1 1130p -1 1170p -1 1180p 1 1270p 1 1280p -1 1320p -1 1330p 1 1370p 1 1380p -1)
+Vscore score 0 pwl(0p 0 120p 0 130p 1 720p 1 730p 0 820p 0 830p 1)
+
+* DAC signs: trim and threshold positive, then negative from 720 ps
+Vsegment segment 0 pwl(0 0 720p 0 730p 1)
+Esign sign 0 vol='vdd*v(segment)'
+
+* data input: amargin*b(k) + h1*b(k-1), plus the data trim's static shift
+Edata din 0 vol='amargin*v(pattern) + h1*v(previous) + trimpos*(1-v(segment)) - trimneg*v(segment)'
+
+* data and error flip-flops as in the slice: full tap, full threshold, full trim
+xclocka cap can vbn vdd clock_group first=50p
+xdin dp dn din input_drive
+xtapd 0 vdd vdd vdd vdd vdd tapdp tapdn vbn vddd 0 rx_idac unit=5 lower=7 sigvt=0
+xtrimd sign vdd vdd vdd vdd vdd trimdp trimdn vbn vddd 0 rx_idac unit=1 lower=3 sigvt=0
+xdata dp dn cap can qdp qdn qdp qdn tapdp tapdn trimdp trimdn trimdp trimdn vbn vddd 0 rx_dfe_ff sigvt=0
+xloadd qdp qdn vbn vdd demux_input
+xtape 0 vdd vdd vdd vdd vdd tapep tapen vbn vdde 0 rx_idac unit=5 lower=7 sigvt=0
+xthre sign vdd vdd vdd vdd vdd threp thren vbn vdde 0 rx_idac unit=5 lower=8 sigvt=0
+xtrime sign vdd vdd vdd vdd vdd trimep trimen vbn vdde 0 rx_idac unit=1 lower=3 sigvt=0
+xerror dp dn cap can qep qen qdp qdn tapep tapen threp thren trimep trimen vbn vdde 0 rx_dfe_ff sigvt=0
+xloade qep qen vbn vdd demux_input
+
+* tap probes: set bits +0.3 V at even k, test bits 0 V at odd k; fb from the data flip-flop's q
+* (probeup) and its complement (probedown); tap code 16
+Vprobe probe 0 pwl(0p 0.3 70p 0.3 80p 0 120p 0 130p 0.3 170p 0.3 180p 0 220p 0 230p 0.3 270p 0.3 280p 0
++ 320p 0 330p 0.3 370p 0.3 380p 0 420p 0 430p 0.3 470p 0.3 480p 0 520p 0 530p 0.3 570p 0.3 580p 0
++ 620p 0 630p 0.3 670p 0.3 680p 0 720p 0 730p 0.3 770p 0.3 780p 0 820p 0 830p 0.3 870p 0.3 880p 0
++ 920p 0 930p 0.3 970p 0.3 980p 0 1020p 0 1030p 0.3 1070p 0.3 1080p 0 1120p 0 1130p 0.3 1170p 0.3
++ 1180p 0 1220p 0 1230p 0.3 1270p 0.3 1280p 0 1320p 0 1330p 0.3 1370p 0.3 1380p 0)
+xclockb cbp cbn vbn vdd clock_group first=50p
+xpin pp pn probe input_drive
+xtapu 0 vdd 0 0 0 0 tapup tapun vbn vdd 0 rx_idac unit=5 lower=7 sigvt=0
+xblu blup blun vbn dac_bleed
+xprobeup pp pn cbp cbn qup qun qdp qdn tapup tapun blup blun blup blun vbn vdd 0 rx_dfe_ff sigvt=0
+xloadu qup qun vbn vdd demux_input
+xtapw 0 vdd 0 0 0 0 tapwp tapwn vbn vdd 0 rx_idac unit=5 lower=7 sigvt=0
+xblw blwp blwn vbn dac_bleed
+xprobedown pp pn cbp cbn qwp qwn qdn qdp tapwp tapwn blwp blwn blwp blwn vbn vdd 0 rx_dfe_ff sigvt=0
+xloadw qwp qwn vbn vdd demux_input
+
+.endif
 
 .control
 set noaskquit
 
-* reach of the DACs: DC zero of the master differential of xgain while it tracks (clocks at their
-* t = 0 levels), with one DAC at full scale at a time; fb of xgain is held at +1
-dc vsearch -0.05 0.05 0.5m
-let dz = v(xgain.sump) - v(xgain.sumn)
-meas dc search_zero when dz=0
-set at_zero = $&search_zero
-alterparam p1tap=1
-reset
-dc vsearch 0 0.5 2m
-let dz = v(xgain.sump) - v(xgain.sumn)
-meas dc search_tap when dz=0
-set at_tap = $&search_tap
-alterparam p1tap=0
-alterparam p1thr=1
-reset
-dc vsearch 0 0.5 2m
-let dz = v(xgain.sump) - v(xgain.sumn)
-meas dc search_thr when dz=0
-set at_thr = $&search_thr
-alterparam p1thr=0
-alterparam p1trim=1
-reset
-dc vsearch -0.1 0.1 0.5m
-let dz = v(xgain.sump) - v(xgain.sumn)
-meas dc search_trimp when dz=0
-set at_trimp = $&search_trimp
-alterparam p1trimsign=1
-reset
-dc vsearch -0.1 0.1 0.5m
-let dz = v(xgain.sump) - v(xgain.sumn)
-meas dc search_trimn when dz=0
-set at_trimn = $&search_trimn
-let tap_fs_mv = 1000*($at_tap - $at_zero)
-let thr_fs_mv = 1000*($at_thr - $at_zero)
-let trim_pos_mv = 1000*($at_trimp - $at_zero)
-let trim_neg_mv = 1000*($at_zero - $at_trimn)
-echo "tap_fs_mv = $&tap_fs_mv"
-echo "thr_fs_mv = $&thr_fs_mv"
-echo "trim_pos_mv = $&trim_pos_mv"
-echo "trim_neg_mv = $&trim_neg_mv"
+* ---- stage 1 ----
+dc vwalk 0 1055 1
+wrdata dc_curves.txt v(code) v(settled) v(dctp,dctn) v(xdctap.sump,xdctap.sumn) v(dchp,dchn) v(xdcthr.sump,xdcthr.sumn) v(dcmp,dcmn) v(xdctrim.sump,xdctrim.sumn)
 
-* the data pattern's h1 at the tap's reach
-let h1set = $at_tap - $at_zero
-alterparam p1trim=0
-alterparam p1trimsign=0
-alterparam h1 = $&h1set
-reset
-tran 1p 1.65n
-let iddd = -i(vddd)
-let idde = -i(vdde)
-linearize v(ckp) v(ckn) v(qdp) v(qdn) v(xdata.sump) v(xdata.sumn) v(xerror.sump) v(xerror.sumn) v(xgain.sump) v(xgain.sumn) v(xtap.sump) v(xtap.sumn) iddd idde
-let ck = v(ckp) - v(ckn)
-let qd = v(qdp) - v(qdn)
-let md = v(xdata.sump) - v(xdata.sumn)
-let me = v(xerror.sump) - v(xerror.sumn)
-let mg = v(xgain.sump) - v(xgain.sumn)
-let mt = v(xtap.sump) - v(xtap.sumn)
-
-* clock edge at the pins: delay of the rising crossing near 500 ps (grid of 1 ps)
-let i = 490
-let ckdelay = -1
-while i < 540
-  if ck[i] < 0 and ck[i+1] >= 0
-    let ckdelay = i + ck[i]/(ck[i] - ck[i+1]) - 500
-    break
+* full-scale static shifts (code 31 less code 0), for the brackets and the data input below
+let codes = v(code)
+let settled = v(settled)
+let kind = 0
+repeat 3
+  if kind eq 0
+    let inputs = v(dctp,dctn)
+    let masters = v(xdctap.sump,xdctap.sumn)
   end
-  let i = i + 1
-end
-echo "clock_delay_ps = $&ckdelay"
-
-* data flip-flop: clock to q at every change of q, decisions, swings, supply current
-let bits = vector(25)
-compose bits values 1 1 1 0 1 0 0 1 1 0 1 1 1 0 0 1 0 1 1 0 0 0 1 0 1
-let k = 4
-let ncq = 0
-let sumcq = 0
-let errors = 0
-let qswing = 10
-let mswing = 10
-let eswing = 10
-while k <= 24
-  let te = k*50 + ckdelay
-  let ie = floor(te)
-  let level = qd[ie + 45]
-  if (level > 0) ne (bits[k] > 0)
-    let errors = errors + 1
+  if kind eq 1
+    let inputs = v(dchp,dchn)
+    let masters = v(xdcthr.sump,xdcthr.sumn)
   end
-  if abs(level) < qswing
-    let qswing = abs(level)
+  if kind eq 2
+    let inputs = v(dcmp,dcmn)
+    let masters = v(xdctrim.sump,xdctrim.sumn)
   end
-  let mlevel = abs(md[ie + 23])
-  if mlevel < mswing
-    let mswing = mlevel
-  end
-  if k < 11 or k > 14
-    let elevel = abs(me[ie + 23])
-    if elevel < eswing
-      let eswing = elevel
-    end
-  end
-  if bits[k] ne bits[k-1]
-    let j = ie
-    while j < ie + 45
-      if (qd[j] < 0 and qd[j+1] >= 0) or (qd[j] > 0 and qd[j+1] <= 0)
-        let ncq = ncq + 1
-        let sumcq = sumcq + (j + qd[j]/(qd[j] - qd[j+1]) - te)
-        break
+  let zero = 0
+  let full = 0
+  let row = 0
+  while row < length(codes) - 1
+    if codes[row] eq codes[row+1] and settled[row] gt 0.5 and masters[row]*masters[row+1] le 0 and masters[row] ne masters[row+1]
+      let cross = inputs[row] - masters[row]*(inputs[row+1] - inputs[row])/(masters[row+1] - masters[row])
+      if codes[row] eq 0
+        let zero = cross
       end
-      let j = j + 1
+      if codes[row] eq 31
+        let full = cross
+      end
+    end
+    let row = row + 1
+    if row eq 33
+      let row = 693
     end
   end
-  let k = k + 1
-end
-let clk_to_q_ps = sumcq/max(ncq, 1)
-let q_swing_mv = 1000*qswing
-let swing_tap_fs_mv = 1000*mswing
-let swing_thr_fs_mv = 1000*eswing
-echo "data_errors = $&errors"
-echo "clk_to_q_transitions = $&ncq"
-echo "clk_to_q_ps = $&clk_to_q_ps"
-echo "q_swing_mv = $&q_swing_mv"
-echo "swing_tap_fs_mv = $&swing_tap_fs_mv"
-echo "swing_thr_fs_mv = $&swing_thr_fs_mv"
-
-* supply current per instance, its DACs included, over bits 4 to 24
-let i0 = floor(4*50 + ckdelay)
-let i1 = i0 + 20*50
-let idd_data_ma = 1000*mean(iddd[i0,i1])
-let idd_error_ma = 1000*mean(idde[i0,i1])
-let idd_ma = max(idd_data_ma, idd_error_ma)
-echo "idd_data_ma = $&idd_data_ma"
-echo "idd_error_ma = $&idd_error_ma"
-echo "idd_ma = $&idd_ma"
-
-* The start of regeneration is the clock's 50 % crossing at the pins (tstart = 0). The input still
-* moves the decision for about 3 ps after it, which this readout leaves out of the aperture.
-let tstart = 0
-* tracking gain: master differential at the start of regeneration over the input, test bits 6, 8, 10, 12
-let g6 = mg[floor(300 + ckdelay + tstart)]
-let g8 = mg[floor(400 + ckdelay + tstart)]
-let g10 = mg[floor(500 + ckdelay + tstart)]
-let g12 = mg[floor(600 + ckdelay + tstart)]
-let track_gain = ((g6 - g8) + (g10 - g12))/2/0.02
-let gain_one = (g6 - g8)/0.02
-let gain_zero = (g10 - g12)/0.02
-echo "track_gain_prev_one = $&gain_one"
-echo "track_gain_prev_zero = $&gain_zero"
-echo "track_gain = $&track_gain"
-
-* aperture: pulse response at the sampling edge against the pulse centre u = -36 + 3j ps
-let base = (mg[floor(14*50 + ckdelay + tstart)] + mg[floor(15*50 + ckdelay + tstart)] + mg[floor(32*50 + ckdelay + tstart)])/3
-let resp = vector(16)
-let u = vector(16)
-let j = 0
-let peak = 0
-let area = 0
-let moment = 0
-while j < 16
-  let u[j] = -36 + 3*j - ckdelay
-  let resp[j] = mg[floor((16 + j)*50 + ckdelay + tstart)] - base
-  if resp[j] > peak
-    let peak = resp[j]
+  let reach = full - zero
+  if kind eq 0
+    set reachtap = "$&reach"
   end
-  let area = area + resp[j]
-  let moment = moment + resp[j]*u[j]
-  let j = j + 1
-end
-let aperture_center_ps = moment/area
-let j = 1
-let lo = u[0]
-let hi = u[15]
-while j < 16
-  if resp[j-1] < peak/2 and resp[j] >= peak/2
-    let lo = u[j-1] + 3*(peak/2 - resp[j-1])/(resp[j] - resp[j-1])
+  if kind eq 1
+    set reachthr = "$&reach"
   end
-  if resp[j-1] >= peak/2 and resp[j] < peak/2
-    let hi = u[j-1] + 3*(resp[j-1] - peak/2)/(resp[j-1] - resp[j])
+  if kind eq 2
+    set reachtrim = "$&reach"
   end
-  let j = j + 1
+  let kind = kind + 1
 end
-let aperture_width_ps = hi - lo
-print u resp
-echo "aperture_center_ps = $&aperture_center_ps"
-echo "aperture_width_ps = $&aperture_width_ps"
+echo "static reach: tap $reachtap thr $reachthr trim $reachtrim"
 
-* tap settling: F(s) at test bits 5 + 2j; j = 12 has no fb edge
-let never = mt[floor((5 + 24)*50 + ckdelay + tstart)]
-let final = mt[floor(5*50 + ckdelay + tstart)] - never
-let frac = vector(12)
-
-let j = 0
-compose sraw values 52 24 20 16 14 12 10 8 6 4 2 0
-let sval = sraw - 4
-while j < 12
-  let frac[j] = (mt[floor((5 + 2*j)*50 + ckdelay + tstart)] - never)/final
-  let j = j + 1
-end
-print sval frac
-let s90 = sval[11]
-let j = 1
-while j < 12
-  if frac[j] < 0.9
-    let s90 = sval[j] + (sval[j-1] - sval[j])*(0.9 - frac[j])/(frac[j-1] - frac[j])
-    break
+* ---- stage 2 ----
+alterparam stage=2
+reset
+set step = 0
+set suffix = ".txt"
+* brackets: aperture and zero-code levels fixed, the DACs' from their static reach
+set low0 = -0.03
+set high0 = 0.01
+set low1 = -0.03
+set high1 = 0.01
+set low2 = -0.03
+set high2 = 0.01
+set low3 = -0.03
+set high3 = 0.01
+set low4 = -0.03
+set high4 = 0.01
+set low5 = -0.03
+set high5 = 0.01
+set low6 = -0.03
+set high6 = 0.01
+set low7 = -0.03
+set high7 = 0.01
+set low8 = -0.03
+set high8 = 0.01
+set low9 = -0.03
+set high9 = 0.01
+set low10 = -0.03
+set high10 = 0.01
+set low11 = -0.01
+set high11 = 0.02
+set low12 = -0.02
+set high12 = 0.01
+let bound = 0.2*$reachtap - 0.02
+set low13 = "$&bound"
+let bound = 1.3*$reachtap + 0.01
+set high13 = "$&bound"
+let bound = 0.2*$reachthr - 0.02
+set low14 = "$&bound"
+let bound = 1.3*$reachthr + 0.01
+set high14 = "$&bound"
+let bound = -1.3*$reachthr - 0.02
+set low15 = "$&bound"
+let bound = -0.2*$reachthr + 0.01
+set high15 = "$&bound"
+let bound = 0.2*$reachtrim - 0.02
+set low16 = "$&bound"
+let bound = 1.3*$reachtrim + 0.01
+set high16 = "$&bound"
+let bound = -1.3*$reachtrim - 0.02
+set low17 = "$&bound"
+let bound = -0.2*$reachtrim + 0.01
+set high17 = "$&bound"
+repeat 8
+  * levels at the middle of each bracket
+  let level = ($low0 + $high0)/2
+  set level0 = "$&level"
+  alter vlevel0 dc = $level0
+  let level = ($low1 + $high1)/2
+  set level1 = "$&level"
+  alter vlevel1 dc = $level1
+  let level = ($low2 + $high2)/2
+  set level2 = "$&level"
+  alter vlevel2 dc = $level2
+  let level = ($low3 + $high3)/2
+  set level3 = "$&level"
+  alter vlevel3 dc = $level3
+  let level = ($low4 + $high4)/2
+  set level4 = "$&level"
+  alter vlevel4 dc = $level4
+  let level = ($low5 + $high5)/2
+  set level5 = "$&level"
+  alter vlevel5 dc = $level5
+  let level = ($low6 + $high6)/2
+  set level6 = "$&level"
+  alter vlevel6 dc = $level6
+  let level = ($low7 + $high7)/2
+  set level7 = "$&level"
+  alter vlevel7 dc = $level7
+  let level = ($low8 + $high8)/2
+  set level8 = "$&level"
+  alter vlevel8 dc = $level8
+  let level = ($low9 + $high9)/2
+  set level9 = "$&level"
+  alter vlevel9 dc = $level9
+  let level = ($low10 + $high10)/2
+  set level10 = "$&level"
+  alter vlevel10 dc = $level10
+  let level = ($low11 + $high11)/2
+  set level11 = "$&level"
+  alter vlevel11 dc = $level11
+  let level = ($low12 + $high12)/2
+  set level12 = "$&level"
+  alter vlevel12 dc = $level12
+  let level = ($low13 + $high13)/2
+  set level13 = "$&level"
+  alter vlevel13 dc = $level13
+  let level = ($low14 + $high14)/2
+  set level14 = "$&level"
+  alter vlevel14 dc = $level14
+  let level = ($low15 + $high15)/2
+  set level15 = "$&level"
+  alter vlevel15 dc = $level15
+  let level = ($low16 + $high16)/2
+  set level16 = "$&level"
+  alter vlevel16 dc = $level16
+  let level = ($low17 + $high17)/2
+  set level17 = "$&level"
+  alter vlevel17 dc = $level17
+  tran 0.25p 94p 0 1p
+  linearize
+  wrdata bisect$step$suffix v(in0) v(q0p,q0n) v(xf0.sump,xf0.sumn) v(in1) v(q1p,q1n) v(xf1.sump,xf1.sumn) v(in2) v(q2p,q2n) v(xf2.sump,xf2.sumn) v(in3) v(q3p,q3n) v(xf3.sump,xf3.sumn) v(in4) v(q4p,q4n) v(xf4.sump,xf4.sumn) v(in5) v(q5p,q5n) v(xf5.sump,xf5.sumn) v(in6) v(q6p,q6n) v(xf6.sump,xf6.sumn) v(in7) v(q7p,q7n) v(xf7.sump,xf7.sumn) v(in8) v(q8p,q8n) v(xf8.sump,xf8.sumn) v(in9) v(q9p,q9n) v(xf9.sump,xf9.sumn) v(in10) v(q10p,q10n) v(xf10.sump,xf10.sumn) v(in11) v(q11p,q11n) v(xf11.sump,xf11.sumn) v(in12) v(q12p,q12n) v(xf12.sump,xf12.sumn) v(in13) v(q13p,q13n) v(xf13.sump,xf13.sumn) v(in14) v(q14p,q14n) v(xf14.sump,xf14.sumn) v(in15) v(q15p,q15n) v(xf15.sump,xf15.sumn) v(in16) v(q16p,q16n) v(xf16.sump,xf16.sumn) v(in17) v(q17p,q17n) v(xf17.sump,xf17.sumn) v(ck0p,ck0n) v(ck1p,ck1n) v(ck2p,ck2n) v(ck3p,ck3n) v(ck4p,ck4n) v(ck5p,ck5n) v(ck6p,ck6n) v(ck7p,ck7n) v(ck8p,ck8n)
+  * decisions: q at the end of the run, in the slave's hold phase
+  let last = length(time) - 1
+  let decision = v(q0p,q0n)[last] gt 0
+  if decision
+    set high0 = "$level0"
+  else
+    set low0 = "$level0"
   end
-  let j = j + 1
+  let decision = v(q1p,q1n)[last] gt 0
+  if decision
+    set high1 = "$level1"
+  else
+    set low1 = "$level1"
+  end
+  let decision = v(q2p,q2n)[last] gt 0
+  if decision
+    set high2 = "$level2"
+  else
+    set low2 = "$level2"
+  end
+  let decision = v(q3p,q3n)[last] gt 0
+  if decision
+    set high3 = "$level3"
+  else
+    set low3 = "$level3"
+  end
+  let decision = v(q4p,q4n)[last] gt 0
+  if decision
+    set high4 = "$level4"
+  else
+    set low4 = "$level4"
+  end
+  let decision = v(q5p,q5n)[last] gt 0
+  if decision
+    set high5 = "$level5"
+  else
+    set low5 = "$level5"
+  end
+  let decision = v(q6p,q6n)[last] gt 0
+  if decision
+    set high6 = "$level6"
+  else
+    set low6 = "$level6"
+  end
+  let decision = v(q7p,q7n)[last] gt 0
+  if decision
+    set high7 = "$level7"
+  else
+    set low7 = "$level7"
+  end
+  let decision = v(q8p,q8n)[last] gt 0
+  if decision
+    set high8 = "$level8"
+  else
+    set low8 = "$level8"
+  end
+  let decision = v(q9p,q9n)[last] gt 0
+  if decision
+    set high9 = "$level9"
+  else
+    set low9 = "$level9"
+  end
+  let decision = v(q10p,q10n)[last] gt 0
+  if decision
+    set high10 = "$level10"
+  else
+    set low10 = "$level10"
+  end
+  let decision = v(q12p,q12n)[last] gt 0
+  if decision
+    set high12 = "$level12"
+  else
+    set low12 = "$level12"
+  end
+  let decision = v(q13p,q13n)[last] gt 0
+  if decision
+    set high13 = "$level13"
+  else
+    set low13 = "$level13"
+  end
+  let decision = v(q14p,q14n)[last] gt 0
+  if decision
+    set high14 = "$level14"
+  else
+    set low14 = "$level14"
+  end
+  let decision = v(q15p,q15n)[last] gt 0
+  if decision
+    set high15 = "$level15"
+  else
+    set low15 = "$level15"
+  end
+  let decision = v(q16p,q16n)[last] gt 0
+  if decision
+    set high16 = "$level16"
+  else
+    set low16 = "$level16"
+  end
+  let decision = v(q17p,q17n)[last] gt 0
+  if decision
+    set high17 = "$level17"
+  else
+    set low17 = "$level17"
+  end
+  * sensitivity: q at the clock's falling crossing against 0.9 of the swing held at the test edge
+  let clock = v(ck5p,ck5n)
+  let row = 300
+  let fall = 300
+  let rise = 200
+  while row < 370
+    if clock[row] gt 0 and clock[row+1] le 0
+      let fall = row
+    end
+    let row = row + 1
+  end
+  let row = 200
+  while row < 300
+    if clock[row] le 0 and clock[row+1] gt 0
+      let rise = row
+    end
+    let row = row + 1
+  end
+  let held = abs(v(q11p,q11n)[rise])
+  let decision = v(q11p,q11n)[fall] ge 0.9*held
+  if decision
+    set high11 = "$level11"
+  else
+    set low11 = "$level11"
+  end
+  let next = $step + 1
+  set step = "$&next"
 end
-let tap_settle_ps = clk_to_q_ps + s90
-echo "tap_s90_ps = $&s90"
-echo "tap_settle_ps = $&tap_settle_ps"
+
+* ---- stage 3 ----
+* h1 at the tap's static reach, and the data trim's static shift added to its input
+echo "$reachtap $reachtrim $reachtrim" > main_levels.txt
+alterparam stage=3
+alterparam h1 = $reachtap
+alterparam trimpos = $reachtrim
+alterparam trimneg = $reachtrim
+reset
+tran 0.5p 1440p 0 1p
+linearize
+wrdata main.txt v(pattern) v(score) v(segment) v(din) v(probe) v(cap,can) v(cbp,cbn) v(qdp,qdn) v(xdata.sump,xdata.sumn) v(xerror.sump,xerror.sumn) v(qep,qen) v(xprobeup.sump,xprobeup.sumn) v(xprobedown.sump,xprobedown.sumn) i(vddd) i(vdde)
 .endc
 .end

@@ -300,13 +300,13 @@ def ctle_code(setup, tap_fs_mv):
 
 
 def flip_flop(setup):
-    """The flip-flop bench at this corner: tracking gain, aperture and the DACs' mV per code."""
+    """The flip-flop bench at this corner: tracking gain, aperture and the DACs' mV per code.
+
+    The deck writes its waveforms into the run folder, and bench/flipflop.py measures them."""
+    import flipflop
     deck = (ROOT / "bench/dfe_ff.sp").read_text()
-    values = figures(ngspice(setup, "dfe_ff", deck.split("\n", 1)[1].replace(".end\n", "\n")))
-    need = ["track_gain", "aperture_center_ps", "tap_fs_mv", "thr_fs_mv", "trim_pos_mv", "trim_neg_mv"]
-    if missing := [name for name in need if name not in values]:
-        raise LaneError(f"the flip-flop run printed no {', '.join(missing)}")
-    return values
+    ngspice(setup, "dfe_ff", deck.split("\n", 1)[1].replace(".end\n", "\n"))
+    return flipflop.measure(setup.folder)
 
 
 def pulse(setup, codes, delay):

@@ -1,0 +1,432 @@
+"""Figures of the DFE flip-flop from the waveforms that bench/dfe_ff.sp writes into its run folder."""
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.dont_write_bytecode = True
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from measure import MeasureError, crossings, read_wrdata  # noqa: E402
+
+UI = 50e-12
+CODES = np.arange(-31, 32)
+FULL_CODE = 31
+# the probes' tap code in the deck's stage 3
+PROBE_CODE = 16
+STEPS = 8
+GROUPS = 9
+
+# stage 2 flip-flops, as numbered in the deck; flip-flop i is clocked by group i // 2
+APERTURE = range(10)
+APERTURE_REFERENCE = 10
+SENSITIVITY = 11
+ZERO = 12
+TAP_UP = 13
+THRESHOLD_UP = 14
+THRESHOLD_DOWN = 15
+TRIM_UP = 16
+TRIM_DOWN = 17
+FLIP_FLOPS = 18
+
+# The slave holds from the clock's falling crossing; a decision is read in that phase.
+HOLD_READ = 5e-12
+# A regenerated swing is read this long before the falling crossing, where the slave stops following.
+SWING_READ = 2e-12
+# q closer to zero than this at the end of a bisection run counts as no decision. A latch a fraction of
+# a mV from its threshold is still resolving then, but its sign is already the decision.
+UNDECIDED = 2e-3
+# A bisection is only trusted when its last bracket is this narrow.
+BRACKET_MAX = 2e-3
+# Levels this close to a threshold keep the master linear for the tracking gain.
+GAIN_SPAN = 20e-3
+
+
+class FlipFlopError(MeasureError):
+    pass
+
+
+# ---- pieces, each on plain arrays ----
+
+def crossing_after(time, value, after, rising=True, within=None):
+    """The first crossing of zero in the given direction after `after` (and before `after + within`)."""
+    found = crossings(time, value, 0.0, rising)
+    found = found[found > after]
+    if within is not None:
+        found = found[found <= after + within]
+    if len(found) == 0:
+        raise FlipFlopError(f"no {'rising' if rising else 'falling'} crossing after {after * 1e12:.1f} ps")
+    return float(found[0])
+
+
+def clock_edges(time, clock):
+    """Rising crossings of the clock at the pins that have a falling crossing after them in the run."""
+    rising = crossings(time, clock, 0.0, True)
+    falling = crossings(time, clock, 0.0, False)
+    edges = [(float(r), float(falling[falling > r][0])) for r in rising if np.any(falling > r)]
+    if not edges:
+        raise FlipFlopError("the clock has no rising crossing followed by a falling one")
+    return edges
+
+
+def dc_threshold(level, master):
+    """The input level where the master's differential crosses zero in a DC sweep.
+
+    Exactly one sign change is allowed; the level is found by inverse cubic interpolation over the four
+    sweep points around it (fewer at an end of the sweep)."""
+    level, master = np.asarray(level, dtype=float), np.asarray(master, dtype=float)
+    if len(level) < 2 or len(level) != len(master) or not np.all(np.isfinite(master)):
+        raise FlipFlopError("a DC sweep is empty or garbled")
+    sign = np.sign(master)
+    changes = np.nonzero(sign[:-1] * sign[1:] <= 0)[0]
+    changes = changes[sign[changes] != sign[changes + 1]]
+    if len(changes) != 1:
+        raise FlipFlopError(f"the master crosses zero {len(changes)} times in a DC sweep, not once")
+    i = int(changes[0])
+    low, high = max(0, i - 1), min(len(level), i + 3)
+    if np.any(np.diff(master[low:high]) == 0):
+        low, high = i, i + 2
+    fit = np.polyfit(master[low:high], level[low:high], high - low - 1)
+    found = float(np.polyval(fit, 0.0))
+    if not min(level[i], level[i + 1]) <= found <= max(level[i], level[i + 1]):
+        raise FlipFlopError("the DC threshold falls outside its sweep interval")
+    return found
+
+
+def bisected(levels, decisions, bracket_max=BRACKET_MAX):
+    """Threshold from a bisection's levels and decisions (True = 1, False = 0, None = unresolved).
+
+    Returns the middle of the narrowest bracket, the highest level that decided 0 and the lowest that
+    decided 1, and that bracket's width. Decisions must be monotonic in the level."""
+    pairs = [(float(level), decision) for level, decision in zip(levels, decisions) if decision is not None]
+    ones = [level for level, decision in pairs if decision]
+    zeros = [level for level, decision in pairs if not decision]
+    if not ones or not zeros:
+        raise FlipFlopError(f"the bisection never flipped: {len(ones)} decisions of 1 and {len(zeros)} of 0")
+    low, high = max(zeros), min(ones)
+    if low >= high:
+        raise FlipFlopError(f"the decisions are not monotonic in the level (0 at {low * 1e3:.2f} mV, "
+                            f"1 at {high * 1e3:.2f} mV)")
+    if high - low > bracket_max:
+        raise FlipFlopError(f"the bisection ended {(high - low) * 1e3:.2f} mV wide")
+    return (low + high) / 2, high - low
+
+
+def settle_time(time, share, start, end, fraction=0.9, least=5e-3):
+    """When the share reaches `fraction` of its value at `end` and stays, counted from `start`.
+
+    The final value is the share at `end`; the share must rise through the fraction inside (start, end]."""
+    time, share = np.asarray(time, dtype=float), np.asarray(share, dtype=float)
+    if not time[0] <= start < end <= time[-1]:
+        raise FlipFlopError("the settling window lies outside the trace")
+    final = float(np.interp(end, time, share))
+    if not np.isfinite(final) or abs(final) < least:
+        raise FlipFlopError(f"the share at the sampling crossing is {final * 1e3:.2f} mV, too small to time")
+    inside = (time > start) & (time < end)
+    t = np.concatenate([[start], time[inside], [end]])
+    ratio = np.interp(t, time, share) / final
+    below = np.nonzero(ratio < fraction)[0]
+    if len(below) == 0:
+        raise FlipFlopError(f"the share never rises through {fraction:.0%} of its final value in the window")
+    i = int(below[-1])
+    if i == len(t) - 1:
+        raise FlipFlopError(f"the share never reaches {fraction:.0%} of its final value")
+    crossing = t[i] + (fraction - ratio[i]) / (ratio[i + 1] - ratio[i]) * (t[i + 1] - t[i])
+    return float(crossing - start)
+
+
+def aperture(times, shifts):
+    """Centre (centroid) and half-height width of a window sampled at pulse times.
+
+    shifts are the threshold shifts the pulses make; the window must fall to half its peak on both
+    sides inside the sampled times."""
+    order = np.argsort(times)
+    u, s = np.asarray(times, dtype=float)[order], np.asarray(shifts, dtype=float)[order]
+    if len(u) < 5 or not np.all(np.isfinite(s)):
+        raise FlipFlopError("too few aperture points")
+    peak = int(np.argmax(s))
+    if s[peak] <= 0:
+        raise FlipFlopError("no pulse moved the threshold")
+    half = s[peak] / 2
+    left = np.nonzero(s[:peak] < half)[0]
+    right = np.nonzero(s[peak:] < half)[0]
+    if len(left) == 0 or len(right) == 0:
+        raise FlipFlopError("the aperture does not fall to half its peak inside the pulse times")
+    i, j = int(left[-1]), peak + int(right[0])
+    low = u[i] + (half - s[i]) / (s[i + 1] - s[i]) * (u[i + 1] - u[i])
+    high = u[j - 1] + (s[j - 1] - half) / (s[j - 1] - s[j]) * (u[j] - u[j - 1])
+    positive = np.clip(s, 0, None)
+    centre = float(np.trapezoid(u * positive, u) / np.trapezoid(positive, u))
+    return centre, float(high - low)
+
+
+def gain_slope(levels, readouts, threshold, span=GAIN_SPAN):
+    """Slope of the master's readout against the input level, over levels near the threshold."""
+    levels, readouts = np.asarray(levels, dtype=float), np.asarray(readouts, dtype=float)
+    near = np.abs(levels - threshold) <= span
+    if np.count_nonzero(near) < 3 or np.ptp(levels[near]) < span / 4:
+        raise FlipFlopError("too few levels near the threshold to fit the tracking gain")
+    return float(np.polyfit(levels[near], readouts[near], 1)[0])
+
+
+def readout_at(levels, readouts, threshold):
+    """The master's readout at the threshold, interpolated between the levels on either side of it."""
+    levels, readouts = np.asarray(levels, dtype=float), np.asarray(readouts, dtype=float)
+    below, above = levels[levels <= threshold], levels[levels > threshold]
+    if len(below) == 0 or len(above) == 0:
+        raise FlipFlopError("no readout on both sides of the threshold")
+    low, high = below.max(), above.min()
+    return float(np.interp(threshold, [low, high], [readouts[levels == low][0], readouts[levels == high][0]]))
+
+
+# ---- stage 1: DC sweeps ----
+
+def dc_thresholds(folder):
+    """Static thresholds (V) of codes 0..31 of the tap, threshold and trim DACs, from dc_curves.txt."""
+    names = ["code", "settled", "tap_in", "tap_master", "thr_in", "thr_master", "trim_in", "trim_master"]
+    sweep = read_wrdata(Path(folder) / "dc_curves.txt", names)
+    found = {"tap": [], "thr": [], "trim": []}
+    for code in range(FULL_CODE + 1):
+        rows = (np.abs(sweep["code"] - code) < 0.01) & (sweep["settled"] > 0.5)
+        if np.count_nonzero(rows) < 4:
+            raise FlipFlopError(f"the DC sweep has no block for code {code}")
+        for kind in found:
+            level, master = sweep[f"{kind}_in"][rows], sweep[f"{kind}_master"][rows]
+            order = np.argsort(level)
+            found[kind].append(dc_threshold(level[order], master[order]))
+    return {kind: np.array(values) for kind, values in found.items()}
+
+
+# ---- stage 2: bisections ----
+
+def bisection_steps(folder):
+    """Each step's waveforms: per flip-flop its input, q and master, per group its clock."""
+    names = [f"{kind}{i}" for i in range(FLIP_FLOPS) for kind in ("input", "q", "master")]
+    names += [f"clock{g}" for g in range(GROUPS)]
+    return [read_wrdata(Path(folder) / f"bisect{step}.txt", names) for step in range(STEPS)]
+
+
+def step_readings(wave, i):
+    """One flip-flop in one step: its level, test edge, pulse centre, readout and decisions."""
+    t = wave["time"]
+    rising, falling = clock_edges(t, wave[f"clock{i // 2}"])[1]
+    q, master, drive = wave[f"q{i}"], wave[f"master{i}"], wave[f"input{i}"]
+    level = float(drive[-1])
+    held = abs(float(np.interp(rising, t, q)))
+    final = float(q[-1])
+    if held < 0.05:
+        raise FlipFlopError(f"flip-flop {i} holds no state before its test edge ({held * 1e3:.1f} mV)")
+    pulse = drive - level
+    window = t > rising - 0.4 * UI
+    area = np.trapezoid(pulse[window], t[window])
+    centre = float(np.trapezoid(pulse[window] * t[window], t[window]) / area) if abs(area) > 1e-15 else None
+    return {
+        "level": level,
+        "edge": rising,
+        "pulse": None if centre is None else centre - rising,
+        "readout": float(np.interp(rising, t, master)),
+        "decision": None if abs(final) < UNDECIDED else final > 0,
+        "full": float(np.interp(falling, t, q)) >= 0.9 * held,
+    }
+
+
+def bisections(folder):
+    """Per flip-flop: the threshold (V), its bracket, and each step's readings."""
+    steps = bisection_steps(folder)
+    result = []
+    for i in range(FLIP_FLOPS):
+        readings = [step_readings(wave, i) for wave in steps]
+        key = "full" if i == SENSITIVITY else "decision"
+        threshold, width = bisected([r["level"] for r in readings], [r[key] for r in readings])
+        result.append({"threshold": threshold, "bracket": width, "readings": readings})
+    return result
+
+
+def tracking_gain(found):
+    """Master at the sampling crossing over the input: the zero code after a 1 and after a 0."""
+    slopes = []
+    for i in (ZERO, APERTURE_REFERENCE):
+        readings = found[i]["readings"]
+        slopes.append(gain_slope([r["level"] for r in readings], [r["readout"] for r in readings],
+                                 found[i]["threshold"]))
+    if min(slopes) <= 0:
+        raise FlipFlopError("the master does not follow the input")
+    return float(np.mean(slopes))
+
+
+def decision_shifts(found):
+    """Threshold shifts (V) of the DACs at full scale, on the latches' decisions, against the zero code."""
+    zero = found[ZERO]["threshold"]
+    shifts = {name: found[i]["threshold"] - zero for name, i in
+              (("tap", TAP_UP), ("thr_up", THRESHOLD_UP), ("thr_down", THRESHOLD_DOWN),
+               ("trim_up", TRIM_UP), ("trim_down", TRIM_DOWN))}
+    for name in ("tap", "thr_up", "trim_up"):
+        if shifts[name] <= 0:
+            raise FlipFlopError(f"a positive code lowers the threshold ({name} {shifts[name] * 1e3:.1f} mV)")
+    for name in ("thr_down", "trim_down"):
+        if shifts[name] >= 0:
+            raise FlipFlopError(f"a negative code raises the threshold ({name} {shifts[name] * 1e3:.1f} mV)")
+    return shifts
+
+
+# ---- stage 3: decisions at 20 GHz ----
+
+MAIN = ["pattern", "score", "segment", "din", "probe", "clock_a", "clock_b", "q_data", "m_data", "m_error",
+        "q_error", "m_up", "m_down", "i_data", "i_error"]
+
+
+def data_decisions(wave):
+    """The data flip-flop's scored bits: expected, decided, q and master readings, and clock-to-q."""
+    t = wave["time"]
+    bits = []
+    for rising, falling in clock_edges(t, wave["clock_a"]):
+        read = falling + HOLD_READ
+        if read > t[-1]:
+            continue
+        bits.append({
+            "edge": rising, "fall": falling,
+            "expected": float(np.interp(rising, t, wave["pattern"])) > 0,
+            "scored": float(np.interp(rising, t, wave["score"])) > 0.5,
+            "before": float(np.interp(rising, t, wave["q_data"])),
+            "q": float(np.interp(read, t, wave["q_data"])),
+            "swing_data": abs(float(np.interp(falling - SWING_READ, t, wave["m_data"]))),
+            "swing_error": abs(float(np.interp(falling - SWING_READ, t, wave["m_error"]))),
+        })
+    scored = [b for b in bits if b["scored"]]
+    if not scored:
+        raise FlipFlopError("no scored bit in the data pattern")
+    return bits
+
+
+def data_figures(wave, bits):
+    t = wave["time"]
+    scored = [b for b in bits if b["scored"]]
+    swing = np.median([abs(b["q"]) for b in scored])
+    errors = sum(1 for b in scored if abs(b["q"]) < 0.5 * swing or (b["q"] > 0) != b["expected"])
+    delays = []
+    for b in scored:
+        toggled = (b["before"] > 0) != (b["q"] > 0)
+        if toggled and (b["q"] > 0) == b["expected"]:
+            delays.append(crossing_after(t, wave["q_data"], b["edge"], rising=b["q"] > 0, within=0.8 * UI) - b["edge"])
+    if not delays:
+        raise FlipFlopError("the data flip-flop's q never changes")
+    start, stop = scored[0]["edge"], scored[-1]["edge"]
+    window = (t >= start) & (t <= stop)
+    return {
+        "data_errors": float(errors),
+        "data_bits": float(len(scored)),
+        "clk_to_q_ps": max(delays) * 1e12,
+        "q_swing_mv": min(abs(b["q"]) for b in scored) * 1e3,
+        "swing_tap_fs_mv": min(b["swing_data"] for b in scored) * 1e3,
+        "swing_thr_fs_mv": min(b["swing_error"] for b in scored) * 1e3,
+        "idd_data_ma": -float(np.mean(wave["i_data"][window])) * 1e3,
+        "idd_error_ma": -float(np.mean(wave["i_error"][window])) * 1e3,
+    }
+
+
+def tap_traces(wave, bits):
+    """Settling of the tap's share of the master at each launching edge where the data's q toggles.
+
+    The probes take a set bit at the launching edge and a test bit at 0 V at the next; their share
+    D = master(fb = q) - master(fb = complement) is timed from the launching crossing to the next
+    sampling crossing at the probes' pins."""
+    t = wave["time"]
+    share = wave["m_up"] - wave["m_down"]
+    probe_edges = [rising for rising, _ in clock_edges(t, wave["clock_b"])]
+    events = []
+    for b in bits:
+        later = [e for e in probe_edges if e > b["edge"] + UI / 2]
+        if not later or float(np.interp(b["edge"], t, wave["probe"])) < 0.15:
+            continue
+        end = later[0]
+        if float(np.interp(end, t, wave["probe"])) > 0.05 or end > t[-1]:
+            continue
+        if (b["before"] > 0) == (b["q"] > 0):
+            continue
+        up = float(np.interp(b["fall"] - SWING_READ, t, wave["m_up"]))
+        down = float(np.interp(b["fall"] - SWING_READ, t, wave["m_down"]))
+        if (up > 0) != (down > 0):
+            raise FlipFlopError("the tap probes decided their set bit differently")
+        final = float(np.interp(end, t, share))
+        if (final > 0) == (b["q"] > 0):
+            raise FlipFlopError("after a 1 the tap lowers the threshold: its sign is reversed")
+        events.append({"rising": b["q"] > 0, "settle": settle_time(t, share, b["edge"], end), "final": final})
+    if not any(e["rising"] for e in events) or all(e["rising"] for e in events):
+        raise FlipFlopError("the tap trace needs launching edges of both directions")
+    return events
+
+
+# ---- the figures ----
+
+def measure_all(folder):
+    folder = Path(folder)
+    dc = dc_thresholds(folder)
+    found = bisections(folder)
+    gain = tracking_gain(found)
+    shifts = decision_shifts(found)
+    wave = read_wrdata(folder / "main.txt", MAIN)
+    bits = data_decisions(wave)
+    figures = data_figures(wave, bits)
+    events = tap_traces(wave, bits)
+
+    times = [found[i]["readings"][-1]["pulse"] for i in APERTURE]
+    if any(u is None for u in times):
+        raise FlipFlopError("an aperture probe carries no pulse")
+    reference = found[APERTURE_REFERENCE]["threshold"]
+    centre, width = aperture(times, [reference - found[i]["threshold"] for i in APERTURE])
+
+    sensitivity = found[SENSITIVITY]["threshold"] - reference
+    agreement = []
+    for i in (ZERO, TAP_UP, THRESHOLD_UP, THRESHOLD_DOWN, TRIM_UP, TRIM_DOWN):
+        readings = found[i]["readings"]
+        agreement.append(abs(readout_at([r["level"] for r in readings], [r["readout"] for r in readings],
+                                        found[i]["threshold"])) / gain)
+
+    dc_tap = dc["tap"] - dc["tap"][0]
+    next_shift = np.mean([abs(e["final"]) for e in events]) / (2 * gain)
+    figures |= {
+        "tap_settle_ps": max(e["settle"] for e in events) * 1e12,
+        "tap_fraction": float(next_shift / dc_tap[PROBE_CODE]),
+        "track_gain": gain,
+        "aperture_center_ps": centre * 1e12,
+        "aperture_width_ps": width * 1e12,
+        "sensitivity_mv": sensitivity * 1e3,
+        "thr_agreement_mv": max(agreement) * 1e3,
+        "tap_fs_mv": shifts["tap"] * 1e3,
+        "thr_fs_mv": min(shifts["thr_up"], -shifts["thr_down"]) * 1e3,
+        "trim_pos_mv": shifts["trim_up"] * 1e3,
+        "trim_neg_mv": -shifts["trim_down"] * 1e3,
+        "idd_ma": max(figures["idd_data_ma"], figures["idd_error_ma"]),
+        "tap_launches": float(len(events)),
+    }
+    return figures, dc, shifts
+
+
+def measure(folder):
+    """Every figure of the flip-flop bench, as floats keyed by name; any figure not found raises."""
+    return measure_all(folder)[0]
+
+
+def curves(dc, shifts):
+    """DAC curves (mV) for codes -31..31 from the static thresholds, scaled by the decisions at full scale.
+
+    Every device is drawn without mismatch, so in DC a negative code mirrors the positive one; the
+    decisions at -31 scale the negative side of the threshold and trim DACs, the tap's decision at +31
+    both sides of the tap's."""
+    result = {}
+    for kind, up, down in (("tap", "tap", "tap"), ("thr", "thr_up", "thr_down"), ("trim", "trim_up", "trim_down")):
+        static = dc[kind] - dc[kind][0]
+        if static[FULL_CODE] <= 0:
+            raise FlipFlopError(f"the {kind} DAC's full code does not raise the static threshold")
+        scale_up = shifts[up] / static[FULL_CODE]
+        scale_down = scale_up if down == up else -shifts[down] / static[FULL_CODE]
+        curve = np.concatenate([-static[:0:-1] * scale_down, static * scale_up]) * 1e3
+        if np.any(np.diff(curve) <= 0):
+            raise FlipFlopError(f"the {kind} DAC's threshold does not rise with its signed code")
+        result[f"{kind}_mv"] = curve
+    return result
+
+
+def dac_curves(folder):
+    """The threshold shift (mV) each signed code -31..31 makes, for the tap, threshold and trim DACs."""
+    folder = Path(folder)
+    return curves(dc_thresholds(folder), decision_shifts(bisections(folder)))

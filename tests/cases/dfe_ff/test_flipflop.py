@@ -1,0 +1,249 @@
+#!/usr/bin/env python3
+"""Known answers for the flip-flop bench's measurements (bench/flipflop.py) on synthetic waveforms."""
+import sys
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+sys.dont_write_bytecode = True
+sys.path.insert(0, str(Path(__file__).resolve().parents[3] / "bench"))
+import flipflop  # noqa: E402
+
+PS = 1e-12
+
+
+def raises(call, *args, **kwargs):
+    try:
+        call(*args, **kwargs)
+    except flipflop.MeasureError:
+        return
+    raise AssertionError(f"{call.__name__} accepted a bad input")
+
+
+def clock(t, first=10 * PS, edge=6 * PS):
+    """A differential clock of 0.6 V with linear edges, rising crossings at first + k * 50 ps."""
+    phase = np.mod(t - first + edge / 2, 50 * PS)
+    rise = np.clip(phase / edge, 0, 1)
+    fall = np.clip((phase - 25 * PS) / edge, 0, 1)
+    return 0.6 * (rise - fall) - 0.3
+
+
+# ---- DC thresholds ----
+
+def test_dc_threshold():
+    level = np.arange(-0.0625, 1.0, 0.0625) * 0.3
+    for zero in (0.1234, 0.0311, 0.2507):
+        master = np.tanh((level - zero) / 0.15) * 0.4
+        assert abs(flipflop.dc_threshold(level, master) - zero) < 0.3e-3, zero
+        # a falling transfer gives the same zero
+        assert abs(flipflop.dc_threshold(level, -master) - zero) < 0.3e-3
+    raises(flipflop.dc_threshold, level, np.ones_like(level))
+    raises(flipflop.dc_threshold, level, np.sin(level * 60))
+    raises(flipflop.dc_threshold, level, np.full_like(level, np.nan))
+    raises(flipflop.dc_threshold, level[:1], level[:1])
+
+
+# ---- bisection ----
+
+def bisect(threshold, low, high, steps=8):
+    levels, decisions = [], []
+    for _ in range(steps):
+        middle = (low + high) / 2
+        levels.append(middle)
+        decisions.append(middle > threshold)
+        if middle > threshold:
+            high = middle
+        else:
+            low = middle
+    return levels, decisions
+
+
+def test_bisected():
+    levels, decisions = bisect(0.0123, -0.03, 0.02)
+    found, width = flipflop.bisected(levels, decisions)
+    assert abs(found - 0.0123) <= width / 2 + 1e-12 and width < 0.2e-3, (found, width)
+    # an unresolved decision is left out, the rest still bracket the threshold
+    decisions[-1] = None
+    found, width = flipflop.bisected(levels, decisions)
+    assert abs(found - 0.0123) <= width / 2 + 1e-12
+    # a threshold outside the bracket never flips
+    raises(flipflop.bisected, *bisect(0.05, -0.03, 0.01))
+    raises(flipflop.bisected, *bisect(-0.05, -0.03, 0.01))
+    # 1 below a 0 is garbled
+    raises(flipflop.bisected, [0.0, 0.01, 0.005], [True, False, False])
+    # too few steps to narrow the bracket
+    raises(flipflop.bisected, *bisect(0.0123, -0.05, 0.45, steps=3))
+
+
+# ---- tap settling ----
+
+def step_trace(t, start, tau, final=0.2, ring=0.0):
+    """The tap's share: -final before start, then an exponential to +final, with optional ringing."""
+    x = np.clip(t - start, 0, None)
+    share = final - 2 * final * np.exp(-x / tau) + ring * final * np.exp(-x / (3 * tau)) * np.sin(x / tau)
+    return np.where(t < start, -final, share)
+
+
+def test_settle_time():
+    t = np.arange(0, 60, 0.25) * PS
+    for tau in (3 * PS, 6 * PS):
+        for final in (0.2, -0.15):
+            share = step_trace(t, 25 * PS, tau, final)
+            found = flipflop.settle_time(t, share, 0.0, 55 * PS)
+            reached = 1 - 2 * np.exp(-30 * PS / tau)
+            expected = 25 * PS - tau * np.log((1 - 0.9 * reached) / 2)
+            assert abs(found - expected) < 0.1 * PS, (tau, final, found, expected)
+    # the last rise through 90 % counts: ringing back below it moves the answer later
+    ringing = step_trace(t, 25 * PS, 3 * PS, 0.2, ring=0.6)
+    ratio = ringing / np.interp(55 * PS, t, ringing)
+    last = t[np.nonzero(ratio < 0.9)[0][-1]]
+    assert flipflop.settle_time(t, ringing, 0.0, 55 * PS) >= last
+    assert flipflop.settle_time(t, ringing, 0.0, 55 * PS) > 25 * PS + 3 * PS * np.log(20) + 1 * PS
+    # no rise through 90 % in the window: the share was there already
+    raises(flipflop.settle_time, t, np.full_like(t, 0.2), 0.0, 55 * PS)
+    # no share at the sampling crossing
+    raises(flipflop.settle_time, t, np.zeros_like(t), 0.0, 55 * PS)
+    # the sampling crossing lies past the trace
+    raises(flipflop.settle_time, t, step_trace(t, 25 * PS, 3 * PS), 0.0, 80 * PS)
+
+
+# ---- aperture ----
+
+def test_aperture():
+    times = np.array([-15, -12, -9, -7, -5, -3, -1, 2, 5, 9]) * PS
+    for centre, sigma in ((-3 * PS, 2.5 * PS), (-1 * PS, 3.5 * PS)):
+        shifts = 12e-3 * np.exp(-0.5 * ((times - centre) / sigma) ** 2)
+        found, width = flipflop.aperture(times, shifts)
+        assert abs(found - centre) < 0.3 * PS, found
+        assert abs(width - 2.3548 * sigma) < 0.4 * PS, width
+        # the order the points come in does not matter
+        assert np.allclose(flipflop.aperture(times[::-1], shifts[::-1]), (found, width))
+    # a window cut off at the last pulse time has no right half-height point
+    cut = 12e-3 * np.exp(-0.5 * ((times - 8 * PS) / (3 * PS)) ** 2)
+    raises(flipflop.aperture, times, cut)
+    raises(flipflop.aperture, times, np.zeros_like(times))
+    raises(flipflop.aperture, times[:3], cut[:3])
+
+
+# ---- gain and readout ----
+
+def test_gain_and_readout():
+    levels = np.array([0.0, 0.01, -0.005, 0.004, 0.0015, 0.003, 0.0025])
+    readouts = 1.7 * (levels - 0.002)
+    assert abs(flipflop.gain_slope(levels, readouts, 0.002) - 1.7) < 1e-9
+    assert abs(flipflop.readout_at(levels, readouts, 0.0022) - 1.7 * 0.0002) < 1e-9
+    raises(flipflop.gain_slope, levels[:2], readouts[:2], 0.002)
+    raises(flipflop.readout_at, levels, readouts, 0.5)
+
+
+# ---- 20 GHz decisions ----
+
+def main_wave(bits, delay=11 * PS, stuck=False, flip=None, share_sign=1.0):
+    """Synthetic stage-3 waveforms: clock edges at 50 + 50k ps, q following each bit after `delay`."""
+    t = np.arange(0, 50 * (len(bits) + 1) + 40, 0.5) * PS
+    edges = (50 + 50 * np.arange(len(bits))) * PS
+    wave = {"time": t, "clock_a": clock(t, 50 * PS), "clock_b": clock(t, 50 * PS)}
+    decided = list(bits)
+    if flip is not None:
+        decided[flip] ^= 1
+    level = np.zeros_like(t)
+    pattern = np.zeros_like(t)
+    probe = np.zeros_like(t)
+    for k, edge in enumerate(edges):
+        level[t >= edge + delay] = 0.3 if decided[k] else -0.3
+        pattern[t >= edge - 30 * PS] = 1 if bits[k] else -1
+        probe[t >= edge - 30 * PS] = 0.3 if k % 2 == 0 else 0.0
+    q = np.full_like(t, 0.3) if stuck else np.convolve(level, np.ones(5) / 5, mode="same")
+    wave |= {"pattern": pattern, "score": ((t > 120 * PS) & (t < edges[-1] + 20 * PS)).astype(float), "segment": np.zeros_like(t),
+             "din": pattern * 0.06, "probe": probe, "q_data": q, "q_error": q,
+             "m_data": q, "m_error": q, "i_data": np.full_like(t, -1.2e-3), "i_error": np.full_like(t, -1.6e-3)}
+    # probes: both regenerate to +0.3 after a set bit; the share rises from 25 ps after each edge
+    up = np.full_like(t, 0.3)
+    down = np.full_like(t, 0.3)
+    for k, edge in enumerate(edges):
+        if k % 2:
+            continue
+        sign = -share_sign if decided[k] else share_sign
+        window = (t >= edge + 25 * PS) & (t < edge + 75 * PS)
+        x = t[window] - edge - 25 * PS
+        share = sign * 0.2 * (1 - np.exp(-x / (3 * PS)))
+        up[window] = share / 2
+        down[window] = -share / 2
+    wave |= {"m_up": up, "m_down": down}
+    return wave
+
+
+BITS = [1, 1, 0, 0, 1, 0, 1, 1, 0, 1, 0, 0, 1, 1, 0, 1]
+
+
+def test_data_figures():
+    wave = main_wave(BITS)
+    bits = flipflop.data_decisions(wave)
+    figures = flipflop.data_figures(wave, bits)
+    assert figures["data_errors"] == 0 and figures["data_bits"] == len(BITS) - 2, figures
+    # q crosses zero half way through the 5-point smoothing after its step
+    assert abs(figures["clk_to_q_ps"] - 11.0) < 1.0, figures["clk_to_q_ps"]
+    assert abs(flipflop.data_figures(main_wave(BITS, delay=20 * PS), bits)["clk_to_q_ps"] - 20.0) < 1.0
+    assert abs(figures["idd_data_ma"] - 1.2) < 1e-6 and abs(figures["idd_error_ma"] - 1.6) < 1e-6
+    # one wrong decision is counted
+    wrong = main_wave(BITS, flip=6)
+    assert flipflop.data_figures(wrong, flipflop.data_decisions(wrong))["data_errors"] == 1
+    # a stuck flip-flop has no clock-to-q
+    stuck = main_wave(BITS, stuck=True)
+    raises(flipflop.data_figures, stuck, flipflop.data_decisions(stuck))
+    # no clock crossing at all
+    flat = main_wave(BITS) | {"clock_a": np.full_like(wave["time"], 0.3)}
+    raises(flipflop.data_decisions, flat)
+
+
+def test_tap_traces():
+    wave = main_wave(BITS)
+    events = flipflop.tap_traces(wave, flipflop.data_decisions(wave))
+    assert len(events) >= 4 and any(e["rising"] for e in events) and not all(e["rising"] for e in events)
+    for event in events:
+        assert abs(event["settle"] - (25 * PS + 3 * PS * np.log(10))) < 0.3 * PS, event
+    # a tap that lowers the threshold after a 1 is a sign error
+    reversed_sign = main_wave(BITS, share_sign=-1.0)
+    raises(flipflop.tap_traces, reversed_sign, flipflop.data_decisions(reversed_sign))
+    # a q that never toggles at a set bit gives no launching edge
+    stuck = main_wave([1] * len(BITS))
+    raises(flipflop.tap_traces, stuck, flipflop.data_decisions(stuck))
+
+
+# ---- DAC curves ----
+
+def test_curves():
+    codes = np.arange(32)
+    dc = {"tap": 0.2 * codes / 31, "thr": 0.25 * codes / 31 + 1e-4 * codes ** 2 / 31, "trim": 0.05 * codes / 31}
+    shifts = {"tap": 0.1, "thr_up": 0.25 + 0.0031, "thr_down": -0.2, "trim_up": 0.048, "trim_down": -0.046}
+    found = flipflop.curves(dc, shifts)
+    assert all(len(found[name]) == 63 for name in ("tap_mv", "thr_mv", "trim_mv"))
+    assert abs(found["tap_mv"][62] - 100) < 1e-9 and abs(found["tap_mv"][0] + 100) < 1e-9
+    assert abs(found["thr_mv"][62] - 253.1) < 1e-9 and abs(found["thr_mv"][0] + 200) < 1e-9
+    assert abs(found["trim_mv"][31]) < 1e-12 and abs(found["trim_mv"][31 + 16] - 48 * 16 / 31) < 1e-9
+    # a DAC whose threshold falls with its code
+    raises(flipflop.curves, dc | {"trim": -dc["trim"]}, shifts)
+
+
+def test_decision_shifts():
+    def found(thresholds):
+        return [{"threshold": value} for value in thresholds]
+    base = [0.0] * 12 + [0.001, 0.15, 0.2, -0.2, 0.05, -0.05]
+    shifts = flipflop.decision_shifts(found(base))
+    assert abs(shifts["tap"] - 0.149) < 1e-12 and abs(shifts["trim_down"] + 0.051) < 1e-12
+    swapped = base[:16] + [-0.05, 0.05]
+    raises(flipflop.decision_shifts, found(swapped))
+
+
+def test_missing_run():
+    with tempfile.TemporaryDirectory() as folder:
+        raises(flipflop.measure, folder)
+        raises(flipflop.dac_curves, folder)
+
+
+if __name__ == "__main__":
+    for name, test in list(globals().items()):
+        if name.startswith("test_"):
+            test()
+    print("flip-flop measurements: all known answers hold")
