@@ -2,7 +2,7 @@ dfe_ff: merged-summer DFE flip-flops at 20 GHz, waveforms for bench/flipflop.py
 * Three stages share this deck (.if on stage); each writes its waveforms into the run folder.
 *   1 DC: the static threshold of every tap, threshold and trim code with the clock held in the track
 *     phase (dc_curves.txt).
-*   2 bisection: eighteen flip-flops, each with its own input level, stepped together eight times
+*   2 bisection: sixteen flip-flops, each with its own input level, stepped together eight times
 *     (bisect<step>.txt): the aperture from short pulses around the edge, the sensitivity, and the
 *     threshold of the zero code and of the DACs at full scale, all on the latches' own decisions.
 *   3 20 GHz (main.txt): the data flip-flop with h1 at the tap's static reach and the input held against
@@ -23,10 +23,11 @@ Vdde vdde 0 {vdd}
 Iref vdd iref 50u
 xbias iref vbn vdd 0 rx_bias sigvt=0
 
-* bench clock: 0.6 Vppd behind 50 ohm a side, 10 ps 20-80 % edges, first rising crossing at `first`
-.subckt bench_clock ckp ckn params: first=50p
-Vp sp 0 pulse({vdd-0.45} {vdd+0.15} {first-8.3333p} 16.6667p 16.6667p 8.3333p 50p)
-Vn sn 0 pulse({vdd+0.15} {vdd-0.45} {first-8.3333p} 16.6667p 16.6667p 8.3333p 50p)
+* bench clock: 0.6 Vppd behind 50 ohm a side, 10 ps 20-80 % edges, first crossing at `first`: rising
+* from the track phase (high = 0), or falling from the regeneration phase (high = 1)
+.subckt bench_clock ckp ckn params: first=50p high=0
+Vp sp 0 pulse({vdd-0.15-0.3*(1-2*high)} {vdd-0.15+0.3*(1-2*high)} {first-8.3333p} 16.6667p 16.6667p 8.3333p 50p)
+Vn sn 0 pulse({vdd-0.15+0.3*(1-2*high)} {vdd-0.15-0.3*(1-2*high)} {first-8.3333p} 16.6667p 16.6667p 8.3333p 50p)
 Rp sp ckp 50
 Rn sn ckn 50
 .ends bench_clock
@@ -34,8 +35,8 @@ Rn sn ckn 50
 * The clock of two flip-flops as in the slice: a clock buffer loaded by them and by the divider's
 * clock gates, for which 80 fins a side stand in. At tt the pins cross within 0.1 ps of a real
 * rx_div2's; with the divider itself each operating point took source stepping.
-.subckt clock_group ckp ckn vbn vdd params: first=50p
-xsource inp inn bench_clock first={first}
+.subckt clock_group ckp ckn vbn vdd params: first=50p high=0
+xsource inp inn bench_clock first={first} high={high}
 xbuffer inp inn ckp ckn vbn vdd 0 rx_clkbuf sigvt=0
 Nloadp 0 ckp 0 0 nmos_lvt l=20n nfin=80
 Nloadn 0 ckn 0 0 nmos_lvt l=20n nfin=80
@@ -139,16 +140,14 @@ xdctrim dcmp dcmn ckp ckn dcmqp dcmqn sfbp sfbn dcmblp dcmbln dcmblp dcmbln dctr
 * the test bit. Aperture flip-flops add a 2 ps pulse at one time around the test edge.
 Vsetp setp 0 pwl(0 0.1 30p 0.1 40p 0)
 Vsetm setm 0 pwl(0 -0.1 30p -0.1 40p 0)
-Vpulse0 pulse0 0 pwl(0 0 47.5p 0 48.5p {apulse} 49.5p {apulse} 50.5p 0)
-Vpulse1 pulse1 0 pwl(0 0 50.5p 0 51.5p {apulse} 52.5p {apulse} 53.5p 0)
-Vpulse2 pulse2 0 pwl(0 0 53.5p 0 54.5p {apulse} 55.5p {apulse} 56.5p 0)
-Vpulse3 pulse3 0 pwl(0 0 55.5p 0 56.5p {apulse} 57.5p {apulse} 58.5p 0)
-Vpulse4 pulse4 0 pwl(0 0 57.5p 0 58.5p {apulse} 59.5p {apulse} 60.5p 0)
-Vpulse5 pulse5 0 pwl(0 0 59.5p 0 60.5p {apulse} 61.5p {apulse} 62.5p 0)
-Vpulse6 pulse6 0 pwl(0 0 61.5p 0 62.5p {apulse} 63.5p {apulse} 64.5p 0)
-Vpulse7 pulse7 0 pwl(0 0 64.5p 0 65.5p {apulse} 66.5p {apulse} 67.5p 0)
-Vpulse8 pulse8 0 pwl(0 0 67.5p 0 68.5p {apulse} 69.5p {apulse} 70.5p 0)
-Vpulse9 pulse9 0 pwl(0 0 71.5p 0 72.5p {apulse} 73.5p {apulse} 74.5p 0)
+Vpulse0 pulse0 0 pwl(0 0 50.5p 0 51.5p {apulse} 52.5p {apulse} 53.5p 0)
+Vpulse1 pulse1 0 pwl(0 0 53.5p 0 54.5p {apulse} 55.5p {apulse} 56.5p 0)
+Vpulse2 pulse2 0 pwl(0 0 55.5p 0 56.5p {apulse} 57.5p {apulse} 58.5p 0)
+Vpulse3 pulse3 0 pwl(0 0 57.5p 0 58.5p {apulse} 59.5p {apulse} 60.5p 0)
+Vpulse4 pulse4 0 pwl(0 0 59.5p 0 60.5p {apulse} 61.5p {apulse} 62.5p 0)
+Vpulse5 pulse5 0 pwl(0 0 61.5p 0 62.5p {apulse} 63.5p {apulse} 64.5p 0)
+Vpulse6 pulse6 0 pwl(0 0 64.5p 0 65.5p {apulse} 66.5p {apulse} 67.5p 0)
+Vpulse7 pulse7 0 pwl(0 0 68.5p 0 69.5p {apulse} 70.5p {apulse} 71.5p 0)
 
 * levels, one a flip-flop, altered by the bisection
 Vlevel0 level0 0 0
@@ -167,14 +166,12 @@ Vlevel12 level12 0 0
 Vlevel13 level13 0 0
 Vlevel14 level14 0 0
 Vlevel15 level15 0 0
-Vlevel16 level16 0 0
-Vlevel17 level17 0 0
 
-* flip-flops 0-9: aperture, a pulse each, previous decision 0
-* flip-flop 10: aperture reference, no pulse, previous decision 0
-* flip-flop 11: sensitivity, previous decision 0
-* flip-flop 12: zero code, previous decision 1
-* flip-flops 13-17: tap +31, threshold +31, threshold -31, trim +31, trim -31, previous decision 1
+* flip-flops 0-7: aperture, a pulse each, previous decision 0
+* flip-flop 8: aperture reference, no pulse, previous decision 0
+* flip-flop 9: sensitivity, previous decision 0
+* flip-flop 10: zero code, previous decision 1
+* flip-flops 11-15: tap +31, threshold +31, threshold -31, trim +31, trim -31, previous decision 1
 Ein0 in0 0 vol='v(level0)+v(setm)+v(pulse0)'
 Ein1 in1 0 vol='v(level1)+v(setm)+v(pulse1)'
 Ein2 in2 0 vol='v(level2)+v(setm)+v(pulse2)'
@@ -183,16 +180,14 @@ Ein4 in4 0 vol='v(level4)+v(setm)+v(pulse4)'
 Ein5 in5 0 vol='v(level5)+v(setm)+v(pulse5)'
 Ein6 in6 0 vol='v(level6)+v(setm)+v(pulse6)'
 Ein7 in7 0 vol='v(level7)+v(setm)+v(pulse7)'
-Ein8 in8 0 vol='v(level8)+v(setm)+v(pulse8)'
-Ein9 in9 0 vol='v(level9)+v(setm)+v(pulse9)'
-Ein10 in10 0 vol='v(level10)+v(setm)'
-Ein11 in11 0 vol='v(level11)+v(setm)'
+Ein8 in8 0 vol='v(level8)+v(setm)'
+Ein9 in9 0 vol='v(level9)+v(setm)'
+Ein10 in10 0 vol='v(level10)+v(setp)'
+Ein11 in11 0 vol='v(level11)+v(setp)'
 Ein12 in12 0 vol='v(level12)+v(setp)'
 Ein13 in13 0 vol='v(level13)+v(setp)'
 Ein14 in14 0 vol='v(level14)+v(setp)'
 Ein15 in15 0 vol='v(level15)+v(setp)'
-Ein16 in16 0 vol='v(level16)+v(setp)'
-Ein17 in17 0 vol='v(level17)+v(setp)'
 
 xclock0 ck0p ck0n vbn vdd clock_group first=10p
 xclock1 ck1p ck1n vbn vdd clock_group first=10p
@@ -202,44 +197,34 @@ xclock4 ck4p ck4n vbn vdd clock_group first=10p
 xclock5 ck5p ck5n vbn vdd clock_group first=10p
 xclock6 ck6p ck6n vbn vdd clock_group first=10p
 xclock7 ck7p ck7n vbn vdd clock_group first=10p
-xclock8 ck8p ck8n vbn vdd clock_group first=10p
 
 xd0 d0p d0n in0 input_drive
 xb0 b0p b0n vbn dac_bleed
 xf0 d0p d0n ck0p ck0n q0p q0n sfbp sfbn b0p b0n b0p b0n b0p b0n vbn vdd 0 rx_dfe_ff sigvt=0
-xl0 q0p q0n vbn vdd demux_input
 xd1 d1p d1n in1 input_drive
 xb1 b1p b1n vbn dac_bleed
 xf1 d1p d1n ck0p ck0n q1p q1n sfbp sfbn b1p b1n b1p b1n b1p b1n vbn vdd 0 rx_dfe_ff sigvt=0
-xl1 q1p q1n vbn vdd demux_input
 xd2 d2p d2n in2 input_drive
 xb2 b2p b2n vbn dac_bleed
 xf2 d2p d2n ck1p ck1n q2p q2n sfbp sfbn b2p b2n b2p b2n b2p b2n vbn vdd 0 rx_dfe_ff sigvt=0
-xl2 q2p q2n vbn vdd demux_input
 xd3 d3p d3n in3 input_drive
 xb3 b3p b3n vbn dac_bleed
 xf3 d3p d3n ck1p ck1n q3p q3n sfbp sfbn b3p b3n b3p b3n b3p b3n vbn vdd 0 rx_dfe_ff sigvt=0
-xl3 q3p q3n vbn vdd demux_input
 xd4 d4p d4n in4 input_drive
 xb4 b4p b4n vbn dac_bleed
 xf4 d4p d4n ck2p ck2n q4p q4n sfbp sfbn b4p b4n b4p b4n b4p b4n vbn vdd 0 rx_dfe_ff sigvt=0
-xl4 q4p q4n vbn vdd demux_input
 xd5 d5p d5n in5 input_drive
 xb5 b5p b5n vbn dac_bleed
 xf5 d5p d5n ck2p ck2n q5p q5n sfbp sfbn b5p b5n b5p b5n b5p b5n vbn vdd 0 rx_dfe_ff sigvt=0
-xl5 q5p q5n vbn vdd demux_input
 xd6 d6p d6n in6 input_drive
 xb6 b6p b6n vbn dac_bleed
 xf6 d6p d6n ck3p ck3n q6p q6n sfbp sfbn b6p b6n b6p b6n b6p b6n vbn vdd 0 rx_dfe_ff sigvt=0
-xl6 q6p q6n vbn vdd demux_input
 xd7 d7p d7n in7 input_drive
 xb7 b7p b7n vbn dac_bleed
 xf7 d7p d7n ck3p ck3n q7p q7n sfbp sfbn b7p b7n b7p b7n b7p b7n vbn vdd 0 rx_dfe_ff sigvt=0
-xl7 q7p q7n vbn vdd demux_input
 xd8 d8p d8n in8 input_drive
 xb8 b8p b8n vbn dac_bleed
 xf8 d8p d8n ck4p ck4n q8p q8n sfbp sfbn b8p b8n b8p b8n b8p b8n vbn vdd 0 rx_dfe_ff sigvt=0
-xl8 q8p q8n vbn vdd demux_input
 xd9 d9p d9n in9 input_drive
 xb9 b9p b9n vbn dac_bleed
 xf9 d9p d9n ck4p ck4n q9p q9n sfbp sfbn b9p b9n b9p b9n b9p b9n vbn vdd 0 rx_dfe_ff sigvt=0
@@ -247,45 +232,31 @@ xl9 q9p q9n vbn vdd demux_input
 xd10 d10p d10n in10 input_drive
 xb10 b10p b10n vbn dac_bleed
 xf10 d10p d10n ck5p ck5n q10p q10n sfbp sfbn b10p b10n b10p b10n b10p b10n vbn vdd 0 rx_dfe_ff sigvt=0
-xl10 q10p q10n vbn vdd demux_input
-xd11 d11p d11n in11 input_drive
-xb11 b11p b11n vbn dac_bleed
-xf11 d11p d11n ck5p ck5n q11p q11n sfbp sfbn b11p b11n b11p b11n b11p b11n vbn vdd 0 rx_dfe_ff sigvt=0
-xl11 q11p q11n vbn vdd demux_input
-xd12 d12p d12n in12 input_drive
-xb12 b12p b12n vbn dac_bleed
-xf12 d12p d12n ck6p ck6n q12p q12n sfbp sfbn b12p b12n b12p b12n b12p b12n vbn vdd 0 rx_dfe_ff sigvt=0
-xl12 q12p q12n vbn vdd demux_input
 * tap +31
-xd13 d13p d13n in13 input_drive
-xdac13 0 vdd vdd vdd vdd vdd t13p t13n vbn vdd 0 rx_idac unit=5 lower=7 sigvt=0
-xb13 b13p b13n vbn dac_bleed
-xf13 d13p d13n ck6p ck6n q13p q13n sfbp sfbn t13p t13n b13p b13n b13p b13n vbn vdd 0 rx_dfe_ff sigvt=0
-xl13 q13p q13n vbn vdd demux_input
+xd11 d11p d11n in11 input_drive
+xdac11 0 vdd vdd vdd vdd vdd t11p t11n vbn vdd 0 rx_idac unit=5 lower=7 sigvt=0
+xb11 b11p b11n vbn dac_bleed
+xf11 d11p d11n ck5p ck5n q11p q11n sfbp sfbn t11p t11n b11p b11n b11p b11n vbn vdd 0 rx_dfe_ff sigvt=0
 * threshold +31
-xd14 d14p d14n in14 input_drive
-xdac14 0 vdd vdd vdd vdd vdd t14p t14n vbn vdd 0 rx_idac unit=5 lower=8 sigvt=0
-xb14 b14p b14n vbn dac_bleed
-xf14 d14p d14n ck7p ck7n q14p q14n sfbp sfbn b14p b14n t14p t14n b14p b14n vbn vdd 0 rx_dfe_ff sigvt=0
-xl14 q14p q14n vbn vdd demux_input
+xd12 d12p d12n in12 input_drive
+xdac12 0 vdd vdd vdd vdd vdd t12p t12n vbn vdd 0 rx_idac unit=5 lower=8 sigvt=0
+xb12 b12p b12n vbn dac_bleed
+xf12 d12p d12n ck6p ck6n q12p q12n sfbp sfbn b12p b12n t12p t12n b12p b12n vbn vdd 0 rx_dfe_ff sigvt=0
 * threshold -31
-xd15 d15p d15n in15 input_drive
-xdac15 vdd vdd vdd vdd vdd vdd t15p t15n vbn vdd 0 rx_idac unit=5 lower=8 sigvt=0
-xb15 b15p b15n vbn dac_bleed
-xf15 d15p d15n ck7p ck7n q15p q15n sfbp sfbn b15p b15n t15p t15n b15p b15n vbn vdd 0 rx_dfe_ff sigvt=0
-xl15 q15p q15n vbn vdd demux_input
+xd13 d13p d13n in13 input_drive
+xdac13 vdd vdd vdd vdd vdd vdd t13p t13n vbn vdd 0 rx_idac unit=5 lower=8 sigvt=0
+xb13 b13p b13n vbn dac_bleed
+xf13 d13p d13n ck6p ck6n q13p q13n sfbp sfbn b13p b13n t13p t13n b13p b13n vbn vdd 0 rx_dfe_ff sigvt=0
 * trim +31
-xd16 d16p d16n in16 input_drive
-xdac16 0 vdd vdd vdd vdd vdd t16p t16n vbn vdd 0 rx_idac unit=1 lower=3 sigvt=0
-xb16 b16p b16n vbn dac_bleed
-xf16 d16p d16n ck8p ck8n q16p q16n sfbp sfbn b16p b16n b16p b16n t16p t16n vbn vdd 0 rx_dfe_ff sigvt=0
-xl16 q16p q16n vbn vdd demux_input
+xd14 d14p d14n in14 input_drive
+xdac14 0 vdd vdd vdd vdd vdd t14p t14n vbn vdd 0 rx_idac unit=1 lower=3 sigvt=0
+xb14 b14p b14n vbn dac_bleed
+xf14 d14p d14n ck7p ck7n q14p q14n sfbp sfbn b14p b14n b14p b14n t14p t14n vbn vdd 0 rx_dfe_ff sigvt=0
 * trim -31
-xd17 d17p d17n in17 input_drive
-xdac17 vdd vdd vdd vdd vdd vdd t17p t17n vbn vdd 0 rx_idac unit=1 lower=3 sigvt=0
-xb17 b17p b17n vbn dac_bleed
-xf17 d17p d17n ck8p ck8n q17p q17n sfbp sfbn b17p b17n b17p b17n t17p t17n vbn vdd 0 rx_dfe_ff sigvt=0
-xl17 q17p q17n vbn vdd demux_input
+xd15 d15p d15n in15 input_drive
+xdac15 vdd vdd vdd vdd vdd vdd t15p t15n vbn vdd 0 rx_idac unit=1 lower=3 sigvt=0
+xb15 b15p b15n vbn dac_bleed
+xf15 d15p d15n ck7p ck7n q15p q15n sfbp sfbn b15p b15n b15p b15n t15p t15n vbn vdd 0 rx_dfe_ff sigvt=0
 
 .else
 
@@ -404,52 +375,48 @@ reset
 set step = 0
 set suffix = ".txt"
 * brackets: aperture and zero-code levels fixed, the DACs' from their static reach
-set low0 = -0.03
-set high0 = 0.01
-set low1 = -0.03
-set high1 = 0.01
-set low2 = -0.03
-set high2 = 0.01
-set low3 = -0.03
-set high3 = 0.01
-set low4 = -0.03
-set high4 = 0.01
-set low5 = -0.03
-set high5 = 0.01
-set low6 = -0.03
-set high6 = 0.01
-set low7 = -0.03
-set high7 = 0.01
-set low8 = -0.03
-set high8 = 0.01
-set low9 = -0.03
-set high9 = 0.01
+set low0 = -0.04
+set high0 = 0.03
+set low1 = -0.04
+set high1 = 0.03
+set low2 = -0.04
+set high2 = 0.03
+set low3 = -0.04
+set high3 = 0.03
+set low4 = -0.04
+set high4 = 0.03
+set low5 = -0.04
+set high5 = 0.03
+set low6 = -0.04
+set high6 = 0.03
+set low7 = -0.04
+set high7 = 0.03
+set low8 = -0.04
+set high8 = 0.03
+set low9 = -0.01
+set high9 = 0.07
 set low10 = -0.03
-set high10 = 0.01
-set low11 = -0.01
-set high11 = 0.02
-set low12 = -0.02
-set high12 = 0.01
-let bound = 0.2*$reachtap - 0.02
+set high10 = 0.04
+let bound = 0.5*$reachtap - 0.02
+set low11 = "$&bound"
+let bound = 1.5*$reachtap + 0.01
+set high11 = "$&bound"
+let bound = 0.5*$reachthr - 0.02
+set low12 = "$&bound"
+let bound = 1.5*$reachthr + 0.01
+set high12 = "$&bound"
+let bound = -1.5*$reachthr - 0.02
 set low13 = "$&bound"
-let bound = 1.3*$reachtap + 0.01
+let bound = -0.5*$reachthr + 0.01
 set high13 = "$&bound"
-let bound = 0.2*$reachthr - 0.02
+let bound = 0.5*$reachtrim - 0.02
 set low14 = "$&bound"
-let bound = 1.3*$reachthr + 0.01
+let bound = 1.5*$reachtrim + 0.01
 set high14 = "$&bound"
-let bound = -1.3*$reachthr - 0.02
+let bound = -1.5*$reachtrim - 0.02
 set low15 = "$&bound"
-let bound = -0.2*$reachthr + 0.01
+let bound = -0.5*$reachtrim + 0.01
 set high15 = "$&bound"
-let bound = 0.2*$reachtrim - 0.02
-set low16 = "$&bound"
-let bound = 1.3*$reachtrim + 0.01
-set high16 = "$&bound"
-let bound = -1.3*$reachtrim - 0.02
-set low17 = "$&bound"
-let bound = -0.2*$reachtrim + 0.01
-set high17 = "$&bound"
 repeat 8
   * levels at the middle of each bracket
   let level = ($low0 + $high0)/2
@@ -500,15 +467,9 @@ repeat 8
   let level = ($low15 + $high15)/2
   set level15 = "$&level"
   alter vlevel15 dc = $level15
-  let level = ($low16 + $high16)/2
-  set level16 = "$&level"
-  alter vlevel16 dc = $level16
-  let level = ($low17 + $high17)/2
-  set level17 = "$&level"
-  alter vlevel17 dc = $level17
   tran 0.25p 94p 0 1p
   linearize
-  wrdata bisect$step$suffix v(in0) v(q0p,q0n) v(xf0.sump,xf0.sumn) v(in1) v(q1p,q1n) v(xf1.sump,xf1.sumn) v(in2) v(q2p,q2n) v(xf2.sump,xf2.sumn) v(in3) v(q3p,q3n) v(xf3.sump,xf3.sumn) v(in4) v(q4p,q4n) v(xf4.sump,xf4.sumn) v(in5) v(q5p,q5n) v(xf5.sump,xf5.sumn) v(in6) v(q6p,q6n) v(xf6.sump,xf6.sumn) v(in7) v(q7p,q7n) v(xf7.sump,xf7.sumn) v(in8) v(q8p,q8n) v(xf8.sump,xf8.sumn) v(in9) v(q9p,q9n) v(xf9.sump,xf9.sumn) v(in10) v(q10p,q10n) v(xf10.sump,xf10.sumn) v(in11) v(q11p,q11n) v(xf11.sump,xf11.sumn) v(in12) v(q12p,q12n) v(xf12.sump,xf12.sumn) v(in13) v(q13p,q13n) v(xf13.sump,xf13.sumn) v(in14) v(q14p,q14n) v(xf14.sump,xf14.sumn) v(in15) v(q15p,q15n) v(xf15.sump,xf15.sumn) v(in16) v(q16p,q16n) v(xf16.sump,xf16.sumn) v(in17) v(q17p,q17n) v(xf17.sump,xf17.sumn) v(ck0p,ck0n) v(ck1p,ck1n) v(ck2p,ck2n) v(ck3p,ck3n) v(ck4p,ck4n) v(ck5p,ck5n) v(ck6p,ck6n) v(ck7p,ck7n) v(ck8p,ck8n)
+  wrdata bisect$step$suffix v(in0) v(q0p,q0n) v(xf0.sump,xf0.sumn) v(in1) v(q1p,q1n) v(xf1.sump,xf1.sumn) v(in2) v(q2p,q2n) v(xf2.sump,xf2.sumn) v(in3) v(q3p,q3n) v(xf3.sump,xf3.sumn) v(in4) v(q4p,q4n) v(xf4.sump,xf4.sumn) v(in5) v(q5p,q5n) v(xf5.sump,xf5.sumn) v(in6) v(q6p,q6n) v(xf6.sump,xf6.sumn) v(in7) v(q7p,q7n) v(xf7.sump,xf7.sumn) v(in8) v(q8p,q8n) v(xf8.sump,xf8.sumn) v(in9) v(q9p,q9n) v(xf9.sump,xf9.sumn) v(in10) v(q10p,q10n) v(xf10.sump,xf10.sumn) v(in11) v(q11p,q11n) v(xf11.sump,xf11.sumn) v(in12) v(q12p,q12n) v(xf12.sump,xf12.sumn) v(in13) v(q13p,q13n) v(xf13.sump,xf13.sumn) v(in14) v(q14p,q14n) v(xf14.sump,xf14.sumn) v(in15) v(q15p,q15n) v(xf15.sump,xf15.sumn) v(ck0p,ck0n) v(ck1p,ck1n) v(ck2p,ck2n) v(ck3p,ck3n) v(ck4p,ck4n) v(ck5p,ck5n) v(ck6p,ck6n) v(ck7p,ck7n)
   * decisions: q at the end of the run, in the slave's hold phase
   let last = length(time) - 1
   let decision = v(q0p,q0n)[last] gt 0
@@ -565,17 +526,17 @@ repeat 8
   else
     set low8 = "$level8"
   end
-  let decision = v(q9p,q9n)[last] gt 0
-  if decision
-    set high9 = "$level9"
-  else
-    set low9 = "$level9"
-  end
   let decision = v(q10p,q10n)[last] gt 0
   if decision
     set high10 = "$level10"
   else
     set low10 = "$level10"
+  end
+  let decision = v(q11p,q11n)[last] gt 0
+  if decision
+    set high11 = "$level11"
+  else
+    set low11 = "$level11"
   end
   let decision = v(q12p,q12n)[last] gt 0
   if decision
@@ -601,20 +562,8 @@ repeat 8
   else
     set low15 = "$level15"
   end
-  let decision = v(q16p,q16n)[last] gt 0
-  if decision
-    set high16 = "$level16"
-  else
-    set low16 = "$level16"
-  end
-  let decision = v(q17p,q17n)[last] gt 0
-  if decision
-    set high17 = "$level17"
-  else
-    set low17 = "$level17"
-  end
   * sensitivity: q at the clock's falling crossing against 0.9 of the swing held at the test edge
-  let clock = v(ck5p,ck5n)
+  let clock = v(ck4p,ck4n)
   let row = 300
   let fall = 300
   let rise = 200
@@ -631,12 +580,12 @@ repeat 8
     end
     let row = row + 1
   end
-  let held = abs(v(q11p,q11n)[rise])
-  let decision = v(q11p,q11n)[fall] ge 0.9*held
+  let held = abs(v(q9p,q9n)[rise])
+  let decision = v(q9p,q9n)[fall] ge 0.9*held
   if decision
-    set high11 = "$level11"
+    set high9 = "$level9"
   else
-    set low11 = "$level11"
+    set low9 = "$level9"
   end
   let next = $step + 1
   set step = "$&next"

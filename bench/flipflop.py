@@ -14,27 +14,27 @@ FULL_CODE = 31
 # the probes' tap code in the deck's stage 3
 PROBE_CODE = 16
 STEPS = 8
-GROUPS = 9
 
 # stage 2 flip-flops, as numbered in the deck; flip-flop i is clocked by group i // 2
-APERTURE = range(10)
-APERTURE_REFERENCE = 10
-SENSITIVITY = 11
-ZERO = 12
-TAP_UP = 13
-THRESHOLD_UP = 14
-THRESHOLD_DOWN = 15
-TRIM_UP = 16
-TRIM_DOWN = 17
-FLIP_FLOPS = 18
+APERTURE = range(8)
+APERTURE_REFERENCE = 8
+SENSITIVITY = 9
+ZERO = 10
+TAP_UP = 11
+THRESHOLD_UP = 12
+THRESHOLD_DOWN = 13
+TRIM_UP = 14
+TRIM_DOWN = 15
+FLIP_FLOPS = 16
+GROUPS = FLIP_FLOPS // 2
 
 # The slave holds from the clock's falling crossing; a decision is read in that phase.
 HOLD_READ = 5e-12
 # A regenerated swing is read this long before the falling crossing, where the slave stops following.
 SWING_READ = 2e-12
-# q closer to zero than this at the end of a bisection run counts as no decision. A latch a fraction of
-# a mV from its threshold is still resolving then, but its sign is already the decision.
-UNDECIDED = 2e-3
+# A decision is the sign of q at the end of a bisection run, as the deck's own loop reads it; a latch
+# a fraction of a mV from its threshold may still be resolving then, and its sign is taken as it stands.
+UNDECIDED = 1e-6
 # A bisection is only trusted when its last bracket is this narrow.
 BRACKET_MAX = 2e-3
 # Levels this close to a threshold keep the master linear for the tracking gain.
@@ -208,10 +208,13 @@ def bisection_steps(folder):
 def step_readings(wave, i):
     """One flip-flop in one step: its level, test edge, pulse centre, readout and decisions."""
     t = wave["time"]
-    rising, falling = clock_edges(t, wave[f"clock{i // 2}"])[1]
+    rising, falling = clock_edges(t, wave[f"clock{i // 2}"])[-1]
     q, master, drive = wave[f"q{i}"], wave[f"master{i}"], wave[f"input{i}"]
     level = float(drive[-1])
-    held = abs(float(np.interp(rising, t, q)))
+    # the swing test reads the last sample before each crossing, as the deck's loop does
+    before_rise = int(np.searchsorted(t, rising)) - 1
+    before_fall = int(np.searchsorted(t, falling)) - 1
+    held = abs(float(q[before_rise]))
     final = float(q[-1])
     if held < 0.05:
         raise FlipFlopError(f"flip-flop {i} holds no state before its test edge ({held * 1e3:.1f} mV)")
@@ -225,7 +228,7 @@ def step_readings(wave, i):
         "pulse": None if centre is None else centre - rising,
         "readout": float(np.interp(rising, t, master)),
         "decision": None if abs(final) < UNDECIDED else final > 0,
-        "full": float(np.interp(falling, t, q)) >= 0.9 * held,
+        "full": float(q[before_fall]) >= 0.9 * held,
     }
 
 
@@ -374,12 +377,17 @@ def measure_all(folder):
     reference = found[APERTURE_REFERENCE]["threshold"]
     centre, width = aperture(times, [reference - found[i]["threshold"] for i in APERTURE])
 
+    # Below the two bisections' resolution the figure is that resolution, an upper bound.
+    resolution = (found[SENSITIVITY]["bracket"] + found[APERTURE_REFERENCE]["bracket"]) / 2
     sensitivity = found[SENSITIVITY]["threshold"] - reference
-    agreement = []
+    if sensitivity < -2 * resolution:
+        raise FlipFlopError(f"the full-swing level lies {-sensitivity * 1e3:.2f} mV below the threshold")
+    sensitivity = max(sensitivity, resolution)
+    agreement = {}
     for i in (ZERO, TAP_UP, THRESHOLD_UP, THRESHOLD_DOWN, TRIM_UP, TRIM_DOWN):
         readings = found[i]["readings"]
-        agreement.append(abs(readout_at([r["level"] for r in readings], [r["readout"] for r in readings],
-                                        found[i]["threshold"])) / gain)
+        agreement[i] = abs(readout_at([r["level"] for r in readings], [r["readout"] for r in readings],
+                                      found[i]["threshold"])) / gain
 
     dc_tap = dc["tap"] - dc["tap"][0]
     next_shift = np.mean([abs(e["final"]) for e in events]) / (2 * gain)
@@ -390,7 +398,9 @@ def measure_all(folder):
         "aperture_center_ps": centre * 1e12,
         "aperture_width_ps": width * 1e12,
         "sensitivity_mv": sensitivity * 1e3,
-        "thr_agreement_mv": max(agreement) * 1e3,
+        "thr_agreement_mv": agreement[TAP_UP] * 1e3,
+        "thr_agreement_zero_mv": agreement[ZERO] * 1e3,
+        "thr_agreement_dac_mv": max(agreement[i] for i in (THRESHOLD_UP, THRESHOLD_DOWN, TRIM_UP, TRIM_DOWN)) * 1e3,
         "tap_fs_mv": shifts["tap"] * 1e3,
         "thr_fs_mv": min(shifts["thr_up"], -shifts["thr_down"]) * 1e3,
         "trim_pos_mv": shifts["trim_up"] * 1e3,

@@ -8,13 +8,17 @@ Rmn vdd sumn {600*res_scale}
 * input pair, degenerated between split tails
 Nip sumn dp srcp vss nmos_lvt l=20n nfin=96 delvtrand={agauss(0,sigvt/sqrt(96),1)}   $ 4 uA/fin at balance: source above 0.16 V at ss and 0 C
 Nin sump dn srcn vss nmos_lvt l=20n nfin=96 delvtrand={agauss(0,sigvt/sqrt(96),1)}
-Rdeg srcp srcn {600*res_scale}   $ linear to about 0.25 V; no DC drop at balance
-Ntrp srcp ckn tailp vss nmos_lvt l=20n nfin=64 delvtrand={agauss(0,sigvt/sqrt(64),1)}   $ track switch in triode, 25 mV at 250 uA
-Ntrn srcn ckn tailn vss nmos_lvt l=20n nfin=64 delvtrand={agauss(0,sigvt/sqrt(64),1)}
+* The degeneration is cut by a switch on the track clock, so the input stops steering the master
+* as the clock crosses, with the DAC currents, rather than while the tail fades.
+Rdgp srcp degp {250*res_scale}   $ with the switch's 100 ohm, linear to about 0.25 V; no DC drop at balance
+Ndeg degp ckn degn vss nmos_lvt l=20n nfin=48 delvtrand={agauss(0,sigvt/sqrt(48),1)}   $ about 100 ohm while tracking
+Rdgn degn srcn {250*res_scale}
+Ntrp srcp ckn tailp vss nmos_lvt l=20n nfin=24 delvtrand={agauss(0,sigvt/sqrt(24),1)}   $ 10 uA/fin: the tail sits low, so the regenerate switch takes it at the crossing
+Ntrn srcn ckn tailn vss nmos_lvt l=20n nfin=24 delvtrand={agauss(0,sigvt/sqrt(24),1)}
 
 * cross pair, on while ckp is high
-Nxp sumn sump cross vss nmos_lvt l=20n nfin=48 delvtrand={agauss(0,sigvt/sqrt(48),1)}   $ gm*R near 2 at 0.3 V swing; wider adds more load than gm
-Nxn sump sumn cross vss nmos_lvt l=20n nfin=48 delvtrand={agauss(0,sigvt/sqrt(48),1)}
+Nxp sumn sump cross vss nmos_lvt l=20n nfin=64 delvtrand={agauss(0,sigvt/sqrt(64),1)}   $ low Vgs holds its source above the tail, so it conducts as the clock crosses
+Nxn sump sumn cross vss nmos_lvt l=20n nfin=64 delvtrand={agauss(0,sigvt/sqrt(64),1)}
 Nrgp cross ckp tailp vss nmos_lvt l=20n nfin=32 delvtrand={agauss(0,sigvt/sqrt(32),1)}
 Nrgn cross ckp tailn vss nmos_lvt l=20n nfin=32 delvtrand={agauss(0,sigvt/sqrt(32),1)}
 
@@ -28,21 +32,27 @@ Ntln tailn vbn vss vss nmos_lvt l=20n nfin=50 delvtrand={agauss(0,sigvt/sqrt(50)
 Ntpp sump fbp tapsrcp vss nmos_lvt l=20n nfin=24 delvtrand={agauss(0,sigvt/sqrt(24),1)}   $ full-scale tap at 16 uA/fin; the DAC needs its node above 0.2 V
 Ntpn sumn fbn tapsrcp vss nmos_lvt l=20n nfin=24 delvtrand={agauss(0,sigvt/sqrt(24),1)}
 Ntps tapsrcp ckn tapp vss nmos_lvt l=20n nfin=32 delvtrand={agauss(0,sigvt/sqrt(32),1)}
-Ntpd vdd ckp tapp vss nmos_lvt l=20n nfin=32 delvtrand={agauss(0,sigvt/sqrt(32),1)}
+Ntpd vdd ckp tapp vss nmos_lvt l=20n nfin=20 delvtrand={agauss(0,sigvt/sqrt(20),1)}   $ 18 uA/fin at full scale: a dump smaller than the switch holds the tap in as long as the input
 Ntmp sumn fbp tapsrcn vss nmos_lvt l=20n nfin=24 delvtrand={agauss(0,sigvt/sqrt(24),1)}
 Ntmn sump fbn tapsrcn vss nmos_lvt l=20n nfin=24 delvtrand={agauss(0,sigvt/sqrt(24),1)}
 Ntms tapsrcn ckn tapn vss nmos_lvt l=20n nfin=32 delvtrand={agauss(0,sigvt/sqrt(32),1)}
-Ntmd vdd ckp tapn vss nmos_lvt l=20n nfin=32 delvtrand={agauss(0,sigvt/sqrt(32),1)}
+Ntmd vdd ckp tapn vss nmos_lvt l=20n nfin=20 delvtrand={agauss(0,sigvt/sqrt(20),1)}
 
-* threshold and trim currents, steered the same way
-Nhps sump ckn thrp vss nmos_lvt l=20n nfin=24 delvtrand={agauss(0,sigvt/sqrt(24),1)}   $ full-scale threshold at 17 uA/fin
-Nhpd vdd ckp thrp vss nmos_lvt l=20n nfin=24 delvtrand={agauss(0,sigvt/sqrt(24),1)}
-Nhns sumn ckn thrn vss nmos_lvt l=20n nfin=24 delvtrand={agauss(0,sigvt/sqrt(24),1)}
+* threshold and trim currents, each through a device like one of the tap pair's with its gate at
+* vdd, then steered as the tap is, at the tap's current densities, so all three leave the summing
+* nodes alike over the corners
+Nhpt sump vdd thrsrcp vss nmos_lvt l=20n nfin=28 delvtrand={agauss(0,sigvt/sqrt(28),1)}   $ 15 uA/fin at full-scale threshold, as the tap pair
+Nhps thrsrcp ckn thrp vss nmos_lvt l=20n nfin=38 delvtrand={agauss(0,sigvt/sqrt(38),1)}   $ 11 uA/fin, as the tap's switch
+Nhpd vdd ckp thrp vss nmos_lvt l=20n nfin=24 delvtrand={agauss(0,sigvt/sqrt(24),1)}   $ 18 uA/fin, as the tap's dump
+Nhnt sumn vdd thrsrcn vss nmos_lvt l=20n nfin=28 delvtrand={agauss(0,sigvt/sqrt(28),1)}
+Nhns thrsrcn ckn thrn vss nmos_lvt l=20n nfin=38 delvtrand={agauss(0,sigvt/sqrt(38),1)}
 Nhnd vdd ckp thrn vss nmos_lvt l=20n nfin=24 delvtrand={agauss(0,sigvt/sqrt(24),1)}
-Nmps sump ckn trimp vss nmos_lvt l=20n nfin=8 delvtrand={agauss(0,sigvt/sqrt(8),1)}   $ trim full scale near 100 uA
-Nmpd vdd ckp trimp vss nmos_lvt l=20n nfin=8 delvtrand={agauss(0,sigvt/sqrt(8),1)}
-Nmns sumn ckn trimn vss nmos_lvt l=20n nfin=8 delvtrand={agauss(0,sigvt/sqrt(8),1)}
-Nmnd vdd ckp trimn vss nmos_lvt l=20n nfin=8 delvtrand={agauss(0,sigvt/sqrt(8),1)}
+Nmpt sump vdd trimsrcp vss nmos_lvt l=20n nfin=7 delvtrand={agauss(0,sigvt/sqrt(7),1)}   $ trim full scale near 100 uA
+Nmps trimsrcp ckn trimp vss nmos_lvt l=20n nfin=9 delvtrand={agauss(0,sigvt/sqrt(9),1)}
+Nmpd vdd ckp trimp vss nmos_lvt l=20n nfin=6 delvtrand={agauss(0,sigvt/sqrt(6),1)}
+Nmnt sumn vdd trimsrcn vss nmos_lvt l=20n nfin=7 delvtrand={agauss(0,sigvt/sqrt(7),1)}
+Nmns trimsrcn ckn trimn vss nmos_lvt l=20n nfin=9 delvtrand={agauss(0,sigvt/sqrt(9),1)}
+Nmnd vdd ckp trimn vss nmos_lvt l=20n nfin=6 delvtrand={agauss(0,sigvt/sqrt(6),1)}
 
 * slave, transparent while ckp is high
 Rsp vdd qp {750*res_scale}   $ 60k/80 for the 0.3 V swing
@@ -83,4 +93,10 @@ Cw24 tapsrcn vss {0.15f*wire_load}
 Cw25 slvin vss {0.15f*wire_load}
 Cw26 slvhold vss {0.15f*wire_load}
 Cw27 slvtail vss {0.15f*wire_load}
+Cw28 thrsrcp vss {0.15f*wire_load}
+Cw29 thrsrcn vss {0.15f*wire_load}
+Cw30 trimsrcp vss {0.15f*wire_load}
+Cw31 trimsrcn vss {0.15f*wire_load}
+Cw32 degp vss {0.15f*wire_load}
+Cw33 degn vss {0.15f*wire_load}
 .ends rx_dfe_ff

@@ -137,6 +137,27 @@ def test_gain_and_readout():
     raises(flipflop.readout_at, levels, readouts, 0.5)
 
 
+# ---- one bisection run ----
+
+def test_step_readings():
+    t = np.arange(0, 94.25, 0.25) * PS
+    ck = clock(t, 10 * PS)
+    # q from -0.28 V to +0.28 V, through zero 21 ps after the test edge, with a 2 ps pulse at +1 ps
+    q = np.where(t < 76 * PS, -0.28, np.clip(-0.28 + (t - 76 * PS) * 0.056e12, -0.28, 0.28))
+    drive = 0.004 + 0.06 * ((t > 60 * PS) & (t < 62 * PS))
+    wave = {"time": t, "input0": drive, "q0": q, "master0": q, "clock0": ck}
+    found = flipflop.step_readings(wave, 0)
+    assert abs(found["level"] - 0.004) < 1e-12 and found["decision"] is True
+    assert abs(found["edge"] - 60 * PS) < 0.3 * PS, found["edge"]
+    assert abs(found["pulse"] - 1 * PS) < 0.2 * PS, found["pulse"]
+    # q reaches 0.9 of 0.28 V at 85.5 ps, just after the falling crossing: not a full swing in time
+    assert found["full"] is False
+    early = wave | {"q0": np.where(t < 66 * PS, -0.28, np.clip(-0.28 + (t - 66 * PS) * 0.056e12, -0.28, 0.28))}
+    assert flipflop.step_readings(early, 0)["full"] is True
+    # no state held before the edge
+    raises(flipflop.step_readings, wave | {"q0": np.zeros_like(t)}, 0)
+
+
 # ---- 20 GHz decisions ----
 
 def main_wave(bits, delay=11 * PS, stuck=False, flip=None, share_sign=1.0):
@@ -227,13 +248,19 @@ def test_curves():
 
 
 def test_decision_shifts():
-    def found(thresholds):
+    def found(zero, tap, thr_up, thr_down, trim_up, trim_down):
+        thresholds = [0.0] * flipflop.FLIP_FLOPS
+        for index, value in ((flipflop.ZERO, zero), (flipflop.TAP_UP, tap), (flipflop.THRESHOLD_UP, thr_up),
+                             (flipflop.THRESHOLD_DOWN, thr_down), (flipflop.TRIM_UP, trim_up),
+                             (flipflop.TRIM_DOWN, trim_down)):
+            thresholds[index] = value
         return [{"threshold": value} for value in thresholds]
-    base = [0.0] * 12 + [0.001, 0.15, 0.2, -0.2, 0.05, -0.05]
-    shifts = flipflop.decision_shifts(found(base))
+    shifts = flipflop.decision_shifts(found(0.001, 0.15, 0.2, -0.2, 0.05, -0.05))
     assert abs(shifts["tap"] - 0.149) < 1e-12 and abs(shifts["trim_down"] + 0.051) < 1e-12
-    swapped = base[:16] + [-0.05, 0.05]
-    raises(flipflop.decision_shifts, found(swapped))
+    assert abs(shifts["thr_up"] - 0.199) < 1e-12 and abs(shifts["thr_down"] + 0.201) < 1e-12
+    # swapped trim signs, and a tap that lowers the threshold after a 1
+    raises(flipflop.decision_shifts, found(0.001, 0.15, 0.2, -0.2, -0.05, 0.05))
+    raises(flipflop.decision_shifts, found(0.001, -0.15, 0.2, -0.2, 0.05, -0.05))
 
 
 def test_missing_run():
