@@ -23,11 +23,10 @@ Vdde vdde 0 {vdd}
 Iref vdd iref 50u
 xbias iref vbn vdd 0 rx_bias sigvt=0
 
-* bench clock: 0.6 Vppd behind 50 ohm a side, 10 ps 20-80 % edges, first crossing at `first`: rising
-* from the track phase (high = 0), or falling from the regeneration phase (high = 1)
-.subckt bench_clock ckp ckn params: first=50p high=0
-Vp sp 0 pulse({vdd-0.15-0.3*(1-2*high)} {vdd-0.15+0.3*(1-2*high)} {first-8.3333p} 16.6667p 16.6667p 8.3333p 50p)
-Vn sn 0 pulse({vdd-0.15+0.3*(1-2*high)} {vdd-0.15-0.3*(1-2*high)} {first-8.3333p} 16.6667p 16.6667p 8.3333p 50p)
+* bench clock: 0.6 Vppd behind 50 ohm a side, 10 ps 20-80 % edges, first rising crossing at `first`
+.subckt bench_clock ckp ckn params: first=50p
+Vp sp 0 pulse({vdd-0.45} {vdd+0.15} {first-8.3333p} 16.6667p 16.6667p 8.3333p 50p)
+Vn sn 0 pulse({vdd+0.15} {vdd-0.45} {first-8.3333p} 16.6667p 16.6667p 8.3333p 50p)
 Rp sp ckp 50
 Rn sn ckn 50
 .ends bench_clock
@@ -35,8 +34,8 @@ Rn sn ckn 50
 * The clock of two flip-flops as in the slice: a clock buffer loaded by them and by the divider's
 * clock gates, for which 80 fins a side stand in. At tt the pins cross within 0.1 ps of a real
 * rx_div2's; with the divider itself each operating point took source stepping.
-.subckt clock_group ckp ckn vbn vdd params: first=50p high=0
-xsource inp inn bench_clock first={first} high={high}
+.subckt clock_group ckp ckn vbn vdd params: first=50p
+xsource inp inn bench_clock first={first}
 xbuffer inp inn ckp ckn vbn vdd 0 rx_clkbuf sigvt=0
 Nloadp 0 ckp 0 0 nmos_lvt l=20n nfin=80
 Nloadn 0 ckn 0 0 nmos_lvt l=20n nfin=80

@@ -9,7 +9,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import MeasureError, crossings, read_wrdata  # noqa: E402
 
 UI = 50e-12
-CODES = np.arange(-31, 32)
 FULL_CODE = 31
 # the probes' tap code in the deck's stage 3
 PROBE_CODE = 16
@@ -301,6 +300,9 @@ def data_decisions(wave):
 
 
 def data_figures(wave, bits):
+    """Errors, clock to q (the slowest toggle), swings and supply currents of the data and error flip-flops.
+
+    A decision too small to read (under half the median q) counts as an error."""
     t = wave["time"]
     scored = [b for b in bits if b["scored"]]
     swing = np.median([abs(b["q"]) for b in scored])
@@ -361,6 +363,7 @@ def tap_traces(wave, bits):
 # ---- the figures ----
 
 def measure_all(folder):
+    """The figures, with the static thresholds and the full-scale decision shifts behind the DAC curves."""
     folder = Path(folder)
     dc = dc_thresholds(folder)
     found = bisections(folder)
@@ -377,18 +380,24 @@ def measure_all(folder):
     reference = found[APERTURE_REFERENCE]["threshold"]
     centre, width = aperture(times, [reference - found[i]["threshold"] for i in APERTURE])
 
-    # Below the two bisections' resolution the figure is that resolution, an upper bound.
+    # Sensitivity: the least input above the latch's threshold (after a 0) for which q reaches 0.9 of
+    # the swing it held before the edge by the clock's falling crossing, where the slave stops
+    # following the master. Below the two bisections' resolution the figure is that resolution.
     resolution = (found[SENSITIVITY]["bracket"] + found[APERTURE_REFERENCE]["bracket"]) / 2
     sensitivity = found[SENSITIVITY]["threshold"] - reference
     if sensitivity < -2 * resolution:
         raise FlipFlopError(f"the full-swing level lies {-sensitivity * 1e3:.2f} mV below the threshold")
     sensitivity = max(sensitivity, resolution)
+    # Readout against decisions: the master at the crossing, interpolated to the bisected threshold,
+    # over the tracking gain; the row takes the flip-flop with the full tap.
     agreement = {}
     for i in (ZERO, TAP_UP, THRESHOLD_UP, THRESHOLD_DOWN, TRIM_UP, TRIM_DOWN):
         readings = found[i]["readings"]
         agreement[i] = abs(readout_at([r["level"] for r in readings], [r["readout"] for r in readings],
                                       found[i]["threshold"])) / gain
 
+    # The tap's shift at the next decision is its share of the master at that crossing over twice the
+    # tracking gain; its fraction is taken against the static shift at the probes' code.
     dc_tap = dc["tap"] - dc["tap"][0]
     next_shift = np.mean([abs(e["final"]) for e in events]) / (2 * gain)
     figures |= {

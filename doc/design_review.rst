@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed (R1 to R10), and a second reading of the plan and the
-specification found two more cases (S1, S2). Each row gives the failing case, how severe it is, what
+specification found two more cases (S1, S2). The landed lane was reviewed again; the rows L1, L2 and L5
+below are that review's cases for the DFE flip-flop and its bench. Each row gives the failing case, how severe it is, what
 was done, and the test or run that covers it now. Figures over the corners are from the whole
 ``signoff run`` of CI on commit 30f7587, tabulated in ``runs/signoff.md``; "open" means the row is not
 yet met and stands in ``signoff/pending`` or in the notes below.
@@ -22,8 +23,9 @@ yet met and stands in ``signoff/pending`` or in the notes below.
      - Tap, threshold and trim currents are steered by the clock: into the summing nodes while the
        master tracks, to vdd while it regenerates.
      - ``dfe_ff`` (both instances, full-scale threshold, +-trim), ``backend`` (err pairs with word bit
-       12). Open: at full threshold plus full tap the regenerated swing is 80-196 mV over the corners
-       against 250 mV, and the summing nodes fall into the input pair's triode region.
+       12). Open: at full threshold plus full tap the error master's swing 2 ps before the slave holds
+       is 266, 233, 217 and 286 mV at tt, ss, ss_rlow and ff against 250 mV (``signoff sim ... dfe_ff``
+       at each corner, commit 4d13314).
    * - R2
      - A fixed bias current lets I*R, swing, boost and h0 move +-15 % with R over the corners.
      - high
@@ -55,9 +57,12 @@ yet met and stands in ``signoff/pending`` or in the notes below.
    * - R6
      - Fixed tap and threshold ranges let the LMS settle at a wrong point.
      - medium
-     - Not yet: the threshold DAC reaches 195-241 mV against h0 up to 212 mV at the chosen codes,
-       short of 1.25 x h0.
-     - ``dfe_ff`` prints the full scales; ``training_timeouts`` waits for the logic (pending).
+     - In part. The old figures (195-241 mV) were DC sweeps; on the latch's decisions the threshold
+       reached 74 mV at tt, since it left the master before the input did (L2). With the L2 fix it
+       reaches 212, 209, 194 and 222 mV at tt, ss, ss_rlow and ff on the decisions, which supports h0
+       up to 155 mV at every corner, short of 1.25 x 212 mV.
+     - ``dfe_ff`` prints ``thr_fs_mv`` and ``tap_fs_mv`` from bisections on the decisions, and every
+       code's curve for the model; ``training_timeouts`` waits for the logic (pending).
    * - R7
      - Nothing set launch and capture edges below 20 GHz.
      - high
@@ -97,9 +102,8 @@ yet met and stands in ``signoff/pending`` or in the notes below.
        simulated and dropped: it settled 1 ps sooner but cut the master's swing at full tap from 91
        to 2 mV at tt and made a bit error. The gated tap was kept, because the decision depends only
        on the last 5-7 ps before the next edge (aperture centre -4 to -6 ps).
-     - ``dfe_ff``: ``tap_settle_ps`` 14.1-17.4 over the corners, defined as clock-to-q plus the lead
-       fb needs before the next decision. A direct trace of the tap's share of the master against
-       time is not printed yet (pending).
+     - Replaced by L1: ``dfe_ff`` now traces the tap's share of the master against time from the
+       launching crossing.
    * - S2
      - Headroom was checked only at ss, hot and high R; the slow process at 0 C with R x0.85 has
        more tail current and higher thresholds.
@@ -107,3 +111,33 @@ yet met and stands in ``signoff/pending`` or in the notes below.
      - The headroom table is also made there, and the lane runs there as a project row.
      - ``doc/headroom.md`` (second table: tails at least 0.113 V, against 0.146 V at ss); row
        ``lane_cold_errors`` (``lane`` at ss, 0 C, R x0.85): 0 errors in 128 bits, margin 67.8 mV.
+   * - L1
+     - The bench's tap settling was clock to q plus the lead fb needs (15.4 ps at tt); traced on the
+       master, the tap's share reached 90 % about 36 ps after the launching edge, and a stuck
+       flip-flop read -4 ps.
+     - high
+     - The bench traces the share on two probes whose fb is the data flip-flop's q and its
+       complement, from the launching crossing to the next sampling crossing. Three attempts to bring
+       it under 35 ps (the tap switched in ahead of the track phase, an earlier track phase from the
+       clock buffer, lighter summing nodes) are recorded in ``doc/failures.md``; none was kept.
+     - ``dfe_ff`` ``tap_settle_ps``: 40.5, 44.8, 47.7 and 39.1 ps at tt, ss, ss_rlow and ff (commit
+       4d13314, 12 to 13 launching edges a corner). Open, in ``signoff/pending``.
+   * - L2
+     - The master decided after the clock crossing, when tap, threshold and trim had already left the
+       summing nodes: at tt the decisions saw 75 mV of a 196 mV static tap, the readout and decision
+       thresholds lay 77 mV apart, and 16 of 24 data decisions were wrong with h1 at the static reach.
+     - high
+     - Faster hand-over of the tail to the cross pair, a clocked switch in the degeneration, tap dumps
+       smaller than their switches, threshold and trim steered like the tap (``doc/failures.md``).
+     - Rows ``data_errors`` (0 in 24 bits at each of the four corners, met) and ``threshold_readout``
+       (4.2, 0.3, 7.3 and 6.3 mV at tt, ss, ss_rlow and ff against 5 mV, open at ss_rlow and ff),
+       ``signoff sim ... dfe_ff`` at each corner, commit 4d13314.
+   * - L5
+     - The flip-flop bench kept failed measurements as figures: no q transition gave -4 ps of tap
+       settling, no clock crossing a delay of -1 ps, a failed half-width search a 45 ps aperture.
+     - high
+     - The deck only writes waveforms; ``bench/flipflop.py`` measures them, runs as the bench's post
+       script and raises wherever it finds no crossing, transition, bracket or rise to 90 %.
+     - ``tests/cases/dfe_ff/test_flipflop.py`` in ``make unit``: known answers, and the stuck
+       flip-flop, missing crossing, trace without a rise to 90 % and failed bisection, each of which
+       must raise. Met.

@@ -33,7 +33,7 @@ for layout. A short transient proves no low error rate; the bit counts are those
 | energy, whole slice with clocks, bias and DACs | 0.504 pJ/bit (10.1 mW) | at most 1.4 pJ/bit | same run |
 | pad return loss, 0.1-5 GHz / 5-10 GHz | -18.3 / -12.5 dB | -10 / -8 dB | `signoff run` in CI, tt (AC) |
 | CTLE boost at 10 GHz, code 15 | 15.8 dB | at least 11 dB | `signoff run` in CI, tt (AC) |
-| DFE threshold shift, 90 % from the launching edge | 15.4 ps | at most 35 ps | `signoff run` in CI, tt (`dfe_ff`, 21 bits) |
+| DFE threshold shift, 90 % from the launching edge | 40.5 ps (open) | at most 35 ps | `signoff sim signoff/anolat.toml dfe_ff --corner tt` on commit 4d13314 (the tap's share of the master traced over 12 launching edges) |
 | backplane loss at 10 GHz; pulse against inverse FFT | 16.00 dB; 0.004 % | 15.75-16.25 dB; 5 % | `signoff run` in CI (`channel`) |
 | capture set-up / hold below 20 GHz, least of 67 | 33.1 / 15.0 ps | 10 ps each (project row) | `signoff run` in CI, tt (`backend`, 96 bits) |
 

@@ -80,11 +80,58 @@ plan's 1.25 x the largest h1; open.
 regenerated swing at full-scale threshold is 88-215 mV over corners against 250 mV. The gating
 switches, with their drains that low, hand the DAC current to the dump switches a few ps before the
 track switch opens, so the error latch sees its input without the threshold at the end of tracking.
-Resizing the gating switches and raising the DACs made it worse and was reverted.
+Resizing the gating switches and raising the DACs made it worse and was reverted. With the switches of
+the L2 fix below, and the swing read 2 ps before the slave holds on the present bench, the error
+master at full threshold plus full tap regenerates to 266, 233, 217 and 286 mV (tt, ss, ss_rlow, ff),
+still short of 250 mV at the slow corners.
 
 **Ungated tap tried and dropped.** A tap pair that keeps its current through regeneration settles
 1 ps sooner (15.3 against 16.2 ps at tt) but unbalances the regenerated state: the master's swing
 with full tap fell from 91 to 2 mV and one bit in 21 failed.
+
+**The master decided after the clock crossing (design review L2).** On the flip-flop bench of commit
+606b744 at tt, with the tap held at full code, the latch's own decisions moved its threshold by 75 mV
+where the static sweep moved it by 196 mV; the master read at the crossing put the threshold 77 mV
+away from the bisected one, and with h1 at the static reach and the input held 20 ps against each
+decision the data flip-flop got 16 of 24 bits wrong. The dumps take tap, threshold and trim away as
+the clock crosses, but the input kept steering the master for about 5 ps more: the regenerate switch
+cannot take the tail until the cross pair's source rises above the tail node, which the DAC currents'
+drop on the summing nodes holds back (the track current was still half its value 3.5 ps after the
+crossing), and the degenerated pair keeps its differential current while its tail fades. Fix: 24-fin
+track switches and a 64-fin cross pair, so the regenerate switch takes the tail near the crossing; a
+switch on ckn between two 250 ohm halves of the degeneration, so the input's differential current
+stops with the clock; tap dumps of 20 fins against 32-fin switches, so the tap stays in as long as
+the input does; threshold and trim through a device like the tap pair's, gate at vdd, at the tap's
+current densities. On the bench (24 data bits a corner) the data flip-flop then makes no error at the
+four corners, and the full tap's readout and decision thresholds lie 4.2, 0.3, 7.3 and 6.3 mV apart
+at tt, ss, ss_rlow and ff, so threshold_readout stays open at ss_rlow and ff.
+
+**Matching the DACs' exit to the input's over the corners.** The exit has to match within a few
+percent at every corner. A master with two tails (the input's steered to vdd while regenerating, and
+a tail of its own for the cross pair) gave the tap 1.04 to 1.41 times its static shift from ff to
+ss_rlow; dumps gated by the summing nodes rather than ckp gave 0.74 at tt; the degeneration switch
+alone, with the old dumps, 0.80 to 0.97. Each was dropped for the design above, which gives the tap
+0.92 to 1.10 (experiment decks at the four corners, not kept).
+
+**Tap settling, attempt 1: the tap switched in ahead of the track phase.** Dumps of 6 (tap), 7
+(threshold) and 2 (trim) fins hand the current back a few ps before the track phase starts. The
+tap's share reached 90 % in 37.1, 44.0, 48.1 and 33.9 ps (tt, ss, ss_rlow, ff), against 40.5, 44.8,
+47.7 and 39.1 ps with the dumps kept, but the DAC currents that stay in while the master regenerates
+fight the state just decided: the error master's swing at full threshold fell to 45 mV at tt and the
+data flip-flop got 11 of 24 bits wrong at every corner. Dropped.
+
+**Tap settling, attempt 2: an earlier track phase from the clock buffer.** 45 ohm in the source of
+the buffer's inp device moves its switching point by about 54 mV, so ckp - ckn stays high for 21.7 ps
+instead of 24.8 ps at tt. The tap's share then rises sooner, but it creeps over its last 10 % and its
+value at the next crossing grows with the longer track phase, so the 90 % point moved later: 43.8 ps
+at tt, 47.2 at ss, 47.8 at ss_rlow and 42.1 at ff. Dropped, and the buffer is as it was.
+
+**Tap settling, attempt 3: lighter summing nodes.** A 64-fin input pair and a 48-fin cross pair take
+about a fifth of the summing nodes' capacitance away. The master regenerates more slowly with the
+smaller cross pair (clock to q 16 to 28 ps), and the share reached 90 % in 46.1, 48.4, 48.4 and
+44.6 ps (tt, ss, ss_rlow, ff), with 13 and 4 data errors at ss and ss_rlow. Dropped. What is left is
+the creep: at tt the share is 0.86 of its final value 13 ps into the track phase and 0.96 at 23 ps,
+and its value at the crossing already holds the first ps of regeneration. The row stays open.
 
 ## Clock path and CML back end
 
@@ -190,6 +237,34 @@ the quotes, and vectors of an earlier analysis are gone after the next one. Fix:
 
 **Two runs of one bench clobber each other.** `signoff sim` empties a bench's run folder at start,
 so two runs of the same bench at once overwrite each other. Fix: run them one after another.
+
+**The flip-flop bench kept failed measurements as figures (design review L5).** A data flip-flop
+stuck at one level gave no q transition, so clock to q read 0 and tap settling about -4 ps, which
+passed its row; a missing clock crossing left its initial -1, and a failed half-width search gave a
+45 ps aperture. Fix: the deck only writes waveforms, and bench/flipflop.py measures them and raises
+where it finds no crossing, transition, bracket or rise to 90 %, with known-answer tests in make unit.
+
+**The code sweep restarted the operating point at every code.** A DC sweep of the input nested in a
+sweep of the code, and then one sweep walking the codes, each rebuilt the operating point at every
+code (about 300 iterations, 20 to 100 s a corner): Newton failed where a DAC bit jumped, and where
+controlled sources read other controlled sources that jumped. Fix: the codes in Gray order, the one
+bit that changes moved over 16 points, and every controlled source a table of the sweep variable
+alone: two rebuilds and 12 s at tt.
+
+**A divider on every bisection clock made each operating point slow.** With an rx_div2 on each of
+nine clock buffers, every bisection run's operating point failed gmin stepping and took source
+stepping, 55 s a run. Fix: 80 fins of gate a side stand in for the divider's clock load; the pins
+cross within 0.1 ps of a real divider's at tt.
+
+**Bisection runs started from a .nodeset state.** Starting each run regenerating, from an operating
+point held by .nodeset, would have saved the set bit, but three latches of 18 came up in the other
+state. Dropped.
+
+**Near-threshold decisions read differently by the deck and the module.** The module first counted a
+decision only where q exceeded half its swing, and read the full-swing test at the interpolated
+crossings; at ss a latch 0.2 mV from its threshold was still resolving at the end of the run and its
+bracket ended 5 to 10 mV wide. Fix: both take the sign of q at the end of the run, and both read the
+full-swing test on the last sample before each crossing.
 
 **A pending row with nothing under it.** Once the lane ran at every corner, CI on commit 286506d
 failed only on `anolat:spec:eye_width`: a stretch row that is not measured does not fail, so its row in
