@@ -5,6 +5,7 @@ import time
 import numpy as np
 
 import decks
+import flipflop
 import measure
 import operating_point
 import spice
@@ -92,43 +93,13 @@ def front_end_noise(setup, code):
 def flip_flop(setup):
     """The flip-flop bench at this corner: its figures, and the DACs' threshold shift against code.
 
-    Returns (figures, curves): figures has track_gain, aperture_center_ps, aperture_width_ps,
-    tap_fraction, sensitivity_mv, tap_fs_mv, thr_fs_mv, trim_pos_mv, trim_neg_mv; curves has tap_mv,
-    thr_mv and trim_mv, 63 values each for the signed codes -31..+31, in mV of threshold shift at the
-    latch input, positive raising the threshold (tap: after a previous 1)."""
+    The deck writes its waveforms into the run folder and bench/flipflop.py measures them. Returns
+    (figures, curves): curves has tap_mv, thr_mv and trim_mv, 63 values each for the signed codes
+    -31..+31, in mV of threshold shift at the latch input, positive raising the threshold (tap: after
+    a previous 1)."""
     deck = (ROOT / "bench/dfe_ff.sp").read_text()
-    text = spice.run(setup, "dfe_ff", deck.split("\n", 1)[1].replace(".end\n", "\n"))
-    return flip_flop_today(text)
-
-
-def flip_flop_today(text):
-    """The reading of today's flip-flop deck, from its printout, with linear DAC curves.
-
-    When bench/flipflop.py is in the tree, flipflop.measure(setup.folder) and flipflop.dac_curves(setup.folder)
-    take the place of this function in flip_flop(); nothing else depends on which one is used.
-    Today's deck measures no sensitivity, so the plan's budget of 5 mV stands in for it, and it gives
-    the tap's share only relative to a tap settled a UI ahead: that share at the loop's timing (fb a
-    clock-to-q after the launching edge) stands in for tap_fraction."""
-    values = spice.figures(text)
-    need = ["track_gain", "aperture_center_ps", "aperture_width_ps", "tap_fs_mv", "thr_fs_mv", "trim_pos_mv",
-            "trim_neg_mv", "clk_to_q_ps"]
-    if missing := [name for name in need if name not in values]:
-        raise SimulationError(f"the flip-flop run printed no {', '.join(missing)}")
-    table = re.search(r"(?ms)^Index\s+sval\s+frac\s*\n-+\n((?:\d+\s+\S+\s+\S+\s*\n)+)", text)
-    if table is None:
-        raise SimulationError("the flip-flop run printed no table of the tap's share (sval, frac)")
-    rows = np.array([[float(word) for word in line.split()[1:3]] for line in table[1].strip().splitlines()])
-    lead = UI * 1e12 - values["clk_to_q_ps"]
-    order = np.argsort(rows[:, 0])
-    if not rows[0, 0] >= lead >= rows[:, 0].min():
-        raise SimulationError(f"the fb lead {lead:.1f} ps lies outside the tap's share table")
-    figures = {name: values[name] for name in need}
-    figures["tap_fraction"] = float(np.interp(lead, rows[order, 0], rows[order, 1]))
-    figures["sensitivity_mv"] = 5.0
-    codes = np.arange(-31, 32)
-    curves = {"tap_mv": values["tap_fs_mv"] * codes / 31, "thr_mv": values["thr_fs_mv"] * codes / 31,
-              "trim_mv": np.where(codes >= 0, values["trim_pos_mv"], values["trim_neg_mv"]) * codes / 31}
-    return figures, curves
+    spice.run(setup, "dfe_ff", deck.split("\n", 1)[1].replace(".end\n", "\n"))
+    return flipflop.measure(setup.folder), flipflop.dac_curves(setup.folder)
 
 
 # ---- offsets, TIA offset and clock path on the slice ----

@@ -293,35 +293,6 @@ def test_edge_search():
     assert finder.low == -32 and finder.high == -31
 
 
-DECK_PRINTOUT = """track_gain = 1.66
-aperture_center_ps = -4.45
-aperture_width_ps = 6.78
-tap_fs_mv = 193.0
-thr_fs_mv = 238.6
-trim_pos_mv = 55.5
-trim_neg_mv = 55.6
-clk_to_q_ps = 10.0
-Index   sval            frac
---------------------------------------------------------------------------------
-0	4.8000000000e+01	1.0000000000e+00
-1	2.0000000000e+01	8.0000000000e-01
-2	1.0000000000e+01	5.0000000000e-01
-tap_s90_ps = 4.0
-"""
-
-
-def test_flip_flop_reading():
-    figures, curves = blocks.flip_flop_today(DECK_PRINTOUT)
-    # fb leads the next edge by 50 - 10 = 40 ps: between 48 ps (1.0) and 20 ps (0.8)
-    assert abs(figures["tap_fraction"] - (0.8 + 0.2 * 20 / 28)) < 1e-9, figures["tap_fraction"]
-    assert figures["aperture_width_ps"] == 6.78 and figures["track_gain"] == 1.66
-    assert abs(curves["tap_mv"][62] - 193.0) < 1e-9 and abs(curves["tap_mv"][0] + 193.0) < 1e-9
-    assert abs(curves["trim_mv"][0] + 55.6) < 1e-9 and abs(curves["trim_mv"][62] - 55.5) < 1e-9
-    assert curves["thr_mv"][31] == 0 and len(curves["thr_mv"]) == 63
-    raises(SimulationError, blocks.flip_flop_today, DECK_PRINTOUT.replace("aperture_width_ps = 6.78\n", ""))
-    raises(SimulationError, blocks.flip_flop_today, DECK_PRINTOUT.split("Index")[0])
-
-
 def test_clock_delay():
     import model_half as bench
     # aperture centre wanted 1072.4 ps after a bit's centre; the bit is centred 25 ps after a whole UI;
