@@ -7,7 +7,8 @@ dfe_ff: merged-summer DFE flip-flops at 20 GHz, waveforms for bench/flipflop.py
 *     threshold of the zero code and of the DACs at full scale, all on the latches' own decisions.
 *   3 20 GHz (main.txt): the data flip-flop with h1 at the tap's static reach and the input held against
 *     each decision for 20 ps after the edge; the error flip-flop at full-scale threshold; two probes
-*     whose fb is the data flip-flop's q and its complement, for the tap's share of the master.
+*     whose fb is the data flip-flop's q and its complement, for the tap's share of the master; and
+*     (compression.txt) two flip-flops reading held levels up to 300 mV, for the input's compression.
 * Every flip-flop, DAC, buffer and the bias have sigvt = 0: this deck checks the design, the offset
 * bench the mismatch. Each group of two flip-flops has its own rx_clkbuf, loaded as in the slice.
 * Inputs are driven through 100 ohm a side, and levels are the source's differential.
@@ -310,6 +311,26 @@ xblw blwp blwn vbn dac_bleed
 xprobedown pp pn cbp cbn qwp qwn qdn qdp tapwp tapwn blwp blwn blwp blwn vbn vdd 0 rx_dfe_ff sigvt=0
 xloadw qwp qwn vbn vdd demux_input
 
+* input compression: the master at the crossing against held levels of +-25 to 300 mV, tap at zero,
+* each level after a decision of its own sign and after one of the other; stair(k) for bit k is
+* +L, +L, -L, -L for L = 300, 25, 50, 100, 150, 200, 250 mV; the second flip-flop takes -stair
+Vstair stair 0 pwl(0p 0.3 70p 0.3 80p 0.3 120p 0.3 130p -0.3 170p -0.3 180p -0.3 220p -0.3 
++ 230p 0.025 270p 0.025 280p 0.025 320p 0.025 330p -0.025 370p -0.025 380p -0.025 420p -0.025 
++ 430p 0.05 470p 0.05 480p 0.05 520p 0.05 530p -0.05 570p -0.05 580p -0.05 620p -0.05 630p 0.1 
++ 670p 0.1 680p 0.1 720p 0.1 730p -0.1 770p -0.1 780p -0.1 820p -0.1 830p 0.15 870p 0.15 880p 0.15 
++ 920p 0.15 930p -0.15 970p -0.15 980p -0.15 1020p -0.15 1030p 0.2 1070p 0.2 1080p 0.2 1120p 0.2 
++ 1130p -0.2 1170p -0.2 1180p -0.2 1220p -0.2 1230p 0.25 1270p 0.25 1280p 0.25 1320p 0.25 
++ 1330p -0.25 1370p -0.25 1380p -0.25)
+xclockc ccp ccn vbn vdd clock_group first=50p
+xcin clp cln stair input_drive
+xcfl clp cln ccp ccn qcp qcn sfbp sfbn bclp bcln bclp bcln bclp bcln vbn vdd 0 rx_dfe_ff sigvt=0
+xcbl bclp bcln vbn dac_bleed
+xloadc qcp qcn vbn vdd demux_input
+xcmin cmp cmn stair input_drive scale=-1
+xcfm cmp cmn ccp ccn qmp qmn sfbp sfbn bcmp bcmn bcmp bcmn bcmp bcmn vbn vdd 0 rx_dfe_ff sigvt=0
+xcbm bcmp bcmn vbn dac_bleed
+xloadm qmp qmn vbn vdd demux_input
+
 .endif
 
 .control
@@ -601,5 +622,6 @@ reset
 tran 0.5p 1440p 0 1p
 linearize
 wrdata main.txt v(pattern) v(score) v(segment) v(din) v(probe) v(cap,can) v(cbp,cbn) v(qdp,qdn) v(xdata.sump,xdata.sumn) v(xerror.sump,xerror.sumn) v(qep,qen) v(xprobeup.sump,xprobeup.sumn) v(xprobedown.sump,xprobedown.sumn) i(vddd) i(vdde)
+wrdata compression.txt v(stair) v(ccp,ccn) v(xcfl.sump,xcfl.sumn) v(xcfm.sump,xcfm.sumn)
 .endc
 .end

@@ -363,6 +363,61 @@ def tap_traces(wave, bits):
     return events
 
 
+# ---- stage 3: the input's compression ----
+
+COMPRESSION = ["stair", "clock", "master_up", "master_down"]
+# reading levels of the staircase, mV: each is held for two bits after a level of the other sign
+STAIR_LEVELS = (25, 50, 100, 150, 200, 250)
+
+
+def compression_readings(wave, gain):
+    """The master at each sampling crossing over the tracking gain, with the held level and the level
+    of the bit before, for both flip-flops of the staircase (the second reads its negative)."""
+    t = wave["time"]
+    edges = crossings(t, wave["clock"], 0.0, True)
+    edges = edges[(edges > 0.4 * UI) & (edges < t[-1] - 0.1 * UI)]
+    if len(edges) < 20:
+        raise FlipFlopError(f"the staircase flip-flops saw {len(edges)} clock edges, too few")
+    level = np.interp(edges, t, wave["stair"])
+    readings = []
+    for master, sign in (("master_up", 1.0), ("master_down", -1.0)):
+        read = np.interp(edges, t, wave[master]) / gain
+        for k in range(1, len(edges)):
+            readings.append((sign * level[k] * 1e3, read[k] * 1e3, sign * level[k - 1] * 1e3))
+    return readings
+
+
+def readout_table(readings):
+    """The reading (mV) at each level of STAIR_LEVELS, signed, after a bit of the same sign and after one
+    of the other sign, averaged over both flip-flops: {"level": ..., "same": ..., "other": ...}."""
+    table = {"level": [], "same": [], "other": []}
+    for magnitude in STAIR_LEVELS:
+        for sign in (-1, 1):
+            same = [read for level, read, before in readings
+                    if abs(level - sign * magnitude) < 0.5 and before * sign > 0]
+            other = [read for level, read, before in readings
+                     if abs(level - sign * magnitude) < 0.5 and before * sign < 0]
+            if not same or not other:
+                raise FlipFlopError(f"the staircase has no reading at {sign * magnitude} mV after both signs")
+            table["level"].append(sign * magnitude)
+            table["same"].append(float(np.mean(same)))
+            table["other"].append(float(np.mean(other)))
+    order = np.argsort(table["level"])
+    result = {key: np.asarray(values)[order] for key, values in table.items()}
+    for key in ("same", "other"):
+        if np.any(np.diff(result[key]) <= 0):
+            raise FlipFlopError(f"the master's reading after a bit of the {key} sign does not rise with the level")
+    return result
+
+
+def readout_curve(folder):
+    """How the master, read at the crossing over the tracking gain, follows held input levels of +-25 to
+    250 mV with the tap at zero: the level, and the reading after a bit of the same and of the other sign."""
+    folder = Path(folder)
+    gain = tracking_gain(bisections(folder))
+    return readout_table(compression_readings(read_wrdata(folder / "compression.txt", COMPRESSION), gain))
+
+
 # ---- the figures ----
 
 def measure_all(folder):
@@ -403,7 +458,11 @@ def measure_all(folder):
     # tracking gain; its fraction is taken against the static shift at the probes' code.
     dc_tap = dc["tap"] - dc["tap"][0]
     next_shift = np.mean([abs(e["final"]) for e in events]) / (2 * gain)
+    readout = readout_table(compression_readings(read_wrdata(folder / "compression.txt", COMPRESSION), gain))
+    at_150 = np.abs(readout["level"]) == 150
     figures |= {
+        "readout_150mv_same_pct": float(np.mean(np.abs(readout["same"][at_150]))) / 150 * 100,
+        "readout_150mv_other_pct": float(np.mean(np.abs(readout["other"][at_150]))) / 150 * 100,
         "tap_settle_ps": max(e["settle"] for e in events) * 1e12,
         "tap_fraction": float(next_shift / dc_tap[PROBE_CODE]),
         "track_gain": gain,

@@ -171,12 +171,15 @@ def report(setup, sent, analog, words, half, eye):
     worst, _ = measure.margin(master_mv[:usable], bits[shift:shift + usable])
 
     # the model on the same bits and phase: each decision's margin from the cursors, the data latch's
-    # trimmed offset, the TIA's offset and the tap's share at the codes the logic reached; the
-    # latch's sensitivity is left out, as the readout above leaves it out
+    # trimmed offset, the TIA's offset and the tap's share at the codes the logic reached, the latch
+    # input taken as the master reads it (the flip-flop bench's readout table), since the transistors'
+    # margin is read there; the latch's sensitivity is left out, as that readout leaves it out
     offset_d, offset_e = half.offsets(half.codes)
     tap_shift = half.tap_shift(half.codes)
     symbols = 2.0 * stream - 1
-    margins, index = cursors.bit_margins(symbols, half.h, offset_d + half.found["tia_offset_mv"], tap_shift)
+    threshold_d = offset_d + half.found["tia_offset_mv"]
+    margins, index = cursors.bit_margins(symbols, half.h, threshold_d, tap_shift, half.readout)
+    linear, _ = cursors.bit_margins(symbols, half.h, threshold_d, tap_shift)
     # (the last bit decided has no model margin: its precursor was never sent)
     by_bit = dict(zip(index.tolist(), margins.tolist()))
     both = [j for j in range(usable) if first + shift + j in by_bit]
@@ -184,6 +187,7 @@ def report(setup, sent, analog, words, half, eye):
         raise LaneError(f"the model has margins for {len(both)} of the {usable} bits the transistors decided")
     signed = np.where(bits[shift:shift + usable] == 1, master_mv[:usable], -master_mv[:usable])
     model_worst = min(by_bit[first + shift + j] for j in both)
+    linear_worst = min(dict(zip(index.tolist(), linear.tolist()))[first + shift + j] for j in both)
     transistor_worst = float(signed[both].min())
     if transistor_worst <= 0:
         raise LaneError(f"the transistors' margin is {transistor_worst:.2f} mV: no agreement can be taken against it")
@@ -207,7 +211,8 @@ def report(setup, sent, analog, words, half, eye):
     window = (t >= sent["t_first"] + flight) & (t <= sent["t_first"] + flight + len(bits) * UI)
     power = measure.mean_power(t, -analog["supply"], setup.vdd, t[window][0], t[window][-1])
     print(f"prbs7_errors = {errors}\nprbs7_bits = {compared}\nmargin_mv = {worst:.2f}\n"
-          f"model_margin_same_bits_mv = {model_worst:.2f}\ntransistor_margin_same_bits_mv = {transistor_worst:.2f}\n"
+          f"model_margin_same_bits_mv = {model_worst:.2f}\nmodel_margin_linear_same_bits_mv = {linear_worst:.2f}\n"
+          f"transistor_margin_same_bits_mv = {transistor_worst:.2f}\n"
           f"model_error_pct = {model_error:.2f}\n"
           f"err_threshold_mismatches = {latch_mismatches + word_mismatches}\n"
           f"err_threshold_decisions = {int(np.count_nonzero(clear))}\nerr_threshold_words = {len(word_checks)}\n"

@@ -8,6 +8,7 @@ from dataclasses import dataclass
 import numpy as np
 
 import blocks
+import flipflop
 import spice
 from corner import ROOT
 from decks import ERR_INDEX, UI
@@ -30,6 +31,7 @@ class Half:
     sampled: dict
     flip: dict
     curves: dict
+    readout: dict
     found: dict
     noise: float
     slice_path: object
@@ -135,6 +137,7 @@ def run(setup, slice_copy=None, comments=(), trained=True):
     """Block runs, the model's choice of CTLE code and phase, the slice file, and (trained) the logic's codes."""
     # block runs
     flip, curves = blocks.timed("flip-flop deck (bench/dfe_ff.sp)", blocks.flip_flop, setup)
+    readout = flipflop.readout_curve(setup.folder)
     pulses = blocks.timed("front end in AC at 16 CTLE codes", blocks.front_end, setup)
     width = flip["aperture_width_ps"] * 1e-12
     centre = flip["aperture_center_ps"] * 1e-12
@@ -178,7 +181,8 @@ def run(setup, slice_copy=None, comments=(), trained=True):
         slice_file.write(slice_copy, content, comments)
     print(f"# slice file {path}")
     model_codes = {"tap": choice.tap_code, "thr": choice.thr_code, "trim_d": found["trim_d"], "trim_e": found["trim_e"]}
-    half = Half(choice=choice, delay=delay, table=table, sampled=sampled, flip=flip, curves=curves, found=found,
+    half = Half(choice=choice, delay=delay, table=table, sampled=sampled, flip=flip, curves=curves, readout=readout,
+                found=found,
                 noise=noise, slice_path=path, model_codes=model_codes)
     if not trained:
         return half

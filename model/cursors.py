@@ -80,16 +80,34 @@ def signal(symbols, h):
     return x, known
 
 
-def bit_margins(symbols, h, threshold, tap_shift):
+def read_through(x, previous, readout):
+    """x as the master reads it: the reading at each held level (readout["level"], mV) after a decision
+    of the same sign (readout["same"]) or of the other sign (readout["other"]), interpolated; beyond the
+    levels measured the reading stays at the last one."""
+    levels = np.asarray(readout["level"], dtype=float)
+    if len(levels) < 2 or np.any(np.diff(levels) <= 0):
+        raise CursorError("a readout table needs rising levels")
+    tables = [np.asarray(readout[key], dtype=float) for key in ("same", "other")]
+    if any(table.shape != levels.shape or not np.all(np.isfinite(table)) for table in tables):
+        raise CursorError("a readout table needs a finite reading at every level, after either sign")
+    x, previous = np.asarray(x, dtype=float), np.asarray(previous, dtype=float)
+    same = np.sign(x) * previous > 0
+    return np.where(same, np.interp(x, levels, tables[0]), np.interp(x, levels, tables[1]))
+
+
+def bit_margins(symbols, h, threshold, tap_shift, readout=None):
     """Each decision's margin s_n (x_n - T_n), with T_n = threshold + tap_shift s_(n-1): the data latch
     with the tap's share tap_shift (tap_fraction times tap_mv at its code) and the previous decision
-    taken as right. Returns the margins of the bits whose cursors all fall inside the sequence, and
-    their indices."""
+    taken as right. With a readout table, x_n is taken as the master reads it (read_through), which is
+    what a margin read from the master at the crossing sees. Returns the margins of the bits whose
+    cursors all fall inside the sequence, and their indices."""
     if 0 not in h or 1 not in h:
         raise CursorError("the margin needs h0 and h1")
     symbols = np.asarray(symbols, dtype=float)
     x, known = signal(symbols, h)
     previous = np.concatenate([[0.0], symbols[:-1]])
+    if readout is not None:
+        x = read_through(x, previous, readout)
     margins = symbols * (x - threshold - tap_shift * previous)
     index = np.nonzero(known)[0]
     return margins[index], index

@@ -6,7 +6,7 @@ Nip outn inp sp vss nmos_lvt l=20n nfin=600 delvtrand={agauss(0,sigvt/sqrt(600),
 Nin outp inn sn vss nmos_lvt l=20n nfin=600 delvtrand={agauss(0,sigvt/sqrt(600),1)}
 Ntp sp vbn vss vss nmos_lvt l=20n nfin=340 delvtrand={agauss(0,sigvt/sqrt(340),1)}     $ 1.7 mA a side; at 0.28 V on the pad the pair swings 1.4 mA a side, the 1 dB point
 Ntn sn vbn vss vss nmos_lvt l=20n nfin=340 delvtrand={agauss(0,sigvt/sqrt(340),1)}
-Rdeg sp sn {270*res_scale}                                                              $ Gm near 6 mS: gain near 0.4, so 0.4 V on the pad stays linear through TIA and CTLE
+Rdeg sp sn {285*res_scale}                                                              $ Gm near 6 mS: gain near 0.35, so 0.4 V on the pad stays linear through TIA and CTLE
 
 * loads and feedback
 Rlp vdd outp {88.2*res_scale}                                                           $ 30k/340: 0.15 V drop, the CML common mode

@@ -91,6 +91,23 @@ def test_bit_margins():
     raises(cursors.CursorError, cursors.bit_margins, np.array([1, 2, -1]), h, 0.0, 0.0)
 
 
+def test_read_through():
+    # a reading that halves every level after a decision of the other sign and keeps it after the same
+    readout = {"level": [-200.0, -100.0, 100.0, 200.0], "same": [-200.0, -100.0, 100.0, 200.0],
+               "other": [-100.0, -50.0, 50.0, 100.0]}
+    x = np.array([150.0, 150.0, -150.0, -150.0, 300.0])
+    previous = np.array([1.0, -1.0, 1.0, -1.0, 1.0])
+    assert np.allclose(cursors.read_through(x, previous, readout), [150.0, 75.0, -75.0, -150.0, 200.0])
+    # through the table, a one after a zero (or after nothing) loses half of its input, and its margin with it
+    h = {0: 100.0, 1: 0.0}
+    symbols = np.array([-1, 1, 1])
+    plain, _ = cursors.bit_margins(symbols, h, 0.0, 0.0)
+    read, _ = cursors.bit_margins(symbols, h, 0.0, 0.0, readout)
+    assert np.allclose(plain, [100.0, 100.0, 100.0]) and np.allclose(read, [50.0, 50.0, 100.0]), (plain, read)
+    raises(cursors.CursorError, cursors.read_through, x, previous, readout | {"level": [200.0, 100.0, -100.0, -200.0]})
+    raises(cursors.CursorError, cursors.read_through, x, previous, readout | {"other": [1.0, 2.0]})
+
+
 # ---- budget ----
 
 LINEAR = 2.0 * np.arange(-31, 32)
