@@ -263,6 +263,40 @@ def test_decision_shifts():
     raises(flipflop.decision_shifts, found(0.001, -0.15, 0.2, -0.2, 0.05, -0.05))
 
 
+def staircase_wave(read):
+    """A staircase at 20 GHz as the deck drives it, each flip-flop's master at read(level, before) x 1.5."""
+    levels = []
+    for magnitude in (0.3, 0.025, 0.05, 0.1, 0.15, 0.2, 0.25):
+        levels += [magnitude, magnitude, -magnitude, -magnitude]
+    t = np.arange(0, 1450e-12, 0.5e-12)
+    edges = 50e-12 + 50e-12 * np.arange(len(levels))
+    clock = np.sin(2 * np.pi * (t - 50e-12) / 50e-12)
+    index = np.clip(np.searchsorted(edges, t - 20e-12), 0, len(levels) - 1)
+    stair = np.array(levels)[index]
+    before = np.concatenate([[0.0], levels[:-1]])[index]
+    up = np.array([1.5 * read(1e3 * a, 1e3 * b) / 1e3 for a, b in zip(stair, before)])
+    down = np.array([1.5 * read(-1e3 * a, -1e3 * b) / 1e3 for a, b in zip(stair, before)])
+    return {"time": t, "stair": stair, "clock": clock, "master_up": up, "master_down": down}
+
+
+def test_readout_table():
+    # a reading of 0.8 of the level after the other sign, and 0.9 after the same, over a gain of 1.5
+    read = lambda level, before: level * (0.9 if level * before > 0 else 0.8)
+    table = flipflop.readout_table(flipflop.compression_readings(staircase_wave(read), 1.5))
+    assert list(table["level"]) == [-250, -200, -150, -100, -50, -25, 25, 50, 100, 150, 200, 250]
+    assert np.allclose(table["same"], 0.9 * table["level"]) and np.allclose(table["other"], 0.8 * table["level"])
+    # a gain taken twice too large halves every reading
+    half = flipflop.readout_table(flipflop.compression_readings(staircase_wave(read), 3.0))
+    assert np.allclose(half["same"], table["same"] / 2)
+    # a reading that falls as the level rises, a flat clock and a short run must raise
+    raises(flipflop.readout_table, flipflop.compression_readings(staircase_wave(lambda a, b: -a), 1.5))
+    wave = staircase_wave(read)
+    raises(flipflop.compression_readings, wave | {"clock": np.ones_like(wave["clock"])}, 1.5)
+    raises(flipflop.compression_readings, {key: value[:400] for key, value in wave.items()}, 1.5)
+    # enough edges, but the 200 and 250 mV levels never held
+    raises(flipflop.readout_table, flipflop.compression_readings({key: value[:2200] for key, value in wave.items()}, 1.5))
+
+
 def test_missing_run():
     with tempfile.TemporaryDirectory() as folder:
         raises(flipflop.measure, folder)
