@@ -20,10 +20,10 @@ UI = lane.UI
 WORDS = 3
 
 # threshold sweep after the words checked at thr = 0
-# At the driver's full swing the latch input settles at 226-302 mV at CTLE code 0 over the corners,
-# past the threshold DAC's full scale (195-241 mV), so the sweep drives a fifth of the swing: the input
-# then settles at 71-137 mV, and the first bit after a zero reaches about 120-210 mV.
-SWEEP_AMPLITUDE = 0.2
+# At the driver's full swing the latch input settles at 175-261 mV at CTLE code 0 over the corners,
+# past the threshold DAC's full scale on the decisions (194-222 mV), so the sweep drives 0.45 of the
+# swing: the input then settles at about 80-120 mV, with codes of the sweep on both sides of it.
+SWEEP_AMPLITUDE = 0.45
 SWEEP_CODES = (3, 8, 14, 20, 26, 31)
 SWEEP_HOLD_UI = 10
 # Each code sees mostly ones, at three levels: the first after a zero, the second, and settled. A zero

@@ -367,3 +367,21 @@ the aperture that `dfe_ff` measures.
 only 2 had a positive input below the threshold at tt and 3 an input above it at ss_rlow; zeros decide
 nothing about the threshold. Fix: a
 sweep pattern of mostly ones (1101110111 at each code), which gives 8-16 a side.
+
+**The model's margin on the lane's bits (open at ss and ss_rlow).** Three attempts, each a lane run
+(`make lane`, 176 bits simulated, 157 decisions compared):
+1. The linear model on the small-signal pulse put the worst bit at 188 mV at tt against the transistors'
+   69.5 mV (170 %): the front end compressed long runs, and the master's readout compressed large
+   inputs as well. The TIA's gain came down (Front end, above).
+2. After that, and with the flip-flop's repair, the linear model read 109.5 mV against 75.9 mV at tt
+   (44 %). The latch input itself followed the model within 13 mV rms (slope 0.92), but the master read
+   a held 150 mV as 130 mV after a decision of the same sign and 119 mV after one of the other sign, and
+   the worst bits by the readout were runs with a large input. Fix: the flip-flop bench reads the master
+   against held levels of 25-250 mV after either sign, and the lane's model margin takes the latch input
+   through that table.
+3. With the table: 15.5 % at tt and 1.4 % at ff, but 24.6 % at ss and 22.1 % at ss_rlow (`make lane
+   CORNER=...`). At ss_rlow the worst bits are ones after ones at 86-94 mV: the transistors read
+   43-47 mV, the table and the tap's share give 50-53 mV on the latch's own waveform, and the model's
+   cursors add 4-5 % more. The table is taken with the tap at zero and the level held for two bits, so
+   it leaves out how the tap's current and a moving input share the compressed pair at the slow
+   corners. The row stands in `signoff/pending` with these figures.
