@@ -13,6 +13,7 @@ import blocks  # noqa: E402
 import headroom  # noqa: E402
 import lane  # noqa: E402
 import measure  # noqa: E402
+import operating_point  # noqa: E402
 import stimulus  # noqa: E402
 
 ROOT = lane.ROOT
@@ -186,7 +187,11 @@ def main(argv=None):
             f".include {lane.rest_pattern(setup) if rest else pattern}",
             "Xdrv inp inn 0 tx_driver", "Xpadr inp inn 0 pad_esd", lane.slice_line(), supplies,
         ])
-    lane.front_point(setup, codes, lambda: circuit(True))
+    # With these codes (CTLE code 0, every DAC at zero) the search from 10 kohm at ff finds no point by
+    # source stepping and falls into ngspice's transient operating point for minutes; from 3 kohm the
+    # short ladder takes 10-14 s at tt, ss, ss_rlow and ff (hand runs of slice_point, one each)
+    blocks.timed("operating point of the back end", lane.front_point, setup, codes, lambda: circuit(True),
+                 shunts=(3e3, 1e6, operating_point.SHUNT), continuations=operating_point.QUICK_CONTINUATIONS)
     lane.transient(setup, "backend", circuit(False), stop, [
         "wrdata backend_cml.txt v(xslice.qdp,xslice.qdn) v(xslice.qep,xslice.qen) v(xslice.ck10p,xslice.ck10n) "
         f"v({lane.LATCH_IN[0]},{lane.LATCH_IN[1]}) v({lane.CLOCK[0]},{lane.CLOCK[1]})",
