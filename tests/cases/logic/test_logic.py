@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Known answers for the logic bench's slice files, expected codes, figures and traces."""
+import re
 import sys
 import tempfile
 from pathlib import Path
@@ -32,12 +33,19 @@ def linear_slice():
 
 
 def test_tt_file():
+    """The tt slice is written by the model (make slice), so its figures move with the circuits: this
+    checks its shape and signs, not its values."""
     slice_ = logic.read_slice(HERE / "slice_tt.txt")
-    assert slice_["mission_ctle"] == 7 and slice_["cursor_first"] == -1
-    assert slice_["offset_d_mv"] == -7.2 and slice_["offset_e_mv"] == -23.3
-    assert logic.cursor(slice_, 7, 0) == 212.0 and logic.cursor(slice_, 7, 1) == 76.0
-    assert abs(slice_["tap_mv"][-1] - 193.0) < 0.01 and abs(slice_["thr_mv"][0] + 239.0) < 0.01
-    assert slice_["tap_mv"][31] == 0.0 and len(slice_["trim_e_mv"]) == 63
+    mission = slice_["mission_ctle"]
+    assert slice_["corner"] == "tt" and 0 <= mission <= 15 and slice_["cursor_first"] == -1
+    assert sorted(slice_["cursors_mv"]) == list(range(16))
+    h0, h1 = logic.cursor(slice_, mission, 0), logic.cursor(slice_, mission, 1)
+    assert h0 > abs(h1) > 0, (h0, h1)
+    for table in ("tap_mv", "thr_mv", "trim_d_mv", "trim_e_mv"):
+        values = slice_[table]
+        assert len(values) == 63 and values[31] == 0.0, table
+        assert all(later > earlier for earlier, later in zip(values, values[1:])), f"{table} is not monotonic"
+    assert 0 < slice_["tap_fraction"] <= 1 and slice_["noise_mv"] > 0
 
 
 def test_round_trip():
@@ -75,14 +83,17 @@ def test_garbled_files():
             raises(logic.read_slice, path, says=f"line {line}:")
         raises(logic.read_slice, Path(folder) / "none.txt", says="cannot open")
         path = Path(folder) / "more.txt"
-        for bad, says in (
-            (text.replace("err_index 12", "err_index 11"), "err_index"),
-            (text.replace("mission_ctle 7", "mission_ctle 16"), "mission_ctle"),
-            (text.replace("cursors_mv 3 ", "cursors_mv 2 "), "given twice"),
-            (text.replace("noise_mv 1.5", "noise_mv nan"), "not a number"),
-            (text.replace("ui_ps 50", "ui_ps 0"), "out of range"),
-            (text.replace("corner tt", "corner tt ss"), "one value"),
+        # whole lines replaced, since the model writes the file and its values move
+        for pattern, line, says in (
+            (r"err_index .*", "err_index 11", "err_index"),
+            (r"mission_ctle .*", "mission_ctle 16", "mission_ctle"),
+            (r"cursors_mv 3 ", "cursors_mv 2 ", "given twice"),
+            (r"noise_mv .*", "noise_mv nan", "not a number"),
+            (r"ui_ps .*", "ui_ps 0", "out of range"),
+            (r"corner .*", "corner tt ss", "one value"),
         ):
+            bad = re.sub(f"(?m)^{pattern}", line, text, count=1)
+            assert bad != text, f"no line {pattern!r} in the tt slice"
             path.write_text(bad)
             raises(logic.read_slice, path, says=says)
 
