@@ -55,7 +55,7 @@ lane:
 model:
 	$(PYTHON) bench/model.py --corner $(CORNER)
 
-# the model's slice at tt for the logic's bench (written, not committed)
+# the model's slice at tt for the logic's bench; the file is committed, with its generator named in it
 slice:
 	mkdir -p tests/cases/logic
 	$(PYTHON) bench/model.py --corner tt --slice-only --slice tests/cases/logic/slice_tt.txt \

@@ -55,8 +55,11 @@ def main(folder):
             continue
         columns = {}
         for point in points:
-            log = point / "command.log" if (point / "command.log").exists() else point / "run.log"
-            columns[point.name] = values(log) if log.exists() else {}
+            # a command bench prints into command.log; a deck into run.log, and its post script into post.log
+            columns[point.name] = {}
+            for log in ("command.log", "run.log", "post.log"):
+                if (point / log).exists():
+                    columns[point.name] |= values(point / log)
         print(f"### {bench}\n\n| figure | " + " | ".join(columns) + " |\n|---|" + "---|" * len(columns))
         for name in names:
             print(f"| {name} | " + " | ".join(columns[point].get(name, "-") for point in columns) + " |")

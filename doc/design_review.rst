@@ -2,11 +2,12 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed (R1 to R10), and a second reading of the plan and the
-specification found two more cases (S1, S2). The landed lane was reviewed again; the rows L1, L2 and L5
-below are that review's cases for the DFE flip-flop and its bench. Each row gives the failing case, how severe it is, what
-was done, and the test or run that covers it now. Figures over the corners are from the whole
-``signoff run`` of CI on commit 30f7587, tabulated in ``runs/signoff.md``; "open" means the row is not
-yet met and stands in ``signoff/pending`` or in the notes below.
+specification found two more cases (S1, S2). The landed lane was reviewed again; the rows L1 to L7
+below are that review's cases. Each row gives the failing case, how severe it is, what was done, and
+the test or run that covers it now. Figures over the corners (tt, ss, ss_rlow, ff) are from the whole
+``signoff run`` of ``.ci/run`` on a clean clone of commit 6cb3dda, tabulated in ``runs/signoff.md``,
+unless the row names another run; "open" means the row is not yet met and stands in
+``signoff/pending`` or in the notes below.
 
 .. list-table::
    :header-rows: 1
@@ -23,9 +24,9 @@ yet met and stands in ``signoff/pending`` or in the notes below.
      - Tap, threshold and trim currents are steered by the clock: into the summing nodes while the
        master tracks, to vdd while it regenerates.
      - ``dfe_ff`` (both instances, full-scale threshold, +-trim), ``backend`` (err pairs with word bit
-       12). Open: at full threshold plus full tap the error master's swing 2 ps before the slave holds
-       is 266, 233, 217 and 286 mV at tt, ss, ss_rlow and ff against 250 mV (``signoff sim ... dfe_ff``
-       at each corner, commit 4d13314).
+       12 on 3 of 3 words at each corner). Open: at full threshold plus full tap the error master's
+       swing 2 ps before the slave holds is 266, 233, 217 and 286 mV at tt, ss, ss_rlow and ff against
+       the plan's 250 mV (``swing_thr_fs_mv``), listed in ``signoff/pending``.
    * - R2
      - A fixed bias current lets I*R, swing, boost and h0 move +-15 % with R over the corners.
      - high
@@ -39,31 +40,33 @@ yet met and stands in ``signoff/pending`` or in the notes below.
      - medium
      - Shunt capacitance per pad 163-165 fF with the 150 fF pad; a resistive shunt carries most of the
        termination.
-     - ``pad``: -16.6 to -18.3 dB to 5 GHz, -11.6 to -12.6 dB to 10 GHz over the corners (met). Zin is
-       42.4-57.7 ohm against the plan's 45-56 ohm: row ``input_impedance``, open, and out of reach
+     - ``pad``: -16.3 to -18.3 dB to 5 GHz, -11.5 to -12.8 dB to 10 GHz over the corners (met). Zin is
+       43.6-59.1 ohm against the plan's 45-56 ohm: row ``input_impedance``, open, and out of reach
        without a trim (L6).
    * - R4
      - A trim span designed at its locked minimum fails at ff and 0 C.
      - medium
      - Trim units sized for +-48 mV at tt.
-     - ``dfe_ff``: +48.2/-48.4 to +56.8/-56.9 mV over the corners. The locked row waits for the
-       ``offset`` bench (pending).
+     - ``dfe_ff``, on the latch's decisions: +43.3/-42.9 mV at ss_rlow to +49.9/-53.1 mV at ff (the
+       DC figures were 48-57 mV). The locked row waits for the ``offset`` bench (pending).
    * - R5
      - Calibration meant different things in silicon, the model and the lane.
      - high
      - The lane measures both latches' offsets on the ``rx_slice`` netlist itself with ``cal = 1``,
        by a successive-approximation search of each trim code on the latch's decisions.
-     - ``lane`` prints the trim codes and offsets (tt: -4 and -13 codes, -7.2 and -23.3 mV). The
-       model and the sequencer's CTLE-then-cal order are not built yet (pending).
+     - ``model`` measures both offsets on ``rx_slice`` with ``cal = 1`` at the mission code, and the
+       TIA's offset as the shift from ``cal = 1`` to ``cal = 0`` (-2.0 to -4.0 mV, an untrimmed term of
+       the budget); the lane runs the same code. The sequencer loads the CTLE code, then runs ``cal``;
+       the ``logic`` case ``ctle_rewrite_retrains`` checks that a new CTLE code re-runs it. Met.
    * - R6
      - Fixed tap and threshold ranges let the LMS settle at a wrong point.
      - medium
-     - In part. The old figures (195-241 mV) were DC sweeps; on the latch's decisions the threshold
-       reached 74 mV at tt, since it left the master before the input did (L2). With the L2 fix it
-       reaches 212, 209, 194 and 222 mV at tt, ss, ss_rlow and ff on the decisions, which supports h0
-       up to 155 mV at every corner, short of 1.25 x 212 mV.
-     - ``dfe_ff`` prints ``thr_fs_mv`` and ``tap_fs_mv`` from bisections on the decisions, and every
-       code's curve for the model; ``training_timeouts`` waits for the logic (pending).
+     - The DAC curves are measured on the latch's decisions (threshold 212, 209, 194 and 222 mV at
+       full scale), and the TIA's degeneration went from 130 to 285 ohm, which brought h0 at the latch
+       down to 74-125 mV at the mission codes.
+     - Rows ``threshold_reach`` (the threshold's full scale over the largest h0 of the 16 codes: 1.33,
+       1.61, 2.15 and 1.40) and ``tap_reach`` (1.87-2.39), met; ``training_timeouts`` 0 at every corner;
+       the ``logic`` case ``h0_beyond_threshold`` raises the LMS flag.
    * - R7
      - Nothing set launch and capture edges below 20 GHz.
      - high
@@ -77,8 +80,10 @@ yet met and stands in ``signoff/pending`` or in the notes below.
      - high
      - ``dfe_ff`` measures the aperture and the tracking gain; the lane's margin is the data master's
        differential at each sampling edge over that gain.
-     - ``lane``: margin 84.5 mV at tt over 157 bits, 47.4-88.8 mV over the corners and doubled wire
-       loads. The model half waits for the model (pending).
+     - ``lane``: margin 74.5, 64.4, 43.3 and 71.6 mV over 157 bits; the model's margin on the same
+       bits, the latch input read through the flip-flop bench's readout table, is 12.2, 24.6, 22.1 and
+       1.4 % away (row ``model_agreement``, open at ss and ss_rlow, three attempts in
+       ``doc/failures.md``).
    * - R9
      - The AC coupling stored the first bit at the operating point.
      - high
@@ -91,10 +96,7 @@ yet met and stands in ``signoff/pending`` or in the notes below.
      - Front-end pulses for the code choice from AC and an inverse FFT; one trim search of eight
        short runs; the lane at five words after its preamble. Each operating point is searched once
        and the transients start from it (uic), where each deck had searched its own.
-     - The lane at tt in CI (eight runs at once on eight cores): flip-flop run 84 s, AC code sweep
-       8 s, three operating points about a minute each, pulse 80 s, trim search 3 min, lane
-       transient 9 min; 19 min in all (commit 286506d). The whole CI took 34 min there and 29 min
-       on commit 30f7587, against its 30-minute aim.
+     - See L7.
    * - S1
      - A clock-gated tap cannot start to move the threshold before the master stops regenerating,
        25 ps after the sampling edge; a bench that times from the tracking edge would hide a late tap.
@@ -111,7 +113,7 @@ yet met and stands in ``signoff/pending`` or in the notes below.
      - high
      - The headroom table is also made there, and the lane runs there as a project row.
      - ``doc/headroom.md`` (second table: tails at least 0.113 V, against 0.146 V at ss); row
-       ``lane_cold_errors`` (``lane`` at ss, 0 C, R x0.85): 0 errors in 128 bits, margin 67.8 mV.
+       ``lane_cold_errors`` (``lane`` at ss, 0 C, R x0.85): 0 errors in 128 bits, margin 53.5 mV.
    * - L1
      - The bench's tap settling was clock to q plus the lead fb needs (15.4 ps at tt); traced on the
        master, the tap's share reached 90 % about 36 ps after the launching edge, and a stuck
@@ -121,8 +123,9 @@ yet met and stands in ``signoff/pending`` or in the notes below.
        complement, from the launching crossing to the next sampling crossing. Three attempts to bring
        it under 35 ps (the tap switched in ahead of the track phase, an earlier track phase from the
        clock buffer, lighter summing nodes) are recorded in ``doc/failures.md``; none was kept.
-     - ``dfe_ff`` ``tap_settle_ps``: 40.5, 44.8, 47.7 and 39.1 ps at tt, ss, ss_rlow and ff (commit
-       4d13314, 12 to 13 launching edges a corner). Open, in ``signoff/pending``.
+     - ``dfe_ff`` ``tap_settle_ps``: 40.5, 44.8, 47.7 and 39.2 ps at tt, ss, ss_rlow and ff (12 to 13
+       launching edges a corner). Open, in ``signoff/pending``. The model takes the share at the
+       decision (``tap_fraction``, 0.73-0.84) from the same trace.
    * - L2
      - The master decided after the clock crossing, when tap, threshold and trim had already left the
        summing nodes: at tt the decisions saw 75 mV of a 196 mV static tap, the readout and decision
@@ -131,8 +134,31 @@ yet met and stands in ``signoff/pending`` or in the notes below.
      - Faster hand-over of the tail to the cross pair, a clocked switch in the degeneration, tap dumps
        smaller than their switches, threshold and trim steered like the tap (``doc/failures.md``).
      - Rows ``data_errors`` (0 in 24 bits at each of the four corners, met) and ``threshold_readout``
-       (4.2, 0.3, 7.3 and 6.3 mV at tt, ss, ss_rlow and ff against 5 mV, open at ss_rlow and ff),
-       ``signoff sim ... dfe_ff`` at each corner, commit 4d13314.
+       (4.2, 0.3, 7.3 and 6.3 mV at tt, ss, ss_rlow and ff against 5 mV, open at ss_rlow and ff). The
+       aperture is measured on the decision (centre -3.1 to -3.3 ps, width 5.8-8.6 ps).
+   * - L3
+     - The error sampler is never checked at the threshold it works at: ``backend`` checked err only
+       at thr = 0, where err equal to the data is right, so an error latch that ignores its threshold
+       passes every bench.
+     - high
+     - Back end: after the words checked at thr = 0, ``backend`` steps the threshold code through 3 to
+       31 with the driver at 0.45 of its swing, so that the latch input settles inside the DAC's reach
+       and err must flip, and compares each error-latch decision with the sign of the latch input at
+       the clock's crossing less the threshold from ``dfe_ff``'s curve. Lane: every error-latch
+       decision, and every err of the words, is compared with the sign of the tap-corrected latch
+       input less the threshold, beyond 15 mV.
+     - Rows ``err_threshold`` (0 mismatches in 28-30 bits, at least 4 a side: 4, 8, 8 and 4 at tt, ss,
+       ss_rlow and ff) and ``lane_err_threshold`` (0 in 88-111 decisions a corner), met. The back end's
+       four bits a side at tt and ff just meet the row.
+   * - L4
+     - Calibration trims one offset and the planned offset bench measures another: the lane printed
+       each offset as its trim code times the DC LSB, while the trim acts only until the edge.
+     - high
+     - The model and the lane take each latch's offset as minus the trim curve measured on the
+       latch's decisions (``dfe_ff``) at the balancing code, found on ``rx_slice`` by a search on the
+       latch's own decisions; the ``offset`` bench (many latches in one deck, each its own mismatch,
+       on the clocked latch in transient) is not built yet.
+     - Open: the four offset rows stand in ``signoff/pending`` as not built.
    * - L5
      - The flip-flop bench kept failed measurements as figures: no q transition gave -4 ps of tap
        settling, no clock crossing a delay of -1 ps, a failed half-width search a 45 ps aperture.
@@ -142,29 +168,27 @@ yet met and stands in ``signoff/pending`` or in the notes below.
      - ``tests/cases/dfe_ff/test_flipflop.py`` in ``make unit``: known answers, and the stuck
        flip-flop, missing crossing, trace without a rise to 90 % and failed bisection, each of which
        must raise. Met.
-   * - L3
-     - The error sampler is never checked at the threshold it works at: ``backend`` checked err only
-       at thr = 0, where err equal to the data is right, so an error latch that ignores its threshold
-       passes every bench.
-     - high
-     - Back-end part: after the words checked at thr = 0, ``backend`` steps the threshold code through
-       3, 8, 14, 20, 26 and 31 (10 UI each) with the driver at a fifth of its swing, so that the latch
-       input settles inside the DAC's reach, and compares each error-latch decision with the sign of
-       the latch input at the clock's crossing less code x ``thr_fs_mv``/31 from ``dfe_ff``, beyond
-       40 mV plus the input's move across the aperture. The lane's part is not done yet.
-     - Rows ``err_threshold``, ``err_threshold_bits`` (28-30 compared) and ``err_threshold_sides``
-       (8-10 a side). Open: every positive input below the threshold read err = 1 (10, 12, 16 and 10
-       bits at tt, ss, ss_rlow, ff; ``signoff sim signoff/anolat.toml backend`` at each corner on this
-       branch), because the master decides after the threshold is dumped (L2).
    * - L6
      - The TIA does not form the termination: a 116 ohm differential shunt carries 86 % of it, the
        feedback 14 %.
      - medium
      - Not made. Four shunt-free TIAs within the 6 mA budget (class-AB inverters biased from vbn or
        from a constant-gm cell, a class-A pair with PMOS loads) moved Zin over 33-65 ohm and the gain
-       over 0.14-1.09 across the corners, against 42.4-57.7 ohm and 0.57-0.68 now, because a gain near
+       over 0.14-1.09 across the corners, against 42.4-57.7 ohm and 0.57-0.68 for the TIA of that time, because a gain near
        0.65 moves about twice as fast as the transconductance. Without a trim no front end can hold
        45-56 ohm at both ss and ss_rlow (``doc/failures.md``, Front end). The present TIA is kept.
-     - ``pad`` prints ``shunt_share_pct`` (86.1-86.9 %) and ``zin_ohm``; rows ``termination_share``
-       and ``input_impedance``, both open (``signoff sim signoff/anolat.toml pad`` at each corner on
-       this branch).
+     - ``pad`` prints ``shunt_share_pct`` (88.5-88.8 % since the degeneration went to 285 ohm for R6)
+       and ``zin_ohm``; rows ``termination_share`` and ``input_impedance``, both open.
+   * - L7
+     - A lane run cost three times its budget, and CI would not hold its aim once the model, the
+       offset bench and the flow came in.
+     - high
+     - The lane's preparation is the model bench's own code (``bench/model_half.py``): one flip-flop
+       deck, AC at the 16 codes, one operating point at ``cal = 1`` whose DC sweep gives the TIA's
+       offset, one transient for both trim searches. The lane's operating point is searched once,
+       by a short ladder in the shunt, and its transient starts from it.
+     - ``.ci/run`` on a clean clone of commit 6cb3dda: 1720 s on eight cores, with ``logic``,
+       ``reset``, ``model`` at four corners and the lane's nine runs in it. A lane run takes 10-11
+       minutes of one core against the plan's 8 (its model half 3.7, the PRBS7 transient 6.3-7.3), and
+       the model 3.7 against 3: the flip-flop deck is 2.4 of them. Open until the offset bench and
+       the flow are in CI within the aim.

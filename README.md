@@ -22,41 +22,61 @@ SystemVerilog.
 ## Results
 
 Every figure below is from the transistor schematic in ngspice, seed 1 of the mismatch draw, unless it
-says otherwise. Nothing is extracted: ASAP7 analog is not drawn here, and the 0.15 fF wire loads stand
-for layout. A short transient proves no low error rate; the bit counts are those simulated.
+says otherwise; the model's figures come from the model on block runs of that schematic. Nothing is
+extracted: ASAP7 analog is not drawn here, and the 0.15 fF wire loads stand for layout. A short
+transient proves no low error rate; the bit counts are those simulated.
 
-| figure | value | limit | run |
-|---|---|---|---|
-| PRBS7 errors at the word output | 0 of 128 bits | 0, at least 127 bits | `make lane` (tt, 176 bits sent after 4 UI of rest: 16 preamble, 160 PRBS7) |
-| sampling margin at the latch input | 84.5 mV (157 bits) | at least 25 mV | same run |
-| latency, last bit at the pad to the word register | 19.3 UI | at most 96 UI | same run |
-| energy, whole slice with clocks, bias and DACs | 0.504 pJ/bit (10.1 mW) | at most 1.4 pJ/bit | same run |
-| pad return loss, 0.1-5 GHz / 5-10 GHz | -18.3 / -12.5 dB | -10 / -8 dB | `signoff run` in CI, tt (AC) |
-| CTLE boost at 10 GHz, code 15 | 15.8 dB | at least 11 dB | `signoff run` in CI, tt (AC) |
-| DFE threshold shift, 90 % from the launching edge | 40.5 ps (open) | at most 35 ps | `signoff sim signoff/anolat.toml dfe_ff --corner tt` on commit 4d13314 (the tap's share of the master traced over 12 launching edges) |
-| backplane loss at 10 GHz; pulse against inverse FFT | 16.00 dB; 0.004 % | 15.75-16.25 dB; 5 % | `signoff run` in CI (`channel`) |
-| capture set-up / hold below 20 GHz, least of 67 | 33.1 / 15.0 ps | 10 ps each (project row) | `signoff run` in CI, tt (`backend`, 96 bits) |
+Unless a row names another run, the figures are from the whole `signoff run` of `.ci/run` on a clean
+clone of commit 6cb3dda (verdict `SIGNOFF OPEN`: every failing row stands in `signoff/pending`),
+tabulated in `runs/signoff.md` by `bench/tabulate.py`. Each lane run simulated 176 bits (4 UI of rest,
+16 of preamble, 160 of PRBS7), compared 128 at the word output and scored the margin on 157.
 
-Over the locked corners (tt, ss, ss_rlow, ff), with every wire load doubled, and at ss with 0 °C and
-R x0.85, the lane made no error in 128 bits at each, with a margin of 47.4 to 88.8 mV, a latency of
-18.7 to 20.7 UI and 0.40 to 0.66 pJ/bit; the back end met set-up and hold by at least 27.1 and 13.4 ps.
-These are from the whole `signoff run` of CI on a clean clone of commit 30f7587 (176 bits simulated a
-lane run), tabulated in `runs/signoff.md` by `bench/tabulate.py`; its verdict was `SIGNOFF OPEN`, every
-failing row standing in `signoff/pending`. The codes the lane used at tt were CTLE 7, tap 12, threshold 28, trims -4 and -13
-(offsets -7.2 and -23.3 mV measured on the slice with `cal = 1`), from a first-cut calculation on
-block runs; the model and the logic's loops that will choose them are not built yet.
+| figure | tt | ss | ss_rlow | ff | limit |
+|---|---|---|---|---|---|
+| PRBS7 errors at the word output, of 128 bits | 0 | 0 | 0 | 0 | 0 |
+| sampling margin at the latch input (mV) | 74.45 | 64.40 | 43.28 | 71.59 | at least 25 |
+| the model's margin (mV) | 80.13 | 59.10 | 38.46 | 63.43 | at least 25 |
+| the model against the transistors on the lane's bits (%) | 12.22 | 24.63 | 22.09 | 1.35 | at most 20 (open at ss, ss_rlow) |
+| codes the logic trained on the model's slice: CTLE, tap, threshold, trims d and e | 8, 7, 19, 1, 2 | 6, 7, 15, 1, -1 | 8, 4, 8, 2, -2 | 11, 3, 16, 2, 4 | no time-out (0 at each) |
+| opening at 1e-12, estimate (UI) | 0.690 | 0.597 | 0.559 | 0.664 | at least 0.3 (stretch) |
+| margin with every wire load doubled (mV) | 72.43 | 59.98 | 43.47 | 72.59 | at least 15 (stretch) |
+| latency, last bit at the pad to the word register (UI) | 19.12 | 19.88 | 19.66 | 18.68 | at most 96 |
+| energy (pJ/bit), whole slice with clocks, bias and DACs | 0.4995 (9.99 mW) | 0.396 | 0.533 | 0.646 | at most 1.4, at tt |
+| pad return loss 0.1-5 / 5-10 GHz (dB) | -18.3 / -12.5 | -16.3 / -11.5 | -17.7 / -12.8 | -17.6 / -12.8 | -10 / -8 |
+| CTLE boost at 10 GHz, code 15 (dB) | 15.77 | 15.35 | 15.06 | 14.97 | at least 11 |
+| tap's share of the master at 90 %, from the launching edge (ps) | 40.5 | 44.8 | 47.7 | 39.2 | at most 35 (open) |
+| DFE flip-flop: data errors with h1 at the tap's reach, of 24 | 0 | 0 | 0 | 0 | 0 (project row) |
+| threshold by readout against the latch's decisions, tap on (mV) | 4.17 | 0.28 | 7.31 | 6.33 | at most 5 (project row, open at ss_rlow, ff) |
+| error-latch decisions against the sign of its input less thr, lane | 0 of 110 | 0 of 111 | 0 of 88 | 0 of 100 | 0 (project row) |
+| back end: set-up / hold below 20 GHz, least of 67 captures (ps) | 24.8 / 14.8 | 22.1 / 13.7 | 22.2 / 15.1 | 30.1 / 15.6 | 10 each (project rows) |
+| input impedance a side at 1 GHz (ohm) | 51.3 | 59.1 | 43.7 | 43.6 | 45-56 (project row, open) |
+
+The opening is an estimate, as is every error rate the model prints: it assumes Gaussian noise at the latch input of
+2.40, 2.36, 2.00 and 2.26 mV rms (tt, ss, ss_rlow, ff; the front end's `.noise` through the latch's
+aperture) and 0.5 ps rms of random jitter, and no other impairment. The backplane loses 16.00 dB at
+10 GHz, and its pulse agrees with the inverse FFT of its response within 0.004 % (`channel`). At ss
+with 0 °C and R x0.85 the lane made no error in 128 bits, with a margin of 53.5 mV (`lane_cold_errors`).
+The logic's bench passed its 10 cases (`logic`), and 103 output bits of the logic's top were known
+after reset (`reset`).
+
+The codes in the table are those the logic's loops reached on the model's slice at each corner, and the
+lane ran its transistor deck on them at the model's phase. The training trace below is of the tt slice
+that the model wrote at commit ae92b75 (`make slice`, then `make training-trace`): the trims, then
+sign-sign LMS on the tap and the threshold, then the mission check (65 696 bits of PRBS7, no error).
 
 ![Backplane loss](doc/channel_loss.png)
-![Eye at the latch input and the margin of each bit: make lane at tt, 176 bits simulated, 157 scored](doc/eye_tt.png)
+![Eye at the latch input and the margin of each bit: make lane at tt](doc/eye_tt.png)
+![Training from reset on the tt slice](doc/training_tt.png)
 
 What is not met yet, and every part of the specification not built yet, is listed in `signoff/pending`.
 
 ## Running it
 
 Two commands do all the set-up and checking on a fresh machine of this kind (ngspice 45, Verilator 5,
-Python 3 with numpy, scipy and matplotlib, the ASAP7 kit under `$PDK_ROOT`, and `signoff`):
+Icarus Verilog, Yosys, Python 3 with numpy, scipy and matplotlib, the ASAP7 kit under `$PDK_ROOT`, and `signoff`):
 
-    make lane        # the whole lane at the typical corner: prints errors and margin, writes build/lane/tt/eye.png
+    make lane        # the lane at the typical corner: the model's block runs and training, then the transistors on
+                     # the codes found; prints errors, margin and the model's agreement, writes build/lane/tt/eye.png
     .ci/run          # installs what is missing, builds, prints signoff/pending, then `make test`
 
 `make test` runs the project's own unit tests and then `signoff run signoff/anolat.toml`, the project's
@@ -64,22 +84,29 @@ sign-off. `signoff` is a tool the project needs; it is installed on these machin
 this repository. Its last line is the verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 every failing row stands in `signoff/pending`; `SIGNOFF FAIL` means something failed that is not listed.
 
-Other targets: `make lane CORNER=ss`, `make channel` (the backplane's loss plot), `make headroom`
-(the operating-point table at the slow corners), `make corners` (the lane at every corner, recorded in
-`runs/`), `make tabulate` (the figures of the last whole `signoff run`, into `runs/signoff.md`).
+Other targets: `make lane CORNER=ss`; `make model CORNER=ss` (the model bench by hand: block runs, the
+budget, the slice file, the logic trained on it); `make logic` and `make reset` (the logic's benches);
+`make slice` and `make training-trace` (the tt slice for the logic's bench, and its training plot);
+`make channel` (the backplane's loss plot); `make headroom` (the operating-point table at the slow
+corners); `make corners` (the lane at every corner, recorded in `runs/`); `make crossed` (each block's
+shortest bench at the crossings of the specified ranges, recorded in `runs/crossed.md`); `make tabulate`
+(the figures of the last whole `signoff run`, into `runs/signoff.md`).
 
-A lane run takes 17 to 19 minutes of one core while other runs share the machine's eight, and a whole
-`.ci/run` took 34 minutes on commit 286506d and 29 on 30f7587, at CI's aim of 30 minutes: the lane runs
-nine times (four corners, doubled wire loads at each, the cold slow corner).
+A whole `.ci/run` took 1720 s (28.7 minutes) on a clean clone of commit 6cb3dda on this machine's eight
+cores, against CI's aim of 30 minutes. Its longest jobs are the lane's nine runs (four corners, doubled
+wire loads at each, the cold slow corner), each 10 to 11 minutes of one core: 3.7 minutes of the model's
+block runs (2.4 of them the flip-flop deck) and 6.3 to 7.3 of the PRBS7 transient. The model bench takes
+3.7 minutes a corner and the back end about 9.
 
 ## Repository
 
 | folder | contents |
 |---|---|
 | `rx/` | one subcircuit a block, transistors and ideal R and C only; `rx_slice.sp` wires them |
-| `bench/` | decks and scripts: channel, pad, ctle, dfe_ff, backend, lane; the backplane, driver and clock |
-| `rtl/`, `tb/` | the final 1:2 (`rx_word`) and the replay bench that runs it on the lane's captured rxd |
+| `bench/` | decks and scripts: channel, pad, ctle, dfe_ff, model, lane, backend, logic, reset; the backplane, driver and clock; the block runs the model and the lane share |
+| `model/` | the peak-distortion model: cursors through the latch's aperture, the budget, the estimates, the slice file |
+| `rtl/`, `tb/` | the logic (final 1:2, PRBS generators and checker, code loops, sequencer, registers) and its benches: the Verilator harness around the slice model, the reset test, the replay of the lane's rxd |
 | `signoff/` | the configuration, the locked limits, the pending list |
-| `tests/` | unit tests of the measurements (`tests/cases/`), planted faults (`tests/faults/`) |
-| `doc/` | design review table, design failures, headroom tables, plots |
-| `runs/` | results of the longer sweeps |
+| `tests/` | unit tests of the measurements and the model, and the logic's test inputs (`tests/cases/`), planted faults (`tests/faults/`) |
+| `doc/` | design review table, design failures, the model and the logic, headroom tables, plots |
+| `runs/` | results of the longer sweeps and the last whole signoff run's figures |

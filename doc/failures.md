@@ -384,4 +384,5 @@ sweep pattern of mostly ones (1101110111 at each code), which gives 8-16 a side.
    43-47 mV, the table and the tap's share give 50-53 mV on the latch's own waveform, and the model's
    cursors add 4-5 % more. The table is taken with the tap at zero and the level held for two bits, so
    it leaves out how the tap's current and a moving input share the compressed pair at the slow
-   corners. The row stands in `signoff/pending` with these figures.
+   corners. The row stands in `signoff/pending` with these figures. In CI's run on commit 6cb3dda the
+   same code gave 12.2 % at tt, 24.6 % at ss, 22.1 % at ss_rlow and 1.4 % at ff.

@@ -52,9 +52,15 @@ can use this delay as it stands.
 
 For the comparison with the lane, `cursors.bit_margins` gives each decision's margin over a given
 symbol sequence at the model's phase, s_n (x_n - T_n), with x_n = sum of h_k s_(n-k) and
-T_n = threshold + f tap_mv[tap] s_(n-1), the previous decision taken as right. The lane's transistor
-margin for the same bits is set against its worst bit: model_error_pct = |model - transistors| /
-transistors.
+T_n = threshold + f tap_mv[tap] s_(n-1), the previous decision taken as right. The lane reads its
+transistor margin from the master's differential at each sampling crossing over the tracking gain, and
+the master does not read a level linearly: it compresses a large one, and reads a level after a decision
+of its own sign higher than after one of the other sign (the latch's memory). So the model takes x_n as
+the master reads it, through the flip-flop bench's readout table (the reading of each held level from
+25 to 250 mV after either sign, `cursors.read_through`), and leaves the sensitivity out, since that
+readout leaves it out. The lane's model margin is the worst of these over the bits the transistors
+decided, and model_error_pct = |model - transistors| / transistors. The same margin without the table
+is printed as `model_margin_linear_same_bits_mv`.
 
 ## Estimates of the error rate and the opening
 
@@ -73,17 +79,17 @@ or lower.
 ## Block runs
 
 Each runs once a bench run, through signoff's header and netlist at the corner, in the run folder. The
-times are from `signoff sim signoff/anolat.toml model --corner tt` with other benches sharing the
-machine's eight cores: 145 s of block runs in all at tt, and 167 s at ss_rlow (`--corner ss_rlow`),
-against the plan's 3 CPU minutes for the model at a corner.
+times are those of CI's run on a clean clone of commit 6cb3dda (`.ci/run`, eight jobs on eight cores):
+3.6 to 3.8 minutes of block runs a corner, against the plan's 3 CPU minutes for the model at a corner.
 
 | run | circuit | gives | time at tt |
 |---|---|---|---|
-| `dfe_ff` | `bench/dfe_ff.sp` as it stands | tracking gain, aperture centre and width, the DACs' full scales, clock-to-q and the tap's share table | 67 s |
-| `ctle_ac` | driver, backplane, pads, TIA, CTLE, two flip-flops as load; AC at the 16 codes | the pulse at every code, by inverse FFT of the response times one UI of the driver's symbol | 9.3 s |
-| `op_cal` | `rx_slice` with its pads open, cal = 1, the mission code | the operating point (continuation from 10 kohm to 10 Mohm of shunt), then a DC sweep of cal to 0 for the TIA's offset | 12.6 s |
-| `trim_session` | the same slice from that point, one transient of 1.33 ns | both latches' thresholds and their memory (12 probes, below), and the clock path's delay from the source's crossing to the flip-flops' | 55.7 s |
-| `front_end_noise` | the circuit of `ctle_ac`, `.noise` at the mission code | the noise density at the latch input | 0.7 s |
+| `dfe_ff` | `bench/dfe_ff.sp` as it stands, measured by `bench/flipflop.py` | tracking gain, aperture centre and width on the decision, sensitivity, the tap's share at the decision from the L1 trace, clock-to-q, every code's DAC curve on the decisions, the readout table | 146 s |
+| `ctle_ac` | driver, backplane, pads, TIA, CTLE, two flip-flops as load; AC at the 16 codes | the pulse at every code, by inverse FFT of the response times one UI of the driver's symbol | 8.1 s |
+| `op_cal` | `rx_slice` with its pads open, cal = 1, the mission code | the operating point (a short ladder in the shunt from 10 kohm to 10 Mohm), then a DC sweep of cal to 0 for the TIA's offset | 14.4 s |
+| `trim_session` | the same slice from that point, one transient of 1.33 ns | both latches' thresholds and their memory (12 probes, below), and the clock path's delay from the source's crossing to the flip-flops' | 51.3 s |
+| `front_end_noise` | the circuit of `ctle_ac`, `.noise` at the mission code | the noise density at the latch input | 0.4 s |
+| `logic` | `bench/logic.py` on the slice file | the codes and flags the logic's loops reach from reset | 0.2 s |
 
 The inverse FFT puts a constant over the whole record, since its DC point is only the real part of the
 100 MHz response; the model removes the level the pulse has before it arrives.
@@ -99,54 +105,58 @@ settle before the decision that counts. Both latches are held and probed at once
 latch's feedback input (the data latch's output) is in the same state as the error latch itself.
 
 The bench then writes the slice file and runs `bench/logic.py` on it, which trains the slice from reset
-and reports the codes and flags it reached; the budget is printed again with those codes.
+and reports the codes and flags it reached; the budget is printed again with those codes, and those are
+the figures below.
 
-## Budget at tt and ss_rlow
+## Budget at every corner
 
-From `signoff sim signoff/anolat.toml model --corner tt` and `--corner ss_rlow`, with the model's own
-codes (the logic's bench is not in the tree yet, so the run stops with an error after the slice file).
-The offsets and the memory come from the trim search's transient of 1.33 ns (26 clock edges) on the
-slice; everything else is the model on the block runs.
+From CI's run on commit 6cb3dda (`signoff run`, bench `model`), with the codes the logic reached on the
+model's slice. The offsets and the memory come from the trim search's transient of 1.33 ns (26 clock
+edges) on the slice; everything else is the model on the block runs.
 
-| figure | tt | ss_rlow |
-|---|---|---|
-| CTLE code | 8 | 8 |
-| bench clock delay (ps) | -12.02 | -8.73 |
-| clock path (ps) | 4.25 | 3.77 |
-| aperture centre, width (ps) | -4.45, 6.78 | -5.37, 6.16 |
-| h0 (mV) | 236.04 | 137.54 |
-| ISI without h1 (mV) | 69.68 | 40.75 |
-| h1 residual (mV) | -0.57 | 0.19 |
-| data latch offset, trimmed (mV) | 0.01 | -0.78 |
-| error latch offset, trimmed (mV) | 0.90 | -0.78 |
-| TIA offset (mV) | -4.06 | -2.09 |
-| sensitivity (mV) | 5.00 | 5.00 |
-| margin (mV) | 156.71 | 88.73 |
-| tap, threshold, trim codes | 14, 31, -5, -13 | 10, 22, -13, -15 |
-| untrimmed offsets d, e (mV) | 8.97, 24.21 | 19.50, 22.62 |
-| memory d, e (mV) | 41.24, 21.52 | 24.96, 15.60 |
-| noise at the latch input (mV rms) | 2.39 | 2.14 |
-| opening at 1e-12, estimate (UI) | 0.707 | 0.681 |
-| threshold reach over the largest h0 | 0.796 | 1.148 |
-| tap reach at the decision over the largest abs(h1) | 1.079 | 1.545 |
+| figure | tt | ss | ss_rlow | ff |
+|---|---|---|---|---|
+| CTLE code | 8 | 6 | 8 | 11 |
+| bench clock delay (ps) | -10.50 | -8.23 | -13.23 | -12.36 |
+| clock path (ps) | 4.14 | 4.34 | 3.66 | 3.97 |
+| aperture centre, width (ps) | -3.25, 6.44 | -3.34, 7.91 | -3.16, 8.57 | -3.08, 5.82 |
+| tap's share at the decision | 0.820 | 0.786 | 0.730 | 0.839 |
+| h0 (mV) | 124.93 | 113.26 | 73.91 | 99.16 |
+| ISI without h1 (mV) | 38.04 | 30.60 | 20.96 | 30.82 |
+| h1 residual (mV) | 0.05 | 6.11 | 0.07 | -0.07 |
+| data latch offset, trimmed (mV) | 1.20 | 0.35 | 1.42 | 1.09 |
+| error latch offset, trimmed (mV) | 1.37 | -0.97 | 0.48 | 0.33 |
+| TIA offset (mV) | -4.04 | -3.18 | -2.04 | -3.45 |
+| sensitivity (mV) | 1.46 | 13.93 | 10.96 | 0.29 |
+| margin (mV) | 80.13 | 59.10 | 38.46 | 63.43 |
+| tap, threshold, trim codes | 7, 19, 1, 2 | 7, 15, 1, -1 | 4, 8, 2, -2 | 3, 16, 2, 4 |
+| untrimmed offsets d, e (mV) | -0.67, -2.30 | -1.81, 1.25 | -3.52, 5.38 | -2.53, -6.89 |
+| memory d, e (mV) | 18.65, 29.44 | 27.22, 37.23 | 19.30, 27.91 | 14.71, 23.43 |
+| noise at the latch input (mV rms) | 2.396 | 2.362 | 1.996 | 2.261 |
+| error rate at the model's phase, estimate (log10) | -170.7 | -98.3 | -81.6 | -142.6 |
+| opening at 1e-12, estimate (UI) | 0.690 | 0.597 | 0.559 | 0.664 |
+| threshold reach over the largest h0 | 1.329 | 1.610 | 2.146 | 1.404 |
+| tap reach at the decision over the largest abs(h1) | 1.871 | 2.008 | 2.390 | 2.028 |
 
 The reach ratios (`thr_reach_ratio`, `tap_reach_ratio`) set the threshold DAC's full scale, and the
 tap's full scale times its share, against the largest h0 and the largest abs(h1) over the 16 codes at
-the model's phase, the cursors that the slice file carries.
+the model's phase, the cursors that the slice file carries; both meet the 1.25 of design review R6.
 
-The estimated error rate at the model's phase is 10^-224 at tt and 10^-197 at ss_rlow. These, and the
-openings, are estimates that assume 2.39 mV (tt) and 2.14 mV (ss_rlow) rms of Gaussian noise at the
-latch input and 0.5 ps rms of random jitter, and no other impairment.
+The error rates and the openings are estimates that assume the Gaussian noise in the table at the latch
+input and 0.5 ps rms of random jitter, and no other impairment.
 
-## What stands in, and what is open
+## The model against the transistors
 
-The flip-flop bench as it stands prints no latch sensitivity, so the plan's budget of 5 mV stands in
-for it; and it gives the tap's share only relative to a tap settled a UI ahead, so that share at the
-loop's timing (fb a clock-to-q after the launching edge) stands in for `tap_fraction`. Its DAC curves
-are straight lines through its full scales. One function, `blocks.flip_flop_today`, reads all of this,
-and the flip-flop bench's measurement module takes its place without any other change.
+The lane runs this same code (`bench/model_half.py`) at its corner, then its transistor deck on the
+codes the logic reached at the model's phase. In CI's run on commit 6cb3dda the model's margin on the
+lane's bits was 83.5, 80.3, 52.8 and 72.6 mV at tt, ss, ss_rlow and ff against the transistors' 74.5,
+64.4, 43.3 and 71.6 mV (157 bits scored of 176 simulated at each): 12.2, 24.6, 22.1 and 1.4 % apart,
+against the specification's 20 %. At ss and ss_rlow the transistors read 10 to 16 mV less than the
+readout table and the tap's share give; the failure notes (Model) record the three attempts.
 
-The latches' memory (41 mV on the data latch at tt) acts on the data latch like an extra h1 of half
-that, which neither the budget nor the slice file carries. The threshold DAC reaches only 0.80 of the
-largest h0 at tt, short of the 1.25 that the plan asks, and at tt the model's choice sits at the edge
-of its reach (threshold code 31).
+## What is open
+
+The latches' memory (15 to 27 mV on the data latch over the corners) acts on the data latch like an
+extra h1 of half that, which the slice file does not carry; the budget carries it only through the lane's
+comparison. The sensitivity at ss and ss_rlow (13.9 and 11.0 mV) is above the plan's 5 mV, and the h1
+residual at ss (6.1 mV, where the LMS settled at tap code 7) above its 5 mV; the margin holds both.
