@@ -65,7 +65,7 @@ that the model wrote at commit ae92b75 (`make slice`, then `make training-trace`
 sign-sign LMS on the tap and the threshold, then the mission check (65 696 bits of PRBS7, no error).
 
 ![Backplane loss](doc/channel_loss.png)
-![Eye at the latch input and the margin of each bit: make lane at tt](doc/eye_tt.png)
+![Eye at the latch input and the margin of each bit: make lane at tt on commit 46bea86, on the trained codes, 176 bits simulated, 157 scored](doc/eye_tt.png)
 ![Training from reset on the tt slice](doc/training_tt.png)
 
 What is not met yet, and every part of the specification not built yet, is listed in `signoff/pending`.
