@@ -149,7 +149,11 @@ unless the row names another run; "open" means the row is not yet met and stands
        input less the threshold, beyond 15 mV.
      - Rows ``err_threshold`` (0 mismatches in 28-30 bits, at least 4 a side: 4, 8, 8 and 4 at tt, ss,
        ss_rlow and ff) and ``lane_err_threshold`` (0 in 88-111 decisions a corner), met. The back end's
-       four bits a side at tt and ff just meet the row.
+       four bits a side at tt and ff just meet the row. In the lane the error latch decided one on none
+       of the decisions clear of the guard at the four corners (3 at ss cold and at tt with doubled
+       wire loads): the threshold trained on the model's slice lies above most of the transistors'
+       ones, so the lane's check is mostly of the zero side, and the back end's sweep is what checks
+       both.
    * - L4
      - Calibration trims one offset and the planned offset bench measures another: the lane printed
        each offset as its trim code times the DC LSB, while the trim acts only until the edge.
