@@ -20,12 +20,15 @@ ROOT = lane.ROOT
 UI = lane.UI
 WORDS = 3
 
-# threshold sweep after the words checked at thr = 0
-# At the driver's full swing the latch input settles at 175-261 mV at CTLE code 0 over the corners,
-# past the threshold DAC's full scale on the decisions (194-222 mV), so the sweep drives 0.45 of the
-# swing: the input then settles at about 80-120 mV, with codes of the sweep on both sides of it.
-SWEEP_AMPLITUDE = 0.45
-SWEEP_CODES = (3, 8, 14, 20, 26, 31)
+# threshold sweep after the words checked at thr = 0: (code, the driver's amplitude) for each step
+# At the driver's full swing the latch input settles at 175-293 mV at CTLE code 0 over the corners and
+# their crossings, past the threshold DAC's full scale on the decisions (170-222 mV), so the sweep
+# drives 0.45 of the swing: the input then settles at 91-161 mV at the locked corners, with codes of
+# the sweep on both sides of it. At 0 C it settles at 127-208 mV (make crossed), too near the full
+# scale for any bit to fall clearly below the threshold, so the three highest codes are swept again
+# at 0.25 of the swing.
+SWEEP = ((3, 0.45), (8, 0.45), (14, 0.45), (20, 0.45), (26, 0.45), (31, 0.45), (20, 0.25), (26, 0.25), (31, 0.25))
+SWEEP_CODES = tuple(code for code, _ in SWEEP)
 SWEEP_HOLD_UI = 10
 # Each code sees mostly ones, at three levels: the first after a zero, the second, and settled. A zero
 # input decides nothing about the threshold.
@@ -62,14 +65,19 @@ def tspc_flops(instance):
     return flops
 
 
+def sweep_amplitude(k):
+    """The driver's amplitude for bit k of the sweep: that of its step, the last step's after the sweep."""
+    return SWEEP[min(k // SWEEP_HOLD_UI, len(SWEEP) - 1)][1]
+
+
 def sweep_pattern(path, prbs_bits, sweep_bits):
     """The driver pattern: the preamble and prbs_bits of PRBS7 at full swing, then sweep_bits of SWEEP_UNIT
-    repeated, at SWEEP_AMPLITUDE. Returns the bits sent, the preamble and the first PRBS bit's time."""
+    repeated, each at its step's amplitude. Returns the bits sent, the preamble and the first PRBS bit's time."""
     bits = stimulus.prbs7(prbs_bits) + [SWEEP_UNIT[k % len(SWEEP_UNIT)] for k in range(sweep_bits)]
     preamble = stimulus.preamble(lane.PREAMBLE_UI)
     symbols = ([0] * stimulus.LEAD_UI + [1 if b else -1 for b in preamble]
                + [1 if b else -1 for b in bits[:prbs_bits]]
-               + [SWEEP_AMPLITUDE if b else -SWEEP_AMPLITUDE for b in bits[prbs_bits:]])
+               + [(1 if b else -1) * sweep_amplitude(k) for k, b in enumerate(bits[prbs_bits:])])
     points = stimulus.pwl_points(symbols, UI)
     Path(path).write_text(".subckt tx_pattern sym gnd\nVsym sym gnd pwl(\n" + stimulus.pwl_text(points)
                           + "\n+ )\n.ends tx_pattern\n")
@@ -227,9 +235,12 @@ def main(argv=None):
         raise measure.MeasureError(f"the data decisions half a UI after the edges follow the input's sign on only "
                                    f"{agreement:.0%} of the bits, so the edges are not where the latches decide")
     full = sampling < sweep_start - UI
-    reduced = sampling > sweep_start + 3 * UI
+    lower = sweep_start + [amplitude for _, amplitude in SWEEP].index(SWEEP[-1][1]) * SWEEP_HOLD_UI * UI
+    reduced = (sampling > sweep_start + 3 * UI) & (sampling < lower)
+    least = sampling > lower + 3 * UI
     h0_full_mv = settled_level(inputs_mv[full], decided[full])
     h0_sweep_mv = settled_level(inputs_mv[reduced], decided[reduced])
+    h0_sweep_low_mv = settled_level(inputs_mv[least], decided[least])
     code = code_at(sampling, sweep_start, SWEEP_CODES, SWEEP_HOLD_UI * UI, SWEEP_SETTLE)
     swept = code >= 0
     moves_mv = aperture_swing(t, analog["latch"], sampling[swept], flip["aperture_center_ps"] * 1e-12,
@@ -266,14 +277,16 @@ def main(argv=None):
     for name, (setup_s, hold_s) in report.items():
         print(f"# {name}: set-up {setup_s * 1e12:.1f} ps, hold {hold_s * 1e12:.1f} ps")
     print(f"# worst set-up at {worst_setup[0]}, worst hold at {worst_hold[0]}")
-    print(f"# threshold sweep: codes {', '.join(map(str, SWEEP_CODES))}, {SWEEP_HOLD_UI} UI each, "
+    print(f"# threshold sweep: codes {', '.join(f'{code} at {amplitude:g}' for code, amplitude in SWEEP)} of the swing, "
+          f"{SWEEP_HOLD_UI} UI each, "
           f"the flip-flop bench's threshold curve; guard band {GUARD_MV} mV plus the input's move across the aperture")
     print(f"backend_errors = {errors}\nbackend_bits = {compared_bits}\nerr_mismatches = {paired.count(False)}\n"
           f"err_words = {len(paired)}\ncaptures = {len(report)}\n"
           f"setup_min_ps = {worst_setup[1][0] * 1e12:.2f}\nhold_min_ps = {worst_hold[1][1] * 1e12:.2f}\n"
           f"err_threshold_mismatches = {mismatches}\nerr_threshold_bits = {compared}\n"
           f"err_threshold_above = {above}\nerr_threshold_below = {below}\n"
-          f"err_threshold_sides = {min(above, below)}\nh0_sweep_mv = {h0_sweep_mv:.1f}\nh0_full_mv = {h0_full_mv:.1f}\n"
+          f"err_threshold_sides = {min(above, below)}\nh0_sweep_mv = {h0_sweep_mv:.1f}\n"
+          f"h0_sweep_low_mv = {h0_sweep_low_mv:.1f}\nh0_full_mv = {h0_full_mv:.1f}\n"
           f"thr_fs_mv = {thr_mv[-1]:.1f}\ndata_follow_pct = {agreement * 100:.1f}")
     return 0
 

@@ -2,12 +2,20 @@
 """Each block's shortest bench at the crossings of the specified ranges that the locked corners leave out."""
 import argparse
 import csv
+import os
+import re
+import shutil
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.dont_write_bytecode = True
+sys.path.insert(0, str(ROOT / "bench"))
+import corner  # noqa: E402
+import spice  # noqa: E402
 
 # name, the locked corner it starts from, and what changes there
 CROSSINGS = [
@@ -30,7 +38,66 @@ def run(crossing, bench, out):
         command += ["--at", setting]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (out / f"{name}.{bench}.log").write_text(done.stdout + done.stderr)
-    return command, done.returncode, folder, done.stdout + done.stderr
+    refused = done.returncode != 0 and any(line.startswith("SIGNOFF ERROR") and REFUSED in line
+                                           for line in done.stdout.splitlines())
+    hand = hand_rows(crossing, bench, out) if refused else []
+    return command, done.returncode, folder, done.stdout + done.stderr, hand
+
+
+# signoff refuses --at res_scale or cap_scale for a deck whose own text never names them, though the
+# cells it includes use them (rx_ctle's and rx_bias's capacitors, every design resistor). For those
+# crossings a hand run stands in: the deck as signoff wrote it at the locked corner, with the two
+# parameters changed, run by ngspice in a folder of its own, then the bench's post script.
+REFUSED = "never uses"
+
+
+def deck_by_hand(crossing, bench, out):
+    """The deck of bench at the crossing's locked corner, run by hand with its res_scale and cap_scale
+    changed. Returns the figures the run and its post script printed, or raises with what failed."""
+    name, base, at, _ = crossing
+    command = ["signoff", "sim", "signoff/anolat.toml", bench, "--corner", base, "--out", str(out / f"{name}.{bench}.base")]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    deck = out / f"{name}.{bench}.base/spec/{bench}/{base}/run.sp"
+    if not deck.exists():
+        raise RuntimeError(f"the run at {base} left no deck (exit {done.returncode})")
+    setup = corner.Setup(base, os.path.relpath(out / f"{name}.{bench}.hand", ROOT / "build"))
+    text = deck.read_text()
+    for setting in at:
+        key, value = setting.split("=")
+        text, count = re.subn(rf"(?m)^\.param {key}=\S+$", f".param {key}={value}", text)
+        if count == 0:
+            raise RuntimeError(f"the deck at {base} sets no {key}")
+    (setup.folder / "run.sp").write_text(text)
+    with open(setup.folder / "run.log", "w") as log:
+        ran = subprocess.run(["ngspice", "-b", "run.sp"], cwd=setup.folder, stdout=log, stderr=subprocess.STDOUT,
+                             env=setup.environment)
+    output = (setup.folder / "run.log").read_text(errors="replace")
+    bad = spice.FAILURE.search(output)
+    if ran.returncode != 0 or bad:
+        raise RuntimeError(f"ngspice failed: {bad[0].strip() if bad else 'exit ' + str(ran.returncode)}")
+    post = next((b.get("post") for b in tomllib.loads((ROOT / "signoff/anolat.toml").read_text())["bench"]
+                 if b["name"] == bench), None)
+    if post:
+        measured = subprocess.run(post, shell=True, cwd=ROOT, capture_output=True, text=True,
+                                  env=dict(os.environ) | {"SIGNOFF_DIR": str(setup.folder)})
+        (setup.folder / "post.log").write_text(measured.stdout + measured.stderr)
+        if measured.returncode != 0:
+            raise RuntimeError(f"the post script failed: {measured.stderr.strip()[-200:]}")
+        output += measured.stdout
+    found = {}
+    for key, value in re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)(?:\s|$)", output):
+        found.setdefault(key, float(value))
+    return found
+
+
+def limits_of(bench):
+    """The rows, locked and the project's, read from bench: (row, figure name, min, max, unit)."""
+    found = []
+    for path in ("signoff/anolat.limits.toml", "signoff/anolat.toml"):
+        for row in tomllib.loads((ROOT / path).read_text()).get("spec", []):
+            if row["figure"].startswith(bench + ".") and "at" not in row and "corners" not in row:
+                found.append((row["name"], row["figure"].split(".", 1)[1], row.get("min"), row.get("max"), row.get("unit", "")))
+    return found
 
 
 def rows(folder):
@@ -46,11 +113,13 @@ def main(argv=None):
     parser.add_argument("--out", default="build/crossed", help="run folders")
     parser.add_argument("--jobs", type=int, default=4, help="benches at once, each one ngspice run")
     parser.add_argument("--benches", default=",".join(BENCHES), help="benches to run, with commas")
+    parser.add_argument("--crossings", default=",".join(c[0] for c in CROSSINGS), help="crossings to run, with commas")
     args = parser.parse_args(argv)
     out = (ROOT / args.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     benches = [bench for bench in args.benches.split(",") if bench]
-    jobs = [(crossing, bench) for crossing in CROSSINGS for bench in benches]
+    chosen = args.crossings.split(",")
+    jobs = [(crossing, bench) for crossing in CROSSINGS if crossing[0] in chosen for bench in benches]
     with ThreadPoolExecutor(args.jobs) as pool:
         results = list(pool.map(lambda job: run(job[0], job[1], out), jobs))
 
@@ -62,13 +131,14 @@ def main(argv=None):
              "| crossing | from | conditions |", "|---|---|---|"]
     lines += [f"| {name} | {corner} | {words} |" for name, corner, _, words in CROSSINGS]
     lines += ["", "| crossing | bench (blocks) | row | value | unit | status |", "|---|---|---|---|---|---|"]
-    for (crossing, bench), (command, code, folder, log) in zip(jobs, results):
+    for (crossing, bench), (command, code, folder, log, hand) in zip(jobs, results):
         found = rows(folder)
         if code != 0 and not found:
             refused = [line for line in log.splitlines() if line.startswith("SIGNOFF ERROR")]
             why = f"tool: {refused[0][len('SIGNOFF ERROR: '):]}" if refused else f"the bench failed to run (exit {code})"
-            lines.append(f"| {crossing[0]} | {bench} ({BENCHES[bench]}) | - | - | - | not run: {why} "
+            lines.append(f"| {crossing[0]} | {bench} ({BENCHES[bench]}) | - | - | - | not run by signoff: {why} "
                          f"(`{' '.join(command[1:])}`) |")
+            lines += hand
             continue
         statuses = status_column(folder)
         for row in found or []:
@@ -77,6 +147,23 @@ def main(argv=None):
     lines.append("")
     print("\n".join(lines))
     return 0
+
+
+def hand_rows(crossing, bench, out):
+    """The table's rows for a deck run by hand at a crossing: each row's figure beside its limits, which
+    signoff did not judge."""
+    try:
+        figures = deck_by_hand(crossing, bench, out)
+    except RuntimeError as error:
+        return [f"| {crossing[0]} | {bench} ({BENCHES[bench]}) | - | - | - | hand run failed: {error} |"]
+    lines = []
+    for row, figure, low, high, unit in limits_of(bench):
+        bounds = ", ".join(part for part in (f"at least {low}" if low is not None else "",
+                                             f"at most {high}" if high is not None else "") if part)
+        value = f"{figures[figure]:.6g}" if figure in figures else "not printed"
+        lines.append(f"| {crossing[0]} | {bench} ({BENCHES[bench]}) | {row} | {value} | {unit} | "
+                     f"hand run of the deck, not judged by signoff; the limit is {bounds} |")
+    return lines
 
 
 def status_column(folder):

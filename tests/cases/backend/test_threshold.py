@@ -97,9 +97,11 @@ def test_guard_per_bit():
 
 def test_sweep_pattern():
     path = Path(tempfile.mkdtemp()) / "pattern.sp"
-    sent = backend.sweep_pattern(path, 8, 4)
-    assert len(sent["bits"]) == 12 and sent["t_first"] == 20 * backend.UI
-    assert sent["bits"][:8] == backend.stimulus.prbs7(8) and tuple(sent["bits"][8:]) == backend.SWEEP_UNIT[:4]
+    hold = backend.SWEEP_HOLD_UI
+    steps = len(backend.SWEEP)
+    sent = backend.sweep_pattern(path, 8, steps * hold + 4)
+    assert len(sent["bits"]) == 8 + steps * hold + 4 and sent["t_first"] == 20 * backend.UI
+    assert sent["bits"][:8] == backend.stimulus.prbs7(8) and tuple(sent["bits"][8:12]) == backend.SWEEP_UNIT[:4]
     text = path.read_text()
     assert text.startswith(".subckt tx_pattern sym gnd") and text.rstrip().endswith(".ends tx_pattern")
     words = text[text.index("pwl(") + 4:text.rindex(")")].replace("+", " ").split()
@@ -109,11 +111,14 @@ def test_sweep_pattern():
     def level(bit):
         return np.interp(sent["t_first"] + (bit + 0.5) * backend.UI, times, values)
 
-    # full swing for the first 8 bits, a quarter after, each with its bit's sign; zero through the lead
-    assert [level(bit) for bit in range(12)] == [
-        (1.0 if bit < 8 else backend.SWEEP_AMPLITUDE) * (1 if sent["bits"][bit] else -1) for bit in range(12)]
+    # full swing for the first 8 bits, then each step's amplitude for its hold, the last one's after
+    # the sweep; each bit with its sign; zero through the lead
+    amplitudes = [1.0] * 8 + [amplitude for _, amplitude in backend.SWEEP for _ in range(hold)]
+    amplitudes += [backend.SWEEP[-1][1]] * 4
+    assert [level(bit) for bit in range(len(sent["bits"]))] == [
+        amplitudes[bit] * (1 if sent["bits"][bit] else -1) for bit in range(len(sent["bits"]))]
+    assert backend.SWEEP[0][1] == 0.45 and backend.SWEEP[-1][1] == 0.25
     assert np.interp(0.1e-9, times, values) == 0.0
-
 
 if __name__ == "__main__":
     for name, test in list(globals().items()):

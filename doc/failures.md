@@ -368,6 +368,14 @@ only 2 had a positive input below the threshold at tt and 3 an input above it at
 nothing about the threshold. Fix: a
 sweep pattern of mostly ones (1101110111 at each code), which gives 8-16 a side.
 
+**No bit below the threshold at 0 C.** At the crossings with 0 C (`make crossed` on commit d1381c9:
+slow_cold, slow_cold_rlow, fast_slow_rc) the back end's sweep at 0.45 of the swing put the latch input
+at 127-208 mV, against the threshold DAC's 170-208 mV at full scale, so no compared bit fell below the
+threshold beyond the guard band (0 a side against 4), and slow_cold_rlow compared only 22 bits. The
+front end has more gain at 0 C. Fix: the sweep runs its three highest codes again at 0.25 of the swing:
+8 a side at slow_cold and 16 at tt (`signoff sim signoff/anolat.toml backend`, `--corner ss --at temp=0`
+and `--corner tt`).
+
 **The model's margin on the lane's bits (open at ss and ss_rlow).** Three attempts, each a lane run
 (`make lane`, 176 bits simulated, 157 decisions compared):
 1. The linear model on the small-signal pulse put the worst bit at 188 mV at tt against the transistors'
