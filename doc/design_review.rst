@@ -143,7 +143,7 @@ unless the row names another run; "open" means the row is not yet met and stands
      - high
      - Back end: after the words checked at thr = 0, ``backend`` steps the threshold code through 3 to
        31 with the driver at 0.45 of its swing, so that the latch input settles inside the DAC's reach
-       and err must flip, and compares each error-latch decision with the sign of the latch input at
+       and err must flip, then 20, 26 and 31 again at 0.25 of the swing for the corners at 0 C, and compares each error-latch decision with the sign of the latch input at
        the clock's crossing less the threshold from ``dfe_ff``'s curve. Lane: every error-latch
        decision, and every err of the words, is compared with the sign of the tap-corrected latch
        input less the threshold, beyond 15 mV.
