@@ -5,7 +5,7 @@ The plan was reviewed before any circuit existed (R1 to R10), and a second readi
 specification found two more cases (S1, S2). The landed lane was reviewed again; the rows L1 to L7
 below are that review's cases. Each row gives the failing case, how severe it is, what was done, and
 the test or run that covers it now. Figures over the corners (tt, ss, ss_rlow, ff) are from the whole
-``signoff run`` of ``.ci/run`` on a clean clone of commit 6cb3dda, tabulated in ``runs/signoff.md``,
+``signoff run`` of ``.ci/run`` on a clean clone of commit 3e640b5, tabulated in ``runs/signoff.md``,
 unless the row names another run; "open" means the row is not yet met and stands in
 ``signoff/pending`` or in the notes below.
 
@@ -147,9 +147,10 @@ unless the row names another run; "open" means the row is not yet met and stands
        the clock's crossing less the threshold from ``dfe_ff``'s curve. Lane: every error-latch
        decision, and every err of the words, is compared with the sign of the tap-corrected latch
        input less the threshold, beyond 15 mV.
-     - Rows ``err_threshold`` (0 mismatches in 28-30 bits, at least 4 a side: 4, 8, 8 and 4 at tt, ss,
-       ss_rlow and ff) and ``lane_err_threshold`` (0 in 88-111 decisions a corner), met. The back end's
-       four bits a side at tt and ff just meet the row. In the lane the error latch decided one on none
+     - Rows ``err_threshold`` (0 mismatches in 45-49 bits, at least 4 a side: 16, 14, 8 and 16 at tt,
+       ss, ss_rlow and ff) and ``lane_err_threshold`` (0 in 88-111 decisions a corner), met. Before the
+       second amplitude the back end had 4 a side at tt and ff, and none at the 0 C crossings of
+       ``make crossed``, where every row of the back end now holds. In the lane the error latch decided one on none
        of the decisions clear of the guard at the four corners (3 at ss cold and at tt with doubled
        wire loads): the threshold trained on the model's slice lies above most of the transistors'
        ones, so the lane's check is mostly of the zero side, and the back end's sweep is what checks
@@ -191,8 +192,9 @@ unless the row names another run; "open" means the row is not yet met and stands
        deck, AC at the 16 codes, one operating point at ``cal = 1`` whose DC sweep gives the TIA's
        offset, one transient for both trim searches. The lane's operating point is searched once,
        by a short ladder in the shunt, and its transient starts from it.
-     - ``.ci/run`` on a clean clone of commit 6cb3dda: 1720 s on eight cores, with ``logic``,
-       ``reset``, ``model`` at four corners and the lane's nine runs in it. A lane run takes 10-11
+     - ``.ci/run`` on a clean clone of commit 3e640b5: 1822 s on eight cores (1720 s on 6cb3dda, before
+       the back end's sweep grew by 30 UI), with ``logic``, ``reset``, ``model`` at four corners and the
+       lane's nine runs in it. A lane run takes 10-11
        minutes of one core against the plan's 8 (its model half 3.7, the PRBS7 transient 6.3-7.3), and
        the model 3.7 against 3: the flip-flop deck is 2.4 of them. Open until the offset bench and
        the flow are in CI within the aim.

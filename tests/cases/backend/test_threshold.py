@@ -117,8 +117,8 @@ def test_sweep_pattern():
     amplitudes += [backend.SWEEP[-1][1]] * 4
     assert [level(bit) for bit in range(len(sent["bits"]))] == [
         amplitudes[bit] * (1 if sent["bits"][bit] else -1) for bit in range(len(sent["bits"]))]
-    assert backend.SWEEP[0][1] == 0.45 and backend.SWEEP[-1][1] == 0.25
     assert np.interp(0.1e-9, times, values) == 0.0
+
 
 if __name__ == "__main__":
     for name, test in list(globals().items()):

@@ -27,7 +27,7 @@ extracted: ASAP7 analog is not drawn here, and the 0.15 fF wire loads stand for 
 transient proves no low error rate; the bit counts are those simulated.
 
 Unless a row names another run, the figures are from the whole `signoff run` of `.ci/run` on a clean
-clone of commit 6cb3dda (verdict `SIGNOFF OPEN`: every failing row stands in `signoff/pending`),
+clone of commit 3e640b5 (verdict `SIGNOFF OPEN`: every failing row stands in `signoff/pending`),
 tabulated in `runs/signoff.md` by `bench/tabulate.py`. Each lane run simulated 176 bits (4 UI of rest,
 16 of preamble, 160 of PRBS7), compared 128 at the word output and scored the margin on 157.
 
@@ -58,6 +58,14 @@ aperture) and 0.5 ps rms of random jitter, and no other impairment. The backplan
 with 0 °C and R x0.85 the lane made no error in 128 bits, with a margin of 53.5 mV (`lane_cold_errors`).
 The logic's bench passed its 10 cases (`logic`), and 103 output bits of the logic's top were known
 after reset (`reset`).
+
+Outside CI, `make crossed` on commit 3094f09 ran the pad, CTLE, flip-flop and back-end benches at the
+five crossings of the specified ranges that no locked corner takes (slow and cold, fast and hot at low
+supply, R and C against the process; `runs/crossed.md`). The back end held every row there. The rows
+open at the locked corners miss there too: tap settling up to 47.7 ps, threshold readout up to 12.1 mV
+(fast process with R and C x1.15), Zin 43.6-59.0 ohm, and the shunt's share of the termination. signoff
+does not run the decks at the R and C crossings (`signoff/pending`, crossed-rc-decks), so those six
+runs are hand runs of the decks.
 
 The codes in the table are those the logic's loops reached on the model's slice at each corner, and the
 lane ran its transistor deck on them at the model's phase. The training trace below is of the tt slice
@@ -92,11 +100,14 @@ corners); `make corners` (the lane at every corner, recorded in `runs/`); `make 
 shortest bench at the crossings of the specified ranges, recorded in `runs/crossed.md`); `make tabulate`
 (the figures of the last whole `signoff run`, into `runs/signoff.md`).
 
-A whole `.ci/run` took 1720 s (28.7 minutes) on a clean clone of commit 6cb3dda on this machine's eight
-cores, against CI's aim of 30 minutes. Its longest jobs are the lane's nine runs (four corners, doubled
-wire loads at each, the cold slow corner), each 10 to 11 minutes of one core: 3.7 minutes of the model's
-block runs (2.4 of them the flip-flop deck) and 6.3 to 7.3 of the PRBS7 transient. The model bench takes
-3.7 minutes a corner and the back end about 9.
+A whole `.ci/run` took 1822 s (30.4 minutes) on a clean clone of commit 3e640b5 on this machine's eight
+cores, against CI's aim of 30 minutes (1720 s on commit 6cb3dda, before the back end's threshold sweep
+grew by 30 UI). Its longest jobs are the lane's nine runs (four corners, doubled wire loads at each, the
+cold slow corner), each 11 to 12 minutes of one core with eight jobs sharing the cores: 3.7 minutes of
+the model's block runs (2.4 of them the flip-flop deck) and 6.3 to 7.3 of the PRBS7 transient. The
+model bench takes 3.6 to 4.2 minutes a corner and the back end 10 to 11. In both runs signoff started
+the jobs in the order of the rows that read them, the locked rows first, so the cold lane, a project
+row, started last and ended the run.
 
 ## Repository
 
