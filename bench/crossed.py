@@ -15,6 +15,7 @@ sys.dont_write_bytecode = True
 sys.path.insert(0, str(ROOT / "bench"))
 import corner  # noqa: E402
 import spice  # noqa: E402
+import tabulate  # noqa: E402
 
 # name, the locked corner it starts from, and what changes there
 CROSSINGS = [
@@ -70,8 +71,7 @@ def deck_by_hand(crossing, bench, out):
     with open(setup.folder / "run.log", "w") as log:
         ran = subprocess.run(["ngspice", "-b", "run.sp"], cwd=setup.folder, stdout=log, stderr=subprocess.STDOUT,
                              env=setup.environment)
-    output = (setup.folder / "run.log").read_text(errors="replace")
-    bad = spice.FAILURE.search(output)
+    bad = spice.FAILURE.search((setup.folder / "run.log").read_text(errors="replace"))
     if ran.returncode != 0 or bad:
         raise RuntimeError(f"ngspice failed: {bad[0].strip() if bad else 'exit ' + str(ran.returncode)}")
     post = next((b.get("post") for b in tomllib.loads((ROOT / "signoff/anolat.toml").read_text())["bench"]
@@ -82,11 +82,7 @@ def deck_by_hand(crossing, bench, out):
         (setup.folder / "post.log").write_text(measured.stdout + measured.stderr)
         if measured.returncode != 0:
             raise RuntimeError(f"the post script failed: {measured.stderr.strip()[-200:]}")
-        output += measured.stdout
-    found = {}
-    for key, value in re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)(?:\s|$)", output):
-        found.setdefault(key, float(value))
-    return found
+    return {key: float(value) for key, value in tabulate.figures(setup.folder).items()}
 
 
 def limits_of(bench):

@@ -35,6 +35,16 @@ def values(log):
     return found
 
 
+def figures(point):
+    """Every figure a run folder's logs print: a command bench prints into command.log; a deck into
+    run.log, and its post script into post.log."""
+    found = {}
+    for log in ("command.log", "run.log", "post.log"):
+        if (point / log).exists():
+            found |= values(point / log)
+    return found
+
+
 def main(folder):
     spec = Path(folder) / "spec"
     if not spec.is_dir():
@@ -53,13 +63,7 @@ def main(folder):
         points = sorted(path for path in (spec / bench).glob("*") if path.is_dir())
         if not points:
             continue
-        columns = {}
-        for point in points:
-            # a command bench prints into command.log; a deck into run.log, and its post script into post.log
-            columns[point.name] = {}
-            for log in ("command.log", "run.log", "post.log"):
-                if (point / log).exists():
-                    columns[point.name] |= values(point / log)
+        columns = {point.name: figures(point) for point in points}
         print(f"### {bench}\n\n| figure | " + " | ".join(columns) + " |\n|---|" + "---|" * len(columns))
         for name in names:
             print(f"| {name} | " + " | ".join(columns[point].get(name, "-") for point in columns) + " |")
