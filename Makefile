@@ -7,7 +7,7 @@ BITS ?= 160
 # the logic's sources, package first
 RTL := $(shell cat rtl/rx_logic.f)
 
-.PHONY: all build lint logic-synth logic reset training-trace lane model slice channel headroom unit test signoff tabulate corners clean crossed
+.PHONY: all build lint logic-synth logic reset training-trace lane model bathtub slice channel headroom unit test signoff tabulate corners clean crossed
 
 all: build
 
@@ -54,6 +54,10 @@ lane:
 # the model bench by hand at one corner: block runs, model, slice file, the logic trained on it
 model:
 	$(PYTHON) bench/model.py --corner $(CORNER)
+
+# the model's estimated bathtub at tt at the trained codes, for the datasheet
+bathtub:
+	$(PYTHON) bench/model.py --corner tt --bathtub doc/bathtub_tt.png
 
 # the model's slice at tt for the logic's bench; the file is committed, with its generator named in it
 slice:

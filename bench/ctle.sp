@@ -15,6 +15,16 @@ V2 c2 0 {vdd}
 V1 c1 0 {vdd}
 V0 c0 0 {vdd}
 
+* the slice's wire load (rx_slice) on each net that this deck wires in its place
+Cwpadp padp 0 {0.15f*wire_load}
+Cwpadn padn 0 {0.15f*wire_load}
+Cwinp inp 0 {0.15f*wire_load}
+Cwinn inn 0 {0.15f*wire_load}
+Cwoutp outp 0 {0.15f*wire_load}
+Cwoutn outn 0 {0.15f*wire_load}
+Cwvbn vbn 0 {0.15f*wire_load}
+Cwiref iref 0 {0.15f*wire_load}
+
 * two samplers' input pairs as the load
 Ndp1 vdd outp sd1 0 nmos_lvt l=20n nfin=32
 Ndn1 vdd outn sd1 0 nmos_lvt l=20n nfin=32

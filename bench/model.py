@@ -7,6 +7,8 @@ from pathlib import Path
 sys.dont_write_bytecode = True
 # the project's root ahead of bench/, so that `model` is the package, not this script
 sys.path[:0] = [str(Path(__file__).resolve().parent.parent), str(Path(__file__).resolve().parent)]
+import numpy as np  # noqa: E402
+
 import measure  # noqa: E402
 import model_half  # noqa: E402
 from corner import Setup  # noqa: E402
@@ -22,6 +24,7 @@ def main(argv=None):
     parser.add_argument("--slice", help="write the slice file here too")
     parser.add_argument("--slice-only", action="store_true", help="stop once the slice file is written")
     parser.add_argument("--comment", action="append", default=[], help="a comment line for the slice file's header")
+    parser.add_argument("--bathtub", help="write the estimated bathtub at the trained codes as a PNG here")
     args = parser.parse_args(argv)
     setup = Setup(args.corner, "model")
     print(f"# model at {setup.corner}, vdd {setup.vdd} V, in {setup.folder}")
@@ -39,7 +42,27 @@ def main(argv=None):
     report([(name, value, "d") for name, value in sorted(half.flags.items())]
            + [("timeouts", int(half.logic["timeouts"]), "d"), ("mission_errors", int(half.logic["mission_errors"]), "d"),
               ("mission_bits", int(half.logic["mission_bits"]), "d")])
+    if args.bathtub:
+        plot_bathtub(half, setup, args.bathtub)
     return 0
+
+
+def plot_bathtub(half, setup, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    taus, rates, tau = half.bathtub(half.codes)
+    figure, axes = plt.subplots(figsize=(5.0, 3.2), dpi=100)
+    axes.plot((taus - tau) / model_half.UI, rates, color="tab:blue")
+    axes.axhline(model_half.BER_LEVEL, color="grey", linestyle=":", linewidth=1)
+    axes.set_xlabel("sampling phase from the model's, UI")
+    axes.set_ylabel("log10 error rate (estimate)")
+    axes.set_ylim(max(-40.0, float(np.min(rates)) - 1), 0)
+    axes.set_title(f"model at {setup.corner}: noise {half.noise:.2f} mV rms, RJ {RJ * 1e12:g} ps rms", fontsize=9)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
 
 
 if __name__ == "__main__":

@@ -54,20 +54,27 @@ class Half:
         """The tap's threshold shift at the decision, after a previous 1, in mV."""
         return self.flip["tap_fraction"] * budget.shift(self.curves["tap_mv"], codes["tap"])
 
+    def bathtub(self, codes):
+        """The estimated log10 error rate over the sampling phase, 0.75 UI either side of the model's, at the
+        codes given: (instants, rates, the model's instant)."""
+        offset_d, _ = self.offsets(codes)
+        time, y = self.sampled[self.choice.code]
+        tau = self.choice.tau
+        taus = tau + np.arange(-0.75 * UI, 0.75 * UI + 1e-15, 0.25e-12)
+        rates = estimate.log10_ber(time, y, taus, UI, FIRST, LAST, self.tap_shift(codes),
+                                   offset_d + self.found["tia_offset_mv"], self.flip["sensitivity_mv"], self.noise, RJ)
+        return taus, rates, tau
+
     def figures(self, codes):
         """The budget term by term, the margin, the codes and the estimates, as (name, value, format)."""
         offset_d, offset_e = self.offsets(codes)
         terms = budget.budget(self.h, self.flip["tap_fraction"], self.curves["tap_mv"], codes["tap"], offset_d,
                               offset_e, self.found["tia_offset_mv"], self.flip["sensitivity_mv"])
+        taus, rates, tau = self.bathtub(codes)
         time, y = self.sampled[self.choice.code]
-        tau = self.choice.tau
-        taus = tau + np.arange(-0.75 * UI, 0.75 * UI + 1e-15, 0.25e-12)
         threshold = offset_d + self.found["tia_offset_mv"]
-        sensitivity = self.flip["sensitivity_mv"]
-        rates = estimate.log10_ber(time, y, taus, UI, FIRST, LAST, self.tap_shift(codes), threshold, sensitivity,
-                                   self.noise, RJ)
-        at_phase = estimate.log10_ber(time, y, [tau], UI, FIRST, LAST, self.tap_shift(codes), threshold, sensitivity,
-                                      self.noise, RJ)[0]
+        at_phase = estimate.log10_ber(time, y, [tau], UI, FIRST, LAST, self.tap_shift(codes), threshold,
+                                      self.flip["sensitivity_mv"], self.noise, RJ)[0]
         opening = estimate.eye_width(taus, rates, tau, BER_LEVEL)
         return [
             ("h0_mv", terms.h0_mv, ".2f"), ("isi_mv", terms.isi_mv, ".2f"),
