@@ -7,7 +7,7 @@ BITS ?= 160
 # the logic's sources, package first
 RTL := $(shell cat rtl/rx_logic.f)
 
-.PHONY: all build lint logic-synth logic reset training-trace lane model bathtub slice channel headroom unit test signoff tabulate corners clean crossed
+.PHONY: all build lint logic-synth logic reset training-trace lane model bathtub datasheet slice channel headroom unit test signoff tabulate corners clean crossed
 
 all: build
 
@@ -55,6 +55,11 @@ lane:
 model:
 	$(PYTHON) bench/model.py --corner $(CORNER)
 
+# the datasheet's tables from a whole signoff run (RUN, CI's folder by default)
+RUN ?= build/signoff/anolat
+datasheet:
+	$(PYTHON) bench/datasheet.py $(RUN) doc/datasheet.md
+
 # the model's estimated bathtub at tt at the trained codes, for the datasheet
 bathtub:
 	$(PYTHON) bench/model.py --corner tt --bathtub doc/bathtub_tt.png
@@ -83,6 +88,7 @@ unit:
 	$(PYTHON) tests/cases/logic/test_reset.py
 	$(PYTHON) tests/cases/model/test_model.py
 	$(PYTHON) tests/cases/backend/test_threshold.py
+	$(PYTHON) tests/cases/datasheet/test_datasheet.py
 
 signoff:
 	signoff run signoff/anolat.toml
