@@ -13,6 +13,7 @@ sys.dont_write_bytecode = True
 # the project's root ahead of bench/, so that `model` is the package, not bench/model.py
 sys.path[:0] = [str(Path(__file__).resolve().parent.parent), str(Path(__file__).resolve().parent)]
 import blocks  # noqa: E402
+import lane_power  # noqa: E402
 import measure  # noqa: E402
 import model_half  # noqa: E402
 import operating_point  # noqa: E402
@@ -36,21 +37,44 @@ STOP_AFTER_UI = 48
 
 # ---- the lane ----
 
+def metered(setup, circuit):
+    """The lane's circuit on a copy of rx_slice whose instances each draw vdd through a 0 V source, with the
+    instances by name; the copy's supply nets start at vdd's operating point, as every other node does."""
+    original = (ROOT / "rx/rx_slice.sp").read_text()
+    ports = lane_power.subcircuit_ports(setup.netlist.read_text())
+    text, meters = lane_power.metered_slice(original, ports)
+    lane_power.groups_of(meters)
+    path = setup.folder / "rx_slice_metered.sp"
+    path.write_text(text)
+    include = f".include {ROOT}/rx/rx_slice.sp"
+    if circuit.count(include) != 1:
+        raise LaneError("the lane's circuit does not include rx/rx_slice.sp once")
+    vdd = re.search(r"v\(vdd\)=([-+0-9.eE]+)", setup.start.get("op_front", ""))
+    if not vdd:
+        raise LaneError("the operating point gives no voltage for vdd")
+    start = operating_point.node_lines(".ic", {f"xslice.{lane_power.supply_net(instance)}": float(vdd[1])
+                                               for instance in meters})
+    return circuit.replace(include, f".include {path}") + "\n" + start, meters
+
+
 def lane(setup, codes, delay, prbs_bits):
     pattern = setup.folder / "lane_pattern.sp"
     sent = stimulus.write_stimulus(str(pattern), prbs_bits, preamble_ui=PREAMBLE_UI, ui=UI)
     # flight about 22 UI and latency about 20 UI, so the last whole word is loaded well before the end
     stop = sent["t_first"] + (prbs_bits + STOP_AFTER_UI) * UI
     rxd = " ".join(f"v(rxd{bit})" for bit in range(16))
-    transient(setup, "lane", "\n".join([front(setup, pattern), sources(setup, codes, delay=delay)]), stop, [
+    circuit, meters = metered(setup, front(setup, pattern))
+    transient(setup, "lane", "\n".join([circuit, sources(setup, codes, delay=delay)]), stop, [
         f"wrdata lane_analog.txt v(inp,inn) v({LATCH_IN[0]},{LATCH_IN[1]}) v({MASTER[0]},{MASTER[1]}) "
         f"v({CLOCK[0]},{CLOCK[1]}) i(vslice) v({DATA_Q[0]},{DATA_Q[1]}) v({ERROR_Q[0]},{ERROR_Q[1]})",
         f"wrdata lane_digital.txt v(ck625) v(err) {rxd}",
+        "wrdata lane_supplies.txt " + " ".join(lane_power.meter_vector(instance) for instance in meters),
     ])
     analog = measure.read_wrdata(setup.folder / "lane_analog.txt",
                                  ["pad", "latch", "master", "clock", "supply", "data_q", "error_q"])
     digital = measure.read_wrdata(setup.folder / "lane_digital.txt", ["ck625", "err"] + [f"rxd{bit}" for bit in range(16)])
-    return sent, analog, digital
+    supplies = measure.read_wrdata(setup.folder / "lane_supplies.txt", list(meters))
+    return sent, analog, digital, supplies, meters
 
 
 def events(setup, digital):
@@ -120,9 +144,9 @@ def main(argv=None):
     # the whole slice with PRBS7, from an operating point searched once
     blocks.timed("operating point of the lane", front_point, setup, codes, lambda: quiet_front(setup, codes),
                  shunts=operating_point.QUICK_SHUNTS, continuations=operating_point.QUICK_CONTINUATIONS)
-    sent, analog, digital = blocks.timed("lane transient", lane, setup, codes, half.delay, args.bits)
+    sent, analog, digital, supplies, meters = blocks.timed("lane transient", lane, setup, codes, half.delay, args.bits)
     words = replay(setup, events(setup, digital))
-    report(setup, sent, analog, words, half, args.eye)
+    report(setup, sent, analog, words, half, args.eye, (supplies, meters))
     return 0
 
 
@@ -137,7 +161,7 @@ def through_aperture(time, value, instants, width):
     return np.array([np.dot(measure.sample(time, value, instant + u), window) for instant in instants])
 
 
-def report(setup, sent, analog, words, half, eye):
+def report(setup, sent, analog, words, half, eye, supplies):
     t = analog["time"]
     bits = np.array(sent["bits"])
     stream = np.concatenate([np.array(sent["preamble"]), bits])
@@ -210,6 +234,8 @@ def report(setup, sent, analog, words, half, eye):
 
     window = (t >= sent["t_first"] + flight) & (t <= sent["t_first"] + flight + len(bits) * UI)
     power = measure.mean_power(t, -analog["supply"], setup.vdd, t[window][0], t[window][-1])
+    groups = block_powers(setup, supplies, power, t[window][0], t[window][-1])
+
     print(f"prbs7_errors = {errors}\nprbs7_bits = {compared}\nmargin_mv = {worst:.2f}\n"
           f"model_margin_same_bits_mv = {model_worst:.2f}\nmodel_margin_linear_same_bits_mv = {linear_worst:.2f}\n"
           f"transistor_margin_same_bits_mv = {transistor_worst:.2f}\n"
@@ -221,8 +247,21 @@ def report(setup, sent, analog, words, half, eye):
           f"power_mw = {power * 1e3:.3f}\npad_mean_preamble_mv = {pad_mean * 1e3:.2f}\n"
           f"flight_ps = {flight * 1e12:.1f}\nbits_simulated = {len(stream)}\nmargin_bits = {usable}\n"
           f"op_shunt_mohm = {SHUNT / 1e6:g}")
+    for group, watts in groups.items():
+        print(f"power_{group}_mw = {watts * 1e3:.3f}\nenergy_{group}_pj_per_bit = {watts / 20e9 * 1e12:.4f}")
+    print(f"power_blocks_mw = {sum(groups.values()) * 1e3:.3f}")
     if eye:
         plot_eye(analog, edges, master_mv[:usable], bits[shift:shift + usable], eye, setup)
+
+
+def block_powers(setup, supplies, total, begin, end):
+    """Each group of blocks' mean power over the window of the slice's, which they must add up to."""
+    currents, meters = supplies
+    powers = {instance: measure.mean_power(currents["time"], currents[instance], setup.vdd, begin, end)
+              for instance in meters}
+    groups = lane_power.group_powers(powers, meters)
+    lane_power.check_sum(groups, total)
+    return groups
 
 
 def plot_eye(analog, edges, master_mv, bits, path, setup):
