@@ -74,6 +74,7 @@ headroom:
 unit:
 	$(PYTHON) tests/cases/lane/test_measure.py
 	$(PYTHON) tests/cases/lane/test_power.py
+	$(PYTHON) tests/cases/lane/test_latency.py
 	$(PYTHON) tests/cases/dfe_ff/test_flipflop.py
 	$(PYTHON) tests/cases/channel/test_channel.py
 	$(PYTHON) tests/cases/logic/test_logic.py

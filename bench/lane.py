@@ -13,6 +13,7 @@ sys.dont_write_bytecode = True
 # the project's root ahead of bench/, so that `model` is the package, not bench/model.py
 sys.path[:0] = [str(Path(__file__).resolve().parent.parent), str(Path(__file__).resolve().parent)]
 import blocks  # noqa: E402
+import lane_latency  # noqa: E402
 import lane_power  # noqa: E402
 import measure  # noqa: E402
 import model_half  # noqa: E402
@@ -33,6 +34,22 @@ ERR_GUARD_MV = 15.0
 Q_READ = 0.6 * UI
 # stop once the last whole word has been loaded: flight about 22 UI and latency about 21 UI
 STOP_AFTER_UI = 48
+# the last bit of a word leaves on rxd15, q7 of the odd deserialiser, so it takes the demux's odd path:
+# these nets carry it from the flip-flop's q to rxd15, with the clocks each stage captures on
+STAGE_NETS = {
+    "demux_clock": "v(xslice.ck10p,xslice.ck10n)",
+    "demux": "v(xslice.odp,xslice.odn)",
+    "converter": "v(xslice.od)",
+    "capture_clock": "v(xslice.ck10)",
+    "capture": "v(xslice.xdes_od.bit)",
+    "ck5": "v(xslice.ck5)",
+    "ck5_stage": "v(xslice.xdes_od.w5_1)",
+    "ck2p5": "v(xslice.ck2p5)",
+    "ck2p5_stage": "v(xslice.xdes_od.w2p5_3)",
+    "ck1g25": "v(xslice.ck1g25)",
+}
+# the shifts from the bits' centres at the pad tried for the centre of the latch input's eye
+FRONT_SHIFTS = np.arange(-50e-12, 150e-12, 1e-12)
 
 
 # ---- the lane ----
@@ -68,13 +85,15 @@ def lane(setup, codes, delay, prbs_bits):
         f"wrdata lane_analog.txt v(inp,inn) v({LATCH_IN[0]},{LATCH_IN[1]}) v({MASTER[0]},{MASTER[1]}) "
         f"v({CLOCK[0]},{CLOCK[1]}) i(vslice) v({DATA_Q[0]},{DATA_Q[1]}) v({ERROR_Q[0]},{ERROR_Q[1]})",
         f"wrdata lane_digital.txt v(ck625) v(err) {rxd}",
+        "wrdata lane_stages.txt " + " ".join(STAGE_NETS.values()),
         "wrdata lane_supplies.txt " + " ".join(lane_power.meter_vector(instance) for instance in meters),
     ])
     analog = measure.read_wrdata(setup.folder / "lane_analog.txt",
                                  ["pad", "latch", "master", "clock", "supply", "data_q", "error_q"])
     digital = measure.read_wrdata(setup.folder / "lane_digital.txt", ["ck625", "err"] + [f"rxd{bit}" for bit in range(16)])
+    stages = measure.read_wrdata(setup.folder / "lane_stages.txt", list(STAGE_NETS))
     supplies = measure.read_wrdata(setup.folder / "lane_supplies.txt", list(meters))
-    return sent, analog, digital, supplies, meters
+    return sent, analog, digital, stages, supplies, meters
 
 
 def events(setup, digital):
@@ -144,9 +163,10 @@ def main(argv=None):
     # the whole slice with PRBS7, from an operating point searched once
     blocks.timed("operating point of the lane", front_point, setup, codes, lambda: quiet_front(setup, codes),
                  shunts=operating_point.QUICK_SHUNTS, continuations=operating_point.QUICK_CONTINUATIONS)
-    sent, analog, digital, supplies, meters = blocks.timed("lane transient", lane, setup, codes, half.delay, args.bits)
+    sent, analog, digital, stages, supplies, meters = blocks.timed("lane transient", lane, setup, codes, half.delay,
+                                                                   args.bits)
     words = replay(setup, events(setup, digital))
-    report(setup, sent, analog, words, half, args.eye, (supplies, meters))
+    report(setup, sent, analog, words, half, args.eye, (digital, stages), (supplies, meters))
     return 0
 
 
@@ -161,7 +181,7 @@ def through_aperture(time, value, instants, width):
     return np.array([np.dot(measure.sample(time, value, instant + u), window) for instant in instants])
 
 
-def report(setup, sent, analog, words, half, eye, supplies):
+def report(setup, sent, analog, words, half, eye, path, supplies):
     t = analog["time"]
     bits = np.array(sent["bits"])
     stream = np.concatenate([np.array(sent["preamble"]), bits])
@@ -236,6 +256,13 @@ def report(setup, sent, analog, words, half, eye, supplies):
     power = measure.mean_power(t, -analog["supply"], setup.vdd, t[window][0], t[window][-1])
     groups = block_powers(setup, supplies, power, t[window][0], t[window][-1])
 
+    # the last bit of the word with the worst latency, stage by stage from the pad to the word register
+    worst_word = whole[int(np.argmax(latency))]
+    last_bit = offset + 32 * worst_word + 31
+    pattern = (stream[inside], centres[inside] + flight, FRONT_SHIFTS)
+    stages, changed = trace_bit(setup, path, analog, pattern, edges, decided, last_bit - first - shift,
+                                start + (last_bit + 0.5) * UI + flight, words[worst_word][0])
+    lane_latency.check_sum(stages, max(latency) * UI, UI)
     print(f"prbs7_errors = {errors}\nprbs7_bits = {compared}\nmargin_mv = {worst:.2f}\n"
           f"model_margin_same_bits_mv = {model_worst:.2f}\nmodel_margin_linear_same_bits_mv = {linear_worst:.2f}\n"
           f"transistor_margin_same_bits_mv = {transistor_worst:.2f}\n"
@@ -250,6 +277,10 @@ def report(setup, sent, analog, words, half, eye, supplies):
     for group, watts in groups.items():
         print(f"power_{group}_mw = {watts * 1e3:.3f}\nenergy_{group}_pj_per_bit = {watts / 20e9 * 1e12:.4f}")
     print(f"power_blocks_mw = {sum(groups.values()) * 1e3:.3f}")
+    for stage, seconds in stages.items():
+        print(f"latency_{stage}_ui = {seconds / UI:.2f}")
+    print(f"latency_stages_ui = {sum(stages.values()) / UI:.2f}\nlatency_nodes_changed = {changed}\n"
+          f"latency_nodes = {len(lane_latency.STAGES) - 3}")
     if eye:
         plot_eye(analog, edges, master_mv[:usable], bits[shift:shift + usable], eye, setup)
 
@@ -262,6 +293,42 @@ def block_powers(setup, supplies, total, begin, end):
     groups = lane_power.group_powers(powers, meters)
     lane_power.check_sum(groups, total)
     return groups
+
+
+def trace_bit(setup, path, analog, pattern, edges, decided, index, pad_centre, load):
+    """The stages of one bit, decided at edges[index], from its centre at the pad to the word register's load;
+    the front end's delay is that from the bits' centres at the pad to the centre of the latch input's eye.
+
+    Each node's time is that of its own crossing where the bit changes it, and where it does not (the bit
+    equals the one before it there), its clock edge plus the node's median delay after that clock."""
+    digital, stages = path
+    if not 0 <= index < len(edges):
+        raise LaneError(f"the traced bit's decision {index} lies outside the {len(edges)} sampling crossings")
+    t, level = stages["time"], setup.vdd / 2
+    wave = lambda name, time, value, at=0.0: lane_latency.Wave(name, time, value, at)
+    crossings = lambda name, rising, at=0.0: measure.crossings(t, stages[name], at, rising)
+    waves = {
+        "latch": wave("latch input", analog["time"], analog["latch"]),
+        "q": wave("flip-flop q", analog["time"], analog["data_q"]),
+        "demux": wave("demux odd output", t, stages["demux"]),
+        "converter": wave("od", t, stages["converter"], level),
+        "capture": wave("odd deserialiser's capture", t, stages["capture"], level),
+        "ck5_stage": wave("w5_1", t, stages["ck5_stage"], level),
+        "ck2p5_stage": wave("w2p5_3", t, stages["ck2p5_stage"], level),
+        "rxd": wave("rxd15", digital["time"], digital["rxd15"], level),
+    }
+    # the demux's odd latch holds on the 10 GHz clock's rising edge; the deserialiser captures on the
+    # falling edge of ck10 and each later stage on the rising edge of its clock
+    clocks = {
+        "sample": lane_latency.Clock("the sampling clock", edges),
+        "demux": lane_latency.Clock("the 10 GHz CML clock", crossings("demux_clock", True)),
+        "capture": lane_latency.Clock("ck10", crossings("capture_clock", False, level)),
+        "ck5": lane_latency.Clock("ck5", crossings("ck5", True, level)),
+        "ck2p5": lane_latency.Clock("ck2p5", crossings("ck2p5", True, level)),
+        "ck1g25": lane_latency.Clock("ck1g25", crossings("ck1g25", True, level)),
+    }
+    return lane_latency.trace(waves, clocks, int(decided[index]), pad_centre, float(edges[index]), load,
+                              RESET_RELEASE + 2e-9, pattern)
 
 
 def plot_eye(analog, edges, master_mv, bits, path, setup):
