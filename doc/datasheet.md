@@ -111,8 +111,11 @@ each block and on the slice's nets between blocks, and see what each margin does
 
 ## Energy by block at tt
 
-From the lane's transient at tt over its 160 bits of PRBS7, each block's supply current read on its
-own; the clock buffer, the divider, the bias and the DACs are included.
+From the lane's transient at tt over its 160 bits of PRBS7, each block's current read at its own
+supply pin through a 0 V source in a metered copy of the slice that the lane writes. The DAC units
+that are switched on draw their current through the flip-flops' loads, so that current counts under
+the flip-flops; the DACs' row is what their idle units dump to vdd. The clock buffer, the CML divider
+and the bias are included.
 
 <!-- generated: energy -->
 <!-- end -->
@@ -120,7 +123,11 @@ own; the clock buffer, the divider, the bias and the DACs are included.
 ## Latency, stage by stage, at tt
 
 From a word's last bit at the pad (the flight time through the backplane excluded) to the 625 MHz word
-register, for the bit with the worst latency in the lane's run at tt.
+register, for the bit with the worst latency in the lane's run at tt. The front end runs from the bit's
+centre at the pad to the centre of the latch input's eye; the sampling crossing falls a little before
+that centre, so its wait can be negative. The last bit of a word leaves on `rxd15`, through the demux's
+odd output. Each deserialiser stage runs to the clock edge that captures the bit; where a node does not
+change for this bit, its time is that edge plus the node's median delay after it.
 
 <!-- generated: latency -->
 <!-- end -->

@@ -319,6 +319,13 @@ failed only on `anolat:spec:eye_width`: a stretch row that is not measured does 
 `signoff/pending` had nothing under it, which signoff counts as a failure. Fix: the row went; the
 `model` key says the stretch row waits for the model.
 
+**The front end's delay read from the pad's sign.** Lining the latch input's sign up with the pad's put
+the front end's delay at 2 ps on a dense time grid and at 31 ps when sampled at the bit centres (lane
+at tt, on commit 48c9136). After 16 dB of loss 4.5 % of bits have the wrong sign at the pad's centres,
+and the CTLE's peaking moves the latch input's crossings earlier, so one waveform's sign marks nothing
+of the other's bit centres. Fix: the delay runs to the centre of the latch input's eye against the bits
+sent, 8 ps at tt.
+
 ## Model
 
 **Every precursor at -0.6 mV.** The first model run at tt put h-4 to h-2 at -0.6 mV at CTLE code 7 and
