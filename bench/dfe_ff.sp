@@ -138,16 +138,20 @@ xdctrim dcmp dcmn ckp ckn dcmqp dcmqn sfbp sfbn dcmblp dcmbln dcmblp dcmbln dctr
 * Rising crossings at the sources at 10 ps (a set bit) and 60 ps (the test bit). Each input is its
 * level plus a set offset of +-0.1 V until 30 ps, so each latch regenerates to a known state before
 * the test bit. Aperture flip-flops add a 2 ps pulse at one time around the test edge.
-Vsetp setp 0 pwl(0 0.1 30p 0.1 40p 0)
-Vsetm setm 0 pwl(0 -0.1 30p -0.1 40p 0)
-Vpulse0 pulse0 0 pwl(0 0 50.5p 0 51.5p {apulse} 52.5p {apulse} 53.5p 0)
-Vpulse1 pulse1 0 pwl(0 0 53.5p 0 54.5p {apulse} 55.5p {apulse} 56.5p 0)
-Vpulse2 pulse2 0 pwl(0 0 55.5p 0 56.5p {apulse} 57.5p {apulse} 58.5p 0)
-Vpulse3 pulse3 0 pwl(0 0 57.5p 0 58.5p {apulse} 59.5p {apulse} 60.5p 0)
-Vpulse4 pulse4 0 pwl(0 0 59.5p 0 60.5p {apulse} 61.5p {apulse} 62.5p 0)
-Vpulse5 pulse5 0 pwl(0 0 61.5p 0 62.5p {apulse} 63.5p {apulse} 64.5p 0)
-Vpulse6 pulse6 0 pwl(0 0 64.5p 0 65.5p {apulse} 66.5p {apulse} 67.5p 0)
-Vpulse7 pulse7 0 pwl(0 0 68.5p 0 69.5p {apulse} 70.5p {apulse} 71.5p 0)
+* The stimuli are tables of time in B sources, which set no breakpoints: after each corner of a PWL
+* source the solver restarts at a tenth of its step, and the pulses' corners, one a picosecond, took
+* 40 % of each run's points. A B source's table carries on along its last slope, so each table ends
+* on a flat pair at 1 s.
+Bsetp setp 0 v=pwl(time, 0,0.1, 30p,0.1, 40p,0, 1,0)
+Bsetm setm 0 v=pwl(time, 0,-0.1, 30p,-0.1, 40p,0, 1,0)
+Bpulse0 pulse0 0 v=pwl(time, 0,0, 50.5p,0, 51.5p,apulse, 52.5p,apulse, 53.5p,0, 1,0)
+Bpulse1 pulse1 0 v=pwl(time, 0,0, 53.5p,0, 54.5p,apulse, 55.5p,apulse, 56.5p,0, 1,0)
+Bpulse2 pulse2 0 v=pwl(time, 0,0, 55.5p,0, 56.5p,apulse, 57.5p,apulse, 58.5p,0, 1,0)
+Bpulse3 pulse3 0 v=pwl(time, 0,0, 57.5p,0, 58.5p,apulse, 59.5p,apulse, 60.5p,0, 1,0)
+Bpulse4 pulse4 0 v=pwl(time, 0,0, 59.5p,0, 60.5p,apulse, 61.5p,apulse, 62.5p,0, 1,0)
+Bpulse5 pulse5 0 v=pwl(time, 0,0, 61.5p,0, 62.5p,apulse, 63.5p,apulse, 64.5p,0, 1,0)
+Bpulse6 pulse6 0 v=pwl(time, 0,0, 64.5p,0, 65.5p,apulse, 66.5p,apulse, 67.5p,0, 1,0)
+Bpulse7 pulse7 0 v=pwl(time, 0,0, 68.5p,0, 69.5p,apulse, 70.5p,apulse, 71.5p,0, 1,0)
 
 * levels, one a flip-flop, altered by the bisection
 Vlevel0 level0 0 0
@@ -264,17 +268,19 @@ xf15 d15p d15n ck7p ck7n q15p q15n sfbp sfbn b15p b15n b15p b15n t15p t15n vbn v
 * Rising crossings at the sources at 50 + 50k ps, k = 0..27. Bit k's level holds until 20 ps after
 * its edge, then ramps in 10 ps. Data bits b = 1 1 0 0 1 0 1 1 0 1 0 0 1 1 1 0 1 1 0 0 1 0 1 1 0 1 0 0:
 * pattern is b(k) and previous b(k-1), both +-1; score marks the bits counted (not the first two, nor
-* the two after the DACs' signs change at 720 ps).
-Vpattern pattern 0 pwl(0p 1 120p 1 130p -1 220p -1 230p 1 270p 1 280p -1 320p -1 330p 1 420p 1 430p -1
-+ 470p -1 480p 1 520p 1 530p -1 620p -1 630p 1 770p 1 780p -1 820p -1 830p 1 920p 1 930p -1 1020p -1
-+ 1030p 1 1070p 1 1080p -1 1120p -1 1130p 1 1220p 1 1230p -1 1270p -1 1280p 1 1320p 1 1330p -1)
-Vprevious previous 0 pwl(0p 1 170p 1 180p -1 270p -1 280p 1 320p 1 330p -1 370p -1 380p 1 470p 1 480p -1
-+ 520p -1 530p 1 570p 1 580p -1 670p -1 680p 1 820p 1 830p -1 870p -1 880p 1 970p 1 980p -1 1070p -1
-+ 1080p 1 1120p 1 1130p -1 1170p -1 1180p 1 1270p 1 1280p -1 1320p -1 1330p 1 1370p 1 1380p -1)
-Vscore score 0 pwl(0p 0 120p 0 130p 1 720p 1 730p 0 820p 0 830p 1)
+* the two after the DACs' signs change at 720 ps). The stimuli are B-source tables, as in stage 2.
+Bpattern pattern 0 v=pwl(time, 0p,1, 120p,1, 130p,-1, 220p,-1, 230p,1, 270p,1, 280p,-1, 320p,-1, 330p,1,
++ 420p,1, 430p,-1, 470p,-1, 480p,1, 520p,1, 530p,-1, 620p,-1, 630p,1, 770p,1, 780p,-1, 820p,-1, 830p,1,
++ 920p,1, 930p,-1, 1020p,-1, 1030p,1, 1070p,1, 1080p,-1, 1120p,-1, 1130p,1, 1220p,1, 1230p,-1, 1270p,-1,
++ 1280p,1, 1320p,1, 1330p,-1, 1,-1)
+Bprevious previous 0 v=pwl(time, 0p,1, 170p,1, 180p,-1, 270p,-1, 280p,1, 320p,1, 330p,-1, 370p,-1, 380p,1,
++ 470p,1, 480p,-1, 520p,-1, 530p,1, 570p,1, 580p,-1, 670p,-1, 680p,1, 820p,1, 830p,-1, 870p,-1, 880p,1,
++ 970p,1, 980p,-1, 1070p,-1, 1080p,1, 1120p,1, 1130p,-1, 1170p,-1, 1180p,1, 1270p,1, 1280p,-1, 1320p,-1,
++ 1330p,1, 1370p,1, 1380p,-1, 1,-1)
+Bscore score 0 v=pwl(time, 0p,0, 120p,0, 130p,1, 720p,1, 730p,0, 820p,0, 830p,1, 1,1)
 
 * DAC signs: trim and threshold positive, then negative from 720 ps
-Vsegment segment 0 pwl(0 0 720p 0 730p 1)
+Bsegment segment 0 v=pwl(time, 0,0, 720p,0, 730p,1, 1,1)
 Esign sign 0 vol='vdd*v(segment)'
 
 * data input: amargin*b(k) + h1*b(k-1), plus the data trim's static shift
@@ -295,11 +301,12 @@ xloade qep qen vbn vdd demux_input
 
 * tap probes: set bits +0.3 V at even k, test bits 0 V at odd k; fb from the data flip-flop's q
 * (probeup) and its complement (probedown); tap code 16
-Vprobe probe 0 pwl(0p 0.3 70p 0.3 80p 0 120p 0 130p 0.3 170p 0.3 180p 0 220p 0 230p 0.3 270p 0.3 280p 0
-+ 320p 0 330p 0.3 370p 0.3 380p 0 420p 0 430p 0.3 470p 0.3 480p 0 520p 0 530p 0.3 570p 0.3 580p 0
-+ 620p 0 630p 0.3 670p 0.3 680p 0 720p 0 730p 0.3 770p 0.3 780p 0 820p 0 830p 0.3 870p 0.3 880p 0
-+ 920p 0 930p 0.3 970p 0.3 980p 0 1020p 0 1030p 0.3 1070p 0.3 1080p 0 1120p 0 1130p 0.3 1170p 0.3
-+ 1180p 0 1220p 0 1230p 0.3 1270p 0.3 1280p 0 1320p 0 1330p 0.3 1370p 0.3 1380p 0)
+Bprobe probe 0 v=pwl(time, 0p,0.3, 70p,0.3, 80p,0, 120p,0, 130p,0.3, 170p,0.3, 180p,0, 220p,0, 230p,0.3,
++ 270p,0.3, 280p,0, 320p,0, 330p,0.3, 370p,0.3, 380p,0, 420p,0, 430p,0.3, 470p,0.3, 480p,0, 520p,0,
++ 530p,0.3, 570p,0.3, 580p,0, 620p,0, 630p,0.3, 670p,0.3, 680p,0, 720p,0, 730p,0.3, 770p,0.3, 780p,0,
++ 820p,0, 830p,0.3, 870p,0.3, 880p,0, 920p,0, 930p,0.3, 970p,0.3, 980p,0, 1020p,0, 1030p,0.3, 1070p,0.3,
++ 1080p,0, 1120p,0, 1130p,0.3, 1170p,0.3, 1180p,0, 1220p,0, 1230p,0.3, 1270p,0.3, 1280p,0, 1320p,0,
++ 1330p,0.3, 1370p,0.3, 1380p,0, 1,0)
 xclockb cbp cbn vbn vdd clock_group first=50p
 xpin pp pn probe input_drive
 xtapu 0 vdd 0 0 0 0 tapup tapun vbn vdd 0 rx_idac unit=5 lower=7 sigvt=0
@@ -314,13 +321,13 @@ xloadw qwp qwn vbn vdd demux_input
 * input compression: the master at the crossing against held levels of +-25 to 300 mV, tap at zero,
 * each level after a decision of its own sign and after one of the other; stair(k) for bit k is
 * +L, +L, -L, -L for L = 300, 25, 50, 100, 150, 200, 250 mV; the second flip-flop takes -stair
-Vstair stair 0 pwl(0p 0.3 70p 0.3 80p 0.3 120p 0.3 130p -0.3 170p -0.3 180p -0.3 220p -0.3 
-+ 230p 0.025 270p 0.025 280p 0.025 320p 0.025 330p -0.025 370p -0.025 380p -0.025 420p -0.025 
-+ 430p 0.05 470p 0.05 480p 0.05 520p 0.05 530p -0.05 570p -0.05 580p -0.05 620p -0.05 630p 0.1 
-+ 670p 0.1 680p 0.1 720p 0.1 730p -0.1 770p -0.1 780p -0.1 820p -0.1 830p 0.15 870p 0.15 880p 0.15 
-+ 920p 0.15 930p -0.15 970p -0.15 980p -0.15 1020p -0.15 1030p 0.2 1070p 0.2 1080p 0.2 1120p 0.2 
-+ 1130p -0.2 1170p -0.2 1180p -0.2 1220p -0.2 1230p 0.25 1270p 0.25 1280p 0.25 1320p 0.25 
-+ 1330p -0.25 1370p -0.25 1380p -0.25)
+Bstair stair 0 v=pwl(time, 0p,0.3, 70p,0.3, 80p,0.3, 120p,0.3, 130p,-0.3, 170p,-0.3, 180p,-0.3, 220p,-0.3,
++ 230p,0.025, 270p,0.025, 280p,0.025, 320p,0.025, 330p,-0.025, 370p,-0.025, 380p,-0.025, 420p,-0.025,
++ 430p,0.05, 470p,0.05, 480p,0.05, 520p,0.05, 530p,-0.05, 570p,-0.05, 580p,-0.05, 620p,-0.05, 630p,0.1,
++ 670p,0.1, 680p,0.1, 720p,0.1, 730p,-0.1, 770p,-0.1, 780p,-0.1, 820p,-0.1, 830p,0.15, 870p,0.15,
++ 880p,0.15, 920p,0.15, 930p,-0.15, 970p,-0.15, 980p,-0.15, 1020p,-0.15, 1030p,0.2, 1070p,0.2, 1080p,0.2,
++ 1120p,0.2, 1130p,-0.2, 1170p,-0.2, 1180p,-0.2, 1220p,-0.2, 1230p,0.25, 1270p,0.25, 1280p,0.25,
++ 1320p,0.25, 1330p,-0.25, 1370p,-0.25, 1380p,-0.25, 1,-0.25)
 xclockc ccp ccn vbn vdd clock_group first=50p
 xcin clp cln stair input_drive
 xcfl clp cln ccp ccn qcp qcn sfbp sfbn bclp bcln bclp bcln bclp bcln vbn vdd 0 rx_dfe_ff sigvt=0
@@ -335,6 +342,9 @@ xloadm qmp qmn vbn vdd demux_input
 
 .control
 set noaskquit
+* Every operating point here failed its first Newton attempt; gmin stepping starts from zero whether
+* or not that attempt ran, so skipping it gives the same solution in a third of the iterations.
+option noopiter
 
 * ---- stage 1 ----
 dc vwalk 0 1055 1
@@ -357,24 +367,20 @@ repeat 3
     let inputs = v(dcmp,dcmn)
     let masters = v(xdctrim.sump,xdctrim.sumn)
   end
-  let zero = 0
-  let full = 0
-  let row = 0
-  while row < length(codes) - 1
-    if codes[row] eq codes[row+1] and settled[row] gt 0.5 and masters[row]*masters[row+1] le 0 and masters[row] ne masters[row+1]
-      let cross = inputs[row] - masters[row]*(inputs[row+1] - inputs[row])/(masters[row+1] - masters[row])
-      if codes[row] eq 0
-        let zero = cross
-      end
-      if codes[row] eq 31
-        let full = cross
-      end
-    end
-    let row = row + 1
-    if row eq 33
-      let row = 693
-    end
-  end
+  * crossings between neighbouring settled rows of one code; a code without one keeps 0, and the
+  * measurement module then finds no DC threshold and raises
+  let last = length(codes) - 1
+  let before = masters[0,last-1]
+  let after = masters[1,last]
+  let crossed = (codes[0,last-1] eq codes[1,last]) * (settled[0,last-1] gt 0.5) * (before*after le 0) * (before ne after)
+  let slope = (after - before)*crossed + 1 - crossed
+  let cross = inputs[0,last-1] - before*(inputs[1,last] - inputs[0,last-1])/slope
+  let found = crossed * (codes[0,last-1] eq 0)
+  let count = mean(found)
+  let zero = mean(cross*found)/(count + (count eq 0))
+  let found = crossed * (codes[0,last-1] eq 31)
+  let count = mean(found)
+  let full = mean(cross*found)/(count + (count eq 0))
   let reach = full - zero
   if kind eq 0
     set reachtap = "$&reach"
@@ -582,24 +588,13 @@ repeat 8
   else
     set low15 = "$level15"
   end
-  * sensitivity: q at the clock's falling crossing against 0.9 of the swing held at the test edge
+  * sensitivity: q at the clock's falling crossing against 0.9 of the swing held at the test edge,
+  * each read on the last sample before its crossing (rows 200-300 and 300-370 of the 0.25 ps grid)
   let clock = v(ck4p,ck4n)
-  let row = 300
-  let fall = 300
-  let rise = 200
-  while row < 370
-    if clock[row] gt 0 and clock[row+1] le 0
-      let fall = row
-    end
-    let row = row + 1
-  end
-  let row = 200
-  while row < 300
-    if clock[row] le 0 and clock[row+1] gt 0
-      let rise = row
-    end
-    let row = row + 1
-  end
+  let rises = (clock[200,299] le 0) * (clock[201,300] gt 0)
+  let rise = 200 + vecmax(rises*vector(100))
+  let falls = (clock[300,369] gt 0) * (clock[301,370] le 0)
+  let fall = 300 + vecmax(falls*vector(70))
   let held = abs(v(q9p,q9n)[rise])
   let decision = v(q9p,q9n)[fall] ge 0.9*held
   if decision
@@ -609,6 +604,8 @@ repeat 8
   end
   let next = $step + 1
   set step = "$&next"
+  * each run's plots slow every later command down; its waveforms are on disk
+  destroy all
 end
 
 * ---- stage 3 ----
@@ -619,7 +616,8 @@ alterparam h1 = $reachtap
 alterparam trimpos = $reachtrim
 alterparam trimneg = $reachtrim
 reset
-tran 0.5p 1440p 0 1p
+* steps of at most 1.5 ps; at 2 ps tap settling reads 0.7 ps later and the readout 1 % higher
+tran 0.5p 1440p 0 1.5p
 linearize
 wrdata main.txt v(pattern) v(score) v(segment) v(din) v(probe) v(cap,can) v(cbp,cbn) v(qdp,qdn) v(xdata.sump,xdata.sumn) v(xerror.sump,xerror.sumn) v(qep,qen) v(xprobeup.sump,xprobeup.sumn) v(xprobedown.sump,xprobedown.sumn) i(vddd) i(vdde)
 wrdata compression.txt v(stair) v(ccp,ccn) v(xcfl.sump,xcfl.sumn) v(xcfm.sump,xcfm.sumn)
