@@ -24,13 +24,26 @@ Vdde vdde 0 {vdd}
 Iref vdd iref 50u
 xbias iref vbn vdd 0 rx_bias sigvt=0
 
-* bench clock: 0.6 Vppd behind 50 ohm a side, 10 ps 20-80 % edges, first rising crossing at `first`
+* bench clock: 0.6 Vppd behind 50 ohm a side, 10 ps 20-80 % edges, first rising crossing at `first`.
+* The trapezoid of a pulse source, low until `first` - 8.3333 ps, as a table of the time within the
+* period: a pulse source's four corners a period are breakpoints, and the restarts after them took a
+* quarter of stage 3's points.
 .subckt bench_clock ckp ckn params: first=50p
-Vp sp 0 pulse({vdd-0.45} {vdd+0.15} {first-8.3333p} 16.6667p 16.6667p 8.3333p 50p)
-Vn sn 0 pulse({vdd+0.15} {vdd-0.45} {first-8.3333p} 16.6667p 16.6667p 8.3333p 50p)
+Bp sp 0 v=vdd-0.45 + 0.6*(time >= first-8.3333p)*pwl(time-first+8.3333p - 50p*floor((time-first+8.3333p)/50p),
++ 0,0, 16.6667p,1, 25p,1, 41.6667p,0, 50p,0)
+Bn sn 0 v=vdd+0.15 - 0.6*(time >= first-8.3333p)*pwl(time-first+8.3333p - 50p*floor((time-first+8.3333p)/50p),
++ 0,0, 16.6667p,1, 25p,1, 41.6667p,0, 50p,0)
 Rp sp ckp 50
 Rn sn ckn 50
 .ends bench_clock
+
+* the bench clock held low, for the DC sweep
+.subckt held_clock ckp ckn
+Vp sp 0 {vdd-0.45}
+Vn sn 0 {vdd+0.15}
+Rp sp ckp 50
+Rn sn ckn 50
+.ends held_clock
 
 * The clock of two flip-flops as in the slice: a clock buffer loaded by them and by the divider's
 * clock gates, for which 80 fins a side stand in. At tt the pins cross within 0.1 ps of a real
@@ -77,7 +90,7 @@ Vfbn sfbn 0 {vdd-0.3}
 * x takes 18 points, -0.0625..1, up and down in turn, so that each point starts from the one before.
 * Each flip-flop takes its own scale of x. The tables read s alone: chained sources also made Newton
 * restart.
-xsource inp inn bench_clock first=1
+xsource inp inn held_clock
 xbuffer inp inn ckp ckn vbn vdd 0 rx_clkbuf sigvt=0
 Vwalk s 0 0
 Bx x 0 v=pwl(v(s), 0,-0.0625, 15,-0.0625, 32,1, 33,1, 48,1, 65,-0.0625, 66,-0.0625, 81,-0.0625, 98,1, 99,1, 114,1,
