@@ -2,9 +2,10 @@ dfe_ff: merged-summer DFE flip-flops at 20 GHz, waveforms for bench/flipflop.py
 * Three stages share this deck (.if on stage); each writes its waveforms into the run folder.
 *   1 DC: the static threshold of every tap, threshold and trim code with the clock held in the track
 *     phase (dc_curves.txt).
-*   2 bisection: sixteen flip-flops, each with its own input level, stepped together eight times
-*     (bisect<step>.txt): the aperture from short pulses around the edge, the sensitivity, and the
-*     threshold of the zero code and of the DACs at full scale, all on the latches' own decisions.
+*   2 bisection: sixteen flip-flops, each with its own input level, stepped together seven times or
+*     more (bisect<step>.txt, their count in bisect_runs.txt): the aperture from short pulses around
+*     the edge, the sensitivity, and the threshold of the zero code and of the DACs at full scale, all
+*     on the latches' own decisions.
 *   3 20 GHz (main.txt): the data flip-flop with h1 at the tap's static reach and the input held against
 *     each decision for 20 ps after the edge; the error flip-flop at full-scale threshold; two probes
 *     whose fb is the data flip-flop's q and its complement, for the tap's share of the master; and
@@ -411,196 +412,79 @@ echo "static reach: tap $reachtap thr $reachthr trim $reachtrim"
 * ---- stage 2 ----
 alterparam stage=2
 reset
-set step = 0
+* the bisection's state, one entry a flip-flop, kept in a plot of its own
+setplot new
+set bisection = $curplot
+* Brackets, 128 times the resolution of the seven halvings that follow: aperture, reference and zero
+* code around the thresholds of 0 to 20 mV after a 0 and -20 to -15 mV after a 1 seen over the
+* corners; sensitivity above them; the DACs from zero-code thresholds of -35 to 0 mV plus 0.75 to
+* 1.2 times their static reach (0.8 to 1.15 for the trim), against 0.84 to 1.10 seen.
+let low = vector(16)*0 - 0.0095
+let high = vector(16)*0 + 0.0255
+let low[9] = 0.003
+let high[9] = 0.043
+let low[10] = -0.035
+let high[10] = 0
+let low[11] = 0.75*$reachtap - 0.035
+let high[11] = 1.2*$reachtap
+let low[12] = 0.75*$reachthr - 0.035
+let high[12] = 1.2*$reachthr
+let low[13] = -1.2*$reachthr - 0.035
+let high[13] = -0.75*$reachthr
+let low[14] = 0.8*$reachtrim - 0.03
+let high[14] = 1.15*$reachtrim
+let low[15] = -1.15*$reachtrim - 0.03
+let high[15] = -0.8*$reachtrim
+let span = high - low
+let resolution = span/128
+let ones = vector(16)*0
+let zeros = vector(16)*0
+let steps = 0
 set suffix = ".txt"
-* brackets: aperture and zero-code levels fixed, the DACs' from their static reach
-set low0 = -0.04
-set high0 = 0.03
-set low1 = -0.04
-set high1 = 0.03
-set low2 = -0.04
-set high2 = 0.03
-set low3 = -0.04
-set high3 = 0.03
-set low4 = -0.04
-set high4 = 0.03
-set low5 = -0.04
-set high5 = 0.03
-set low6 = -0.04
-set high6 = 0.03
-set low7 = -0.04
-set high7 = 0.03
-set low8 = -0.04
-set high8 = 0.03
-set low9 = -0.01
-set high9 = 0.07
-set low10 = -0.03
-set high10 = 0.04
-let bound = 0.5*$reachtap - 0.02
-set low11 = "$&bound"
-let bound = 1.5*$reachtap + 0.01
-set high11 = "$&bound"
-let bound = 0.5*$reachthr - 0.02
-set low12 = "$&bound"
-let bound = 1.5*$reachthr + 0.01
-set high12 = "$&bound"
-let bound = -1.5*$reachthr - 0.02
-set low13 = "$&bound"
-let bound = -0.5*$reachthr + 0.01
-set high13 = "$&bound"
-let bound = 0.5*$reachtrim - 0.02
-set low14 = "$&bound"
-let bound = 1.5*$reachtrim + 0.01
-set high14 = "$&bound"
-let bound = -1.5*$reachtrim - 0.02
-set low15 = "$&bound"
-let bound = -0.5*$reachtrim + 0.01
-set high15 = "$&bound"
-repeat 8
-  * levels at the middle of each bracket
-  let level = ($low0 + $high0)/2
-  set level0 = "$&level"
-  alter vlevel0 dc = $level0
-  let level = ($low1 + $high1)/2
-  set level1 = "$&level"
-  alter vlevel1 dc = $level1
-  let level = ($low2 + $high2)/2
-  set level2 = "$&level"
-  alter vlevel2 dc = $level2
-  let level = ($low3 + $high3)/2
-  set level3 = "$&level"
-  alter vlevel3 dc = $level3
-  let level = ($low4 + $high4)/2
-  set level4 = "$&level"
-  alter vlevel4 dc = $level4
-  let level = ($low5 + $high5)/2
-  set level5 = "$&level"
-  alter vlevel5 dc = $level5
-  let level = ($low6 + $high6)/2
-  set level6 = "$&level"
-  alter vlevel6 dc = $level6
-  let level = ($low7 + $high7)/2
-  set level7 = "$&level"
-  alter vlevel7 dc = $level7
-  let level = ($low8 + $high8)/2
-  set level8 = "$&level"
-  alter vlevel8 dc = $level8
-  let level = ($low9 + $high9)/2
-  set level9 = "$&level"
-  alter vlevel9 dc = $level9
-  let level = ($low10 + $high10)/2
-  set level10 = "$&level"
-  alter vlevel10 dc = $level10
-  let level = ($low11 + $high11)/2
-  set level11 = "$&level"
-  alter vlevel11 dc = $level11
-  let level = ($low12 + $high12)/2
-  set level12 = "$&level"
-  alter vlevel12 dc = $level12
-  let level = ($low13 + $high13)/2
-  set level13 = "$&level"
-  alter vlevel13 dc = $level13
-  let level = ($low14 + $high14)/2
-  set level14 = "$&level"
-  alter vlevel14 dc = $level14
-  let level = ($low15 + $high15)/2
-  set level15 = "$&level"
-  alter vlevel15 dc = $level15
+* Seven halvings, and more while a bracket has not come down to its resolution: a threshold that
+* lies outside its bracket never flips the decisions, and its bracket moves one span past that end.
+while steps lt 7 or vecmax(span gt 1.001*resolution) gt 0
+  let level = (low + high)/2
+  alter vlevel0 dc = level[0]
+  alter vlevel1 dc = level[1]
+  alter vlevel2 dc = level[2]
+  alter vlevel3 dc = level[3]
+  alter vlevel4 dc = level[4]
+  alter vlevel5 dc = level[5]
+  alter vlevel6 dc = level[6]
+  alter vlevel7 dc = level[7]
+  alter vlevel8 dc = level[8]
+  alter vlevel9 dc = level[9]
+  alter vlevel10 dc = level[10]
+  alter vlevel11 dc = level[11]
+  alter vlevel12 dc = level[12]
+  alter vlevel13 dc = level[13]
+  alter vlevel14 dc = level[14]
+  alter vlevel15 dc = level[15]
+  set step = "$&steps"
   tran 0.25p 94p 0 1p
+  set simulated = $curplot
   linearize
+  set run = $curplot
   wrdata bisect$step$suffix v(in0) v(q0p,q0n) v(xf0.sump,xf0.sumn) v(in1) v(q1p,q1n) v(xf1.sump,xf1.sumn) v(in2) v(q2p,q2n) v(xf2.sump,xf2.sumn) v(in3) v(q3p,q3n) v(xf3.sump,xf3.sumn) v(in4) v(q4p,q4n) v(xf4.sump,xf4.sumn) v(in5) v(q5p,q5n) v(xf5.sump,xf5.sumn) v(in6) v(q6p,q6n) v(xf6.sump,xf6.sumn) v(in7) v(q7p,q7n) v(xf7.sump,xf7.sumn) v(in8) v(q8p,q8n) v(xf8.sump,xf8.sumn) v(in9) v(q9p,q9n) v(xf9.sump,xf9.sumn) v(in10) v(q10p,q10n) v(xf10.sump,xf10.sumn) v(in11) v(q11p,q11n) v(xf11.sump,xf11.sumn) v(in12) v(q12p,q12n) v(xf12.sump,xf12.sumn) v(in13) v(q13p,q13n) v(xf13.sump,xf13.sumn) v(in14) v(q14p,q14n) v(xf14.sump,xf14.sumn) v(in15) v(q15p,q15n) v(xf15.sump,xf15.sumn) v(ck0p,ck0n) v(ck1p,ck1n) v(ck2p,ck2n) v(ck3p,ck3n) v(ck4p,ck4n) v(ck5p,ck5n) v(ck6p,ck6n) v(ck7p,ck7n)
   * decisions: q at the end of the run, in the slave's hold phase
   let last = length(time) - 1
-  let decision = v(q0p,q0n)[last] gt 0
-  if decision
-    set high0 = "$level0"
-  else
-    set low0 = "$level0"
-  end
-  let decision = v(q1p,q1n)[last] gt 0
-  if decision
-    set high1 = "$level1"
-  else
-    set low1 = "$level1"
-  end
-  let decision = v(q2p,q2n)[last] gt 0
-  if decision
-    set high2 = "$level2"
-  else
-    set low2 = "$level2"
-  end
-  let decision = v(q3p,q3n)[last] gt 0
-  if decision
-    set high3 = "$level3"
-  else
-    set low3 = "$level3"
-  end
-  let decision = v(q4p,q4n)[last] gt 0
-  if decision
-    set high4 = "$level4"
-  else
-    set low4 = "$level4"
-  end
-  let decision = v(q5p,q5n)[last] gt 0
-  if decision
-    set high5 = "$level5"
-  else
-    set low5 = "$level5"
-  end
-  let decision = v(q6p,q6n)[last] gt 0
-  if decision
-    set high6 = "$level6"
-  else
-    set low6 = "$level6"
-  end
-  let decision = v(q7p,q7n)[last] gt 0
-  if decision
-    set high7 = "$level7"
-  else
-    set low7 = "$level7"
-  end
-  let decision = v(q8p,q8n)[last] gt 0
-  if decision
-    set high8 = "$level8"
-  else
-    set low8 = "$level8"
-  end
-  let decision = v(q10p,q10n)[last] gt 0
-  if decision
-    set high10 = "$level10"
-  else
-    set low10 = "$level10"
-  end
-  let decision = v(q11p,q11n)[last] gt 0
-  if decision
-    set high11 = "$level11"
-  else
-    set low11 = "$level11"
-  end
-  let decision = v(q12p,q12n)[last] gt 0
-  if decision
-    set high12 = "$level12"
-  else
-    set low12 = "$level12"
-  end
-  let decision = v(q13p,q13n)[last] gt 0
-  if decision
-    set high13 = "$level13"
-  else
-    set low13 = "$level13"
-  end
-  let decision = v(q14p,q14n)[last] gt 0
-  if decision
-    set high14 = "$level14"
-  else
-    set low14 = "$level14"
-  end
-  let decision = v(q15p,q15n)[last] gt 0
-  if decision
-    set high15 = "$level15"
-  else
-    set low15 = "$level15"
-  end
+  let decision = vector(16)
+  let decision[0] = v(q0p,q0n)[last] gt 0
+  let decision[1] = v(q1p,q1n)[last] gt 0
+  let decision[2] = v(q2p,q2n)[last] gt 0
+  let decision[3] = v(q3p,q3n)[last] gt 0
+  let decision[4] = v(q4p,q4n)[last] gt 0
+  let decision[5] = v(q5p,q5n)[last] gt 0
+  let decision[6] = v(q6p,q6n)[last] gt 0
+  let decision[7] = v(q7p,q7n)[last] gt 0
+  let decision[8] = v(q8p,q8n)[last] gt 0
+  let decision[10] = v(q10p,q10n)[last] gt 0
+  let decision[11] = v(q11p,q11n)[last] gt 0
+  let decision[12] = v(q12p,q12n)[last] gt 0
+  let decision[13] = v(q13p,q13n)[last] gt 0
+  let decision[14] = v(q14p,q14n)[last] gt 0
+  let decision[15] = v(q15p,q15n)[last] gt 0
   * sensitivity: q at the clock's falling crossing against 0.9 of the swing held at the test edge,
   * each read on the last sample before its crossing (rows 200-300 and 300-370 of the 0.25 ps grid)
   let clock = v(ck4p,ck4n)
@@ -609,17 +493,31 @@ repeat 8
   let falls = (clock[300,369] gt 0) * (clock[301,370] le 0)
   let fall = 300 + vecmax(falls*vector(70))
   let held = abs(v(q9p,q9n)[rise])
-  let decision = v(q9p,q9n)[fall] ge 0.9*held
-  if decision
-    set high9 = "$level9"
-  else
-    set low9 = "$level9"
+  let decision[9] = v(q9p,q9n)[fall] ge 0.9*held
+  setplot $bisection
+  let up = {$run}.decision
+  let high = up*level + (1 - up)*high
+  let low = (1 - up)*level + up*low
+  let ones = ones + up
+  let zeros = zeros + 1 - up
+  let steps = steps + 1
+  let span = high - low
+  if steps ge 7
+    let above = ones eq 0
+    let below = zeros eq 0
+    let moved = (span le 1.001*resolution) * (above + below)
+    let past = above*high + below*(low - 128*resolution)
+    let high = moved*(above*(high + 128*resolution) + below*low) + (1 - moved)*high
+    let low = moved*past + (1 - moved)*low
+    let span = high - low
   end
-  let next = $step + 1
-  set step = "$&next"
   * each run's plots slow every later command down; its waveforms are on disk
-  destroy all
+  destroy $simulated $run
+  if steps ge 16
+    break
+  end
 end
+echo "$&steps" > bisect_runs.txt
 
 * ---- stage 3 ----
 * h1 at the tap's static reach, and the data trim's static shift added to its input

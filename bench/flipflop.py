@@ -15,7 +15,9 @@ UI = 50e-12
 FULL_CODE = 31
 # the probes' tap code in the deck's stage 3
 PROBE_CODE = 16
-STEPS = 8
+# The deck halves every bracket at least this often, and more often where a threshold lay outside
+# its first bracket.
+LEAST_STEPS = 7
 
 # stage 2 flip-flops, as numbered in the deck; flip-flop i is clocked by group i // 2
 APERTURE = range(8)
@@ -201,10 +203,18 @@ def dc_thresholds(folder):
 # ---- stage 2: bisections ----
 
 def bisection_steps(folder):
-    """Each step's waveforms: per flip-flop its input, q and master, per group its clock."""
+    """Each step's waveforms, as many as bisect_runs.txt counts: per flip-flop its input, q and master,
+    per group its clock."""
     names = [f"{kind}{i}" for i in range(FLIP_FLOPS) for kind in ("input", "q", "master")]
     names += [f"clock{g}" for g in range(GROUPS)]
-    return [read_wrdata(Path(folder) / f"bisect{step}.txt", names) for step in range(STEPS)]
+    count = Path(folder) / "bisect_runs.txt"
+    try:
+        steps = int(float(count.read_text().split()[0]))
+    except (OSError, ValueError, IndexError):
+        raise FlipFlopError(f"{count} is missing or garbled") from None
+    if steps < LEAST_STEPS:
+        raise FlipFlopError(f"the bisection ran {steps} steps, fewer than {LEAST_STEPS}")
+    return [read_wrdata(Path(folder) / f"bisect{step}.txt", names) for step in range(steps)]
 
 
 def step_readings(wave, i):

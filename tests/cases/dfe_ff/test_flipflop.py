@@ -297,6 +297,32 @@ def test_readout_table():
     raises(flipflop.readout_table, flipflop.compression_readings({key: value[:2200] for key, value in wave.items()}, 1.5))
 
 
+def test_bisection_steps():
+    def write_steps(folder, runs, count):
+        t = np.arange(0, 94.25, 0.25) * PS
+        columns = flipflop.FLIP_FLOPS * 3 + flipflop.GROUPS
+        for step in range(runs):
+            data = np.column_stack([np.column_stack([t, np.full_like(t, 1e-3 * step + k)]) for k in range(columns)])
+            np.savetxt(Path(folder) / f"bisect{step}.txt", data)
+        (Path(folder) / "bisect_runs.txt").write_text(count)
+    with tempfile.TemporaryDirectory() as folder:
+        write_steps(folder, 9, "9\n")
+        steps = flipflop.bisection_steps(folder)
+        assert len(steps) == 9 and abs(steps[8]["input0"][0] - 8e-3) < 1e-12 and steps[3]["clock7"][0] == 3e-3 + 55
+        # the count rules, not the files left from a longer run
+        (Path(folder) / "bisect_runs.txt").write_text("8\n")
+        assert len(flipflop.bisection_steps(folder)) == 8
+        # fewer runs than the deck always makes, a garbled count, a missing count and a missing run
+        (Path(folder) / "bisect_runs.txt").write_text("6\n")
+        raises(flipflop.bisection_steps, folder)
+        (Path(folder) / "bisect_runs.txt").write_text("seven\n")
+        raises(flipflop.bisection_steps, folder)
+        (Path(folder) / "bisect_runs.txt").unlink()
+        raises(flipflop.bisection_steps, folder)
+        (Path(folder) / "bisect_runs.txt").write_text("10\n")
+        raises(flipflop.bisection_steps, folder)
+
+
 def test_missing_run():
     with tempfile.TemporaryDirectory() as folder:
         raises(flipflop.measure, folder)
