@@ -18,6 +18,11 @@ dfe_ff: merged-summer DFE flip-flops at 20 GHz, waveforms for bench/flipflop.py
 .param amargin=0.06 h1=0.19 trimpos=0.05 trimneg=0.05 apulse=0.06
 .param vcm={vdd-0.15}
 
+* Every operating point here failed its first Newton attempt; gmin stepping starts from zero whether
+* or not that attempt ran, so skipping it gives the same solution in a third of the iterations. A
+* card, unlike the control command, holds through each stage's reset.
+.options noopiter
+
 * supplies: bench, then each slice flip-flop with its own DACs
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vdd}
@@ -356,9 +361,6 @@ xloadm qmp qmn vbn vdd demux_input
 
 .control
 set noaskquit
-* Every operating point here failed its first Newton attempt; gmin stepping starts from zero whether
-* or not that attempt ran, so skipping it gives the same solution in a third of the iterations.
-option noopiter
 
 * ---- stage 1 ----
 dc vwalk 0 1055 1
