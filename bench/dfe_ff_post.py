@@ -11,10 +11,10 @@ import flipflop  # noqa: E402
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else "."))
-    figures = flipflop.measure(folder)
+    figures, dc, shifts = flipflop.measure_all(folder)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    curves = flipflop.dac_curves(folder)
+    curves = flipflop.curves(dc, shifts)
     for name in ("tap_mv", "thr_mv", "trim_mv"):
         print(f"# {name} at codes -31, -16, 0, 16, 31: "
               + " ".join(f"{curves[name][code + 31]:.2f}" for code in (-31, -16, 0, 16, 31)))
