@@ -417,10 +417,11 @@ reset
 * the bisection's state, one entry a flip-flop, kept in a plot of its own
 setplot new
 set bisection = $curplot
-* Brackets, 128 times the resolution of the seven halvings that follow: aperture, reference and zero
-* code around the thresholds of 0 to 20 mV after a 0 and -20 to -15 mV after a 1 seen over the
-* corners; sensitivity above them; the DACs from zero-code thresholds of -35 to 0 mV plus 0.75 to
-* 1.2 times their static reach (0.8 to 1.15 for the trim), against 0.84 to 1.10 seen.
+* Brackets of 128 times the resolution that the seven halvings below reach, around the thresholds
+* seen at the four corners: aperture and reference -9.5 to 25.5 mV (seen -2 to 20), sensitivity
+* 3 to 43 mV (16 to 34), zero code -35 to 0 mV (-20 to -15); the DACs at full scale a zero-code
+* threshold of -35 to 0 mV plus 0.75 to 1.2 times their static reach, the trim -30 to 0 mV plus 0.8
+* to 1.15 times (seen 0.84 to 1.10).
 let low = vector(16)*0 - 0.0095
 let high = vector(16)*0 + 0.0255
 let low[9] = 0.003
