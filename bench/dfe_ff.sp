@@ -2,9 +2,10 @@ dfe_ff: merged-summer DFE flip-flops at 20 GHz, waveforms for bench/flipflop.py
 * Three stages share this deck (.if on stage); each writes its waveforms into the run folder.
 *   1 DC: the static threshold of every tap, threshold and trim code with the clock held in the track
 *     phase (dc_curves.txt).
-*   2 bisection: sixteen flip-flops, each with its own input level, stepped together eight times
-*     (bisect<step>.txt): the aperture from short pulses around the edge, the sensitivity, and the
-*     threshold of the zero code and of the DACs at full scale, all on the latches' own decisions.
+*   2 bisection: sixteen flip-flops, each with its own input level, stepped together seven times or
+*     more (bisect<step>.txt, their count in bisect_runs.txt): the aperture from short pulses around
+*     the edge, the sensitivity, and the threshold of the zero code and of the DACs at full scale, all
+*     on the latches' own decisions.
 *   3 20 GHz (main.txt): the data flip-flop with h1 at the tap's static reach and the input held against
 *     each decision for 20 ps after the edge; the error flip-flop at full-scale threshold; two probes
 *     whose fb is the data flip-flop's q and its complement, for the tap's share of the master; and
@@ -17,6 +18,11 @@ dfe_ff: merged-summer DFE flip-flops at 20 GHz, waveforms for bench/flipflop.py
 .param amargin=0.06 h1=0.19 trimpos=0.05 trimneg=0.05 apulse=0.06
 .param vcm={vdd-0.15}
 
+* Every operating point here failed its first Newton attempt; gmin stepping starts from zero whether
+* or not that attempt ran, so skipping it gives the same solution in a third of the iterations. A
+* card, unlike the control command, holds through each stage's reset.
+.options noopiter
+
 * supplies: bench, then each slice flip-flop with its own DACs
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vdd}
@@ -24,13 +30,26 @@ Vdde vdde 0 {vdd}
 Iref vdd iref 50u
 xbias iref vbn vdd 0 rx_bias sigvt=0
 
-* bench clock: 0.6 Vppd behind 50 ohm a side, 10 ps 20-80 % edges, first rising crossing at `first`
+* bench clock: 0.6 Vppd behind 50 ohm a side, 10 ps 20-80 % edges, first rising crossing at `first`.
+* The trapezoid of a pulse source, low until `first` - 8.3333 ps, as a table of the time within the
+* period: a pulse source's four corners a period are breakpoints, and the restarts after them took a
+* quarter of stage 3's points.
 .subckt bench_clock ckp ckn params: first=50p
-Vp sp 0 pulse({vdd-0.45} {vdd+0.15} {first-8.3333p} 16.6667p 16.6667p 8.3333p 50p)
-Vn sn 0 pulse({vdd+0.15} {vdd-0.45} {first-8.3333p} 16.6667p 16.6667p 8.3333p 50p)
+Bp sp 0 v=vdd-0.45 + 0.6*(time >= first-8.3333p)*pwl(time-first+8.3333p - 50p*floor((time-first+8.3333p)/50p),
++ 0,0, 16.6667p,1, 25p,1, 41.6667p,0, 50p,0)
+Bn sn 0 v=vdd+0.15 - 0.6*(time >= first-8.3333p)*pwl(time-first+8.3333p - 50p*floor((time-first+8.3333p)/50p),
++ 0,0, 16.6667p,1, 25p,1, 41.6667p,0, 50p,0)
 Rp sp ckp 50
 Rn sn ckn 50
 .ends bench_clock
+
+* the bench clock held low, for the DC sweep
+.subckt held_clock ckp ckn
+Vp sp 0 {vdd-0.45}
+Vn sn 0 {vdd+0.15}
+Rp sp ckp 50
+Rn sn ckn 50
+.ends held_clock
 
 * The clock of two flip-flops as in the slice: a clock buffer loaded by them and by the divider's
 * clock gates, for which 80 fins a side stand in. At tt the pins cross within 0.1 ps of a real
@@ -77,7 +96,7 @@ Vfbn sfbn 0 {vdd-0.3}
 * x takes 18 points, -0.0625..1, up and down in turn, so that each point starts from the one before.
 * Each flip-flop takes its own scale of x. The tables read s alone: chained sources also made Newton
 * restart.
-xsource inp inn bench_clock first=1
+xsource inp inn held_clock
 xbuffer inp inn ckp ckn vbn vdd 0 rx_clkbuf sigvt=0
 Vwalk s 0 0
 Bx x 0 v=pwl(v(s), 0,-0.0625, 15,-0.0625, 32,1, 33,1, 48,1, 65,-0.0625, 66,-0.0625, 81,-0.0625, 98,1, 99,1, 114,1,
@@ -138,16 +157,20 @@ xdctrim dcmp dcmn ckp ckn dcmqp dcmqn sfbp sfbn dcmblp dcmbln dcmblp dcmbln dctr
 * Rising crossings at the sources at 10 ps (a set bit) and 60 ps (the test bit). Each input is its
 * level plus a set offset of +-0.1 V until 30 ps, so each latch regenerates to a known state before
 * the test bit. Aperture flip-flops add a 2 ps pulse at one time around the test edge.
-Vsetp setp 0 pwl(0 0.1 30p 0.1 40p 0)
-Vsetm setm 0 pwl(0 -0.1 30p -0.1 40p 0)
-Vpulse0 pulse0 0 pwl(0 0 50.5p 0 51.5p {apulse} 52.5p {apulse} 53.5p 0)
-Vpulse1 pulse1 0 pwl(0 0 53.5p 0 54.5p {apulse} 55.5p {apulse} 56.5p 0)
-Vpulse2 pulse2 0 pwl(0 0 55.5p 0 56.5p {apulse} 57.5p {apulse} 58.5p 0)
-Vpulse3 pulse3 0 pwl(0 0 57.5p 0 58.5p {apulse} 59.5p {apulse} 60.5p 0)
-Vpulse4 pulse4 0 pwl(0 0 59.5p 0 60.5p {apulse} 61.5p {apulse} 62.5p 0)
-Vpulse5 pulse5 0 pwl(0 0 61.5p 0 62.5p {apulse} 63.5p {apulse} 64.5p 0)
-Vpulse6 pulse6 0 pwl(0 0 64.5p 0 65.5p {apulse} 66.5p {apulse} 67.5p 0)
-Vpulse7 pulse7 0 pwl(0 0 68.5p 0 69.5p {apulse} 70.5p {apulse} 71.5p 0)
+* The stimuli are tables of time in B sources, which set no breakpoints: after each corner of a PWL
+* source the solver restarts at a tenth of its step, and the pulses' corners, one a picosecond, took
+* 40 % of each run's points. A B source's table carries on along its last slope, so each table ends
+* on a flat pair at 1 s.
+Bsetp setp 0 v=pwl(time, 0,0.1, 30p,0.1, 40p,0, 1,0)
+Bsetm setm 0 v=pwl(time, 0,-0.1, 30p,-0.1, 40p,0, 1,0)
+Bpulse0 pulse0 0 v=pwl(time, 0,0, 50.5p,0, 51.5p,apulse, 52.5p,apulse, 53.5p,0, 1,0)
+Bpulse1 pulse1 0 v=pwl(time, 0,0, 53.5p,0, 54.5p,apulse, 55.5p,apulse, 56.5p,0, 1,0)
+Bpulse2 pulse2 0 v=pwl(time, 0,0, 55.5p,0, 56.5p,apulse, 57.5p,apulse, 58.5p,0, 1,0)
+Bpulse3 pulse3 0 v=pwl(time, 0,0, 57.5p,0, 58.5p,apulse, 59.5p,apulse, 60.5p,0, 1,0)
+Bpulse4 pulse4 0 v=pwl(time, 0,0, 59.5p,0, 60.5p,apulse, 61.5p,apulse, 62.5p,0, 1,0)
+Bpulse5 pulse5 0 v=pwl(time, 0,0, 61.5p,0, 62.5p,apulse, 63.5p,apulse, 64.5p,0, 1,0)
+Bpulse6 pulse6 0 v=pwl(time, 0,0, 64.5p,0, 65.5p,apulse, 66.5p,apulse, 67.5p,0, 1,0)
+Bpulse7 pulse7 0 v=pwl(time, 0,0, 68.5p,0, 69.5p,apulse, 70.5p,apulse, 71.5p,0, 1,0)
 
 * levels, one a flip-flop, altered by the bisection
 Vlevel0 level0 0 0
@@ -264,17 +287,19 @@ xf15 d15p d15n ck7p ck7n q15p q15n sfbp sfbn b15p b15n b15p b15n t15p t15n vbn v
 * Rising crossings at the sources at 50 + 50k ps, k = 0..27. Bit k's level holds until 20 ps after
 * its edge, then ramps in 10 ps. Data bits b = 1 1 0 0 1 0 1 1 0 1 0 0 1 1 1 0 1 1 0 0 1 0 1 1 0 1 0 0:
 * pattern is b(k) and previous b(k-1), both +-1; score marks the bits counted (not the first two, nor
-* the two after the DACs' signs change at 720 ps).
-Vpattern pattern 0 pwl(0p 1 120p 1 130p -1 220p -1 230p 1 270p 1 280p -1 320p -1 330p 1 420p 1 430p -1
-+ 470p -1 480p 1 520p 1 530p -1 620p -1 630p 1 770p 1 780p -1 820p -1 830p 1 920p 1 930p -1 1020p -1
-+ 1030p 1 1070p 1 1080p -1 1120p -1 1130p 1 1220p 1 1230p -1 1270p -1 1280p 1 1320p 1 1330p -1)
-Vprevious previous 0 pwl(0p 1 170p 1 180p -1 270p -1 280p 1 320p 1 330p -1 370p -1 380p 1 470p 1 480p -1
-+ 520p -1 530p 1 570p 1 580p -1 670p -1 680p 1 820p 1 830p -1 870p -1 880p 1 970p 1 980p -1 1070p -1
-+ 1080p 1 1120p 1 1130p -1 1170p -1 1180p 1 1270p 1 1280p -1 1320p -1 1330p 1 1370p 1 1380p -1)
-Vscore score 0 pwl(0p 0 120p 0 130p 1 720p 1 730p 0 820p 0 830p 1)
+* the two after the DACs' signs change at 720 ps). The stimuli are B-source tables, as in stage 2.
+Bpattern pattern 0 v=pwl(time, 0p,1, 120p,1, 130p,-1, 220p,-1, 230p,1, 270p,1, 280p,-1, 320p,-1, 330p,1,
++ 420p,1, 430p,-1, 470p,-1, 480p,1, 520p,1, 530p,-1, 620p,-1, 630p,1, 770p,1, 780p,-1, 820p,-1, 830p,1,
++ 920p,1, 930p,-1, 1020p,-1, 1030p,1, 1070p,1, 1080p,-1, 1120p,-1, 1130p,1, 1220p,1, 1230p,-1, 1270p,-1,
++ 1280p,1, 1320p,1, 1330p,-1, 1,-1)
+Bprevious previous 0 v=pwl(time, 0p,1, 170p,1, 180p,-1, 270p,-1, 280p,1, 320p,1, 330p,-1, 370p,-1, 380p,1,
++ 470p,1, 480p,-1, 520p,-1, 530p,1, 570p,1, 580p,-1, 670p,-1, 680p,1, 820p,1, 830p,-1, 870p,-1, 880p,1,
++ 970p,1, 980p,-1, 1070p,-1, 1080p,1, 1120p,1, 1130p,-1, 1170p,-1, 1180p,1, 1270p,1, 1280p,-1, 1320p,-1,
++ 1330p,1, 1370p,1, 1380p,-1, 1,-1)
+Bscore score 0 v=pwl(time, 0p,0, 120p,0, 130p,1, 720p,1, 730p,0, 820p,0, 830p,1, 1,1)
 
 * DAC signs: trim and threshold positive, then negative from 720 ps
-Vsegment segment 0 pwl(0 0 720p 0 730p 1)
+Bsegment segment 0 v=pwl(time, 0,0, 720p,0, 730p,1, 1,1)
 Esign sign 0 vol='vdd*v(segment)'
 
 * data input: amargin*b(k) + h1*b(k-1), plus the data trim's static shift
@@ -295,11 +320,12 @@ xloade qep qen vbn vdd demux_input
 
 * tap probes: set bits +0.3 V at even k, test bits 0 V at odd k; fb from the data flip-flop's q
 * (probeup) and its complement (probedown); tap code 16
-Vprobe probe 0 pwl(0p 0.3 70p 0.3 80p 0 120p 0 130p 0.3 170p 0.3 180p 0 220p 0 230p 0.3 270p 0.3 280p 0
-+ 320p 0 330p 0.3 370p 0.3 380p 0 420p 0 430p 0.3 470p 0.3 480p 0 520p 0 530p 0.3 570p 0.3 580p 0
-+ 620p 0 630p 0.3 670p 0.3 680p 0 720p 0 730p 0.3 770p 0.3 780p 0 820p 0 830p 0.3 870p 0.3 880p 0
-+ 920p 0 930p 0.3 970p 0.3 980p 0 1020p 0 1030p 0.3 1070p 0.3 1080p 0 1120p 0 1130p 0.3 1170p 0.3
-+ 1180p 0 1220p 0 1230p 0.3 1270p 0.3 1280p 0 1320p 0 1330p 0.3 1370p 0.3 1380p 0)
+Bprobe probe 0 v=pwl(time, 0p,0.3, 70p,0.3, 80p,0, 120p,0, 130p,0.3, 170p,0.3, 180p,0, 220p,0, 230p,0.3,
++ 270p,0.3, 280p,0, 320p,0, 330p,0.3, 370p,0.3, 380p,0, 420p,0, 430p,0.3, 470p,0.3, 480p,0, 520p,0,
++ 530p,0.3, 570p,0.3, 580p,0, 620p,0, 630p,0.3, 670p,0.3, 680p,0, 720p,0, 730p,0.3, 770p,0.3, 780p,0,
++ 820p,0, 830p,0.3, 870p,0.3, 880p,0, 920p,0, 930p,0.3, 970p,0.3, 980p,0, 1020p,0, 1030p,0.3, 1070p,0.3,
++ 1080p,0, 1120p,0, 1130p,0.3, 1170p,0.3, 1180p,0, 1220p,0, 1230p,0.3, 1270p,0.3, 1280p,0, 1320p,0,
++ 1330p,0.3, 1370p,0.3, 1380p,0, 1,0)
 xclockb cbp cbn vbn vdd clock_group first=50p
 xpin pp pn probe input_drive
 xtapu 0 vdd 0 0 0 0 tapup tapun vbn vdd 0 rx_idac unit=5 lower=7 sigvt=0
@@ -314,13 +340,13 @@ xloadw qwp qwn vbn vdd demux_input
 * input compression: the master at the crossing against held levels of +-25 to 300 mV, tap at zero,
 * each level after a decision of its own sign and after one of the other; stair(k) for bit k is
 * +L, +L, -L, -L for L = 300, 25, 50, 100, 150, 200, 250 mV; the second flip-flop takes -stair
-Vstair stair 0 pwl(0p 0.3 70p 0.3 80p 0.3 120p 0.3 130p -0.3 170p -0.3 180p -0.3 220p -0.3 
-+ 230p 0.025 270p 0.025 280p 0.025 320p 0.025 330p -0.025 370p -0.025 380p -0.025 420p -0.025 
-+ 430p 0.05 470p 0.05 480p 0.05 520p 0.05 530p -0.05 570p -0.05 580p -0.05 620p -0.05 630p 0.1 
-+ 670p 0.1 680p 0.1 720p 0.1 730p -0.1 770p -0.1 780p -0.1 820p -0.1 830p 0.15 870p 0.15 880p 0.15 
-+ 920p 0.15 930p -0.15 970p -0.15 980p -0.15 1020p -0.15 1030p 0.2 1070p 0.2 1080p 0.2 1120p 0.2 
-+ 1130p -0.2 1170p -0.2 1180p -0.2 1220p -0.2 1230p 0.25 1270p 0.25 1280p 0.25 1320p 0.25 
-+ 1330p -0.25 1370p -0.25 1380p -0.25)
+Bstair stair 0 v=pwl(time, 0p,0.3, 70p,0.3, 80p,0.3, 120p,0.3, 130p,-0.3, 170p,-0.3, 180p,-0.3, 220p,-0.3,
++ 230p,0.025, 270p,0.025, 280p,0.025, 320p,0.025, 330p,-0.025, 370p,-0.025, 380p,-0.025, 420p,-0.025,
++ 430p,0.05, 470p,0.05, 480p,0.05, 520p,0.05, 530p,-0.05, 570p,-0.05, 580p,-0.05, 620p,-0.05, 630p,0.1,
++ 670p,0.1, 680p,0.1, 720p,0.1, 730p,-0.1, 770p,-0.1, 780p,-0.1, 820p,-0.1, 830p,0.15, 870p,0.15,
++ 880p,0.15, 920p,0.15, 930p,-0.15, 970p,-0.15, 980p,-0.15, 1020p,-0.15, 1030p,0.2, 1070p,0.2, 1080p,0.2,
++ 1120p,0.2, 1130p,-0.2, 1170p,-0.2, 1180p,-0.2, 1220p,-0.2, 1230p,0.25, 1270p,0.25, 1280p,0.25,
++ 1320p,0.25, 1330p,-0.25, 1370p,-0.25, 1380p,-0.25, 1,-0.25)
 xclockc ccp ccn vbn vdd clock_group first=50p
 xcin clp cln stair input_drive
 xcfl clp cln ccp ccn qcp qcn sfbp sfbn bclp bcln bclp bcln bclp bcln vbn vdd 0 rx_dfe_ff sigvt=0
@@ -357,24 +383,20 @@ repeat 3
     let inputs = v(dcmp,dcmn)
     let masters = v(xdctrim.sump,xdctrim.sumn)
   end
-  let zero = 0
-  let full = 0
-  let row = 0
-  while row < length(codes) - 1
-    if codes[row] eq codes[row+1] and settled[row] gt 0.5 and masters[row]*masters[row+1] le 0 and masters[row] ne masters[row+1]
-      let cross = inputs[row] - masters[row]*(inputs[row+1] - inputs[row])/(masters[row+1] - masters[row])
-      if codes[row] eq 0
-        let zero = cross
-      end
-      if codes[row] eq 31
-        let full = cross
-      end
-    end
-    let row = row + 1
-    if row eq 33
-      let row = 693
-    end
-  end
+  * crossings between neighbouring settled rows of one code; a code without one keeps 0, and the
+  * measurement module then finds no DC threshold and raises
+  let last = length(codes) - 1
+  let before = masters[0,last-1]
+  let after = masters[1,last]
+  let crossed = (codes[0,last-1] eq codes[1,last]) * (settled[0,last-1] gt 0.5) * (before*after le 0) * (before ne after)
+  let slope = (after - before)*crossed + 1 - crossed
+  let cross = inputs[0,last-1] - before*(inputs[1,last] - inputs[0,last-1])/slope
+  let found = crossed * (codes[0,last-1] eq 0)
+  let count = mean(found)
+  let zero = mean(cross*found)/(count + (count eq 0))
+  let found = crossed * (codes[0,last-1] eq 31)
+  let count = mean(found)
+  let full = mean(cross*found)/(count + (count eq 0))
   let reach = full - zero
   if kind eq 0
     set reachtap = "$&reach"
@@ -392,224 +414,113 @@ echo "static reach: tap $reachtap thr $reachthr trim $reachtrim"
 * ---- stage 2 ----
 alterparam stage=2
 reset
-set step = 0
+* the bisection's state, one entry a flip-flop, kept in a plot of its own
+setplot new
+set bisection = $curplot
+* Brackets of 128 times the resolution that the seven halvings below reach, around the thresholds
+* seen at the four corners: aperture and reference -9.5 to 25.5 mV (seen -2 to 20), sensitivity
+* 3 to 43 mV (16 to 34), zero code -35 to 0 mV (-20 to -15); the DACs at full scale a zero-code
+* threshold of -35 to 0 mV plus 0.75 to 1.2 times their static reach, the trim -30 to 0 mV plus 0.8
+* to 1.15 times (seen 0.84 to 1.10).
+let low = vector(16)*0 - 0.0095
+let high = vector(16)*0 + 0.0255
+let low[9] = 0.003
+let high[9] = 0.043
+let low[10] = -0.035
+let high[10] = 0
+let low[11] = 0.75*$reachtap - 0.035
+let high[11] = 1.2*$reachtap
+let low[12] = 0.75*$reachthr - 0.035
+let high[12] = 1.2*$reachthr
+let low[13] = -1.2*$reachthr - 0.035
+let high[13] = -0.75*$reachthr
+let low[14] = 0.8*$reachtrim - 0.03
+let high[14] = 1.15*$reachtrim
+let low[15] = -1.15*$reachtrim - 0.03
+let high[15] = -0.8*$reachtrim
+let span = high - low
+let resolution = span/128
+let ones = vector(16)*0
+let zeros = vector(16)*0
+let steps = 0
 set suffix = ".txt"
-* brackets: aperture and zero-code levels fixed, the DACs' from their static reach
-set low0 = -0.04
-set high0 = 0.03
-set low1 = -0.04
-set high1 = 0.03
-set low2 = -0.04
-set high2 = 0.03
-set low3 = -0.04
-set high3 = 0.03
-set low4 = -0.04
-set high4 = 0.03
-set low5 = -0.04
-set high5 = 0.03
-set low6 = -0.04
-set high6 = 0.03
-set low7 = -0.04
-set high7 = 0.03
-set low8 = -0.04
-set high8 = 0.03
-set low9 = -0.01
-set high9 = 0.07
-set low10 = -0.03
-set high10 = 0.04
-let bound = 0.5*$reachtap - 0.02
-set low11 = "$&bound"
-let bound = 1.5*$reachtap + 0.01
-set high11 = "$&bound"
-let bound = 0.5*$reachthr - 0.02
-set low12 = "$&bound"
-let bound = 1.5*$reachthr + 0.01
-set high12 = "$&bound"
-let bound = -1.5*$reachthr - 0.02
-set low13 = "$&bound"
-let bound = -0.5*$reachthr + 0.01
-set high13 = "$&bound"
-let bound = 0.5*$reachtrim - 0.02
-set low14 = "$&bound"
-let bound = 1.5*$reachtrim + 0.01
-set high14 = "$&bound"
-let bound = -1.5*$reachtrim - 0.02
-set low15 = "$&bound"
-let bound = -0.5*$reachtrim + 0.01
-set high15 = "$&bound"
-repeat 8
-  * levels at the middle of each bracket
-  let level = ($low0 + $high0)/2
-  set level0 = "$&level"
-  alter vlevel0 dc = $level0
-  let level = ($low1 + $high1)/2
-  set level1 = "$&level"
-  alter vlevel1 dc = $level1
-  let level = ($low2 + $high2)/2
-  set level2 = "$&level"
-  alter vlevel2 dc = $level2
-  let level = ($low3 + $high3)/2
-  set level3 = "$&level"
-  alter vlevel3 dc = $level3
-  let level = ($low4 + $high4)/2
-  set level4 = "$&level"
-  alter vlevel4 dc = $level4
-  let level = ($low5 + $high5)/2
-  set level5 = "$&level"
-  alter vlevel5 dc = $level5
-  let level = ($low6 + $high6)/2
-  set level6 = "$&level"
-  alter vlevel6 dc = $level6
-  let level = ($low7 + $high7)/2
-  set level7 = "$&level"
-  alter vlevel7 dc = $level7
-  let level = ($low8 + $high8)/2
-  set level8 = "$&level"
-  alter vlevel8 dc = $level8
-  let level = ($low9 + $high9)/2
-  set level9 = "$&level"
-  alter vlevel9 dc = $level9
-  let level = ($low10 + $high10)/2
-  set level10 = "$&level"
-  alter vlevel10 dc = $level10
-  let level = ($low11 + $high11)/2
-  set level11 = "$&level"
-  alter vlevel11 dc = $level11
-  let level = ($low12 + $high12)/2
-  set level12 = "$&level"
-  alter vlevel12 dc = $level12
-  let level = ($low13 + $high13)/2
-  set level13 = "$&level"
-  alter vlevel13 dc = $level13
-  let level = ($low14 + $high14)/2
-  set level14 = "$&level"
-  alter vlevel14 dc = $level14
-  let level = ($low15 + $high15)/2
-  set level15 = "$&level"
-  alter vlevel15 dc = $level15
+* Seven halvings, and more while a bracket has not come down to its resolution: a threshold that
+* lies outside its bracket never flips the decisions, and its bracket moves one span past that end.
+while steps lt 7 or vecmax(span gt 1.001*resolution) gt 0
+  let level = (low + high)/2
+  alter vlevel0 dc = level[0]
+  alter vlevel1 dc = level[1]
+  alter vlevel2 dc = level[2]
+  alter vlevel3 dc = level[3]
+  alter vlevel4 dc = level[4]
+  alter vlevel5 dc = level[5]
+  alter vlevel6 dc = level[6]
+  alter vlevel7 dc = level[7]
+  alter vlevel8 dc = level[8]
+  alter vlevel9 dc = level[9]
+  alter vlevel10 dc = level[10]
+  alter vlevel11 dc = level[11]
+  alter vlevel12 dc = level[12]
+  alter vlevel13 dc = level[13]
+  alter vlevel14 dc = level[14]
+  alter vlevel15 dc = level[15]
+  set step = "$&steps"
   tran 0.25p 94p 0 1p
+  set simulated = $curplot
   linearize
+  set run = $curplot
   wrdata bisect$step$suffix v(in0) v(q0p,q0n) v(xf0.sump,xf0.sumn) v(in1) v(q1p,q1n) v(xf1.sump,xf1.sumn) v(in2) v(q2p,q2n) v(xf2.sump,xf2.sumn) v(in3) v(q3p,q3n) v(xf3.sump,xf3.sumn) v(in4) v(q4p,q4n) v(xf4.sump,xf4.sumn) v(in5) v(q5p,q5n) v(xf5.sump,xf5.sumn) v(in6) v(q6p,q6n) v(xf6.sump,xf6.sumn) v(in7) v(q7p,q7n) v(xf7.sump,xf7.sumn) v(in8) v(q8p,q8n) v(xf8.sump,xf8.sumn) v(in9) v(q9p,q9n) v(xf9.sump,xf9.sumn) v(in10) v(q10p,q10n) v(xf10.sump,xf10.sumn) v(in11) v(q11p,q11n) v(xf11.sump,xf11.sumn) v(in12) v(q12p,q12n) v(xf12.sump,xf12.sumn) v(in13) v(q13p,q13n) v(xf13.sump,xf13.sumn) v(in14) v(q14p,q14n) v(xf14.sump,xf14.sumn) v(in15) v(q15p,q15n) v(xf15.sump,xf15.sumn) v(ck0p,ck0n) v(ck1p,ck1n) v(ck2p,ck2n) v(ck3p,ck3n) v(ck4p,ck4n) v(ck5p,ck5n) v(ck6p,ck6n) v(ck7p,ck7n)
   * decisions: q at the end of the run, in the slave's hold phase
   let last = length(time) - 1
-  let decision = v(q0p,q0n)[last] gt 0
-  if decision
-    set high0 = "$level0"
-  else
-    set low0 = "$level0"
-  end
-  let decision = v(q1p,q1n)[last] gt 0
-  if decision
-    set high1 = "$level1"
-  else
-    set low1 = "$level1"
-  end
-  let decision = v(q2p,q2n)[last] gt 0
-  if decision
-    set high2 = "$level2"
-  else
-    set low2 = "$level2"
-  end
-  let decision = v(q3p,q3n)[last] gt 0
-  if decision
-    set high3 = "$level3"
-  else
-    set low3 = "$level3"
-  end
-  let decision = v(q4p,q4n)[last] gt 0
-  if decision
-    set high4 = "$level4"
-  else
-    set low4 = "$level4"
-  end
-  let decision = v(q5p,q5n)[last] gt 0
-  if decision
-    set high5 = "$level5"
-  else
-    set low5 = "$level5"
-  end
-  let decision = v(q6p,q6n)[last] gt 0
-  if decision
-    set high6 = "$level6"
-  else
-    set low6 = "$level6"
-  end
-  let decision = v(q7p,q7n)[last] gt 0
-  if decision
-    set high7 = "$level7"
-  else
-    set low7 = "$level7"
-  end
-  let decision = v(q8p,q8n)[last] gt 0
-  if decision
-    set high8 = "$level8"
-  else
-    set low8 = "$level8"
-  end
-  let decision = v(q10p,q10n)[last] gt 0
-  if decision
-    set high10 = "$level10"
-  else
-    set low10 = "$level10"
-  end
-  let decision = v(q11p,q11n)[last] gt 0
-  if decision
-    set high11 = "$level11"
-  else
-    set low11 = "$level11"
-  end
-  let decision = v(q12p,q12n)[last] gt 0
-  if decision
-    set high12 = "$level12"
-  else
-    set low12 = "$level12"
-  end
-  let decision = v(q13p,q13n)[last] gt 0
-  if decision
-    set high13 = "$level13"
-  else
-    set low13 = "$level13"
-  end
-  let decision = v(q14p,q14n)[last] gt 0
-  if decision
-    set high14 = "$level14"
-  else
-    set low14 = "$level14"
-  end
-  let decision = v(q15p,q15n)[last] gt 0
-  if decision
-    set high15 = "$level15"
-  else
-    set low15 = "$level15"
-  end
-  * sensitivity: q at the clock's falling crossing against 0.9 of the swing held at the test edge
+  let decision = vector(16)
+  let decision[0] = v(q0p,q0n)[last] gt 0
+  let decision[1] = v(q1p,q1n)[last] gt 0
+  let decision[2] = v(q2p,q2n)[last] gt 0
+  let decision[3] = v(q3p,q3n)[last] gt 0
+  let decision[4] = v(q4p,q4n)[last] gt 0
+  let decision[5] = v(q5p,q5n)[last] gt 0
+  let decision[6] = v(q6p,q6n)[last] gt 0
+  let decision[7] = v(q7p,q7n)[last] gt 0
+  let decision[8] = v(q8p,q8n)[last] gt 0
+  let decision[10] = v(q10p,q10n)[last] gt 0
+  let decision[11] = v(q11p,q11n)[last] gt 0
+  let decision[12] = v(q12p,q12n)[last] gt 0
+  let decision[13] = v(q13p,q13n)[last] gt 0
+  let decision[14] = v(q14p,q14n)[last] gt 0
+  let decision[15] = v(q15p,q15n)[last] gt 0
+  * sensitivity: q at the clock's falling crossing against 0.9 of the swing held at the test edge,
+  * each read on the last sample before its crossing (rows 200-300 and 300-370 of the 0.25 ps grid)
   let clock = v(ck4p,ck4n)
-  let row = 300
-  let fall = 300
-  let rise = 200
-  while row < 370
-    if clock[row] gt 0 and clock[row+1] le 0
-      let fall = row
-    end
-    let row = row + 1
-  end
-  let row = 200
-  while row < 300
-    if clock[row] le 0 and clock[row+1] gt 0
-      let rise = row
-    end
-    let row = row + 1
-  end
+  let rises = (clock[200,299] le 0) * (clock[201,300] gt 0)
+  let rise = 200 + vecmax(rises*vector(100))
+  let falls = (clock[300,369] gt 0) * (clock[301,370] le 0)
+  let fall = 300 + vecmax(falls*vector(70))
   let held = abs(v(q9p,q9n)[rise])
-  let decision = v(q9p,q9n)[fall] ge 0.9*held
-  if decision
-    set high9 = "$level9"
-  else
-    set low9 = "$level9"
+  let decision[9] = v(q9p,q9n)[fall] ge 0.9*held
+  setplot $bisection
+  let up = {$run}.decision
+  let high = up*level + (1 - up)*high
+  let low = (1 - up)*level + up*low
+  let ones = ones + up
+  let zeros = zeros + 1 - up
+  let steps = steps + 1
+  let span = high - low
+  if steps ge 7
+    let above = ones eq 0
+    let below = zeros eq 0
+    let moved = (span le 1.001*resolution) * (above + below)
+    let past = above*high + below*(low - 128*resolution)
+    let high = moved*(above*(high + 128*resolution) + below*low) + (1 - moved)*high
+    let low = moved*past + (1 - moved)*low
+    let span = high - low
   end
-  let next = $step + 1
-  set step = "$&next"
+  * each run's plots slow every later command down; its waveforms are on disk
+  destroy $simulated $run
+  if steps ge 16
+    break
+  end
 end
+echo "$&steps" > bisect_runs.txt
 
 * ---- stage 3 ----
 * h1 at the tap's static reach, and the data trim's static shift added to its input
@@ -619,7 +530,8 @@ alterparam h1 = $reachtap
 alterparam trimpos = $reachtrim
 alterparam trimneg = $reachtrim
 reset
-tran 0.5p 1440p 0 1p
+* steps of at most 1.5 ps; at 2 ps tap settling reads 0.7 ps later and the readout 1 % higher
+tran 0.5p 1440p 0 1.5p
 linearize
 wrdata main.txt v(pattern) v(score) v(segment) v(din) v(probe) v(cap,can) v(cbp,cbn) v(qdp,qdn) v(xdata.sump,xdata.sumn) v(xerror.sump,xerror.sumn) v(qep,qen) v(xprobeup.sump,xprobeup.sumn) v(xprobedown.sump,xprobedown.sumn) i(vddd) i(vdde)
 wrdata compression.txt v(stair) v(ccp,ccn) v(xcfl.sump,xcfl.sumn) v(xcfm.sump,xcfm.sumn)
