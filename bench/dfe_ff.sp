@@ -30,6 +30,14 @@ Vdde vdde 0 {vdd}
 Iref vdd iref 50u
 xbias iref vbn vdd 0 rx_bias sigvt=0
 
+* the slice's wire load (rx_slice) on each net this deck wires in its place: bias, clocks, inputs, q,
+* DAC outputs
+.subckt slice_wire a b
+Ca a 0 {0.15f*wire_load}
+Cb b 0 {0.15f*wire_load}
+.ends slice_wire
+xwbias iref vbn slice_wire
+
 * bench clock: 0.6 Vppd behind 50 ohm a side, 10 ps 20-80 % edges, first rising crossing at `first`.
 * The trapezoid of a pulse source, low until `first` - 8.3333 ps, as a table of the time within the
 * period: a pulse source's four corners a period are breakpoints, and the restarts after them took a
@@ -59,6 +67,7 @@ xsource inp inn bench_clock first={first}
 xbuffer inp inn ckp ckn vbn vdd 0 rx_clkbuf sigvt=0
 Nloadp 0 ckp 0 0 nmos_lvt l=20n nfin=80
 Nloadn 0 ckn 0 0 nmos_lvt l=20n nfin=80
+xwire ckp ckn slice_wire
 .ends clock_group
 
 * demultiplexer input stand-in on each q
@@ -68,12 +77,14 @@ Nin drp inn tail 0 nmos_lvt l=20n nfin=16
 Ntl tail vbn 0 0 nmos_lvt l=20n nfin=20
 Rp vdd drp 3k
 Rn vdd drn 3k
+xwire inp inn slice_wire
 .ends demux_input
 
 * DAC inputs at code zero: one bleed fin a side, as in rx_idac
 .subckt dac_bleed outp outn vbn
 Nbp outp vbn 0 0 nmos_lvt l=20n nfin=1
 Nbn outn vbn 0 0 nmos_lvt l=20n nfin=1
+xwire outp outn slice_wire
 .ends dac_bleed
 
 * a differential level behind 100 ohm a side
@@ -82,6 +93,7 @@ Ep sp 0 vol='vcm + scale*v(level)/2'
 En sn 0 vol='vcm - scale*v(level)/2'
 Rp sp dp 100
 Rn sn dn 100
+xwire dp dn slice_wire
 .ends input_drive
 
 * fb held at +1
@@ -140,14 +152,17 @@ Bb3 b3 0 v=vdd*pwl(v(s), 0,0, 263,0, 279,1, 791,1, 807,0, 1056,0)
 Bb4 b4 0 v=vdd*pwl(v(s), 0,0, 527,0, 543,1, 1056,1)
 xintap dctp dctn x input_drive scale=0.3
 xdactap 0 b4 b3 b2 b1 b0 dctapp dctapn vbn vdd 0 rx_idac unit=5 lower=7 sigvt=0
+xwdactap dctapp dctapn slice_wire
 xbltap dctblp dctbln vbn dac_bleed
 xdctap dctp dctn ckp ckn dctqp dctqn sfbp sfbn dctapp dctapn dctblp dctbln dctblp dctbln vbn vdd 0 rx_dfe_ff sigvt=0
 xinthr dchp dchn x input_drive scale=0.4
 xdacthr 0 b4 b3 b2 b1 b0 dcthrp dcthrn vbn vdd 0 rx_idac unit=5 lower=8 sigvt=0
+xwdacthr dcthrp dcthrn slice_wire
 xblthr dchblp dchbln vbn dac_bleed
 xdcthr dchp dchn ckp ckn dchqp dchqn sfbp sfbn dchblp dchbln dcthrp dcthrn dchblp dchbln vbn vdd 0 rx_dfe_ff sigvt=0
 xintrim dcmp dcmn x input_drive scale=0.09
 xdactrim 0 b4 b3 b2 b1 b0 dctrimp dctrimn vbn vdd 0 rx_idac unit=1 lower=3 sigvt=0
+xwdactrim dctrimp dctrimn slice_wire
 xbltrim dcmblp dcmbln vbn dac_bleed
 xdctrim dcmp dcmn ckp ckn dcmqp dcmqn sfbp sfbn dcmblp dcmbln dcmblp dcmbln dctrimp dctrimn vbn vdd 0 rx_dfe_ff sigvt=0
 
@@ -258,26 +273,31 @@ xf10 d10p d10n ck5p ck5n q10p q10n sfbp sfbn b10p b10n b10p b10n b10p b10n vbn v
 * tap +31
 xd11 d11p d11n in11 input_drive
 xdac11 0 vdd vdd vdd vdd vdd t11p t11n vbn vdd 0 rx_idac unit=5 lower=7 sigvt=0
+xwdac11 t11p t11n slice_wire
 xb11 b11p b11n vbn dac_bleed
 xf11 d11p d11n ck5p ck5n q11p q11n sfbp sfbn t11p t11n b11p b11n b11p b11n vbn vdd 0 rx_dfe_ff sigvt=0
 * threshold +31
 xd12 d12p d12n in12 input_drive
 xdac12 0 vdd vdd vdd vdd vdd t12p t12n vbn vdd 0 rx_idac unit=5 lower=8 sigvt=0
+xwdac12 t12p t12n slice_wire
 xb12 b12p b12n vbn dac_bleed
 xf12 d12p d12n ck6p ck6n q12p q12n sfbp sfbn b12p b12n t12p t12n b12p b12n vbn vdd 0 rx_dfe_ff sigvt=0
 * threshold -31
 xd13 d13p d13n in13 input_drive
 xdac13 vdd vdd vdd vdd vdd vdd t13p t13n vbn vdd 0 rx_idac unit=5 lower=8 sigvt=0
+xwdac13 t13p t13n slice_wire
 xb13 b13p b13n vbn dac_bleed
 xf13 d13p d13n ck6p ck6n q13p q13n sfbp sfbn b13p b13n t13p t13n b13p b13n vbn vdd 0 rx_dfe_ff sigvt=0
 * trim +31
 xd14 d14p d14n in14 input_drive
 xdac14 0 vdd vdd vdd vdd vdd t14p t14n vbn vdd 0 rx_idac unit=1 lower=3 sigvt=0
+xwdac14 t14p t14n slice_wire
 xb14 b14p b14n vbn dac_bleed
 xf14 d14p d14n ck7p ck7n q14p q14n sfbp sfbn b14p b14n b14p b14n t14p t14n vbn vdd 0 rx_dfe_ff sigvt=0
 * trim -31
 xd15 d15p d15n in15 input_drive
 xdac15 vdd vdd vdd vdd vdd vdd t15p t15n vbn vdd 0 rx_idac unit=1 lower=3 sigvt=0
+xwdac15 t15p t15n slice_wire
 xb15 b15p b15n vbn dac_bleed
 xf15 d15p d15n ck7p ck7n q15p q15n sfbp sfbn b15p b15n b15p b15n t15p t15n vbn vdd 0 rx_dfe_ff sigvt=0
 
@@ -309,12 +329,17 @@ Edata din 0 vol='amargin*v(pattern) + h1*v(previous) + trimpos*(1-v(segment)) - 
 xclocka cap can vbn vdd clock_group first=50p
 xdin dp dn din input_drive
 xtapd 0 vdd vdd vdd vdd vdd tapdp tapdn vbn vddd 0 rx_idac unit=5 lower=7 sigvt=0
+xwtapd tapdp tapdn slice_wire
 xtrimd sign vdd vdd vdd vdd vdd trimdp trimdn vbn vddd 0 rx_idac unit=1 lower=3 sigvt=0
+xwtrimd trimdp trimdn slice_wire
 xdata dp dn cap can qdp qdn qdp qdn tapdp tapdn trimdp trimdn trimdp trimdn vbn vddd 0 rx_dfe_ff sigvt=0
 xloadd qdp qdn vbn vdd demux_input
 xtape 0 vdd vdd vdd vdd vdd tapep tapen vbn vdde 0 rx_idac unit=5 lower=7 sigvt=0
+xwtape tapep tapen slice_wire
 xthre sign vdd vdd vdd vdd vdd threp thren vbn vdde 0 rx_idac unit=5 lower=8 sigvt=0
+xwthre threp thren slice_wire
 xtrime sign vdd vdd vdd vdd vdd trimep trimen vbn vdde 0 rx_idac unit=1 lower=3 sigvt=0
+xwtrime trimep trimen slice_wire
 xerror dp dn cap can qep qen qdp qdn tapep tapen threp thren trimep trimen vbn vdde 0 rx_dfe_ff sigvt=0
 xloade qep qen vbn vdd demux_input
 
@@ -329,10 +354,12 @@ Bprobe probe 0 v=pwl(time, 0p,0.3, 70p,0.3, 80p,0, 120p,0, 130p,0.3, 170p,0.3, 1
 xclockb cbp cbn vbn vdd clock_group first=50p
 xpin pp pn probe input_drive
 xtapu 0 vdd 0 0 0 0 tapup tapun vbn vdd 0 rx_idac unit=5 lower=7 sigvt=0
+xwtapu tapup tapun slice_wire
 xblu blup blun vbn dac_bleed
 xprobeup pp pn cbp cbn qup qun qdp qdn tapup tapun blup blun blup blun vbn vdd 0 rx_dfe_ff sigvt=0
 xloadu qup qun vbn vdd demux_input
 xtapw 0 vdd 0 0 0 0 tapwp tapwn vbn vdd 0 rx_idac unit=5 lower=7 sigvt=0
+xwtapw tapwp tapwn slice_wire
 xblw blwp blwn vbn dac_bleed
 xprobedown pp pn cbp cbn qwp qwn qdn qdp tapwp tapwn blwp blwn blwp blwn vbn vdd 0 rx_dfe_ff sigvt=0
 xloadw qwp qwn vbn vdd demux_input
