@@ -326,6 +326,27 @@ and the CTLE's peaking moves the latch input's crossings earlier, so one wavefor
 of the other's bit centres. Fix: the delay runs to the centre of the latch input's eye against the bits
 sent, 8 ps at tt.
 
+**Cutting the flip-flop deck's run time: what failed.** Measured on `signoff sim signoff/anolat.toml
+dfe_ff` at tt and ss_rlow against the deck of commit 48c9136, holding each figure to one bisection step,
+0.5 ps or 1 %; the deck went from 157 to 74-82 s a run.
+- Stage 3 at 2 ps steps moved tap settling by 0.69 ps and the readout by 1 %: with the default charge
+  tolerance the step size alone sets the accuracy. Kept at 1.5 ps. Error-controlled steps (charge
+  tolerance 1e-16 or 1e-17, longer maximum step) took more points for the same accuracy and moved the
+  aperture width by 1.1 ps; dropped. 1.5 ps steps in the bisection moved aperture thresholds by up to
+  2.5 mV, since its 2 ps pulses need 1 ps steps; kept at 1 ps.
+- A B source's table carries on along its last slope, so the set offsets ran away and stage 3 stopped
+  at 879 ps. Fix: each table ends on a flat pair at 1 s.
+- The clock as a B-source table first took 1771 iterations at its operating point and changed the
+  count of tap launches, since the table was periodic before the first edge (mid-edge at t = 0); in the
+  DC sweep a clock gated to its first edge took 46 000 iterations and garbled the thresholds. Fix: the
+  clock starts at its first edge, and the DC sweep holds it with DC sources behind the same 50 ohm.
+- `option noopiter` given as a control command lapsed at each stage's reset (about 35 iterations more
+  a bisection run). Fix: a netlist card.
+- Sharing the set phase of the bisection runs through `snsave`/`snload` left thresholds one step off at
+  tt and flipped decisions at ss_rlow, for no cause found. Dropped.
+- Fewer DC ramp points (8, 9 or 11 of 16) took up to 6000 iterations instead of 3684, and reltol 5e-3
+  moved DC thresholds by 2.3 mV. Both dropped.
+
 ## Model
 
 **Every precursor at -0.6 mV.** The first model run at tt put h-4 to h-2 at -0.6 mV at CTLE code 7 and
