@@ -7,7 +7,7 @@ BITS ?= 160
 # the logic's sources, package first
 RTL := $(shell cat rtl/rx_logic.f)
 
-.PHONY: all build lint logic-synth logic reset training-trace lane model slice channel headroom unit test signoff tabulate corners clean crossed
+.PHONY: all build lint logic-synth logic reset training-trace lane model offset slice channel headroom unit test signoff tabulate corners clean crossed
 
 all: build
 
@@ -55,6 +55,10 @@ lane:
 model:
 	$(PYTHON) bench/model.py --corner $(CORNER)
 
+# the mismatch run by hand at one corner: 20 data and 20 error latches, untrimmed, searched and trimmed
+offset:
+	$(PYTHON) bench/offset.py --corner $(CORNER)
+
 # the model's slice at tt for the logic's bench; the file is committed, with its generator named in it
 slice:
 	mkdir -p tests/cases/logic
@@ -79,6 +83,7 @@ unit:
 	$(PYTHON) tests/cases/logic/test_reset.py
 	$(PYTHON) tests/cases/model/test_model.py
 	$(PYTHON) tests/cases/backend/test_threshold.py
+	$(PYTHON) tests/cases/offset/test_offset.py
 
 signoff:
 	signoff run signoff/anolat.toml
