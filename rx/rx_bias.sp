@@ -1,5 +1,5 @@
 * rx_bias: replica bias holding every CML stage's I*R at 3/7 of vdd
-.subckt rx_bias iref vbn vdd vss params: sigvt=25m
+.subckt rx_bias iref vbn vdd vss params: sigvt=34m
 
 * reference current in
 Nref iref iref vss vss nmos_lvt l=20n nfin=10 delvtrand={agauss(0,sigvt/sqrt(10),1)}      $ 50 uA at 5 uA/fin, the density of every tail

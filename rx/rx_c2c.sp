@@ -1,5 +1,5 @@
 * rx_c2c: current-steering CML-to-CMOS converter; out is high while inp is above inn
-.subckt rx_c2c inp inn out vbn vdd vss params: sigvt=25m
+.subckt rx_c2c inp inn out vbn vdd vss params: sigvt=34m
 
 * input pair into PMOS diodes
 Ntl tail vbn vss vss nmos_lvt l=20n nfin=30 delvtrand={agauss(0,sigvt/sqrt(30),1)}       $ 150 uA

@@ -1,5 +1,5 @@
 * rx_clkbuf: 20 GHz CML clock buffer with 50 ohm input termination
-.subckt rx_clkbuf inp inn outp outn vbn vdd vss params: sigvt=25m
+.subckt rx_clkbuf inp inn outp outn vbn vdd vss params: sigvt=34m
 
 * termination to vdd - 0.15 V
 Rtp inp cm {50*res_scale}                                                               $ 50 ohm per side

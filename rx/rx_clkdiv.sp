@@ -1,5 +1,5 @@
 * rx_clkdiv: TSPC divide-by-two chain from the 10 GHz CMOS clock, reset to one phase
-.subckt rx_clkdiv ck rstn ck5 ck2p5 ck1g25 ck625 vdd vss params: sigvt=25m
+.subckt rx_clkdiv ck rstn ck5 ck2p5 ck1g25 ck625 vdd vss params: sigvt=34m
 
 * reset: asserted at once, released on a falling edge of ck two edges after rstn rises
 Nsync11 sync1_m rstn vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}             $ master input, 1 fin: only ck's load matters here

@@ -1,5 +1,5 @@
 * rx_ctle: two-stage source-degenerated CML equaliser with a 4-bit boost code
-.subckt rx_ctle inp inn outp outn cal ctle3 ctle2 ctle1 ctle0 vbn vdd vss params: sigvt=25m
+.subckt rx_ctle inp inn outp outn cal ctle3 ctle2 ctle1 ctle0 vbn vdd vss params: sigvt=34m
 
 * calibration: input opened, first-stage gates on a replica of the operating common mode
 Ncbp calb cal vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}                    $ static inverter

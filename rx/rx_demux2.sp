@@ -1,5 +1,5 @@
 * rx_demux2: CML 1:2 at 10 GHz; even (the earlier bit) and odd change together after ckp rises
-.subckt rx_demux2 dp dn ckp ckn evp evn odp odn vbn vdd vss params: sigvt=25m
+.subckt rx_demux2 dp dn ckp ckn evp evn odp odn vbn vdd vss params: sigvt=34m
 
 * even master: tracks while ckp is high, holds the bit at the falling edge
 Ne1tl e1tail vbn vss vss nmos_lvt l=20n nfin=36 delvtrand={agauss(0,sigvt/sqrt(36),1)}      $ 180 uA

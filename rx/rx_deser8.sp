@@ -1,5 +1,5 @@
 * rx_deser8: TSPC 1:8 tree, q0 the earliest bit, all q change on the rising edge of ck1g25
-.subckt rx_deser8 d ck ck5 ck2p5 ck1g25 q7 q6 q5 q4 q3 q2 q1 q0 vdd vss params: sigvt=25m
+.subckt rx_deser8 d ck ck5 ck2p5 ck1g25 q7 q6 q5 q4 q3 q2 q1 q0 vdd vss params: sigvt=34m
 
 * 10 Gb/s capture on the falling edge of ck
 * The capture clock is ck delayed by two inverters. This centres the window on d changing

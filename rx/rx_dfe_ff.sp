@@ -1,5 +1,7 @@
 * rx_dfe_ff: merged-summer DFE flip-flop, samples on the rising edge of ckp - ckn
-.subckt rx_dfe_ff dp dn ckp ckn qp qn fbp fbn tapp tapn thrp thrn trimp trimn vbn vdd vss params: sigvt=25m
+.subckt rx_dfe_ff dp dn ckp ckn qp qn fbp fbn tapp tapn thrp thrn trimp trimn vbn vdd vss params: sigvt=34m
+* sigvt, one fin's threshold sigma, in every block: 34 mV gives the untrimmed latch the specified
+* sigma of about 11 mV (11.03 mV; 25 mV gave 8.14 mV: the offset bench, 40 latches at tt)
 
 * master loads, the summing nodes
 Rmp vdd sump {600*res_scale}   $ 60k/100: 0.3 V with the 500 uA tail

@@ -1,5 +1,5 @@
 * rx_div2: CML divide-by-two; both output edges follow the falling edge of ckp - ckn
-.subckt rx_div2 ckp ckn outp outn vbn vdd vss params: sigvt=25m
+.subckt rx_div2 ckp ckn outp outn vbn vdd vss params: sigvt=34m
 
 * latch a: tracks while ckp is high, inverted feedback from latch b
 Natl atail vbn vss vss nmos_lvt l=20n nfin=50 delvtrand={agauss(0,sigvt/sqrt(50),1)}        $ 250 uA

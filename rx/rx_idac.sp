@@ -1,5 +1,5 @@
 * rx_idac: 6-bit sign-magnitude current DAC of stacked unit mirrors
-.subckt rx_idac b5 b4 b3 b2 b1 b0 ioutp ioutn vbn vdd vss params: sigvt=25m unit=1 lower=1
+.subckt rx_idac b5 b4 b3 b2 b1 b0 ioutp ioutn vbn vdd vss params: sigvt=34m unit=1 lower=1
 
 * bit complements
 Npi0 b0b b0 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}  $ static control: minimum inverter

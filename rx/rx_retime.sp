@@ -1,5 +1,5 @@
 * rx_retime: the error bit in rxd's timing, paired with q6 of the even rx_deser8
-.subckt rx_retime d ck ck1g25 q vdd vss params: sigvt=25m
+.subckt rx_retime d ck ck1g25 q vdd vss params: sigvt=34m
 
 * 10 Gb/s capture as in rx_deser8, then moved to the rising edge of ck
 * The move puts the bit's 100 ps window around the edges of ck1g25, which lag ck by three

@@ -1,5 +1,5 @@
 * rx_tia: resistive termination with shunt feedback and a degenerated first gain stage
-.subckt rx_tia inp inn outp outn vbn vdd vss params: sigvt=25m
+.subckt rx_tia inp inn outp outn vbn vdd vss params: sigvt=34m
 
 * input pair, degenerated between split tails, self-biased through the feedback resistors
 Nip outn inp sp vss nmos_lvt l=20n nfin=600 delvtrand={agauss(0,sigvt/sqrt(600),1)}    $ 2.6 uA/fin, gm near 30 mS; 28 fF of gate, 14 fF seen at the pad
