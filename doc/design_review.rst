@@ -161,9 +161,15 @@ unless the row names another run; "open" means the row is not yet met and stands
      - high
      - The model and the lane take each latch's offset as minus the trim curve measured on the
        latch's decisions (``dfe_ff``) at the balancing code, found on ``rx_slice`` by a search on the
-       latch's own decisions; the ``offset`` bench (many latches in one deck, each its own mismatch,
-       on the clocked latch in transient) is not built yet.
-     - Open: the four offset rows stand in ``signoff/pending`` as not built.
+       latch's own decisions. ``bench/offset.py`` puts 20 data and 20 error latches in one deck, each
+       its own mismatch draw, clocked at 20 GHz, bisects each one's threshold on its decisions after
+       a decision of either sign, reads the trim's gain at both full-scale ends the same way, and runs
+       the RTL's trim loop on the latches' decisions. sigvt was set to 34 mV a fin from it (11.03 mV
+       of untrimmed sigma at tt).
+     - Open: the bench runs by hand only (50 minutes of one core at tt, runs/offset_tt.md); there the
+       worst trimmed offset is 17.25 mV, since the latches' memory of their last decision (15-36 mV)
+       lets the bang-bang search stop anywhere in a band that wide, and the trim reaches 36.75 mV at
+       its smaller end. The four offset rows stand in ``signoff/pending``.
    * - L5
      - The flip-flop bench kept failed measurements as figures: no q transition gave -4 ps of tap
        settling, no clock crossing a delay of -1 ps, a failed half-width search a 45 ps aperture.

@@ -98,7 +98,9 @@ budget, the slice file, the logic trained on it); `make logic` and `make reset` 
 `make channel` (the backplane's loss plot); `make headroom` (the operating-point table at the slow
 corners); `make corners` (the lane at every corner, recorded in `runs/`); `make crossed` (each block's
 shortest bench at the crossings of the specified ranges, recorded in `runs/crossed.md`); `make tabulate`
-(the figures of the last whole `signoff run`, into `runs/signoff.md`).
+(the figures of the last whole `signoff run`, into `runs/signoff.md`); `make datasheet` (the datasheet's tables
+from the last whole `signoff run`); `make bathtub` (the model's estimated bathtub at tt); `make offset CORNER=tt`
+(the mismatch run by hand: 20 data and 20 error latches, untrimmed and after the logic's trim search).
 
 A whole `.ci/run` took 1822 s (30.4 minutes) on a clean clone of commit 3e640b5 on this machine's eight
 cores, against CI's aim of 30 minutes (1720 s on commit 6cb3dda, before the back end's threshold sweep
@@ -119,5 +121,5 @@ row, started last and ended the run.
 | `rtl/`, `tb/` | the logic (final 1:2, PRBS generators and checker, code loops, sequencer, registers) and its benches: the Verilator harness around the slice model, the reset test, the replay of the lane's rxd |
 | `signoff/` | the configuration, the locked limits, the pending list |
 | `tests/` | unit tests of the measurements and the model, and the logic's test inputs (`tests/cases/`), planted faults (`tests/faults/`) |
-| `doc/` | design review table, design failures, the model and the logic, headroom tables, plots |
+| `doc/` | the datasheet, design review table, design failures, the model and the logic, headroom tables, plots |
 | `runs/` | results of the longer sweeps and the last whole signoff run's figures |

@@ -143,10 +143,10 @@ trim search then runs on the same latches.
 
 ## Plots
 
-![Backplane loss, `make channel`](channel_loss.png)
+![Backplane loss: make channel, the line alone and with its pads](channel_loss.png)
 
 ![Eye at the latch input and the margin of each bit: make lane at tt on commit 46bea86, on the trained codes, 176 bits simulated, 157 scored](eye_tt.png)
 
-![Estimated bathtub at tt at the trained codes](bathtub_tt.png)
+![Estimated bathtub at tt on the trained codes: make bathtub on commit 6430e03, the model's estimate with 2.36 mV rms of Gaussian noise at the latch input and 0.5 ps rms of random jitter; 0.679 UI open at 1e-12](bathtub_tt.png)
 
-![Training from reset on the tt slice](training_tt.png)
+![Training from reset on the tt slice that the model wrote at commit ae92b75 (make slice, then make training-trace)](training_tt.png)
