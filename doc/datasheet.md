@@ -143,7 +143,7 @@ trim search then runs on the same latches.
 
 ## Plots
 
-![Backplane loss: make channel, the line alone and with its pads](channel_loss.png)
+![Backplane loss: make channel, the line alone in ngspice .ac against its target, 16.00 dB at 10 GHz](channel_loss.png)
 
 ![Eye at the latch input and the margin of each bit: make lane at tt on commit 46bea86, on the trained codes, 176 bits simulated, 157 scored](eye_tt.png)
 
