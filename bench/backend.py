@@ -199,7 +199,7 @@ def main(argv=None):
     # source stepping and falls into ngspice's transient operating point for minutes; from 3 kohm the
     # short ladder takes 10-14 s at tt, ss, ss_rlow and ff (hand runs of slice_point, one each)
     blocks.timed("operating point of the back end", lane.front_point, setup, codes, lambda: circuit(True),
-                 shunts=(3e3, 1e6, operating_point.SHUNT), continuations=operating_point.QUICK_CONTINUATIONS)
+                 shunts=operating_point.FIRM_SHUNTS, continuations=operating_point.QUICK_CONTINUATIONS)
     lane.transient(setup, "backend", circuit(False), stop, [
         "wrdata backend_cml.txt v(xslice.qdp,xslice.qdn) v(xslice.qep,xslice.qen) v(xslice.ck10p,xslice.ck10n) "
         f"v({lane.LATCH_IN[0]},{lane.LATCH_IN[1]}) v({lane.CLOCK[0]},{lane.CLOCK[1]})",

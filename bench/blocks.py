@@ -163,7 +163,7 @@ def slice_offsets(setup, codes, trim_mv):
     began = time.time()
     rest = codes | {"trimd": 0, "trime": 0}
     sweep = [f"dc vcal {setup.vdd} 0 {-setup.vdd / 14:.6g}", f"let latch = v({LATCH_IN[0]})-v({LATCH_IN[1]})", "print latch"]
-    operating_point.slice_point(setup, rest, cal=1, shunts=operating_point.QUICK_SHUNTS,
+    operating_point.slice_point(setup, rest, cal=1, shunts=operating_point.FIRM_SHUNTS,
                                 continuations=operating_point.QUICK_CONTINUATIONS, control=sweep)
     rows = re.findall(r"(?m)^\d+\s+([-+0-9.eE]+)\s+([-+0-9.eE]+)\s*$", setup.after_op)
     if len(rows) != 15 or abs(float(rows[0][0]) - setup.vdd) > 1e-6 or abs(float(rows[-1][0])) > 1e-6:

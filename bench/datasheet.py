@@ -119,9 +119,10 @@ def wire_table(rows, values):
     return lines
 
 
-def by_pattern(figures, pattern, total):
+def by_pattern(figures, pattern, sums=()):
+    """(group, value) of every figure the pattern matches, less the lane's sums of them."""
     found = [(match.group(1), float(value)) for name, value in figures.items()
-             for match in [re.fullmatch(pattern, name)] if match and name != total]
+             for match in [re.fullmatch(pattern, name)] if match and match.group(1) not in sums]
     if not found:
         raise DatasheetError(f"the lane printed no figure like {pattern}")
     return found
@@ -129,8 +130,8 @@ def by_pattern(figures, pattern, total):
 
 def energy_table(run):
     figures = tabulate.figures(Path(run) / "spec" / "lane" / "tt")
-    power = dict(by_pattern(figures, r"power_(\w+)_mw", "power_mw"))
-    energy = dict(by_pattern(figures, r"energy_(\w+)_pj_per_bit", "energy_pj_per_bit"))
+    power = dict(by_pattern(figures, r"power_(\w+)_mw", ("blocks",)))
+    energy = dict(by_pattern(figures, r"energy_(\w+)_pj_per_bit"))
     if set(power) != set(energy):
         raise DatasheetError("the lane's power and energy groups differ")
     lines = ["| block | power, mW | energy, pJ/bit |", "|---|---|---|"]
@@ -141,7 +142,7 @@ def energy_table(run):
 
 def latency_table(run):
     figures = tabulate.figures(Path(run) / "spec" / "lane" / "tt")
-    stages = by_pattern(figures, r"latency_(\w+)_ui", "latency_ui")
+    stages = by_pattern(figures, r"latency_(\w+)_ui", ("stages",))
     lines = ["| stage | UI | ps |", "|---|---|---|"]
     lines += [f"| {stage.replace('_', ' ')} | {value:.2f} | {value * 50:.1f} |" for stage, value in stages]
     total = float(figures["latency_ui"])
@@ -150,6 +151,8 @@ def latency_table(run):
 
 
 def offset_table(run):
+    if not (Path(run) / "spec" / "offset").is_dir():
+        return ["The offset bench did not run in this signoff run (it is not a signoff bench yet)."]
     columns = {corner: tabulate.figures(Path(run) / "spec" / "offset" / corner) for corner in CORNERS}
     names = [name for name in columns["tt"]]
     if not names:

@@ -20,6 +20,10 @@ SHUNTS = (1e4, 2e4, 5e4, 1e5, 1e6, SHUNT)
 # analog nodes equal to those of the long ladder.
 QUICK_SHUNTS = (1e4, 1e6, SHUNT)
 QUICK_CONTINUATIONS = ("gminsteps=0", "")
+# The same from 3 kohm, for the runs whose ladder from 10 kohm falls into ngspice's transient operating
+# point for minutes at ff: the back end's (every code at zero) and the slice at cal = 1 with sigvt 34 mV
+# (590 s in CI on commit 6430e03; 17 s from 3 kohm, and at tt the same node voltages as from 10 kohm).
+FIRM_SHUNTS = (3e3, 1e6, SHUNT)
 AFTER = "@@after_operating_point"
 # A step that fails is run again with gmin stepping off; if the whole continuation fails, the search
 # at 10 Mohm alone is tried with spice.CONTINUATIONS in turn.

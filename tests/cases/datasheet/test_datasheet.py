@@ -70,8 +70,9 @@ def test_fill_and_missing_inputs():
         assert fails(lambda: datasheet.measured(folder))
         (Path(folder) / "spec" / "values.csv").write_text("row,where,value,unit,netlist\nmargin,tt,74.45,mV,schematic\n")
         assert datasheet.measured(folder) == {("margin", "tt"): 74.45}
-    assert fails(lambda: datasheet.by_pattern({"power_mw": "1"}, r"power_(\w+)_mw", "power_mw"))
-    assert datasheet.by_pattern({"power_mw": "3", "power_tia_mw": "2"}, r"power_(\w+)_mw", "power_mw") == [("tia", 2.0)]
+    assert fails(lambda: datasheet.by_pattern({"power_mw": "1"}, r"power_(\w+)_mw"))
+    found = {"power_mw": "3", "power_tia_mw": "2", "power_blocks_mw": "3"}
+    assert datasheet.by_pattern(found, r"power_(\w+)_mw", ("blocks",)) == [("tia", 2.0)]
 
 
 if __name__ == "__main__":

@@ -91,9 +91,43 @@ Each lane run simulated 176 bits (4 UI of rest, 16 of preamble, 160 of PRBS7), c
 output and scored the margin on 157. A row that misses stands in `signoff/pending` with its reason.
 
 <!-- generated: source -->
+From the run folder of `signoff run signoff/anolat.toml` on commit 6430e03, written by `python3 bench/datasheet.py`.
 <!-- end -->
 
 <!-- generated: locked -->
+| row | limit | unit | tt | ss | ss_rlow | ff | from | status |
+|---|---|---|---|---|---|---|---|---|
+| prbs7_errors | ≤ 0 | errors | 0 | 0 | 0 | 0 | schematic | met |
+| prbs7_bits | ≥ 127 | bits | 128 | 128 | 128 | 128 | schematic | met |
+| sampling_margin | ≥ 25 | mV | 67.56 | 54.36 | 39.97 | 63.62 | schematic | met |
+| model_agreement | ≤ 20 | % | 18.85 | 40.27 | 26.4 | 9.72 | model and schematic | missed |
+| latency | ≤ 96 | UI | 19.16 | 19.96 | 19.68 | 18.7 | schematic | met |
+| energy | ≤ 1.4 | pJ/bit | 0.4882 | — | — | — | schematic | met |
+| model_margin | ≥ 25 | mV | 76.81 | 60.87 | 37.89 | 60.97 | model | met |
+| training_timeouts | ≤ 0 | flags | 0 | 0 | 0 | 0 | model | met |
+| return_loss_5g | ≤ -10 | dB | -18.244 | -16.247 | -17.703 | -17.639 | schematic | met |
+| return_loss_10g | ≤ -8 | dB | -12.476 | -11.535 | -12.797 | -12.765 | schematic | met |
+| ctle_boost | ≥ 11 | dB | 15.742 | 15.329 | 15.058 | 14.947 | schematic | met |
+| tap_settling | ≤ 35 | ps | 40.842 | 44.953 | 47.724 | 39.471 | schematic | missed |
+| offset_trimmed | ≤ 10 | mV | — | — | — | — | schematic | not measured |
+| offset_untrimmed_sigma | ≥ 9 and ≤ 13 | mV | — | — | — | — | schematic | not measured |
+| mismatch_samples | ≥ 20 | samples | — | — | — | — | schematic | not measured |
+| trim_span | ≥ 40 | mV | — | — | — | — | schematic | not measured |
+| channel_loss | ≥ 15.75 and ≤ 16.25 | dB | 16.004 | 16.004 | 16.004 | 16.004 | channel model | met |
+| channel_pulse | ≤ 5 | % | 0.0043991 | 0.0043991 | 0.0043991 | 0.0043991 | channel model | met |
+| logic_failures | ≤ 0 | failures | 0 | — | — | — | RTL | met |
+| logic_cases | ≥ 4 | cases | 10 | — | — | — | RTL | met |
+| reset_unknowns | ≤ 0 | bits | 0 | — | — | — | RTL | met |
+| reset_coverage | ≥ 64 | bits | 103 | — | — | — | RTL | met |
+| flow_violations | ≤ 0 | markers | — | — | — | — | flow | not measured |
+| flow_period | ≤ 1.6 | ns | — | — | — | — | flow | not measured |
+| flow_derate | ≥ 5 | % | — | — | — | — | flow | not measured |
+| setup_slow | ≥ 0 | ns | — | — | — | — | flow | not measured |
+| hold_slow | ≥ 0 | ns | — | — | — | — | flow | not measured |
+| setup_fast | ≥ 0 | ns | — | — | — | — | flow | not measured |
+| hold_fast | ≥ 0 | ns | — | — | — | — | flow | not measured |
+| eye_width | ≥ 0.3 | UI | 0.679 | 0.591 | 0.532 | 0.653 | model | met (stretch) |
+| margin_wire_doubled | ≥ 15 | mV | 66.42 | 54.9 | 38.92 | 66.03 | schematic | met (stretch) |
 <!-- end -->
 
 The opening is an estimate: Gaussian noise at the latch input from the front end's `.noise` through the
@@ -107,6 +141,17 @@ each block and on the slice's nets between blocks, and see what each margin does
 "once → doubled (change)"; every figure is from the schematic but the model's margin.
 
 <!-- generated: wire -->
+| margin | limit | unit | tt | ss | ss_rlow | ff |
+|---|---|---|---|---|---|---|
+| return_loss_5g | ≤ -10 | dB | -18.244 → -18.229 (+0.015) | -16.247 → -16.236 (+0.0109) | -17.703 → -17.692 (+0.0112) | -17.639 → -17.628 (+0.011) |
+| return_loss_10g | ≤ -8 | dB | -12.476 → -12.461 (+0.0147) | -11.535 → -11.522 (+0.0134) | -12.797 → -12.783 (+0.0135) | -12.765 → -12.751 (+0.0133) |
+| ctle_boost | ≥ 11 | dB | 15.742 → 15.749 (+0.0071) | 15.329 → 15.322 (-0.0065) | 15.058 → 15.062 (+0.0042) | 14.947 → 14.969 (+0.0224) |
+| tap_settling | ≤ 35 | ps | 40.842 → 40.914 (+0.0726) | 44.953 → 45.654 (+0.701) | 47.724 → 47.739 (+0.0144) | 39.471 → 39.492 (+0.0209) |
+| data_errors | ≤ 0 | errors | 0 → 0 (+0) | 0 → 0 (+0) | 0 → 0 (+0) | 0 → 0 (+0) |
+| capture_setup | ≥ 10 | ps | 25.98 → 21.28 (-4.7) | 21.83 → 11.06 (-10.8) | 21.89 → 11.07 (-10.8) | 30.18 → 27.67 (-2.51) |
+| capture_hold | ≥ 10 | ps | 14.74 → 14.68 (-0.06) | 13.59 → 13.55 (-0.04) | 15.02 → 14.98 (-0.04) | 15.6 → 15.53 (-0.07) |
+| model_margin | ≥ 25 | mV | 76.81 → 75.93 (-0.88) | 60.87 → 59.72 (-1.15) | 37.89 → 28.42 (-9.47) | 60.97 → 61.89 (+0.92) |
+| sampling_margin | ≥ 25 | mV | 67.56 → 66.42 (-1.14) | 54.36 → 54.9 (+0.54) | 39.97 → 38.92 (-1.05) | 63.62 → 66.03 (+2.41) |
 <!-- end -->
 
 ## Energy by block at tt
@@ -118,6 +163,21 @@ the flip-flops; the DACs' row is what their idle units dump to vdd. The clock bu
 and the bias are included.
 
 <!-- generated: energy -->
+| block | power, mW | energy, pJ/bit |
+|---|---|---|
+| bias | 0.173 | 0.0087 |
+| tia | 2.094 | 0.1047 |
+| ctle | 1.259 | 0.0629 |
+| flip flops | 1.408 | 0.0704 |
+| dacs | 0.718 | 0.0359 |
+| clock buffer | 1.594 | 0.0797 |
+| cml divider | 0.770 | 0.0385 |
+| demux | 1.099 | 0.0549 |
+| converters | 0.556 | 0.0278 |
+| tspc divider | 0.037 | 0.0019 |
+| deserialisers | 0.047 | 0.0023 |
+| retimer | 0.010 | 0.0005 |
+| whole slice | 9.764 | 0.4882 |
 <!-- end -->
 
 ## Latency, stage by stage, at tt
@@ -130,6 +190,19 @@ odd output. Each deserialiser stage runs to the clock edge that captures the bit
 change for this bit, its time is that edge plus the node's median delay after it.
 
 <!-- generated: latency -->
+| stage | UI | ps |
+|---|---|---|
+| front end | 0.16 | 8.0 |
+| sampling wait | -0.09 | -4.5 |
+| flip flop | 0.13 | 6.5 |
+| demux | 0.82 | 41.0 |
+| converter | 0.40 | 20.0 |
+| deser capture | 1.41 | 70.5 |
+| deser ck5 | 1.33 | 66.5 |
+| deser ck2p5 | 2.42 | 121.0 |
+| deser ck1g25 | 4.61 | 230.5 |
+| word register | 7.95 | 397.5 |
+| pad to word register | 19.16 | 958.0 |
 <!-- end -->
 
 ## Latch offsets
@@ -139,6 +212,7 @@ with its own draw, clocked at 20 GHz, and reads each one's threshold on its own 
 trim search then runs on the same latches.
 
 <!-- generated: offset -->
+The offset bench did not run in this signoff run (it is not a signoff bench yet).
 <!-- end -->
 
 ## Plots
