@@ -422,3 +422,63 @@ and `--corner tt`).
    it leaves out how the tap's current and a moving input share the compressed pair at the slow
    corners. The row stands in `signoff/pending` with these figures. In CI's run on commit 6cb3dda the
    same code gave 12.2 % at tt, 24.6 % at ss, 22.1 % at ss_rlow and 1.4 % at ff.
+
+## Offset
+
+**Thresholds that moved with the probe before.** Bisecting each edge with every probe following the
+latch's own last probe, the edge after a one of one error latch read 0.2, -6.1 and -10.4 mV in three
+repeats at tt, and edges of other latches moved by up to 3 mV between time steps of 1, 2 and 4 ps.
+Cause: the memory of the last decision depends on how far that decision regenerated. Held at one by
++40 mV and then stepped to a level, that latch's first decision went to zero at -11 mV; at -7 mV it
+went on deciding one for six cycles while its master, read 20 ps after each crossing, fell from 214 to
+98 mV; at -6 mV it held at 212 mV. A probe after a marginal probe inherits a weaker memory. Fix: every
+probe follows one decision at a hold level 30 mV beyond both brackets. Repeated bisections then gave
+the same edges, and with time steps of 1, 2, 3 and 4 ps the four thresholds agreed within 0.3 mV
+(hand runs of two units at tt with sigvt 25 mV on commit 48c9136, decks not kept).
+
+**The trim DAC takes two decisions to settle.** With a latch held at one and its code stepped by
+eight, the master at the next crossing moved by 40-96 % of its final change and at the second by all
+but 0.1 mV (the same hand runs), and a search with one decision an update overshot each edge by a
+code or two. Cause: the DAC's output node slews on the DAC's own few µA. Fix: each update of the
+search leaves out the first decision after a step, as the RTL leaves out HOLD_WORDS words.
+
+**Error latches whose searches never repeated.** With both latches of every unit searching at once,
+10 of the 20 error latches' searches did not fall into a period, while all 20 data latches' did from
+their first turn (the bench's first run at tt, sigvt 25 mV, every update simulated). Cause: the
+error flip-flop's fb is the data flip-flop's q, and even at tap code 0 the tap pair steers its
+bleed currents: the error latch's edges moved by 0.3-0.9 mV between fb = 1 and fb = 0 (two latches
+at tt). Fix: an error latch starts its search only once its data latch has finished and holds still
+at its code, as in the slice, where the sequencer trims the data latch first. Its untrimmed and
+full-scale thresholds are still taken while the data latch works.
+
+**Untrimmed sigma 8.1 mV with the first guess of sigvt.** With sigvt = 25 mV the untrimmed
+thresholds of the 40 latches had 8.14 mV of sigma at tt (`python3 bench/offset.py --corner tt` with
+the code of commit 9b4377a), against the specification's 11 mV. Fix: sigvt = 34 mV in every block
+(commit ada2b50); the same draws then gave 11.03 mV.
+
+**The logic's search ends on an edge of the latch's memory, not at its threshold (open).** Each latch
+holds either decision over a band about its threshold, 14.8-35.8 mV wide and 25.4 mV on average
+(`signoff sim signoff/anolat.toml offset --corner tt` with sigvt 34 mV, 40 latches). With zero input
+the bang-bang search carries the code across the band and back: its eight reversals took 39-127
+updates, and four error latches reached LIMIT (127 updates) and would raise their time-out flag.
+The eighth reversal leaves the code one step inside the edge it turned at, so the threshold at the
+reached code is about half the band: 2.5 to 17.3 mV from zero, 9.4 mV of sigma, worst 17.25 mV
+against the row's 10 mV. Which edge it is depends on the state the latch begins in: with sigvt 25 mV
+two data latches ended at codes -1 and 5, and 3 and -3, in two runs whose searches began after
+different probes. Not
+fixed: a master that keeps less of its last decision through the track phase, or a trim loop that
+ends between its last two reversals, would meet the row, which stands in `signoff/pending`.
+
+**Trim reach short on the error latches (open).** In the same run the full-scale shift at +31 and
+-31 was 44.8-77.3 mV on the data latches but 36.8-60.5 mV on the error latches, least 36.75 mV
+against the 40 mV row (39.88 mV with sigvt 25 mV). The data latch's threshold inputs share its trim
+nets, so its trim current reaches the summing node through both steering paths and the error
+latch's through one; the cause was not traced further.
+
+**The bench costs sixteen times its budget (open).** The run at tt took 2970 s of one core against
+the plan's 3 minutes: 271 clock cycles of the 40 latches at 11 s a cycle. Each latch needs about 100
+decisions for its four thresholds (two edges each, 1 mV apart at the end, a hold before every probe)
+and two for each update of its search it simulates; a search that repeats its last three updates
+is finished on the decisions of its period, which took 2348 of the 3426 updates without simulating
+them. The error latches wait 54-82 cycles for their data latches before they search. No smaller set
+of decisions measures what the rows ask, so the budget stays open.
