@@ -181,6 +181,13 @@ smaller cross pair (clock to q 16 to 28 ps), and the share reached 90 % in 46.1,
 the creep: at tt the share is 0.86 of its final value 13 ps into the track phase and 0.96 at 23 ps,
 and its value at the crossing already holds the first ps of regeneration. The row stays open.
 
+**Tap settling with every wire load doubled (open).** With 0.3 fF on every net the tap's share of the
+master reaches 90 % 40.9 ps after the launching edge at tt, 45.7 at ss, 47.7 at ss_rlow and 39.5 at ff
+(CI on commit 6430e03), against 35 ps. Cause: the same as with the loads once, 0.0-0.7 ps earlier: the
+tap's current reaches the summing nodes only as the track phase starts, and the nodes take most of a
+UI to settle; the doubled wire adds little to nodes loaded by the devices themselves. Not fixed; the row
+`tap_settling_wire` stands in `signoff/pending` beside `tap_settling`.
+
 ## Clock path and CML back end
 
 **Weak swings, latches never holding.** The divider and demux outputs reached 0.2-0.25 V and the demux
