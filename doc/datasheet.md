@@ -207,9 +207,30 @@ change for this bit, its time is that edge plus the node's median delay after it
 
 ## Latch offsets
 
-The offset bench draws the mismatch of many latches of each kind (data and error) in one deck, each
-with its own draw, clocked at 20 GHz, and reads each one's threshold on its own decisions; the logic's
-trim search then runs on the same latches.
+The offset bench (`bench/offset.py`) puts 20 data and 20 error latches in one deck, each with its own
+mismatch draw and its own trim DAC, clocked at 20 GHz with the tap at zero. It bisects each latch's
+threshold on its own decisions after a decision of either sign and takes the middle of the two edges
+(their distance is the latch's memory of its last decision), reads the trim's gain the same way at
+codes +31 and -31, and then runs the RTL's trim loop (DITHER 8, LIMIT 127, end stops at ±31) on the
+latches' decisions. It is not yet a signoff bench: a run takes 50 minutes of one core, so the figures
+below are from one hand run at tt, `signoff sim signoff/anolat.toml offset --corner tt` with sigvt
+34 mV (its log is in `runs/offset_tt.md`), and the four offset rows stand in `signoff/pending`.
+
+| figure, tt hand run | data latches | error latches | limit |
+|---|---|---|---|
+| latches | 20 | 20 | at least 20 each |
+| untrimmed threshold: mean, sigma (mV) | -2.94, 11.44 | -0.24, 10.73 | sigma 9-13 (both kinds: 11.03) |
+| untrimmed range (mV) | -20.88 to 22.13 | -20.13 to 18.38 | |
+| memory of the last decision (mV) | 16.0-35.0 | 14.8-35.8 | |
+| trim at its smaller full-scale end, least (mV) | 44.75 | 36.75 | at least 40 |
+| codes the search reached | -3 to 5 | -12 to 15 | |
+| searches ending at LIMIT / at an end stop | 0 / 0 | 4 / 0 | |
+| trimmed threshold, worst |residual| and sigma (mV) | 14.12, 8.70 | 17.25, 9.80 | at most 10 |
+
+Untrimmed thresholds in 5 mV bins from -40 to +40 mV: 0 0 0 2 1 10 4 3 9 4 5 1 1 0 0 0; trimmed: 0 0 0 0
+1 4 10 5 1 11 7 1 0 0 0 0. The trim moves the latch by 1.69 mV a code near zero. The search does not
+bring the offsets down: a latch holds either decision over a band as wide as its memory, and the
+bang-bang loop ends on an edge of that band, not at its middle.
 
 <!-- generated: offset -->
 The offset bench did not run in this signoff run (it is not a signoff bench yet).
