@@ -225,7 +225,7 @@ below are from one hand run at tt, `signoff sim signoff/anolat.toml offset --cor
 | trim at its smaller full-scale end, least (mV) | 44.75 | 36.75 | at least 40 |
 | codes the search reached | -3 to 5 | -12 to 15 | |
 | searches ending at LIMIT / at an end stop | 0 / 0 | 4 / 0 | |
-| trimmed threshold, worst |residual| and sigma (mV) | 14.12, 8.70 | 17.25, 9.80 | at most 10 |
+| trimmed threshold: worst \|residual\|, sigma (mV) | 14.12, 8.93 | 17.25, 10.05 | worst at most 10 |
 
 Untrimmed thresholds in 5 mV bins from -40 to +40 mV: 0 0 0 2 1 10 4 3 9 4 5 1 1 0 0 0; trimmed: 0 0 0 0
 1 4 10 5 1 11 7 1 0 0 0 0. The trim moves the latch by 1.69 mV a code near zero. The search does not
