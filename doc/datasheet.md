@@ -77,7 +77,7 @@ The register map, bit by bit, is in "The slice's logic", section Registers; in s
 | idle | reset | nothing; the codes are those last written |
 | bring-up | write 1 to `CONTROL[0]` | load (codes settle, `cal` = 1), trim of the data latch, trim of the error latch, settle (`cal` = 0), sign-sign LMS on tap and threshold, freeze |
 | mission | the end of bring-up | codes held; the checker locks to PRBS7 or PRBS31 and counts bits and errors |
-| codes by hand | write `CODES` | the loops start from the codes written |
+| codes by hand | write `CODES` | each code loop takes the value written; in idle and in mission, where no loop runs, the codes hold |
 
 A trim or LMS loop that has not settled within its limit of updates raises its time-out flag in
 `STATUS` and bring-up goes on; the logic's bench has a case whose offset lies beyond the trim's reach,
