@@ -27,35 +27,37 @@ extracted: ASAP7 analog is not drawn here, and the 0.15 fF wire loads stand for 
 transient proves no low error rate; the bit counts are those simulated.
 
 Unless a row names another run, the figures are from the whole `signoff run` of `.ci/run` on a clean
-clone of commit 3e640b5 (verdict `SIGNOFF OPEN`: every failing row stands in `signoff/pending`),
+clone of commit 14e1f3e (verdict `SIGNOFF OPEN`: every failing row stands in `signoff/pending`),
 tabulated in `runs/signoff.md` by `bench/tabulate.py`. Each lane run simulated 176 bits (4 UI of rest,
 16 of preamble, 160 of PRBS7), compared 128 at the word output and scored the margin on 157.
 
 | figure | tt | ss | ss_rlow | ff | limit |
 |---|---|---|---|---|---|
 | PRBS7 errors at the word output, of 128 bits | 0 | 0 | 0 | 0 | 0 |
-| sampling margin at the latch input (mV) | 74.45 | 64.40 | 43.28 | 71.59 | at least 25 |
-| the model's margin (mV) | 80.13 | 59.10 | 38.46 | 63.43 | at least 25 |
-| the model against the transistors on the lane's bits (%) | 12.22 | 24.63 | 22.09 | 1.35 | at most 20 (open at ss, ss_rlow) |
-| codes the logic trained on the model's slice: CTLE, tap, threshold, trims d and e | 8, 7, 19, 1, 2 | 6, 7, 15, 1, -1 | 8, 4, 8, 2, -2 | 11, 3, 16, 2, 4 | no time-out (0 at each) |
-| opening at 1e-12, estimate (UI) | 0.690 | 0.597 | 0.559 | 0.664 | at least 0.3 (stretch) |
-| margin with every wire load doubled (mV) | 72.43 | 59.98 | 43.47 | 72.59 | at least 15 (stretch) |
-| latency, last bit at the pad to the word register (UI) | 19.12 | 19.88 | 19.66 | 18.68 | at most 96 |
-| energy (pJ/bit), whole slice with clocks, bias and DACs | 0.4995 (9.99 mW) | 0.396 | 0.533 | 0.646 | at most 1.4, at tt |
-| pad return loss 0.1-5 / 5-10 GHz (dB) | -18.3 / -12.5 | -16.3 / -11.5 | -17.7 / -12.8 | -17.6 / -12.8 | -10 / -8 |
-| CTLE boost at 10 GHz, code 15 (dB) | 15.77 | 15.35 | 15.06 | 14.97 | at least 11 |
-| tap's share of the master at 90 %, from the launching edge (ps) | 40.5 | 44.8 | 47.7 | 39.2 | at most 35 (open) |
+| sampling margin at the latch input (mV) | 67.56 | 54.36 | 39.97 | 63.62 | at least 25 |
+| the model's margin (mV) | 76.81 | 60.87 | 37.89 | 60.97 | at least 25 |
+| the model against the transistors on the lane's bits (%) | 18.85 | 40.27 | 26.40 | 9.72 | at most 20 (open at ss, ss_rlow) |
+| codes the logic trained on the model's slice: CTLE, tap, threshold, trims d and e | 8, 7, 18, 1, 3 | 6, 7, 16, 2, -1 | 8, 4, 8, 2, -3 | 11, 3, 16, 3, 5 | no time-out (0 at each) |
+| opening at 1e-12, estimate (UI) | 0.679 | 0.591 | 0.532 | 0.653 | at least 0.3 (stretch) |
+| margin with every wire load doubled (mV) | 66.42 | 54.90 | 38.92 | 66.03 | at least 15 (stretch) |
+| the model's margin with every wire load doubled (mV) | 75.93 | 59.72 | 28.42 | 61.89 | at least 25 (project row) |
+| latency, last bit at the pad to the word register (UI) | 19.16 | 19.96 | 19.68 | 18.70 | at most 96 |
+| energy (pJ/bit), whole slice with clocks, bias and DACs | 0.4882 (9.76 mW) | 0.3894 | 0.5260 | 0.6302 | at most 1.4, at tt |
+| pad return loss 0.1-5 / 5-10 GHz (dB) | -18.2 / -12.5 | -16.2 / -11.5 | -17.7 / -12.8 | -17.6 / -12.8 | -10 / -8 |
+| CTLE boost at 10 GHz, code 15 (dB) | 15.74 | 15.33 | 15.06 | 14.95 | at least 11 |
+| tap's share of the master at 90 %, from the launching edge (ps) | 40.8 | 45.0 | 47.7 | 39.5 | at most 35 (open) |
 | DFE flip-flop: data errors with h1 at the tap's reach, of 24 | 0 | 0 | 0 | 0 | 0 (project row) |
-| threshold by readout against the latch's decisions, tap on (mV) | 4.17 | 0.28 | 7.31 | 6.33 | at most 5 (project row, open at ss_rlow, ff) |
-| error-latch decisions against the sign of its input less thr, lane | 0 of 110 | 0 of 111 | 0 of 88 | 0 of 100 | 0 (project row) |
-| back end: set-up / hold below 20 GHz, least of 67 captures (ps) | 24.8 / 14.8 | 22.1 / 13.7 | 22.2 / 15.1 | 30.1 / 15.6 | 10 each (project rows) |
+| threshold by readout against the latch's decisions, tap on (mV) | 4.40 | 0.41 | 7.36 | 6.00 | at most 5 (project row, open at ss_rlow, ff) |
+| error-latch decisions against the sign of its input less thr, lane | 0 of 98 | 0 of 132 | 0 of 89 | 0 of 103 | 0 (project row) |
+| back end: set-up / hold below 20 GHz, least of all captures (ps) | 26.0 / 14.7 | 21.8 / 13.6 | 21.9 / 15.0 | 30.2 / 15.6 | 10 each (project rows) |
+| the same with every wire load doubled (ps) | 21.3 / 14.7 | 11.1 / 13.6 | 11.1 / 15.0 | 27.7 / 15.5 | 10 each (project rows) |
 | input impedance a side at 1 GHz (ohm) | 51.3 | 59.1 | 43.7 | 43.6 | 45-56 (project row, open) |
 
 The opening is an estimate, as is every error rate the model prints: it assumes Gaussian noise at the latch input of
-2.40, 2.36, 2.00 and 2.26 mV rms (tt, ss, ss_rlow, ff; the front end's `.noise` through the latch's
+2.36, 2.33, 1.98 and 2.23 mV rms (tt, ss, ss_rlow, ff; the front end's `.noise` through the latch's
 aperture) and 0.5 ps rms of random jitter, and no other impairment. The backplane loses 16.00 dB at
 10 GHz, and its pulse agrees with the inverse FFT of its response within 0.004 % (`channel`). At ss
-with 0 °C and R x0.85 the lane made no error in 128 bits, with a margin of 53.5 mV (`lane_cold_errors`).
+with 0 °C and R x0.85 the lane made no error in 128 bits, with a margin of 40.7 mV (`lane_cold_errors`).
 The logic's bench passed its 10 cases (`logic`), and 103 output bits of the logic's top were known
 after reset (`reset`).
 
@@ -102,14 +104,19 @@ shortest bench at the crossings of the specified ranges, recorded in `runs/cross
 from the last whole `signoff run`); `make bathtub` (the model's estimated bathtub at tt); `make offset CORNER=tt`
 (the mismatch run by hand: 20 data and 20 error latches, untrimmed and after the logic's trim search).
 
-A whole `.ci/run` took 1822 s (30.4 minutes) on a clean clone of commit 3e640b5 on this machine's eight
-cores, against CI's aim of 30 minutes (1720 s on commit 6cb3dda, before the back end's threshold sweep
-grew by 30 UI). Its longest jobs are the lane's nine runs (four corners, doubled wire loads at each, the
-cold slow corner), each 11 to 12 minutes of one core with eight jobs sharing the cores: 3.7 minutes of
-the model's block runs (2.4 of them the flip-flop deck) and 6.3 to 7.3 of the PRBS7 transient. The
-model bench takes 3.6 to 4.2 minutes a corner and the back end 10 to 11. In both runs signoff started
-the jobs in the order of the rows that read them, the locked rows first, so the cold lane, a project
-row, started last and ended the run.
+A whole `.ci/run` took 2518 s (42.0 minutes) on a clean clone of commit 14e1f3e on this machine's eight
+cores, with two runs of another job sharing them, against CI's aim of 30 minutes (1822 s on commit
+3e640b5, before every block bench and the model also ran with every wire load doubled). Its jobs took
+211 minutes of CPU. The lane's nine runs take 14 to 16 minutes each with the cores shared, the back
+end's eight 11 to 14, and the model's eight 3 to 4; signoff starts the jobs in the order of the rows
+that read them, the locked rows first, so the back end's and the model's runs with doubled wire loads,
+project rows, start last and end the run. The offset bench is not in CI yet: one run takes 50 minutes
+of one core (`signoff/pending`, offset-bench).
+
+The datasheet, `doc/datasheet.md`, holds every locked row at each corner, each margin with every wire
+load doubled, the energy by block and the latency stage by stage at tt, and the offsets of both
+latches; its tables are written by `make datasheet` from the same run. Mismatch is drawn with sigvt
+34 mV a fin, set on the offset bench so that an untrimmed latch has 11.03 mV of sigma at tt.
 
 ## Repository
 

@@ -91,7 +91,7 @@ Each lane run simulated 176 bits (4 UI of rest, 16 of preamble, 160 of PRBS7), c
 output and scored the margin on 157. A row that misses stands in `signoff/pending` with its reason.
 
 <!-- generated: source -->
-From the run folder of `signoff run signoff/anolat.toml` on commit 6430e03, written by `python3 bench/datasheet.py`.
+From the run folder of `signoff run signoff/anolat.toml` on commit 14e1f3e, written by `python3 bench/datasheet.py`.
 <!-- end -->
 
 <!-- generated: locked -->
