@@ -18,7 +18,8 @@ TABLE = 63
 FLAGS = ("trim_d", "trim_e", "tap", "thr")
 TABLES = ("tap_mv", "thr_mv", "trim_d_mv", "trim_e_mv")
 INTEGERS = ("err_index", "mission_ctle", "cursor_first")
-REALS = ("ui_ps", "phase_ps", "tap_fraction", "noise_mv", "offset_d_mv", "offset_e_mv", "tia_offset_mv")
+REALS = ("ui_ps", "phase_ps", "tap_fraction_toggle", "tap_fraction_repeat", "noise_mv", "offset_d_mv", "offset_e_mv",
+         "tia_offset_mv", "memory_d_mv", "memory_e_mv")
 KEYS = ("corner",) + INTEGERS + REALS + TABLES
 # the harness's exit codes: a bad slice file, and a logic that did not behave
 BAD_FILE = 2
@@ -28,6 +29,9 @@ SLICE_PRBS7_BITS = 65536
 # tolerances of the trained codes against the codes the slice file asks for
 TRIM_TOLERANCE = 1
 LMS_TOLERANCE = 2
+NEAR_REACH_TOLERANCE = 2
+# the widest memory band of a latch measured (offset bench at tt: 35.8 mV), rounded up
+LARGEST_BAND_MV = 40.0
 
 
 class LogicError(RuntimeError):
@@ -62,8 +66,8 @@ def read_slice(path):
         if not words or words[0].startswith("#"):
             continue
         if not headed:
-            if words != ["anolat_slice", "1"]:
-                raise LogicError(f"{where}: the first line must be 'anolat_slice 1'")
+            if words != ["anolat_slice", "2"]:
+                raise LogicError(f"{where}: the first line must be 'anolat_slice 2'")
             headed = True
             continue
         key, values = words[0], words[1:]
@@ -101,12 +105,13 @@ def read_slice(path):
             raise LogicError(f"{where}: mission_ctle {value} is not 0..15")
         if key == "cursor_first" and value > 0:
             raise LogicError(f"{where}: cursor_first {value} leaves out h0")
-        if (key == "ui_ps" and value <= 0) or (key in ("noise_mv", "tap_fraction") and value < 0):
+        positive = key == "ui_ps" or key.startswith("tap_fraction")
+        if (positive and value <= 0) or (key in ("noise_mv", "memory_d_mv", "memory_e_mv") and value < 0):
             raise LogicError(f"{where}: {key} {value} is out of range")
         slice_[key] = value
     where = f"slice file {path} line {len(lines) + 1}"
     if not headed:
-        raise LogicError(f"{where}: no 'anolat_slice 1' line (end of file)")
+        raise LogicError(f"{where}: no 'anolat_slice 2' line (end of file)")
     for key in KEYS:
         if key not in slice_:
             raise LogicError(f"{where}: missing key {key} (end of file)")
@@ -119,7 +124,7 @@ def read_slice(path):
 
 
 def write_slice(slice_, path, note):
-    lines = [f"# {note}", "anolat_slice 1"]
+    lines = [f"# {note}", "anolat_slice 2"]
     for key in ("corner",) + INTEGERS + REALS:
         lines.append(f"{key} {slice_[key]}")
     for code in range(CODES):
@@ -135,13 +140,18 @@ def cursor(slice_, ctle, k):
 
 def ideal_codes(slice_, ctle, trim_e=None):
     """The codes that cancel the slice file's offsets, match h1 with the tap and put the error latch's
-    threshold at h0. The threshold is taken with the trim_e code given (the one trained), or the ideal."""
+    threshold at h0. The threshold is taken with the trim_e code given (the one trained), or the ideal.
+
+    The LMS adapts the tap on the error latch, whose memory of its own last decision follows the data
+    on the bits it is filtered to, so its tap also covers half that latch's band; the tap's share is
+    the mean of its shares after a toggle and after a repeat, which PRBS takes about equally often."""
     def best(table, target):
         return min(range(-31, 32), key=lambda code: abs(table[code + 31] - target))
     codes = {"trim_d": best(slice_["trim_d_mv"], -slice_["offset_d_mv"]),
              "trim_e": best(slice_["trim_e_mv"], -slice_["offset_e_mv"])}
     trim_e = codes["trim_e"] if trim_e is None else trim_e
-    codes["tap"] = best([slice_["tap_fraction"] * v for v in slice_["tap_mv"]], cursor(slice_, ctle, 1))
+    share = (slice_["tap_fraction_toggle"] + slice_["tap_fraction_repeat"]) / 2
+    codes["tap"] = best([share * v for v in slice_["tap_mv"]], cursor(slice_, ctle, 1) + slice_["memory_e_mv"] / 2)
     threshold = slice_["offset_e_mv"] + slice_["tia_offset_mv"] + slice_["trim_e_mv"][trim_e + 31]
     codes["thr"] = best(slice_["thr_mv"], cursor(slice_, ctle, 0) - threshold)
     return codes
@@ -245,8 +255,35 @@ def case_tt(folder, slice_path):
 def offset_beyond_trim(folder, slice_path):
     slice_ = read_slice(slice_path)
     slice_["offset_d_mv"] = -(slice_["trim_d_mv"][-1] + 20.0)
+    slice_["memory_d_mv"] = slice_["memory_e_mv"] = LARGEST_BAND_MV
     path = folder / "slice_offset_beyond_trim.txt"
-    write_slice(slice_, path, f"{slice_path} with offset_d_mv {slice_['offset_d_mv']:.1f}, past the trim's reach")
+    write_slice(slice_, path, f"{slice_path} with offset_d_mv {slice_['offset_d_mv']:.1f}, past the trim's reach, "
+                              f"and bands of {LARGEST_BAND_MV:g} mV")
+    return path
+
+
+def band_near_reach(folder, slice_path):
+    """Both latches with the largest band measured, each offset so that its far edge lies between the
+    trim's codes 28 and 29 from zero: the data latch's lower edge (where it leaves a zero, at half
+    the band below its threshold) on the negative side, the error latch's upper edge on the positive."""
+    slice_ = read_slice(slice_path)
+    half = LARGEST_BAND_MV / 2
+    trim_d, trim_e = slice_["trim_d_mv"], slice_["trim_e_mv"]
+    slice_["offset_d_mv"] = -half - (trim_d[31 - 29] + trim_d[31 - 28]) / 2
+    slice_["offset_e_mv"] = half - (trim_e[31 + 28] + trim_e[31 + 29]) / 2
+    slice_["memory_d_mv"] = slice_["memory_e_mv"] = LARGEST_BAND_MV
+    path = folder / "slice_band_near_reach.txt"
+    write_slice(slice_, path, f"{slice_path} with bands of {LARGEST_BAND_MV:g} mV, offset_d_mv "
+                              f"{slice_['offset_d_mv']:.1f} and offset_e_mv {slice_['offset_e_mv']:.1f}")
+    return path
+
+
+def silent_far_end(folder, slice_path):
+    """The TIA's offset high enough that a silent input leaves the data latch at zero whatever its state."""
+    slice_ = read_slice(slice_path)
+    slice_["tia_offset_mv"] = slice_["memory_d_mv"] / 2 + 10 * slice_["noise_mv"]
+    path = folder / "slice_silent_far_end.txt"
+    write_slice(slice_, path, f"{slice_path} with tia_offset_mv {slice_['tia_offset_mv']:.1f}")
     return path
 
 
@@ -261,8 +298,42 @@ def h0_beyond_threshold(folder, slice_path):
     return path
 
 
+def case_band_near_reach(folder, slice_path):
+    """Bands of the largest width measured with each far edge two codes inside the trim's reach: both
+    searches end within two codes of the centre, with no flag (design review M2)."""
+    path = band_near_reach(folder, slice_path)
+    slice_ = read_slice(path)
+    figures, problems = train(path, "--prbs7-bits", 32768)
+    if problems:
+        return problems, figures
+    ideal = ideal_codes(slice_, slice_["mission_ctle"])
+    for latch in ("trim_d", "trim_e"):
+        flag, code = need(figures, f"flag_{latch}", f"{latch}_code")
+        if flag:
+            problems.append(f"{latch}'s time-out flag raised")
+        if abs(code - ideal[latch]) > NEAR_REACH_TOLERANCE:
+            problems.append(f"{latch} code {code}, the centre is {ideal[latch]} +-{NEAR_REACH_TOLERANCE}")
+    return problems, figures
+
+
+def case_silent_after_cal(folder, slice_path):
+    """The far end falls silent as cal ends and the data latch decides zero: adapt's updates are empty,
+    count to the LMS limit, and both LMS flags are set on the way to mission (design review M1)."""
+    figures, problems = train(silent_far_end(folder, slice_path), "--silent-after-cal")
+    if problems:
+        return problems, figures
+    for name in ("tap", "thr"):
+        if not need(figures, f"flag_{name}")[0]:
+            problems.append(f"the {name} loop's flag not raised")
+    for name in ("trim_d", "trim_e"):
+        if need(figures, f"flag_{name}")[0]:
+            problems.append(f"{name}'s time-out flag raised, with the signal still there during cal")
+    return problems, figures
+
+
 def case_offset_beyond_trim(folder, slice_path):
-    """An offset past the trim's reach ends in trim_d's time-out at its end stop, and mission is reached."""
+    """An offset past the trim's reach, with the largest band measured: the latch does not flip with its
+    trim at the far end, so the search stops there with trim_d's time-out flag, and mission is reached."""
     figures, problems = train(offset_beyond_trim(folder, slice_path), "--prbs7-bits", 32768)
     if problems:
         return problems, figures
@@ -400,7 +471,7 @@ def garbles(text):
     cursor_values = lines[first_cursor].split()
     end = len(lines)
     return [
-        ("wrong version", replaced(header, "anolat_slice 2"), header),
+        ("wrong version", replaced(header, "anolat_slice 1"), header),
         ("not a number", replaced(noise, "noise_mv 1.5mV"), noise),
         ("62 tap values", replaced(tap, " ".join(tap_values[:-1])), tap),
         ("unknown key", replaced(noise, "noise_rms_mv 1.5"), noise),
@@ -427,6 +498,8 @@ def case_garbled_file(folder, slice_path):
 CASES = [
     ("tt_trains_and_checks", case_tt),
     ("offset_beyond_trim", case_offset_beyond_trim),
+    ("band_near_reach", case_band_near_reach),
+    ("silent_after_cal", case_silent_after_cal),
     ("h0_beyond_threshold", case_h0_beyond_threshold),
     ("ctle_rewrite_retrains", case_ctle_rewrite),
     ("injected_errors_counted", case_injected_errors),

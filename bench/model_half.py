@@ -178,8 +178,10 @@ def run(setup, slice_copy=None, comments=(), trained=True):
     content = {"corner": setup.corner, "ui_ps": UI * 1e12, "err_index": ERR_INDEX, "mission_ctle": choice.code,
                "phase_ps": delay * 1e12, "cursor_first": FIRST,
                "cursors_mv": {code: [h[k] for k in range(FIRST, LAST + 1)] for code, h in table.items()},
-               "tap_fraction": fraction, "noise_mv": noise, "offset_d_mv": found["offset_d_mv"],
-               "offset_e_mv": found["offset_e_mv"], "tia_offset_mv": found["tia_offset_mv"],
+               "tap_fraction_toggle": fraction, "tap_fraction_repeat": fraction, "noise_mv": noise,
+               "offset_d_mv": found["offset_d_mv"], "offset_e_mv": found["offset_e_mv"],
+               "tia_offset_mv": found["tia_offset_mv"], "memory_d_mv": found["memory_d_mv"],
+               "memory_e_mv": found["memory_e_mv"],
                "tap_mv": list(curves["tap_mv"]), "thr_mv": list(curves["thr_mv"]),
                "trim_d_mv": list(curves["trim_mv"]), "trim_e_mv": list(curves["trim_mv"])}
     comments = list(comments) or [f"written by bench/model.py at {setup.corner}" + (" (hand run)" if setup.hand_run else "")]

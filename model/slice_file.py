@@ -1,17 +1,22 @@
 """The slice file: what the logic's slice model reads, written from the model.
 
     x_n = sum over k of h_k(ctle) s_(n-k)        (s = +-1; 0 while cal = 1)
-    T_d = offset_d + (cal ? 0 : tia_offset) + trim_d_mv[trim_d] + tap_fraction tap_mv[tap] p_n
-    T_e = offset_e + (cal ? 0 : tia_offset) + trim_e_mv[trim_e] + thr_mv[thr] + tap_fraction tap_mv[tap] p_n
-    d_n = (x_n + v > T_d), e_n = (x_n + v > T_e), v ~ N(0, noise_mv), p_n the previous data decision (+-1)
+    f_n = tap_fraction_toggle if p_n != p_(n-1) else tap_fraction_repeat
+    T_d = offset_d + (cal ? 0 : tia_offset) + trim_d_mv[trim_d] + f_n tap_mv[tap] p_n - memory_d_mv/2 p_n
+    T_e = offset_e + (cal ? 0 : tia_offset) + trim_e_mv[trim_e] + thr_mv[thr] + f_n tap_mv[tap] p_n
+          - memory_e_mv/2 q_n
+    d_n = (x_n + v > T_d), e_n = (x_n + v > T_e), v ~ N(0, noise_mv)
+with p_n the data latch's previous decision and q_n the error latch's own (+-1): each latch holds its
+last decision over a band of memory_mv about its threshold.
 """
 import math
 from pathlib import Path
 
-VERSION = ("anolat_slice", "1")
+VERSION = ("anolat_slice", "2")
 CODES = 16
 CURVES = ("tap_mv", "thr_mv", "trim_d_mv", "trim_e_mv")
-NUMBERS = ("ui_ps", "phase_ps", "tap_fraction", "noise_mv", "offset_d_mv", "offset_e_mv", "tia_offset_mv")
+NUMBERS = ("ui_ps", "phase_ps", "tap_fraction_toggle", "tap_fraction_repeat", "noise_mv", "offset_d_mv",
+           "offset_e_mv", "tia_offset_mv", "memory_d_mv", "memory_e_mv")
 INTEGERS = ("err_index", "mission_ctle", "cursor_first")
 LAST_CURSOR = 8
 
@@ -46,8 +51,10 @@ def check(slice_):
         raise SliceFileError("the corner must be one word")
     if not 0 <= slice_["mission_ctle"] < CODES:
         raise SliceFileError(f"mission_ctle {slice_['mission_ctle']} lies outside 0..15")
-    if slice_["ui_ps"] <= 0 or slice_["noise_mv"] < 0 or slice_["tap_fraction"] <= 0:
-        raise SliceFileError("ui_ps and tap_fraction must be positive, noise_mv not negative")
+    if slice_["ui_ps"] <= 0 or slice_["tap_fraction_toggle"] <= 0 or slice_["tap_fraction_repeat"] <= 0:
+        raise SliceFileError("ui_ps and the tap fractions must be positive")
+    if slice_["noise_mv"] < 0 or slice_["memory_d_mv"] < 0 or slice_["memory_e_mv"] < 0:
+        raise SliceFileError("noise_mv and the memory bands must not be negative")
     cursors = slice_["cursors_mv"]
     if sorted(cursors) != list(range(CODES)):
         raise SliceFileError("cursors_mv needs one line for each CTLE code 0..15")
@@ -74,7 +81,7 @@ def write(path, slice_, comments=()):
     lines += [f"err_index {slice_['err_index']}", f"mission_ctle {slice_['mission_ctle']}",
               f"phase_ps {slice_['phase_ps']:.3f}", f"cursor_first {slice_['cursor_first']}"]
     lines += [f"cursors_mv {code} " + " ".join(f"{value:.4f}" for value in slice_["cursors_mv"][code]) for code in range(CODES)]
-    lines += [f"{key} {slice_[key]:.5g}" for key in ("tap_fraction", "noise_mv", "offset_d_mv", "offset_e_mv", "tia_offset_mv")]
+    lines += [f"{key} {slice_[key]:.5g}" for key in NUMBERS[2:]]
     lines += [f"{key} " + " ".join(f"{value:.4f}" for value in slice_[key]) for key in CURVES]
     Path(path).write_text("\n".join(lines) + "\n")
 

@@ -1,17 +1,15 @@
 `timescale 1ps/1ps
-// One bang-bang loop on a signed DAC code (-31..+31): an offset trim or one of the two LMS codes.
-// It sums signed samples while the sequencer says accumulate and, on the sequencer's update, steps
-// the code by one toward the sign of the sum (no step on a zero sum). The search is done once the
-// step direction has reversed DITHER times (counted only while count_reversals is high); it times
-// out after LIMIT updates without that, or at once when END_STOP is set and a step pushes against
-// +-31. The code saturates there and never wraps; done and timeout only report, and the code keeps
-// moving for as long as run is high.
+// One bang-bang loop on a signed DAC code (-31..+31), one of the two LMS codes. It sums signed samples
+// while the sequencer says accumulate and, on the sequencer's update, steps the code by one toward the
+// sign of the sum (no step on a zero or empty sum, which still counts as an update). The search is done
+// once the step direction has reversed DITHER times (counted only while count_reversals is high); it
+// times out after LIMIT updates without that. The code saturates at +-31 and never wraps; done and
+// timeout only report, and the code keeps moving for as long as run is high.
 module code_loop #(
     parameter int SAMPLE_WIDTH = 6,
     parameter int SUM_WIDTH    = 10,
     parameter int DITHER       = 8,
-    parameter int LIMIT        = 127,
-    parameter bit END_STOP     = 1'b1
+    parameter int LIMIT        = 127
 ) (
     input  logic                           ck625,
     input  logic                           rst_n,
@@ -44,10 +42,10 @@ module code_loop #(
     logic                        blocked;
     logic                        reversal;
 
-    assign sum      = total + SUM_WIDTH'(sample);
+    assign sum      = accumulate ? total + SUM_WIDTH'(sample) : total;
     assign up       = (sum > 0);
     assign down     = (sum < 0);
-    assign step     = run && accumulate && update && (up || down);
+    assign step     = run && update && (up || down);
     assign blocked  = (up && code == 6'sd31) || (down && code == -6'sd31);
     assign reversal = step && stepped && (up != last_up) && count_reversals;
 
@@ -80,7 +78,7 @@ module code_loop #(
             stepped   <= 1'b0;
             done      <= 1'b0;
             timeout   <= 1'b0;
-        end else if (run && accumulate) begin
+        end else if (run && (accumulate || update)) begin
             total <= update ? '0 : sum;
             if (step) begin
                 last_up <= up;
@@ -90,10 +88,7 @@ module code_loop #(
                 reversals <= reversals + 4'd1;
             if (update && !done) begin
                 updates <= updates + 7'd1;
-                if (END_STOP && step && blocked) begin
-                    done    <= 1'b1;
-                    timeout <= 1'b1;
-                end else if (reversal && reversals == REVERSALS_LAST) begin
+                if (reversal && reversals == REVERSALS_LAST) begin
                     done <= 1'b1;
                 end else if (updates == UPDATES_LAST) begin
                     done    <= 1'b1;

@@ -141,45 +141,37 @@ module rx_logic
         .clear_counters(clear_counters)
     );
 
-    // offset trims: a step at an end stop ends the search with its flag
-    code_loop #(.SUM_WIDTH(10)) trim_d_loop (
-        .ck625          (ck625),
-        .rst_n          (reset_n),
-        .begin_search   (begin_trim_d),
-        .zero           (1'b0),
-        .load           (codes_written),
-        .load_code      (trim_d_load),
-        .run            (run_trim_d),
-        .accumulate     (accumulate),
-        .update         (update),
-        .count_reversals(1'b1),
-        .sample         (trim_d_sample),
-        .code           (trim_d_code),
-        .done           (trim_d_done),
-        .timeout        (trim_d_timeout)
+    // offset trims
+    trim_search trim_d_search (
+        .ck625       (ck625),
+        .rst_n       (reset_n),
+        .begin_search(begin_trim_d),
+        .load        (codes_written),
+        .load_code   (trim_d_load),
+        .run         (run_trim_d),
+        .sample      (trim_d_sample),
+        .code        (trim_d_code),
+        .done        (trim_d_done),
+        .timeout     (trim_d_timeout)
     );
 
-    code_loop #(.SUM_WIDTH(6)) trim_e_loop (
-        .ck625          (ck625),
-        .rst_n          (reset_n),
-        .begin_search   (begin_trim_e),
-        .zero           (1'b0),
-        .load           (codes_written),
-        .load_code      (trim_e_load),
-        .run            (run_trim_e),
-        .accumulate     (accumulate),
-        .update         (update),
-        .count_reversals(1'b1),
-        .sample         (error_sample),
-        .code           (trim_e_code),
-        .done           (trim_e_done),
-        .timeout        (trim_e_timeout)
+    trim_search trim_e_search (
+        .ck625       (ck625),
+        .rst_n       (reset_n),
+        .begin_search(begin_trim_e),
+        .load        (codes_written),
+        .load_code   (trim_e_load),
+        .run         (run_trim_e),
+        .sample      (error_sample),
+        .code        (trim_e_code),
+        .done        (trim_e_done),
+        .timeout     (trim_e_timeout)
     );
 
     // Sign-sign LMS. Both codes start from zero and keep adapting until both are done. The tap
     // counts its reversals only once the threshold is done, because while the threshold is still
     // far below h0 every err is 1 and the tap's steps reverse at random.
-    code_loop #(.SUM_WIDTH(8), .END_STOP(1'b0)) thr_loop (
+    code_loop #(.SUM_WIDTH(9)) thr_loop (
         .ck625          (ck625),
         .rst_n          (reset_n),
         .begin_search   (begin_lms),
@@ -196,7 +188,7 @@ module rx_logic
         .timeout        (thr_timeout)
     );
 
-    code_loop #(.SUM_WIDTH(8), .END_STOP(1'b0)) tap_loop (
+    code_loop #(.SUM_WIDTH(9)) tap_loop (
         .ck625          (ck625),
         .rst_n          (reset_n),
         .begin_search   (begin_lms),

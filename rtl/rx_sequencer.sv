@@ -1,17 +1,16 @@
 `timescale 1ps/1ps
 // Bring-up sequencer: load the CTLE code, trim both latches with cal high, settle, adapt the tap and
-// threshold by sign-sign LMS, freeze and hand over to the PRBS check. Every loop step follows the
-// same rhythm: HOLD_WORDS words left alone after a step (for the codes to reach the slice and its
-// decisions to come back), then a number of samples summed into one update: TRIM_SAMPLES words for a
-// trim (its sample is the data word's ones less its zeros over two, or +-1 from err) and LMS_SAMPLES
-// words with d[ERR_INDEX] = 1 for the LMS (+-1 from err for thr, (2e-1)*dp for the tap).
+// threshold by sign-sign LMS, freeze and hand over to the PRBS check. Each trim search keeps its own
+// rhythm and takes its sample from here: the data word's ones less its zeros over two, or +-1 from err.
+// An LMS update follows HOLD_WORDS words left alone after a step (for the codes to reach the slice and
+// its decisions to come back) and LMS_WORDS words more; only words with d[ERR_INDEX] = 1 add a sample
+// (+-1 from err for thr, (2e-1)*dp for the tap), so with no such word the update is empty but counts.
 module rx_sequencer
     import rx_logic_pkg::*;
 #(
     parameter int ERR_INDEX    = 12,
     parameter int HOLD_WORDS   = 8,
-    parameter int TRIM_SAMPLES = 16,
-    parameter int LMS_SAMPLES  = 64,
+    parameter int LMS_WORDS    = 128,
     parameter int LOAD_WORDS   = 16,
     parameter int SETTLE_WORDS = 64
 ) (
@@ -43,18 +42,16 @@ module rx_sequencer
     output logic              clear_counters
 );
 
-    localparam logic [6:0] HOLD_LAST   = 7'(HOLD_WORDS - 1);
-    localparam logic [6:0] TRIM_UPDATE = 7'(HOLD_WORDS + TRIM_SAMPLES - 1);
-    localparam logic [6:0] LMS_UPDATE  = 7'(HOLD_WORDS + LMS_SAMPLES - 1);
-    localparam logic [6:0] LOAD_LAST   = 7'(LOAD_WORDS - 1);
-    localparam logic [6:0] SETTLE_LAST = 7'(SETTLE_WORDS - 1);
+    localparam logic [7:0] HOLD_LAST   = 8'(HOLD_WORDS - 1);
+    localparam logic [7:0] LMS_UPDATE  = 8'(HOLD_WORDS + LMS_WORDS - 1);
+    localparam logic [7:0] LOAD_LAST   = 8'(LOAD_WORDS - 1);
+    localparam logic [7:0] SETTLE_LAST = 8'(SETTLE_WORDS - 1);
 
     logic [3:0] next;
-    logic [6:0] count;
+    logic [7:0] count;
     logic       restart;
-    logic       looping;
+    logic       adapting;
     logic       holding;
-    logic       sample_valid;
     logic [6:0] ones;
 
     // samples
@@ -63,12 +60,11 @@ module rx_sequencer
     assign error_sample  = word_err ? 6'sd1 : -6'sd1;
     assign tap_sample    = (word_err == word[ERR_INDEX - 1]) ? 6'sd1 : -6'sd1;
 
-    // loop rhythm
-    assign looping      = (state == STATE_CAL_D) || (state == STATE_CAL_E) || (state == STATE_ADAPT);
-    assign holding      = (count <= HOLD_LAST);
-    assign sample_valid = (state != STATE_ADAPT) || word[ERR_INDEX];
-    assign accumulate   = looping && !holding && sample_valid;
-    assign update       = accumulate && (count == ((state == STATE_ADAPT) ? LMS_UPDATE : TRIM_UPDATE));
+    // LMS rhythm
+    assign adapting   = (state == STATE_ADAPT);
+    assign holding    = (count <= HOLD_LAST);
+    assign accumulate = adapting && !holding && word[ERR_INDEX];
+    assign update     = adapting && (count == LMS_UPDATE);
 
     assign run_trim_d     = (state == STATE_CAL_D);
     assign run_trim_e     = (state == STATE_CAL_E);
@@ -105,16 +101,10 @@ module rx_sequencer
         end else begin
             state <= next;
             cal   <= (next == STATE_LOAD) || (next == STATE_CAL_D) || (next == STATE_CAL_E);
-            if (restart || next != state)
+            if (restart || next != state || update)
                 count <= '0;
-            else if (state == STATE_LOAD || state == STATE_SETTLE)
-                count <= count + 7'd1;
-            else if (!looping)
-                count <= count;
-            else if (holding)
-                count <= count + 7'd1;
-            else if (sample_valid)
-                count <= update ? '0 : count + 7'd1;
+            else if (state == STATE_LOAD || state == STATE_SETTLE || adapting)
+                count <= count + 8'd1;
         end
     end
 

@@ -47,13 +47,17 @@ struct Options {
     long prbs31_bits = 0;
     int inject = 0;
     bool burst = false;
+    bool silent_after_cal = false;
     long generator_bits = 0;
 };
 
 class Bench {
   public:
-    Bench(const Slice* slice, uint64_t seed)
-        : context_(new VerilatedContext), top_(new Vlogic_bench(context_.get())), slice_(slice) {
+    Bench(const Slice* slice, uint64_t seed, bool silent_after_cal = false)
+        : context_(new VerilatedContext),
+          top_(new Vlogic_bench(context_.get())),
+          slice_(slice),
+          silent_after_cal_(silent_after_cal) {
         if (slice_) model_.reset(new SliceModel(*slice_, seed));
         // a falling edge of rst_n, so the asynchronous resets act before any clock
         top_->ck625 = 1;
@@ -70,7 +74,11 @@ class Bench {
         SliceModel::Word word;
         if (model_ && words_ >= DECISION_LAG) {
             const size_t first = (words_ - DECISION_LAG) * 32;
-            word = model_->decide(sent_, first, pending_.front());
+            const Codes& codes = pending_.front();
+            // a far end that falls silent once cal has been and gone
+            cal_been_ = cal_been_ || codes.cal;
+            silent_ = silent_ || (silent_after_cal_ && cal_been_ && !codes.cal);
+            word = model_->decide(sent_, first, codes, silent_);
             if (counting_) count_channel(word.data, first);
         }
         pending_.pop_front();
@@ -361,12 +369,16 @@ class Bench {
     bool counting_ = false;
     bool tracing_ = false;
     bool prbs31_ = false;
+    bool silent_after_cal_ = false;
+    bool cal_been_ = false;
+    bool silent_ = false;
 };
 
 void usage() {
     std::fprintf(stderr,
                  "usage: Vlogic_bench --slice FILE [--seed N] [--trace CSV] [--ctle CODE] [--train-words N]\n"
                  "                    [--prbs7-bits N] [--retrain CODE] [--prbs31-bits N] [--inject N] [--burst]\n"
+                 "                    [--silent-after-cal]\n"
                  "       Vlogic_bench --generator-check BITS\n");
 }
 
@@ -394,6 +406,7 @@ Options parse(int argc, char** argv) {
         else if (name == "--prbs31-bits") options.prbs31_bits = integer();
         else if (name == "--inject") options.inject = int(integer());
         else if (name == "--burst") options.burst = true;
+        else if (name == "--silent-after-cal") options.silent_after_cal = true;
         else if (name == "--generator-check") options.generator_bits = integer();
         else throw Failure("unknown option " + name);
     }
@@ -421,7 +434,7 @@ int main(int argc, char** argv) {
         std::printf("slice = %s\ncorner = %s\nseed = %lu\n", slice.path.c_str(), slice.corner.c_str(),
                     (unsigned long)options.seed);
 
-        Bench bench(&slice, options.seed);
+        Bench bench(&slice, options.seed, options.silent_after_cal);
         if (!options.trace.empty()) bench.open_trace(options.trace, slice.path, options.seed);
         bench.reset();
         bench.train(ctle, options.train_words, "");

@@ -31,11 +31,14 @@ struct Slice {
     double phase_ps = 0;
     int cursor_first = 0;
     std::vector<std::vector<double>> cursors_mv;  // [ctle code][k - cursor_first]
-    double tap_fraction = 0;
+    double tap_fraction_toggle = 0;
+    double tap_fraction_repeat = 0;
     double noise_mv = 0;
     double offset_d_mv = 0;
     double offset_e_mv = 0;
     double tia_offset_mv = 0;
+    double memory_d_mv = 0;
+    double memory_e_mv = 0;
     std::array<double, TABLE> tap_mv{};
     std::array<double, TABLE> thr_mv{};
     std::array<double, TABLE> trim_d_mv{};
@@ -67,9 +70,10 @@ inline Slice read_slice(const std::string& path) {
     slice.cursors_mv.assign(CODES, {});
 
     const std::set<std::string> keys = {"corner", "ui_ps", "err_index", "mission_ctle", "phase_ps",
-                                        "cursor_first", "tap_fraction", "noise_mv", "offset_d_mv",
-                                        "offset_e_mv", "tia_offset_mv", "tap_mv", "thr_mv",
-                                        "trim_d_mv", "trim_e_mv"};
+                                        "cursor_first", "tap_fraction_toggle", "tap_fraction_repeat",
+                                        "noise_mv", "offset_d_mv", "offset_e_mv", "tia_offset_mv",
+                                        "memory_d_mv", "memory_e_mv", "tap_mv", "thr_mv", "trim_d_mv",
+                                        "trim_e_mv"};
     std::set<std::string> seen;
     std::set<int> codes_seen;
     size_t cursor_count = 0;
@@ -99,8 +103,8 @@ inline Slice read_slice(const std::string& path) {
         if (words.empty() || words[0][0] == '#') continue;
 
         if (!headed) {
-            if (words.size() != 2 || words[0] != "anolat_slice" || words[1] != "1")
-                fail("the first line must be 'anolat_slice 1'");
+            if (words.size() != 2 || words[0] != "anolat_slice" || words[1] != "2")
+                fail("the first line must be 'anolat_slice 2'");
             headed = true;
             continue;
         }
@@ -148,19 +152,23 @@ inline Slice read_slice(const std::string& path) {
             double number_value = real(key, value);
             if (key == "ui_ps") slice.ui_ps = number_value;
             else if (key == "phase_ps") slice.phase_ps = number_value;
-            else if (key == "tap_fraction") slice.tap_fraction = number_value;
+            else if (key == "tap_fraction_toggle") slice.tap_fraction_toggle = number_value;
+            else if (key == "tap_fraction_repeat") slice.tap_fraction_repeat = number_value;
             else if (key == "noise_mv") slice.noise_mv = number_value;
             else if (key == "offset_d_mv") slice.offset_d_mv = number_value;
             else if (key == "offset_e_mv") slice.offset_e_mv = number_value;
+            else if (key == "memory_d_mv") slice.memory_d_mv = number_value;
+            else if (key == "memory_e_mv") slice.memory_e_mv = number_value;
             else slice.tia_offset_mv = number_value;
-            if ((key == "ui_ps" && number_value <= 0) || (key == "noise_mv" && number_value < 0) ||
-                (key == "tap_fraction" && number_value < 0))
+            const bool positive = key == "ui_ps" || key.rfind("tap_fraction", 0) == 0;
+            const bool not_negative = key == "noise_mv" || key.rfind("memory", 0) == 0;
+            if ((positive && number_value <= 0) || (not_negative && number_value < 0))
                 fail(key + " " + value + " is out of range");
         }
     }
 
     ++number;
-    if (!headed) fail("no 'anolat_slice 1' line (end of file)");
+    if (!headed) fail("no 'anolat_slice 2' line (end of file)");
     for (const auto& key : keys)
         if (!seen.count(key)) fail("missing key " + key + " (end of file)");
     for (int code = 0; code < CODES; ++code)
@@ -179,11 +187,14 @@ struct Codes {
 };
 
 // Decisions of one word with the slice's equations, bit n from the symbols s (+-1) sent:
-//   x(n)  = sum over k of h_k(ctle) s(n-k), or 0 while cal = 1
-//   Td(n) = offset_d + tia (cal = 0 only) + trim_d_mv[trim_d] + tap_fraction tap_mv[tap] p(n)
-//   Te(n) = offset_e + tia (cal = 0 only) + trim_e_mv[trim_e] + thr_mv[thr] + tap_fraction tap_mv[tap] p(n)
-//   d(n)  = x(n) + noise > Td(n),  e(n) = x(n) + noise > Te(n),  p(n) = 2 d(n-1) - 1
-// with independent Gaussian noise for every latch and decision.
+//   x(n)  = sum over k of h_k(ctle) s(n-k), or 0 while cal = 1 or the far end is silent
+//   f(n)  = tap_fraction_toggle if p(n) != p(n-1), else tap_fraction_repeat
+//   Td(n) = offset_d + tia (cal = 0 only) + trim_d_mv[trim_d] + f(n) tap_mv[tap] p(n) - memory_d/2 p(n)
+//   Te(n) = offset_e + tia (cal = 0 only) + trim_e_mv[trim_e] + thr_mv[thr] + f(n) tap_mv[tap] p(n)
+//           - memory_e/2 q(n)
+//   d(n)  = x(n) + noise > Td(n),  e(n) = x(n) + noise > Te(n),  p(n) = 2 d(n-1) - 1,  q(n) = 2 e(n-1) - 1
+// with independent Gaussian noise for every latch and decision. Each latch holds its last decision
+// over its memory band, so both decide on every bit.
 class SliceModel {
   public:
     SliceModel(const Slice& slice, uint64_t seed) : slice_(slice), random_(seed) {}
@@ -195,31 +206,35 @@ class SliceModel {
     };
 
     // symbols: the whole stream sent so far; first: the word's first bit, with one cursor's look-ahead
-    Word decide(const std::vector<int8_t>& symbols, size_t first, const Codes& codes) {
+    Word decide(const std::vector<int8_t>& symbols, size_t first, const Codes& codes, bool silent = false) {
         Word word;
         const auto& h = slice_.cursors_mv[codes.ctle];
         const double shared = codes.cal ? 0.0 : slice_.tia_offset_mv;
-        const double tap = slice_.tap_fraction * slice_.tap_mv[codes.tap + 31];
+        const double tap = slice_.tap_mv[codes.tap + 31];
         const double data_threshold = slice_.offset_d_mv + shared + slice_.trim_d_mv[codes.trim_d + 31];
         const double error_threshold = slice_.offset_e_mv + shared + slice_.trim_e_mv[codes.trim_e + 31] +
                                        slice_.thr_mv[codes.thr + 31];
         for (int bit = 0; bit < 32; ++bit) {
             const long n = long(first) + bit;
             double x = 0.0;
-            if (!codes.cal) {
+            if (!codes.cal && !silent) {
                 for (size_t i = 0; i < h.size(); ++i) {
                     const long at = n - (slice_.cursor_first + long(i));
                     if (at >= 0 && at < long(symbols.size())) x += h[i] * symbols[at];
                 }
             }
-            const double feedback = tap * (last_ ? 1.0 : -1.0);
-            const bool d = x + slice_.noise_mv * normal() > data_threshold + feedback;
-            if (bit == ERR_INDEX || bit == ERR_INDEX + 16) {
-                const bool e = x + slice_.noise_mv * normal() > error_threshold + feedback;
-                (bit == ERR_INDEX ? word.err_first : word.err_second) = e;
-            }
+            const double p = last_ ? 1.0 : -1.0;
+            const double q = last_error_ ? 1.0 : -1.0;
+            const double share = last_ != before_last_ ? slice_.tap_fraction_toggle : slice_.tap_fraction_repeat;
+            const double feedback = share * tap * p;
+            const bool d = x + slice_.noise_mv * normal() > data_threshold + feedback - slice_.memory_d_mv / 2 * p;
+            const bool e = x + slice_.noise_mv * normal() > error_threshold + feedback - slice_.memory_e_mv / 2 * q;
+            if (bit == ERR_INDEX) word.err_first = e;
+            if (bit == ERR_INDEX + 16) word.err_second = e;
             if (d) word.data |= 1u << bit;
+            before_last_ = last_;
             last_ = d;
+            last_error_ = e;
         }
         return word;
     }
@@ -247,6 +262,8 @@ class SliceModel {
     const Slice& slice_;
     std::mt19937_64 random_;
     bool last_ = false;
+    bool before_last_ = false;
+    bool last_error_ = false;
     bool spare_ready_ = false;
     double spare_ = 0.0;
 };

@@ -27,7 +27,8 @@ def linear_slice():
     return {
         "corner": "tt", "ui_ps": 50.0, "err_index": 12, "mission_ctle": 3, "phase_ps": -5.0, "cursor_first": -1,
         "cursors_mv": {code: [10.0, 200.0 - code, 60.0, 20.0, 8, 4, 2, 1, 0.5, 0.25] for code in range(16)},
-        "tap_fraction": 0.5, "noise_mv": 1.5, "offset_d_mv": -8.0, "offset_e_mv": 21.0, "tia_offset_mv": 3.0,
+        "tap_fraction_toggle": 0.4, "tap_fraction_repeat": 0.6, "noise_mv": 1.5, "offset_d_mv": -8.0,
+        "offset_e_mv": 21.0, "tia_offset_mv": 3.0, "memory_d_mv": 10.0, "memory_e_mv": 12.0,
         "tap_mv": table(6.0), "thr_mv": table(8.0), "trim_d_mv": table(2.0), "trim_e_mv": table(2.0),
     }
 
@@ -45,7 +46,8 @@ def test_tt_file():
         values = slice_[table]
         assert len(values) == 63 and values[31] == 0.0, table
         assert all(later > earlier for earlier, later in zip(values, values[1:])), f"{table} is not monotonic"
-    assert 0 < slice_["tap_fraction"] <= 1 and slice_["noise_mv"] > 0
+    assert 0 < slice_["tap_fraction_toggle"] <= 1 and 0 < slice_["tap_fraction_repeat"] <= 1
+    assert slice_["noise_mv"] > 0 and slice_["memory_d_mv"] >= 0 and slice_["memory_e_mv"] >= 0
 
 
 def test_round_trip():
@@ -63,8 +65,13 @@ def test_ideal_codes():
     codes = logic.ideal_codes(slice_, 3)
     assert codes["trim_d"] == 4, codes
     assert codes["trim_e"] in (-10, -11), codes
-    # tap: 0.5 x 6 mV a code against h1 = 60 mV gives 20
-    assert codes["tap"] == 20, codes
+    # tap: 0.5 (the mean share) x 6 mV a code against h1 = 60 mV and half the error latch's 12 mV
+    # band gives 22
+    assert codes["tap"] == 22, codes
+    slice_["memory_e_mv"] = 0.0
+    assert logic.ideal_codes(slice_, 3)["tap"] == 20
+    slice_["tap_fraction_repeat"] = 1.0
+    assert logic.ideal_codes(slice_, 3)["tap"] == 14
     # threshold against h0 = 197 mV with trim_e -10: 21 + 3 - 20 + 8 thr = 197 gives 24.125, so 24
     assert logic.ideal_codes(slice_, 3, trim_e=-10)["thr"] == 24
     # the threshold follows h0 of the CTLE code asked for (h0 = 200 - code): code 11 gives 189, thr 23
@@ -90,6 +97,7 @@ def test_garbled_files():
             (r"cursors_mv 3 ", "cursors_mv 2 ", "given twice"),
             (r"noise_mv .*", "noise_mv nan", "not a number"),
             (r"ui_ps .*", "ui_ps 0", "out of range"),
+            (r"memory_d_mv .*", "memory_d_mv -1", "out of range"),
             (r"corner .*", "corner tt ss", "one value"),
         ):
             bad = re.sub(f"(?m)^{pattern}", line, text, count=1)

@@ -203,7 +203,8 @@ def a_slice():
     return {"corner": "tt", "ui_ps": 50.0, "err_index": 12, "mission_ctle": 7, "phase_ps": -5.0, "cursor_first": -1,
             "cursors_mv": {code: [1.0 + code, 200.0 - code, 50.0, -3.0, 2.0, 1.0, 0.5, 0.25, 0.125, 0.0625]
                            for code in range(16)},
-            "tap_fraction": 0.93, "noise_mv": 1.6, "offset_d_mv": -7.2, "offset_e_mv": -23.3, "tia_offset_mv": 0.8,
+            "tap_fraction_toggle": 0.83, "tap_fraction_repeat": 0.93, "noise_mv": 1.6, "offset_d_mv": -7.2,
+            "offset_e_mv": -23.3, "tia_offset_mv": 0.8, "memory_d_mv": 18.7, "memory_e_mv": 25.7,
             "tap_mv": list(6.0 * np.arange(-31, 32)), "thr_mv": list(7.5 * np.arange(-31, 32)),
             "trim_d_mv": list(1.8 * np.arange(-31, 32)), "trim_e_mv": list(1.7 * np.arange(-31, 32))}
 
@@ -214,7 +215,7 @@ def test_slice_file_round_trip():
         slice_file.write(path, a_slice(), ["made by a test"])
         text = path.read_text()
         lines = [line for line in text.splitlines() if line and not line.startswith("#")]
-        assert lines[0] == "anolat_slice 1", lines[0]
+        assert lines[0] == "anolat_slice 2", lines[0]
         assert text.startswith("# made by a test\n")
         assert sum(line.startswith("cursors_mv ") for line in lines) == 16
         assert lines[lines.index("cursor_first -1") + 1].startswith("cursors_mv 0 1.0000 200.0000 50.0000")
@@ -239,8 +240,9 @@ def test_slice_file_rejects():
         text = good.read_text()
         lines = text.splitlines()
         bad_cases = {
-            "no version line": text.replace("anolat_slice 1\n", ""),
-            "another version": text.replace("anolat_slice 1", "anolat_slice 2"),
+            "no version line": text.replace("anolat_slice 2\n", ""),
+            "another version": text.replace("anolat_slice 2", "anolat_slice 1"),
+            "a negative memory band": text.replace("memory_e_mv 25.7", "memory_e_mv -25.7"),
             "a missing key": "\n".join(line for line in lines if not line.startswith("noise_mv")),
             "a missing code": "\n".join(line for line in lines if not line.startswith("cursors_mv 9 ")),
             "a short curve": text.replace("tap_mv -186.0000 ", "tap_mv "),
