@@ -32,7 +32,7 @@ every rate from the model is an estimate, with the noise and jitter it assumes.
 
 | port | width | direction | meaning |
 |---|---|---|---|
-| `inp`, `inn` | 1 each | in | the pad pair, AC-coupled on the board; the TIA's feedback forms the 50 Ω termination a side |
+| `inp`, `inn` | 1 each | in | the pad pair, AC-coupled on the board; terminated at about 50 Ω a side, mostly by a 116 Ω differential resistor across the pair (see Front end) |
 | `ckp`, `ckn` | 1 each | in | 20 GHz sampling clock, CML, terminated at `rx_clkbuf` |
 | `iref` | 1 | in | 50 µA reference current into the bias replica |
 | `rstn` | 1 | in | active-low reset of the TSPC dividers, so that every divider starts in one phase |
@@ -79,9 +79,24 @@ The register map, bit by bit, is in "The slice's logic", section Registers; in s
 | mission | the end of bring-up | codes held; the checker locks to PRBS7 or PRBS31 and counts bits and errors |
 | codes by hand | write `CODES` | each code loop takes the value written; in idle and in mission, where no loop runs, the codes hold |
 
-A trim or LMS loop that has not settled within its limit of updates raises its time-out flag in
-`STATUS` and bring-up goes on; the logic's bench has a case whose offset lies beyond the trim's reach,
-which ends in that flag.
+Each trim search sets its latch's state with the trim at a far end before every probe, finds the codes
+where the latch leaves a zero and where it leaves a one, and ends midway between them, so the latch's
+memory of its last decision does not move the code it reaches. A latch that does not flip with its
+trim at a far end raises its trim's time-out flag, and its code stays at that end. An LMS loop that has
+not settled within 127 updates raises its flag; its updates count every 136 words whether or not a word
+passed its data filter, so a silent input also ends in the flags. After a flag bring-up goes on with
+the code the loop has. The logic's bench has a case for each of these.
+
+## Front end
+
+The pad pair is terminated by a 116 Ω resistor across it (58 Ω a side) in parallel with the input of a
+shunt-shunt feedback amplifier (600 Ω from each output back to its input, gain near 0.35). The
+resistor carries about 89 % of the termination's conductance at 100 MHz (88.5 to 88.8 % over the
+corners, `pad.shunt_share_pct`, in the sign-off run on commit 14e1f3e) and the feedback the rest, so the termination is mostly passive: its
+impedance follows the resistors' spread, 43.6 to 59.1 Ω a side at 1 GHz over the corners against the
+45 to 56 Ω the design aims at. A termination formed by the feedback alone, as the specification
+describes it, would have to sink about 2.5 mA a side at 0.25 V on the pad; the four attempts within the
+6 mA budget are in the design failures, "Front end". The return-loss rows are met at every corner.
 
 ## Figures at every corner
 

@@ -17,8 +17,9 @@ rising edge, with `err` taken from the first half.
 | `rx_word` | `rx_word.sv` | final 1:2 and word register |
 | `reset_sync` | `reset_sync.sv` | reset synchroniser, two flops |
 | `rx_registers` | `rx_registers.sv` | register block |
-| `rx_sequencer` | `rx_sequencer.sv` | bring-up states, the loops' update rhythm and samples |
-| `code_loop` | `code_loop.sv` | one bang-bang loop on a signed code (four instances) |
+| `rx_sequencer` | `rx_sequencer.sv` | bring-up states, the LMS loops' update rhythm, every loop's samples |
+| `trim_search` | `trim_search.sv` | the offset trim search of one latch (two instances) |
+| `code_loop` | `code_loop.sv` | one bang-bang loop on a signed code (the two LMS loops) |
 | `prbs_check` | `prbs_check.sv` | self-synchronising checker with lock and counters |
 | `prbs_gen` | `prbs_gen.sv` | PRBS7 (x^7 + x^6 + 1) and PRBS31 (x^31 + x^28 + 1), 32 bits a clock |
 | `rx_logic_pkg` | `rx_logic_pkg.sv` | state and register numbers, pattern step, popcount, sign-magnitude |
@@ -81,43 +82,68 @@ The host writes the mission CTLE code to `CTLE`, then `start` (with the pattern 
 | freeze | 6 | 0 | codes held, counters cleared | one word |
 | mission | 7 | 0 | PRBS check | `start`, or a write to `CTLE` |
 
-A loop is done when its steps have changed direction 8 times (it dithers), or when it times out. A
-time-out sets the loop's flag and the sequencer goes on with the code the loop has. The trims time out
-after 127 updates, or at once when a step pushes against code ±31; the LMS loops time out after 127
-updates. A flag is cleared when its loop starts again. Codes saturate at ±31 and never wrap.
+A time-out sets its loop's flag, and the sequencer goes on with the code the loop has. A flag is
+cleared when its loop starts again. Codes saturate at ±31 and never wrap.
 
-### Loops
+### Trim searches
 
-Each loop sums signed samples and, at each update, moves its code one step toward the sign of the
-sum (no step on a zero sum). After every update the sequencer leaves 8 words alone, so that the new
-code reaches the slice and its decisions come back before they count. The loop's latency in the slice
-model is about 6 words.
+With the input shorted a latch does not simply decide by the sign of its offset: it holds its last
+decision over a band about its threshold (15 to 39 mV wide on the transistors), so a bang-bang loop
+on its decisions wanders across the band and ends on one of its edges. The trim search therefore
+measures both edges and ends between them.
 
-| loop | sample | samples an update | update every |
+Every step of the search puts one code on the trim, leaves 8 words alone for the code to reach the
+slice and its decisions to come back, and then sums 16 samples (the data word's ones less 16, or ±1
+from `err`): the step's decision is 1 when the sum is positive. A probe is two steps. The first puts
+the trim at a far end, which sets the latch's state (at +31 the threshold is far above the shorted
+input, so the latch goes to zero; at −31 it goes to one), and the second steps to the code probed.
+Coming from the far end, the latch flips at that code only if the code lies past the edge for its state.
+
+| steps | trim | the decision must be | what it gives |
 |---|---|---|---|
-| trim_d (cal) | ones less 16 in each data word, that is (ones − zeros)/2 | 16 words | 24 words |
-| trim_e (cal) | +1 for `err` = 1, −1 for 0 | 16 words | 24 words |
-| thr (adapt) | +1 for `err` = 1, −1 for 0, on words with d[12] = 1 | 64 such words | about 136 words |
-| tap (adapt) | (2e − 1)·dp with dp = 2·d[11] − 1, on words with d[12] = 1 | 64 such words | about 136 words |
+| check | +31, then −31, then +31 | 0, 1, 0 | the latch flips at both far ends, so both edges lie within the trim's reach |
+| lower edge, 6 probes | +31, then the middle of [low, high] | | a one moves low up to the code, a zero moves high down, until high = low + 1: the last code at which the latch leaves a zero |
+| upper edge, 6 probes | −31, then the middle of [low, high] | | the same from a one: the last code at which the latch stays at one |
+| end | (lower + upper + 2) / 2, rounded down | | the code midway between the two edges, each half a code above its last one |
 
-The sign conventions follow the DACs: a positive code raises its latch's threshold (the tap's after a
-previous 1). In cal the input is shorted, so more ones than zeros means the threshold is too low and
-the trim goes up. In adapt the threshold follows the median of the filtered samples (h0), and the tap
-moves up when the error latch sees more than the tap removes after a 1, or less after a 0 (h1).
+The far-end step of every probe checks its decision too. A latch that does not flip with its trim at a
+far end has an offset beyond the trim's reach less half its band: its search stops at that end, which
+is the code nearest its threshold, and sets the flag. A search takes 27 steps, 648 words (1.04 µs).
+The data latch is trimmed first; the error latch's search follows with the data latch at its code.
+
+### LMS loops
+
+Each LMS loop sums signed samples and, at each update, moves its code one step toward the sign of the
+sum (no step on a zero or empty sum). An update comes every 136 words: 8 words left alone after the
+last one, so that the new code reaches the slice and its decisions come back, and then 128 words, of
+which only those with d[12] = 1 add a sample (about 64). With no such word the update is empty but it
+counts, so a loop whose input gives nothing still reaches its limit and raises its flag.
+
+| loop | sample, on words with d[12] = 1 |
+|---|---|
+| thr | +1 for `err` = 1, −1 for 0 |
+| tap | (2e − 1)·dp with dp = 2·d[11] − 1 |
+
+A loop is done when its steps have changed direction 8 times (it dithers), and times out after 127
+updates without that. The sign conventions follow the DACs: a positive code raises its latch's
+threshold (the tap's after a previous 1). In adapt the threshold follows the median of the filtered
+samples (h0), and the tap moves up when the error latch sees more than the tap removes after a 1, or
+less after a 0 (h1).
 
 Both LMS loops start from zero and run until both are done. The tap counts its direction changes only
 once the threshold is done: while the threshold is still far below h0, every `err` is 1, the tap's
 steps follow dp at random and would look like dithering. With 16 samples an update the LMS stopped
 one to two codes short of h1 on most seeds, because near the answer the tap's drift (about 0.1 a
-sample) was lost in the sum's noise, so the LMS takes 64.
+sample) was lost in the sum's noise, so the LMS takes about 64.
 
-On the hand-written tt slice with seed 1 the logic reaches mission in 6947 words (11.1 µs): trim_d 5
-and trim_e 13 (the file asks for 4 and 13), tap 13 and threshold 28 (the equilibria are at 13.6 and
-27.5 codes). A trim ends on a change of direction, so it lies within one code of the answer (1.8 mV at
-tt). Over seeds 1 to 60, run once with the harness, no flag was raised, every code ended within one
-code of the one the file asks for (the tap 0 or 1 below, the threshold 0 or 1 above), no PRBS7 error
-was counted, and mission came after 6798 to 7504 words. When the threshold cannot reach h0
-both LMS loops time out after 127 updates (about 18,000 words to mission).
+The tap is adapted on the error latch, and that latch's memory of its own last decision follows the
+data on the bits it is filtered to (after a one, most of them exceed h0), so the tap settles where it
+also covers half the error latch's band: on the tt slice of commit 5bc223b over seeds 1 to 7, tap 9 or
+10, where the same file with both bands set to zero trains 6 or 7 (one harness run a seed).
+
+On the tt slice (`tests/cases/logic/slice_tt.txt`) the logic reaches mission in 6141 to 6413 words
+(about 10 µs) over those seeds. When the threshold cannot reach h0, or the input gives no word with d[12] = 1,
+both LMS loops time out after 127 updates (about 19,000 words to mission).
 
 ## PRBS checker
 
@@ -140,7 +166,9 @@ file ends the bench with an error.
 | case | passes when |
 |---|---|
 | `tt_trains_and_checks` | no flag; every code within one (trims) or two (LMS) codes of the one the file asks for; 10^6 bits of PRBS7 and 10^7 of PRBS31 with no error |
-| `offset_beyond_trim` | offset_d 20 mV past the trim's reach: trim_d's flag, trim_d at 31, mission reached |
+| `offset_beyond_trim` | offset_d 20 mV past the trim's reach, bands of 40 mV: trim_d's flag, trim_d at 31, mission reached |
+| `band_near_reach` | bands of 40 mV (the widest measured, rounded up), each latch's far edge between codes 28 and 29 from zero: both trims within two codes of the centre, no flag |
+| `silent_after_cal` | the far end silent from the end of cal, the TIA's offset holding the data latch at zero: both LMS flags, mission reached |
 | `h0_beyond_threshold` | every cursor scaled so h0 is 1.25 × the threshold's full scale: the threshold's flag, mission reached |
 | `ctle_rewrite_retrains` | a CTLE code (mission + 3) written in mission raises `cal` again, and the codes retrain to that code's cursors with no flag and no PRBS7 error |
 | `injected_errors_counted` | 100 errors at known places in 2·10^6 bits of PRBS31 (one a word, every tenth word two) count exactly 100 |
@@ -150,7 +178,7 @@ file ends the bench with an error.
 | `lock_lost_and_regained` | eight inverted words drop lock, lock returns and no error is counted after it |
 | `twenty_seeds` | seeds 2 to 21: the tt slice as in the first case (PRBS7 only), and both flags of the two failing slices |
 
-The whole bench takes about 9 s of one core. For the tt case it writes `trace_tt.csv` (codes and
+The whole bench takes about 12 s of one core. For the tt case it writes `trace_tt.csv` (codes and
 state against the word) in its run folder; `make training-trace` writes the same trace for
 `tests/cases/logic/slice_tt.txt` and plots it.
 
@@ -164,14 +192,17 @@ or the sequencer does not reach mission.
 
 ### Slice model
 
-For bit n, with s = ±1 the bits sent and p(n) = 2·d(n−1) − 1 the previous data decision:
+For bit n, with s = ±1 the bits sent, p(n) = 2·d(n−1) − 1 the previous data decision and
+q(n) = 2·e(n−1) − 1 the error latch's own previous decision:
 
-    x(n)  = Σk hk(ctle)·s(n−k)                      (0 while cal = 1)
-    Td(n) = offset_d + tia + trim_d_mv[trim_d] + tap_fraction·tap_mv[tap]·p(n)
-    Te(n) = offset_e + tia + trim_e_mv[trim_e] + thr_mv[thr] + tap_fraction·tap_mv[tap]·p(n)
+    x(n)  = Σk hk(ctle)·s(n−k)                      (0 while cal = 1, or with the far end silent)
+    f(n)  = tap_fraction_toggle if p(n) ≠ p(n−1), else tap_fraction_repeat
+    Td(n) = offset_d + tia + trim_d_mv[trim_d] + f(n)·tap_mv[tap]·p(n) − memory_d_mv/2·p(n)
+    Te(n) = offset_e + tia + trim_e_mv[trim_e] + thr_mv[thr] + f(n)·tap_mv[tap]·p(n) − memory_e_mv/2·q(n)
     d(n)  = x(n) + νd > Td(n),   e(n) = x(n) + νe > Te(n)
 
-The TIA's offset (`tia`) counts only while cal = 0. ν is Gaussian noise of `noise_mv` rms, drawn
+Both latches decide on every bit, and each holds its last decision over its band. The TIA's offset
+(`tia`) counts only while cal = 0. ν is Gaussian noise of `noise_mv` rms, drawn
 independently for each latch and decision from a Mersenne twister (mt19937_64) seeded with the seed the
 harness prints. Each word's first half carries `err` = e of bit 12, the second half e of bit 28, as the
 retimer holds it. The decisions are two words behind the transmitter (h−1 needs the next bit), and the
@@ -181,7 +212,7 @@ slice decides with the codes the logic drove three words earlier.
 
 The model writes it; the harness and `bench/logic.py` read it and refuse anything else, naming the
 line. Comment lines start with `#`, blank lines are ignored, and every other line is a key and its
-values. The first of them is `anolat_slice 1`; after it every key comes exactly once, in any order.
+values. The first of them is `anolat_slice 2`; after it every key comes exactly once, in any order.
 
 | key | values |
 |---|---|
@@ -192,10 +223,11 @@ values. The first of them is `anolat_slice 1`; after it every key comes exactly 
 | `phase_ps` | the bench clock delay the model chose (information only) |
 | `cursor_first` | k of the first value on each `cursors_mv` line (0 or less) |
 | `cursors_mv` | one line for each CTLE code 0 to 15: the code, then hk in mV from `cursor_first` on, the same count on every line and at least up to h8 |
-| `tap_fraction` | share of the tap's static threshold shift present at the decision |
+| `tap_fraction_toggle`, `tap_fraction_repeat` | share of the tap's static threshold shift present at the decision, after a toggle and after a repeat of the previous decision |
 | `noise_mv` | rms noise at the latch input |
 | `offset_d_mv`, `offset_e_mv` | each latch's threshold with every code at zero and cal = 1 |
 | `tia_offset_mv` | threshold shift added only while cal = 0 |
+| `memory_d_mv`, `memory_e_mv` | each latch's band: the distance between its edges after a zero and after a one |
 | `tap_mv` | 63 values: threshold shift for tap codes −31 to +31, after a previous 1 |
 | `thr_mv`, `trim_d_mv`, `trim_e_mv` | 63 values each, for codes −31 to +31 |
 
