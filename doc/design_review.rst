@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit existed (R1 to R10), and a second reading of the plan and the
 specification found two more cases (S1, S2). The landed lane was reviewed again; the rows L1 to L7
-below are that review's cases. Each row gives the failing case, how severe it is, what was done, and
+below are that review's cases. The trained slice, with the logic, the model, the corners and the doubled
+wire loads in, was reviewed a third time (M1 to M6). Each row gives the failing case, how severe it is, what was done, and
 the test or run that covers it now. Figures over the corners (tt, ss, ss_rlow, ff) are from the whole
 ``signoff run`` of ``.ci/run`` on a clean clone of commit 3e640b5, tabulated in ``runs/signoff.md``,
 unless the row names another run; "open" means the row is not yet met and stands in
@@ -204,3 +205,35 @@ unless the row names another run; "open" means the row is not yet met and stands
        minutes of one core against the plan's 8 (its model half 3.7, the PRBS7 transient 6.3-7.3), and
        the model 3.7 against 3: the flip-flop deck is 2.4 of them. Open until the offset bench and
        the flow are in CI within the aim.
+   * - M1
+     - With no signal after calibration (a silent far end, a stuck data latch) adapt counted only words
+       with d[12] = 1, so it made no update and no LMS time-out could fire: the sequencer sat in adapt
+       for ever with every flag clear.
+     - high
+     - Adapt counts words; only the sums are gated on d[12] = 1, so an update with an empty sum makes no
+       step but counts toward the loop's limit of 127.
+     - ``logic`` case ``silent_after_cal``: the far end silent from the end of cal, with the TIA's
+       offset holding the data latch at zero, reaches mission with both LMS flags set (18,605 words on
+       the tt slice). On the RTL before the fix the same case stopped at the harness's 40,000-word
+       limit in adapt. Met.
+   * - M2
+     - Each latch holds its last decision over a band of 15 to 39 mV, so the bang-bang trim ended on
+       an edge of the band: 17.25 mV left at tt against the 10 mV row, four searches at the loop's
+       limit, and latches flagged at the end stop that the trim could reach.
+     - high
+     - ``rtl/trim_search.sv``: every probe follows a step with the trim at a far end, which sets the
+       latch's state; two bisections find the codes where it leaves a zero and a one, and the code ends
+       midway. Only a latch that does not flip at a far end sets the flag. The slice file carries each
+       latch's band, and the logic's slice model holds each latch's last decision over it.
+     - ``logic`` cases ``band_near_reach`` (bands of 40 mV with each far edge two codes inside the
+       reach: both trims within two codes of the centre, no flag) and ``offset_beyond_trim`` (flag,
+       trim at 31, mission), both met; the first fails on the old loop (both trims flagged). The offset
+       bench runs the same search on the transistors (M5).
+   * - M6
+     - The datasheet said the TIA's feedback forms the termination, while a 116 ohm shunt carries
+       88.5 % of its conductance.
+     - low
+     - The datasheet's port table and its section Front end describe the shunt and the feedback as
+       they are; the TIA itself is unchanged (L6).
+     - Rows ``input_impedance`` and ``termination_share`` stay in ``signoff/pending`` with their four
+       recorded attempts (L6).
