@@ -44,6 +44,9 @@ GUARD_MV = 40
 # At a clock delay of zero the latch input crossed zero 7-12 ps after the sampling edges (tt), so
 # the clock comes 10 ps earlier and the aperture's centre falls mid-eye.
 CLOCK_DELAY = -10e-12
+# q of a latch is read half a UI after its edge, where it had regenerated to 150 mV or more at ss (hand
+# runs of this bench at ss with the loads once and doubled); less than this is no decision
+Q_CLEAR_MV = 50
 
 
 def tspc_flops(instance):
@@ -160,6 +163,46 @@ def threshold_check(inputs_mv, thresholds_mv, errors, guard_mv):
         int(np.count_nonzero(below & (inputs_mv > guard_mv)))
 
 
+def decision_answers(q_mv, clear_mv):
+    """A latch's decision read from its q: 1 at or above clear_mv, 0 at or below -clear_mv, -1 between."""
+    q_mv = np.asarray(q_mv, dtype=float)
+    if not np.all(np.isfinite(q_mv)) or not clear_mv > 0:
+        raise measure.MeasureError("the decisions need a finite q at every edge and a level above zero")
+    return np.where(q_mv >= clear_mv, 1, np.where(q_mv <= -clear_mv, 0, -1))
+
+
+def err_pairing(word_bits, flags, positions, first, thr_zero_end, shift, known):
+    """err against its known value on every word: (mismatches, words compared, of them in the sweep, and each
+    word's answer, None where it is not known).
+
+    Word k's err pairs with the bit at stream position positions[k], its bit ERR_INDEX (word_bits[k]).
+    Where that bit was sent while thr was zero (first <= position < thr_zero_end), err must equal the
+    word's bit; from there on, the error latch's own decision at the bit's sampling edge,
+    known[position - shift] (1 or 0; -1 where q had not regenerated). A word whose bit lies before
+    first or past the edges is not compared."""
+    word_bits, flags, positions = (np.asarray(a, dtype=int) for a in (word_bits, flags, positions))
+    known = np.asarray(known, dtype=int)
+    if not (word_bits.shape == flags.shape == positions.shape) or not np.all(np.isin(known, (-1, 0, 1))):
+        raise measure.MeasureError("err pairing needs one bit, flag and position a word, and answers of 1, 0 or -1")
+    mismatches = compared = swept = 0
+    answers = []
+    for bit, flag, position in zip(word_bits, flags, positions):
+        answers.append(None)
+        if position < first:
+            continue
+        if position < thr_zero_end:
+            answer = bit
+        elif 0 <= position - shift < len(known) and known[position - shift] >= 0:
+            answer = known[position - shift]
+            swept += 1
+        else:
+            continue
+        answers[-1] = int(answer)
+        compared += 1
+        mismatches += int(flag != answer)
+    return mismatches, compared, swept, answers
+
+
 def main(argv=None):
     sys.stdout.reconfigure(line_buffering=True)  # a run stopped by its time-out still shows how far it got
     parser = argparse.ArgumentParser(description=__doc__)
@@ -215,12 +258,6 @@ def main(argv=None):
     stream = np.concatenate([np.array(sent["preamble"]), np.array(sent["bits"])])
     got = np.array([[(value >> k) & 1 for k in range(32)] for _, value, _ in words])
     offset, errors, compared_bits = measure.word_alignment(got, stream, len(sent["preamble"]), least=WORDS * 32 - 32)
-    # only words whose err bit was sent 3 UI or more before the sweep, while thr was still zero
-    def sent_at(position):
-        return sent["t_first"] + (position - len(sent["preamble"])) * UI
-    paired = [(value >> lane.ERR_INDEX) & 1 == flag for index, (_, value, flag) in enumerate(words)
-              if offset + 32 * index >= len(sent["preamble"]) and offset + 32 * index + 32 <= len(stream)
-              and sent_at(offset + 32 * index + lane.ERR_INDEX) + 3 * UI <= sweep_start]
 
     # error sampler against its threshold: the input at each sampling edge, the data and error decisions
     # half a UI after it, and the code in force
@@ -229,7 +266,8 @@ def main(argv=None):
     sampling = sampling[(sampling > sent["t_first"]) & (sampling < t[-1] - UI)]
     inputs_mv = measure.sample(t, analog["latch"], sampling) * 1e3
     decided = (measure.sample(t, analog["data"], sampling + UI / 2) > 0).astype(int)
-    flagged = (measure.sample(t, analog["error"], sampling + UI / 2) > 0).astype(int)
+    error_q = measure.sample(t, analog["error"], sampling + UI / 2)
+    flagged = (error_q > 0).astype(int)
     agreement = follows(inputs_mv, decided, GUARD_MV)
     if agreement < 0.95:
         raise measure.MeasureError(f"the data decisions half a UI after the edges follow the input's sign on only "
@@ -247,6 +285,20 @@ def main(argv=None):
                               flip["aperture_width_ps"] * 1e-12) * 1e3
     mismatches, compared, above, below = threshold_check(inputs_mv[swept], thr_mv[code[swept] + 31],
                                                          flagged[swept], GUARD_MV + moves_mv)
+
+    # err on every word of the pattern: the word's bit ERR_INDEX where that bit was sent 3 UI or more
+    # before the sweep, while thr was still zero; from there on, the error latch's own decision at the
+    # bit's sampling edge. The threshold check judges that decision against the input, but at ss both
+    # sweep words' bits lay inside its guard band or too soon after a code change for it to tell. The
+    # edges are named by lining the data decisions at full swing up with the bits sent.
+    shift, slips = measure.align(decided[full], stream)
+    if slips:
+        raise measure.MeasureError(f"the data decisions at full swing differ from the bits sent on {slips} bits "
+                                   "wherever they are lined up, so no sampling edge can be named for a word's bit")
+    positions = offset + 32 * np.arange(len(words)) + lane.ERR_INDEX
+    err_mismatches, err_words, err_words_swept, answers = err_pairing(
+        [(value >> lane.ERR_INDEX) & 1 for _, value, _ in words], [flag for _, _, flag in words], positions,
+        len(sent["preamble"]), len(sent["preamble"]) + bits - 2, shift, decision_answers(error_q * 1e3, Q_CLEAR_MV))
 
     # capture windows: CML demux masters on the 10 GHz clock, every TSPC flop, and the word register
     start = lane.RESET_RELEASE + 2e-9
@@ -277,11 +329,14 @@ def main(argv=None):
     for name, (setup_s, hold_s) in report.items():
         print(f"# {name}: set-up {setup_s * 1e12:.1f} ps, hold {hold_s * 1e12:.1f} ps")
     print(f"# worst set-up at {worst_setup[0]}, worst hold at {worst_hold[0]}")
+    print("# err against its answer, word by word (bit position, err, answer; - not known): " + ", ".join(
+        f"{position} {flag} {'-' if answer is None else answer}" for position, (_, _, flag), answer in zip(positions, words, answers)))
     print(f"# threshold sweep: codes {', '.join(f'{code} at {amplitude:g}' for code, amplitude in SWEEP)} of the swing, "
           f"{SWEEP_HOLD_UI} UI each, "
           f"the flip-flop bench's threshold curve; guard band {GUARD_MV} mV plus the input's move across the aperture")
-    print(f"backend_errors = {errors}\nbackend_bits = {compared_bits}\nerr_mismatches = {paired.count(False)}\n"
-          f"err_words = {len(paired)}\ncaptures = {len(report)}\n"
+    print(f"backend_errors = {errors}\nbackend_bits = {compared_bits}\nerr_mismatches = {err_mismatches}\n"
+          f"err_words = {err_words}\nerr_words_swept = {err_words_swept}\nerr_words_loaded = {len(words)}\n"
+          f"captures = {len(report)}\n"
           f"setup_min_ps = {worst_setup[1][0] * 1e12:.2f}\nhold_min_ps = {worst_hold[1][1] * 1e12:.2f}\n"
           f"err_threshold_mismatches = {mismatches}\nerr_threshold_bits = {compared}\n"
           f"err_threshold_above = {above}\nerr_threshold_below = {below}\n"

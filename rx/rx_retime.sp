@@ -3,11 +3,17 @@
 
 * 10 Gb/s capture as in rx_deser8, then moved to the rising edge of ck
 * The move puts the bit's 100 ps window around the edges of ck1g25, which lag ck by three
-* divider delays (about 80 ps).
+* divider delays (about 80 ps). The move has half a period after the capture's clock-to-q (25-35 ps
+* at ss), so its clock comes two inverters after the capture's: with every wire load doubled, a zero
+* reached the move's master node only partly by the edge, and the bit was taken on the next edge.
 Nckbuf1p ck_b ck vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}                 $ 1 fin: as in rx_deser8
 Nckbuf1n ck_b ck vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}                 $ as the PMOS: P and N fins are about as strong
 Nckbuf2p ckd ck_b vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}                $ 2 fins: as in rx_deser8
 Nckbuf2n ckd ck_b vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}                $ as the PMOS: P and N fins are about as strong
+Nckm1p ckm_b ckd vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}                 $ 1 fin: the move's clock, 15-20 ps after ckd at ss
+Nckm1n ckm_b ckd vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}                 $ as the PMOS: P and N fins are about as strong
+Nckm2p ckm ckm_b vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}                 $ 2 fins: the move's 6 fins of clock gates
+Nckm2n ckm ckm_b vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}                 $ as the PMOS: P and N fins are about as strong
 Ncap1 cap_m d vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}                    $ master input, 1 fin: as in rx_deser8
 Ncap2 cap_x ckd cap_m vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}                $ master clock, 1 fin: as in rx_deser8
 Ncap3 cap_x d vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}                    $ master input, 1 fin: as in rx_deser8
@@ -19,14 +25,14 @@ Ncap8 cap_qb ckd cap_k vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(
 Ncap9 cap_k cap_y vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}                $ output stage, 1 fin: drives the output inverter
 Ncapop bit cap_qb vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}                $ q, 2 fins: as in rx_deser8
 Ncapon bit cap_qb vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}                $ as the PMOS: P and N fins are about as strong
-Nmove1 move_m bit vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}                $ master input, 1 fin: 10 GHz with 0.3 fF a node
-Nmove2 move_x ckd move_m vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}             $ master clock, 1 fin: 10 GHz with 0.3 fF a node
+Nmove1 move_m bit vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}                $ master input, 2 fins: the series pair lifts move_x for a zero in time with 0.6 fF of wire
+Nmove2 move_x ckm move_m vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}             $ master clock, 2 fins as above
 Nmove3 move_x bit vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}                $ master input, 1 fin: 10 GHz with 0.3 fF a node
-Nmove4 move_y ckd vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}                $ precharge, 1 fin: 10 GHz with 0.3 fF a node
+Nmove4 move_y ckm vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}                $ precharge, 1 fin: 10 GHz with 0.3 fF a node
 Nmove5 move_y move_x move_j vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}          $ evaluate, 2 fins: y settles before the output stage glitches
-Nmove6 move_j ckd vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}                $ evaluate clock, 2 fins as above
+Nmove6 move_j ckm vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}                $ evaluate clock, 2 fins as above
 Nmove7 move_qb move_y vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}            $ output stage, 1 fin: drives the output inverter
-Nmove8 move_qb ckd move_k vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}            $ output stage clock, 1 fin: drives the output inverter
+Nmove8 move_qb ckm move_k vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}            $ output stage clock, 1 fin: drives the output inverter
 Nmove9 move_k move_y vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}             $ output stage, 1 fin: drives the output inverter
 Nmoveop held move_qb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}             $ q, 1 fin: one flop's data input
 Nmoveon held move_qb vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}             $ as the PMOS: P and N fins are about as strong
@@ -89,4 +95,6 @@ Cw30 out_y vss {0.15f*wire_load}
 Cw31 out_k vss {0.15f*wire_load}
 Cw32 out_qb vss {0.15f*wire_load}
 Cw33 out_j vss {0.15f*wire_load}
+Cw34 ckm_b vss {0.15f*wire_load}
+Cw35 ckm vss {0.15f*wire_load}
 .ends rx_retime

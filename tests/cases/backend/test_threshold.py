@@ -120,6 +120,37 @@ def test_sweep_pattern():
     assert np.interp(0.1e-9, times, values) == 0.0
 
 
+
+def test_decision_answers():
+    # q in mV half a UI after each edge; 50 mV marks a decision
+    assert list(backend.decision_answers([200, -180, 30, -30, 50, -50], 50)) == [1, 0, -1, -1, 1, 0]
+    raises(backend.decision_answers, [200, np.nan], 50)
+    raises(backend.decision_answers, [200, -200], 0)
+
+
+def test_err_pairing():
+    # five words; err pairs with positions 18, 50, 82, 114, 146; thr = 0 below position 100
+    bits = [0, 1, 1, 0, 1]
+    positions = [18, 50, 82, 114, 146]
+    # the error latch's decisions by edge, the edge of position p being p - 16
+    known = np.full(140, -1)
+    known[98], known[130] = 1, 0
+    right = [0, 1, 1, 1, 0]
+    assert backend.err_pairing(bits, right, positions, 16, 100, 16, known) == (0, 5, 2, [0, 1, 1, 1, 0])
+    # err one word late: each word carries the previous word's answer
+    late = [0, 0, 1, 1, 1]
+    assert backend.err_pairing(bits, late, positions, 16, 100, 16, known)[:3] == (2, 5, 2)
+    # the same in the other order of the edges' decisions
+    known[98], known[130] = 0, 1
+    assert backend.err_pairing(bits, right, positions, 16, 100, 16, known)[:3] == (2, 5, 2)
+    # a word whose bit lies before the pattern, past the edges or on an edge with no decision is skipped
+    known[98] = -1
+    assert backend.err_pairing(bits, right, [10, 50, 82, 114, 400], 16, 100, 16, known) == (0, 2, 0, [None, 1, 1, None, None])
+    # the data path's word bit rules while thr = 0, whatever the latch did
+    assert backend.err_pairing([1], [1], [60], 16, 100, 16, np.zeros(140, dtype=int))[:3] == (0, 1, 0)
+    raises(backend.err_pairing, bits, right[:-1], positions, 16, 100, 16, known)
+    raises(backend.err_pairing, bits, right, positions, 16, 100, 16, np.full(140, 2))
+
 if __name__ == "__main__":
     for name, test in list(globals().items()):
         if name.startswith("test_"):
