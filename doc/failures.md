@@ -213,6 +213,32 @@ next word, and sampling the 10 GHz flop on ck1g25, which lags ck by three divide
 at ff. Fix: a flop on ck's rising edge, then one on ck1g25's falling edge and one on its rising edge;
 err pairs with q6 of the even deserialiser, word bit 12.
 
+**err one even bit early with every wire load doubled.** Symptom: `backend` at ss and ss_rlow with
+`wire_load = 2.0` gave `err_mismatches = 1` of 3 words, the threshold sweep clean and the least set-up
+11.07 ps (CI on commit 14e1f3e); again by hand on commit 13767d1 (`signoff sim signoff/anolat.toml
+backend --corner ss --at wire_load=2.0`, 234 bits: preamble, 128 of PRBS7, a 90-bit threshold sweep): 1
+of 3, least set-up 11.06 ps at the retimer's move flop. Cause, from that run's TSPC waveforms: the move
+flop (rising edge of ckd) takes the capture flop's bit half a period after the capture's edge, and the
+capture's clock-to-q was 24.6 ps for a zero and 34.4 ps for a one, so a zero came 21 ps before the
+move's edge and a one 11 ps. A one pulls the move's master node down through one NMOS; a zero lifts it
+through two series one-fin PMOS, which with 0.3 fF of wire a node left it part way at the edge (a hand
+run of the retimer alone showed the evaluate device half on and move_y sliding down through the high
+phase). Of the 22 zeros after a one, 12 had not reached `held` 90 ps after the edge and the rest came
+30-53 ps after it, against 21.8 ps with the loads once (`--corner ss`, same bits); ck1g25's falling
+edge, 90 ps after the move's, then picked the stale one, so err carried the previous even bit where a
+zero followed a one. The set-up figure read the one's 11 ps and stayed above its 10 ps limit. The
+bench's new check (below), applied to that run's waveforms, finds 2 of 6 words wrong. Fix: the move flop
+is clocked by two more inverters after ckd (ckm), and its master's series PMOS pair has 2 fins each;
+only the retimer's own mismatch draws move, the latches' do not (the slice's netlist expanded before and
+after). The bench now compares err on every word of its pattern: while thr = 0 against word bit 12 as
+before, in the sweep against the error latch's own decision on that bit, since at ss both sweep words'
+bits lay inside the threshold check's guard band or too soon after a code change for the check to know
+the answer. `signoff sim signoff/anolat.toml backend --corner C` on commit 3b57abe, each with the loads
+once and doubled (same 234 bits): err 0 of 6 words at tt, ss, ss_rlow and ff both ways; least set-up
+25.98/25.59 ps (tt, once/doubled), 26.73/26.37 (ss), 27.23/27.09 (ss_rlow), 29.36/26.53 (ff); the move
+flop's set-up at ss 35.1/29.1 ps; least hold unchanged, 13.55 ps or more (the error demux); threshold
+sweep 0 mismatches. At ff the pick flop's set-up is now the least, 29.4/26.5 ps, since held comes later.
+
 **Capture window off-centre.** With ck straight into the capture flop the passing range of d's change
 was -41 to +34 ps, too little set-up for a 25 ps CML clock-to-q at ss. Fix: the capture clock delayed
 by two inverters; the range is -25 to +47 ps.
