@@ -4,8 +4,9 @@
 * 10 Gb/s capture as in rx_deser8, then moved to the rising edge of ck
 * The move puts the bit's 100 ps window around the edges of ck1g25, which lag ck by three
 * divider delays (about 80 ps). The move has half a period after the capture's clock-to-q (25-35 ps
-* at ss), so its clock comes two inverters after the capture's: with every wire load doubled, a zero
-* reached the move's master node only partly by the edge, and the bit was taken on the next edge.
+* at ss), so its clock comes two inverters after the capture's. Clocked by ckd itself, with every
+* wire load doubled, a zero after a one had only partly lifted the master node by the edge and reached
+* held late or not at all.
 Nckbuf1p ck_b ck vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}                 $ 1 fin: as in rx_deser8
 Nckbuf1n ck_b ck vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}                 $ as the PMOS: P and N fins are about as strong
 Nckbuf2p ckd ck_b vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}                $ 2 fins: as in rx_deser8
