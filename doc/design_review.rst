@@ -229,6 +229,19 @@ unless the row names another run; "open" means the row is not yet met and stands
        reach: both trims within two codes of the centre, no flag) and ``offset_beyond_trim`` (flag,
        trim at 31, mission), both met; the first fails on the old loop (both trims flagged). The offset
        bench runs the same search on the transistors (M5).
+   * - M4
+     - With every wire load doubled ``err`` paired wrongly in 1 of 3 words at ss and ss_rlow, while the
+       least capture set-up read 11.1 ps, and no row read it.
+     - high
+     - In ``rx_retime`` the second 10 GHz flop took the first one's output half a period after its
+       edge; a zero after a one had to lift an internal node through two series one-fin PMOS and, with
+       the wire loads doubled, missed the edge, so ``err`` carried the previous even bit. That flop is
+       now clocked two inverters later and its series PMOS have two fins: its set-up at ss with the
+       loads doubled went from 11.1 to 29.1 ps. ``backend`` compares ``err`` on every word of its
+       pattern (6 a run), in the sweep against the error latch's own decision on that bit.
+     - Rows ``err_pairing`` and ``err_pairing_wire``: 0 of 6 words at tt, ss, ss_rlow and ff with the
+       loads once and doubled (``signoff sim signoff/anolat.toml backend`` at each corner, commit
+       3b57abe). Met.
    * - M6
      - The datasheet said the TIA's feedback forms the termination, while a 116 ohm shunt carries
        88.5 % of its conductance.
