@@ -161,7 +161,7 @@ xwdacthr dcthrp dcthrn slice_wire
 xblthr dchblp dchbln vbn dac_bleed
 xdcthr dchp dchn ckp ckn dchqp dchqn sfbp sfbn dchblp dchbln dcthrp dcthrn dchblp dchbln vbn vdd 0 rx_dfe_ff sigvt=0
 xintrim dcmp dcmn x input_drive scale=0.09
-xdactrim 0 b4 b3 b2 b1 b0 dctrimp dctrimn vbn vdd 0 rx_idac unit=1 lower=3 sigvt=0
+xdactrim 0 b4 b3 b2 b1 b0 dctrimp dctrimn vbn vdd 0 rx_idac unit=1 lower=8 sigvt=0
 xwdactrim dctrimp dctrimn slice_wire
 xbltrim dcmblp dcmbln vbn dac_bleed
 xdctrim dcmp dcmn ckp ckn dcmqp dcmqn sfbp sfbn dcmblp dcmbln dcmblp dcmbln dctrimp dctrimn vbn vdd 0 rx_dfe_ff sigvt=0
@@ -290,13 +290,13 @@ xb13 b13p b13n vbn dac_bleed
 xf13 d13p d13n ck6p ck6n q13p q13n sfbp sfbn b13p b13n t13p t13n b13p b13n vbn vdd 0 rx_dfe_ff sigvt=0
 * trim +31
 xd14 d14p d14n in14 input_drive
-xdac14 0 vdd vdd vdd vdd vdd t14p t14n vbn vdd 0 rx_idac unit=1 lower=3 sigvt=0
+xdac14 0 vdd vdd vdd vdd vdd t14p t14n vbn vdd 0 rx_idac unit=1 lower=8 sigvt=0
 xwdac14 t14p t14n slice_wire
 xb14 b14p b14n vbn dac_bleed
 xf14 d14p d14n ck7p ck7n q14p q14n sfbp sfbn b14p b14n b14p b14n t14p t14n vbn vdd 0 rx_dfe_ff sigvt=0
 * trim -31
 xd15 d15p d15n in15 input_drive
-xdac15 vdd vdd vdd vdd vdd vdd t15p t15n vbn vdd 0 rx_idac unit=1 lower=3 sigvt=0
+xdac15 vdd vdd vdd vdd vdd vdd t15p t15n vbn vdd 0 rx_idac unit=1 lower=8 sigvt=0
 xwdac15 t15p t15n slice_wire
 xb15 b15p b15n vbn dac_bleed
 xf15 d15p d15n ck7p ck7n q15p q15n sfbp sfbn b15p b15n b15p b15n t15p t15n vbn vdd 0 rx_dfe_ff sigvt=0
@@ -338,7 +338,7 @@ xtape 0 vdd vdd vdd vdd vdd tapep tapen vbn vdde 0 rx_idac unit=5 lower=7 sigvt=
 xwtape tapep tapen slice_wire
 xthre sign vdd vdd vdd vdd vdd threp thren vbn vdde 0 rx_idac unit=5 lower=8 sigvt=0
 xwthre threp thren slice_wire
-xtrime sign vdd vdd vdd vdd vdd trimep trimen vbn vdde 0 rx_idac unit=1 lower=3 sigvt=0
+xtrime sign vdd vdd vdd vdd vdd trimep trimen vbn vdde 0 rx_idac unit=1 lower=8 sigvt=0
 xwtrime trimep trimen slice_wire
 xerror dp dn cap can qep qen qdp qdn tapep tapen threp thren trimep trimen vbn vdde 0 rx_dfe_ff sigvt=0
 xloade qep qen vbn vdd demux_input

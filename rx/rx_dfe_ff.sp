@@ -50,11 +50,11 @@ Nhnt sumn vdd thrsrcn vss nmos_lvt l=20n nfin=28 delvtrand={agauss(0,sigvt/sqrt(
 Nhns thrsrcn ckn thrn vss nmos_lvt l=20n nfin=38 delvtrand={agauss(0,sigvt/sqrt(38),1)}
 Nhnd vdd ckp thrn vss nmos_lvt l=20n nfin=24 delvtrand={agauss(0,sigvt/sqrt(24),1)}
 Nmpt sump vdd trimsrcp vss nmos_lvt l=20n nfin=7 delvtrand={agauss(0,sigvt/sqrt(7),1)}   $ trim full scale near 100 uA
-Nmps trimsrcp ckn trimp vss nmos_lvt l=20n nfin=9 delvtrand={agauss(0,sigvt/sqrt(9),1)}
-Nmpd vdd ckp trimp vss nmos_lvt l=20n nfin=6 delvtrand={agauss(0,sigvt/sqrt(6),1)}
+Nmps trimsrcp ckn trimp vss nmos_lvt l=20n nfin=18 delvtrand={agauss(0,sigvt/sqrt(18),1)}   $ 5.5 uA/fin: at 9 fins the error latch's trim DAC, on this path alone, sat at 0.2 V and lost its current
+Nmpd vdd ckp trimp vss nmos_lvt l=20n nfin=12 delvtrand={agauss(0,sigvt/sqrt(12),1)}   $ 8 uA/fin, for the same DAC node while regenerating
 Nmnt sumn vdd trimsrcn vss nmos_lvt l=20n nfin=7 delvtrand={agauss(0,sigvt/sqrt(7),1)}
-Nmns trimsrcn ckn trimn vss nmos_lvt l=20n nfin=9 delvtrand={agauss(0,sigvt/sqrt(9),1)}
-Nmnd vdd ckp trimn vss nmos_lvt l=20n nfin=6 delvtrand={agauss(0,sigvt/sqrt(6),1)}
+Nmns trimsrcn ckn trimn vss nmos_lvt l=20n nfin=18 delvtrand={agauss(0,sigvt/sqrt(18),1)}
+Nmnd vdd ckp trimn vss nmos_lvt l=20n nfin=12 delvtrand={agauss(0,sigvt/sqrt(12),1)}
 
 * slave, transparent while ckp is high
 Rsp vdd qp {750*res_scale}   $ 60k/80 for the 0.3 V swing

@@ -15,11 +15,13 @@ xdfe_d dp dn ck20p ck20n qdp qdn qdp qdn taptd tapcd trimtd trimcd trimtd trimcd
 xdfe_e dp dn ck20p ck20n qep qen qdp qdn tapte tapce thrt thrc trimte trimce vbn vdd vss rx_dfe_ff
 
 * current DACs: tap and threshold units of 5 fins, trim units of 1 fin
+* The error latch's trim reaches its summing node through the trim path alone, and the data latch's
+* through both, so the error latch's units carry about 10 % more current (8 fins below each, not 3).
 xdac_tapd tap5 tap4 tap3 tap2 tap1 tap0 taptd tapcd vbn vdd vss rx_idac unit=5 lower=7
 xdac_tape tap5 tap4 tap3 tap2 tap1 tap0 tapte tapce vbn vdd vss rx_idac unit=5 lower=7
 xdac_thr thr5 thr4 thr3 thr2 thr1 thr0 thrt thrc vbn vdd vss rx_idac unit=5 lower=8
 xdac_trimd trimd5 trimd4 trimd3 trimd2 trimd1 trimd0 trimtd trimcd vbn vdd vss rx_idac unit=1 lower=3
-xdac_trime trime5 trime4 trime3 trime2 trime1 trime0 trimte trimce vbn vdd vss rx_idac unit=1 lower=3
+xdac_trime trime5 trime4 trime3 trime2 trime1 trime0 trimte trimce vbn vdd vss rx_idac unit=1 lower=8
 
 * clocks at 20 and 10 GHz
 xclkbuf ckp ckn ck20p ck20n vbn vdd vss rx_clkbuf
