@@ -14,8 +14,10 @@ class SimulationError(RuntimeError):
     pass
 
 
-def deck_text(setup, name, option, body):
-    return f"* anolat: {name}\n.include {setup.header}\n.include {setup.netlist}\n{option}\n{body}\n.end\n"
+def deck_text(setup, name, option, body, first=""):
+    """A deck around body: `first` goes ahead of the corner's header, for what ngspice takes only once."""
+    first = f"{first}\n" if first else ""
+    return f"* anolat: {name}\n{first}.include {setup.header}\n.include {setup.netlist}\n{option}\n{body}\n.end\n"
 
 
 def run(setup, name, body, shunt=None, continuations=CONTINUATIONS):
@@ -55,11 +57,11 @@ class Session:
 
     MARK = "@@session_ready"
 
-    def __init__(self, setup, name, body):
+    def __init__(self, setup, name, body, first=""):
         self.name = name
         self.deck = setup.folder / f"{name}.sp"
         self.log_path = setup.folder / f"{name}.log"
-        self.deck.write_text(deck_text(setup, name, "* no shunt", body))
+        self.deck.write_text(deck_text(setup, name, "* no shunt", body, first))
         self.log = open(self.log_path, "w")
         self.process = subprocess.Popen(["ngspice", "-p", self.deck.name], cwd=setup.folder, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1,

@@ -14,9 +14,7 @@ ROOT = Path(__file__).resolve().parents[3]
 sys.path.insert(0, str(ROOT / "bench"))
 import offset  # noqa: E402
 from measure import MeasureError  # noqa: E402
-from offset import Bracket, TrimLoop  # noqa: E402
-
-PARAMETERS = {"DITHER": 8, "LIMIT": 127, "END_STOP": 1}
+from offset import Edge, TrimSearch  # noqa: E402
 
 
 class Latch:
@@ -28,6 +26,7 @@ class Latch:
         self.offset, self.memory, self.up, self.down = offset, memory, up, down
         self.settling, self.inverted = settling, inverted
         self.previous, self.code = 0, 0
+        self.decisions = 0
 
     def trim(self, code):
         return code * (self.up if code > 0 else self.down)
@@ -35,6 +34,7 @@ class Latch:
     def decide(self, level, code):
         seen = self.code if self.settling else code
         self.code = code
+        self.decisions += 1
         threshold = self.offset + self.trim(seen) + (-self.memory / 2 if self.previous else self.memory / 2)
         self.previous = int((level > threshold) != self.inverted)
         return self.previous
@@ -65,13 +65,56 @@ def close(value, expected, within):
 
 # ---- bisection ----
 
-def measure_threshold(latch, code=0, reach=0.064):
-    return drive(offset.threshold(code, {1: Bracket(-reach, reach), 0: Bracket(-reach, reach)}), latch)
+def bisect(latch, low, high, state=1):
+    """One edge of a latch at code 0, each probe after a hold 100 mV past it."""
+    edge = Edge(low, high)
+    probes = 0
+    while (level := edge.probe()) is not None:
+        latch.decide(0.1 if state else -0.1, 0)
+        edge.record(level, latch.decide(level, 0))
+        probes += 1
+    return edge.edge(), probes
+
+
+def test_edge_inside():
+    # 7 probes take 128 mV to 1 mV; the edge after a one is the offset less half the memory
+    value, probes = bisect(Latch(7.3e-3, 18e-3), -0.064, 0.064)
+    close(value, 7.3e-3 - 9e-3, 0.5e-3)
+    assert probes == 7
+    value, probes = bisect(Latch(-12.1e-3, 4e-3), -0.064, 0.064, state=0)
+    close(value, -12.1e-3 + 2e-3, 0.5e-3)
+    assert probes == 7
+
+
+def test_edge_outside():
+    # an edge past the bracket's top: the top is probed, and the bracket moves up at twice its width
+    value, probes = bisect(Latch(0.0203), 0.0, 0.008)
+    close(value, 0.0203, 0.5e-3)
+    assert probes == 3 + 1 + 4
+    value, _ = bisect(Latch(-0.0303), 0.0, 0.008)
+    close(value, -0.0303, 0.5e-3)
+    # an edge within the resolution of an end: that end is probed once more
+    value, probes = bisect(Latch(0.0079), 0.0, 0.008)
+    close(value, 0.0079, 0.5e-3)
+    assert probes == 4
+
+
+def test_edge_failures():
+    # no decision change up to the level limit, or a bracket that cannot be bisected
+    raises(bisect, Latch(0.5), 0.0, 0.008, says="lies above")
+    raises(bisect, Latch(-0.5), 0.0, 0.008, says="lies below")
+    raises(Edge, 0.01, -0.01)
+    raises(Edge, 0.0, 0.0005)
+
+
+def measure_threshold(latch, code=0):
+    return drive(offset.threshold(code, Edge(-0.064, 0.064), lambda low: Edge(low, low + offset.MEMORY_REACH),
+                                  offset.MEMORY_REACH), latch)
 
 
 def test_threshold_memory():
     # the edge after a one lies below the one after a zero, by the memory; the middle is the offset
-    for true_offset, memory in ((7.3e-3, 18e-3), (-12.1e-3, 4e-3)):
+    for true_offset, memory in ((7.3e-3, 18e-3), (-12.1e-3, 4e-3), (20e-3, 40e-3)):
         edges = measure_threshold(Latch(true_offset, memory))
         close(edges[1], true_offset - memory / 2, 0.5e-3)
         close(edges[0], true_offset + memory / 2, 0.5e-3)
@@ -81,185 +124,219 @@ def test_threshold_memory():
     close(offset.middle(edges), -5e-3 + 30e-3, 0.5e-3)
 
 
+def test_threshold_predicted():
+    # brackets about a predicted threshold and memory; where the threshold or the memory at the code is
+    # off the prediction by more than its bracket, the edges are still found
+    base, memory = 6e-3, 20e-3
+    for gain, memory_at_code, shift in ((1.6e-3, 20e-3, 49.6e-3), (1.6e-3, 20e-3, 30e-3), (2.2e-3, 12e-3, 49.6e-3),
+                                        (1.6e-3, 29e-3, 49.6e-3), (1.3e-3, 16e-3, 49.6e-3)):
+        latch = Latch(base, memory_at_code, up=gain)
+        edges = drive(offset.threshold(31, *offset.predicted(base + shift, memory, 12e-3)), latch)
+        close(edges[1], base + 31 * gain - memory_at_code / 2, 0.5e-3)
+        close(edges[0], base + 31 * gain + memory_at_code / 2, 0.5e-3)
+        close(offset.memory(edges), memory_at_code, 1e-3)
+    # a good prediction takes 5 probes for the first edge and 3 for the second, each after a hold
+    latch = Latch(base, memory)
+    drive(offset.threshold(31, *offset.predicted(base + 49.6e-3, memory, 12e-3)), latch)
+    assert latch.decisions == 2 * (5 + 3)
+    # a memory given as a range: 14-20 mV give or take 4, 5 probes for the second edge
+    for memory_at_code in (14.5e-3, 18e-3, 23e-3):
+        latch = Latch(base, memory_at_code)
+        edges = drive(offset.threshold(31, *offset.predicted(base + 49.6e-3, memory, 12e-3, 4e-3, 14e-3)), latch)
+        close(offset.memory(edges), memory_at_code, 1e-3)
+        assert latch.decisions == 2 * (5 + 4)
+
+
 def test_threshold_failures():
-    # an edge outside the bracket: no decision change where one must be
-    raises(measure_threshold, Latch(0.075), says="lies above")
-    raises(measure_threshold, Latch(-0.075), says="lies below")
+    # a latch far outside: its hold fails, or its edge runs past the level limit
+    raises(measure_threshold, Latch(0.3), says="did not put the latch in state 1")
+    raises(measure_threshold, Latch(-0.3), says="lies below")
     # a latch that decides one below its threshold never takes the state that a hold asks for
     raises(measure_threshold, Latch(2e-3, inverted=True), says="did not put the latch")
-    raises(Bracket, 0.01, -0.01)
 
 
 # ---- the logic's search ----
 
-def searched(latch, window=None):
-    loop = TrimLoop(PARAMETERS["DITHER"], PARAMETERS["LIMIT"], PARAMETERS["END_STOP"])
-    loop.replayed = drive(offset.search(loop, window), latch)
-    return loop
+def searched(latch):
+    trim = TrimSearch()
+    drive(offset.search(trim, 0), latch)
+    return trim
 
 
 def test_search_known():
-    # threshold 10 mV + 1.6 mV a code: ones below code -6.25, so the search walks down seven codes and
-    # dithers between -7 and -6 until the eighth reversal, at update 15, which lands on -7
-    loop = searched(Latch(10e-3))
-    assert (loop.code, loop.updates, loop.end, loop.timeout) == (-7, 15, "dither", False)
-    loop = searched(Latch(-10e-3))
-    assert (loop.code, loop.updates, loop.end, loop.timeout) == (7, 15, "dither", False)
-    # the first decision after each step is left out, so a DAC that settles late changes nothing
-    loop = searched(Latch(10e-3, settling=True))
-    assert (loop.code, loop.updates, loop.end) == (-7, 15, "dither")
+    # 10 mV with 1.6 mV a code: zero input decides one below code -6.25 whatever the state, so both
+    # edges are taken at -6.5 and the code ends at floor((-7 - 7 + 2) / 2) = -6; -10 mV ends at
+    # floor((6 + 6 + 2) / 2) = 7, zero at 0
+    for true_offset, code in ((10e-3, -6), (-10e-3, 7), (0.0, 0)):
+        trim = searched(Latch(true_offset))
+        assert (trim.code, trim.end, trim.timeout) == (code, "centre", False), true_offset
+        assert 3 + 2 * 10 <= trim.steps <= 3 + 2 * 12
 
 
-def test_search_end_stop():
-    # 60 mV is beyond the trim's reach: 31 steps down, and the 32nd pushes against the stop
-    loop = searched(Latch(60e-3))
-    assert (loop.code, loop.updates, loop.end, loop.timeout) == (-31, 32, "stop", True)
-    loop = searched(Latch(-60e-3))
-    assert (loop.code, loop.updates, loop.end, loop.timeout) == (31, 32, "stop", True)
+def test_search_memory():
+    # with memory the two edges lie a band apart, and the search ends within a code of the centre
+    for true_offset, memory in ((3e-3, 8e-3), (-9e-3, 30e-3), (17e-3, 36e-3), (-25e-3, 20e-3)):
+        centre = -true_offset / 1.6e-3
+        trim = searched(Latch(true_offset, memory))
+        assert trim.end == "centre" and not trim.timeout
+        assert abs(trim.code - centre) <= 1, (true_offset, memory, trim.code)
+    # the lower edge of 3 mV with 8 mV of memory: ones below code -4.4 after zeros, below 0.6 after ones
+    trim = searched(Latch(3e-3, 8e-3))
+    assert (trim.lower_edge, trim.low, trim.code) == (-5, 0, -2)
+    # a DAC that settles a decision late changes nothing: its first decision at a code is left out
+    for true_offset, memory in ((10e-3, 0.0), (-9e-3, 30e-3)):
+        assert searched(Latch(true_offset, memory, settling=True)).code == searched(Latch(true_offset, memory)).code
 
 
-def test_search_memory_limit():
-    # a memory of 60 mV: the latch holds its state across +-18.75 codes, so each reversal takes 38
-    # updates and the search times out at the 127th
-    loop = searched(Latch(0.0, memory=60e-3))
-    assert (loop.updates, loop.end, loop.timeout) == (127, "limit", True)
-    assert loop.reversals < 7
-    # a memory of 8 mV about 3 mV: a latch at one gives it up at code 1, at zero at code -5; each
-    # reversal steps off that code, six updates apart, and the eighth, at update 48, leaves code 0
-    loop = searched(Latch(3e-3, memory=8e-3))
-    assert (loop.code, loop.updates, loop.end) == (0, 48, "dither")
-
-
-def test_search_replay():
-    # a deterministic latch's search ends alike whether every update is simulated or its period is
-    # replayed, and the long searches are mostly replayed
-    for latch in ((10e-3, 0.0), (-10e-3, 0.0), (3e-3, 8e-3), (-4e-3, 20e-3), (0.0, 60e-3), (60e-3, 0.0)):
-        literal, replayed = searched(Latch(*latch)), searched(Latch(*latch), window=3)
-        assert (literal.code, literal.updates, literal.end) == (replayed.code, replayed.updates, replayed.end), latch
-        assert literal.replayed == 0
-    assert searched(Latch(3e-3, 8e-3), window=3).replayed > 30
-    assert searched(Latch(0.0, 60e-3), window=3).replayed > 20
-    # no period before the window has been seen twice
-    assert searched(Latch(60e-3), window=3).replayed == 0
-
-
-def test_period():
-    entry = lambda code, decision: ((code, decision == 0, True), 1 - decision, decision)
-    steps = ((0, 1), (1, 1), (2, 0), (1, 0), (0, 1), (1, 1), (2, 0), (1, 0))
-    history = [entry(code, decision) for code, decision in steps]
-    assert offset.period(history, (0, False, True), 3) == 4
-    assert offset.period(history, (0, False, True), 4) == 4
-    # the state now must match too, and the window must fit twice
-    assert offset.period(history, (2, False, True), 3) is None
-    assert offset.period(history, (0, False, True), 5) is None
-    history[5] = entry(1, 0)
-    assert offset.period(history, (0, False, True), 3) is None
+def test_search_stops():
+    # 60 mV is beyond the trim's reach of 49.6 mV: -31 leaves the latch at zero, so the second check
+    # stops there with the flag; -60 mV stops at the first, at +31
+    trim = searched(Latch(60e-3))
+    assert (trim.code, trim.end, trim.timeout, trim.steps) == (-31, "stop", True, 2)
+    trim = searched(Latch(-60e-3))
+    assert (trim.code, trim.end, trim.timeout, trim.steps) == (31, "stop", True, 1)
+    # within reach, but a band so wide that -31 does not turn a zero into a one
+    trim = searched(Latch(40e-3, 30e-3))
+    assert (trim.code, trim.end, trim.timeout) == (-31, "stop", True)
+    # the steps simulated: two decisions a step where the code changes, one where it stays
+    latch = Latch(0.0)
+    searched(latch)
+    assert latch.decisions == 2 * 27 - 1
 
 
 def run_rtl(totals):
-    """code, done and timeout after each update, from rtl/code_loop.sv in Icarus."""
+    """code, done and timeout after each step, from rtl/trim_search.sv in Icarus."""
     with tempfile.TemporaryDirectory() as folder:
         stimulus = Path(folder) / "totals.txt"
         stimulus.write_text("".join(f"{total}\n" for total in totals))
-        binary = Path(folder) / "code_loop_tb.vvp"
-        subprocess.run(["iverilog", "-g2012", "-o", str(binary), "-s", "code_loop_tb", str(ROOT / "rtl/code_loop.sv"),
-                        str(Path(__file__).parent / "code_loop_tb.sv")], check=True, capture_output=True)
+        binary = Path(folder) / "trim_search_tb.vvp"
+        subprocess.run(["iverilog", "-g2012", "-o", str(binary), "-s", "trim_search_tb", str(ROOT / "rtl/trim_search.sv"),
+                        str(Path(__file__).parent / "trim_search_tb.sv")], check=True, capture_output=True)
         done = subprocess.run(["vvp", "-n", str(binary), f"+totals={stimulus}"], check=True, capture_output=True,
                               text=True)
     return [tuple(int(word) for word in row) for row in re.findall(r"(?m)^(-?\d+) ([01]) ([01])$", done.stdout)]
 
 
 def run_model(totals):
-    loop = TrimLoop(**{"dither": 8, "limit": 127, "end_stop": 1})
+    trim = TrimSearch()
     rows = []
     for total in totals:
-        loop.update(total)
-        rows.append((loop.code, int(loop.done), int(loop.timeout)))
+        trim.step(total)
+        rows.append((trim.code, int(trim.done), int(trim.timeout)))
     return rows
 
 
-def test_trim_loop_against_rtl():
+def latch_totals(latch):
+    """The totals a latch gives the search, one a step, its decision as +-16 words' worth."""
+    trim, totals = TrimSearch(), []
+    while not trim.done:
+        total = 256 if latch.decide(0.0, trim.code) else -256
+        totals.append(total)
+        trim.step(total)
+    return totals
+
+
+def test_trim_search_against_rtl():
     generator = random.Random(7)
+    checks = [-1, 1, -1]
     cases = {
-        "random": [generator.choice((-3, -1, 0, 0, 1, 2)) for _ in range(300)],
-        "up to the stop": [1] * 40,
-        "down to the stop": [-1] * 40,
-        "no step": [0] * 130,
-        "dither": [1, -1] * 12,
-        "long bounces": ([1] * 20 + [-1] * 20) * 5,
+        "random": checks + [generator.choice((-256, -3, -1, 0, 1, 2, 256)) for _ in range(40)],
+        "ones after the checks": checks + [1] * 30,
+        "zeros after the checks": checks + [-1] * 30,
+        "a zero sum decides zero": checks + [0] * 30,
+        "alternating": checks + [-1, 1] * 15,
+        "stop at +31": [5] * 4,
+        "stop at -31": [-5, -5, -5],
+        "stop at the third check": [-1, 1, 1, 1],
+        "stop in the lower bisection": checks + [-1, 1, 1],
+        "stop in the upper bisection": checks + [-1, 1] * 6 + [-1] + [1, 1],
+        "latch with memory": latch_totals(Latch(-9e-3, 30e-3)),
+        "latch near the top": latch_totals(Latch(-38e-3, 20e-3)),
     }
-    assert offset.rtl_parameters() == {"DITHER": 8, "LIMIT": 127, "END_STOP": 1, "HOLD_WORDS": 8, "TRIM_SAMPLES": 16}
     for name, totals in cases.items():
         rtl, model = run_rtl(totals), run_model(totals)
-        assert len(rtl) == len(totals), f"{name}: the RTL printed {len(rtl)} updates of {len(totals)}"
+        assert len(rtl) == len(totals), f"{name}: the RTL printed {len(rtl)} steps of {len(totals)}"
         mismatch = next((k for k, (a, b) in enumerate(zip(rtl, model)) if a != b), None)
-        assert mismatch is None, f"{name}, update {mismatch + 1}: RTL {rtl[mismatch]}, bench {model[mismatch]}"
-    # each ending is exercised
-    assert run_model([1] * 40)[-1] == (31, 1, 1) and run_model([0] * 130)[126] == (0, 1, 1)
-    assert run_model([1, -1] * 12)[8] == (1, 1, 0)
+        assert mismatch is None, f"{name}, step {mismatch + 1}: RTL {rtl[mismatch]}, bench {model[mismatch]}"
+    # each ending is exercised: a one at the set step after the checks stops at +31, a latch ends at its
+    # centre on its last step
+    assert run_model(cases["stop at +31"])[0] == (31, 1, 1)
+    assert run_model(cases["stop at -31"])[1] == (-31, 1, 1)
+    assert run_model(cases["ones after the checks"])[3] == (31, 1, 1)
+    assert run_model(cases["stop in the upper bisection"])[-1] == (-31, 1, 1)
+    rows = run_model(cases["latch with memory"])
+    assert rows[-1] == (6, 1, 0) and rows[-2][1] == 0 and len(rows) == len(cases["latch with memory"])
 
 
-def test_rtl_parameters_missing():
+def test_rtl_bench_missing_input():
+    # the testbench refuses to run without its input
     with tempfile.TemporaryDirectory() as folder:
-        root = Path(folder)
-        (root / "rtl").mkdir()
-        for name in ("code_loop.sv", "rx_logic.sv", "rx_sequencer.sv"):
-            (root / "rtl" / name).write_text((ROOT / "rtl" / name).read_text())
-        loop = (root / "rtl/code_loop.sv").read_text()
-        (root / "rtl/code_loop.sv").write_text(loop.replace("parameter int DITHER       = 8,", ""))
-        raises(offset.rtl_parameters, root, says="DITHER")
-        (root / "rtl/code_loop.sv").write_text(loop)
-        top = (root / "rtl/rx_logic.sv").read_text()
-        (root / "rtl/rx_logic.sv").write_text(top.replace("code_loop #(.SUM_WIDTH(6)) trim_e_loop",
-                                                          "code_loop #(.SUM_WIDTH(6), .DITHER(4)) trim_e_loop"))
-        raises(offset.rtl_parameters, root, says="trim_e_loop overrides DITHER")
+        binary = Path(folder) / "trim_search_tb.vvp"
+        subprocess.run(["iverilog", "-g2012", "-o", str(binary), "-s", "trim_search_tb", str(ROOT / "rtl/trim_search.sv"),
+                        str(Path(__file__).parent / "trim_search_tb.sv")], check=True, capture_output=True)
+        done = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
+        assert done.returncode != 0 or "no +totals file" in done.stdout + done.stderr
 
 
 # ---- a latch's whole programme and the figures ----
 
+def run_unit(data, error):
+    """Both latches of a unit through their programmes, a cycle at a time, as a deck runs them."""
+    unit, records = {}, {"d": {"kind": "d"}, "e": {"kind": "e"}}
+    latches = {"d": data, "e": error}
+    programmes = {kind: offset.programme(records[kind], unit) for kind in "de"}
+    actions = {kind: next(steps) for kind, steps in programmes.items()}
+    cycles, marks = 0, {}
+    while programmes:
+        cycles += 1
+        decisions = {kind: latches[kind].decide(*actions[kind]) for kind in programmes}
+        for kind in list(programmes):
+            try:
+                actions[kind] = programmes[kind].send(decisions[kind])
+            except StopIteration:
+                del programmes[kind]
+            for key in ("code", "trimmed"):
+                if key in records[kind] and (kind, key) not in marks:
+                    marks[kind, key] = cycles
+    return records, unit, marks
+
+
 def test_programme():
-    latch = Latch(9e-3, memory=12e-3, up=1.7e-3, down=1.5e-3)
-    record, unit = {"kind": "d"}, {}
-    drive(offset.programme(record, PARAMETERS, unit), latch)
+    data, error = Latch(9e-3, memory=22e-3, up=1.9e-3, down=1.7e-3), Latch(-6e-3, memory=18e-3, up=1.5e-3, down=1.6e-3)
+    records, unit, marks = run_unit(data, error)
     assert unit == {"data_parked": True}
-    close(offset.middle(record[0]), 9e-3, 0.5e-3)
-    close(offset.middle(record[31]) - offset.middle(record[0]), 31 * 1.7e-3, 1e-3)
-    close(offset.middle(record[0]) - offset.middle(record[-31]), 31 * 1.5e-3, 1e-3)
-    # the trimmed threshold is the one at the code that the search reached
-    assert record["code"] == searched(Latch(9e-3, memory=12e-3, up=1.7e-3, down=1.5e-3)).code
-    close(offset.middle(record["trimmed"]), 9e-3 + latch.trim(record["code"]), 0.5e-3)
+    for kind, latch, true_offset in (("d", data, 9e-3), ("e", error, -6e-3)):
+        record = records[kind]
+        close(offset.middle(record[0]), true_offset, 0.5e-3)
+        close(record[0][0] - record[0][1], latch.memory, 1e-3)
+        close(offset.middle(record[31]) - offset.middle(record[0]), 31 * latch.up, 1e-3)
+        close(offset.middle(record[0]) - offset.middle(record[-31]), 31 * latch.down, 1e-3)
+        # the trimmed threshold is the one at the code that the search reached
+        assert record["code"] == searched(Latch(true_offset, latch.memory, latch.up, latch.down)).code
+        close(offset.middle(record["trimmed"]), true_offset + latch.trim(record["code"]), 0.5e-3)
+    # the error latch searches only once the data latch has searched and measured its trimmed threshold
+    assert marks["d", "code"] < marks["d", "trimmed"] < marks["e", "code"] - 40
 
 
-def test_error_latch_waits():
-    # the error latch measures its untrimmed and full-scale thresholds, then waits at code 0 until its
-    # data latch has finished, and only then searches
-    latch, unit, record = Latch(-6e-3, memory=10e-3), {}, {"kind": "e"}
-    steps = offset.programme(record, PARAMETERS, unit)
-    action = next(steps)
-    for _ in range(300):
-        action = steps.send(latch.decide(*action))
-    assert action == (0.0, 0) and 0 in record and -31 in record and "code" not in record
-    unit["data_parked"] = True
-    while True:
-        try:
-            action = steps.send(latch.decide(*action))
-        except StopIteration:
-            break
-    assert record["code"] == searched(Latch(-6e-3, memory=10e-3)).code and "trimmed" in record
-    assert unit == {"data_parked": True}
+def test_programme_flagged():
+    # a latch beyond the trim's reach stops with its flag and is still measured at the stop
+    records, _, _ = run_unit(Latch(3e-3, 20e-3), Latch(62e-3, 20e-3))
+    record = records["e"]
+    assert (record["code"], record["end"]) == (-31, "stop")
+    close(offset.middle(record["trimmed"]), 62e-3 - 31 * 1.6e-3, 0.5e-3)
 
 
-def record(untrimmed, trimmed=0.0, up=48.0, down=48.0, memory=10.0, end="dither"):
+def record(untrimmed, trimmed=0.0, up=48.0, down=48.0, memory=10.0, end="centre"):
     """A latch's record from thresholds in mV."""
     edges = lambda middle_mv: {1: (middle_mv - memory / 2) * 1e-3, 0: (middle_mv + memory / 2) * 1e-3}
-    return {"code": 3, "updates": 40, "end": end, 0: edges(untrimmed), 31: edges(untrimmed + up),
+    return {"code": 3, "steps": 27, "end": end, 0: edges(untrimmed), 31: edges(untrimmed + up),
             -31: edges(untrimmed - down), "trimmed": edges(trimmed)}
 
 
 def test_summary():
-    records = {("d", 0): record(1.0, trimmed=2.0, up=50.0, down=44.0), ("d", 1): record(3.0, trimmed=-9.0),
+    records = {("d", 0): record(1.0, trimmed=2.0, up=50.0, down=44.0), ("d", 1): record(3.0, trimmed=-9.0, memory=30.0),
                ("e", 0): record(5.0, trimmed=4.0, up=41.0, down=47.0, end="stop"), ("e", 1): record(7.0, trimmed=1.0),
-               ("e", 2): record(4.0, end="limit")}
+               ("e", 2): record(4.0)}
     figures, rows = offset.summary(records)
     close(figures["sigma_mv"], np.std([1, 3, 5, 7, 4], ddof=1), 1e-9)
     close(figures["sigma_data_mv"], np.sqrt(2), 1e-9)
@@ -267,18 +344,24 @@ def test_summary():
     close(figures["mean_mv"], 4.0, 1e-9)
     close(figures["trimmed_mv"], 9.0, 1e-9)
     close(figures["trim_span_mv"], 41.0, 1e-9)
-    close(figures["memory_mean_mv"], 10.0, 1e-9)
-    assert (figures["samples"], figures["end_stops"], figures["limit_timeouts"]) == (2, 1, 1)
+    close(figures["trim_span_data_mv"], 44.0, 1e-9)
+    close(figures["trim_span_error_mv"], 41.0, 1e-9)
+    close(figures["memory_mean_mv"], 14.0, 1e-9)
+    close(figures["memory_max_mv"], 30.0, 1e-9)
+    assert (figures["samples"], figures["end_stops"]) == (2, 1)
     # the worst of unequal values in the other order
-    records[("d", 1)], records[("e", 1)] = record(3.0, trimmed=1.0), record(7.0, trimmed=-9.5)
+    records[("d", 1)], records[("e", 1)] = record(3.0, trimmed=1.0), record(7.0, trimmed=-9.5, memory=30.0)
     records[("d", 0)], records[("e", 0)] = record(1.0, up=41.0, down=47.0), record(5.0, up=50.0, down=44.0)
     figures, _ = offset.summary(records)
     close(figures["trimmed_mv"], 9.5, 1e-9)
     close(figures["trim_span_mv"], 41.0, 1e-9)
-    # a latch without its trimmed threshold, or a kind with one latch
+    close(figures["trim_span_data_mv"], 41.0, 1e-9)
+    close(figures["memory_max_mv"], 30.0, 1e-9)
+    # a latch without its trimmed threshold, a search that ended otherwise, or a kind with one latch
     broken = dict(records)
     del broken[("d", 1)]["trimmed"]
     raises(offset.summary, broken, says="trimmed")
+    raises(offset.summary, {**records, ("d", 1): record(3.0, end="limit")}, says="ended with")
     raises(offset.summary, {("d", 0): record(1.0), ("e", 0): record(2.0), ("e", 1): record(3.0)}, says="too few")
     raises(offset.summary, {})
 
@@ -317,12 +400,49 @@ def test_unit_wiring():
     assert (data["fbp"], data["fbn"], data["thrp"], data["thrn"]) == ("qd3p", "qd3n", "trimd3p", "trimd3n")
     assert (error["fbp"], error["fbn"], error["thrp"], error["thrn"]) == ("qd3p", "qd3n", "thr3p", "thr3n")
     assert (data["ckp"], error["ckp"]) == ("ck3p", "ck3p") and data["dp"] != error["dp"]
-    assert lines["xthr3"][1:9] == ["0"] * 6 + ["thr3p", "thr3n"]
-    assert lines["xthr3"][-3:] == ["rx_idac", "unit=5", "lower=8"]
+    assert lines["xthr3"][1:3] == ["thr3p", "thr3n"] and lines["xthr3"][-3:] == ["dac_zero", "unit=5", "lower=8"]
+    assert lines["xtapd3"][1:3] == ["tapd3p", "tapd3n"] and lines["xtapd3"][-3:] == ["dac_zero", "unit=5", "lower=7"]
     # each trim DAC takes its bits b5 (the sign) first, as rx_idac's pins, each from a source of its own
     assert lines["xtrimd3"][1:7] == [f"bd3_{bit}" for bit in range(5, -1, -1)]
     assert lines["xtrimd3"][7:9] == ["trimd3p", "trimd3n"] and lines["xtrime3"][7:9] == ["trime3p", "trime3n"]
+    assert lines["xtrime3"][-3:] == ["rx_idac"] + offset.DAC["xdac_trime"].split()
     assert all(f"Vbe3_{bit}" in lines for bit in range(6))
+
+
+def test_dac_zero():
+    text = (ROOT / "rx/rx_idac.sp").read_text()
+    lines = {line.split()[0]: line.split() for line in offset.dac_zero(text).splitlines()}
+    assert lines[".subckt"][1:6] == ["dac_zero", "ioutp", "ioutn", "vbn", "vdd"]
+    # the bleeds as in the cell; the sign switch of ioutp on, that of ioutn and the steering off
+    assert lines["Nbpu"][1:5] == ["ioutp", "vbn", "bleedp", "vss"] and "agauss" in lines["Nbpu"][-1]
+    assert lines["Nsp"][1:4] == ["ioutp", "vdd", "bus"] and lines["Nsn"][1:4] == ["ioutn", "vss", "bus"]
+    assert all(lines[f"Nso{bit}"][1:4] == ["bus", "vss", "vdd"] for bit in range(5))
+    assert not any(name.startswith(("Nub", "Nut", "Npi", "Nni")) for name in lines)
+    raises(offset.dac_zero, text.replace("Nsn ioutn", "Nxx ioutn"), says="Nsn")
+    raises(offset.dac_zero, text.replace("params:", ""), says="params")
+
+
+def test_dac_parameters():
+    text = (ROOT / "rx/rx_slice.sp").read_text()
+    found = offset.dac_parameters(text)
+    assert set(found) == {"xdac_tapd", "xdac_tape", "xdac_thr", "xdac_trimd", "xdac_trime"}
+    assert all(value.startswith("unit=") and "lower=" in value for value in found.values())
+    fake = "xdac_tapd a b rx_idac unit=5 lower=7\nxdac_tape a b rx_idac unit=5 lower=7\nxdac_thr a b rx_idac unit=5 lower=8\n"
+    fake += "xdac_trimd a b rx_idac unit=1 lower=3\nxdac_trime a b rx_idac unit=2 lower=6\n"
+    assert offset.dac_parameters(fake)["xdac_trime"] == "unit=2 lower=6"
+    raises(offset.dac_parameters, fake.replace("xdac_thr", "xdac_threshold"), says="xdac_thr")
+
+
+def test_deck_seed_and_split():
+    with tempfile.TemporaryDirectory() as folder:
+        header = Path(folder) / "header.spice"
+        header.write_text("* tt\n.option seed=3 reltol=1e-3\n.temp 25\n")
+        assert offset.deck_seed(header) == 3
+        header.write_text("* tt\n.temp 25\n")
+        raises(offset.deck_seed, header, says="no seed")
+    assert offset.split(20, 6) == [[0, 1, 2, 3], [4, 5, 6, 7], [8, 9, 10], [11, 12, 13], [14, 15, 16], [17, 18, 19]]
+    raises(offset.split, 3, 4)
+    raises(offset.split, 3, 0)
 
 
 if __name__ == "__main__":
