@@ -48,7 +48,9 @@ unless the row names another run; "open" means the row is not yet met and stands
      - medium
      - Trim units sized for +-48 mV at tt.
      - ``dfe_ff``, on the latch's decisions: +43.3/-42.9 mV at ss_rlow to +49.9/-53.1 mV at ff (the
-       DC figures were 48-57 mV). The locked row waits for the ``offset`` bench (pending).
+       DC figures were 48-57 mV). ``offset``, 40 latches a corner on commit 2c84ec1, after the error
+       latch's trim path and DAC were sized up: least end 43.79, 44.33, 43.80 and 43.05 mV at tt, ss,
+       ss_rlow and ff. Met.
    * - R5
      - Calibration meant different things in silicon, the model and the lane.
      - high
@@ -161,15 +163,14 @@ unless the row names another run; "open" means the row is not yet met and stands
      - high
      - The model and the lane take each latch's offset as minus the trim curve measured on the
        latch's decisions (``dfe_ff``) at the balancing code, found on ``rx_slice`` by a search on the
-       latch's own decisions. ``bench/offset.py`` puts 20 data and 20 error latches in one deck, each
-       its own mismatch draw, clocked at 20 GHz, bisects each one's threshold on its decisions after
-       a decision of either sign, reads the trim's gain at both full-scale ends the same way, and runs
-       the RTL's trim loop on the latches' decisions. sigvt was set to 34 mV a fin from it (11.03 mV
-       of untrimmed sigma at tt).
-     - Open: the bench runs by hand only (50 minutes of one core at tt, runs/offset_tt.md); there the
-       worst trimmed offset is 17.25 mV, since the latches' memory of their last decision (15-36 mV)
-       lets the bang-bang search stop anywhere in a band that wide, and the trim reaches 36.75 mV at
-       its smaller end. The four offset rows stand in ``signoff/pending``.
+       latch's own decisions. ``bench/offset.py`` clocks 20 data and 20 error latches at 20 GHz in five
+       decks, each its own mismatch draw, bisects each one's threshold on its decisions after a
+       decision of either sign, reads the trim's gain at both full-scale ends the same way, and runs
+       the RTL's trim search (``rtl/trim_search.sv``) step for step on the latches' decisions. sigvt
+       was set to 34 mV a fin from it (11.03 mV of untrimmed sigma at tt).
+     - ``offset`` at every corner (commit 2c84ec1, runs/offset_tt.md for tt): worst trimmed offset
+       6.89, 7.59, 5.19 and 6.68 mV at tt, ss, ss_rlow and ff. Open: the untrimmed sigma is 13.86 and
+       16.04 mV at ss and ss_rlow (pending), and a run takes 15-18 minutes of CPU a corner against 8.
    * - L5
      - The flip-flop bench kept failed measurements as figures: no q transition gave -4 ps of tap
        settling, no clock crossing a delay of -1 ps, a failed half-width search a 45 ps aperture.

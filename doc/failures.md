@@ -463,7 +463,7 @@ thresholds of the 40 latches had 8.14 mV of sigma at tt (`python3 bench/offset.p
 the code of commit 9b4377a), against the specification's 11 mV. Fix: sigvt = 34 mV in every block
 (commit ada2b50); the same draws then gave 11.03 mV.
 
-**The logic's search ends on an edge of the latch's memory, not at its threshold (open).** Each latch
+**The logic's search ends on an edge of the latch's memory, not at its threshold.** Each latch
 holds either decision over a band about its threshold, 14.8-35.8 mV wide and 25.4 mV on average
 (`signoff sim signoff/anolat.toml offset --corner tt` with sigvt 34 mV, 40 latches). With zero input
 the bang-bang search carries the code across the band and back: its eight reversals took 39-127
@@ -472,20 +472,103 @@ The eighth reversal leaves the code one step inside the edge it turned at, so th
 reached code is about half the band: 2.5 to 17.3 mV from zero, 9.4 mV of sigma, worst 17.25 mV
 against the row's 10 mV. Which edge it is depends on the state the latch begins in: with sigvt 25 mV
 two data latches ended at codes -1 and 5, and 3 and -3, in two runs whose searches began after
-different probes. Not
-fixed: a master that keeps less of its last decision through the track phase, or a trim loop that
-ends between its last two reversals, would meet the row, which stands in `signoff/pending`.
+different probes. Fix: the logic's new search (rtl/trim_search.sv) sets the latch's state with the
+trim at a far end before every probe, bisects both edges of the band and ends midway between them.
+Outcome, with the bench running that search step for step on the transistors (40 latches a corner,
+`signoff sim signoff/anolat.toml offset --corner C` on commit 2c84ec1): the worst trimmed threshold
+is 6.89, 7.59, 5.19 and 6.68 mV at tt, ss, ss_rlow and ff, its sigma 2.0-2.6 mV, and no search
+stops at a far end. What is left comes from latches with wide bands, such as d3 at ss (48.4 mV of
+band, 7.59 mV at code 2): the two edges the search finds lie about 25 codes apart, and their middle
+in codes need not be where the threshold crosses zero: a data latch's band is narrower at other
+codes than at 0, and the trim's steps are not all alike across that span.
 
-**Trim reach short on the error latches (open).** In the same run the full-scale shift at +31 and
+**Trim reach short on the error latches.** In the same first run the full-scale shift at +31 and
 -31 was 44.8-77.3 mV on the data latches but 36.8-60.5 mV on the error latches, least 36.75 mV
-against the 40 mV row (39.88 mV with sigvt 25 mV). The data latch's threshold inputs share its trim
-nets, so its trim current reaches the summing node through both steering paths and the error
-latch's through one; the cause was not traced further.
+against the 40 mV row (39.88 mV with sigvt 25 mV). Cause: the data latch's threshold inputs share
+its trim nets, so its trim current reaches the summing node through both steering paths, and the
+error latch's through the trim path alone, whose 9-fin switch and 6-fin dump left the trim DAC's
+output at 0.19-0.24 V at full scale (0.29-0.39 V on the data latch's). At +31 and -31 one error
+latch's DAC delivered 85.9 and 88.6 µA against its data latch's 100.7 and 101.5 µA (one slice at
+tt, the bench's deck with the current read in series with each DAC output), and a DAC without
+mismatch gives 76.1 µA at 0.2 V against 81.3 µA at 0.35 V at tt (59.5 against 65.3 µA at ss). The
+DAC's 1-fin units add a spread of their own: fifteen DACs drawn at tt (3 to 8 lower fins, output at
+0.2-0.35 V) gave 45-87 µA at full scale.
+Three attempts, each on the same 4 slices at tt (their untrimmed and full-scale thresholds, a hand
+run of the bench under development, decks not kept):
+1. The trim path's switch and dump at twice their fins (Nmps/Nmns 18, Nmpd/Nmnd 12): the error
+   latches' full-scale shifts rose by 5-18 % (10 % on average) and the data latches' by 2-7 %; the
+   error latch's DAC output sat at 0.24 V while tracking, 0.30 V while regenerating.
+2. As 1, with the trim's pass device at twice its fins as well (Nmpt/Nmnt 14): the DAC output rose
+   to 0.27 V while tracking, but the shifts were no larger than with 1, so the pass device was left
+   as it was (it also loads the summing node).
+3. As 1, with the error latch's trim DAC at 8 lower fins a unit instead of 3 (xdac_trime in rx_slice,
+   about 10 % more current at the same output): the error latches rose by 15-29 % (22 % on average),
+   the data latches by 2-6 %. Kept (commit 8b5febd). With the bench at every corner the least
+   full-scale end is 43.79, 44.33, 43.80 and 43.05 mV at tt, ss, ss_rlow and ff on the error latches
+   and 47.97, 55.57, 60.54 and 45.13 mV on the data latches. Each flip-flop puts 18 more gate fins on ckn and 12 on
+   ckp (about 6 % more), so the flip-flop, model and lane benches need running again.
 
-**The bench costs sixteen times its budget (open).** The run at tt took 2970 s of one core against
-the plan's 3 minutes: 271 clock cycles of the 40 latches at 11 s a cycle. Each latch needs about 100
-decisions for its four thresholds (two edges each, 1 mV apart at the end, a hold before every probe)
-and two for each update of its search it simulates; a search that repeats its last three updates
-is finished on the decisions of its period, which took 2348 of the 3426 updates without simulating
-them. The error latches wait 54-82 cycles for their data latches before they search. No smaller set
-of decisions measures what the rows ask, so the budget stays open.
+**The bench cost sixteen times its budget.** The run at tt took 2970 s of one core against the
+plan's 3 minutes: 271 clock cycles of the 40 latches at 11 s a cycle. Each latch needed about 100
+decisions for its four thresholds and two for each update of its search it simulated; the error
+latches waited 54-82 cycles for their data latches. Fix: the new search has 27 steps of two
+decisions (one where the code stays); the latches run as 20 slices in five decks of four, one
+ngspice each, started together; the tap and threshold DACs at code 0 are their bleeds and off
+switches only; the full-scale and trimmed thresholds are bracketed about a prediction (the
+untrimmed edges moved by the trim's nominal gain, then by the measured shift) with the edge after a
+zero a memory's width above the edge after a one; the first decision after each new code is left
+out. A deck now takes 202-222 cycles at tt: 68 for the untrimmed and full-scale thresholds of both
+latches, 53 for the data latch's search, 14 for its trimmed threshold, 53 for the error latch's
+search and 14 for its trimmed threshold, the rest where a bracket missed. Outcome: 1059, 999, 898
+and 1030 s of ngspice CPU time at tt, ss, ss_rlow and ff (227, 228, 193 and 222 s wall on five
+cores, with other sessions on the machine), against 8 minutes. Not met, and no further cut leaves
+the rows' figures as they are: a slice-cycle costs 0.25 s at the time step that agrees with 1 ps
+(next note), the two searches must run one after the other (the one after next), and the data
+latch's own four thresholds and search fill the rest; a 3 ps step would save a fifth of the time
+and moved full-scale shifts by up to 2.6 mV, a 4 ps step a third and moved the band by up to 6 mV.
+
+**The 4 ps step did not agree with 1 ps.** Before the bench's first run at every corner, the untrimmed
+and full-scale thresholds of 8 latches at tt (a hand run of 4 slices, the same draws each time, the
+lane's trapezoid clock) were taken at 4 and at 1 ps. The untrimmed thresholds agreed within 0.9 mV,
+but the full-scale shifts differed by up to 2.75 mV (0.5 mV on average) and the band by up to 3.7 mV;
+at 2 ps they agreed within 1.5 mV. The same latch measured twice in one run, after different probes,
+moves by up to 1 mV. Cause: the trapezoid's four corners a cycle are breakpoints, where ngspice starts
+its step again from a tenth of the distance to the next, so the 4 ps trapezoid already cost 27 time
+points a cycle, and 4 ps between them was too coarse. Fix: the clock is the trapezoid's
+fundamental alone, a 20 GHz sine of 1.053 times its 0.3 V a side (10.2 ps 20-80 % edges), behind the
+same 50 ohm, at a 2 ps step. Against the trapezoid at 1 ps it agrees within 1.12 mV (untrimmed),
+0.75 mV (+31) and 1.12 mV (-31); against the sine at 1 ps within 1 mV (-31) and 0.5 mV (+31), with
+the untrimmed edges the same; and it costs as much as the trapezoid at 4 ps (96 against 92 s of CPU
+for 92 and 94 cycles of the 4 slices, run side by side). The sine at 4 ps (60 s) set
+the full-scale shifts 1.3 mV low on average and the band up to 6 mV off.
+
+**Five decks that would have drawn the same latches.** ngspice keeps the first `.option seed` it
+reads, and the corner's header sets one, so decks with equal circuits would all have drawn the same
+mismatch (a check on a two-resistor deck before the first parallel run). Fix: each deck gives its own
+seed, 1000 times the header's plus the deck's number, ahead of the header.
+
+**A hold that did not hold at the first cycle.** With the sine clock the first decision after the
+operating point came out zero with 142 mV at the input, and the bench stopped there. Fix: two cycles
+at zero input and code 0 before the first hold.
+
+**An error latch's edges moved with its data latch.** With the data latch bisecting its own trimmed
+threshold alongside, the error latches' bands were up to 4.5 mV narrower and their thresholds up to
+1.3 mV off from those with the data latch holding still (4 slices at tt, e13 at its code 9: 6.96 mV
+against 5.71 mV, band 31.9 against 36.4 mV). Cause: the error flip-flop's fb is the data flip-flop's
+q, and both share a clock buffer. Fix: the data latch measures its trimmed threshold before the error
+latch searches, and the error latch searches and measures its trimmed threshold with the data latch
+parked at its code with zero input, as the sequencer has it. The untrimmed and full-scale thresholds
+of both latches are still taken side by side.
+
+**Brackets that missed the edge after a zero.** At +31 the data latches' bands were a fifth to a
+quarter narrower than at code 0 (11.6 mV on d3 at tt), the error latches' within 5 mV, so a bracket
+of 6 mV either side of the untrimmed band missed on 5 of the 20 data latches, each miss costing five
+more probes (78-94 cycles for the thresholds instead of 68 at tt). Fix: at +31 the band is taken to lie between 0.7 and
+1 times the untrimmed one, give or take 4 mV; at -31 and at the trimmed code it comes from +31.
+
+**Untrimmed sigma above 13 mV at the slow corners (open).** The untrimmed thresholds' sigma over the
+40 latches is 11.83, 13.86, 16.04 and 11.73 mV at tt, ss, ss_rlow and ff (the bench at every corner
+on commit 2c84ec1), the data latches' 13.27, 15.89, 18.41 and 13.11 mV and the error latches'
+9.79, 11.44, 13.47 and 9.62 mV, against the row's 9-13 mV. sigvt was set on the tt run alone. Not
+traced: why the data latches spread more, and more at the slow corners, than the error latches with
+the same devices. The row stands in `signoff/pending`.
