@@ -8,7 +8,8 @@ dfe_ff: merged-summer DFE flip-flops at 20 GHz, waveforms for bench/flipflop.py
 *     on the latches' own decisions.
 *   3 20 GHz (main.txt): the data flip-flop with h1 at the tap's static reach and the input held against
 *     each decision for 20 ps after the edge; the error flip-flop at full-scale threshold; two probes
-*     whose fb is the data flip-flop's q and its complement, for the tap's share of the master; and
+*     whose fb is the data flip-flop's q and its complement, for the tap's share of the master after
+*     launches where that q toggles and where it repeats; and
 *     (compression.txt) two flip-flops reading held levels up to 300 mV, for the input's compression.
 * Every flip-flop, DAC, buffer and the bias have sigvt = 0: this deck checks the design, the offset
 * bench the mismatch. Each group of two flip-flops has its own rx_clkbuf, loaded as in the slice.
@@ -343,14 +344,15 @@ xwtrime trimep trimen slice_wire
 xerror dp dn cap can qep qen qdp qdn tapep tapen threp thren trimep trimen vbn vdde 0 rx_dfe_ff sigvt=0
 xloade qep qen vbn vdd demux_input
 
-* tap probes: set bits +0.3 V at even k, test bits 0 V at odd k; fb from the data flip-flop's q
-* (probeup) and its complement (probedown); tap code 16
+* tap probes: a set bit of +0.3 V at each launching edge and a test bit of 0 V at the next, fb from
+* the data flip-flop's q (probeup) and its complement (probedown); tap code 16. Launches at
+* k = 0 2 4 6 8 11 13 15 17 19 21 23 25, where the data's q toggles at 2 4 6 8 15 21 25 and repeats
+* at 11 13 17 19 23 (after a 0 at 11 and 19); k = 0 follows the operating point and is not read.
 Bprobe probe 0 v=pwl(time, 0p,0.3, 70p,0.3, 80p,0, 120p,0, 130p,0.3, 170p,0.3, 180p,0, 220p,0, 230p,0.3,
-+ 270p,0.3, 280p,0, 320p,0, 330p,0.3, 370p,0.3, 380p,0, 420p,0, 430p,0.3, 470p,0.3, 480p,0, 520p,0,
-+ 530p,0.3, 570p,0.3, 580p,0, 620p,0, 630p,0.3, 670p,0.3, 680p,0, 720p,0, 730p,0.3, 770p,0.3, 780p,0,
-+ 820p,0, 830p,0.3, 870p,0.3, 880p,0, 920p,0, 930p,0.3, 970p,0.3, 980p,0, 1020p,0, 1030p,0.3, 1070p,0.3,
-+ 1080p,0, 1120p,0, 1130p,0.3, 1170p,0.3, 1180p,0, 1220p,0, 1230p,0.3, 1270p,0.3, 1280p,0, 1320p,0,
-+ 1330p,0.3, 1370p,0.3, 1380p,0, 1,0)
++ 270p,0.3, 280p,0, 320p,0, 330p,0.3, 370p,0.3, 380p,0, 420p,0, 430p,0.3, 470p,0.3, 480p,0, 570p,0,
++ 580p,0.3, 620p,0.3, 630p,0, 670p,0, 680p,0.3, 720p,0.3, 730p,0, 770p,0, 780p,0.3, 820p,0.3, 830p,0,
++ 870p,0, 880p,0.3, 920p,0.3, 930p,0, 970p,0, 980p,0.3, 1020p,0.3, 1030p,0, 1070p,0, 1080p,0.3,
++ 1120p,0.3, 1130p,0, 1170p,0, 1180p,0.3, 1220p,0.3, 1230p,0, 1270p,0, 1280p,0.3, 1320p,0.3, 1330p,0, 1,0)
 xclockb cbp cbn vbn vdd clock_group first=50p
 xpin pp pn probe input_drive
 xtapu 0 vdd 0 0 0 0 tapup tapun vbn vdd 0 rx_idac unit=5 lower=7 sigvt=0

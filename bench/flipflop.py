@@ -342,23 +342,24 @@ def data_figures(wave, bits):
 
 
 def tap_traces(wave, bits):
-    """Settling of the tap's share of the master at each launching edge where the data's q toggles.
+    """The tap's share of the master at each launching edge whose next sampling crossing the probes read.
 
     The probes take a set bit at the launching edge and a test bit at 0 V at the next; their share
-    D = master(fb = q) - master(fb = complement) is timed from the launching crossing to the next
-    sampling crossing at the probes' pins."""
+    D = master(fb = q) - master(fb = complement) is read at that next sampling crossing at the probes'
+    pins. A launch where the data's q toggles is also timed, from the launching crossing; one where q
+    repeats its previous decision leaves the tap pair's gates where they were. The first clock edge
+    follows the operating point, not a decision, and is not read. Each kind needs launches after a 1
+    and after a 0."""
     t = wave["time"]
     share = wave["m_up"] - wave["m_down"]
     probe_edges = [rising for rising, _ in clock_edges(t, wave["clock_b"])]
     events = []
-    for b in bits:
+    for b in bits[1:]:
         later = [e for e in probe_edges if e > b["edge"] + UI / 2]
         if not later or float(np.interp(b["edge"], t, wave["probe"])) < 0.15:
             continue
         end = later[0]
         if float(np.interp(end, t, wave["probe"])) > 0.05 or end > t[-1]:
-            continue
-        if (b["before"] > 0) == (b["q"] > 0):
             continue
         up = float(np.interp(b["fall"] - SWING_READ, t, wave["m_up"]))
         down = float(np.interp(b["fall"] - SWING_READ, t, wave["m_down"]))
@@ -367,10 +368,25 @@ def tap_traces(wave, bits):
         final = float(np.interp(end, t, share))
         if (final > 0) == (b["q"] > 0):
             raise FlipFlopError("after a 1 the tap lowers the threshold: its sign is reversed")
-        events.append({"rising": b["q"] > 0, "settle": settle_time(t, share, b["edge"], end), "final": final})
-    if not any(e["rising"] for e in events) or all(e["rising"] for e in events):
-        raise FlipFlopError("the tap trace needs launching edges of both directions")
+        toggled = (b["before"] > 0) != (b["q"] > 0)
+        events.append({"rising": b["q"] > 0, "toggled": toggled, "final": final,
+                       "settle": settle_time(t, share, b["edge"], end) if toggled else None})
+    for toggled, kind in ((True, "toggle"), (False, "repeat")):
+        chosen = [e for e in events if e["toggled"] == toggled]
+        if not any(e["rising"] for e in chosen) or all(e["rising"] for e in chosen):
+            raise FlipFlopError(f"the tap trace needs launches of each sign where q makes a {kind}")
     return events
+
+
+def tap_fraction(events, toggled, gain, static):
+    """The tap's shift at the next decision over its static shift, on the launches of one kind: the share
+    of the master at that crossing over twice the tracking gain (D is fb = +1 less fb = -1)."""
+    finals = [abs(e["final"]) for e in events if e["toggled"] == toggled]
+    if not finals:
+        raise FlipFlopError(f"no launch where q {'toggles' if toggled else 'repeats'}")
+    if not (gain > 0 and static > 0):
+        raise FlipFlopError("the tap's share needs a positive tracking gain and static shift")
+    return float(np.mean(finals) / (2 * gain) / static)
 
 
 # ---- stage 3: the input's compression ----
@@ -464,17 +480,17 @@ def measure_all(folder):
         agreement[i] = abs(readout_at([r["level"] for r in readings], [r["readout"] for r in readings],
                                       found[i]["threshold"])) / gain
 
-    # The tap's shift at the next decision is its share of the master at that crossing over twice the
-    # tracking gain; its fraction is taken against the static shift at the probes' code.
+    # the tap's fractions against the static shift at the probes' code
     dc_tap = dc["tap"] - dc["tap"][0]
-    next_shift = np.mean([abs(e["final"]) for e in events]) / (2 * gain)
+    toggles = [e for e in events if e["toggled"]]
     readout = readout_table(compression_readings(read_wrdata(folder / "compression.txt", COMPRESSION), gain))
     at_150 = np.abs(readout["level"]) == 150
     figures |= {
         "readout_150mv_same_pct": float(np.mean(np.abs(readout["same"][at_150]))) / 150 * 100,
         "readout_150mv_other_pct": float(np.mean(np.abs(readout["other"][at_150]))) / 150 * 100,
-        "tap_settle_ps": max(e["settle"] for e in events) * 1e12,
-        "tap_fraction": float(next_shift / dc_tap[PROBE_CODE]),
+        "tap_settle_ps": max(e["settle"] for e in toggles) * 1e12,
+        "tap_fraction_toggle": tap_fraction(events, True, gain, dc_tap[PROBE_CODE]),
+        "tap_fraction_repeat": tap_fraction(events, False, gain, dc_tap[PROBE_CODE]),
         "track_gain": gain,
         "aperture_center_ps": centre * 1e12,
         "aperture_width_ps": width * 1e12,
@@ -487,7 +503,8 @@ def measure_all(folder):
         "trim_pos_mv": shifts["trim_up"] * 1e3,
         "trim_neg_mv": -shifts["trim_down"] * 1e3,
         "idd_ma": max(figures["idd_data_ma"], figures["idd_error_ma"]),
-        "tap_launches": float(len(events)),
+        "tap_launches": float(len(toggles)),
+        "tap_repeats": float(len(events) - len(toggles)),
     }
     return figures, dc, shifts
 

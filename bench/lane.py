@@ -215,35 +215,39 @@ def report(setup, sent, analog, words, half, eye, path, supplies):
     worst, _ = measure.margin(master_mv[:usable], bits[shift:shift + usable])
 
     # the model on the same bits and phase: each decision's margin from the cursors, the data latch's
-    # trimmed offset, the TIA's offset and the tap's share at the codes the logic reached, the latch
-    # input taken as the master reads it (the flip-flop bench's readout table), since the transistors'
-    # margin is read there; the latch's sensitivity is left out, as that readout leaves it out
+    # trimmed offset, the TIA's offset and the tap's share after a toggle or a repeat at the codes the
+    # logic reached, the latch input taken as the master reads it (the flip-flop bench's readout table,
+    # which carries the latch's memory of its last decision), since the transistors' margin is read
+    # there; the latch's sensitivity is left out, as that readout leaves it out
     offset_d, offset_e = half.offsets(half.codes)
-    tap_shift = half.tap_shift(half.codes)
+    tap_shifts = half.tap_shifts(half.codes)
     symbols = 2.0 * stream - 1
     threshold_d = offset_d + half.found["tia_offset_mv"]
-    margins, index = cursors.bit_margins(symbols, half.h, threshold_d, tap_shift, half.readout)
-    linear, _ = cursors.bit_margins(symbols, half.h, threshold_d, tap_shift)
+    margins, index = cursors.bit_margins(symbols, half.h, threshold_d, tap_shifts, half.readout)
+    linear, _ = cursors.bit_margins(symbols, half.h, threshold_d, tap_shifts)
     # (the last bit decided has no model margin: its precursor was never sent)
     by_bit = dict(zip(index.tolist(), margins.tolist()))
     both = [j for j in range(usable) if first + shift + j in by_bit]
     if len(both) < usable - 1:
         raise LaneError(f"the model has margins for {len(both)} of the {usable} bits the transistors decided")
     signed = np.where(bits[shift:shift + usable] == 1, master_mv[:usable], -master_mv[:usable])
-    model_worst = min(by_bit[first + shift + j] for j in both)
+    model_each = np.array([by_bit[first + shift + j] for j in both])
+    transistor_each = signed[both]
+    model_worst, transistor_worst, model_error = measure.agreement(model_each, transistor_each)
     linear_worst = min(dict(zip(index.tolist(), linear.tolist()))[first + shift + j] for j in both)
-    transistor_worst = float(signed[both].min())
-    if transistor_worst <= 0:
-        raise LaneError(f"the transistors' margin is {transistor_worst:.2f} mV: no agreement can be taken against it")
-    model_error = abs(model_worst - transistor_worst) / transistor_worst * 100
+    # the same on the bits whose previous decision toggled, and on those where it repeated the one before
+    toggled = cursors.toggled(symbols)[[first + shift + j for j in both]]
+    sets = {kind: measure.agreement(model_each[chosen], transistor_each[chosen])
+            for kind, chosen in (("toggle", toggled), ("repeat", ~toggled))}
 
     # the error latch against its threshold (L3): each decision, and each err of the words, against the
     # sign of the latch input, corrected by the tap, less the threshold
     centre = half.flip["aperture_center_ps"] * 1e-12
     latch_mv = through_aperture(t, analog["latch"], edges[:usable] + centre, half.flip["aperture_width_ps"] * 1e-12) * 1e3
-    previous = 2.0 * np.concatenate([[bits[shift - 1] if shift else stream[first - 1]], decided[:usable - 1]]) - 1
+    decisions = 2.0 * np.concatenate([stream[first + shift - 2:first + shift], decided[:usable]]) - 1
+    previous = decisions[1:-1]
     threshold = (offset_e + half.found["tia_offset_mv"] + budget.shift(half.curves["thr_mv"], half.codes["thr"])
-                 + tap_shift * previous)
+                 + cursors.tap_shift_each(decisions, tap_shifts)[2:] * previous)
     expected = (latch_mv > threshold).astype(int)
     clear = np.abs(latch_mv - threshold) > ERR_GUARD_MV
     error_latch = read_decisions(t, analog["error_q"], edges[:usable])
@@ -266,8 +270,11 @@ def report(setup, sent, analog, words, half, eye, path, supplies):
     print(f"prbs7_errors = {errors}\nprbs7_bits = {compared}\nmargin_mv = {worst:.2f}\n"
           f"model_margin_same_bits_mv = {model_worst:.2f}\nmodel_margin_linear_same_bits_mv = {linear_worst:.2f}\n"
           f"transistor_margin_same_bits_mv = {transistor_worst:.2f}\n"
-          f"model_error_pct = {model_error:.2f}\n"
-          f"err_threshold_mismatches = {latch_mismatches + word_mismatches}\n"
+          f"model_error_pct = {model_error:.2f}")
+    for (kind, (model, transistor, pct)), chosen in zip(sets.items(), (toggled, ~toggled)):
+        print(f"model_error_{kind}_pct = {pct:.2f}\nmodel_margin_{kind}_mv = {model:.2f}\n"
+              f"transistor_margin_{kind}_mv = {transistor:.2f}\n{kind}_bits = {np.count_nonzero(chosen)}")
+    print(f"err_threshold_mismatches = {latch_mismatches + word_mismatches}\n"
           f"err_threshold_decisions = {int(np.count_nonzero(clear))}\nerr_threshold_words = {len(word_checks)}\n"
           f"error_latch_ones = {int(np.count_nonzero(error_latch[clear]))}\n"
           f"latency_ui = {max(latency):.2f}\nenergy_pj_per_bit = {power / 20e9 * 1e12:.4f}\n"

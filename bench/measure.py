@@ -146,6 +146,20 @@ def margin(master_mv, bits):
     return float(signed.min()), int(signed.argmin())
 
 
+def agreement(model_mv, transistor_mv):
+    """The model against the transistors on the same bits: the worst margin of each, and
+    |model - transistors| / transistors in %, each worst taken over the bits on its own."""
+    model_mv, transistor_mv = np.asarray(model_mv, dtype=float), np.asarray(transistor_mv, dtype=float)
+    if model_mv.ndim != 1 or model_mv.shape != transistor_mv.shape or len(model_mv) == 0:
+        raise MeasureError("the agreement needs one model and one transistor margin for each bit")
+    if not (np.all(np.isfinite(model_mv)) and np.all(np.isfinite(transistor_mv))):
+        raise MeasureError("a margin is not a finite number")
+    model_worst, transistor_worst = float(model_mv.min()), float(transistor_mv.min())
+    if transistor_worst <= 0:
+        raise MeasureError(f"the transistors' margin is {transistor_worst:.2f} mV: no agreement can be taken against it")
+    return model_worst, transistor_worst, abs(model_worst - transistor_worst) / transistor_worst * 100
+
+
 def mean_power(time, current, vdd, start, stop):
     """Mean power drawn over [start, stop] from a supply of vdd volts; current flows out of the source's + node."""
     if not (time[0] <= start < stop <= time[-1]):

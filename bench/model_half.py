@@ -50,9 +50,16 @@ class Half:
         return (self.found["offset_d_mv"] + budget.shift(self.curves["trim_mv"], codes["trim_d"]),
                 self.found["offset_e_mv"] + budget.shift(self.curves["trim_mv"], codes["trim_e"]))
 
-    def tap_shift(self, codes):
-        """The tap's threshold shift at the decision, after a previous 1, in mV."""
-        return self.flip["tap_fraction"] * budget.shift(self.curves["tap_mv"], codes["tap"])
+    @property
+    def fractions(self):
+        """The tap's share at the decision after a toggle and after a repeat of the previous decision."""
+        return self.flip["tap_fraction_toggle"], self.flip["tap_fraction_repeat"]
+
+    def tap_shifts(self, codes):
+        """The tap's threshold shift at the decision, after a previous 1, in mV: after a toggle and after a
+        repeat."""
+        tap = budget.shift(self.curves["tap_mv"], codes["tap"])
+        return tuple(fraction * tap for fraction in self.fractions)
 
     def bathtub(self, codes):
         """The estimated log10 error rate over the sampling phase, 0.75 UI either side of the model's, at the
@@ -61,24 +68,27 @@ class Half:
         time, y = self.sampled[self.choice.code]
         tau = self.choice.tau
         taus = tau + np.arange(-0.75 * UI, 0.75 * UI + 1e-15, 0.25e-12)
-        rates = estimate.log10_ber(time, y, taus, UI, FIRST, LAST, self.tap_shift(codes),
+        rates = estimate.log10_ber(time, y, taus, UI, FIRST, LAST, self.tap_shifts(codes), self.found["memory_d_mv"],
                                    offset_d + self.found["tia_offset_mv"], self.flip["sensitivity_mv"], self.noise, RJ)
         return taus, rates, tau
 
     def figures(self, codes):
         """The budget term by term, the margin, the codes and the estimates, as (name, value, format)."""
         offset_d, offset_e = self.offsets(codes)
-        terms = budget.budget(self.h, self.flip["tap_fraction"], self.curves["tap_mv"], codes["tap"], offset_d,
-                              offset_e, self.found["tia_offset_mv"], self.flip["sensitivity_mv"])
+        terms = budget.budget(self.h, self.fractions, self.curves["tap_mv"], codes["tap"], offset_d, offset_e,
+                              self.found["tia_offset_mv"], self.flip["sensitivity_mv"], self.found["memory_d_mv"])
         taus, rates, tau = self.bathtub(codes)
         time, y = self.sampled[self.choice.code]
         threshold = offset_d + self.found["tia_offset_mv"]
-        at_phase = estimate.log10_ber(time, y, [tau], UI, FIRST, LAST, self.tap_shift(codes), threshold,
-                                      self.flip["sensitivity_mv"], self.noise, RJ)[0]
+        at_phase = estimate.log10_ber(time, y, [tau], UI, FIRST, LAST, self.tap_shifts(codes),
+                                      self.found["memory_d_mv"], threshold, self.flip["sensitivity_mv"], self.noise,
+                                      RJ)[0]
         opening = estimate.eye_width(taus, rates, tau, BER_LEVEL)
         return [
             ("h0_mv", terms.h0_mv, ".2f"), ("isi_mv", terms.isi_mv, ".2f"),
             ("h1_residual_mv", terms.h1_residual_mv, ".2f"),
+            ("h1_residual_toggle_mv", terms.h1_residual_toggle_mv, ".2f"),
+            ("h1_residual_repeat_mv", terms.h1_residual_repeat_mv, ".2f"),
             ("offset_d_trimmed_mv", terms.offset_d_trimmed_mv, ".2f"),
             ("offset_e_trimmed_mv", terms.offset_e_trimmed_mv, ".2f"), ("tia_offset_mv", terms.tia_offset_mv, ".2f"),
             ("sensitivity_mv", terms.sensitivity_mv, ".2f"), ("margin_mv", terms.margin_mv, ".2f"),
@@ -96,12 +106,14 @@ class Half:
         return [
             ("ctle_code", self.choice.code, "d"), ("clock_delay_ps", self.delay * 1e12, ".2f"),
             ("clock_path_ps", found["clock_path_ps"], ".2f"), ("aperture_center_ps", flip["aperture_center_ps"], ".2f"),
-            ("aperture_width_ps", flip["aperture_width_ps"], ".2f"), ("tap_fraction", flip["tap_fraction"], ".4f"),
+            ("aperture_width_ps", flip["aperture_width_ps"], ".2f"),
+            ("tap_fraction_toggle", flip["tap_fraction_toggle"], ".4f"),
+            ("tap_fraction_repeat", flip["tap_fraction_repeat"], ".4f"),
             ("offset_d_mv", found["offset_d_mv"], ".2f"), ("offset_e_mv", found["offset_e_mv"], ".2f"),
             ("memory_d_mv", found["memory_d_mv"], ".2f"), ("memory_e_mv", found["memory_e_mv"], ".2f"),
             ("trim_end_stops", int(found["end_d"]) + int(found["end_e"]), "d"),
             ("thr_reach_ratio", budget.shift(curves["thr_mv"], 31) / h0_largest, ".3f"),
-            ("tap_reach_ratio", flip["tap_fraction"] * budget.shift(curves["tap_mv"], 31) / h1_largest, ".3f"),
+            ("tap_reach_ratio", min(self.fractions) * budget.shift(curves["tap_mv"], 31) / h1_largest, ".3f"),
         ]
 
 
@@ -148,11 +160,12 @@ def run(setup, slice_copy=None, comments=(), trained=True):
     pulses = blocks.timed("front end in AC at 16 CTLE codes", blocks.front_end, setup)
     width = flip["aperture_width_ps"] * 1e-12
     centre = flip["aperture_center_ps"] * 1e-12
-    fraction, sensitivity = flip["tap_fraction"], flip["sensitivity_mv"]
+    fractions = flip["tap_fraction_toggle"], flip["tap_fraction_repeat"]
+    sensitivity = flip["sensitivity_mv"]
     sampled = {code: (t, cursors.sampled(t, cursors.settled(t, p, UI), width) * 1e3) for code, (t, p) in pulses.items()}
 
     # CTLE code and phase
-    choice = budget.choose(sampled, UI, FIRST, LAST, fraction, curves["tap_mv"], curves["thr_mv"], sensitivity)
+    choice = budget.choose(sampled, UI, FIRST, LAST, fractions, curves["tap_mv"], curves["thr_mv"], sensitivity)
     table = {code: cursors.at(t, y, choice.tau, UI, FIRST, LAST) for code, (t, y) in sampled.items()}
     for code, h in table.items():
         print(f"# code {code}: h-1 {h[-1]:.1f}, h0 {h[0]:.1f}, h1 {h[1]:.1f}, h2 {h[2]:.1f}, "
@@ -178,7 +191,7 @@ def run(setup, slice_copy=None, comments=(), trained=True):
     content = {"corner": setup.corner, "ui_ps": UI * 1e12, "err_index": ERR_INDEX, "mission_ctle": choice.code,
                "phase_ps": delay * 1e12, "cursor_first": FIRST,
                "cursors_mv": {code: [h[k] for k in range(FIRST, LAST + 1)] for code, h in table.items()},
-               "tap_fraction_toggle": fraction, "tap_fraction_repeat": fraction, "noise_mv": noise,
+               "tap_fraction_toggle": fractions[0], "tap_fraction_repeat": fractions[1], "noise_mv": noise,
                "offset_d_mv": found["offset_d_mv"], "offset_e_mv": found["offset_e_mv"],
                "tia_offset_mv": found["tia_offset_mv"], "memory_d_mv": found["memory_d_mv"],
                "memory_e_mv": found["memory_e_mv"],

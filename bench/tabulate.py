@@ -7,17 +7,19 @@ import sys
 from pathlib import Path
 
 FIGURES = {
-    "lane": ["prbs7_errors", "prbs7_bits", "margin_mv", "model_error_pct", "model_margin_same_bits_mv",
+    "lane": ["prbs7_errors", "prbs7_bits", "margin_mv", "model_error_pct", "model_error_toggle_pct",
+             "model_error_repeat_pct", "model_margin_same_bits_mv",
              "transistor_margin_same_bits_mv", "err_threshold_mismatches", "err_threshold_decisions", "latency_ui",
              "energy_pj_per_bit", "power_mw", "ctle_code", "tap_code", "thr_code", "trim_d_code", "trim_e_code",
              "clock_delay_ps", "model_margin_mv", "timeouts", "pad_mean_preamble_mv", "bits_simulated", "margin_bits"],
     "model": ["margin_mv", "timeouts", "eye_width_ui", "h0_mv", "isi_mv", "h1_residual_mv", "offset_d_trimmed_mv",
               "offset_e_trimmed_mv", "tia_offset_mv", "sensitivity_mv", "noise_mv", "ctle_code", "tap_code", "thr_code",
               "trim_d_code", "trim_e_code", "clock_delay_ps", "offset_d_mv", "offset_e_mv", "memory_d_mv",
-              "memory_e_mv", "thr_reach_ratio", "tap_reach_ratio"],
+              "memory_e_mv", "tap_fraction_toggle", "tap_fraction_repeat", "thr_reach_ratio", "tap_reach_ratio"],
     "backend": ["backend_errors", "backend_bits", "err_mismatches", "err_words", "err_threshold_mismatches",
                 "err_threshold_bits", "err_threshold_sides", "captures", "setup_min_ps", "hold_min_ps"],
-    "dfe_ff": ["data_errors", "data_bits", "thr_agreement_mv", "tap_settle_ps", "tap_fraction", "clk_to_q_ps",
+    "dfe_ff": ["data_errors", "data_bits", "thr_agreement_mv", "tap_settle_ps", "tap_fraction_toggle",
+               "tap_fraction_repeat", "clk_to_q_ps",
                "track_gain", "aperture_center_ps", "aperture_width_ps", "sensitivity_mv", "tap_fs_mv", "thr_fs_mv",
                "trim_pos_mv", "trim_neg_mv", "swing_thr_fs_mv", "q_swing_mv", "idd_ma"],
     "pad": ["s11_5g_db", "s11_10g_db", "zin_ohm", "shunt_share_pct", "cin_ff", "tia_ma", "tia_gain", "tia_p1db_mv"],

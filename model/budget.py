@@ -1,10 +1,13 @@
 """Peak-distortion budget at the latch input, in mV, and the CTLE code and phase that maximise it.
 
-    m = h0 - sum over k != 0, 1 of |h_k| - |h1 - tap_fraction tap_mv[tap]| - |trimmed offset|
-        - |TIA offset| - sensitivity
+    m = h0 - sum over k != 0, 1 of |h_k| - max over f of |h1 - f tap_mv[tap] + memory_d/2|
+        - |trimmed offset| - |TIA offset| - sensitivity
 
-The DAC curves hold the threshold shift in mV for the signed codes -31..+31, positive raising the
-threshold (the tap's after a previous 1). The trimmed offset is the data latch's: offset_d + trim_mv[trim_d].
+f is the tap's share after a toggle of the previous decision and after a repeat of it (the worse of
+the two counts), and memory_d the data latch's band: it holds its last decision over memory_d about its
+threshold, which works like a tap of -memory_d/2 on that decision. The DAC curves hold the threshold
+shift in mV for the signed codes -31..+31, positive raising the threshold (the tap's after a previous 1).
+The trimmed offset is the data latch's: offset_d + trim_mv[trim_d].
 """
 from dataclasses import dataclass
 
@@ -21,11 +24,17 @@ class BudgetError(ValueError):
 class Budget:
     h0_mv: float
     isi_mv: float
-    h1_residual_mv: float
+    h1_residual_toggle_mv: float
+    h1_residual_repeat_mv: float
     offset_d_trimmed_mv: float
     offset_e_trimmed_mv: float
     tia_offset_mv: float
     sensitivity_mv: float
+
+    @property
+    def h1_residual_mv(self):
+        """The worse of the residuals after a toggle and after a repeat, with its sign."""
+        return max(self.h1_residual_toggle_mv, self.h1_residual_repeat_mv, key=abs)
 
     @property
     def margin_mv(self):
@@ -54,18 +63,31 @@ def nearest_code(values, target_mv, scale=1.0):
     return int(CODES[np.argmin(distance)])
 
 
-def budget(h_mv, tap_fraction, tap_mv, tap_code, offset_d_trimmed_mv, offset_e_trimmed_mv, tia_offset_mv,
-           sensitivity_mv):
-    """The budget at the given cursors ({k: mV}) and codes."""
+def fractions(values):
+    """The tap's shares (after a toggle, after a repeat), each a positive finite number."""
+    values = tuple(float(value) for value in values)
+    if len(values) != 2 or not all(np.isfinite(value) and value > 0 for value in values):
+        raise BudgetError("the tap needs a positive share after a toggle and after a repeat")
+    return values
+
+
+def budget(h_mv, tap_fractions, tap_mv, tap_code, offset_d_trimmed_mv, offset_e_trimmed_mv, tia_offset_mv,
+           sensitivity_mv, memory_d_mv):
+    """The budget at the given cursors ({k: mV}) and codes; tap_fractions = (after a toggle, after a repeat)."""
     if 0 not in h_mv or 1 not in h_mv:
         raise BudgetError("the budget needs h0 and h1")
-    terms = [tap_fraction, offset_d_trimmed_mv, offset_e_trimmed_mv, tia_offset_mv, sensitivity_mv, *h_mv.values()]
+    toggle, repeat = fractions(tap_fractions)
+    terms = [offset_d_trimmed_mv, offset_e_trimmed_mv, tia_offset_mv, sensitivity_mv, memory_d_mv, *h_mv.values()]
     if not np.all(np.isfinite(np.asarray(terms, dtype=float))):
         raise BudgetError("a budget term is not a finite number")
+    if memory_d_mv < 0:
+        raise BudgetError(f"a memory band of {memory_d_mv:.2f} mV is negative")
     if h_mv[0] <= 0:
         raise BudgetError(f"h0 = {h_mv[0]:.2f} mV: the pulse at the sampling instant is not positive")
+    tap = shift(tap_mv, tap_code)
     return Budget(h0_mv=h_mv[0], isi_mv=sum(abs(value) for k, value in h_mv.items() if k not in (0, 1)),
-                  h1_residual_mv=h_mv[1] - tap_fraction * shift(tap_mv, tap_code),
+                  h1_residual_toggle_mv=h_mv[1] - toggle * tap + memory_d_mv / 2,
+                  h1_residual_repeat_mv=h_mv[1] - repeat * tap + memory_d_mv / 2,
                   offset_d_trimmed_mv=offset_d_trimmed_mv, offset_e_trimmed_mv=offset_e_trimmed_mv,
                   tia_offset_mv=tia_offset_mv, sensitivity_mv=sensitivity_mv)
 
@@ -80,16 +102,17 @@ class Choice:
     threshold_reached: bool
 
 
-def choose(sampled, ui, first, last, tap_fraction, tap_mv, thr_mv, sensitivity_mv, step=0.25e-12):
-    """The CTLE code and aperture-centre time tau that maximise the margin, offsets aside (they are
-    trimmed, and measured only at the code chosen).
+def choose(sampled, ui, first, last, tap_fractions, tap_mv, thr_mv, sensitivity_mv, step=0.25e-12):
+    """The CTLE code and aperture-centre time tau that maximise the margin, offsets and memory aside (they
+    are measured on the slice only at the code chosen).
 
     sampled: {code: (time, y)}, the pulse through the aperture at each code (mV). For each code, tau
-    runs over one UI about the peak of y. The tap takes the code nearest h1 at its share; a choice whose
-    h0 lies beyond the threshold DAC's reach is taken only when no other is left, and says so."""
+    runs over one UI about the peak of y. The tap takes the code whose worse residual, after a toggle or
+    after a repeat, is least; a choice whose h0 lies beyond the threshold DAC's reach is taken only when
+    no other is left, and says so."""
     if not sampled:
         raise BudgetError("no pulse to choose from")
-    tap_shift = tap_fraction * curve(tap_mv)
+    shares = np.array(fractions(tap_fractions))[:, None] * curve(tap_mv)[None, :]
     thr_reach = curve(thr_mv).max()
     k = np.arange(first, last + 1)
     if not (first <= 0 and last >= 1):
@@ -104,7 +127,7 @@ def choose(sampled, ui, first, last, tap_fraction, tap_mv, thr_mv, sensitivity_m
         h = np.interp(instants, time, y)
         h0, h1 = h[:, k == 0][:, 0], h[:, k == 1][:, 0]
         isi = np.abs(h[:, (k != 0) & (k != 1)]).sum(axis=1)
-        residual = np.abs(h1[:, None] - tap_shift[None, :])
+        residual = np.abs(h1[:, None, None] - shares[None, :, :]).max(axis=1)
         tap = np.argmin(residual, axis=1)
         margin = h0 - isi - residual[np.arange(len(taus)), tap] - sensitivity_mv
         reached = h0 <= thr_reach

@@ -95,12 +95,30 @@ def read_through(x, previous, readout):
     return np.where(same, np.interp(x, levels, tables[0]), np.interp(x, levels, tables[1]))
 
 
-def bit_margins(symbols, h, threshold, tap_shift, readout=None):
-    """Each decision's margin s_n (x_n - T_n), with T_n = threshold + tap_shift s_(n-1): the data latch
-    with the tap's share tap_shift (tap_fraction times tap_mv at its code) and the previous decision
-    taken as right. With a readout table, x_n is taken as the master reads it (read_through), which is
-    what a margin read from the master at the crossing sees. Returns the margins of the bits whose
-    cursors all fall inside the sequence, and their indices."""
+def toggled(symbols):
+    """For each decision n, whether the tap's decision s_(n-1) differs from the one before it, s_(n-2).
+    Symbols before the sequence are 0 (at rest), by the same rule; where s_(n-1) is 0 there is no tap."""
+    symbols = np.asarray(symbols, dtype=float)
+    before = np.concatenate([[0.0], symbols[:-1]])
+    earlier = np.concatenate([[0.0, 0.0], symbols[:-2]])[:len(symbols)]
+    return before != earlier
+
+
+def tap_shift_each(symbols, tap_shifts):
+    """The tap's share at each decision: tap_shifts = (after a toggle, after a repeat) of the previous
+    decision, each in mV (its fraction times tap_mv at its code)."""
+    if len(tap_shifts) != 2 or not np.all(np.isfinite(np.asarray(tap_shifts, dtype=float))):
+        raise CursorError("the tap needs a finite share after a toggle and after a repeat")
+    return np.where(toggled(symbols), float(tap_shifts[0]), float(tap_shifts[1]))
+
+
+def bit_margins(symbols, h, threshold, tap_shifts, readout=None):
+    """Each decision's margin s_n (x_n - T_n), with T_n = threshold + t_n s_(n-1): the data latch with the
+    tap's share t_n (tap_shifts[0] where s_(n-1) differs from s_(n-2), tap_shifts[1] where it repeats it)
+    and the previous decisions taken as right. With a readout table, x_n is taken as the master reads it
+    (read_through), which is what a margin read from the master at the crossing sees, and which carries
+    the latch's memory of its last decision. Returns the margins of the bits whose cursors all fall
+    inside the sequence, and their indices."""
     if 0 not in h or 1 not in h:
         raise CursorError("the margin needs h0 and h1")
     symbols = np.asarray(symbols, dtype=float)
@@ -108,6 +126,6 @@ def bit_margins(symbols, h, threshold, tap_shift, readout=None):
     previous = np.concatenate([[0.0], symbols[:-1]])
     if readout is not None:
         x = read_through(x, previous, readout)
-    margins = symbols * (x - threshold - tap_shift * previous)
+    margins = symbols * (x - threshold - tap_shift_each(symbols, tap_shifts) * previous)
     index = np.nonzero(known)[0]
     return margins[index], index

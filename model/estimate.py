@@ -6,7 +6,9 @@ errs when the signal less the threshold, plus Gaussian noise, falls short of the
 The noise of a pattern adds the front end's noise sigma, the later cursors and the random jitter times
 the pattern's slope:
     sigma^2 = noise^2 + sum over k > EXACT of h_k^2 + (rj * dx/dtau)^2
-The data latch's tap takes its share of h1, the previous decision taken as right.
+The data latch's tap takes its share of h1, after a toggle or after a repeat of the previous decision
+as each pattern has it, and the latch's memory of that decision works like a tap of -memory/2; the
+previous decisions are taken as right.
 """
 import itertools
 
@@ -43,28 +45,33 @@ def patterns(count):
     return np.array(list(itertools.product((-1.0, 1.0), repeat=count)))
 
 
-def log10_ber(time, y, taus, ui, first, last, tap_shift, threshold, sensitivity, noise, jitter):
+def log10_ber(time, y, taus, ui, first, last, tap_shifts, memory, threshold, sensitivity, noise, jitter):
     """log10 of the estimated bit error rate at each aperture-centre time in taus.
 
-    time, y: the pulse through the aperture (mV); tap_shift: the tap's share in mV (tap_fraction times
-    tap_mv); threshold: the data latch's net threshold in mV (trimmed offset plus TIA offset);
-    noise in mV rms, jitter in seconds rms."""
-    if not (noise > 0 and jitter >= 0 and np.isfinite(threshold) and np.isfinite(tap_shift)):
-        raise CursorError("the estimate needs a positive noise and finite threshold and tap")
+    time, y: the pulse through the aperture (mV); tap_shifts: the tap's share in mV (its fraction times
+    tap_mv) after a toggle and after a repeat of the previous decision; memory: the data latch's band in
+    mV; threshold: the data latch's net threshold in mV (trimmed offset plus TIA offset); noise in mV
+    rms, jitter in seconds rms."""
+    shifts = np.asarray(tap_shifts, dtype=float)
+    if not (noise > 0 and jitter >= 0 and np.isfinite(threshold) and shifts.shape == (2,)
+            and np.all(np.isfinite(shifts)) and np.isfinite(memory) and memory >= 0):
+        raise CursorError("the estimate needs a positive noise, a finite threshold, two tap shares and a band")
     k = np.array([index for index in range(first, min(last, EXACT) + 1) if index != 0])
     later = np.arange(EXACT + 1, last + 1)
-    if 1 not in k:
-        raise CursorError("the estimate needs h1")
+    if 1 not in k or 2 not in k:
+        raise CursorError("the estimate needs h1 and h2")
     slope = np.gradient(y, time)
     every = patterns(len(k))
+    s1, s2 = every[:, k == 1][:, 0], every[:, k == 2][:, 0]
+    # the data latch's threshold moves by this times the previous decision
+    feedback = np.where(s1 != s2, shifts[0], shifts[1]) - memory / 2
     result = []
     for tau in np.atleast_1d(taus):
         instants = tau + np.concatenate([[0], k, later]) * ui
         if instants.min() < time[0] or instants.max() > time[-1]:
             raise CursorError("a cursor falls outside the pulse's record")
         h, dh = np.interp(instants, time, y), np.interp(instants, time, slope)
-        isi = h[1:len(k) + 1] - np.where(k == 1, tap_shift, 0.0)
-        level = h[0] + every @ isi
+        level = h[0] + every @ h[1:len(k) + 1] - feedback * s1
         sigma = np.sqrt(noise ** 2 + np.sum(h[len(k) + 1:] ** 2) + (jitter * (dh[0] + every @ dh[1:len(k) + 1])) ** 2)
         # a one errs below the threshold plus the sensitivity, a zero (the pattern negated) above it less that
         terms = np.concatenate([log_ndtr((sensitivity - level + threshold) / sigma),

@@ -1,4 +1,6 @@
 #!/usr/bin/env python3
+import contextlib
+import io
 import sys
 import tempfile
 from pathlib import Path
@@ -6,6 +8,7 @@ from pathlib import Path
 sys.dont_write_bytecode = True
 sys.path.insert(0, str(Path(__file__).resolve().parents[3] / "bench"))
 import datasheet  # noqa: E402
+import tabulate  # noqa: E402
 
 
 def fails(action):
@@ -73,6 +76,27 @@ def test_fill_and_missing_inputs():
     assert fails(lambda: datasheet.by_pattern({"power_mw": "1"}, r"power_(\w+)_mw"))
     found = {"power_mw": "3", "power_tia_mw": "2", "power_blocks_mw": "3"}
     assert datasheet.by_pattern(found, r"power_(\w+)_mw", ("blocks",)) == [("tia", 2.0)]
+
+
+def test_tabulate_shares():
+    # the tap's share after a toggle and after a repeat, and the lane's agreement on each set of bits,
+    # each in its own row and read from the logs the benches print into
+    with tempfile.TemporaryDirectory() as folder:
+        spec = Path(folder) / "spec"
+        (spec / "dfe_ff" / "ss").mkdir(parents=True)
+        (spec / "dfe_ff" / "ss" / "post.log").write_text("tap_fraction_toggle = 0.7855\ntap_fraction_repeat = 0.8012\n")
+        (spec / "lane" / "ss").mkdir(parents=True)
+        (spec / "lane" / "ss" / "command.log").write_text("model_error_pct = 40.27\nmodel_error_toggle_pct = 12.5\n"
+                                                          "model_error_repeat_pct = 40.27\n")
+        out = io.StringIO()
+        with contextlib.redirect_stdout(out):
+            assert tabulate.main(folder) == 0
+        text = out.getvalue()
+    assert "| tap_fraction_toggle | 0.7855 |" in text and "| tap_fraction_repeat | 0.8012 |" in text, text
+    assert "| model_error_toggle_pct | 12.5 |" in text and "| model_error_repeat_pct | 40.27 |" in text, text
+    assert "| tap_fraction |" not in text
+    # a figure the bench did not print shows as a dash, not a number
+    assert "| tap_settle_ps | - |" in text
 
 
 if __name__ == "__main__":

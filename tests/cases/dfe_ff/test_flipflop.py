@@ -160,8 +160,16 @@ def test_step_readings():
 
 # ---- 20 GHz decisions ----
 
-def main_wave(bits, delay=11 * PS, stuck=False, flip=None, share_sign=1.0):
-    """Synthetic stage-3 waveforms: clock edges at 50 + 50k ps, q following each bit after `delay`."""
+# the probes' launching edges in the synthetic waveforms: on BITS, q toggles at 2, 4 and 9 and repeats
+# at 7, 11 (after a 0) and 13
+LAUNCHES = (0, 2, 4, 7, 9, 11, 13)
+
+
+def main_wave(bits, delay=11 * PS, stuck=False, flip=None, share_sign=1.0, toggle=0.2, repeat=0.2,
+              launches=LAUNCHES):
+    """Synthetic stage-3 waveforms: clock edges at 50 + 50k ps, q following each bit after `delay`; the
+    probes' share reaches `toggle` (V) at the crossing after a launch where q toggles, `repeat` where it
+    repeats."""
     t = np.arange(0, 50 * (len(bits) + 1) + 40, 0.5) * PS
     edges = (50 + 50 * np.arange(len(bits))) * PS
     wave = {"time": t, "clock_a": clock(t, 50 * PS), "clock_b": clock(t, 50 * PS)}
@@ -174,7 +182,7 @@ def main_wave(bits, delay=11 * PS, stuck=False, flip=None, share_sign=1.0):
     for k, edge in enumerate(edges):
         level[t >= edge + delay] = 0.3 if decided[k] else -0.3
         pattern[t >= edge - 30 * PS] = 1 if bits[k] else -1
-        probe[t >= edge - 30 * PS] = 0.3 if k % 2 == 0 else 0.0
+        probe[t >= edge - 30 * PS] = 0.3 if k in launches else 0.0
     q = np.full_like(t, 0.3) if stuck else np.convolve(level, np.ones(5) / 5, mode="same")
     wave |= {"pattern": pattern, "score": ((t > 120 * PS) & (t < edges[-1] + 20 * PS)).astype(float), "segment": np.zeros_like(t),
              "din": pattern * 0.06, "probe": probe, "q_data": q, "q_error": q,
@@ -183,12 +191,13 @@ def main_wave(bits, delay=11 * PS, stuck=False, flip=None, share_sign=1.0):
     up = np.full_like(t, 0.3)
     down = np.full_like(t, 0.3)
     for k, edge in enumerate(edges):
-        if k % 2:
+        if k not in launches:
             continue
         sign = -share_sign if decided[k] else share_sign
+        size = toggle if k == 0 or decided[k] != decided[k - 1] else repeat
         window = (t >= edge + 25 * PS) & (t < edge + 75 * PS)
         x = t[window] - edge - 25 * PS
-        share = sign * 0.2 * (1 - np.exp(-x / (3 * PS)))
+        share = sign * size * (1 - np.exp(-x / (3 * PS)))
         up[window] = share / 2
         down[window] = -share / 2
     wave |= {"m_up": up, "m_down": down}
@@ -221,15 +230,37 @@ def test_data_figures():
 def test_tap_traces():
     wave = main_wave(BITS)
     events = flipflop.tap_traces(wave, flipflop.data_decisions(wave))
-    assert len(events) >= 4 and any(e["rising"] for e in events) and not all(e["rising"] for e in events)
-    for event in events:
+    toggles = [e for e in events if e["toggled"]]
+    repeats = [e for e in events if not e["toggled"]]
+    # the first edge follows the operating point and is left out
+    assert len(toggles) == 3 and len(repeats) == 3, events
+    assert [e["rising"] for e in toggles] == [False, True, True] and [e["rising"] for e in repeats] == [True, False, True]
+    for event in toggles:
         assert abs(event["settle"] - (25 * PS + 3 * PS * np.log(10))) < 0.3 * PS, event
+    assert all(e["settle"] is None for e in repeats)
     # a tap that lowers the threshold after a 1 is a sign error
     reversed_sign = main_wave(BITS, share_sign=-1.0)
     raises(flipflop.tap_traces, reversed_sign, flipflop.data_decisions(reversed_sign))
     # a q that never toggles at a set bit gives no launching edge
     stuck = main_wave([1] * len(BITS))
     raises(flipflop.tap_traces, stuck, flipflop.data_decisions(stuck))
+    # no launch where q repeats a 0, and no launch where q repeats at all
+    for launches in ((0, 2, 4, 7, 9, 13), (0, 2, 4, 9)):
+        short = main_wave(BITS, launches=launches)
+        raises(flipflop.tap_traces, short, flipflop.data_decisions(short))
+
+
+def test_tap_fraction():
+    # D of 0.2 V after a toggle and 0.24 V after a repeat, over twice a gain of 1.5 and a static shift of 80 mV
+    for toggle, repeat in ((0.2, 0.24), (0.24, 0.2)):
+        wave = main_wave(BITS, toggle=toggle, repeat=repeat)
+        events = flipflop.tap_traces(wave, flipflop.data_decisions(wave))
+        found = (flipflop.tap_fraction(events, True, 1.5, 0.08), flipflop.tap_fraction(events, False, 1.5, 0.08))
+        expected = (toggle / 3.0 / 0.08, repeat / 3.0 / 0.08)
+        assert np.allclose(found, expected, rtol=2e-3), (found, expected)
+    raises(flipflop.tap_fraction, [e for e in events if e["toggled"]], False, 1.5, 0.08)
+    raises(flipflop.tap_fraction, events, True, 0.0, 0.08)
+    raises(flipflop.tap_fraction, events, True, 1.5, -0.08)
 
 
 # ---- DAC curves ----

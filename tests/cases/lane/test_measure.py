@@ -70,6 +70,20 @@ def test_margin():
     raises(measure.margin, [1.0], [1, 0])
 
 
+def test_agreement():
+    # each worst on its own bits: the model's 50 (bit 1), the transistors' 40 (bit 0): 25 %
+    assert measure.agreement([60.0, 50.0, 70.0], [40.0, 45.0, 80.0]) == (50.0, 40.0, 25.0)
+    # in the other order the same; a model below the transistors counts the same distance
+    assert measure.agreement([70.0, 50.0, 60.0], [80.0, 45.0, 40.0]) == (50.0, 40.0, 25.0)
+    assert measure.agreement([30.0, 50.0], [40.0, 45.0]) == (30.0, 40.0, 25.0)
+    assert measure.agreement([80.0], [40.0])[2] == 100.0
+    # no bits, unequal counts, a missing margin, and a transistor margin at or below zero
+    raises(measure.agreement, [], [])
+    raises(measure.agreement, [50.0, 60.0], [40.0])
+    raises(measure.agreement, [50.0, float("nan")], [40.0, 45.0])
+    raises(measure.agreement, [50.0, 60.0], [40.0, -1.0])
+
+
 def test_mean_power():
     t = np.linspace(0, 1e-9, 11)
     i = np.where(t < 0.5e-9, 1e-3, 3e-3)

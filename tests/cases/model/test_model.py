@@ -71,24 +71,40 @@ def test_settled_baseline():
 def test_bit_margins():
     h = {-1: 10.0, 0: 100.0, 1: 40.0, 2: -5.0}
     symbols = np.array([0, 0, 1, 1, -1, 1, -1, -1, 1, 0])
-    margins, index = cursors.bit_margins(symbols, h, threshold=3.0, tap_shift=36.0)
     s = symbols.astype(float)
-    expected = {}
-    for n in range(len(s)):
-        if s[n] == 0 or n + 1 >= len(s):
-            continue
-        x = 10 * s[n + 1] + 100 * s[n] + 40 * (s[n - 1] if n >= 1 else 0) - 5 * (s[n - 2] if n >= 2 else 0)
-        previous = s[n - 1] if n >= 1 else 0
-        expected[n] = s[n] * (x - 3.0 - 36.0 * previous)
-    assert list(index) == sorted(expected), index
-    assert np.allclose(margins, [expected[n] for n in index])
-    # the worst bit: a one after a one with the threshold above, here bit 3 (s = 1, 1, and h2 against)
-    assert index[np.argmin(margins)] == min(expected, key=expected.get)
+    # the tap's share after a toggle and after a repeat, in both orders
+    for shares in ((30.0, 36.0), (36.0, 30.0)):
+        margins, index = cursors.bit_margins(symbols, h, 3.0, shares)
+        expected = {}
+        for n in range(len(s)):
+            if s[n] == 0 or n + 1 >= len(s):
+                continue
+            x = 10 * s[n + 1] + 100 * s[n] + 40 * (s[n - 1] if n >= 1 else 0) - 5 * (s[n - 2] if n >= 2 else 0)
+            previous = s[n - 1] if n >= 1 else 0
+            before = s[n - 2] if n >= 2 else 0
+            tap = shares[0] if previous != before else shares[1]
+            expected[n] = s[n] * (x - 3.0 - tap * previous)
+        assert list(index) == sorted(expected), index
+        assert np.allclose(margins, [expected[n] for n in index]), (shares, margins)
+    # bit 3 (a one after a one after rest) takes the toggle's share, bits 4 and 8 (after 1, 1 and after
+    # -1, -1) the repeat's
+    margins, index = cursors.bit_margins(symbols, h, 3.0, (30.0, 36.0))
+    by_bit = dict(zip(index.tolist(), margins.tolist()))
+    assert abs(by_bit[3] - (-10 + 100 + 40 - 3 - 30)) < 1e-9, by_bit[3]
+    assert abs(by_bit[4] - -(10 - 100 + 40 - 5 - 3 - 36)) < 1e-9, by_bit[4]
+    assert abs(by_bit[8] - (100 - 40 + 5 - 3 + 36)) < 1e-9, by_bit[8]
     # a tap of the wrong sign must lower the worst margin
-    wrong, _ = cursors.bit_margins(symbols, h, threshold=3.0, tap_shift=-36.0)
+    wrong, _ = cursors.bit_margins(symbols, h, 3.0, (-36.0, -36.0))
     assert wrong.min() < margins.min() - 50
-    raises(cursors.CursorError, cursors.bit_margins, symbols, {0: 100.0}, 0.0, 0.0)
-    raises(cursors.CursorError, cursors.bit_margins, np.array([1, 2, -1]), h, 0.0, 0.0)
+    raises(cursors.CursorError, cursors.bit_margins, symbols, {0: 100.0}, 0.0, (0.0, 0.0))
+    raises(cursors.CursorError, cursors.bit_margins, np.array([1, 2, -1]), h, 0.0, (0.0, 0.0))
+    raises(cursors.CursorError, cursors.bit_margins, symbols, h, 0.0, (36.0,))
+    raises(cursors.CursorError, cursors.bit_margins, symbols, h, 0.0, (36.0, math.nan))
+
+
+def test_toggled():
+    assert list(cursors.toggled([1, 1, -1, -1, 1, -1])) == [False, True, False, True, False, True]
+    assert list(cursors.tap_shift_each([1, 1, -1, -1, 1], (3.0, 5.0))) == [5.0, 3.0, 5.0, 3.0, 5.0]
 
 
 def test_read_through():
@@ -101,8 +117,8 @@ def test_read_through():
     # through the table, a one after a zero (or after nothing) loses half of its input, and its margin with it
     h = {0: 100.0, 1: 0.0}
     symbols = np.array([-1, 1, 1])
-    plain, _ = cursors.bit_margins(symbols, h, 0.0, 0.0)
-    read, _ = cursors.bit_margins(symbols, h, 0.0, 0.0, readout)
+    plain, _ = cursors.bit_margins(symbols, h, 0.0, (0.0, 0.0))
+    read, _ = cursors.bit_margins(symbols, h, 0.0, (0.0, 0.0), readout)
     assert np.allclose(plain, [100.0, 100.0, 100.0]) and np.allclose(read, [50.0, 50.0, 100.0]), (plain, read)
     raises(cursors.CursorError, cursors.read_through, x, previous, readout | {"level": [200.0, 100.0, -100.0, -200.0]})
     raises(cursors.CursorError, cursors.read_through, x, previous, readout | {"other": [1.0, 2.0]})
@@ -115,20 +131,37 @@ LINEAR = 2.0 * np.arange(-31, 32)
 
 def test_budget_terms():
     h = {-1: 10.0, 0: 200.0, 1: 60.0, 2: -5.0, 3: 3.0}
-    terms = budget.budget(h, 0.9, LINEAR, 31, offset_d_trimmed_mv=-1.5, offset_e_trimmed_mv=0.5,
-                          tia_offset_mv=-2.0, sensitivity_mv=5.0)
+    # after a toggle 0.9 of the tap's 62 mV, after a repeat 0.95, and a band of 4 mV: the toggle is worse
+    terms = budget.budget(h, (0.9, 0.95), LINEAR, 31, offset_d_trimmed_mv=-1.5, offset_e_trimmed_mv=0.5,
+                          tia_offset_mv=-2.0, sensitivity_mv=5.0, memory_d_mv=4.0)
     assert terms.isi_mv == 18.0
-    assert abs(terms.h1_residual_mv - (60.0 - 0.9 * 62.0)) < 1e-12
-    assert abs(terms.margin_mv - (200 - 18 - abs(60 - 55.8) - 1.5 - 2.0 - 5.0)) < 1e-9
-    # a swapped sign of h1 wants a negative tap, and leaves the same residual
-    flipped = budget.budget(h | {1: -60.0}, 0.9, LINEAR, -31, -1.5, 0.5, -2.0, 5.0)
-    assert abs(flipped.h1_residual_mv + terms.h1_residual_mv) < 1e-12 and flipped.margin_mv == terms.margin_mv
+    assert abs(terms.h1_residual_toggle_mv - (60.0 - 0.9 * 62.0 + 2.0)) < 1e-12
+    assert abs(terms.h1_residual_repeat_mv - (60.0 - 0.95 * 62.0 + 2.0)) < 1e-12
+    assert abs(terms.h1_residual_mv - 6.2) < 1e-9
+    assert abs(terms.margin_mv - (200 - 18 - 6.2 - 1.5 - 2.0 - 5.0)) < 1e-9
+    # in the other order the repeat is worse, by the same amount
+    swapped = budget.budget(h, (0.95, 0.9), LINEAR, 31, -1.5, 0.5, -2.0, 5.0, 4.0)
+    assert abs(swapped.h1_residual_repeat_mv - 6.2) < 1e-9 and abs(swapped.margin_mv - terms.margin_mv) < 1e-9
+    # the worse keeps its sign: a repeat share past h1 leaves -6.2 mV against the toggle's +3.1
+    over = budget.budget(h, (0.95, 1.1), LINEAR, 31, -1.5, 0.5, -2.0, 5.0, 4.0)
+    assert abs(over.h1_residual_mv + 6.2) < 1e-9, over
+    # a swapped sign of h1 wants a negative tap and, without memory, leaves the same residual
+    plain = budget.budget(h, (0.9, 0.95), LINEAR, 31, -1.5, 0.5, -2.0, 5.0, 0.0)
+    flipped = budget.budget(h | {1: -60.0}, (0.9, 0.95), LINEAR, -31, -1.5, 0.5, -2.0, 5.0, 0.0)
+    assert abs(flipped.h1_residual_mv + plain.h1_residual_mv) < 1e-12 and flipped.margin_mv == plain.margin_mv
+    # the band acts like h1 of either sign: it adds half of itself to the residual
+    banded = budget.budget(h | {1: -60.0}, (0.9, 0.95), LINEAR, -31, -1.5, 0.5, -2.0, 5.0, 4.0)
+    assert abs(banded.h1_residual_toggle_mv - (-60.0 + 0.9 * 62.0 + 2.0)) < 1e-12
     assert budget.nearest_code(LINEAR, 60.0, 0.9) == 31 and budget.nearest_code(LINEAR, -60.0, 0.9) == -31
     assert budget.nearest_code(LINEAR, 21.0) == 10 and budget.nearest_code(LINEAR, 23.0) == 11
-    raises(budget.BudgetError, budget.budget, {0: 200.0}, 0.9, LINEAR, 0, 0, 0, 0, 5)
-    raises(budget.BudgetError, budget.budget, h, 0.9, LINEAR[:-1], 0, 0, 0, 0, 5)
-    raises(budget.BudgetError, budget.budget, h, 0.9, LINEAR, 32, 0, 0, 0, 5)
-    raises(budget.BudgetError, budget.budget, h, math.nan, LINEAR, 0, 0, 0, 0, 5)
+    raises(budget.BudgetError, budget.budget, {0: 200.0}, (0.9, 0.9), LINEAR, 0, 0, 0, 0, 5, 0)
+    raises(budget.BudgetError, budget.budget, h, (0.9, 0.9), LINEAR[:-1], 0, 0, 0, 0, 5, 0)
+    raises(budget.BudgetError, budget.budget, h, (0.9, 0.9), LINEAR, 32, 0, 0, 0, 5, 0)
+    raises(budget.BudgetError, budget.budget, h, (math.nan, 0.9), LINEAR, 0, 0, 0, 0, 5, 0)
+    raises(budget.BudgetError, budget.budget, h, (0.9,), LINEAR, 0, 0, 0, 0, 5, 0)
+    raises(budget.BudgetError, budget.budget, h, (0.9, -0.9), LINEAR, 0, 0, 0, 0, 5, 0)
+    raises(budget.BudgetError, budget.budget, h, (0.9, 0.9), LINEAR, 0, 0, 0, 0, 5, -4.0)
+    raises(budget.BudgetError, budget.budget, h, (0.9, 0.9), LINEAR, 0, 0, 0, 0, 5, math.nan)
 
 
 def test_choice_in_both_orders():
@@ -137,19 +170,25 @@ def test_choice_in_both_orders():
     worse = staircase([0.0, 5.0, 190.0, 150.0, 3.0, 0.0])
     for order in ({3: worse, 8: better}, {8: better, 3: worse}):
         sampled = {code: (t, cursors.sampled(t, p, 4e-12)) for code, (t, p) in order.items()}
-        choice = budget.choose(sampled, UI, -1, 4, 1.0, LINEAR, 8.0 * np.arange(-31, 32), 5.0)
+        choice = budget.choose(sampled, UI, -1, 4, (1.0, 1.0), LINEAR, 8.0 * np.arange(-31, 32), 5.0)
         assert choice.code == 8 and choice.tap_code == 20 and choice.threshold_reached, choice
         assert abs(choice.margin_mv - (180 - 8 - 0 - 5)) < 1e-6, choice
         assert abs(choice.tau) < 20e-12
+        # shares of 0.8 and 1.0 (either order): code 22 leaves 4.8 and 4 mV, code 23 3.2 and 6 mV
+        for shares in ((0.8, 1.0), (1.0, 0.8)):
+            choice = budget.choose(sampled, UI, -1, 4, shares, LINEAR, 8.0 * np.arange(-31, 32), 5.0)
+            assert choice.code == 8 and choice.tap_code == 22, choice
+            assert abs(choice.margin_mv - (180 - 8 - 4.8 - 5)) < 1e-6, choice
     # h0 beyond the threshold DAC's reach is taken only when nothing else is left
     sampled = {3: (worse[0], cursors.sampled(*worse, 4e-12)), 8: (better[0], cursors.sampled(*better, 4e-12))}
-    choice = budget.choose(sampled, UI, -1, 4, 1.0, LINEAR, 1.0 * np.arange(-31, 32) * 6.0, 5.0)
+    choice = budget.choose(sampled, UI, -1, 4, (1.0, 1.0), LINEAR, 1.0 * np.arange(-31, 32) * 6.0, 5.0)
     assert choice.code == 8 and choice.threshold_reached
     wide = staircase([0.0, 150.0, 190.0, 150.0, 3.0, 0.0])
-    choice = budget.choose({5: (wide[0], cursors.sampled(*wide, 4e-12))}, UI, -1, 4, 1.0, LINEAR,
+    choice = budget.choose({5: (wide[0], cursors.sampled(*wide, 4e-12))}, UI, -1, 4, (1.0, 1.0), LINEAR,
                            1.0 * np.arange(-31, 32), 5.0)
     assert choice.code == 5 and not choice.threshold_reached
-    raises(budget.BudgetError, budget.choose, {}, UI, -1, 4, 1.0, LINEAR, LINEAR, 5.0)
+    raises(budget.BudgetError, budget.choose, {}, UI, -1, 4, (1.0, 1.0), LINEAR, LINEAR, 5.0)
+    raises(budget.BudgetError, budget.choose, sampled, UI, -1, 4, (1.0, 0.0), LINEAR, LINEAR, 5.0)
 
 
 # ---- estimates ----
@@ -169,20 +208,36 @@ def test_error_rate_known_answers():
     time, pulse = staircase([0.0, 0.0, 10.0, 0.0, 0.0, 0.0])
     h1 = staircase([0.0, 0.0, 10.0, 4.0, 0.0, 0.0])
     sigma = 1.5
-    alone = estimate.log10_ber(time, pulse, [0.0], UI, -1, 3, 0.0, 0.0, 0.0, sigma, 0.0)[0]
+    none = (0.0, 0.0)
+    alone = estimate.log10_ber(time, pulse, [0.0], UI, -1, 3, none, 0.0, 0.0, 0.0, sigma, 0.0)[0]
     assert abs(alone - math.log10(norm.cdf(-10 / sigma))) < 1e-6, alone
-    with_h1 = estimate.log10_ber(*h1, [0.0], UI, -1, 3, 0.0, 0.0, 0.0, sigma, 0.0)[0]
+    with_h1 = estimate.log10_ber(*h1, [0.0], UI, -1, 3, none, 0.0, 0.0, 0.0, sigma, 0.0)[0]
     expected = math.log10(0.5 * (norm.cdf(-14 / sigma) + norm.cdf(-6 / sigma)))
     assert abs(with_h1 - expected) < 1e-6, with_h1
-    tapped = estimate.log10_ber(*h1, [0.0], UI, -1, 3, 4.0, 0.0, 0.0, sigma, 0.0)[0]
+    tapped = estimate.log10_ber(*h1, [0.0], UI, -1, 3, (4.0, 4.0), 0.0, 0.0, 0.0, sigma, 0.0)[0]
     assert abs(tapped - alone) < 1e-6
-    wrong = estimate.log10_ber(*h1, [0.0], UI, -1, 3, -4.0, 0.0, 0.0, sigma, 0.0)[0]
+    wrong = estimate.log10_ber(*h1, [0.0], UI, -1, 3, (-4.0, -4.0), 0.0, 0.0, 0.0, sigma, 0.0)[0]
     assert wrong > with_h1 + 1
+    # a band of 8 mV works like h1 of 4 mV against a full tap
+    banded = estimate.log10_ber(*h1, [0.0], UI, -1, 3, (8.0, 8.0), 8.0, 0.0, 0.0, sigma, 0.0)[0]
+    assert abs(banded - alone) < 1e-6, banded
+    # h1 of 4 and h2 of 3 mV, the tap at 4 mV after a toggle and 2 after a repeat, less a band of 2 mV:
+    # after a toggle (s2 = -s1) the level is 10 + (4 - 3 - 3) s1, after a repeat 10 + (4 - 1 + 3) s1
+    both = staircase([0.0, 0.0, 10.0, 4.0, 3.0, 0.0])
+    found = estimate.log10_ber(*both, [0.0], UI, -1, 3, (4.0, 2.0), 2.0, 0.0, 0.0, sigma, 0.0)[0]
+    expected = math.log10(np.mean(norm.cdf(-np.array([8.0, 12.0, 16.0, 4.0]) / sigma)))
+    assert abs(found - expected) < 1e-6, (found, expected)
+    swapped = estimate.log10_ber(*both, [0.0], UI, -1, 3, (2.0, 4.0), 2.0, 0.0, 0.0, sigma, 0.0)[0]
+    expected = math.log10(np.mean(norm.cdf(-np.array([10.0, 10.0, 14.0, 6.0]) / sigma)))
+    assert abs(swapped - expected) < 1e-6, (swapped, expected)
     # a threshold of 2 mV: ones lose 2 mV, zeros gain 2 mV
-    shifted = estimate.log10_ber(time, pulse, [0.0], UI, -1, 3, 0.0, 2.0, 0.0, sigma, 0.0)[0]
+    shifted = estimate.log10_ber(time, pulse, [0.0], UI, -1, 3, none, 0.0, 2.0, 0.0, sigma, 0.0)[0]
     expected = math.log10(0.5 * (norm.cdf(-8 / sigma) + norm.cdf(-12 / sigma)))
     assert abs(shifted - expected) < 1e-6, shifted
-    raises(cursors.CursorError, estimate.log10_ber, time, pulse, [0.0], UI, -1, 3, 0.0, 0.0, 0.0, 0.0, 0.0)
+    raises(cursors.CursorError, estimate.log10_ber, time, pulse, [0.0], UI, -1, 3, none, 0.0, 0.0, 0.0, 0.0, 0.0)
+    raises(cursors.CursorError, estimate.log10_ber, time, pulse, [0.0], UI, -1, 3, (1.0,), 0.0, 0.0, 0.0, sigma, 0.0)
+    raises(cursors.CursorError, estimate.log10_ber, time, pulse, [0.0], UI, -1, 3, none, -1.0, 0.0, 0.0, sigma, 0.0)
+    raises(cursors.CursorError, estimate.log10_ber, time, pulse, [0.0], UI, -1, 1, none, 0.0, 0.0, 0.0, sigma, 0.0)
 
 
 def test_eye_width():

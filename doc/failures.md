@@ -411,8 +411,8 @@ front end has more gain at 0 C. Fix: the sweep runs its three highest codes agai
 8 a side at slow_cold and 16 at tt (`signoff sim signoff/anolat.toml backend`, `--corner ss --at temp=0`
 and `--corner tt`).
 
-**The model's margin on the lane's bits (open at ss and ss_rlow).** Three attempts, each a lane run
-(`make lane`, 176 bits simulated, 157 decisions compared):
+**The model's margin on the lane's bits (open at ss and ss_rlow).** Four attempts, each a lane run
+(176 bits simulated, 157 decisions compared):
 1. The linear model on the small-signal pulse put the worst bit at 188 mV at tt against the transistors'
    69.5 mV (170 %): the front end compressed long runs, and the master's readout compressed large
    inputs as well. The TIA's gain came down (Front end, above).
@@ -429,6 +429,36 @@ and `--corner tt`).
    it leaves out how the tap's current and a moving input share the compressed pair at the slow
    corners. The row stands in `signoff/pending` with these figures. In CI's run on commit 6cb3dda the
    same code gave 12.2 % at tt, 24.6 % at ss, 22.1 % at ss_rlow and 1.4 % at ff.
+4. The tap's share after a repeat (design review M3). The review took the gap at the slow corners
+   for the tap's share after a toggle (0.73-0.83), applied to ones after ones, whose tap pair's gates do
+   not move. The flip-flop bench now reads the share at the next crossing after the launches where the
+   data's q toggles (7) and where it repeats its previous decision (5, after both signs): 0.815 and 0.816
+   at tt, 0.782 and 0.796 at ss, 0.715 and 0.731 at ss_rlow, 0.831 and 0.830 at ff (`signoff sim
+   signoff/anolat.toml dfe_ff --corner C`). The tap's current flows only while the master tracks, so it
+   settles again in every track phase whether its gates moved or not: the two shares differ by 2 % at
+   most, about 1 mV at the trained tap, not the 6-9 mV of (1 - f) tap. The model now takes each bit's
+   share and the budget the worse, and the data latch's band enters the budget as h1 of memory_d/2; the
+   lane's model margin leaves that band out, because the readout table carries the latch's memory as
+   the readout sees it (half the gap between its two readings is 5-9 mV over the corners against
+   memory_d/2 of 7-15 mV). `signoff sim signoff/anolat.toml lane --corner C -j 2` on the slice file of
+   version 2, where the LMS trains the tap on the error latch's memory too (tap codes 10, 11, 6 and 5 at
+   tt, ss, ss_rlow and ff, against 7, 7, 4 and 3 in CI's run on commit 14e1f3e): model_error_pct 14.2 %
+   at tt, 43.4 % at ss, 41.0 % at ss_rlow and 21.4 % at ff; on the bits after a toggle 20.1, 36.7, 44.0
+   and 24.2 %, after a repeat 13.7, 43.4, 41.0 and 16.0 %. At ss the model's worst bit is 48.7 mV
+   against the transistors' 33.9 mV; the transistors' worst bit, a one after ones at 138 mV by the
+   cursors, reads 33.9 mV against the model's 56.0 mV. Split on that bit: the latch input through the
+   model's aperture is 123.6 mV (over the lane's bits it follows the cursors with a slope of 0.90 at ss,
+   0.93 at tt, 0.96 at ss_rlow and ff), which takes 14 mV of the 22; the lane's own latch input through
+   the table, less the trimmed offset and the tap's share, reads 41.8 mV, 8 mV above the transistors.
+   Over the bits, that reading less the transistors' is 7.1 mV on average after a decision of the same
+   sign and 9.6 after one of the other sign at ss (8.4 and 5.7 at tt, 4.1 and 3.1 at ss_rlow): a master
+   that reads the lane's input below the table whatever the previous decision. At ff it is +5.7 and
+   -6.3 mV: there the lane acts as if the tap and the memory together fed back 6 mV more than the probes
+   and the table give. Open: the front end's compression of large inputs, which the cursors from the
+   small-signal pulse leave out, the master's readout at the slow corners, and the feedback at ff.
+   The larger tap also takes the transistors' margin from 67.6 to 53.8 mV at tt, 54.4 to 33.9 at ss,
+   40.0 to 25.7 at ss_rlow and 63.6 to 50.7 at ff (CI on commit 14e1f3e against these runs); where the
+   LMS stayed at code 7 (ss at 0 C with R x0.85) the margin is as before, 40.7 mV.
 
 ## Offset
 

@@ -164,12 +164,17 @@ or the sequencer does not reach mission.
 
 ### Slice model
 
-For bit n, with s = ±1 the bits sent and p(n) = 2·d(n−1) − 1 the previous data decision:
+For bit n, with s = ±1 the bits sent, p(n) = 2·d(n−1) − 1 the previous data decision and
+q(n) = 2·e(n−1) − 1 the error latch's own previous decision:
 
     x(n)  = Σk hk(ctle)·s(n−k)                      (0 while cal = 1)
-    Td(n) = offset_d + tia + trim_d_mv[trim_d] + tap_fraction·tap_mv[tap]·p(n)
-    Te(n) = offset_e + tia + trim_e_mv[trim_e] + thr_mv[thr] + tap_fraction·tap_mv[tap]·p(n)
+    f(n)  = tap_fraction_toggle if p(n) ≠ p(n−1), else tap_fraction_repeat
+    Td(n) = offset_d + tia + trim_d_mv[trim_d] + f(n)·tap_mv[tap]·p(n) − memory_d_mv/2·p(n)
+    Te(n) = offset_e + tia + trim_e_mv[trim_e] + thr_mv[thr] + f(n)·tap_mv[tap]·p(n) − memory_e_mv/2·q(n)
     d(n)  = x(n) + νd > Td(n),   e(n) = x(n) + νe > Te(n)
+
+Each latch holds its last decision over its band (`memory_d_mv`, `memory_e_mv`), so both decide on
+every bit.
 
 The TIA's offset (`tia`) counts only while cal = 0. ν is Gaussian noise of `noise_mv` rms, drawn
 independently for each latch and decision from a Mersenne twister (mt19937_64) seeded with the seed the
@@ -181,7 +186,7 @@ slice decides with the codes the logic drove three words earlier.
 
 The model writes it; the harness and `bench/logic.py` read it and refuse anything else, naming the
 line. Comment lines start with `#`, blank lines are ignored, and every other line is a key and its
-values. The first of them is `anolat_slice 1`; after it every key comes exactly once, in any order.
+values. The first of them is `anolat_slice 2`; after it every key comes exactly once, in any order.
 
 | key | values |
 |---|---|
@@ -192,9 +197,10 @@ values. The first of them is `anolat_slice 1`; after it every key comes exactly 
 | `phase_ps` | the bench clock delay the model chose (information only) |
 | `cursor_first` | k of the first value on each `cursors_mv` line (0 or less) |
 | `cursors_mv` | one line for each CTLE code 0 to 15: the code, then hk in mV from `cursor_first` on, the same count on every line and at least up to h8 |
-| `tap_fraction` | share of the tap's static threshold shift present at the decision |
+| `tap_fraction_toggle`, `tap_fraction_repeat` | share of the tap's static threshold shift present at the decision, after a previous decision that toggled and after one that repeated the decision before it |
 | `noise_mv` | rms noise at the latch input |
 | `offset_d_mv`, `offset_e_mv` | each latch's threshold with every code at zero and cal = 1 |
+| `memory_d_mv`, `memory_e_mv` | each latch's band: it holds its last decision over this width about its threshold |
 | `tia_offset_mv` | threshold shift added only while cal = 0 |
 | `tap_mv` | 63 values: threshold shift for tap codes −31 to +31, after a previous 1 |
 | `thr_mv`, `trim_d_mv`, `trim_e_mv` | 63 values each, for codes −31 to +31 |

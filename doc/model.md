@@ -22,23 +22,31 @@ which takes in the backplane's reflection near 2 ns).
 
 The peak-distortion margin of the data latch is
 
-    m = h0 - sum over k != 0, 1 of |h_k| - |h1 - f tap_mv[tap]| - |offset_d + trim_mv[trim_d]|
-          - |tia_offset| - sensitivity
+    m = h0 - sum over k != 0, 1 of |h_k| - max over f of |h1 - f tap_mv[tap] + memory_d/2|
+          - |offset_d + trim_mv[trim_d]| - |tia_offset| - sensitivity
 
-where f is the share of the tap's static threshold shift present at the decision (`tap_fraction`), and
-tap_mv and trim_mv are the DAC curves: the threshold shift in mV for each signed code from -31 to +31,
-positive raising the threshold (the tap's after a previous 1). The offsets are thresholds, as the logic's
-slice model uses them. offset_d is the data latch's threshold with every code at zero and cal = 1, and
-tia_offset is the shift that cal = 0 adds, which cal cannot see. A threshold rises when the input falls,
-so tia_offset is minus the change of the latch input's DC differential from cal = 1 to cal = 0. Each
-term is printed on its own line (`h0_mv`, `isi_mv`, `h1_residual_mv`, `offset_d_trimmed_mv`,
-`offset_e_trimmed_mv`, `tia_offset_mv`, `sensitivity_mv`); the residual and the offsets are printed
-with their sign, and the margin subtracts their magnitudes. The error latch's trimmed offset is
-printed but not subtracted, since the error latch makes no data decision.
+where f is the share of the tap's static threshold shift present at the decision, taken after a
+previous decision that toggled (`tap_fraction_toggle`, f_T) and after one that repeated the decision
+before it (`tap_fraction_repeat`, f_R), and the worse of the two residuals counts. The tap's current
+flows only while the master tracks, so its share at the next decision depends on how far it settles
+in that phase; after a repeat the tap pair's gates have not moved. memory_d is the data latch's band
+(`memory_d_mv`, below): the latch holds its last decision over that width about its threshold, which
+works like a tap of -memory_d/2 on that decision, so like h1 of +memory_d/2 whatever h1's sign.
+tap_mv and trim_mv are the DAC curves: the threshold shift in mV for each signed code from -31 to
++31, positive raising the threshold (the tap's after a previous 1). The offsets are thresholds, as the
+logic's slice model uses them. offset_d is the data latch's threshold with every code at zero and
+cal = 1, and tia_offset is the shift that cal = 0 adds, which cal cannot see. A threshold rises when
+the input falls, so tia_offset is minus the change of the latch input's DC differential from cal = 1 to
+cal = 0. Each term is printed on its own line (`h0_mv`, `isi_mv`, `h1_residual_mv` with
+`h1_residual_toggle_mv` and `h1_residual_repeat_mv`, `offset_d_trimmed_mv`, `offset_e_trimmed_mv`,
+`tia_offset_mv`, `sensitivity_mv`); the residuals and the offsets are printed with their sign, and the
+margin subtracts their magnitudes. The error latch's trimmed offset is printed but not subtracted,
+since the error latch makes no data decision.
 
 The CTLE code and the phase are chosen together. For each code, tau runs over one UI about the peak
-of y in steps of 0.25 ps; the tap takes the code whose share comes nearest h1, and the margin is taken
-without the offsets, which are trimmed and are measured only at the code chosen. A choice must leave
+of y in steps of 0.25 ps; the tap takes the code whose worse residual, after a toggle or after a
+repeat, is least, and the margin is taken without the offsets and the memory, which are measured on the
+slice only at the code chosen. A choice must leave
 h0 within the threshold DAC's reach, or the sign-sign LMS runs the threshold into its end; only when no
 code and phase does is one taken beyond it, and the printout says so. The bench clock's `delay` that
 puts the aperture centre at tau is
@@ -50,29 +58,41 @@ source's rising crossing falls at delay + k UI (`bench/sources.sp`), the flip-fl
 clock_path later, and they sample aperture_center after it (a negative figure is before it). The lane
 can use this delay as it stands.
 
-For the comparison with the lane, `cursors.bit_margins` gives each decision's margin over a given
-symbol sequence at the model's phase, s_n (x_n - T_n), with x_n = sum of h_k s_(n-k) and
-T_n = threshold + f tap_mv[tap] s_(n-1), the previous decision taken as right. The lane reads its
-transistor margin from the master's differential at each sampling crossing over the tracking gain, and
-the master does not read a level linearly: it compresses a large one, and reads a level after a decision
-of its own sign higher than after one of the other sign (the latch's memory). So the model takes x_n as
-the master reads it, through the flip-flop bench's readout table (the reading of each held level from
-25 to 250 mV after either sign, `cursors.read_through`), and leaves the sensitivity out, since that
-readout leaves it out. The lane's model margin is the worst of these over the bits the transistors
-decided, and model_error_pct = |model - transistors| / transistors. The same margin without the table
-is printed as `model_margin_linear_same_bits_mv`.
+For the comparison with the lane, `cursors.bit_margins` gives each decision's margin over a given symbol
+sequence at the model's phase, s_n (x_n - T_n), with x_n = sum of h_k s_(n-k) and T_n = threshold + f_n
+tap_mv[tap] s_(n-1), f_n = f_T where s_(n-1) differs from s_(n-2) and f_R where it repeats it, the
+previous decisions taken as right. The lane reads its transistor margin from the master's differential
+at each sampling crossing over the tracking gain, and the master does not read a level linearly: it
+compresses a large one, and reads a level after a decision of its own sign higher than after one of the
+other sign (the latch's memory). So the model takes x_n as the master reads it, through the flip-flop
+bench's readout table (the reading of each held level from 25 to 250 mV after either sign,
+`cursors.read_through`), and leaves the sensitivity out, since that readout leaves it out. The table
+carries the memory as the readout at the crossing sees it, so the lane's model margin adds no memory_d
+term of its own: half the gap between the two readings is 5.0 to 7.6 mV at tt, 7.1 to 9.1 at ss, 5.1 to
+5.8 at ss_rlow and 5.1 to 7.4 at ff over the levels (`signoff sim signoff/anolat.toml dfe_ff --corner
+C`, the deck's staircase), against half the data latch's band on its decisions, 9.3, 14.5, 8.4 and 7.3
+mV (the lane runs below). The table is taken with the level of the bit before at the opposite level, so
+the gap also holds whatever the summing node keeps of that level. The lane's model margin is the worst
+of these over the bits the transistors decided, and model_error_pct = |model - transistors| /
+transistors, each worst taken over the bits on its own. The lane prints the same on the bits whose
+previous decision toggled (`model_error_toggle_pct`) and on those whose previous decision repeated the
+one before it (`model_error_repeat_pct`). The same margin without the table is printed as
+`model_margin_linear_same_bits_mv`.
 
 ## Estimates of the error rate and the opening
 
 `ber_log10_estimate` and `eye_width_ui` are estimates, not measurements. Every pattern of h-1 to h10
 (h0 aside) is counted with equal weight, and the later cursors are taken as Gaussian with their summed
-power. To that the estimates add Gaussian noise at the latch input, whose sigma `noise_mv` comes from a
+power. In each pattern the data latch's threshold moves by (f tap_mv[tap] - memory_d/2) times the
+previous decision, with f the share after a toggle or after a repeat as the pattern's h1 and h2 symbols
+have it. To that the estimates add Gaussian noise at the latch input, whose sigma `noise_mv` comes from a
 `.noise` run of the front end at the mission code filtered by the aperture,
 
     noise^2 = integral of S(f)^2 exp(-4 pi^2 sigma_a^2 f^2) df,  sigma_a = aperture width / 2.355
 
 and 0.5 ps rms of random jitter (`rj_ps`), which enters through each pattern's slope at tau. The data
-latch's tap takes its share of h1, and the sensitivity is a dead band that every decision must clear.
+latch's tap takes its share of h1 as above, and the sensitivity is a dead band that every decision must
+clear.
 `eye_width_ui` is the width of the run of phases about the model's phase whose estimated rate is 1e-12
 or lower.
 
@@ -84,7 +104,7 @@ times are those of CI's run on a clean clone of commit 6cb3dda (`.ci/run`, eight
 
 | run | circuit | gives | time at tt |
 |---|---|---|---|
-| `dfe_ff` | `bench/dfe_ff.sp` as it stands, measured by `bench/flipflop.py` | tracking gain, aperture centre and width on the decision, sensitivity, the tap's share at the decision from the L1 trace, clock-to-q, every code's DAC curve on the decisions, the readout table | 146 s |
+| `dfe_ff` | `bench/dfe_ff.sp` as it stands, measured by `bench/flipflop.py` | tracking gain, aperture centre and width on the decision, sensitivity, the tap's share at the decision after a toggle and after a repeat from the L1 trace, clock-to-q, every code's DAC curve on the decisions, the readout table | 146 s |
 | `ctle_ac` | driver, backplane, pads, TIA, CTLE, two flip-flops as load; AC at the 16 codes | the pulse at every code, by inverse FFT of the response times one UI of the driver's symbol | 8.1 s |
 | `op_cal` | `rx_slice` with its pads open, cal = 1, the mission code | the operating point (a short ladder in the shunt from 10 kohm to 10 Mohm), then a DC sweep of cal to 0 for the TIA's offset | 14.4 s |
 | `trim_session` | the same slice from that point, one transient of 1.33 ns | both latches' thresholds and their memory (12 probes, below), and the clock path's delay from the source's crossing to the flip-flops' | 51.3 s |
@@ -111,7 +131,8 @@ the figures below.
 ## Budget at every corner
 
 From CI's run on commit 6cb3dda (`signoff run`, bench `model`), with the codes the logic reached on the
-model's slice. The offsets and the memory come from the trim search's transient of 1.33 ns (26 clock
+model's slice, before the slice file carried the bands and the tap's two shares (the section after
+this gives those). The offsets and the memory come from the trim search's transient of 1.33 ns (26 clock
 edges) on the slice; everything else is the model on the block runs.
 
 | figure | tt | ss | ss_rlow | ff |
@@ -120,7 +141,7 @@ edges) on the slice; everything else is the model on the block runs.
 | bench clock delay (ps) | -10.50 | -8.23 | -13.23 | -12.36 |
 | clock path (ps) | 4.14 | 4.34 | 3.66 | 3.97 |
 | aperture centre, width (ps) | -3.25, 6.44 | -3.34, 7.91 | -3.16, 8.57 | -3.08, 5.82 |
-| tap's share at the decision | 0.820 | 0.786 | 0.730 | 0.839 |
+| tap's share at the decision after a toggle | 0.820 | 0.786 | 0.730 | 0.839 |
 | h0 (mV) | 124.93 | 113.26 | 73.91 | 99.16 |
 | ISI without h1 (mV) | 38.04 | 30.60 | 20.96 | 30.82 |
 | h1 residual (mV) | 0.05 | 6.11 | 0.07 | -0.07 |
@@ -139,24 +160,57 @@ edges) on the slice; everything else is the model on the block runs.
 | tap reach at the decision over the largest abs(h1) | 1.871 | 2.008 | 2.390 | 2.028 |
 
 The reach ratios (`thr_reach_ratio`, `tap_reach_ratio`) set the threshold DAC's full scale, and the
-tap's full scale times its share, against the largest h0 and the largest abs(h1) over the 16 codes at
-the model's phase, the cursors that the slice file carries; both meet the 1.25 of design review R6.
+tap's full scale times the smaller of its two shares, against the largest h0 and the largest abs(h1)
+over the 16 codes at the model's phase, the cursors that the slice file carries; both meet the 1.25 of
+design review R6.
 
 The error rates and the openings are estimates that assume the Gaussian noise in the table at the latch
 input and 0.5 ps rms of random jitter, and no other impairment.
 
+## The tap's two shares, and the budget with the band
+
+From the lanes' model halves (`signoff sim signoff/anolat.toml lane --corner C -j 2`, one run a
+corner, on the slice file of version 2, whose LMS trains the tap on the error latch's band as well);
+the shares are the flip-flop bench's own (`signoff sim signoff/anolat.toml dfe_ff --corner C` gives the
+same). The model's margin is the budget above with the codes the logic reached.
+
+| figure | tt | ss | ss_rlow | ff |
+|---|---|---|---|---|
+| tap's share after a toggle, after a repeat | 0.815, 0.816 | 0.782, 0.796 | 0.715, 0.731 | 0.831, 0.830 |
+| memory d, e (mV) | 18.69, 25.73 | 29.05, 38.96 | 16.84, 27.50 | 14.58, 21.54 |
+| tap, threshold, trim codes | 10, 19, 0, 3 | 11, 16, 1, -1 | 6, 8, 2, -3 | 5, 14, 3, 5 |
+| h1 residual after a toggle, after a repeat, with memory_d/2 (mV) | -7.49, -7.56 | -9.71, -10.93 | -5.00, -5.95 | -3.88, -3.85 |
+| margin (mV) | 69.87 | 50.77 | 32.12 | 57.23 |
+| tap reach at the decision over the largest abs(h1) | 1.891 | 2.204 | 2.389 | 2.048 |
+
+The tap's current flows only while the master tracks, so it settles again in every track phase: after
+a repeat, when the tap pair's gates have not moved, its share is within 2 % of the share after a toggle.
+The residuals are negative because the LMS trains the tap on the error latch, whose band is wider than
+the data latch's.
+
 ## The model against the transistors
 
 The lane runs this same code (`bench/model_half.py`) at its corner, then its transistor deck on the
-codes the logic reached at the model's phase. In CI's run on commit 6cb3dda the model's margin on the
-lane's bits was 83.5, 80.3, 52.8 and 72.6 mV at tt, ss, ss_rlow and ff against the transistors' 74.5,
-64.4, 43.3 and 71.6 mV (157 bits scored of 176 simulated at each): 12.2, 24.6, 22.1 and 1.4 % apart,
-against the specification's 20 %. At ss and ss_rlow the transistors read 10 to 16 mV less than the
-readout table and the tap's share give; the failure notes (Model) record the three attempts.
+codes the logic reached at the model's phase (176 bits simulated, 157 scored, 75 of them after a
+toggle and 81 after a repeat; one has no model margin). In the runs of the table above:
+
+| figure | tt | ss | ss_rlow | ff |
+|---|---|---|---|---|
+| model's margin on the lane's bits (mV) | 61.45 | 48.65 | 36.22 | 61.57 |
+| transistors' margin (mV) | 53.81 | 33.93 | 25.69 | 50.73 |
+| model_error_pct | 14.21 | 43.38 | 41.03 | 21.37 |
+| after a toggle: model, transistors (mV), model_error_toggle_pct | 64.64, 53.81, 20.13 | 52.20, 38.18, 36.71 | 38.26, 26.58, 43.95 | 63.01, 50.73, 24.21 |
+| after a repeat: model, transistors (mV), model_error_repeat_pct | 61.45, 54.03, 13.74 | 48.65, 33.93, 43.38 | 36.22, 25.69, 41.03 | 61.57, 53.09, 15.97 |
+
+Against the specification's 20 % the model misses at ss, ss_rlow and ff, on both sets of bits. In CI's
+run on commit 14e1f3e, with tap codes 7, 7, 4 and 3, the same comparison gave 18.85, 40.27, 26.40 and
+9.72 %. The failure notes (Model) record the four attempts: the share after a repeat was not the cause.
 
 ## What is open
 
-The latches' memory (15 to 27 mV on the data latch over the corners) acts on the data latch like an
-extra h1 of half that, which the slice file does not carry; the budget carries it only through the lane's
-comparison. The sensitivity at ss and ss_rlow (13.9 and 11.0 mV) is above the plan's 5 mV, and the h1
-residual at ss (6.1 mV, where the LMS settled at tap code 7) above its 5 mV; the margin holds both.
+The model's cursors come from the front end's small-signal pulse, and over the lane's bits the latch
+input follows them with a slope of 0.90 at ss, 0.93 at tt and 0.96 at ss_rlow and ff; the master reads
+the lane's own latch input 4 to 10 mV below the readout table at tt, ss and ss_rlow, and at ff the
+lane acts as if the tap and the memory fed back about 6 mV more than the flip-flop bench gives. The
+sensitivity at ss and ss_rlow (14.2 and 11.0 mV) is above the plan's 5 mV; the h1 residual, which the
+band now enters, is above its 5 mV at tt, ss and ss_rlow; the margin holds both.
