@@ -142,16 +142,15 @@ def ideal_codes(slice_, ctle, trim_e=None):
     """The codes that cancel the slice file's offsets, match h1 with the tap and put the error latch's
     threshold at h0. The threshold is taken with the trim_e code given (the one trained), or the ideal.
 
-    The LMS adapts the tap on the error latch, whose memory of its own last decision follows the data
-    on the bits it is filtered to, so its tap also covers half that latch's band; the tap's share is
-    the mean of its shares after a toggle and after a repeat, which PRBS takes about equally often."""
+    The tap's share is the mean of its shares after a toggle and after a repeat, which PRBS takes about
+    equally often."""
     def best(table, target):
         return min(range(-31, 32), key=lambda code: abs(table[code + 31] - target))
     codes = {"trim_d": best(slice_["trim_d_mv"], -slice_["offset_d_mv"]),
              "trim_e": best(slice_["trim_e_mv"], -slice_["offset_e_mv"])}
     trim_e = codes["trim_e"] if trim_e is None else trim_e
     share = (slice_["tap_fraction_toggle"] + slice_["tap_fraction_repeat"]) / 2
-    codes["tap"] = best([share * v for v in slice_["tap_mv"]], cursor(slice_, ctle, 1) + slice_["memory_e_mv"] / 2)
+    codes["tap"] = best([share * v for v in slice_["tap_mv"]], cursor(slice_, ctle, 1))
     threshold = slice_["offset_e_mv"] + slice_["tia_offset_mv"] + slice_["trim_e_mv"][trim_e + 31]
     codes["thr"] = best(slice_["thr_mv"], cursor(slice_, ctle, 0) - threshold)
     return codes
@@ -279,9 +278,9 @@ def band_near_reach(folder, slice_path):
 
 
 def silent_far_end(folder, slice_path):
-    """The TIA's offset high enough that a silent input leaves the data latch at zero whatever its state."""
+    """The TIA's offset ten times the noise: a silent input leaves the data latch at zero."""
     slice_ = read_slice(slice_path)
-    slice_["tia_offset_mv"] = slice_["memory_d_mv"] / 2 + 10 * slice_["noise_mv"]
+    slice_["tia_offset_mv"] = 10 * slice_["noise_mv"]
     path = folder / "slice_silent_far_end.txt"
     write_slice(slice_, path, f"{slice_path} with tia_offset_mv {slice_['tia_offset_mv']:.1f}")
     return path

@@ -68,7 +68,7 @@ class Half:
         time, y = self.sampled[self.choice.code]
         tau = self.choice.tau
         taus = tau + np.arange(-0.75 * UI, 0.75 * UI + 1e-15, 0.25e-12)
-        rates = estimate.log10_ber(time, y, taus, UI, FIRST, LAST, self.tap_shifts(codes), self.found["memory_d_mv"],
+        rates = estimate.log10_ber(time, y, taus, UI, FIRST, LAST, self.tap_shifts(codes),
                                    offset_d + self.found["tia_offset_mv"], self.flip["sensitivity_mv"], self.noise, RJ)
         return taus, rates, tau
 
@@ -76,13 +76,12 @@ class Half:
         """The budget term by term, the margin, the codes and the estimates, as (name, value, format)."""
         offset_d, offset_e = self.offsets(codes)
         terms = budget.budget(self.h, self.fractions, self.curves["tap_mv"], codes["tap"], offset_d, offset_e,
-                              self.found["tia_offset_mv"], self.flip["sensitivity_mv"], self.found["memory_d_mv"])
+                              self.found["tia_offset_mv"], self.flip["sensitivity_mv"])
         taus, rates, tau = self.bathtub(codes)
         time, y = self.sampled[self.choice.code]
         threshold = offset_d + self.found["tia_offset_mv"]
-        at_phase = estimate.log10_ber(time, y, [tau], UI, FIRST, LAST, self.tap_shifts(codes),
-                                      self.found["memory_d_mv"], threshold, self.flip["sensitivity_mv"], self.noise,
-                                      RJ)[0]
+        at_phase = estimate.log10_ber(time, y, [tau], UI, FIRST, LAST, self.tap_shifts(codes), threshold,
+                                      self.flip["sensitivity_mv"], self.noise, RJ)[0]
         opening = estimate.eye_width(taus, rates, tau, BER_LEVEL)
         return [
             ("h0_mv", terms.h0_mv, ".2f"), ("isi_mv", terms.isi_mv, ".2f"),

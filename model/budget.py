@@ -1,12 +1,11 @@
 """Peak-distortion budget at the latch input, in mV, and the CTLE code and phase that maximise it.
 
-    m = h0 - sum over k != 0, 1 of |h_k| - max over f of |h1 - f tap_mv[tap] + memory_d/2|
+    m = h0 - sum over k != 0, 1 of |h_k| - max over f of |h1 - f tap_mv[tap]|
         - |trimmed offset| - |TIA offset| - sensitivity
 
 f is the tap's share after a toggle of the previous decision and after a repeat of it (the worse of
-the two counts), and memory_d the data latch's band: it holds its last decision over memory_d about its
-threshold, which works like a tap of -memory_d/2 on that decision. The DAC curves hold the threshold
-shift in mV for the signed codes -31..+31, positive raising the threshold (the tap's after a previous 1).
+the two counts). The DAC curves hold the threshold shift in mV for the signed codes -31..+31, positive
+raising the threshold (the tap's after a previous 1).
 The trimmed offset is the data latch's: offset_d + trim_mv[trim_d].
 """
 from dataclasses import dataclass
@@ -72,22 +71,20 @@ def fractions(values):
 
 
 def budget(h_mv, tap_fractions, tap_mv, tap_code, offset_d_trimmed_mv, offset_e_trimmed_mv, tia_offset_mv,
-           sensitivity_mv, memory_d_mv):
+           sensitivity_mv):
     """The budget at the given cursors ({k: mV}) and codes; tap_fractions = (after a toggle, after a repeat)."""
     if 0 not in h_mv or 1 not in h_mv:
         raise BudgetError("the budget needs h0 and h1")
     toggle, repeat = fractions(tap_fractions)
-    terms = [offset_d_trimmed_mv, offset_e_trimmed_mv, tia_offset_mv, sensitivity_mv, memory_d_mv, *h_mv.values()]
+    terms = [offset_d_trimmed_mv, offset_e_trimmed_mv, tia_offset_mv, sensitivity_mv, *h_mv.values()]
     if not np.all(np.isfinite(np.asarray(terms, dtype=float))):
         raise BudgetError("a budget term is not a finite number")
-    if memory_d_mv < 0:
-        raise BudgetError(f"a memory band of {memory_d_mv:.2f} mV is negative")
     if h_mv[0] <= 0:
         raise BudgetError(f"h0 = {h_mv[0]:.2f} mV: the pulse at the sampling instant is not positive")
     tap = shift(tap_mv, tap_code)
     return Budget(h0_mv=h_mv[0], isi_mv=sum(abs(value) for k, value in h_mv.items() if k not in (0, 1)),
-                  h1_residual_toggle_mv=h_mv[1] - toggle * tap + memory_d_mv / 2,
-                  h1_residual_repeat_mv=h_mv[1] - repeat * tap + memory_d_mv / 2,
+                  h1_residual_toggle_mv=h_mv[1] - toggle * tap,
+                  h1_residual_repeat_mv=h_mv[1] - repeat * tap,
                   offset_d_trimmed_mv=offset_d_trimmed_mv, offset_e_trimmed_mv=offset_e_trimmed_mv,
                   tia_offset_mv=tia_offset_mv, sensitivity_mv=sensitivity_mv)
 
@@ -103,8 +100,8 @@ class Choice:
 
 
 def choose(sampled, ui, first, last, tap_fractions, tap_mv, thr_mv, sensitivity_mv, step=0.25e-12):
-    """The CTLE code and aperture-centre time tau that maximise the margin, offsets and memory aside (they
-    are measured on the slice only at the code chosen).
+    """The CTLE code and aperture-centre time tau that maximise the margin, offsets aside (they are
+    measured on the slice only at the code chosen).
 
     sampled: {code: (time, y)}, the pulse through the aperture at each code (mV). For each code, tau
     runs over one UI about the peak of y. The tap takes the code whose worse residual, after a toggle or

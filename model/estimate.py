@@ -7,8 +7,7 @@ The noise of a pattern adds the front end's noise sigma, the later cursors and t
 the pattern's slope:
     sigma^2 = noise^2 + sum over k > EXACT of h_k^2 + (rj * dx/dtau)^2
 The data latch's tap takes its share of h1, after a toggle or after a repeat of the previous decision
-as each pattern has it, and the latch's memory of that decision works like a tap of -memory/2; the
-previous decisions are taken as right.
+as each pattern has it; the previous decisions are taken as right.
 """
 import itertools
 
@@ -45,17 +44,16 @@ def patterns(count):
     return np.array(list(itertools.product((-1.0, 1.0), repeat=count)))
 
 
-def log10_ber(time, y, taus, ui, first, last, tap_shifts, memory, threshold, sensitivity, noise, jitter):
+def log10_ber(time, y, taus, ui, first, last, tap_shifts, threshold, sensitivity, noise, jitter):
     """log10 of the estimated bit error rate at each aperture-centre time in taus.
 
     time, y: the pulse through the aperture (mV); tap_shifts: the tap's share in mV (its fraction times
-    tap_mv) after a toggle and after a repeat of the previous decision; memory: the data latch's band in
-    mV; threshold: the data latch's net threshold in mV (trimmed offset plus TIA offset); noise in mV
+    tap_mv) after a toggle and after a repeat of the previous decision; threshold: the data latch's net threshold in mV (trimmed offset plus TIA offset); noise in mV
     rms, jitter in seconds rms."""
     shifts = np.asarray(tap_shifts, dtype=float)
     if not (noise > 0 and jitter >= 0 and np.isfinite(threshold) and shifts.shape == (2,)
-            and np.all(np.isfinite(shifts)) and np.isfinite(memory) and memory >= 0):
-        raise CursorError("the estimate needs a positive noise, a finite threshold, two tap shares and a band")
+            and np.all(np.isfinite(shifts))):
+        raise CursorError("the estimate needs a positive noise, a finite threshold and two tap shares")
     k = np.array([index for index in range(first, min(last, EXACT) + 1) if index != 0])
     later = np.arange(EXACT + 1, last + 1)
     if 1 not in k or 2 not in k:
@@ -64,7 +62,7 @@ def log10_ber(time, y, taus, ui, first, last, tap_shifts, memory, threshold, sen
     every = patterns(len(k))
     s1, s2 = every[:, k == 1][:, 0], every[:, k == 2][:, 0]
     # the data latch's threshold moves by this times the previous decision
-    feedback = np.where(s1 != s2, shifts[0], shifts[1]) - memory / 2
+    feedback = np.where(s1 != s2, shifts[0], shifts[1])
     result = []
     for tau in np.atleast_1d(taus):
         instants = tau + np.concatenate([[0], k, later]) * ui

@@ -2,12 +2,12 @@
 
     x_n = sum over k of h_k(ctle) s_(n-k)        (s = +-1; 0 while cal = 1)
     f_n = tap_fraction_toggle if p_n != p_(n-1) else tap_fraction_repeat
-    T_d = offset_d + (cal ? 0 : tia_offset) + trim_d_mv[trim_d] + f_n tap_mv[tap] p_n - memory_d_mv/2 p_n
+    T_d = offset_d + (cal ? 0 : tia_offset) + trim_d_mv[trim_d] + f_n tap_mv[tap] p_n - (cal ? memory_d_mv/2 : 0) p_n
     T_e = offset_e + (cal ? 0 : tia_offset) + trim_e_mv[trim_e] + thr_mv[thr] + f_n tap_mv[tap] p_n
-          - memory_e_mv/2 q_n
+          - (cal ? memory_e_mv/2 : 0) q_n
     d_n = (x_n + v > T_d), e_n = (x_n + v > T_e), v ~ N(0, noise_mv)
-with p_n the data latch's previous decision and q_n the error latch's own (+-1): each latch holds its
-last decision over a band of memory_mv about its threshold.
+with p_n the data latch's previous decision and q_n the error latch's own (+-1): with its input shorted
+each latch holds its last decision over a band of memory_mv about its threshold.
 """
 import math
 from pathlib import Path

@@ -189,12 +189,14 @@ struct Codes {
 // Decisions of one word with the slice's equations, bit n from the symbols s (+-1) sent:
 //   x(n)  = sum over k of h_k(ctle) s(n-k), or 0 while cal = 1 or the far end is silent
 //   f(n)  = tap_fraction_toggle if p(n) != p(n-1), else tap_fraction_repeat
-//   Td(n) = offset_d + tia (cal = 0 only) + trim_d_mv[trim_d] + f(n) tap_mv[tap] p(n) - memory_d/2 p(n)
+//   Td(n) = offset_d + tia (cal = 0 only) + trim_d_mv[trim_d] + f(n) tap_mv[tap] p(n)
+//           - memory_d/2 p(n) (cal = 1 only)
 //   Te(n) = offset_e + tia (cal = 0 only) + trim_e_mv[trim_e] + thr_mv[thr] + f(n) tap_mv[tap] p(n)
-//           - memory_e/2 q(n)
+//           - memory_e/2 q(n) (cal = 1 only)
 //   d(n)  = x(n) + noise > Td(n),  e(n) = x(n) + noise > Te(n),  p(n) = 2 d(n-1) - 1,  q(n) = 2 e(n-1) - 1
-// with independent Gaussian noise for every latch and decision. Each latch holds its last decision
-// over its memory band, so both decide on every bit.
+// with independent Gaussian noise for every latch and decision. With its input shorted each latch holds
+// its last decision over its memory band, where the band was measured; in mission the tap's shares
+// stand for the latch's dependence on its last decision. Both latches decide on every bit.
 class SliceModel {
   public:
     SliceModel(const Slice& slice, uint64_t seed) : slice_(slice), random_(seed) {}
@@ -210,6 +212,8 @@ class SliceModel {
         Word word;
         const auto& h = slice_.cursors_mv[codes.ctle];
         const double shared = codes.cal ? 0.0 : slice_.tia_offset_mv;
+        const double half_d = codes.cal ? slice_.memory_d_mv / 2 : 0.0;
+        const double half_e = codes.cal ? slice_.memory_e_mv / 2 : 0.0;
         const double tap = slice_.tap_mv[codes.tap + 31];
         const double data_threshold = slice_.offset_d_mv + shared + slice_.trim_d_mv[codes.trim_d + 31];
         const double error_threshold = slice_.offset_e_mv + shared + slice_.trim_e_mv[codes.trim_e + 31] +
@@ -227,8 +231,8 @@ class SliceModel {
             const double q = last_error_ ? 1.0 : -1.0;
             const double share = last_ != before_last_ ? slice_.tap_fraction_toggle : slice_.tap_fraction_repeat;
             const double feedback = share * tap * p;
-            const bool d = x + slice_.noise_mv * normal() > data_threshold + feedback - slice_.memory_d_mv / 2 * p;
-            const bool e = x + slice_.noise_mv * normal() > error_threshold + feedback - slice_.memory_e_mv / 2 * q;
+            const bool d = x + slice_.noise_mv * normal() > data_threshold + feedback - half_d * p;
+            const bool e = x + slice_.noise_mv * normal() > error_threshold + feedback - half_e * q;
             if (bit == ERR_INDEX) word.err_first = e;
             if (bit == ERR_INDEX + 16) word.err_second = e;
             if (d) word.data |= 1u << bit;

@@ -65,10 +65,9 @@ def test_ideal_codes():
     codes = logic.ideal_codes(slice_, 3)
     assert codes["trim_d"] == 4, codes
     assert codes["trim_e"] in (-10, -11), codes
-    # tap: 0.5 (the mean share) x 6 mV a code against h1 = 60 mV and half the error latch's 12 mV
-    # band gives 22
-    assert codes["tap"] == 22, codes
-    slice_["memory_e_mv"] = 0.0
+    # tap: 0.5 (the mean share) x 6 mV a code against h1 = 60 mV gives 20, whatever the bands
+    assert codes["tap"] == 20, codes
+    slice_["memory_e_mv"] = 40.0
     assert logic.ideal_codes(slice_, 3)["tap"] == 20
     slice_["tap_fraction_repeat"] = 1.0
     assert logic.ideal_codes(slice_, 3)["tap"] == 14

@@ -131,37 +131,32 @@ LINEAR = 2.0 * np.arange(-31, 32)
 
 def test_budget_terms():
     h = {-1: 10.0, 0: 200.0, 1: 60.0, 2: -5.0, 3: 3.0}
-    # after a toggle 0.9 of the tap's 62 mV, after a repeat 0.95, and a band of 4 mV: the toggle is worse
+    # after a toggle 0.9 of the tap's 62 mV, after a repeat 0.95: the toggle is worse
     terms = budget.budget(h, (0.9, 0.95), LINEAR, 31, offset_d_trimmed_mv=-1.5, offset_e_trimmed_mv=0.5,
-                          tia_offset_mv=-2.0, sensitivity_mv=5.0, memory_d_mv=4.0)
+                          tia_offset_mv=-2.0, sensitivity_mv=5.0)
     assert terms.isi_mv == 18.0
-    assert abs(terms.h1_residual_toggle_mv - (60.0 - 0.9 * 62.0 + 2.0)) < 1e-12
-    assert abs(terms.h1_residual_repeat_mv - (60.0 - 0.95 * 62.0 + 2.0)) < 1e-12
-    assert abs(terms.h1_residual_mv - 6.2) < 1e-9
-    assert abs(terms.margin_mv - (200 - 18 - 6.2 - 1.5 - 2.0 - 5.0)) < 1e-9
+    assert abs(terms.h1_residual_toggle_mv - (60.0 - 0.9 * 62.0)) < 1e-12
+    assert abs(terms.h1_residual_repeat_mv - (60.0 - 0.95 * 62.0)) < 1e-12
+    assert abs(terms.h1_residual_mv - 4.2) < 1e-9
+    assert abs(terms.margin_mv - (200 - 18 - 4.2 - 1.5 - 2.0 - 5.0)) < 1e-9
     # in the other order the repeat is worse, by the same amount
-    swapped = budget.budget(h, (0.95, 0.9), LINEAR, 31, -1.5, 0.5, -2.0, 5.0, 4.0)
-    assert abs(swapped.h1_residual_repeat_mv - 6.2) < 1e-9 and abs(swapped.margin_mv - terms.margin_mv) < 1e-9
-    # the worse keeps its sign: a repeat share past h1 leaves -6.2 mV against the toggle's +3.1
-    over = budget.budget(h, (0.95, 1.1), LINEAR, 31, -1.5, 0.5, -2.0, 5.0, 4.0)
-    assert abs(over.h1_residual_mv + 6.2) < 1e-9, over
-    # a swapped sign of h1 wants a negative tap and, without memory, leaves the same residual
-    plain = budget.budget(h, (0.9, 0.95), LINEAR, 31, -1.5, 0.5, -2.0, 5.0, 0.0)
-    flipped = budget.budget(h | {1: -60.0}, (0.9, 0.95), LINEAR, -31, -1.5, 0.5, -2.0, 5.0, 0.0)
-    assert abs(flipped.h1_residual_mv + plain.h1_residual_mv) < 1e-12 and flipped.margin_mv == plain.margin_mv
-    # the band acts like h1 of either sign: it adds half of itself to the residual
-    banded = budget.budget(h | {1: -60.0}, (0.9, 0.95), LINEAR, -31, -1.5, 0.5, -2.0, 5.0, 4.0)
-    assert abs(banded.h1_residual_toggle_mv - (-60.0 + 0.9 * 62.0 + 2.0)) < 1e-12
+    swapped = budget.budget(h, (0.95, 0.9), LINEAR, 31, -1.5, 0.5, -2.0, 5.0)
+    assert abs(swapped.h1_residual_repeat_mv - 4.2) < 1e-9 and abs(swapped.margin_mv - terms.margin_mv) < 1e-9
+    # the worse keeps its sign: a repeat share past h1 leaves -8.2 mV against the toggle's +1.1
+    over = budget.budget(h, (0.95, 1.1), LINEAR, 31, -1.5, 0.5, -2.0, 5.0)
+    assert abs(over.h1_residual_mv + 8.2) < 1e-9, over
+    # a swapped sign of h1 wants a negative tap and leaves the same residual, of the other sign
+    flipped = budget.budget(h | {1: -60.0}, (0.9, 0.95), LINEAR, -31, -1.5, 0.5, -2.0, 5.0)
+    assert abs(flipped.h1_residual_mv + terms.h1_residual_mv) < 1e-12 and flipped.margin_mv == terms.margin_mv
     assert budget.nearest_code(LINEAR, 60.0, 0.9) == 31 and budget.nearest_code(LINEAR, -60.0, 0.9) == -31
     assert budget.nearest_code(LINEAR, 21.0) == 10 and budget.nearest_code(LINEAR, 23.0) == 11
-    raises(budget.BudgetError, budget.budget, {0: 200.0}, (0.9, 0.9), LINEAR, 0, 0, 0, 0, 5, 0)
-    raises(budget.BudgetError, budget.budget, h, (0.9, 0.9), LINEAR[:-1], 0, 0, 0, 0, 5, 0)
-    raises(budget.BudgetError, budget.budget, h, (0.9, 0.9), LINEAR, 32, 0, 0, 0, 5, 0)
-    raises(budget.BudgetError, budget.budget, h, (math.nan, 0.9), LINEAR, 0, 0, 0, 0, 5, 0)
-    raises(budget.BudgetError, budget.budget, h, (0.9,), LINEAR, 0, 0, 0, 0, 5, 0)
-    raises(budget.BudgetError, budget.budget, h, (0.9, -0.9), LINEAR, 0, 0, 0, 0, 5, 0)
-    raises(budget.BudgetError, budget.budget, h, (0.9, 0.9), LINEAR, 0, 0, 0, 0, 5, -4.0)
-    raises(budget.BudgetError, budget.budget, h, (0.9, 0.9), LINEAR, 0, 0, 0, 0, 5, math.nan)
+    raises(budget.BudgetError, budget.budget, {0: 200.0}, (0.9, 0.9), LINEAR, 0, 0, 0, 0, 5)
+    raises(budget.BudgetError, budget.budget, h, (0.9, 0.9), LINEAR[:-1], 0, 0, 0, 0, 5)
+    raises(budget.BudgetError, budget.budget, h, (0.9, 0.9), LINEAR, 32, 0, 0, 0, 5)
+    raises(budget.BudgetError, budget.budget, h, (math.nan, 0.9), LINEAR, 0, 0, 0, 0, 5)
+    raises(budget.BudgetError, budget.budget, h, (0.9,), LINEAR, 0, 0, 0, 0, 5)
+    raises(budget.BudgetError, budget.budget, h, (0.9, -0.9), LINEAR, 0, 0, 0, 0, 5)
+    raises(budget.BudgetError, budget.budget, h, (0.9, 0.9), LINEAR, 0, 0, 0, math.nan, 5)
 
 
 def test_choice_in_both_orders():
@@ -209,35 +204,33 @@ def test_error_rate_known_answers():
     h1 = staircase([0.0, 0.0, 10.0, 4.0, 0.0, 0.0])
     sigma = 1.5
     none = (0.0, 0.0)
-    alone = estimate.log10_ber(time, pulse, [0.0], UI, -1, 3, none, 0.0, 0.0, 0.0, sigma, 0.0)[0]
+    alone = estimate.log10_ber(time, pulse, [0.0], UI, -1, 3, none, 0.0, 0.0, sigma, 0.0)[0]
     assert abs(alone - math.log10(norm.cdf(-10 / sigma))) < 1e-6, alone
-    with_h1 = estimate.log10_ber(*h1, [0.0], UI, -1, 3, none, 0.0, 0.0, 0.0, sigma, 0.0)[0]
+    with_h1 = estimate.log10_ber(*h1, [0.0], UI, -1, 3, none, 0.0, 0.0, sigma, 0.0)[0]
     expected = math.log10(0.5 * (norm.cdf(-14 / sigma) + norm.cdf(-6 / sigma)))
     assert abs(with_h1 - expected) < 1e-6, with_h1
-    tapped = estimate.log10_ber(*h1, [0.0], UI, -1, 3, (4.0, 4.0), 0.0, 0.0, 0.0, sigma, 0.0)[0]
+    tapped = estimate.log10_ber(*h1, [0.0], UI, -1, 3, (4.0, 4.0), 0.0, 0.0, sigma, 0.0)[0]
     assert abs(tapped - alone) < 1e-6
-    wrong = estimate.log10_ber(*h1, [0.0], UI, -1, 3, (-4.0, -4.0), 0.0, 0.0, 0.0, sigma, 0.0)[0]
+    wrong = estimate.log10_ber(*h1, [0.0], UI, -1, 3, (-4.0, -4.0), 0.0, 0.0, sigma, 0.0)[0]
     assert wrong > with_h1 + 1
-    # a band of 8 mV works like h1 of 4 mV against a full tap
-    banded = estimate.log10_ber(*h1, [0.0], UI, -1, 3, (8.0, 8.0), 8.0, 0.0, 0.0, sigma, 0.0)[0]
-    assert abs(banded - alone) < 1e-6, banded
-    # h1 of 4 and h2 of 3 mV, the tap at 4 mV after a toggle and 2 after a repeat, less a band of 2 mV:
-    # after a toggle (s2 = -s1) the level is 10 + (4 - 3 - 3) s1, after a repeat 10 + (4 - 1 + 3) s1
+    # h1 of 4 and h2 of 3 mV, the tap at 2 mV after a toggle and 4 after a repeat: after a toggle
+    # (s2 = -s1) the level is 10 + (4 - 2 - 3) s1, after a repeat 10 + (4 - 4 + 3) s1; swapped,
+    # 10 + (4 - 4 - 3) s1 and 10 + (4 - 2 + 3) s1
     both = staircase([0.0, 0.0, 10.0, 4.0, 3.0, 0.0])
-    found = estimate.log10_ber(*both, [0.0], UI, -1, 3, (4.0, 2.0), 2.0, 0.0, 0.0, sigma, 0.0)[0]
-    expected = math.log10(np.mean(norm.cdf(-np.array([8.0, 12.0, 16.0, 4.0]) / sigma)))
+    found = estimate.log10_ber(*both, [0.0], UI, -1, 3, (2.0, 4.0), 0.0, 0.0, sigma, 0.0)[0]
+    expected = math.log10(np.mean(norm.cdf(-np.array([9.0, 11.0, 13.0, 7.0]) / sigma)))
     assert abs(found - expected) < 1e-6, (found, expected)
-    swapped = estimate.log10_ber(*both, [0.0], UI, -1, 3, (2.0, 4.0), 2.0, 0.0, 0.0, sigma, 0.0)[0]
-    expected = math.log10(np.mean(norm.cdf(-np.array([10.0, 10.0, 14.0, 6.0]) / sigma)))
+    swapped = estimate.log10_ber(*both, [0.0], UI, -1, 3, (4.0, 2.0), 0.0, 0.0, sigma, 0.0)[0]
+    expected = math.log10(np.mean(norm.cdf(-np.array([7.0, 13.0, 15.0, 5.0]) / sigma)))
     assert abs(swapped - expected) < 1e-6, (swapped, expected)
     # a threshold of 2 mV: ones lose 2 mV, zeros gain 2 mV
-    shifted = estimate.log10_ber(time, pulse, [0.0], UI, -1, 3, none, 0.0, 2.0, 0.0, sigma, 0.0)[0]
+    shifted = estimate.log10_ber(time, pulse, [0.0], UI, -1, 3, none, 2.0, 0.0, sigma, 0.0)[0]
     expected = math.log10(0.5 * (norm.cdf(-8 / sigma) + norm.cdf(-12 / sigma)))
     assert abs(shifted - expected) < 1e-6, shifted
-    raises(cursors.CursorError, estimate.log10_ber, time, pulse, [0.0], UI, -1, 3, none, 0.0, 0.0, 0.0, 0.0, 0.0)
-    raises(cursors.CursorError, estimate.log10_ber, time, pulse, [0.0], UI, -1, 3, (1.0,), 0.0, 0.0, 0.0, sigma, 0.0)
-    raises(cursors.CursorError, estimate.log10_ber, time, pulse, [0.0], UI, -1, 3, none, -1.0, 0.0, 0.0, sigma, 0.0)
-    raises(cursors.CursorError, estimate.log10_ber, time, pulse, [0.0], UI, -1, 1, none, 0.0, 0.0, 0.0, sigma, 0.0)
+    raises(cursors.CursorError, estimate.log10_ber, time, pulse, [0.0], UI, -1, 3, none, 0.0, 0.0, 0.0, 0.0)
+    raises(cursors.CursorError, estimate.log10_ber, time, pulse, [0.0], UI, -1, 3, (1.0,), 0.0, 0.0, sigma, 0.0)
+    raises(cursors.CursorError, estimate.log10_ber, time, pulse, [0.0], UI, -1, 3, none, math.nan, 0.0, sigma, 0.0)
+    raises(cursors.CursorError, estimate.log10_ber, time, pulse, [0.0], UI, -1, 1, none, 0.0, 0.0, sigma, 0.0)
 
 
 def test_eye_width():

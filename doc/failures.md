@@ -463,8 +463,9 @@ and `--corner tt`).
    signoff/anolat.toml dfe_ff --corner C`). The tap's current flows only while the master tracks, so it
    settles again in every track phase whether its gates moved or not: the two shares differ by 2 % at
    most, about 1 mV at the trained tap, not the 6-9 mV of (1 - f) tap. The model now takes each bit's
-   share and the budget the worse, and the data latch's band enters the budget as h1 of memory_d/2; the
-   lane's model margin leaves that band out, because the readout table carries the latch's memory as
+   share and the budget the worse (the data latch's band entered the budget as h1 of memory_d/2 in
+   these runs, and was taken out again: "The band in mission", below); the lane's model margin leaves
+   that band out, because the readout table carries the latch's memory as
    the readout sees it (half the gap between its two readings is 5-9 mV over the corners against
    memory_d/2 of 7-15 mV). `signoff sim signoff/anolat.toml lane --corner C -j 2` on the slice file of
    version 2, where the LMS trains the tap on the error latch's memory too (tap codes 10, 11, 6 and 5 at
@@ -485,6 +486,18 @@ and `--corner tt`).
    The larger tap also takes the transistors' margin from 67.6 to 53.8 mV at tt, 54.4 to 33.9 at ss,
    40.0 to 25.7 at ss_rlow and 63.6 to 50.7 at ff (CI on commit 14e1f3e against these runs); where the
    LMS stayed at code 7 (ss at 0 C with R x0.85) the margin is as before, 40.7 mV.
+
+**The band in mission.** The slice file of version 2 first had each latch hold its last decision over
+its band (measured with the input shorted) on every bit, in mission too. The LMS adapts the tap on the
+error latch, whose own last decision follows the data on the bits it is filtered to, so it trained the
+tap to cover h1 and half the error latch's band: codes 10, 11, 6 and 5 at tt, ss, ss_rlow and ff against
+7, 7, 4 and 3, and the transistors on those codes lost 13.8, 20.5, 14.3 and 12.9 mV of margin (25.7 mV
+left at ss_rlow against the row's 25; the lane runs of the attempt above). In mission the master's
+input swings far past the band every bit, and the flip-flop bench's readout after a decision of either
+sign shows half the band or less. Fix: in the logic's slice model the bands act only while cal = 1,
+where they were measured and where the trim search needs them, and the budget and the estimates carry
+no band; the readout table carries what the latch keeps of its last decision for the comparison with
+the lane. What the real error latch's memory does to a sign-sign LMS on silicon is not simulated here.
 
 ## Offset
 

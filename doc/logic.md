@@ -136,13 +136,8 @@ steps follow dp at random and would look like dithering. With 16 samples an upda
 one to two codes short of h1 on most seeds, because near the answer the tap's drift (about 0.1 a
 sample) was lost in the sum's noise, so the LMS takes about 64.
 
-The tap is adapted on the error latch, and that latch's memory of its own last decision follows the
-data on the bits it is filtered to (after a one, most of them exceed h0), so the tap settles where it
-also covers half the error latch's band: on the tt slice of commit 5bc223b over seeds 1 to 7, tap 9 or
-10, where the same file with both bands set to zero trains 6 or 7 (one harness run a seed).
-
-On the tt slice (`tests/cases/logic/slice_tt.txt`) the logic reaches mission in 6141 to 6413 words
-(about 10 µs) over those seeds. When the threshold cannot reach h0, or the input gives no word with d[12] = 1,
+On the tt slice (`tests/cases/logic/slice_tt.txt`) the logic reaches mission in about 6100 to 6700
+words (about 10 µs). When the threshold cannot reach h0, or the input gives no word with d[12] = 1,
 both LMS loops time out after 127 updates (about 19,000 words to mission).
 
 ## PRBS checker
@@ -168,7 +163,7 @@ file ends the bench with an error.
 | `tt_trains_and_checks` | no flag; every code within one (trims) or two (LMS) codes of the one the file asks for; 10^6 bits of PRBS7 and 10^7 of PRBS31 with no error |
 | `offset_beyond_trim` | offset_d 20 mV past the trim's reach, bands of 40 mV: trim_d's flag, trim_d at 31, mission reached |
 | `band_near_reach` | bands of 40 mV (the widest measured, rounded up), each latch's far edge between codes 28 and 29 from zero: both trims within two codes of the centre, no flag |
-| `silent_after_cal` | the far end silent from the end of cal, the TIA's offset holding the data latch at zero: both LMS flags, mission reached |
+| `silent_after_cal` | the far end silent from the end of cal, the TIA's offset (ten times the noise) holding the data latch at zero: both LMS flags, mission reached |
 | `h0_beyond_threshold` | every cursor scaled so h0 is 1.25 × the threshold's full scale: the threshold's flag, mission reached |
 | `ctle_rewrite_retrains` | a CTLE code (mission + 3) written in mission raises `cal` again, and the codes retrain to that code's cursors with no flag and no PRBS7 error |
 | `injected_errors_counted` | 100 errors at known places in 2·10^6 bits of PRBS31 (one a word, every tenth word two) count exactly 100 |
@@ -197,12 +192,13 @@ q(n) = 2·e(n−1) − 1 the error latch's own previous decision:
 
     x(n)  = Σk hk(ctle)·s(n−k)                      (0 while cal = 1, or with the far end silent)
     f(n)  = tap_fraction_toggle if p(n) ≠ p(n−1), else tap_fraction_repeat
-    Td(n) = offset_d + tia + trim_d_mv[trim_d] + f(n)·tap_mv[tap]·p(n) − memory_d_mv/2·p(n)
-    Te(n) = offset_e + tia + trim_e_mv[trim_e] + thr_mv[thr] + f(n)·tap_mv[tap]·p(n) − memory_e_mv/2·q(n)
+    Td(n) = offset_d + tia + trim_d_mv[trim_d] + f(n)·tap_mv[tap]·p(n) − cal·memory_d_mv/2·p(n)
+    Te(n) = offset_e + tia + trim_e_mv[trim_e] + thr_mv[thr] + f(n)·tap_mv[tap]·p(n) − cal·memory_e_mv/2·q(n)
     d(n)  = x(n) + νd > Td(n),   e(n) = x(n) + νe > Te(n)
 
-Both latches decide on every bit, and each holds its last decision over its band. The TIA's offset
-(`tia`) counts only while cal = 0. ν is Gaussian noise of `noise_mv` rms, drawn
+Both latches decide on every bit. The bands act only while cal = 1, where they were measured (input
+shorted, trims stepping); in mission the tap's shares stand for what a latch keeps of its last decision
+(design failures, Model, "The band in mission"). The TIA's offset (`tia`) counts only while cal = 0. ν is Gaussian noise of `noise_mv` rms, drawn
 independently for each latch and decision from a Mersenne twister (mt19937_64) seeded with the seed the
 harness prints. Each word's first half carries `err` = e of bit 12, the second half e of bit 28, as the
 retimer holds it. The decisions are two words behind the transmitter (h−1 needs the next bit), and the

@@ -22,17 +22,17 @@ which takes in the backplane's reflection near 2 ns).
 
 The peak-distortion margin of the data latch is
 
-    m = h0 - sum over k != 0, 1 of |h_k| - max over f of |h1 - f tap_mv[tap] + memory_d/2|
+    m = h0 - sum over k != 0, 1 of |h_k| - max over f of |h1 - f tap_mv[tap]|
           - |offset_d + trim_mv[trim_d]| - |tia_offset| - sensitivity
 
 where f is the share of the tap's static threshold shift present at the decision, taken after a
 previous decision that toggled (`tap_fraction_toggle`, f_T) and after one that repeated the decision
 before it (`tap_fraction_repeat`, f_R), and the worse of the two residuals counts. The tap's current
 flows only while the master tracks, so its share at the next decision depends on how far it settles
-in that phase; after a repeat the tap pair's gates have not moved. memory_d is the data latch's band
-(`memory_d_mv`, below): the latch holds its last decision over that width about its threshold, which
-works like a tap of -memory_d/2 on that decision, so like h1 of +memory_d/2 whatever h1's sign.
-tap_mv and trim_mv are the DAC curves: the threshold shift in mV for each signed code from -31 to
+in that phase; after a repeat the tap pair's gates have not moved. The latch's band (`memory_d_mv`,
+below), over which it holds its last decision with its input shorted, is not a term here: in mission
+the tap's share and, for the comparison with the lane, the readout table below carry what the latch
+keeps of its last decision (design failures, Model, "The band in mission"). tap_mv and trim_mv are the DAC curves: the threshold shift in mV for each signed code from -31 to
 +31, positive raising the threshold (the tap's after a previous 1). The offsets are thresholds, as the
 logic's slice model uses them. offset_d is the data latch's threshold with every code at zero and
 cal = 1, and tia_offset is the shift that cal = 0 adds, which cal cannot see. A threshold rises when
@@ -45,8 +45,8 @@ since the error latch makes no data decision.
 
 The CTLE code and the phase are chosen together. For each code, tau runs over one UI about the peak
 of y in steps of 0.25 ps; the tap takes the code whose worse residual, after a toggle or after a
-repeat, is least, and the margin is taken without the offsets and the memory, which are measured on the
-slice only at the code chosen. A choice must leave
+repeat, is least, and the margin is taken without the offsets, which are measured on the slice only at
+the code chosen. A choice must leave
 h0 within the threshold DAC's reach, or the sign-sign LMS runs the threshold into its end; only when no
 code and phase does is one taken beyond it, and the printout says so. The bench clock's `delay` that
 puts the aperture centre at tau is
@@ -83,8 +83,7 @@ one before it (`model_error_repeat_pct`). The same margin without the table is p
 
 `ber_log10_estimate` and `eye_width_ui` are estimates, not measurements. Every pattern of h-1 to h10
 (h0 aside) is counted with equal weight, and the later cursors are taken as Gaussian with their summed
-power. In each pattern the data latch's threshold moves by (f tap_mv[tap] - memory_d/2) times the
-previous decision, with f the share after a toggle or after a repeat as the pattern's h1 and h2 symbols
+power. In each pattern the data latch's threshold moves by f tap_mv[tap] times the previous decision, with f the share after a toggle or after a repeat as the pattern's h1 and h2 symbols
 have it. To that the estimates add Gaussian noise at the latch input, whose sigma `noise_mv` comes from a
 `.noise` run of the front end at the mission code filtered by the aperture,
 
