@@ -20,7 +20,13 @@ from measure import MeasureError, crossings, read_wrdata  # noqa: E402
 from spice import SimulationError  # noqa: E402
 
 UNITS = 20
-DECKS = 5
+# a parked data q, as it drives its error latch's fb, is its mean and this many harmonics of the clock:
+# on two latches parked at tt they left 1-1.5 mV rms of a ripple of 51-123 mV peak to peak
+HARMONICS = 4
+# each slice is a deck of its own, since a deck's cost a slice grows with its size (20 cycles at tt:
+# about 0.2 s a slice-cycle alone, 0.29 in a deck of four); this many decks run at once, one ngspice
+# thread each
+AT_ONCE = 5
 # With the lane's trapezoid clock a 4 ps step put thresholds up to 2.8 mV from a 1 ps run; with the sine
 # below, 2 ps keeps them within 1.1 mV, the spread of one latch measured twice, at the same cost.
 MAX_STEP = "2p"
@@ -28,22 +34,31 @@ MAX_STEP = "2p"
 # then; the next cycle's input and code are set at the same time, 5 ps before the track phase starts.
 READ_AFTER = 20e-12
 CYCLE_LIMIT = 400
-# cycles at zero input and code 0 before the first hold, for the clock buffer and the bias to settle
-START_CYCLES = 2
+# cycles after the operating point with the data latch held at one (Latches.park)
+PARK_CYCLES = 3
+# A data latch parked after its search, at its code with zero input, takes a few cycles to settle from
+# its last probe, which lay near an edge (its master 0.11, 0.19, then 0.20 V 20 ps after the crossing on
+# one latch at tt): its q is read over the last of at least PARKED_CYCLES cycles once the last two
+# masters have regenerated the same way, within PARKED_LIMIT cycles.
+PARKED_CYCLES = 3
+PARKED_LIMIT = 12
 
 # edges (V): resolution, brackets, holds
 RESOLUTION = 1e-3
 UNTRIMMED_REACH = 0.064
-MEMORY_REACH = 0.048
+# as wide as 6 probes bisect to the resolution: bands up to 53.6 mV at tt
+MEMORY_REACH = 0.064
 FULL_SCALE = 0.058
 FULL_SCALE_REACH = 0.032
 OTHER_END_REACH = 0.012
 TRIMMED_REACH = 0.008
+TRIMMED_NARROWER = 0.004
 MEMORY_SLACK = 0.004
 OTHER_MEMORY_SLACK = 0.006
 LEAST_MEMORY = 0.7
 HOLD_BEYOND = 0.03
 LEVEL_LIMIT = 0.2
+PARK_LEVEL = UNTRIMMED_REACH + MEMORY_REACH + HOLD_BEYOND
 
 
 # ---- the circuit ----
@@ -73,15 +88,24 @@ Rn vdd drn 3k
 """
 
 # rx_idac's devices that a code of 0 leaves on its outputs, and the nets they are tied to then
-ZERO_DEVICES = ("Nbpl", "Nbpu", "Nbnl", "Nbnu", "Nsp", "Nsn", "Nso0", "Nso1", "Nso2", "Nso3", "Nso4")
-ZERO_NETS = {"b5b": "vdd", "b5": "vss", "b4": "vss", "b3": "vss", "b2": "vss", "b1": "vss", "b0": "vss",
-             "u0": "vdd", "u1": "vdd", "u2": "vdd", "u3": "vdd", "u4": "vdd"}
+ZERO_DEVICES = ("Nbpl", "Nbpu", "Nbnl", "Nbnu", "Nsp", "Nsn")
+ZERO_NETS = {"b5b": "vdd", "b5": "vss"}
+# its steering switches, all off at code 0: one device of their fins stands for them
+ZERO_SWITCHES = ("Nso0", "Nso1", "Nso2", "Nso3", "Nso4")
+
+
+def cell_device(text, name):
+    """A device line of a cell: its four nets, its model and its fins."""
+    match = re.search(rf"(?m)^{name} (\S+) (\S+) (\S+) (\S+) (\S+) l=(\S+) nfin=(\S+)", text)
+    if not match:
+        raise MeasureError(f"the cell has no device {name}")
+    return list(match.groups()[:4]), match[5], match[6], match[7]
 
 
 def dac_zero(text):
-    """rx_idac at code 0 as a load: its bleeds, its sign switches and its steering switches, from the
-    cell's own lines, so fins and mismatch are the cell's. The steering switches are off, so their far
-    side, the units' nodes, is tied to vdd; the units themselves carry no current to the outputs."""
+    """rx_idac at code 0 as a load: its bleeds and its sign switches from the cell's own lines, so fins
+    and mismatch are the cell's, and one switch of the steering switches' fins, off as they are, with its
+    far side, the units' nodes, tied to vdd. The units themselves carry no current to the outputs."""
     header = re.search(r"(?m)^\.subckt rx_idac .*?params:(.*)$", text)
     if not header:
         raise MeasureError("rx_idac has no .subckt line with params")
@@ -94,10 +118,66 @@ def dac_zero(text):
         nets = [ZERO_NETS.get(net, net) for net in match.groups()[:4]]
         kept.update(nets)
         lines.append(f"{name} {' '.join(nets)} {match[5]}")
+    fins = []
+    for name in ZERO_SWITCHES:
+        nets, model, length, nfin = cell_device(text, name)
+        if nets[0] != "bus" or not nets[1].startswith("b") or not nets[2].startswith("u"):
+            raise MeasureError(f"rx_idac's {name} is not a steering switch from bus: {' '.join(nets)}")
+        fins.append(nfin.strip("{}"))
+    total = "+".join(f"({fin})" for fin in fins)
+    lines.append(f"Nso bus vss vdd vss {model} l={length} nfin={{{total}}} "
+                 f"delvtrand={{agauss(0,sigvt/sqrt({total}),1)}}")
     for match in re.finditer(r"(?m)^(Cw\d+) (\S+) vss (.*)$", text):
         if match[2] in kept and match[2] not in ("vdd", "vss"):
             lines.append(f"{match[1]} {match[2]} vss {match[3]}")
     return "\n".join(lines + [".ends dac_zero"])
+
+
+def trim_dac(text):
+    """rx_idac without its bit inverters, whose complements become ports that the bench drives: every
+    other line is the cell's. The inverters only turn the logic's static bits into complements, and the
+    bench sets each complement with its bit, so the DAC's current at a code is the cell's; what moves is
+    the first few ps of a code change, before a decision that is left out or needs only the latch's
+    state (search). They were an eighth of a slice's devices and a sixth to a fifth of its time (one slice
+    for 30 cycles at tt, with and without them, run side by side)."""
+    header = re.search(r"(?m)^\.subckt rx_idac b5 b4 b3 b2 b1 b0 (.*)$", text)
+    if not header:
+        raise MeasureError("rx_idac has no .subckt line with its bits b5 to b0 first")
+    inverters = re.findall(r"(?m)^N[pn]i(\d) (b\db) (b\d) ", text)
+    if sorted(inverters) != sorted((str(bit), f"b{bit}b", f"b{bit}") for bit in range(6) for _ in "pn"):
+        raise MeasureError(f"rx_idac's inverters are not a pair from each bit to its complement: {inverters}")
+    lines = [f".subckt trim_dac b5 b4 b3 b2 b1 b0 b5b b4b b3b b2b b1b b0b {header[1]}"]
+    body = text[header.end():text.index(".ends rx_idac")]
+    lines += [line for line in body.splitlines() if line.strip() and not re.match(r"N[pn]i\d ", line)]
+    return "\n".join(lines + [".ends trim_dac"])
+
+
+def fb_load(text):
+    """The gates that the data flip-flop's q drives in the error flip-flop, its fb pair, as a load: each
+    side's two gates as one device of their fins, drain and source on `mid`, the summing nodes' middle,
+    about where the pair's drains and sources sit (0.41-0.73 V and 0.42-0.59 V at tt), with the cell's
+    wire load on each fb net. No mismatch: a dummy load's is immaterial."""
+    fins = {"fbp": [], "fbn": []}
+    for name in ("Ntpp", "Ntpn", "Ntmp", "Ntmn"):
+        nets, model, length, nfin = cell_device(text, name)
+        if nets[1] not in fins:
+            raise MeasureError(f"rx_dfe_ff's {name} has its gate on {nets[1]}, not on fb")
+        fins[nets[1]].append(int(nfin))
+    wire = re.search(r"(?m)^Cw\d+ fbp vss (\S+)", text)
+    if not wire or not all(fins.values()):
+        raise MeasureError("rx_dfe_ff has no wire load on fbp, or no gate on one fb net")
+    lines = [".subckt fb_load fbp fbn mid"]
+    for net, counts in fins.items():
+        lines += [f"N{net} mid {net} mid 0 {model} l={length} nfin={sum(counts)}", f"C{net} {net} 0 {wire[1]}"]
+    return "\n".join(lines + [".ends fb_load"])
+
+
+def slave_resistance(text):
+    """The value of the slave's load resistor in rx_dfe_ff, as the cell writes it."""
+    match = re.search(r"(?m)^Rsp vdd qp (\S+)", text)
+    if not match:
+        raise MeasureError("rx_dfe_ff has no slave load Rsp vdd qp")
+    return match[1]
 
 
 def dac_parameters(text):
@@ -112,15 +192,22 @@ def dac_parameters(text):
 
 
 DAC = dac_parameters((ROOT / "rx/rx_slice.sp").read_text())
+SLAVE_R = slave_resistance((ROOT / "rx/rx_dfe_ff.sp").read_text())
 
 
 def unit_lines(k):
     """One slice's pair of latches: bias, clock buffer, data and error flip-flops and their DACs.
 
-    As in rx_slice, the data flip-flop's fb is its own q and its threshold inputs share its trim nets,
-    and the error flip-flop's fb is the data flip-flop's q. The tap DACs and the threshold DAC sit at
-    code 0, so each is only the load it puts on its flip-flop. Each latch has an input of its own,
-    behind 100 ohm a side, so that each can be probed at its own level."""
+    As in rx_slice, the data flip-flop's fb is its own q and its threshold inputs share its trim nets.
+    The error flip-flop's fb is driven, behind the slave's load resistor, with the waveform of the data
+    flip-flop's q parked (held_sources, Latches.hold), as the sequencer has it while the error latch is
+    trimmed, and the data flip-flop's q drives a copy of the error flip-flop's fb gates instead; so both
+    latches run their programmes at once, each seeing what it sees in the slice while it is trimmed.
+    Against the error latch's fb wired to a parked data latch, its edges agree within 1 mV (failure
+    notes, Offset); the data latch's activity reaches the error latch through the shared clock buffer
+    and bias as well, but six error latches came out the same with it parked. The tap DACs and the
+    threshold DAC sit at code 0, so each is only the load it puts on its flip-flop. Each latch has an
+    input of its own, behind 100 ohm a side, so that each can be probed at its own level."""
     lines = [
         f"Iref{k} vddb iref{k} 50u",
         f"xbias{k} iref{k} vbn{k} vdd 0 rx_bias",
@@ -128,11 +215,17 @@ def unit_lines(k):
         f"xbuffer{k} cks{k}p cks{k}n ck{k}p ck{k}n vbn{k} vdd 0 rx_clkbuf",
         f"xdivider{k} ck{k}p ck{k}n divider_load",
         f"xthr{k} thr{k}p thr{k}n vbn{k} vdd 0 dac_zero {DAC['xdac_thr']}",
+        *held_sources(k),
+        f"Rfh{k}p fh{k}p fe{k}p {SLAVE_R}", f"Rfh{k}n fh{k}n fe{k}n {SLAVE_R}",
+        f"xfbload{k} qd{k}p qd{k}n mid fb_load",
     ]
     for kind in "de":
         bits = " ".join(f"b{kind}{k}_{bit}" for bit in range(5, -1, -1))
+        complements = " ".join(f"c{kind}{k}_{bit}" for bit in range(5, -1, -1))
         lines += [f"Vb{kind}{k}_{bit} b{kind}{k}_{bit} 0 0" for bit in range(6)]
-        lines += [f"xtrim{kind}{k} {bits} trim{kind}{k}p trim{kind}{k}n vbn{k} vdd 0 rx_idac {DAC['xdac_trim' + kind]}",
+        lines += [f"Vc{kind}{k}_{bit} c{kind}{k}_{bit} 0 {{vdd}}" for bit in range(6)]
+        lines += [f"xtrim{kind}{k} {bits} {complements} trim{kind}{k}p trim{kind}{k}n vbn{k} vdd 0 trim_dac "
+                  f"{DAC['xdac_trim' + kind]}",
                   f"xtap{kind}{k} tap{kind}{k}p tap{kind}{k}n vbn{k} vdd 0 dac_zero {DAC['xdac_tap' + kind]}",
                   f"Vp{kind}{k} sp{kind}{k} 0 {{vcm}}", f"Vn{kind}{k} sn{kind}{k} 0 {{vcm}}",
                   f"Rp{kind}{k} sp{kind}{k} d{kind}{k}p 100", f"Rn{kind}{k} sn{kind}{k} d{kind}{k}n 100",
@@ -140,17 +233,29 @@ def unit_lines(k):
     lines += [
         f"xffd{k} dd{k}p dd{k}n ck{k}p ck{k}n qd{k}p qd{k}n qd{k}p qd{k}n tapd{k}p tapd{k}n trimd{k}p trimd{k}n "
         f"trimd{k}p trimd{k}n vbn{k} vdd 0 rx_dfe_ff",
-        f"xffe{k} de{k}p de{k}n ck{k}p ck{k}n qe{k}p qe{k}n qd{k}p qd{k}n tape{k}p tape{k}n thr{k}p thr{k}n "
+        f"xffe{k} de{k}p de{k}n ck{k}p ck{k}n qe{k}p qe{k}n fe{k}p fe{k}n tape{k}p tape{k}n thr{k}p thr{k}n "
         f"trime{k}p trime{k}n vbn{k} vdd 0 rx_dfe_ff",
     ]
+    return lines
+
+
+def held_sources(k):
+    """The sources that stand for unit k's parked data q on each side: a sine at each harmonic of the
+    clock, in series, the first carrying the mean; set by Latches.hold, at vdd and vdd - 0.3 V until then."""
+    lines = []
+    for side, start in (("p", "{vdd}"), ("n", "{vdd-0.3}")):
+        nets = [f"fh{k}{side}"] + [f"fh{k}{side}_{order}" for order in range(2, HARMONICS + 1)] + ["0"]
+        lines += [f"Vh{order}_{k}{side} {nets[order - 1]} {nets[order]} sin({start if order == 1 else 0} 0 "
+                  f"{order * 20}g 0 0 0)" for order in range(1, HARMONICS + 1)]
     return lines
 
 
 def circuit(units):
     """The units, and the vectors that the bench reads: the first unit's clock, every q and master."""
     first = units[0]
-    lines = [BENCH_PARTS, dac_zero((ROOT / "rx/rx_idac.sp").read_text()),
-             ".param vcm={vdd-0.15}", "Vdd vdd 0 {vdd}", "Vddb vddb 0 {vdd}"]
+    lines = [BENCH_PARTS, dac_zero((ROOT / "rx/rx_idac.sp").read_text()), trim_dac((ROOT / "rx/rx_idac.sp").read_text()),
+             fb_load((ROOT / "rx/rx_dfe_ff.sp").read_text()),
+             ".param vcm={vdd-0.15}", "Vdd vdd 0 {vdd}", "Vddb vddb 0 {vdd}", "Vmid mid 0 {vcm}"]
     for k in units:
         lines += unit_lines(k)
     saved = [f"v(ck{first}p)", f"v(ck{first}n)"]
@@ -195,6 +300,7 @@ class Latches:
         if len(found) == 0:
             raise MeasureError("the clock at the flip-flops never rises through zero")
         self.crossing = float(found[0])
+        self.name = name
 
     def run_to(self, until):
         command = "resume" if self.started else f"tran 1p 1e-6 0 {MAX_STEP}"
@@ -212,8 +318,11 @@ class Latches:
                              f"alter vn{kind}{k} = {self.vcm - level / 2:.8g}"]
             if code != old_code:
                 new, old = signed(code), signed(old_code)
-                commands += [f"alter vb{kind}{k}_{bit} = {self.setup.vdd if (new >> bit) & 1 else 0}"
-                             for bit in range(6) if ((new ^ old) >> bit) & 1]
+                for bit in range(6):
+                    if ((new ^ old) >> bit) & 1:
+                        high = (new >> bit) & 1
+                        commands += [f"alter vb{kind}{k}_{bit} = {self.setup.vdd if high else 0}",
+                                     f"alter vc{kind}{k}_{bit} = {0 if high else self.setup.vdd}"]
             self.applied[name] = (level, code)
         if commands:
             self.session.send(*commands)
@@ -227,13 +336,85 @@ class Latches:
         readout = " ".join(f"v(xff{kind}{k}.sump,xff{kind}{k}.sumn)[last] v(q{kind}{k}p,q{kind}{k}n)[last]"
                            for kind, k in self.names)
         text = self.session.send("let last = length(time) - 1", f"print {readout}")
-        decisions, unresolved, lagging = read_decisions(text, self.names)
+        decisions, self.masters, unresolved, lagging = read_decisions(text, self.names)
         self.unresolved += unresolved
         self.lagging += lagging
         return decisions
 
+    def park(self):
+        """Each data latch held at one for PARK_CYCLES, for the clock buffer and the bias to settle after
+        the operating point, and its error latch's fb held at its q then. The first decision after the
+        operating point can come out zero at PARK_LEVEL, so the last two must be ones. Returns each
+        unit's q (q_wave)."""
+        units = sorted({k for _, k in self.names})
+        ones = {k: [] for k in units}
+        for _ in range(PARK_CYCLES):
+            self.apply({(kind, k): (PARK_LEVEL if kind == "d" else 0.0, 0) for kind, k in self.names})
+            decisions = self.cycle()
+            for k in units:
+                ones[k].append(decisions["d", k])
+        wrong = [k for k in units if ones[k][-2:] != [1, 1]]
+        if wrong:
+            raise MeasureError(f"data latches {wrong} did not decide one at {PARK_LEVEL * 1e3:.0f} mV in the last "
+                               f"two of {PARK_CYCLES} cycles")
+        found = self.q(units)
+        for k in units:
+            if not found[k]["p"][0] > found[k]["n"][0]:
+                raise MeasureError(f"data latch {k} decided one with its q at {found[k]['p'][0]:.3f} V on p and "
+                                   f"{found[k]['n'][0]:.3f} V on n")
+            self.hold(k, found[k])
+        return found
+
+    def q(self, units):
+        """Each unit's data q over the last cycle, by unit (q_wave)."""
+        vectors = [f"v(qd{k}{side})" for k in units for side in "pn"]
+        name = f"{self.name}_q.txt"
+        self.session.send(f"wrdata {name} {' '.join(vectors)}")
+        wave = read_wrdata(self.setup.folder / name, vectors)
+        return {k: q_wave(wave["time"], wave[f"v(qd{k}p)"], wave[f"v(qd{k}n)"]) for k in units}
+
+    def hold(self, k, q):
+        """Drive unit k's error fb with a parked data q (q_wave), from the next time step on."""
+        self.session.send(*(f"alter @vh{order}_{k}{side}[sin] = [ {' '.join(f'{value:.6g}' for value in term)} ]"
+                            for side in "pn" for order, term in enumerate(sine_terms(*q[side]), 1)))
+
     def close(self):
         self.session.close()
+
+
+# a parked q's sides lie at least this far apart on average
+PARKED_SWING = 0.15
+
+
+def fourier(time, value, span=UI, count=HARMONICS):
+    """A waveform over its last `span`: its mean and the complex amplitudes c of its first `count`
+    harmonics of 1/span, so that value ~ mean + sum of Re(c e^(2 pi i h t / span)) at absolute time t."""
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    if len(time) < 2 or time[-1] - time[0] < span or not np.all(np.isfinite(value)):
+        raise MeasureError(f"a waveform of {len(time)} points over {(time[-1] - time[0]) * 1e12:.1f} ps has no "
+                           f"whole last {span * 1e12:.0f} ps")
+    grid = np.linspace(time[-1] - span, time[-1], 801)
+    sampled = np.interp(grid, time, value)
+    turns = 2 * np.pi * grid / span
+    mean = float(np.trapezoid(sampled, grid) / span)
+    return mean, [complex(2 / span * np.trapezoid(sampled * np.exp(-1j * order * turns), grid))
+                  for order in range(1, count + 1)]
+
+
+def sine_terms(mean, harmonics, span=UI):
+    """ngspice sin() parameters (offset, amplitude, frequency, delay, damping, phase in degrees) of the
+    series sources that give mean + harmonics (fourier)."""
+    return [(mean if order == 1 else 0.0, abs(c), order / span, 0.0, 0.0, float(np.degrees(np.angle(c))) + 90)
+            for order, c in enumerate(harmonics, 1)]
+
+
+def q_wave(time, qp, qn):
+    """Both sides of a parked q over the last cycle, each (mean, harmonics) by side; the means must lie a
+    swing apart."""
+    found = {"p": fourier(time, qp), "n": fourier(time, qn)}
+    if not abs(found["p"][0] - found["n"][0]) > PARKED_SWING:
+        raise MeasureError(f"a parked q lies at {found['p'][0]:.3f} V on p and {found['n'][0]:.3f} V on n on average")
+    return found
 
 
 READOUT = re.compile(r"(?m)^v\((xff|q)([de])(\d+)\S*?,\S+\)\[last\] = ([-+0-9.eE]+)\s*$")
@@ -244,8 +425,9 @@ REGENERATED = 0.15
 def read_decisions(text, names):
     """Each latch's decision, the sign of its master, from the printed master and slave differentials.
 
-    Returns the decisions, how many masters had not reached REGENERATED, and how many slaves were still
-    on the other side of a master that had (the slave follows the master while the clock is high)."""
+    Returns the decisions, the masters (V), how many had not reached REGENERATED, and how many slaves
+    were still on the other side of a master that had (the slave follows the master while the clock is
+    high)."""
     master, slave = {}, {}
     for where, kind, k, value in READOUT.findall(text):
         (master if where == "xff" else slave)[(kind, int(k))] = float(value)
@@ -254,7 +436,16 @@ def read_decisions(text, names):
         raise MeasureError(f"no readout for latches {missing[:4]}")
     unresolved = sum(abs(master[name]) < REGENERATED for name in names)
     lagging = sum(abs(master[name]) >= REGENERATED and master[name] * slave[name] < 0 for name in names)
-    return {name: int(master[name] > 0) for name in names}, unresolved, lagging
+    return {name: int(master[name] > 0) for name in names}, master, unresolved, lagging
+
+
+def settled(masters):
+    """Whether a parked latch has settled, from its masters (V) at each parked cycle so far."""
+    if len(masters) > PARKED_LIMIT:
+        raise MeasureError(f"a parked data latch had not settled after {PARKED_LIMIT} cycles: its masters "
+                           f"{' '.join(f'{value * 1e3:.0f}' for value in masters[-4:])} mV")
+    last = masters[-2:]
+    return len(masters) >= PARKED_CYCLES and min(abs(value) for value in last) >= REGENERATED and last[0] * last[1] > 0
 
 
 # ---- the logic's trim search ----
@@ -324,14 +515,19 @@ def search(trim, code):
     `code`, the trim's code before it. A generator, as threshold below.
 
     The RTL holds each step's code for HOLD_WORDS words (256 decisions) and sums the next SAMPLES words;
-    here one decision a step is simulated, read once the trim DAC has settled: the first decision at a
-    new code sees 40-96 % of the step and is left out, the second all but 0.1 mV (the failure notes).
-    Where the code stays, as from the last check to the first set step, one decision is enough."""
+    here a step is as many decisions as its code needs. A probe is read once the trim DAC has settled:
+    the first decision at a new code sees 40-96 % of the step and is left out, the second all but 0.1 mV
+    (the failure notes). A step to a far end needs only the latch to take the state wanted: the trim
+    there lies far past the edge, and the part of the step that the DAC has made by the first decision
+    pushes the same way, so a first decision that takes the state stands; one that does not waits for
+    the settled DAC, so that a stop is read only from that. Where the code stays, as from the last check
+    to the first set step, one decision is enough."""
     while not trim.done:
-        if trim.code != code:
-            code = trim.code
-            yield 0.0, code
+        moved = trim.code != code
+        code = trim.code
         decision = yield 0.0, code
+        if moved and (trim.probing or decision != (code == trim.BOTTOM)):
+            decision = yield 0.0, code
         trim.step(1 if decision else -1)
 
 
@@ -430,60 +626,88 @@ def memory(edges):
     return edges[0] - edges[1]
 
 
-def predicted(level, memory, reach, slack=MEMORY_SLACK, least=None):
+def predicted(level, memory, reach, slack=MEMORY_SLACK, least=None, most=None):
     """threshold's brackets for a latch whose threshold is expected at `level` (V) with a memory of
     `memory`: the edge after a one within `reach` of level - memory / 2, and the edge after a zero
-    within `slack` of the measured edge after a one plus the memory. With `least`, the memory is taken
-    to lie between least and memory instead, give or take the slack."""
+    within `slack` of the measured edge after a one plus the memory. With `least` (and `most`), the
+    memory is taken to lie between least and memory (or most) instead, give or take the slack."""
     lower = memory if least is None else least
+    upper = memory if most is None else most
     return (Edge(level - memory / 2 - reach, level - memory / 2 + reach),
-            lambda low_edge: Edge(low_edge + lower - slack, low_edge + memory + slack),
-            memory + slack)
+            lambda low_edge: Edge(low_edge + lower - slack, low_edge + upper + slack),
+            upper + slack)
+
+
+def from_search(code, lower, upper, lsb):
+    """Where the threshold at `code` lies (V) by the edges that a search found, `lower` and `upper`, the
+    last codes that decided one after zeros and after ones: each edge meets zero input half a code above
+    its code, and the threshold lies midway. (The band between them is narrower than a threshold's:
+    the search's probes follow a decision at a code on the way, not a hold.)"""
+    if not (upper >= lower and lsb > 0):
+        raise MeasureError(f"a search with edges at codes {lower} and {upper} and {lsb * 1e3:.2f} mV a code")
+    return (code - (lower + upper + 1) / 2) * lsb
 
 
 def programme(record, unit):
-    """Every measurement of one latch, in order: its threshold at code 0 (untrimmed) and at +31 and -31
-    (the trim's full scale), the logic's search, and its threshold at the code that the search reached
+    """Every measurement of one latch: its threshold at code 0 (untrimmed) and at +31 and -31 (the
+    trim's full scale), the logic's search, and its threshold at the code that the search reached
     (trimmed). A threshold is the middle of the edges after a one and after a zero, each kept in V.
-    A generator, as threshold.
+    A generator, as threshold; `unit` is what the slice's two latches share with the deck.
 
-    The error flip-flop's fb is its data flip-flop's q, and the two latches share a clock buffer, so a
-    latch's edges move with what the other does (an error latch's memory by up to 4.5 mV, its threshold
-    by up to 1.3 mV, with its data latch deciding each cycle or holding still). In the slice the data
-    latch is trimmed first and then holds still while the error latch is trimmed. So the data latch
-    searches once both have their full-scale thresholds, with the error latch holding still, and then
-    measures its trimmed threshold; only then, with the data latch parked at its code with zero input,
-    does the error latch search and measure its own. `unit` holds "data_parked" once that is so."""
+    Both latches of a slice run theirs at once (unit_lines says why), with the error latch's fb held:
+    at its data latch's q held at one (Latches.park) for its untrimmed and full-scale thresholds, and
+    for its search and trimmed threshold at its data latch's q parked as the sequencer leaves it, at the
+    code its search reached with zero input, in the state its last probe left; an error latch's
+    threshold moved by 6 mV between the two states (failure notes). So the data latch searches first and
+    parks (unit["parked"], its masters) until the deck has read its q (unit["q"]), and before its search the
+    error latch asks the deck to drive its fb with that (unit["hold"])."""
     data = record["kind"] == "d"
-    for _ in range(START_CYCLES):
-        yield 0.0, 0
+    if data:
+        trim = yield from searched(record, 0)
+        unit["parked"] = []
+        while "q" not in unit:
+            yield 0.0, trim.code
     untrimmed = yield from threshold(0, Edge(-UNTRIMMED_REACH, UNTRIMMED_REACH),
                                      lambda low_edge: Edge(low_edge, low_edge + MEMORY_REACH), MEMORY_REACH)
     record[0] = untrimmed
     # At any code but 0 a data latch keeps a fifth to a quarter less of its last decision, an error latch
-    # about as much, so the first full-scale end takes a memory between those, and the other end and the
-    # trimmed code take theirs from the first end.
+    # about as much, so the first full-scale end takes a memory between those, and the other end from
+    # the first end.
     band = memory(untrimmed)
     up = yield from threshold(31, *predicted(middle(untrimmed) + FULL_SCALE, band, FULL_SCALE_REACH, MEMORY_SLACK,
                                              LEAST_MEMORY * band))
     record[31] = up
     record[-31] = yield from threshold(-31, *predicted(2 * middle(untrimmed) - middle(up), memory(up),
                                                        OTHER_END_REACH, OTHER_MEMORY_SLACK))
+    if not data:
+        while "q" not in unit:
+            yield 0.0, -31
+        unit["hold"] = unit["q"]
+        trim = yield from searched(record, -31)
 
-    code = -31
-    while not (data or unit.get("data_parked")):
-        yield 0.0, code
+    # The trimmed threshold where the search's edges put it, or where it stopped at a far end, that end's;
+    # its band between those at code 0 and at the nearest far end, less TRIMMED_NARROWER: an error latch's
+    # at its parked data latch's q was 1.3-5.8 mV narrower than at code 0 (20 error latches at tt).
+    code = trim.code
+    end = record[31] if code > 0 else record[-31] if code < 0 else untrimmed
+    bands = sorted((memory(untrimmed), memory(end)))
+    if record["end"] == "centre":
+        lsb = (middle(record[31]) - middle(record[-31])) / 62
+        level = from_search(code, trim.lower_edge, trim.low, lsb)
+    else:
+        level = middle(end)
+    record["trimmed"] = yield from threshold(code, *predicted(level, sum(bands) / 2, TRIMMED_REACH, MEMORY_SLACK / 2,
+                                                              bands[0] - TRIMMED_NARROWER, bands[1]))
+
+
+def searched(record, code):
+    """The logic's search from `code`, its outcome kept in the record; returns the search."""
     trim = TrimSearch()
     yield from search(trim, code)
     record.update(code=trim.code, steps=trim.steps, end=trim.end)
-
-    # the trimmed threshold, about the untrimmed one moved pro rata of the full-scale shift
-    end = record[31] if trim.code > 0 else record[-31]
-    level = middle(untrimmed) + abs(trim.code) / 31 * (middle(end) - middle(untrimmed))
-    record["trimmed"] = yield from threshold(trim.code, *predicted(level, memory(end if trim.code else untrimmed),
-                                                                   TRIMMED_REACH))
-    if data:
-        unit["data_parked"] = True
+    if trim.end == "centre":
+        record["search_edges"] = (trim.lower_edge, trim.low)
+    return trim
 
 
 # ---- figures ----
@@ -577,16 +801,27 @@ def run_deck(setup, units, seed, name, records, abort):
     deck has failed; returns the deck's cycle count and its readout counts."""
     latches = Latches(setup, units, seed, name)
     try:
+        held = latches.park()
         shared = {k: {} for k in units}
         for kind, k in latches.names:
-            records[kind, k] = {"kind": kind}
-        programmes = {(kind, k): programme(records[kind, k], shared[k]) for kind, k in latches.names}
+            records[kind, k] = {"kind": kind, "fb": (held[k]["p"][0], held[k]["n"][0])}
+        programmes = {latch: programme(records[latch], shared[latch[1]]) for latch in latches.names}
         actions = {latch: next(steps) for latch, steps in programmes.items()}
         while programmes:
             if abort.is_set():
                 raise Stopped()
             latches.apply(actions)
             decisions = latches.cycle()
+            for k, unit in shared.items():
+                if "parked" in unit and "q" not in unit:
+                    unit["parked"].append(latches.masters["d", k])
+                    if settled(unit["parked"]):
+                        unit["q"] = latches.q([k])[k]
+                        records["d", k]["parked"] = len(unit["parked"])
+                        means = unit["q"]["p"][0], unit["q"]["n"][0]
+                        if (means[0] > means[1]) != (unit["parked"][-1] > 0):
+                            raise MeasureError(f"data latch {k} parked with its master at {unit['parked'][-1]:.3f} V "
+                                               f"and its q at {means[0]:.3f} V on p, {means[1]:.3f} on n")
             for latch in list(programmes):
                 try:
                     actions[latch] = programmes[latch].send(decisions[latch])
@@ -597,6 +832,11 @@ def run_deck(setup, units, seed, name, records, abort):
                 for key in (0, 31, -31, "code", "trimmed"):
                     if key in records[latch] and key not in reached:
                         reached[key] = latches.cycles
+            for k, unit in shared.items():
+                if "hold" in unit and not unit.get("held"):
+                    latches.hold(k, unit["hold"])
+                    records["e", k]["fb"] = (unit["hold"]["p"][0], unit["hold"]["n"][0])
+                    unit["held"] = True
     except BaseException:
         latches.session.process.kill()
         latches.session.process.wait()
@@ -609,24 +849,31 @@ class Stopped(Exception):
     """A deck given up because another failed."""
 
 
-def run(setup, units, decks):
-    """The units split over decks that run at once, one ngspice each; every latch's record. The first
-    deck to fail stops the others."""
+def run(setup, units, per_deck, at_once):
+    """The units in decks of per_deck, at_once of them running at a time, one ngspice each; every latch's
+    record. The first deck to fail stops the others, and those not begun are not begun."""
     seed = deck_seed(setup.header)
-    groups = split(units, decks)
+    groups = split(units, -(-units // per_deck))
     records, results, failures = {}, {}, {}
     abort = threading.Event()
+    waiting = list(enumerate(groups))
+    lock = threading.Lock()
 
-    def work(index, group):
-        try:
-            results[index] = run_deck(setup, group, seed * 1000 + index, f"offset{index}", records, abort)
-        except Stopped:
-            pass
-        except Exception as error:
-            failures[index] = error
-            abort.set()
+    def work():
+        while not abort.is_set():
+            with lock:
+                if not waiting:
+                    return
+                index, group = waiting.pop(0)
+            try:
+                results[index] = run_deck(setup, group, seed * 1000 + index, f"offset{index}", records, abort)
+            except Stopped:
+                return
+            except Exception as error:
+                failures[index] = error
+                abort.set()
 
-    threads = [threading.Thread(target=work, args=(index, group)) for index, group in enumerate(groups)]
+    threads = [threading.Thread(target=work) for _ in range(min(at_once, len(groups)))]
     for thread in threads:
         thread.start()
     for thread in threads:
@@ -638,12 +885,16 @@ def run(setup, units, decks):
     for index, group in enumerate(groups):
         cycles, unresolved, lagging = results[index]
         latest = lambda kind, key: max(records[kind, k]["reached"][key] for k in group)
+        held = ", ".join("{:.3f}/{:.3f}".format(*records["e", k]["fb"]) for k in group)
+        parked = max(records["d", k]["parked"] for k in group)
         print(f"# deck {index} (units {group[0]}-{group[-1]}, seed {seed * 1000 + index}): {cycles} clock cycles "
-              f"({cycles * UI * 1e9:.2f} ns); full scale measured by cycle {max(latest(kind, -31) for kind in 'de')}, "
-              f"data searches done by {latest('d', 'code')}, error searches by {latest('e', 'code')}, trimmed "
-              f"thresholds by {max(latest(kind, 'trimmed') for kind in 'de')}; of its {cycles * 2 * len(group)} "
-              f"decisions, {unresolved} were read before the master reached {REGENERATED * 1e3:.0f} mV, and at "
-              f"{lagging} of the others the slave had not yet followed")
+              f"({cycles * UI * 1e9:.2f} ns); data latch parked {parked} cycles, error fb held for the search at "
+              f"{held} V (p/n); full scale measured by cycle "
+              f"{max(latest(kind, -31) for kind in 'de')}, searches done by {latest('d', 'code')} (data) and "
+              f"{latest('e', 'code')} (error), trimmed thresholds by {latest('d', 'trimmed')} and "
+              f"{latest('e', 'trimmed')}; of its {cycles * 2 * len(group)} decisions, {unresolved} were read "
+              f"before the master reached {REGENERATED * 1e3:.0f} mV, and at {lagging} of the others the slave "
+              f"had not yet followed")
     return records
 
 
@@ -652,15 +903,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", help="corner for a hand run (signoff sets its own)")
     parser.add_argument("--units", type=int, default=UNITS, help="pairs of latches, a data and an error one each")
-    parser.add_argument("--decks", type=int, default=DECKS, help="decks run at once, one ngspice thread each")
+    parser.add_argument("--per-deck", type=int, default=1, help="slices a deck")
+    parser.add_argument("--at-once", type=int, default=AT_ONCE, help="decks run at once, one ngspice thread each")
     args = parser.parse_args(argv)
     setup = Setup(args.corner, "offset")
-    print(f"# offset at {setup.corner}, vdd {setup.vdd} V, {args.units} data and {args.units} error latches in "
-          f"{args.decks} decks, time step at most {MAX_STEP}, in {setup.folder}")
-    print("# the RTL's trim search (rtl/trim_search.sv) step for step, one decision a step read once the trim "
-          "DAC has settled")
+    print(f"# offset at {setup.corner}, vdd {setup.vdd} V, {args.units} data and {args.units} error latches, "
+          f"{args.per_deck} slice a deck, {args.at_once} decks at once, time step at most {MAX_STEP}, in "
+          f"{setup.folder}")
+    print("# the RTL's trim search (rtl/trim_search.sv) step for step: a probe read once the trim DAC has "
+          "settled, a far end once the latch takes its state")
     began = time.time()
-    records = run(setup, args.units, args.decks)
+    records = run(setup, args.units, args.per_deck, args.at_once)
     # every edge, for a look at a latch after the run
     (setup.folder / "offset_edges.json").write_text(json.dumps(
         {f"{kind}{k}": {str(key): value for key, value in record.items()} for (kind, k), record in sorted(records.items())},
@@ -669,7 +922,8 @@ def main(argv=None):
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = round(cpu.ru_utime + cpu.ru_stime, 1)
     print(report(figures, rows))
-    print(f"# ngspice CPU time {figures['cpu_s']:.0f} s over {args.decks} decks, wall time {time.time() - began:.0f} s")
+    print(f"# ngspice CPU time {figures['cpu_s']:.0f} s over {-(-args.units // args.per_deck)} decks, wall time "
+          f"{time.time() - began:.0f} s")
     return 0
 
 

@@ -198,10 +198,41 @@ def test_search_stops():
     # within reach, but a band so wide that -31 does not turn a zero into a one
     trim = searched(Latch(40e-3, 30e-3))
     assert (trim.code, trim.end, trim.timeout) == (-31, "stop", True)
-    # the steps simulated: two decisions a step where the code changes, one where it stays
+    # the decisions simulated: two for a probe (the first, before the DAC settles, left out), one for a
+    # far end that the latch takes at once or a step whose code stays: 3 checks, the set step after them
+    # at the same code, 12 probes and the 11 set steps between them
     latch = Latch(0.0)
     searched(latch)
-    assert latch.decisions == 2 * 27 - 1
+    assert latch.decisions == 3 + 1 + 2 * 12 + 11
+
+
+class Recorder(Latch):
+    """A latch that keeps every decision it was asked for, with its code."""
+
+    def __init__(self, *args, **kwargs):
+        super().__init__(*args, **kwargs)
+        self.log = []
+
+    def decide(self, level, code):
+        decision = super().decide(level, code)
+        self.log.append((code, decision))
+        return decision
+
+
+def test_search_far_ends():
+    # a DAC a decision late: a far end whose first decision still sees the probe before it, and so misses
+    # the state wanted, is decided again; a far end taken at once is not
+    settled, late = Recorder(-9e-3, 30e-3), Recorder(-9e-3, 30e-3, settling=True)
+    assert searched(settled).code == searched(late).code
+    wanted = lambda code: int(code == -31)
+    missed = lambda log: [(a, b) for a, b in zip(log, log[1:]) if a[0] == b[0] in (31, -31) and a[1] != wanted(a[0])]
+    assert missed(settled.log) == [] and len(missed(late.log)) == len(late.log) - len(settled.log) > 0
+    # and the decision after each miss takes the state (a stop otherwise)
+    assert all(second[1] == wanted(second[0]) for _, second in missed(late.log))
+    # a stop is read only from the second decision at that end: 60 mV leaves the latch at zero at -31
+    late = Recorder(60e-3, settling=True)
+    trim = searched(late)
+    assert (trim.code, trim.end) == (-31, "stop") and late.log[-2:] == [(-31, 0), (-31, 0)]
 
 
 def run_rtl(totals):
@@ -280,31 +311,48 @@ def test_rtl_bench_missing_input():
 
 # ---- a latch's whole programme and the figures ----
 
-def run_unit(data, error):
-    """Both latches of a unit through their programmes, a cycle at a time, as a deck runs them."""
-    unit, records = {}, {"d": {"kind": "d"}, "e": {"kind": "e"}}
+def parked_q(state):
+    """A q parked in a state, as q_wave gives it: means 0.68 and 0.44 V, one harmonic each."""
+    high, low = (0.68, [0.005j]), (0.44, [0.01 + 0j])
+    return {"p": high, "n": low} if state else {"p": low, "n": high}
+
+
+def run_unit(data, error, fb_shift=0.0):
+    """Both latches of a unit through their programmes, a cycle at a time, as run_deck runs them: the
+    data latch's parked masters go to the unit until they have settled, then its q; the error latch's
+    threshold moves by fb_shift once its fb is held at a q parked at zero."""
+    records = {"d": {"kind": "d"}, "e": {"kind": "e"}}
+    unit = {}
     latches = {"d": data, "e": error}
     programmes = {kind: offset.programme(records[kind], unit) for kind in "de"}
     actions = {kind: next(steps) for kind, steps in programmes.items()}
-    cycles, marks = 0, {}
+    cycles, marks, held = 0, {}, None
     while programmes:
         cycles += 1
         decisions = {kind: latches[kind].decide(*actions[kind]) for kind in programmes}
+        if "parked" in unit and "q" not in unit:
+            unit["parked"].append(0.2 if decisions["d"] else -0.2)
+            if offset.settled(unit["parked"]):
+                unit["q"] = parked_q(decisions["d"])
+                marks["parked"] = cycles
         for kind in list(programmes):
             try:
                 actions[kind] = programmes[kind].send(decisions[kind])
             except StopIteration:
                 del programmes[kind]
-            for key in ("code", "trimmed"):
+            for key in ("code", "trimmed", 0):
                 if key in records[kind] and (kind, key) not in marks:
                     marks[kind, key] = cycles
-    return records, unit, marks
+        if "hold" in unit and held is None:
+            held = int(unit["hold"]["p"][0] > unit["hold"]["n"][0])
+            error.offset += 0.0 if held else fb_shift
+            marks["held"] = cycles
+    return records, marks, held
 
 
 def test_programme():
     data, error = Latch(9e-3, memory=22e-3, up=1.9e-3, down=1.7e-3), Latch(-6e-3, memory=18e-3, up=1.5e-3, down=1.6e-3)
-    records, unit, marks = run_unit(data, error)
-    assert unit == {"data_parked": True}
+    records, marks, held = run_unit(data, error)
     for kind, latch, true_offset in (("d", data, 9e-3), ("e", error, -6e-3)):
         record = records[kind]
         close(offset.middle(record[0]), true_offset, 0.5e-3)
@@ -314,8 +362,48 @@ def test_programme():
         # the trimmed threshold is the one at the code that the search reached
         assert record["code"] == searched(Latch(true_offset, latch.memory, latch.up, latch.down)).code
         close(offset.middle(record["trimmed"]), true_offset + latch.trim(record["code"]), 0.5e-3)
-    # the error latch searches only once the data latch has searched and measured its trimmed threshold
-    assert marks["d", "code"] < marks["d", "trimmed"] < marks["e", "code"] - 40
+    # the data latch searches first and parks for 3 cycles; the error latch's fb is held at its q before
+    # the error latch searches, which is as soon as its full-scale thresholds are done
+    assert marks["d", "code"] < marks["parked"] == marks["d", "code"] + 3 < marks["d", 0]
+    assert marks["parked"] < marks["held"] and marks["e", 0] < marks["held"] < marks["e", "code"] < marks["held"] + 40
+    assert abs(marks["e", "trimmed"] - marks["d", "trimmed"]) < 15
+
+
+def test_programme_parked_state():
+    # an error latch whose threshold moves by 5 mV with its data latch's q parked at zero: its untrimmed
+    # threshold is taken with the q held at one, its search and trimmed threshold at the parked state
+    states = set()
+    for data_offset in (9e-3, -7.3e-3, 0.0, 2.2e-3, 4e-3, -3e-3):
+        data, error = Latch(data_offset, memory=22e-3), Latch(-6e-3, memory=18e-3)
+        records, _, held = run_unit(data, error, fb_shift=5e-3)
+        # the state that the data latch's search left it in, which it holds at its code with zero input
+        alone = Latch(data_offset, memory=22e-3)
+        searched(alone)
+        assert held == alone.previous
+        states.add(held)
+        shifted = -6e-3 + (0.0 if held else 5e-3)
+        close(offset.middle(records["e"][0]), -6e-3, 0.5e-3)
+        assert records["e"]["code"] == searched(Latch(shifted, 18e-3)).code
+        close(offset.middle(records["e"]["trimmed"]), shifted + 1.6e-3 * records["e"]["code"], 0.5e-3)
+    assert states == {0, 1}
+
+
+def test_settled():
+    # at least three cycles, the last two regenerated the same way, within the limit
+    assert not offset.settled([0.2, 0.2]) and offset.settled([0.11, 0.19, 0.2]) and offset.settled([-0.3, -0.2, -0.2])
+    assert not offset.settled([0.2, 0.2, -0.2]) and not offset.settled([0.2, 0.1, 0.2]) and not offset.settled([0.1, 0.2, 0.14])
+    assert offset.settled([0.1, -0.2, 0.05, 0.16, 0.16])
+    raises(offset.settled, [0.1] * (offset.PARKED_LIMIT + 1), says="had not settled")
+
+
+def test_from_search():
+    # edges at codes -5 and 3 meet zero input at -4.5 and 3.5: the threshold is zero at -0.5, so at code
+    # 2 it lies 2.5 codes above zero input, and at -4 3.5 below
+    close(offset.from_search(2, -5, 3, 2e-3), 5e-3, 1e-12)
+    close(offset.from_search(-4, -5, 3, 2e-3), -7e-3, 1e-12)
+    close(offset.from_search(0, 0, 0, 1.5e-3), -0.75e-3, 1e-12)
+    raises(offset.from_search, 0, 3, -5, 2e-3)
+    raises(offset.from_search, 0, -5, 3, -2e-3)
 
 
 def test_programme_flagged():
@@ -383,8 +471,9 @@ v(qd1p,qd1n)[last] = 1.9e-01
 
 def test_read_decisions():
     names = [("d", 0), ("e", 0), ("d", 1)]
-    decisions, unresolved, lagging = offset.read_decisions(READOUT, names)
+    decisions, masters, unresolved, lagging = offset.read_decisions(READOUT, names)
     assert decisions == {("d", 0): 1, ("e", 0): 0, ("d", 1): 0}
+    assert masters == {("d", 0): 0.26, ("e", 0): -0.03, ("d", 1): -0.25}
     assert (unresolved, lagging) == (1, 1)
     raises(offset.read_decisions, READOUT, names + [("e", 1)], says="no readout")
     raises(offset.read_decisions, READOUT.replace("= -2.5e-01", "= nan"), names, says="no readout")
@@ -396,30 +485,107 @@ def test_unit_wiring():
     data, error = lines["xffd3"], lines["xffe3"]
     pins = "dp dn ckp ckn qp qn fbp fbn tapp tapn thrp thrn trimp trimn vbn vdd vss".split()
     data, error = dict(zip(pins, data[1:])), dict(zip(pins, error[1:]))
-    # data: fb its own q, threshold on its trim nets; error: fb the data q, a threshold DAC of its own
+    # data: fb its own q, threshold on its trim nets; error: fb held at the levels of a parked data q
+    # behind the slave's load resistor, a threshold DAC of its own; the data q drives a copy of its fb gates
     assert (data["fbp"], data["fbn"], data["thrp"], data["thrn"]) == ("qd3p", "qd3n", "trimd3p", "trimd3n")
-    assert (error["fbp"], error["fbn"], error["thrp"], error["thrn"]) == ("qd3p", "qd3n", "thr3p", "thr3n")
+    assert (error["fbp"], error["fbn"], error["thrp"], error["thrn"]) == ("fe3p", "fe3n", "thr3p", "thr3n")
+    assert lines["Rfh3p"][1:] == ["fh3p", "fe3p", "{750*res_scale}"] and lines["Rfh3n"][1:3] == ["fh3n", "fe3n"]
+    # each side's sources in series from fh to ground, the first at the clock's frequency and the mean
+    for side, start in (("p", "{vdd}"), ("n", "{vdd-0.3}")):
+        chain = [lines[f"Vh{order}_3{side}"] for order in range(1, offset.HARMONICS + 1)]
+        assert chain[0][1] == f"fh3{side}" and chain[-1][2] == "0"
+        assert all(a[2] == b[1] for a, b in zip(chain, chain[1:]))
+        assert chain[0][3] == f"sin({start}" and [line[5] for line in chain] == [f"{20 * o}g" for o in range(1, 5)]
+    assert lines["xfbload3"][1:] == ["qd3p", "qd3n", "mid", "fb_load"]
     assert (data["ckp"], error["ckp"]) == ("ck3p", "ck3p") and data["dp"] != error["dp"]
     assert lines["xthr3"][1:3] == ["thr3p", "thr3n"] and lines["xthr3"][-3:] == ["dac_zero", "unit=5", "lower=8"]
     assert lines["xtapd3"][1:3] == ["tapd3p", "tapd3n"] and lines["xtapd3"][-3:] == ["dac_zero", "unit=5", "lower=7"]
-    # each trim DAC takes its bits b5 (the sign) first, as rx_idac's pins, each from a source of its own
+    # each trim DAC takes its bits b5 (the sign) first, as rx_idac's pins, then their complements, each
+    # from a source of its own, the complements at vdd for code 0
     assert lines["xtrimd3"][1:7] == [f"bd3_{bit}" for bit in range(5, -1, -1)]
-    assert lines["xtrimd3"][7:9] == ["trimd3p", "trimd3n"] and lines["xtrime3"][7:9] == ["trime3p", "trime3n"]
-    assert lines["xtrime3"][-3:] == ["rx_idac"] + offset.DAC["xdac_trime"].split()
-    assert all(f"Vbe3_{bit}" in lines for bit in range(6))
+    assert lines["xtrimd3"][7:13] == [f"cd3_{bit}" for bit in range(5, -1, -1)]
+    assert lines["xtrimd3"][13:15] == ["trimd3p", "trimd3n"] and lines["xtrime3"][13:15] == ["trime3p", "trime3n"]
+    assert lines["xtrime3"][-3:] == ["trim_dac"] + offset.DAC["xdac_trime"].split()
+    assert all(lines[f"Vbe3_{bit}"][3] == "0" and lines[f"Vce3_{bit}"][3] == "{vdd}" for bit in range(6))
 
 
 def test_dac_zero():
     text = (ROOT / "rx/rx_idac.sp").read_text()
     lines = {line.split()[0]: line.split() for line in offset.dac_zero(text).splitlines()}
     assert lines[".subckt"][1:6] == ["dac_zero", "ioutp", "ioutn", "vbn", "vdd"]
-    # the bleeds as in the cell; the sign switch of ioutp on, that of ioutn and the steering off
+    # the bleeds as in the cell; the sign switch of ioutp on, that of ioutn off, and one steering switch
+    # of the five's fins, off
     assert lines["Nbpu"][1:5] == ["ioutp", "vbn", "bleedp", "vss"] and "agauss" in lines["Nbpu"][-1]
     assert lines["Nsp"][1:4] == ["ioutp", "vdd", "bus"] and lines["Nsn"][1:4] == ["ioutn", "vss", "bus"]
-    assert all(lines[f"Nso{bit}"][1:4] == ["bus", "vss", "vdd"] for bit in range(5))
-    assert not any(name.startswith(("Nub", "Nut", "Npi", "Nni")) for name in lines)
+    assert lines["Nso"][1:4] == ["bus", "vss", "vdd"]
+    assert lines["Nso"][7] == "nfin={(unit)+(unit)+(2*unit)+(4*unit)+(8*unit)}"
+    assert not any(name.startswith(("Nub", "Nut", "Npi", "Nni", "Nso0", "Nsd")) for name in lines)
     raises(offset.dac_zero, text.replace("Nsn ioutn", "Nxx ioutn"), says="Nsn")
+    raises(offset.dac_zero, text.replace("Nso3 bus", "Nso3 vdd"), says="Nso3")
     raises(offset.dac_zero, text.replace("params:", ""), says="params")
+
+
+def test_trim_dac():
+    text = (ROOT / "rx/rx_idac.sp").read_text()
+    lines = [line.split() for line in offset.trim_dac(text).splitlines() if line.strip()]
+    devices = {line[0]: line for line in lines if line[0].startswith("N")}
+    assert lines[0][:15] == [".subckt", "trim_dac"] + [f"b{bit}" for bit in range(5, -1, -1)] + \
+        [f"b{bit}b" for bit in range(5, -1, -1)] + ["ioutp"]
+    # every device of the cell but its 12 inverters, as the cell has it
+    cell = {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("N")}
+    assert set(cell) - set(devices) == {f"N{kind}i{bit}" for kind in "pn" for bit in range(6)}
+    assert all(devices[name] == cell[name] for name in devices)
+    assert devices["Nsd3"][2] == "b3b" and devices["Nsp"][2] == "b5b"
+    raises(offset.trim_dac, text.replace("Nni2 b2b b2", "Nni2 b2b b3"), says="inverters")
+    raises(offset.trim_dac, text.replace("rx_idac b5 b4", "rx_idac b4 b5"), says="bits")
+
+
+def test_fb_load():
+    text = (ROOT / "rx/rx_dfe_ff.sp").read_text()
+    lines = {line.split()[0]: line.split() for line in offset.fb_load(text).splitlines()}
+    # each fb net's two gates of 24 fins as one of 48, drain and source on mid, no mismatch
+    assert lines["Nfbp"][1:5] == ["mid", "fbp", "mid", "0"] and lines["Nfbp"][7] == "nfin=48"
+    assert lines["Nfbn"][1:5] == ["mid", "fbn", "mid", "0"] and lines["Nfbn"][7] == "nfin=48"
+    assert not any("delvtrand" in word for line in lines.values() for word in line)
+    assert lines["Cfbp"][1:] == ["fbp", "0", "{0.15f*wire_load}"]
+    raises(offset.fb_load, text.replace("Ntmn sump fbn", "Ntmn sump qn"), says="Ntmn")
+    raises(offset.fb_load, text.replace("Ntpn ", "Nxpn "), says="Ntpn")
+    assert offset.slave_resistance(text) == "{750*res_scale}"
+    raises(offset.slave_resistance, text.replace("Rsp vdd qp", "Rsp qp vdd"), says="Rsp")
+
+
+def test_fourier():
+    # a waveform of a mean, a 20 GHz and a 60 GHz part, on an uneven grid, at absolute time: each part's
+    # amplitude and phase, and its sum again through sine_terms as ngspice's sin() reads them
+    time = np.sort(np.concatenate((np.linspace(0, 150e-12, 301), [37.3e-12, 121.9e-12, 149.1e-12])))
+    wave = lambda t: 0.55 + 0.03 * np.sin(2 * np.pi * 20e9 * t + 0.4) - 0.012 * np.cos(2 * np.pi * 60e9 * t)
+    mean, harmonics = offset.fourier(time, wave(time))
+    close(mean, 0.55, 1e-5)
+    assert len(harmonics) == offset.HARMONICS
+    close(abs(harmonics[0]), 0.03, 1e-4)
+    close(abs(harmonics[1]), 0.0, 1e-4)
+    close(abs(harmonics[2]), 0.012, 1e-4)
+    t = np.linspace(100e-12, 150e-12, 17)
+    rebuilt = sum(level + amplitude * np.sin(2 * np.pi * frequency * t + np.radians(phase))
+                  for level, amplitude, frequency, _, _, phase in offset.sine_terms(mean, harmonics))
+    close(np.max(np.abs(rebuilt - wave(t))), 0.0, 2e-4)
+    assert [term[2] for term in offset.sine_terms(mean, harmonics)] == [20e9, 40e9, 60e9, 80e9]
+    # a ramp from 0.4 to 0.7 V over 150 ps: its last 50 ps average 0.65 V
+    close(offset.fourier(time, 0.4 + 2e9 * time)[0], 0.65, 1e-6)
+    # a record shorter than a cycle, or a value not a number
+    raises(offset.fourier, time[time < 40e-12], 0.5 + 0 * time[time < 40e-12], says="no whole")
+    raises(offset.fourier, time, np.where(time > 140e-12, np.nan, 0.5), says="no whole")
+
+
+def test_q_wave():
+    time = np.linspace(0, 100e-12, 201)
+    found = offset.q_wave(time, 0.69 + 0 * time, 0.41 + 0.01 * np.sin(2 * np.pi * 20e9 * time))
+    close(found["p"][0], 0.69, 1e-6)
+    close(found["n"][0], 0.41, 1e-5)
+    close(abs(found["n"][1][0]), 0.01, 1e-4)
+    # either state, but a swing too small fails
+    assert offset.q_wave(time, 0.41 + 0 * time, 0.69 + 0 * time)["n"][0] > 0.6
+    raises(offset.q_wave, time, 0.60 + 0 * time, 0.50 + 0 * time, says="on average")
 
 
 def test_dac_parameters():
