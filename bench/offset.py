@@ -37,10 +37,12 @@ CYCLE_LIMIT = 400
 # cycles after the operating point with the data latch held at one (Latches.park)
 PARK_CYCLES = 3
 # A data latch parked after its search, at its code with zero input, takes a few cycles to settle from
-# its last probe, which lay near an edge (its master 0.11, 0.19, then 0.20 V 20 ps after the crossing on
-# one latch at tt): its q is read over the last of at least PARKED_CYCLES cycles once the last two
-# masters have regenerated the same way, within PARKED_LIMIT cycles.
+# its last probe, which lay near an edge (its master 0.107, 0.185, 0.199, then 0.202 V 20 ps after the
+# crossing on one latch at tt; others stay at -51 to -122 mV at ss and ss_rlow, cycle after cycle): its
+# q is read over the last of at least PARKED_CYCLES cycles once the last two masters are of one sign
+# and within PARKED_CHANGE of each other, within PARKED_LIMIT cycles.
 PARKED_CYCLES = 3
+PARKED_CHANGE = 0.005
 PARKED_LIMIT = 12
 
 # edges (V): resolution, brackets, holds
@@ -357,21 +359,19 @@ class Latches:
         if wrong:
             raise MeasureError(f"data latches {wrong} did not decide one at {PARK_LEVEL * 1e3:.0f} mV in the last "
                                f"two of {PARK_CYCLES} cycles")
-        found = self.q(units)
+        found = self.q({k: 1 for k in units}, HELD_SWING)
         for k in units:
-            if not found[k]["p"][0] > found[k]["n"][0]:
-                raise MeasureError(f"data latch {k} decided one with its q at {found[k]['p'][0]:.3f} V on p and "
-                                   f"{found[k]['n'][0]:.3f} V on n")
             self.hold(k, found[k])
         return found
 
-    def q(self, units):
-        """Each unit's data q over the last cycle, by unit (q_wave)."""
-        vectors = [f"v(qd{k}{side})" for k in units for side in "pn"]
+    def q(self, states, swing):
+        """Each unit's data q over the last cycle, its data latch in a state (by unit), by unit (q_wave)."""
+        vectors = [f"v(qd{k}{side})" for k in states for side in "pn"]
         name = f"{self.name}_q.txt"
         self.session.send(f"wrdata {name} {' '.join(vectors)}")
         wave = read_wrdata(self.setup.folder / name, vectors)
-        return {k: q_wave(wave["time"], wave[f"v(qd{k}p)"], wave[f"v(qd{k}n)"]) for k in units}
+        return {k: q_wave(wave["time"], wave[f"v(qd{k}p)"], wave[f"v(qd{k}n)"], state, swing)
+                for k, state in states.items()}
 
     def hold(self, k, q):
         """Drive unit k's error fb with a parked data q (q_wave), from the next time step on."""
@@ -382,8 +382,10 @@ class Latches:
         self.session.close()
 
 
-# a parked q's sides lie at least this far apart on average
-PARKED_SWING = 0.15
+# a q held at one lies at least this far above its complement on average, and a parked q's sides this
+# far apart, in the direction of its master
+HELD_SWING = 0.15
+PARKED_SWING = 0.01
 
 
 def fourier(time, value, span=UI, count=HARMONICS):
@@ -408,12 +410,13 @@ def sine_terms(mean, harmonics, span=UI):
             for order, c in enumerate(harmonics, 1)]
 
 
-def q_wave(time, qp, qn):
-    """Both sides of a parked q over the last cycle, each (mean, harmonics) by side; the means must lie a
-    swing apart."""
+def q_wave(time, qp, qn, state, swing):
+    """Both sides of a q over the last cycle, each (mean, harmonics) by side, for a latch in `state`:
+    the means must lie `swing` apart, p above n in state one."""
     found = {"p": fourier(time, qp), "n": fourier(time, qn)}
-    if not abs(found["p"][0] - found["n"][0]) > PARKED_SWING:
-        raise MeasureError(f"a parked q lies at {found['p'][0]:.3f} V on p and {found['n'][0]:.3f} V on n on average")
+    if not (found["p"][0] - found["n"][0]) * (1 if state else -1) > swing:
+        raise MeasureError(f"a q in state {state} lies at {found['p'][0]:.3f} V on p and {found['n'][0]:.3f} V on n "
+                           f"on average")
     return found
 
 
@@ -443,9 +446,9 @@ def settled(masters):
     """Whether a parked latch has settled, from its masters (V) at each parked cycle so far."""
     if len(masters) > PARKED_LIMIT:
         raise MeasureError(f"a parked data latch had not settled after {PARKED_LIMIT} cycles: its masters "
-                           f"{' '.join(f'{value * 1e3:.0f}' for value in masters[-4:])} mV")
+                           f"{' '.join(f'{value * 1e3:.1f}' for value in masters[-4:])} mV")
     last = masters[-2:]
-    return len(masters) >= PARKED_CYCLES and min(abs(value) for value in last) >= REGENERATED and last[0] * last[1] > 0
+    return len(masters) >= PARKED_CYCLES and last[0] * last[1] > 0 and abs(last[1] - last[0]) <= PARKED_CHANGE
 
 
 # ---- the logic's trim search ----
@@ -816,12 +819,8 @@ def run_deck(setup, units, seed, name, records, abort):
                 if "parked" in unit and "q" not in unit:
                     unit["parked"].append(latches.masters["d", k])
                     if settled(unit["parked"]):
-                        unit["q"] = latches.q([k])[k]
-                        records["d", k]["parked"] = len(unit["parked"])
-                        means = unit["q"]["p"][0], unit["q"]["n"][0]
-                        if (means[0] > means[1]) != (unit["parked"][-1] > 0):
-                            raise MeasureError(f"data latch {k} parked with its master at {unit['parked'][-1]:.3f} V "
-                                               f"and its q at {means[0]:.3f} V on p, {means[1]:.3f} on n")
+                        unit["q"] = latches.q({k: int(unit["parked"][-1] > 0)}, PARKED_SWING)[k]
+                        records["d", k]["parked"] = (len(unit["parked"]), unit["parked"][-1])
             for latch in list(programmes):
                 try:
                     actions[latch] = programmes[latch].send(decisions[latch])
@@ -886,9 +885,10 @@ def run(setup, units, per_deck, at_once):
         cycles, unresolved, lagging = results[index]
         latest = lambda kind, key: max(records[kind, k]["reached"][key] for k in group)
         held = ", ".join("{:.3f}/{:.3f}".format(*records["e", k]["fb"]) for k in group)
-        parked = max(records["d", k]["parked"] for k in group)
+        parked = ", ".join("{} cycles, master {:.0f} mV".format(records["d", k]["parked"][0],
+                                                                 records["d", k]["parked"][1] * 1e3) for k in group)
         print(f"# deck {index} (units {group[0]}-{group[-1]}, seed {seed * 1000 + index}): {cycles} clock cycles "
-              f"({cycles * UI * 1e9:.2f} ns); data latch parked {parked} cycles, error fb held for the search at "
+              f"({cycles * UI * 1e9:.2f} ns); data latch parked {parked}, error fb held for the search at "
               f"{held} V (p/n); full scale measured by cycle "
               f"{max(latest(kind, -31) for kind in 'de')}, searches done by {latest('d', 'code')} (data) and "
               f"{latest('e', 'code')} (error), trimmed thresholds by {latest('d', 'trimmed')} and "

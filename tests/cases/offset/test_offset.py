@@ -389,11 +389,12 @@ def test_programme_parked_state():
 
 
 def test_settled():
-    # at least three cycles, the last two regenerated the same way, within the limit
-    assert not offset.settled([0.2, 0.2]) and offset.settled([0.11, 0.19, 0.2]) and offset.settled([-0.3, -0.2, -0.2])
-    assert not offset.settled([0.2, 0.2, -0.2]) and not offset.settled([0.2, 0.1, 0.2]) and not offset.settled([0.1, 0.2, 0.14])
-    assert offset.settled([0.1, -0.2, 0.05, 0.16, 0.16])
-    raises(offset.settled, [0.1] * (offset.PARKED_LIMIT + 1), says="had not settled")
+    # at least three cycles, the last two of one sign and within 5 mV of each other, within the limit
+    assert not offset.settled([0.2, 0.2]) and offset.settled([-0.122, -0.122, -0.122])
+    assert not offset.settled([0.107, 0.185, 0.199]) and offset.settled([0.107, 0.185, 0.199, 0.202])
+    assert offset.settled([0.1, -0.05, -0.051]) and not offset.settled([0.1, 0.002, -0.002])
+    assert not offset.settled([0.2, 0.1, 0.2]) and not offset.settled([-0.3, -0.2, -0.1])
+    raises(offset.settled, [0.1, 0.2] * 6 + [0.1], says="had not settled")
 
 
 def test_from_search():
@@ -579,13 +580,16 @@ def test_fourier():
 
 def test_q_wave():
     time = np.linspace(0, 100e-12, 201)
-    found = offset.q_wave(time, 0.69 + 0 * time, 0.41 + 0.01 * np.sin(2 * np.pi * 20e9 * time))
+    found = offset.q_wave(time, 0.69 + 0 * time, 0.41 + 0.01 * np.sin(2 * np.pi * 20e9 * time), 1, 0.15)
     close(found["p"][0], 0.69, 1e-6)
     close(found["n"][0], 0.41, 1e-5)
     close(abs(found["n"][1][0]), 0.01, 1e-4)
-    # either state, but a swing too small fails
-    assert offset.q_wave(time, 0.41 + 0 * time, 0.69 + 0 * time)["n"][0] > 0.6
-    raises(offset.q_wave, time, 0.60 + 0 * time, 0.50 + 0 * time, says="on average")
+    assert offset.q_wave(time, 0.41 + 0 * time, 0.69 + 0 * time, 0, 0.15)["n"][0] > 0.6
+    # a swing too small for the state, or the other way round
+    raises(offset.q_wave, time, 0.60 + 0 * time, 0.50 + 0 * time, 1, 0.15, says="on average")
+    assert offset.q_wave(time, 0.60 + 0 * time, 0.50 + 0 * time, 1, 0.01)["p"][0] > 0.55
+    raises(offset.q_wave, time, 0.69 + 0 * time, 0.41 + 0 * time, 0, 0.01, says="state 0")
+    raises(offset.q_wave, time, 0.41 + 0 * time, 0.69 + 0 * time, 1, 0.01, says="state 1")
 
 
 def test_dac_parameters():
