@@ -38,12 +38,13 @@ CYCLE_LIMIT = 400
 PARK_CYCLES = 3
 # A data latch parked after its search, at its code with zero input, takes a few cycles to settle from
 # its last probe, which lay near an edge (its master 0.107, 0.185, 0.199, then 0.202 V 20 ps after the
-# crossing on one latch at tt; others stay at -51 to -122 mV at ss and ss_rlow, cycle after cycle): its
-# q is read over the last of at least PARKED_CYCLES cycles once the last two masters are of one sign
-# and within PARKED_CHANGE of each other, within PARKED_LIMIT cycles.
+# crossing on one latch at tt; others stay at -51 to -122 mV at ss and ss_rlow, cycle after cycle, and
+# one at ss_rlow, left near its balance, drifted over 12 cycles to the other state: -10, 3, 34, then 125
+# mV): its q is read over the last of at least PARKED_CYCLES cycles once the last two masters are of one
+# sign and within PARKED_CHANGE of each other, within PARKED_LIMIT cycles.
 PARKED_CYCLES = 3
 PARKED_CHANGE = 0.005
-PARKED_LIMIT = 12
+PARKED_LIMIT = 40
 
 # edges (V): resolution, brackets, holds
 RESOLUTION = 1e-3

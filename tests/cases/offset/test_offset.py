@@ -394,7 +394,7 @@ def test_settled():
     assert not offset.settled([0.107, 0.185, 0.199]) and offset.settled([0.107, 0.185, 0.199, 0.202])
     assert offset.settled([0.1, -0.05, -0.051]) and not offset.settled([0.1, 0.002, -0.002])
     assert not offset.settled([0.2, 0.1, 0.2]) and not offset.settled([-0.3, -0.2, -0.1])
-    raises(offset.settled, [0.1, 0.2] * 6 + [0.1], says="had not settled")
+    raises(offset.settled, [0.1, 0.2] * (offset.PARKED_LIMIT // 2) + [0.1], says="had not settled")
 
 
 def test_from_search():
