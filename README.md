@@ -110,9 +110,9 @@ cores, with two runs of another job sharing them, against CI's aim of 30 minutes
 211 minutes of CPU. The lane's nine runs take 14 to 16 minutes each with the cores shared, the back
 end's eight 11 to 14, and the model's eight 3 to 4; signoff starts the jobs in the order of the rows
 that read them, the locked rows first, so the back end's and the model's runs with doubled wire loads,
-project rows, start last and end the run. The offset bench now runs at every corner, in five decks at
-once: 898-1059 s of ngspice CPU time a corner (193-228 s wall), one corner at a time with `signoff sim` on
-commit 2c84ec1, about twice the plan's 8 minutes (the failure notes, Offset).
+project rows, start last and end the run. The offset bench now runs at every corner, each slice a deck
+of its own, five at once: 291-396 s of ngspice CPU time a corner (69-90 s wall), one corner at a time
+with `signoff sim` on commit d203f2c, within the plan's 8 minutes (the failure notes, Offset).
 
 The datasheet, `doc/datasheet.md`, holds every locked row at each corner, each margin with every wire
 load doubled, the energy by block and the latency stage by stage at tt, and the offsets of both

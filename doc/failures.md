@@ -595,6 +595,87 @@ more probes (78-94 cycles for the thresholds instead of 68 at tt). Fix: at +31 t
 **Untrimmed sigma above 13 mV at the slow corners (open).** The untrimmed thresholds' sigma over the
 40 latches is 11.83, 13.86, 16.04 and 11.73 mV at tt, ss, ss_rlow and ff (the bench at every corner
 on commit 2c84ec1), the data latches' 13.27, 15.89, 18.41 and 13.11 mV and the error latches'
-9.79, 11.44, 13.47 and 9.62 mV, against the row's 9-13 mV. sigvt was set on the tt run alone. Not
-traced: why the data latches spread more, and more at the slow corners, than the error latches with
-the same devices. The row stands in `signoff/pending`.
+9.79, 11.44, 13.47 and 9.62 mV, against the row's 9-13 mV. sigvt was set on the tt run alone. With
+each slice a deck of its own, whose draws differ, it is 12.54, 14.59, 16.93 and 12.49 mV (the data
+latches' 12.29, 14.82, 17.53 and 11.98, the error latches' 13.10, 14.74, 16.76 and 13.26;
+`signoff sim signoff/anolat.toml offset --corner C` on commit d203f2c, 40 latches): the slow corners
+still spread the latches more, but the difference between the kinds seen on 2c84ec1 is not there
+with these draws. The row stands in `signoff/pending`.
+
+**The bench cost twice its budget.** On commit 2c84ec1 a corner took 898-1059 s of ngspice CPU
+against 480, in five decks of four slices of 202-222 cycles: the error latches waited from cycle 68
+until their data latches had searched and taken their trimmed thresholds, about 67 cycles, a deck of
+four cost more a slice than one (20 cycles at tt, hand runs: about 0.2 s a slice-cycle alone, 0.29
+in a deck of four), and each step of the search to a far end took two decisions. Fixes, each a hand
+run at tt unless named: each slice a deck of its own, five run at once (the programme of 2c84ec1 in
+such decks, with the next two changes, took 666 s at tt for 4182 slice-cycles); the trim DACs
+without their bit inverters, the bench setting each complement with its bit (24 of a slice's 203
+devices, a sixth to a fifth of its CPU time: one slice for 30 cycles, run side by side with and
+without); the five off steering switches of each DAC at code 0 as one device of their fins; both
+latches of a slice at once, with the error latch's fb driven by its parked data latch's q (the next
+three notes); a step to a far end one decision once the latch takes its state there, a second only
+where it does not, so that a stop is read from the settled DAC (39 decisions a search instead of 53;
+the data latches' codes were the same on 19 of 20 latches as with the bench of 2c84ec1 on the same
+draws); the bracket of the untrimmed edge after a zero 64 mV wide instead of 48, which bisects in
+the same six probes (bands reached 53.6 mV at tt, and 6 of 40 latches missed the 48 mV bracket at 16
+cycles each); the trimmed threshold's bracket from the search's edges (the last note). Outcome on
+commit d203f2c (`signoff sim signoff/anolat.toml offset --corner C`, 40 latches): 122-143 cycles a
+deck; 291, 396, 338 and 334 s of ngspice CPU at tt, ss, ss_rlow and ff, 69, 90, 79 and 81 s wall,
+with other workers' jobs keeping the load average near 15 on the 8 cores; at tt the bench took 380
+and 367 s on commits dcfa4a6 and b124a50 with the load near 29 and 20. Worst trimmed threshold
+8.56, 8.38, 3.81 and 7.87 mV, no search at an end stop.
+
+**An error latch's threshold moves with its data latch's state.** With the error latch's fb held at
+the levels of its data latch's q at one and then at zero (the means, mirrored), e16's untrimmed
+threshold was 5.81 and -0.19 mV, e1's -6.19 and -4.19 mV (tt, tap at code 0); the note above on
+searches that never repeated saw 0.3-0.9 mV on two latches. The sequential bench of 2c84ec1 took the
+error latch's untrimmed and full-scale thresholds while its fb followed the data latch's bisection,
+and its search with the data latch parked in the state its own trimmed threshold's last probe left,
+where the sequencer leaves it in the state its search's last probe left. Fix: the data latch searches
+first, then stays at its code with zero input until its master stops moving; the deck reads its q
+over the last cycle, and the error latch's search and trimmed threshold are taken with its fb driven
+by that q. Its untrimmed and full-scale thresholds are taken with its fb driven by its data latch's q
+held at one (158 mV of input), and the data latch goes on with its own thresholds meanwhile.
+
+**A parked q as a level moved the error latches' searches.** With the fb held at the means of the
+parked q behind the slave's 750 ohm, the error latches' edges agreed within 1 mV with those of a
+reference whose fb was wired to its parked data latch, but the search ended a code or two away on 4
+of 18 latches (e15 at code 4 against 2, its upper edge at code 11 against 6, trimmed 10.25 against
+2.38 mV). Cause: a q parked with zero input ripples at the clock, 51-123 mV peak to peak on two
+latches at tt, and the search's decisions at zero input are more sensitive than bisected edges. Its
+data latch's activity and the error latch's wait before its search were ruled out: with the data
+latch parked throughout, and with 40 cycles at -31 before the search, the same four codes came out.
+Fix: the fb is driven with the mean and the first four harmonics of the clock, sine sources in
+series with no breakpoints, which leave 1-1.5 mV rms of the ripple; with 750 ohm or none behind
+them three of the four ended as the reference did (e15 at 2.39 mV against 2.38) and e12 a code away,
+its lower edge one code off.
+
+**The check at tt.** The bench of commit d203f2c against a reference in which the error latch's fb is
+wired to its data latch's q and the data latch, held at one while the error latch takes its
+untrimmed and full-scale thresholds, then searches and stays parked (a patched copy run by hand, the
+same 40 draws, not kept): 18 of the 20 data latches parked in the same state (the reference's
+searched later), and of those 18 error latches 17 reached the same code (e12: -3 against -4); the
+untrimmed thresholds agreed within 0.5 mV, the full-scale within 1.02 mV, the trimmed at the same
+code within 0.6 mV, and 151 of the 154 edges within 1 mV (the largest 1.8 mV). Against the
+sequential bench of 2c84ec1 run on the same draws, the data latches agreed within 1.35 mV, with 19 of
+20 codes the same, but the error latches' untrimmed thresholds moved by up to 3.6 mV, their
+full-scale by 4.9 mV and their bands by 6.6 mV, and 10 of their 20 codes changed: that bench took
+them with the fb moving or in another state (the note before last).
+
+**A parked q read before it had settled.** The data latch's last probe lies near an edge, and parked
+at its code with zero input its master, read 20 ps after each crossing, went 0.107, 0.185, 0.199,
+0.202 V on one latch at tt, its q's means 0.669 and 0.479 V a cycle in and 0.679 and 0.470 V ten
+cycles in. At ss and ss_rlow parked masters held steady at -51 to -122 mV, under the 150 mV that
+counts as regenerated, so a test for two masters past 150 mV failed one or two decks a corner, and
+at ss_rlow one latch left near its balance drifted to the other state over 12 cycles (-10, 3, 34, then
+125 mV) and failed a limit of 12. Fix: the q is read once the last two masters are of one sign and
+within 5 mV of each other, after at least 3 cycles and within 40, and its state is the master's;
+parked 3-16 cycles over the four corners.
+
+**Trimmed brackets from the search's edges missed.** With both edges of the trimmed threshold placed
+by the codes where the search found them, half the trimmed thresholds took 24 cycles instead of 14
+at tt. Cause: the band between the search's edges is narrower than a bisected band (4.6 against 18.1
+mV on e14): the search's probes follow a decision at a code on the way, not a hold. Fix: the middle
+from the search's edges, within 8 mV; the band between the untrimmed one and that of the nearest far
+end, less 4 mV, give or take 2 mV, since an error latch's band at its parked data latch's q was
+1.3-5.8 mV narrower than at code 0 (20 error latches at tt).
