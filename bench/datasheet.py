@@ -152,7 +152,7 @@ def latency_table(run):
 
 def offset_table(run):
     if not (Path(run) / "spec" / "offset").is_dir():
-        return ["The offset bench did not run in this signoff run (it is not a signoff bench yet)."]
+        raise DatasheetError(f"the offset bench did not run in {run}")
     columns = {corner: tabulate.figures(Path(run) / "spec" / "offset" / corner) for corner in CORNERS}
     names = [name for name in columns["tt"]]
     if not names:

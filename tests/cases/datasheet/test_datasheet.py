@@ -76,6 +76,15 @@ def test_fill_and_missing_inputs():
     assert fails(lambda: datasheet.by_pattern({"power_mw": "1"}, r"power_(\w+)_mw"))
     found = {"power_mw": "3", "power_tia_mw": "2", "power_blocks_mw": "3"}
     assert datasheet.by_pattern(found, r"power_(\w+)_mw", ("blocks",)) == [("tia", 2.0)]
+    # a run without the offset bench, or one where it printed nothing at tt, has no offset table
+    with tempfile.TemporaryDirectory() as folder:
+        assert fails(lambda: datasheet.offset_table(folder))
+        for corner in datasheet.CORNERS:
+            (Path(folder) / "spec" / "offset" / corner).mkdir(parents=True)
+        assert fails(lambda: datasheet.offset_table(folder))
+        (Path(folder) / "spec" / "offset" / "tt" / "command.log").write_text("trimmed_mv = 8.556\nsigma_mv = 12.54\n")
+        lines = datasheet.offset_table(folder)
+        assert lines[2] == "| trimmed_mv | 8.556 | — | — | — |" and lines[3].startswith("| sigma_mv | 12.54 |"), lines
 
 
 def test_tabulate_shares():

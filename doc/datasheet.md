@@ -222,30 +222,22 @@ change for this bit, its time is that edge plus the node's median delay after it
 
 ## Latch offsets
 
-The offset bench (`bench/offset.py`) puts 20 data and 20 error latches in one deck, each with its own
-mismatch draw and its own trim DAC, clocked at 20 GHz with the tap at zero. It bisects each latch's
-threshold on its own decisions after a decision of either sign and takes the middle of the two edges
-(their distance is the latch's memory of its last decision), reads the trim's gain the same way at
-codes +31 and -31, and then runs the RTL's trim loop (DITHER 8, LIMIT 127, end stops at ±31) on the
-latches' decisions. It is not yet a signoff bench: a run takes 50 minutes of one core, so the figures
-below are from one hand run at tt, `signoff sim signoff/anolat.toml offset --corner tt` with sigvt
-34 mV (its log is in `runs/offset_tt.md`), and the four offset rows stand in `signoff/pending`.
+The offset bench (`bench/offset.py`, bench `offset` at every corner) simulates 20 slices' pairs of
+latches, each slice in a deck of its own with its own mismatch draw, bias, clock buffer and trim DACs,
+clocked at 20 GHz with the tap at zero. Each latch's threshold is bisected on its own decisions after a
+decision of either sign, and is the middle of the two edges; their distance is the band over which the
+latch holds its last decision. The trim's reach is read the same way at codes +31 and -31. Each latch
+then runs the logic's trim search (`rtl/trim_search.sv`, modelled step for step and checked against the
+RTL in the bench's tests): every probe sets the latch's state with the trim at a far end, two bisections
+find the codes where it leaves a zero and a one, and the code ends midway. The trimmed threshold is read
+at that code. The error latch runs alongside its data latch, with its fb driven by the parked data
+latch's q, as it is while the slice trims it. A search that ends at a stop is counted (`end_stops`).
 
-| figure, tt hand run | data latches | error latches | limit |
-|---|---|---|---|
-| latches | 20 | 20 | at least 20 each |
-| untrimmed threshold: mean, sigma (mV) | -2.94, 11.44 | -0.24, 10.73 | sigma 9-13 (both kinds: 11.03) |
-| untrimmed range (mV) | -20.88 to 22.13 | -20.13 to 18.38 | |
-| memory of the last decision (mV) | 16.0-35.0 | 14.8-35.8 | |
-| trim at its smaller full-scale end, least (mV) | 44.75 | 36.75 | at least 40 |
-| codes the search reached | -3 to 5 | -12 to 15 | |
-| searches ending at LIMIT / at an end stop | 0 / 0 | 4 / 0 | |
-| trimmed threshold: worst \|residual\|, sigma (mV) | 14.12, 8.93 | 17.25, 10.05 | worst at most 10 |
-
-Untrimmed thresholds in 5 mV bins from -40 to +40 mV: 0 0 0 2 1 10 4 3 9 4 5 1 1 0 0 0; trimmed: 0 0 0 0
-1 4 10 5 1 11 7 1 0 0 0 0. The trim moves the latch by 1.69 mV a code near zero. The search does not
-bring the offsets down: a latch holds either decision over a band as wide as its memory, and the
-bang-bang loop ends on an edge of that band, not at its middle.
+`trimmed_mv` is the worst trimmed threshold over the 40 latches, `sigma_mv` the sigma of the untrimmed
+thresholds, `trim_span_mv` the least of the smaller full-scale ends, and `memory_mean_mv` and
+`memory_max_mv` the band. The untrimmed sigma is above the specification's 9 to 13 mV at ss and ss_rlow,
+where the slow corners spread the latches more than at tt, where the mismatch's sigma was set; the row
+stands in `signoff/pending`.
 
 <!-- generated: offset -->
 The offset bench did not run in this signoff run (it is not a signoff bench yet).
