@@ -30,8 +30,8 @@ SLICE_PRBS7_BITS = 65536
 TRIM_TOLERANCE = 1
 LMS_TOLERANCE = 2
 NEAR_REACH_TOLERANCE = 2
-# the widest memory band of a latch measured (offset bench at tt: 35.8 mV), rounded up
-LARGEST_BAND_MV = 40.0
+# the widest band of a latch measured (offset bench, 40 latches a corner: 51.5 mV at tt and ss), rounded up
+LARGEST_BAND_MV = 52.0
 
 
 class LogicError(RuntimeError):

@@ -25,6 +25,9 @@ FIGURES = {
     "pad": ["s11_5g_db", "s11_10g_db", "zin_ohm", "shunt_share_pct", "cin_ff", "tia_ma", "tia_gain", "tia_p1db_mv"],
     "ctle": ["boost_db", "boost_code0_db", "dc_gain_db", "swing_v", "ctle_ma", "cal_leak_mv"],
     "channel": ["il_10g_db", "pulse_error_pct"],
+    "offset": ["trimmed_mv", "sigma_mv", "samples", "trim_span_mv", "sigma_data_mv", "sigma_error_mv",
+               "trim_span_data_mv", "trim_span_error_mv", "memory_mean_mv", "memory_max_mv", "trimmed_sigma_mv",
+               "end_stops", "steps_max", "cpu_s"],
     "logic": ["failures", "cases"],
     "reset": ["x_outputs", "bits_checked"],
 }

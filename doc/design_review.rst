@@ -76,17 +76,18 @@ unless the row names another run; "open" means the row is not yet met and stands
      - ``rx_div2`` toggles on the samplers' opposite edge; each TSPC stage captures on the edge
        opposite its launch; ``ck625`` toggles on the falling edge of ``ck1g25``; the error retimer
        pairs with the even deserialiser's q6.
-     - ``backend`` at every corner: set-up and hold over 67 captures (at least 27.1 and 13.4 ps
-       over the corners), err against word bit 12 on every word (3 of 3 at each corner).
+     - ``backend`` at every corner: set-up and hold over 67 captures (at least 25.2 and 13.6 ps
+       over the corners, with the wire loads once and doubled, CI on commit e75894a), err against word
+       bit 12 on every word of the pattern (6 of 6 at each corner; M4).
    * - R8
      - The model's phase ignored the aperture, and the lane's margin was partly the model's.
      - high
      - ``dfe_ff`` measures the aperture and the tracking gain; the lane's margin is the data master's
        differential at each sampling edge over that gain.
-     - ``lane``: margin 74.5, 64.4, 43.3 and 71.6 mV over 157 bits; the model's margin on the same
-       bits, the latch input read through the flip-flop bench's readout table, is 12.2, 24.6, 22.1 and
-       1.4 % away (row ``model_agreement``, open at ss and ss_rlow, three attempts in
-       ``doc/failures.md``).
+     - ``lane`` in CI on commit e75894a: margin 67.7, 57.3, 32.1 and 66.2 mV over 157 bits at tt, ss,
+       ss_rlow and ff; the model's margin on the same bits, the latch input read through the
+       flip-flop bench's readout table, is 18.5, 29.5, 33.9 and 3.7 % away (row ``model_agreement``,
+       open at ss and ss_rlow, four attempts in ``doc/failures.md``).
    * - R9
      - The AC coupling stored the first bit at the operating point.
      - high
@@ -164,14 +165,15 @@ unless the row names another run; "open" means the row is not yet met and stands
      - high
      - The model and the lane take each latch's offset as minus the trim curve measured on the
        latch's decisions (``dfe_ff``) at the balancing code, found on ``rx_slice`` by a search on the
-       latch's own decisions. ``bench/offset.py`` clocks 20 data and 20 error latches at 20 GHz in five
-       decks, each its own mismatch draw, bisects each one's threshold on its decisions after a
+       latch's own decisions. ``bench/offset.py`` clocks 20 data and 20 error latches at 20 GHz, a
+       deck a slice and five decks at once, each its own mismatch draw, bisects each one's threshold on its decisions after a
        decision of either sign, reads the trim's gain at both full-scale ends the same way, and runs
        the RTL's trim search (``rtl/trim_search.sv``) step for step on the latches' decisions. sigvt
        was set to 34 mV a fin from it (11.03 mV of untrimmed sigma at tt).
-     - ``offset`` at every corner (commit 2c84ec1, runs/offset_tt.md for tt): worst trimmed offset
-       6.89, 7.59, 5.19 and 6.68 mV at tt, ss, ss_rlow and ff. Open: the untrimmed sigma is 13.86 and
-       16.04 mV at ss and ss_rlow (pending), and a run takes 15-18 minutes of CPU a corner against 8.
+     - ``offset`` at every corner in CI (commit e75894a): worst trimmed offset 8.56, 8.38, 3.81 and
+       7.87 mV at tt, ss, ss_rlow and ff, trim reach at its smaller end 40.92, 43.29, 43.43 and 40.02 mV,
+       about 5 CPU-minutes a corner. Met but for the untrimmed sigma, 14.59 and 16.93 mV at ss and
+       ss_rlow against 9-13 (12.54 and 12.49 at tt and ff), which stands in ``signoff/pending``.
    * - L5
      - The flip-flop bench kept failed measurements as figures: no q transition gave -4 ps of tap
        settling, no clock crossing a delay of -1 ps, a failed half-width search a 45 ps aperture.
@@ -200,12 +202,10 @@ unless the row names another run; "open" means the row is not yet met and stands
        deck, AC at the 16 codes, one operating point at ``cal = 1`` whose DC sweep gives the TIA's
        offset, one transient for both trim searches. The lane's operating point is searched once,
        by a short ladder in the shunt, and its transient starts from it.
-     - ``.ci/run`` on a clean clone of commit 3e640b5: 1822 s on eight cores (1720 s on 6cb3dda, before
-       the back end's sweep grew by 30 UI), with ``logic``, ``reset``, ``model`` at four corners and the
-       lane's nine runs in it. A lane run takes 10-11
-       minutes of one core against the plan's 8 (its model half 3.7, the PRBS7 transient 6.3-7.3), and
-       the model 3.7 against 3: the flip-flop deck is 2.4 of them. Open until the offset bench and
-       the flow are in CI within the aim.
+     - ``.ci/run`` on a clean clone of commit e75894a: 1469 s on eight cores and 164 CPU-minutes, with
+       ``offset`` at four corners and the lane's nine runs in it, and the model's margin with doubled
+       wire loads read from the lane's runs (M5). A lane run takes 10-11 minutes of one core against
+       the plan's 8. Open until the flow is in CI within the aim.
    * - M1
      - With no signal after calibration (a silent far end, a stuck data latch) adapt counted only words
        with d[12] = 1, so it made no update and no LMS time-out could fire: the sequencer sat in adapt
@@ -226,10 +226,23 @@ unless the row names another run; "open" means the row is not yet met and stands
        latch's state; two bisections find the codes where it leaves a zero and a one, and the code ends
        midway. Only a latch that does not flip at a far end sets the flag. The slice file carries each
        latch's band, and the logic's slice model holds each latch's last decision over it.
-     - ``logic`` cases ``band_near_reach`` (bands of 40 mV with each far edge two codes inside the
+     - ``logic`` cases ``band_near_reach`` (bands of 52 mV, the widest measured, with each far edge two codes inside the
        reach: both trims within two codes of the centre, no flag) and ``offset_beyond_trim`` (flag,
        trim at 31, mission), both met; the first fails on the old loop (both trims flagged). The offset
        bench runs the same search on the transistors (M5).
+   * - M3
+     - The model applied the tap's share after a toggle (0.73-0.83) to every bit; after a repeat the
+       share was expected nearer its static value, which would put the model 6-9 mV off on
+       ones-after-ones at ss and ss_rlow.
+     - medium
+     - ``dfe_ff`` prints the share after a toggle and after a repeat (7 and 5 launches); the model, the
+       slice file and the estimates take each bit's share, and the budget the worse. The shares
+       differ by 2 % at most (the tap's current flows only while the master tracks, so it settles again
+       every cycle), so this was not the cause of the gap.
+     - ``dfe_ff`` in CI on commit e75894a: 0.811/0.812, 0.780/0.791, 0.716/0.729 and 0.827/0.827 at tt,
+       ss, ss_rlow and ff. The lane prints ``model_error_toggle_pct`` and ``model_error_repeat_pct``:
+       23.2/14.7, 30.0/29.5, 38.2/33.9 and 5.9/0.6 %. Row ``model_agreement`` stays open at ss and
+       ss_rlow (29.5 and 33.9 %), with four attempts in ``doc/failures.md`` (Model).
    * - M4
      - With every wire load doubled ``err`` paired wrongly in 1 of 3 words at ss and ss_rlow, while the
        least capture set-up read 11.1 ps, and no row read it.
@@ -243,6 +256,17 @@ unless the row names another run; "open" means the row is not yet met and stands
      - Rows ``err_pairing`` and ``err_pairing_wire``: 0 of 6 words at tt, ss, ss_rlow and ff with the
        loads once and doubled (``signoff sim signoff/anolat.toml backend`` at each corner, commit
        3b57abe). Met.
+   * - M5
+     - The mismatch run cost sixteen times its budget (2970 s of one core at tt) and was not in CI, and
+       CI took 211 CPU-minutes and 42 minutes without it.
+     - high
+     - ``offset`` runs the logic's new search (M2), 27 steps, on each latch; each slice is a deck of its
+       own, five at once, with the error latch's fb held as its parked data latch holds it so both
+       latches run together; a far end takes one decision once the latch takes its state. The
+       model's margin with every wire load doubled is read from the lane's runs there, so the model
+       bench no longer runs at doubled loads.
+     - ``offset`` in CI on commit e75894a: 289-309 CPU-seconds a corner. ``.ci/run`` on a clean clone
+       of that commit: 1469 s and 164 CPU-minutes. Met.
    * - M6
      - The datasheet said the TIA's feedback forms the termination, while a 116 ohm shunt carries
        88.5 % of its conductance.

@@ -19,6 +19,13 @@ SystemVerilog.
  iref 50 µA ─► rx_bias (replica, holds I·R) ─► every tail and the five rx_idac (tap x2, threshold, trim x2)
 ```
 
+The pad pair is terminated mostly by a 116 Ω resistor across it, which carries about 89 % of the
+termination's conductance, in parallel with the input of the shunt-shunt feedback TIA, which carries
+the rest; the specification's termination formed by the feedback alone is not met (`termination_share`
+and `input_impedance` in `signoff/pending`). The logic trims each latch's offset with the input shorted
+by a search that sees the latch's memory of its last decision, then adapts the tap and the error
+latch's threshold by sign-sign LMS.
+
 ## Results
 
 Every figure below is from the transistor schematic in ngspice, seed 1 of the mismatch draw, unless it
@@ -27,38 +34,43 @@ extracted: ASAP7 analog is not drawn here, and the 0.15 fF wire loads stand for 
 transient proves no low error rate; the bit counts are those simulated.
 
 Unless a row names another run, the figures are from the whole `signoff run` of `.ci/run` on a clean
-clone of commit 14e1f3e (verdict `SIGNOFF OPEN`: every failing row stands in `signoff/pending`),
+clone of commit e75894a (verdict `SIGNOFF OPEN`: every failing row stands in `signoff/pending`),
 tabulated in `runs/signoff.md` by `bench/tabulate.py`. Each lane run simulated 176 bits (4 UI of rest,
 16 of preamble, 160 of PRBS7), compared 128 at the word output and scored the margin on 157.
 
 | figure | tt | ss | ss_rlow | ff | limit |
 |---|---|---|---|---|---|
 | PRBS7 errors at the word output, of 128 bits | 0 | 0 | 0 | 0 | 0 |
-| sampling margin at the latch input (mV) | 67.56 | 54.36 | 39.97 | 63.62 | at least 25 |
-| the model's margin (mV) | 76.81 | 60.87 | 37.89 | 60.97 | at least 25 |
-| the model against the transistors on the lane's bits (%) | 18.85 | 40.27 | 26.40 | 9.72 | at most 20 (open at ss, ss_rlow) |
-| codes the logic trained on the model's slice: CTLE, tap, threshold, trims d and e | 8, 7, 18, 1, 3 | 6, 7, 16, 2, -1 | 8, 4, 8, 2, -3 | 11, 3, 16, 3, 5 | no time-out (0 at each) |
-| opening at 1e-12, estimate (UI) | 0.679 | 0.591 | 0.532 | 0.653 | at least 0.3 (stretch) |
-| margin with every wire load doubled (mV) | 66.42 | 54.90 | 38.92 | 66.03 | at least 15 (stretch) |
-| the model's margin with every wire load doubled (mV) | 75.93 | 59.72 | 28.42 | 61.89 | at least 25 (project row) |
+| sampling margin at the latch input (mV) | 67.72 | 57.31 | 32.09 | 66.24 | at least 25 |
+| the model's margin (mV) | 76.69 | 61.84 | 30.76 | 61.84 | at least 25 |
+| the model against the transistors on the lane's bits (%) | 18.52 | 29.46 | 33.93 | 3.72 | at most 20 (open at ss, ss_rlow) |
+| codes the logic trained on the model's slice: CTLE, tap, threshold, trims d and e | 8, 7, 19, 1, 2 | 6, 7, 15, 1, 0 | 8, 5, 8, 2, -3 | 11, 3, 15, 2, 4 | no time-out (0 at each) |
+| opening at 1e-12, estimate (UI) | 0.683 | 0.584 | 0.525 | 0.645 | at least 0.3 (stretch) |
+| margin with every wire load doubled (mV) | 66.48 | 55.56 | 41.78 | 66.65 | at least 15 (stretch) |
+| the model's margin with every wire load doubled (mV) | 75.63 | 58.28 | 29.83 | 61.78 | at least 25 (project row) |
 | latency, last bit at the pad to the word register (UI) | 19.16 | 19.96 | 19.68 | 18.70 | at most 96 |
-| energy (pJ/bit), whole slice with clocks, bias and DACs | 0.4882 (9.76 mW) | 0.3894 | 0.5260 | 0.6302 | at most 1.4, at tt |
+| energy (pJ/bit), whole slice with clocks, bias and DACs | 0.4894 (9.79 mW) | 0.3904 | 0.5267 | 0.6317 | at most 1.4, at tt |
 | pad return loss 0.1-5 / 5-10 GHz (dB) | -18.2 / -12.5 | -16.2 / -11.5 | -17.7 / -12.8 | -17.6 / -12.8 | -10 / -8 |
 | CTLE boost at 10 GHz, code 15 (dB) | 15.74 | 15.33 | 15.06 | 14.95 | at least 11 |
-| tap's share of the master at 90 %, from the launching edge (ps) | 40.8 | 45.0 | 47.7 | 39.5 | at most 35 (open) |
+| tap's share of the master at 90 %, from the launching edge (ps) | 40.8 | 44.3 | 47.7 | 39.5 | at most 35 (open) |
+| tap's share at the decision, after a toggle / after a repeat | 0.811 / 0.812 | 0.780 / 0.791 | 0.716 / 0.729 | 0.827 / 0.827 | (model input) |
 | DFE flip-flop: data errors with h1 at the tap's reach, of 24 | 0 | 0 | 0 | 0 | 0 (project row) |
-| threshold by readout against the latch's decisions, tap on (mV) | 4.40 | 0.41 | 7.36 | 6.00 | at most 5 (project row, open at ss_rlow, ff) |
-| error-latch decisions against the sign of its input less thr, lane | 0 of 98 | 0 of 132 | 0 of 89 | 0 of 103 | 0 (project row) |
-| back end: set-up / hold below 20 GHz, least of all captures (ps) | 26.0 / 14.7 | 21.8 / 13.6 | 21.9 / 15.0 | 30.2 / 15.6 | 10 each (project rows) |
-| the same with every wire load doubled (ps) | 21.3 / 14.7 | 11.1 / 13.6 | 11.1 / 15.0 | 27.7 / 15.5 | 10 each (project rows) |
+| threshold by readout against the latch's decisions, tap on (mV) | 3.73 | 0.77 | 7.05 | 5.88 | at most 5 (project row, open at ss_rlow, ff) |
+| error-latch decisions against the sign of its input less thr, lane | 0 of 114 | 0 of 118 | 0 of 97 | 0 of 93 | 0 (project row) |
+| back end: set-up / hold below 20 GHz, least of all captures (ps) | 25.6 / 14.7 | 26.6 / 13.6 | 27.2 / 15.0 | 29.4 / 15.6 | 10 each (project rows) |
+| the same with every wire load doubled (ps) | 25.2 / 14.7 | 26.2 / 13.6 | 27.0 / 15.0 | 26.5 / 15.5 | 10 each (project rows) |
+| err against word bit 12, words wrong of 6, loads once / doubled | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 (project rows) |
+| latch offset after the logic's trim search, worst of 40 latches (mV) | 8.56 | 8.38 | 3.81 | 7.87 | at most 10 |
+| untrimmed offset sigma, 40 latches (mV) | 12.54 | 14.59 | 16.93 | 12.49 | 9 to 13 (open at ss, ss_rlow) |
+| trim reach at its smaller end, least latch (mV) | 40.92 | 43.29 | 43.43 | 40.02 | at least 40 |
 | input impedance a side at 1 GHz (ohm) | 51.3 | 59.1 | 43.7 | 43.6 | 45-56 (project row, open) |
 
 The opening is an estimate, as is every error rate the model prints: it assumes Gaussian noise at the latch input of
-2.36, 2.33, 1.98 and 2.23 mV rms (tt, ss, ss_rlow, ff; the front end's `.noise` through the latch's
+2.36, 2.33, 1.97 and 2.24 mV rms (tt, ss, ss_rlow, ff; the front end's `.noise` through the latch's
 aperture) and 0.5 ps rms of random jitter, and no other impairment. The backplane loses 16.00 dB at
 10 GHz, and its pulse agrees with the inverse FFT of its response within 0.004 % (`channel`). At ss
-with 0 °C and R x0.85 the lane made no error in 128 bits, with a margin of 40.7 mV (`lane_cold_errors`).
-The logic's bench passed its 10 cases (`logic`), and 103 output bits of the logic's top were known
+with 0 °C and R x0.85 the lane made no error in 128 bits, with a margin of 40.9 mV (`lane_cold_errors`).
+The logic's bench passed its 12 cases (`logic`), and 103 output bits of the logic's top were known
 after reset (`reset`).
 
 Outside CI, `make crossed` on commit 3094f09 ran the pad, CTLE, flip-flop and back-end benches at the
@@ -71,8 +83,9 @@ runs are hand runs of the decks.
 
 The codes in the table are those the logic's loops reached on the model's slice at each corner, and the
 lane ran its transistor deck on them at the model's phase. The training trace below is of the tt slice
-that the model wrote at commit ae92b75 (`make slice`, then `make training-trace`): the trims, then
-sign-sign LMS on the tap and the threshold, then the mission check (65 696 bits of PRBS7, no error).
+that the model wrote at commit 4815824 (`make slice`, then `make training-trace`): each trim's search
+stepping between its far ends and the codes it probes, then sign-sign LMS on the tap and the threshold,
+then the mission check (65 696 bits of PRBS7 in the logic's slice model, no error).
 
 ![Backplane loss](doc/channel_loss.png)
 ![Eye at the latch input and the margin of each bit: make lane at tt on commit 46bea86, on the trained codes, 176 bits simulated, 157 scored](doc/eye_tt.png)
@@ -104,15 +117,15 @@ shortest bench at the crossings of the specified ranges, recorded in `runs/cross
 from the last whole `signoff run`); `make bathtub` (the model's estimated bathtub at tt); `make offset CORNER=tt`
 (the mismatch run by hand: 20 data and 20 error latches, untrimmed and after the logic's trim search).
 
-A whole `.ci/run` took 2518 s (42.0 minutes) on a clean clone of commit 14e1f3e on this machine's eight
-cores, with two runs of another job sharing them, against CI's aim of 30 minutes (1822 s on commit
-3e640b5, before every block bench and the model also ran with every wire load doubled). Its jobs took
-211 minutes of CPU. The lane's nine runs take 14 to 16 minutes each with the cores shared, the back
-end's eight 11 to 14, and the model's eight 3 to 4; signoff starts the jobs in the order of the rows
-that read them, the locked rows first, so the back end's and the model's runs with doubled wire loads,
-project rows, start last and end the run. The offset bench now runs at every corner, each slice a deck
-of its own, five at once: 291-396 s of ngspice CPU time a corner (69-90 s wall), one corner at a time
-with `signoff sim` on commit d203f2c, within the plan's 8 minutes (the failure notes, Offset).
+A whole `.ci/run` took 1469 s (24.5 minutes) on a clean clone of commit e75894a on this machine's eight
+cores, against CI's aim of 30 minutes, and 164 minutes of CPU (user and system time of the whole run),
+against the 240 that a machine with fewer cores allows. From the first to the last file each job wrote
+in its run folder, the lane's nine runs took 6.7 to 10.2 minutes, the back end's eight 6.8 to 8.1, the
+model's four about 1.8, the flip-flop deck's eight about 1, and the offset bench's four about 3 each, in
+which its ngspice runs took 289-309 s of CPU a corner (`cpu_s`): each slice is a deck of its own, five
+at once.
+The model's margin with every wire load doubled is read from the lane's own runs there, so the model
+bench runs only at the four corners.
 
 The datasheet, `doc/datasheet.md`, holds every locked row at each corner, each margin with every wire
 load doubled, the energy by block and the latency stage by stage at tt, and the offsets of both

@@ -106,7 +106,7 @@ Each lane run simulated 176 bits (4 UI of rest, 16 of preamble, 160 of PRBS7), c
 output and scored the margin on 157. A row that misses stands in `signoff/pending` with its reason.
 
 <!-- generated: source -->
-From the run folder of `signoff run signoff/anolat.toml` on commit 14e1f3e, written by `python3 bench/datasheet.py`.
+From the run folder of `signoff run signoff/anolat.toml` on commit e75894a, written by `python3 bench/datasheet.py`.
 <!-- end -->
 
 <!-- generated: locked -->
@@ -114,24 +114,24 @@ From the run folder of `signoff run signoff/anolat.toml` on commit 14e1f3e, writ
 |---|---|---|---|---|---|---|---|---|
 | prbs7_errors | ≤ 0 | errors | 0 | 0 | 0 | 0 | schematic | met |
 | prbs7_bits | ≥ 127 | bits | 128 | 128 | 128 | 128 | schematic | met |
-| sampling_margin | ≥ 25 | mV | 67.56 | 54.36 | 39.97 | 63.62 | schematic | met |
-| model_agreement | ≤ 20 | % | 18.85 | 40.27 | 26.4 | 9.72 | model and schematic | missed |
+| sampling_margin | ≥ 25 | mV | 67.72 | 57.31 | 32.09 | 66.24 | schematic | met |
+| model_agreement | ≤ 20 | % | 18.52 | 29.46 | 33.93 | 3.72 | model and schematic | missed |
 | latency | ≤ 96 | UI | 19.16 | 19.96 | 19.68 | 18.7 | schematic | met |
-| energy | ≤ 1.4 | pJ/bit | 0.4882 | — | — | — | schematic | met |
-| model_margin | ≥ 25 | mV | 76.81 | 60.87 | 37.89 | 60.97 | model | met |
+| energy | ≤ 1.4 | pJ/bit | 0.4894 | — | — | — | schematic | met |
+| model_margin | ≥ 25 | mV | 76.69 | 61.84 | 30.76 | 61.84 | model | met |
 | training_timeouts | ≤ 0 | flags | 0 | 0 | 0 | 0 | model | met |
 | return_loss_5g | ≤ -10 | dB | -18.244 | -16.247 | -17.703 | -17.639 | schematic | met |
 | return_loss_10g | ≤ -8 | dB | -12.476 | -11.535 | -12.797 | -12.765 | schematic | met |
 | ctle_boost | ≥ 11 | dB | 15.742 | 15.329 | 15.058 | 14.947 | schematic | met |
-| tap_settling | ≤ 35 | ps | 40.842 | 44.953 | 47.724 | 39.471 | schematic | missed |
-| offset_trimmed | ≤ 10 | mV | — | — | — | — | schematic | not measured |
-| offset_untrimmed_sigma | ≥ 9 and ≤ 13 | mV | — | — | — | — | schematic | not measured |
-| mismatch_samples | ≥ 20 | samples | — | — | — | — | schematic | not measured |
-| trim_span | ≥ 40 | mV | — | — | — | — | schematic | not measured |
+| tap_settling | ≤ 35 | ps | 40.767 | 44.278 | 47.665 | 39.527 | schematic | missed |
+| offset_trimmed | ≤ 10 | mV | 8.556 | 8.378 | 3.811 | 7.869 | schematic | met |
+| offset_untrimmed_sigma | ≥ 9 and ≤ 13 | mV | 12.54 | 14.59 | 16.93 | 12.49 | schematic | missed |
+| mismatch_samples | ≥ 20 | samples | 20 | 20 | 20 | 20 | schematic | met |
+| trim_span | ≥ 40 | mV | 40.92 | 43.29 | 43.43 | 40.02 | schematic | met |
 | channel_loss | ≥ 15.75 and ≤ 16.25 | dB | 16.004 | 16.004 | 16.004 | 16.004 | channel model | met |
 | channel_pulse | ≤ 5 | % | 0.0043991 | 0.0043991 | 0.0043991 | 0.0043991 | channel model | met |
 | logic_failures | ≤ 0 | failures | 0 | — | — | — | RTL | met |
-| logic_cases | ≥ 4 | cases | 10 | — | — | — | RTL | met |
+| logic_cases | ≥ 4 | cases | 12 | — | — | — | RTL | met |
 | reset_unknowns | ≤ 0 | bits | 0 | — | — | — | RTL | met |
 | reset_coverage | ≥ 64 | bits | 103 | — | — | — | RTL | met |
 | flow_violations | ≤ 0 | markers | — | — | — | — | flow | not measured |
@@ -141,8 +141,8 @@ From the run folder of `signoff run signoff/anolat.toml` on commit 14e1f3e, writ
 | hold_slow | ≥ 0 | ns | — | — | — | — | flow | not measured |
 | setup_fast | ≥ 0 | ns | — | — | — | — | flow | not measured |
 | hold_fast | ≥ 0 | ns | — | — | — | — | flow | not measured |
-| eye_width | ≥ 0.3 | UI | 0.679 | 0.591 | 0.532 | 0.653 | model | met (stretch) |
-| margin_wire_doubled | ≥ 15 | mV | 66.42 | 54.9 | 38.92 | 66.03 | schematic | met (stretch) |
+| eye_width | ≥ 0.3 | UI | 0.683 | 0.584 | 0.525 | 0.645 | model | met (stretch) |
+| margin_wire_doubled | ≥ 15 | mV | 66.48 | 55.56 | 41.78 | 66.65 | schematic | met (stretch) |
 <!-- end -->
 
 The opening is an estimate: Gaussian noise at the latch input from the front end's `.noise` through the
@@ -161,12 +161,12 @@ each block and on the slice's nets between blocks, and see what each margin does
 | return_loss_5g | ≤ -10 | dB | -18.244 → -18.229 (+0.015) | -16.247 → -16.236 (+0.0109) | -17.703 → -17.692 (+0.0112) | -17.639 → -17.628 (+0.011) |
 | return_loss_10g | ≤ -8 | dB | -12.476 → -12.461 (+0.0147) | -11.535 → -11.522 (+0.0134) | -12.797 → -12.783 (+0.0135) | -12.765 → -12.751 (+0.0133) |
 | ctle_boost | ≥ 11 | dB | 15.742 → 15.749 (+0.0071) | 15.329 → 15.322 (-0.0065) | 15.058 → 15.062 (+0.0042) | 14.947 → 14.969 (+0.0224) |
-| tap_settling | ≤ 35 | ps | 40.842 → 40.914 (+0.0726) | 44.953 → 45.654 (+0.701) | 47.724 → 47.739 (+0.0144) | 39.471 → 39.492 (+0.0209) |
+| tap_settling | ≤ 35 | ps | 40.767 → 40.852 (+0.0856) | 44.278 → 44.684 (+0.406) | 47.665 → 47.649 (-0.0165) | 39.527 → 39.546 (+0.0183) |
 | data_errors | ≤ 0 | errors | 0 → 0 (+0) | 0 → 0 (+0) | 0 → 0 (+0) | 0 → 0 (+0) |
-| capture_setup | ≥ 10 | ps | 25.98 → 21.28 (-4.7) | 21.83 → 11.06 (-10.8) | 21.89 → 11.07 (-10.8) | 30.18 → 27.67 (-2.51) |
-| capture_hold | ≥ 10 | ps | 14.74 → 14.68 (-0.06) | 13.59 → 13.55 (-0.04) | 15.02 → 14.98 (-0.04) | 15.6 → 15.53 (-0.07) |
-| model_margin | ≥ 25 | mV | 76.81 → 75.93 (-0.88) | 60.87 → 59.72 (-1.15) | 37.89 → 28.42 (-9.47) | 60.97 → 61.89 (+0.92) |
-| sampling_margin | ≥ 25 | mV | 67.56 → 66.42 (-1.14) | 54.36 → 54.9 (+0.54) | 39.97 → 38.92 (-1.05) | 63.62 → 66.03 (+2.41) |
+| capture_setup | ≥ 10 | ps | 25.56 → 25.18 (-0.38) | 26.55 → 26.24 (-0.31) | 27.17 → 27.04 (-0.13) | 29.36 → 26.53 (-2.83) |
+| capture_hold | ≥ 10 | ps | 14.74 → 14.68 (-0.06) | 13.58 → 13.55 (-0.03) | 15 → 14.97 (-0.03) | 15.6 → 15.53 (-0.07) |
+| model_margin | ≥ 25 | mV | 76.69 → 75.63 (-1.06) | 61.84 → 58.28 (-3.56) | 30.76 → 29.83 (-0.93) | 61.84 → 61.78 (-0.06) |
+| sampling_margin | ≥ 25 | mV | 67.72 → 66.48 (-1.24) | 57.31 → 55.56 (-1.75) | 32.09 → 41.78 (+9.69) | 66.24 → 66.65 (+0.41) |
 <!-- end -->
 
 ## Energy by block at tt
@@ -183,16 +183,16 @@ and the bias are included.
 | bias | 0.173 | 0.0087 |
 | tia | 2.094 | 0.1047 |
 | ctle | 1.259 | 0.0629 |
-| flip flops | 1.408 | 0.0704 |
-| dacs | 0.718 | 0.0359 |
+| flip flops | 1.413 | 0.0707 |
+| dacs | 0.731 | 0.0365 |
 | clock buffer | 1.594 | 0.0797 |
 | cml divider | 0.770 | 0.0385 |
 | demux | 1.099 | 0.0549 |
-| converters | 0.556 | 0.0278 |
+| converters | 0.557 | 0.0279 |
 | tspc divider | 0.037 | 0.0019 |
 | deserialisers | 0.047 | 0.0023 |
-| retimer | 0.010 | 0.0005 |
-| whole slice | 9.764 | 0.4882 |
+| retimer | 0.014 | 0.0007 |
+| whole slice | 9.788 | 0.4894 |
 <!-- end -->
 
 ## Latency, stage by stage, at tt
@@ -240,7 +240,25 @@ where the slow corners spread the latches more than at tt, where the mismatch's 
 stands in `signoff/pending`.
 
 <!-- generated: offset -->
-The offset bench did not run in this signoff run (it is not a signoff bench yet).
+| figure | tt | ss | ss_rlow | ff |
+|---|---|---|---|---|
+| trimmed_mv | 8.556 | 8.378 | 3.811 | 7.869 |
+| sigma_mv | 12.54 | 14.59 | 16.93 | 12.49 |
+| samples | 20 | 20 | 20 | 20 |
+| trim_span_mv | 40.92 | 43.29 | 43.43 | 40.02 |
+| mean_mv | 0.4125 | -0.25 | -0.4125 | 0.5125 |
+| sigma_data_mv | 12.29 | 14.82 | 17.53 | 11.98 |
+| sigma_error_mv | 13.1 | 14.74 | 16.76 | 13.26 |
+| trim_span_data_mv | 48.98 | 55.32 | 60.18 | 47.14 |
+| trim_span_error_mv | 40.92 | 43.29 | 43.43 | 40.02 |
+| trim_lsb_up_mv | 1.925 | 1.981 | 1.946 | 1.966 |
+| trim_lsb_down_mv | 1.937 | 1.985 | 1.951 | 1.976 |
+| memory_mean_mv | 30.88 | 36.7 | 25.38 | 29.23 |
+| memory_max_mv | 51.5 | 51.5 | 35.5 | 49.5 |
+| trimmed_sigma_mv | 2.779 | 2.311 | 1.657 | 3.207 |
+| end_stops | 0 | 0 | 0 | 0 |
+| steps_max | 27 | 27 | 27 | 27 |
+| cpu_s | 308.7 | 302 | 289.5 | 309.3 |
 <!-- end -->
 
 ## Plots

@@ -161,8 +161,8 @@ file ends the bench with an error.
 | case | passes when |
 |---|---|
 | `tt_trains_and_checks` | no flag; every code within one (trims) or two (LMS) codes of the one the file asks for; 10^6 bits of PRBS7 and 10^7 of PRBS31 with no error |
-| `offset_beyond_trim` | offset_d 20 mV past the trim's reach, bands of 40 mV: trim_d's flag, trim_d at 31, mission reached |
-| `band_near_reach` | bands of 40 mV (the widest measured, rounded up), each latch's far edge between codes 28 and 29 from zero: both trims within two codes of the centre, no flag |
+| `offset_beyond_trim` | offset_d 20 mV past the trim's reach, bands of 52 mV: trim_d's flag, trim_d at 31, mission reached |
+| `band_near_reach` | bands of 52 mV (the widest measured, 51.5 mV, rounded up), each latch's far edge between codes 28 and 29 from zero: both trims within two codes of the centre, no flag |
 | `silent_after_cal` | the far end silent from the end of cal, the TIA's offset (ten times the noise) holding the data latch at zero: both LMS flags, mission reached |
 | `h0_beyond_threshold` | every cursor scaled so h0 is 1.25 × the threshold's full scale: the threshold's flag, mission reached |
 | `ctle_rewrite_retrains` | a CTLE code (mission + 3) written in mission raises `cal` again, and the codes retrain to that code's cursors with no flag and no PRBS7 error |

@@ -166,50 +166,48 @@ design review R6.
 The error rates and the openings are estimates that assume the Gaussian noise in the table at the latch
 input and 0.5 ps rms of random jitter, and no other impairment.
 
-## The tap's two shares, and the budget with the band
+## The tap's two shares
 
-From the lanes' model halves (`signoff sim signoff/anolat.toml lane --corner C -j 2`, one run a
-corner, on the slice file of version 2, whose LMS trains the tap on the error latch's band as well);
-the shares are the flip-flop bench's own (`signoff sim signoff/anolat.toml dfe_ff --corner C` gives the
-same). The model's margin is the budget above with the codes the logic reached.
+From CI's whole sign-off run on commit e75894a (`.ci/run` on a clean clone); the shares are the
+flip-flop bench's, and the model's margin is the budget above with the codes the logic reached on the
+model's slice.
 
 | figure | tt | ss | ss_rlow | ff |
 |---|---|---|---|---|
-| tap's share after a toggle, after a repeat | 0.815, 0.816 | 0.782, 0.796 | 0.715, 0.731 | 0.831, 0.830 |
-| memory d, e (mV) | 18.69, 25.73 | 29.05, 38.96 | 16.84, 27.50 | 14.58, 21.54 |
-| tap, threshold, trim codes | 10, 19, 0, 3 | 11, 16, 1, -1 | 6, 8, 2, -3 | 5, 14, 3, 5 |
-| h1 residual after a toggle, after a repeat, with memory_d/2 (mV) | -7.49, -7.56 | -9.71, -10.93 | -5.00, -5.95 | -3.88, -3.85 |
-| margin (mV) | 69.87 | 50.77 | 32.12 | 57.23 |
-| tap reach at the decision over the largest abs(h1) | 1.891 | 2.204 | 2.389 | 2.048 |
+| tap's share after a toggle, after a repeat | 0.811, 0.812 | 0.780, 0.791 | 0.716, 0.729 | 0.827, 0.827 |
+| tap, threshold, trim codes | 7, 19, 1, 2 | 7, 15, 1, 0 | 5, 8, 2, -3 | 3, 15, 2, 4 |
+| h1 residual after a toggle, after a repeat (mV) | 0.12, 0.05 | 0.23, -0.44 | -6.85, -7.47 | 0.23, 0.23 |
+| margin (mV) | 76.69 | 61.84 | 30.76 | 61.84 |
+| tap reach at the decision over the largest abs(h1) | 1.889 | 2.205 | 2.388 | 2.037 |
 
 The tap's current flows only while the master tracks, so it settles again in every track phase: after
 a repeat, when the tap pair's gates have not moved, its share is within 2 % of the share after a toggle.
-The residuals are negative because the LMS trains the tap on the error latch, whose band is wider than
-the data latch's.
+At ss_rlow the LMS froze the tap one code above the one that h1 asks for (sign-sign LMS ends on a step
+of its dither), which costs 7.5 mV of residual there.
 
 ## The model against the transistors
 
 The lane runs this same code (`bench/model_half.py`) at its corner, then its transistor deck on the
-codes the logic reached at the model's phase (176 bits simulated, 157 scored, 75 of them after a
-toggle and 81 after a repeat; one has no model margin). In the runs of the table above:
+codes the logic reached at the model's phase (176 bits simulated, 157 scored, about half of them after
+a toggle). In the same CI run:
 
 | figure | tt | ss | ss_rlow | ff |
 |---|---|---|---|---|
-| model's margin on the lane's bits (mV) | 61.45 | 48.65 | 36.22 | 61.57 |
-| transistors' margin (mV) | 53.81 | 33.93 | 25.69 | 50.73 |
-| model_error_pct | 14.21 | 43.38 | 41.03 | 21.37 |
-| after a toggle: model, transistors (mV), model_error_toggle_pct | 64.64, 53.81, 20.13 | 52.20, 38.18, 36.71 | 38.26, 26.58, 43.95 | 63.01, 50.73, 24.21 |
-| after a repeat: model, transistors (mV), model_error_repeat_pct | 61.45, 54.03, 13.74 | 48.65, 33.93, 43.38 | 36.22, 25.69, 41.03 | 61.57, 53.09, 15.97 |
+| model's margin on the lane's bits (mV) | 80.27 | 74.20 | 42.98 | 68.70 |
+| transistors' margin (mV) | 67.72 | 57.31 | 32.09 | 66.24 |
+| model_error_pct | 18.52 | 29.46 | 33.93 | 3.72 |
+| after a toggle: model, transistors (mV), model_error_toggle_pct | 83.45, 67.72, 23.21 | 77.18, 59.40, 29.95 | 44.68, 32.34, 38.15 | 70.16, 66.24, 5.92 |
+| after a repeat: model, transistors (mV), model_error_repeat_pct | 80.27, 69.96, 14.73 | 74.20, 57.31, 29.46 | 42.98, 32.09, 33.93 | 68.70, 68.27, 0.63 |
 
-Against the specification's 20 % the model misses at ss, ss_rlow and ff, on both sets of bits. In CI's
-run on commit 14e1f3e, with tap codes 7, 7, 4 and 3, the same comparison gave 18.85, 40.27, 26.40 and
-9.72 %. The failure notes (Model) record the four attempts: the share after a repeat was not the cause.
+Against the specification's 20 % the model misses at ss and ss_rlow, on both sets of bits. The
+failure notes (Model) record the four attempts: the share after a repeat was not the cause.
 
 ## What is open
 
-The model's cursors come from the front end's small-signal pulse, and over the lane's bits the latch
-input follows them with a slope of 0.90 at ss, 0.93 at tt and 0.96 at ss_rlow and ff; the master reads
-the lane's own latch input 4 to 10 mV below the readout table at tt, ss and ss_rlow, and at ff the
-lane acts as if the tap and the memory fed back about 6 mV more than the flip-flop bench gives. The
-sensitivity at ss and ss_rlow (14.2 and 11.0 mV) is above the plan's 5 mV; the h1 residual, which the
-band now enters, is above its 5 mV at tt, ss and ss_rlow; the margin holds both.
+The model's cursors come from the front end's small-signal pulse. In the lane runs of the fourth
+attempt (design failures, Model), the latch input followed them over the lane's bits with a slope of
+0.90 at ss, 0.93 at tt and 0.96 at ss_rlow and ff, the master read the lane's own latch input 4 to 10
+mV below the readout table at tt, ss and ss_rlow, and at ff, with the tap at code 5, the lane acted as
+if the tap and the memory fed back about 6 mV more than the flip-flop bench gives. The
+sensitivity at ss and ss_rlow (14.0 and 10.7 mV) is above the plan's 5 mV, and the h1 residual at
+ss_rlow (7.5 mV) above its 5 mV; the margin holds both.
