@@ -5,7 +5,8 @@
 // in the received bits counts once and never spreads into the prediction. LOCK_WORDS matching words
 // in a row give lock. While locked each word adds 32 to the bit counter and its mismatches to the
 // error counter, both saturating; more than WINDOW_ERRORS bit errors inside one window of
-// WINDOW_WORDS words drop lock and the search starts again, as does a change of pattern.
+// WINDOW_WORDS words drop lock and the search starts again, as does a change of pattern. A word's
+// mismatches are counted into a register first, so they reach the window and the counter a word later.
 module prbs_check
     import rx_logic_pkg::*;
 #(
@@ -39,6 +40,7 @@ module prbs_check
     logic                    last_prbs31;
     logic [31:0]             expected;
     logic [5:0]              wrong;
+    logic                    matched;
     logic [6:0]              window_total;
     logic [32:0]             error_total;
     logic                    restart;
@@ -52,7 +54,7 @@ module prbs_check
         .word  (expected)
     );
 
-    assign wrong        = popcount(word ^ expected);
+    assign matched      = (word == expected);
     assign window_total = window_errors + {1'b0, wrong};
     assign error_total  = {1'b0, errors} + {27'd0, wrong};
     assign restart      = !enable || (prbs31 != last_prbs31);
@@ -62,7 +64,7 @@ module prbs_check
     always_ff @(posedge ck625 or negedge rst_n) begin
         if (!rst_n) begin
             phase         <= SEEK;
-            good_words       <= '0;
+            good_words    <= '0;
             window        <= '0;
             window_errors <= '0;
             last_prbs31   <= 1'b0;
@@ -77,7 +79,7 @@ module prbs_check
                         if (word != '0) phase <= TEST;
                     end
                     TEST: begin
-                        if (wrong != '0) begin
+                        if (!matched) begin
                             phase <= SEEK;
                         end else if (good_words == GOOD_WORDS_NEEDED) begin
                             phase         <= LOCKED;
@@ -96,6 +98,15 @@ module prbs_check
                 endcase
             end
         end
+    end
+
+    // The popcount is a long carry chain at the slow corner, so it ends in a flop. In TEST the words
+    // that count all matched, so the first locked word adds no stale count.
+    always_ff @(posedge ck625 or negedge rst_n) begin
+        if (!rst_n)
+            wrong <= '0;
+        else
+            wrong <= popcount(word ^ expected);
     end
 
     // saturating counters

@@ -61,6 +61,7 @@ module rx_logic
     logic              accumulate;
     logic              update;
     logic signed [5:0] trim_d_sample;
+    logic signed [5:0] trim_e_sample;
     logic signed [5:0] error_sample;
     logic signed [5:0] tap_sample;
     logic              mission;
@@ -135,6 +136,7 @@ module rx_logic
         .accumulate    (accumulate),
         .update        (update),
         .trim_d_sample (trim_d_sample),
+        .trim_e_sample (trim_e_sample),
         .error_sample  (error_sample),
         .tap_sample    (tap_sample),
         .mission       (mission),
@@ -162,7 +164,7 @@ module rx_logic
         .load        (codes_written),
         .load_code   (trim_e_load),
         .run         (run_trim_e),
-        .sample      (error_sample),
+        .sample      (trim_e_sample),
         .code        (trim_e_code),
         .done        (trim_e_done),
         .timeout     (trim_e_timeout)

@@ -1,7 +1,8 @@
 `timescale 1ps/1ps
 // Bring-up sequencer: load the CTLE code, trim both latches with cal high, settle, adapt the tap and
 // threshold by sign-sign LMS, freeze and hand over to the PRBS check. Each trim search keeps its own
-// rhythm and takes its sample from here: the data word's ones less its zeros over two, or +-1 from err.
+// rhythm and takes its sample from here: the data word's ones less its zeros over two, or +-1 from err,
+// each from a flop, a word after its word.
 // An LMS update follows HOLD_WORDS words left alone after a step (for the codes to reach the slice and
 // its decisions to come back) and LMS_WORDS words more; only words with d[ERR_INDEX] = 1 add a sample
 // (+-1 from err for thr, (2e-1)*dp for the tap), so with no such word the update is empty but counts.
@@ -36,6 +37,7 @@ module rx_sequencer
     output logic              accumulate,
     output logic              update,
     output logic signed [5:0] trim_d_sample,
+    output logic signed [5:0] trim_e_sample,
     output logic signed [5:0] error_sample,
     output logic signed [5:0] tap_sample,
     output logic              mission,
@@ -55,9 +57,19 @@ module rx_sequencer
     logic [6:0] ones;
 
     // samples
-    assign ones          = {1'b0, popcount(word)};
-    assign trim_d_sample = 6'(signed'(ones) - 7'sd16);
+    assign ones = {1'b0, popcount(word)};
     assign error_sample  = word_err ? 6'sd1 : -6'sd1;
+
+    // The popcount is a long carry chain at the slow corner, so the trim samples come from flops.
+    always_ff @(posedge ck625 or negedge rst_n) begin
+        if (!rst_n) begin
+            trim_d_sample <= '0;
+            trim_e_sample <= '0;
+        end else begin
+            trim_d_sample <= 6'(signed'(ones) - 7'sd16);
+            trim_e_sample <= error_sample;
+        end
+    end
     assign tap_sample    = (word_err == word[ERR_INDEX - 1]) ? 6'sd1 : -6'sd1;
 
     // LMS rhythm
