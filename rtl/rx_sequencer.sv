@@ -57,8 +57,9 @@ module rx_sequencer
     logic [6:0] ones;
 
     // samples
-    assign ones = {1'b0, popcount(word)};
-    assign error_sample  = word_err ? 6'sd1 : -6'sd1;
+    assign ones         = {1'b0, popcount(word)};
+    assign error_sample = word_err ? 6'sd1 : -6'sd1;
+    assign tap_sample   = (word_err == word[ERR_INDEX - 1]) ? 6'sd1 : -6'sd1;
 
     // The popcount is a long carry chain at the slow corner, so the trim samples come from flops.
     always_ff @(posedge ck625 or negedge rst_n) begin
@@ -70,7 +71,6 @@ module rx_sequencer
             trim_e_sample <= error_sample;
         end
     end
-    assign tap_sample    = (word_err == word[ERR_INDEX - 1]) ? 6'sd1 : -6'sd1;
 
     // LMS rhythm
     assign adapting   = (state == STATE_ADAPT);
