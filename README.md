@@ -88,7 +88,7 @@ stepping between its far ends and the codes it probes, then sign-sign LMS on the
 then the mission check (65 696 bits of PRBS7 in the logic's slice model, no error).
 
 ![Backplane loss](doc/channel_loss.png)
-![Eye at the latch input and the margin of each bit: make lane at tt on commit 46bea86, on the trained codes, 176 bits simulated, 157 scored](doc/eye_tt.png)
+![Eye at the latch input and the margin of each bit: make lane at tt on commit e75894a, on the trained codes, 176 bits simulated, 157 scored (margin 67.7 mV, no error)](doc/eye_tt.png)
 ![Training from reset on the tt slice](doc/training_tt.png)
 
 What is not met yet, and every part of the specification not built yet, is listed in `signoff/pending`.

@@ -265,7 +265,7 @@ stands in `signoff/pending`.
 
 ![Backplane loss: make channel, the line alone in ngspice .ac against its target, 16.00 dB at 10 GHz](channel_loss.png)
 
-![Eye at the latch input and the margin of each bit: make lane at tt on commit 46bea86, on the trained codes, 176 bits simulated, 157 scored](eye_tt.png)
+![Eye at the latch input and the margin of each bit: make lane at tt on commit e75894a, on the trained codes, 176 bits simulated, 157 scored (margin 67.7 mV, no error)](eye_tt.png)
 
 ![Estimated bathtub at tt on the trained codes: make bathtub on commit 6430e03, the model's estimate with 2.36 mV rms of Gaussian noise at the latch input and 0.5 ps rms of random jitter; 0.679 UI open at 1e-12](bathtub_tt.png)
 
