@@ -722,3 +722,15 @@ mV on e14): the search's probes follow a decision at a code on the way, not a ho
 from the search's edges, within 8 mV; the band between the untrimmed one and that of the nearest far
 end, less 4 mV, give or take 2 mV, since an error latch's band at its parked data latch's q was
 1.3-5.8 mV narrower than at code 0 (20 error latches at tt).
+
+## Planted faults
+
+**A fault that stops its bench is no catch.** The first fault meant for a row of the model swapped the
+gates of the current DAC's sign switches (every DAC curve changes sign). The model bench at tt ended
+with "the master crosses zero 0 times in a DC sweep": the flip-flop deck's threshold sweep, whose
+brackets assume the DAC's sign, found no crossing and, as it must, stopped the bench rather than give
+a figure. A TIA degeneration ten times its value (2850 ohm) took h0 at the latch to 1-2 mV; at ss_rlow
+the logic then found no PRBS lock after training, and the model bench stopped there too (hand runs of
+`python3 bench/model.py` on patched copies of commit 88dfb71). Fix: the fault takes the degeneration to
+four times its value (1140 ohm), which leaves h0 at 14-18 mV and the model's margin at 4.1, -12.3,
+-12.8 and -5.2 mV at tt, ss, ss_rlow and ff, each run ending normally.
