@@ -7,7 +7,7 @@ BITS ?= 160
 # the logic's sources, package first
 RTL := $(shell cat rtl/rx_logic.f)
 
-.PHONY: all build lint logic-synth logic reset training-trace lane model offset bathtub datasheet slice channel headroom unit test signoff tabulate corners clean crossed
+.PHONY: all build lint logic-synth logic reset flow flow-png training-trace lane model offset bathtub datasheet slice channel headroom unit test signoff tabulate corners clean crossed
 
 all: build
 
@@ -41,6 +41,14 @@ logic:
 
 reset:
 	$(PYTHON) bench/reset.py
+
+# the logic through the stock OpenROAD flow in build/flow (flow/run.sh), and the figures of its final reports
+flow:
+	$(PYTHON) bench/flow.py
+
+# the routed logic from the last make flow, for the logic's document
+flow-png:
+	$$PYTHON_EXE flow/layout_png.py build/flow/results/asap7/rx_logic/base/6_final.gds doc/logic_layout.png
 
 # the tt slice trained from reset, its codes and state against the word count
 training-trace: build/logic/Vlogic_bench
@@ -92,6 +100,7 @@ unit:
 	$(PYTHON) tests/cases/channel/test_channel.py
 	$(PYTHON) tests/cases/logic/test_logic.py
 	$(PYTHON) tests/cases/logic/test_reset.py
+	$(PYTHON) tests/cases/flow/test_flow.py
 	$(PYTHON) tests/cases/model/test_model.py
 	$(PYTHON) tests/cases/backend/test_threshold.py
 	$(PYTHON) tests/cases/datasheet/test_datasheet.py
