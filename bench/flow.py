@@ -81,7 +81,7 @@ def final_worst_slack(text):
 
 
 def corner_report(text):
-    """Time unit in seconds, the clock's period and each corner's worst slack (s), from flow/corners.tcl's report."""
+    """The time unit (s), the clock's period and each corner's worst slack (s), from flow/corners.tcl's report."""
     unit = re.findall(r"(?m)^time unit (\w?)s\s*$", text)
     if len(unit) != 1 or unit[0] not in PREFIX:
         raise FlowError("the corner report names no time unit")
@@ -90,13 +90,18 @@ def corner_report(text):
     periods = re.findall(rf"(?m)^clock {CLOCK} period {number}\s*$", text)
     if len(periods) != 1:
         raise FlowError(f"the corner report gives the period of {CLOCK} {len(periods)} times, not once")
-    report = {"period": float(periods[0]) * scale}
+    report = {"scale": scale, "period": float(periods[0]) * scale}
     for corner in CORNERS:
         for check in ("setup", "hold"):
             found = re.findall(rf"(?m)^corner {corner} {check} worst slack {number}\s*$", text)
             if len(found) != 1:
                 raise FlowError(f"the corner report gives the {check} slack at {corner} {len(found)} times, not once")
-            report[f"{check}_{corner}"] = float(found[0]) * scale
+            slack = float(found[0]) * scale
+
+            # an untimed design reports an infinite slack
+            if abs(slack) >= report["period"]:
+                raise FlowError(f"the {check} slack at {corner}, {found[0]}, is no slack of a path in one period")
+            report[f"{check}_{corner}"] = slack
     return report
 
 
@@ -153,10 +158,10 @@ def figures(folder):
     # the stock report's worst slack is the worse corner's
     worst = final_worst_slack(final)
     for kind, check in (("max", "setup"), ("min", "hold")):
-        ours = min(corners[f"{check}_{corner}"] for corner in CORNERS) / 1e-12
+        ours = min(corners[f"{check}_{corner}"] for corner in CORNERS) / corners["scale"]
         if abs(ours - worst[kind]) > 0.01:
-            raise FlowError(f"the corners' worst {check} slack, {ours:.2f} ps, is not the final report's "
-                            f"{worst[kind]:.2f} ps")
+            raise FlowError(f"the corners' worst {check} slack, {ours:.2f}, is not the final report's "
+                            f"{worst[kind]:.2f}")
 
     found = {"violations": markers + antennas + sum(counts.values()), "drc_markers": markers,
              "antenna_violations": antennas, **counts,
@@ -197,8 +202,8 @@ def main():
     except FlowError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(f"# violations: {found['drc_markers']} DRC markers, {found['antenna_violations']} antenna nets, "
-          + ", ".join(f"{found[name]} {label}s" for name, label in FINAL_COUNTS.items()))
+    print(f"# violations: {found['drc_markers']} DRC markers, {found['antenna_violations']} antenna nets; final report: "
+          + ", ".join(f"{found[name]} {name.split('_')[0]}" for name in FINAL_COUNTS))
     for name, value in found.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
     if not args.read:

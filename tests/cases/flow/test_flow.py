@@ -72,12 +72,17 @@ def test_corner_report():
     found = flow.corner_report(text)
     assert abs(found["period"] - 1.6e-9) < 1e-21
     assert abs(found["setup_slow"] - 57.8199e-12) < 1e-18 and abs(found["hold_fast"] - 23.1226e-12) < 1e-18
-    in_ns = flow.corner_report(text.replace("time unit ps", "time unit ns").replace("1600.0000", "1.6"))
-    assert abs(in_ns["period"] - 1.6e-9) < 1e-21 and abs(in_ns["setup_slow"] - 57.8199e-9) < 1e-15
+    in_ns = text.replace("time unit ps", "time unit ns").replace("1600.0000", "1.6")
+    for value in ("57.8199", "47.3906", "214.1122", "23.1226"):
+        in_ns = in_ns.replace(value, str(float(value) / 1000))
+    in_ns = flow.corner_report(in_ns)
+    assert abs(in_ns["period"] - 1.6e-9) < 1e-21 and abs(in_ns["setup_slow"] - 57.8199e-12) < 1e-18
     raises(flow.corner_report, text.replace("time unit ps\n", ""), "time unit")
     raises(flow.corner_report, text.replace("corner fast hold", "corner typical hold"), "hold slack at fast")
     raises(flow.corner_report, text.replace("period 1600.0000", "period"), "period")
     raises(flow.corner_report, text.replace("57.8199", "5x.8"), "setup slack at slow")
+    raises(flow.corner_report, text.replace("214.1122", "1000000000000000019884624838656.0000"), "no slack")
+    raises(flow.corner_report, text.replace("47.3906", "-1600.0000"), "no slack")
 
 
 def test_derate():
@@ -119,7 +124,7 @@ def test_cross_checks():
         shutil.copytree(RUN, folder, dirs_exist_ok=True)
         corners = Path(folder) / flow.REPORTS / "6_corners.rpt"
         corners.write_text(corners.read_text().replace("fast hold worst slack 23.1226", "fast hold worst slack 30.0000"))
-        raises(flow.figures, folder, "hold slack")
+        raises(flow.figures, folder, "worst hold slack, 30.00")
         shutil.copy(RUN / flow.REPORTS / "6_corners.rpt", corners)
         shutil.copy(HERE / "drc_markers.rpt", Path(folder) / flow.REPORTS / "5_route_drc.rpt")
         raises(flow.figures, folder, "3")

@@ -108,7 +108,8 @@ this repository. Its last line is the verdict: only `SIGNOFF PASS` is signed off
 every failing row stands in `signoff/pending`; `SIGNOFF FAIL` means something failed that is not listed.
 
 Other targets: `make lane CORNER=ss`; `make model CORNER=ss` (the model bench by hand: block runs, the
-budget, the slice file, the logic trained on it); `make logic` and `make reset` (the logic's benches);
+budget, the slice file, the logic trained on it); `make logic` and `make reset` (the logic's benches); `make flow` and `make flow-png` (the logic through
+the stock OpenROAD flow in `build/flow`, and its routed layout's plot);
 `make slice` and `make training-trace` (the tt slice for the logic's bench, and its training plot);
 `make channel` (the backplane's loss plot); `make headroom` (the operating-point table at the slow
 corners); `make corners` (the lane at every corner, recorded in `runs/`); `make crossed` (each block's
@@ -137,10 +138,11 @@ latches; its tables are written by `make datasheet` from the same run. Mismatch 
 | folder | contents |
 |---|---|
 | `rx/` | one subcircuit a block, transistors and ideal R and C only; `rx_slice.sp` wires them |
-| `bench/` | decks and scripts: channel, pad, ctle, dfe_ff, model, lane, backend, logic, reset; the backplane, driver and clock; the block runs the model and the lane share |
+| `bench/` | decks and scripts: channel, pad, ctle, dfe_ff, model, lane, backend, logic, reset, flow; the backplane, driver and clock; the block runs the model and the lane share |
 | `model/` | the peak-distortion model: cursors through the latch's aperture, the budget, the estimates, the slice file |
+| `flow/` | the logic's OpenROAD flow: ORFS configuration, constraints, run script, final-report hook, layout plot |
 | `rtl/`, `tb/` | the logic (final 1:2, PRBS generators and checker, code loops, sequencer, registers) and its benches: the Verilator harness around the slice model, the reset test, the replay of the lane's rxd |
 | `signoff/` | the configuration, the locked limits, the pending list |
 | `tests/` | unit tests of the measurements and the model, and the logic's test inputs (`tests/cases/`), planted faults (`tests/faults/`) |
-| `doc/` | the datasheet, design review table, design failures, the model and the logic, headroom tables, plots |
+| `doc/` | the datasheet, design review table, design failures, the model, the logic and its flow, headroom tables, plots |
 | `runs/` | results of the longer sweeps and the last whole signoff run's figures |

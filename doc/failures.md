@@ -722,3 +722,24 @@ mV on e14): the search's probes follow a decision at a code on the way, not a ho
 from the search's edges, within 8 mV; the band between the untrimmed one and that of the nearest far
 end, less 4 mV, give or take 2 mV, since an error latch's band at its parked data latch's q was
 1.3-5.8 mV narrower than at code 0 (20 error latches at tt).
+
+## Logic flow
+
+**Slow setup missed through a popcount.** A hand run of the stock flow, not kept, on the RTL before
+commit 49df2ac (slow and fast corners, 5 % derates and a hold margin of 20 ps as in `flow/config.mk`,
+40 % utilisation, density 0.6, NUM_CORES=2) routed with no DRC marker and met the fast corner (setup
+47 ps, hold 27 ps), but missed setup at the slow corner by 747 ps. Cause: the critical path ran from
+the word register through a 32-bit popcount, a ripple of full adders, into the trim sum and its
+compare in one cycle. Fix: the popcounts end in flops, a word after their word (the trim samples in
+`rx_sequencer`, the checker's mismatch count in `prbs_check`, commit 49df2ac). The worst slow path
+is now the checker's compare and count into its flop, 60.4 ps inside the period (commit 69e0b67).
+
+**The flow on one thread under signoff.** The first `signoff sim signoff/anolat.toml flow --corner tt`
+took 1060 s of wall time for 1059 s of CPU, and the router ran with `-threads 1`. Cause: signoff
+exports `OMP_NUM_THREADS=1` to its benches, GNU `nproc` obeys it, and `flow/run.sh` took NUM_CORES
+from `nproc`. Fix: `run.sh` asks `nproc` without the OpenMP variables; the same bench took 343 s on
+8 cores (commit 69e0b67).
+
+**No hold figure in the stock report.** The bench's first check of its corner figures against the
+stock final report found no worst hold slack there: `report_worst_slack` prints the setup slack only.
+Fix: the hold side is checked against the slack of the worst hold path that the same report prints.

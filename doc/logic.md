@@ -246,4 +246,5 @@ reset; with none, that check would prove nothing and the bench ends with an erro
 
 `make logic-synth` runs Yosys's generic `synth` on `rx_logic` (`read_slang`, built in): 357 flops
 (17 on the falling edge, in the final 1:2) and 2256 cells in all. `make lint` runs Verilator's
-`-Wall` on the logic and on the harness wrapper. The logic has not been through the OpenROAD flow yet.
+`-Wall` on the logic and on the harness wrapper. The logic's place and route, on the kit's stock
+OpenROAD flow, is described in "The logic's OpenROAD flow".
