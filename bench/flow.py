@@ -108,8 +108,11 @@ def corner_report(text):
 def derate_pct(sdc):
     """The smaller of the early and late derates (%) that the final timing holds, from its written SDC.
 
-    Every global factor of cell and net delays, data and clock, rise and fall, early and late must be set;
-    a factor on a cell or an instance counts in the minimum too."""
+    A global factor of cell or net delays, data or clock, rise or fall, early or late that the SDC does not
+    set is OpenSTA's default, 1.0: no derate there, and 0 % is the figure. A factor on a cell or an instance
+    counts in the minimum too."""
+    if not re.search(r"(?m)^# Created by write_sdc\s*$", sdc) or not re.search(r"(?m)^create_clock ", sdc):
+        raise FlowError("the final timing's SDC is not one that write_sdc wrote with a clock")
     factors = {}
     local = []
     for line in sdc.splitlines():
@@ -135,11 +138,9 @@ def derate_pct(sdc):
                 for path in paths:
                     for edge in edges:
                         factors[(kind, path, edge, early_late)] = value
-    missing = [" ".join(key) for key in ((kind, path, edge, early_late) for kind in ("cell_delay", "net_delay")
-                                         for path in ("data", "clock") for edge in ("rise", "fall")
-                                         for early_late in ("early", "late")) if key not in factors]
-    if missing:
-        raise FlowError("the final timing sets no derate on " + ", ".join(missing))
+    for key in ((kind, path, edge, early_late) for kind in ("cell_delay", "net_delay") for path in ("data", "clock")
+                for edge in ("rise", "fall") for early_late in ("early", "late")):
+        factors.setdefault(key, 1.0)
     applied = [(key[3], value) for key, value in factors.items() if key[0] != "cell_check"] + local
     return min((1 - value) * 100 if early_late == "early" else (value - 1) * 100 for early_late, value in applied)
 

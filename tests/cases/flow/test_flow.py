@@ -99,9 +99,13 @@ def test_derate():
     assert abs(flow.derate_pct(split) - 3) < 1e-9
     local = sdc + "set_timing_derate -late 1.0200 [get_cells {reset}]\n"
     assert abs(flow.derate_pct(local) - 2) < 1e-9
-    raises(flow.derate_pct, sdc.replace("set_timing_derate -late 1.0500\n", ""), "late")
-    raises(flow.derate_pct, sdc.replace("set_timing_derate -early 0.9500", "set_timing_derate -cell_delay -early 0.9500"),
-           "net_delay")
+    # a factor the SDC leaves unset is 1.0
+    assert flow.derate_pct(sdc.replace("set_timing_derate -late 1.0500\n", "")) == 0
+    assert flow.derate_pct(sdc.replace("set_timing_derate -early 0.9500",
+                                       "set_timing_derate -cell_delay -early 0.9500")) == 0
+    assert flow.derate_pct(sdc.replace("set_timing_derate -early 0.9500\nset_timing_derate -late 1.0500\n", "")) == 0
+    raises(flow.derate_pct, sdc.replace("# Created by write_sdc", "# Created by hand"), "write_sdc")
+    raises(flow.derate_pct, sdc.replace("create_clock", "# create_clock"), "write_sdc")
     raises(flow.derate_pct, sdc.replace("-late 1.0500", "-late"), "can't read")
     raises(flow.derate_pct, sdc.replace("-late 1.0500", "-late 5"), "no factor")
 
