@@ -96,7 +96,8 @@ What is not met yet, and every part of the specification not built yet, is liste
 ## Running it
 
 Two commands do all the set-up and checking on a fresh machine of this kind (ngspice 45, Verilator 5,
-Icarus Verilog, Yosys, Python 3 with numpy, scipy and matplotlib, the ASAP7 kit under `$PDK_ROOT`, and `signoff`):
+Icarus Verilog, Yosys with slang, OpenROAD and KLayout, OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3
+with numpy, scipy and matplotlib, the ASAP7 kit under `$PDK_ROOT`, and `signoff`):
 
     make lane        # the lane at the typical corner: the model's block runs and training, then the transistors on
                      # the codes found; prints errors, margin and the model's agreement, writes build/lane/tt/eye.png

@@ -269,4 +269,6 @@ stands in `signoff/pending`.
 
 ![Estimated bathtub at tt on the trained codes: make bathtub on commit 6430e03, the model's estimate with 2.36 mV rms of Gaussian noise at the latch input and 0.5 ps rms of random jitter; 0.679 UI open at 1e-12](bathtub_tt.png)
 
-![Training from reset on the tt slice that the model wrote at commit ae92b75 (make slice, then make training-trace)](training_tt.png)
+![Training from reset on the tt slice that the model wrote at commit 4815824 (make slice, then make training-trace)](training_tt.png)
+
+![The logic routed by the kit's stock OpenROAD flow at the slow and fast libraries with a 5 % derate: make flow, then make flow-png, on commit 69e0b67; M1 grey, M2 blue, M3 red, M4 green, M5 orange, M6 purple](logic_layout.png)
