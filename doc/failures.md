@@ -755,3 +755,12 @@ from `nproc`. Fix: `run.sh` asks `nproc` without the OpenMP variables; the same 
 **No hold figure in the stock report.** The bench's first check of its corner figures against the
 stock final report found no worst hold slack there: `report_worst_slack` prints the setup slack only.
 Fix: the hold side is checked against the slack of the worst hold path that the same report prints.
+
+**A timing with no derate read as an error.** The bench first required the written SDC to set every
+derate factor, and ended with an error, no figure, where one was unset. A constraint file without its
+derate, the slip that the row `flow_derate` guards, would then have stopped the bench: a crash, which
+is no catch. Cause: an unset factor was taken for an unread one, where OpenSTA applies 1.0. Fix: an
+unset factor counts as 1.0 (0 %), and the file must be one that `write_sdc` wrote with a clock. The
+planted fault `sdc_without_derate` on a copy of commit f551151 (`NUM_CORES=2 python3 bench/flow.py`,
+683 s wall, 1061 s CPU) then routed clean and met every slack (setup 79.1 ps at slow, hold 30.8 ps at
+fast) with `derate_pct = 0`, against the row's 5 %.
