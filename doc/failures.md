@@ -188,6 +188,55 @@ tap's current reaches the summing nodes only as the track phase starts, and the 
 UI to settle; the doubled wire adds little to nodes loaded by the devices themselves. Not fixed; the row
 `tap_settling_wire` stands in `signoff/pending` beside `tap_settling`.
 
+**Threshold readout: where the readout and the decisions part.** Signed, the full tap's readout at its
+bisected threshold is -3.7 mV at tt, +0.8 at ss, +7.0 at ss_rlow and -5.9 at ff (`signoff sim
+signoff/anolat.toml dfe_ff --corner C --at wire_load=1.0`, seven bisection steps, 24 data bits); a
+positive figure is a threshold decided above the one read, so something after the crossing still
+raises it. In an experiment deck (not kept; tt, ss_rlow and ff, 11 bisection steps a case) with 0 V
+sources in the master's drains, the flip-flop at that threshold and the crossing at its pins, the
+input's differential current is 0.79-0.83 of its tracking value at the crossing and falls to half 2.1
+ps after it at tt, 2.4 at ss_rlow and 2.0 at ff; the tap pair's is 0.76-0.80 and falls to half at 1.8,
+2.6 and 1.7 ps. The tap's hand-off from its ckn switch to its ckp dump moves 0.9 ps from ff to ss_rlow
+and the degeneration switch's turn-off 0.7 ps, and the tap pair's current trails its switch by 0.5 ps
+while the source node drains. So the tap stays later than the input at ss_rlow and leaves earlier at
+ff and tt. Bisected again after a 0 as well as after a 1, the tap's own part is -2.4 mV at tt, +9.3 at
+ss_rlow and -4.6 at ff, and the previous decision adds only 0.7-1.9 mV at the tap's level; the 10 mV
+of the zero code (`thr_agreement_zero_mv`) is the previous decision, about 4 mV of it from the slave's
+input pair coupling into the summing nodes as the slave opens. The row needs the ss_rlow-to-ff spread
+(12.9 mV on the bench) brought under about 9 mV with its middle near zero. In the same deck a dump as
+large as its switch narrowed the spread to 8.9 mV but moved all three corners down 7-11 mV, and a
+96-fin degeneration switch moved the three down 11 mV together.
+
+**Threshold readout, attempt 1: narrower track pair, larger dumps.** Track pair 16 fins (from 24), so
+the regenerate switch takes the input's tail sooner, and dumps 1.25 times larger (tap 25, threshold
+30, trim 15 fins) to bring the tap out sooner as well. The row is met at every corner: 3.57, 0.82,
+3.83 and 4.12 mV (tt, ss, ss_rlow, ff; `signoff sim signoff/anolat.toml dfe_ff --corner C --at
+wire_load=1.0`, 24 data bits, data_errors 0). But the tap settles in 46.9, 46.9, 47.7 and 47.3 ps
+against 40.8, 44.3, 47.7 and 39.5; its fraction after a toggle falls to 0.72, 0.72, 0.65 and 0.71
+(after a repeat 0.72, 0.73, 0.67, 0.71) from 0.81, 0.78, 0.72 and 0.83; the readout at 150 mV falls
+from 86 to 73 % at tt; the error master's swing at full threshold is 266, 233, 217 and 285 mV (265,
+232, 214 and 285 before) but the data master's with full tap falls to 117 and 91 mV at ss and ss_rlow
+(154 and 127 before), and clock to q rises to 18.6 and 16.7 ps there. Dropped.
+
+**Threshold readout, attempt 2: lighter tap switches, a narrower track pair.** Tap switches of 24 fins
+(from 32) with the dumps kept at 20, so the hand-off comes nearer the crossing and the tap's source
+node is lighter, and a track pair of 20 fins. The row is met at every corner: 3.40, 0.87, 4.15 and
+4.71 mV (tt, ss, ss_rlow, ff; the same command, 24 data bits, data_errors 0); settling 41.1, 44.3,
+47.5 and 40.0 ps; fraction after a toggle 0.76, 0.75, 0.70 and 0.77 (after a repeat 0.76, 0.76, 0.71,
+0.77); the error master's swing at full threshold 268, 237, 221 and 287 mV. But the tap's full-scale
+shift on the decisions falls to 184, 176, 162 and 197 mV from 201, 195, 180 and 211, where its reach
+is already short, and the readout at 150 mV falls from 86 to 81 % at tt. Dropped.
+
+**Threshold readout, attempt 3: dumps as large as their switches.** Tap dumps of 32 fins, threshold 38
+and trim 18, so each hands off at the crossing whatever the clock's edge rate. The tap now leaves
+before the input at ff: 3.36 mV at ss_rlow but 12.24 at ff (the same command), where the data master's
+swing with full tap falls from 270 to 119 mV and clock to q rises from 11.5 to 19.0 ps. Dropped
+without tt and ss.
+
+The best of the three is attempt 1, 4.12 mV at its worst corner, but each attempt that meets the row
+costs the tap its settling or its reach (each within 2.2 mA a flip-flop), so the flip-flop stays as it
+was and `threshold_readout` stays open.
+
 ## Clock path and CML back end
 
 **Weak swings, latches never holding.** The divider and demux outputs reached 0.2-0.25 V and the demux
