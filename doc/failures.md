@@ -186,7 +186,9 @@ master reaches 90 % 40.9 ps after the launching edge at tt, 45.7 at ss, 47.7 at 
 (CI on commit 6430e03), against 35 ps. Cause: the same as with the loads once, 0.0-0.7 ps earlier: the
 tap's current reaches the summing nodes only as the track phase starts, and the nodes take most of a
 UI to settle; the doubled wire adds little to nodes loaded by the devices themselves. Not fixed; the row
-`tap_settling_wire` stands in `signoff/pending` beside `tap_settling`.
+`tap_settling_wire` stands in `signoff/pending` beside `tap_settling`. Its attempts are the three above:
+they were run with the loads once only, and none came within 35 ps there (best 37.1 ps at tt, with 11
+of 24 data bits wrong), where this row's figures lie within 0.4 ps of the loads-once ones.
 
 **Threshold readout: where the readout and the decisions part.** Signed, the full tap's readout at its
 bisected threshold is -3.7 mV at tt, +0.8 at ss, +7.0 at ss_rlow and -5.9 at ff (`signoff sim
