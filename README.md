@@ -73,6 +73,19 @@ with 0 °C and R x0.85 the lane made no error in 128 bits, with a margin of 40.9
 The logic's bench passed its 12 cases (`logic`), and 103 output bits of the logic's top were known
 after reset (`reset`).
 
+The logic goes through the kit's stock OpenROAD flow at the slow and fast libraries with a 5 % derate
+early and late, at 1.6 ns (`flow`, "The logic's OpenROAD flow" in `doc/`): FLOWRESULT
+
+Four planted faults, each a slip a designer could make, are patches in `tests/faults/` that signoff
+applies to a copy of the project; each must turn a passing row into a failing one:
+
+| fault | slip | row that must catch it | hand run on a patched copy | CI |
+|---|---|---|---|---|
+| `ctle_branches_on_code_bits` | the CTLE's boost branches switched by the code bits instead of their complements, so code 15 gives the least boost | `ctle_boost` | boost at code 15 of 4.1 dB at tt (the ctle bench) | FAULT1 |
+| `tia_degeneration_fourfold` | the TIA's degeneration at four times its value (1140 ohm) | `model_margin` | the model's margin 4.1, -12.3, -12.8 and -5.2 mV (tt, ss, ss_rlow, ff; `python3 bench/model.py`) | FAULT2 |
+| `lms_tap_on_current_bit` | the tap's LMS sample taken on the current bit instead of the one before | `logic_failures` | 3 failures (the logic bench) | FAULT3 |
+| `sdc_without_derate` | the logic's constraints without their on-chip variation derate | `flow_derate` | `derate_pct` 0, every slack met (`python3 bench/flow.py`) | FAULT4 |
+
 Outside CI, `make crossed` on commit 3094f09 ran the pad, CTLE, flip-flop and back-end benches at the
 five crossings of the specified ranges that no locked corner takes (slow and cold, fast and hot at low
 supply, R and C against the process; `runs/crossed.md`). The back end held every row there. The rows
