@@ -723,6 +723,47 @@ from the search's edges, within 8 mV; the band between the untrimmed one and tha
 end, less 4 mV, give or take 2 mV, since an error latch's band at its parked data latch's q was
 1.3-5.8 mV narrower than at code 0 (20 error latches at tt).
 
+**Untrimmed sigma, where it comes from.** The untrimmed thresholds of 20 latches (10 slices, seeds
+1000-1009) with mismatch on one group of devices at a time, every other delvtrand scaled to zero: a
+scratch copy of the offset bench that takes the untrimmed thresholds alone, run by hand at tt and
+ss_rlow, not kept. Sigma with every group on 11.82 and 17.37 mV; the cross pair alone 11.28 and 17.05;
+the input pair 4.83 and 4.90; the tails 3.75 and 2.39; the track switches 2.93 and 4.22; the DACs 1.31
+and 1.31; the regenerate switches 1.04 and 0.99; degeneration switch, tap, threshold and trim paths
+and slave 0.52-0.71 each; none 0.51. Summed latch by latch, the groups' shifts came within 2.9 mV rms
+(5.0 worst) of the run with all on at tt. So the cross pair carries the offset and all of its growth:
+its Vt difference (6.0 mV of sigma at 64 fins) reaches the input 1.9 times larger at tt and 2.8 times
+at ss_rlow, while the input pair's own refers one to one at both. Why that gain rises at the slow
+corners was not isolated. Screens with the same scratch runs (tt / ss_rlow): cross pair at 80 fins
+10.32 / 13.91 mV, 96 fins 9.40 / 12.10, 128 fins 8.41 / 10.14; regenerate switches at 20 fins 18.96 at
+ss_rlow, at 48 fins 11.36 / 16.42; input pair at 144 fins 17.91 at ss_rlow.
+
+**Untrimmed sigma, attempt 1: a wider cross pair.** Symptom: 16.93 mV at ss_rlow and 14.59 at ss
+(the note on untrimmed sigma above 13 mV). Change: Nxp/Nxn 64 to 96 fins. Offset bench (`signoff sim
+signoff/anolat.toml offset --corner C`, 40 latches): sigma 10.42, 11.60, 12.31 and 10.67 mV at tt, ss,
+ss_rlow and ff (data latches 10.24, 11.54, 12.68, 10.11; error latches 10.86, 11.96, 12.23, 11.44);
+worst trimmed 7.29, 6.00, 4.70, 6.51 mV; trim span 41.60, 44.15, 44.28, 40.80 mV. Flip-flop bench
+(`signoff sim signoff/anolat.toml dfe_ff --corner C`, 24 data bits): at tt no data errors,
+tap_settle_ps 41.50 against 40.77, thr_agreement_mv 2.17 against 3.73, tap_fraction_toggle 0.850
+against 0.811; at ss_rlow no data errors, 47.54 against 47.67 ps, 5.65 against 7.05 mV, 0.727 against
+0.716 (against CI on commit e75894a). Dropped: the row is met at every corner, but tap settling at tt,
+a row already missed, is 0.73 ps slower with the cross pair's extra capacitance on the summing nodes.
+
+**Untrimmed sigma, attempt 2: a wider cross pair and a narrower input pair.** Change: as attempt 1,
+with Nip/Nin 96 to 72 fins, to take drain capacitance off the summing nodes again. Flip-flop bench at
+tt: no data errors, tap_settle_ps 42.67, thr_agreement_mv 5.67 (over the row's 5),
+tap_fraction_toggle 0.801. Offset bench at ss_rlow: 12.48 mV (trim span 45.60 mV). Dropped: both
+flip-flop rows worse at tt; not run at the other corners.
+
+**Untrimmed sigma, attempt 3: a wider cross pair and a wider input pair.** Change: as attempt 1, with
+Nip/Nin 96 to 128 fins, since the narrower pair had slowed the tap. Flip-flop bench: at tt no data
+errors, tap_settle_ps 41.01, thr_agreement_mv 0.44, tap_fraction_toggle 0.888; at ss_rlow no data
+errors, 47.19 ps, 8.95 mV, 0.760. Offset bench at ss_rlow: 12.29 mV (trim span 43.26, worst trimmed
+6.94 mV). Dropped: tap settling at tt still 0.24 ps slower than today and the threshold readout at
+ss_rlow 8.95 mV against 7.05; the offset bench was not run at ss, tt and ff. The design stays as it
+was. Best of the three: attempt 1, 10.42-12.31 mV over the four corners. The row stays open because
+each cross pair wide enough to meet it slowed tap settling at tt, and the fourth attempt at tap
+settling changes the cross pair and the load, so the split above wants running again on its design.
+
 ## Planted faults
 
 **A fault that stops its bench is no catch.** The first fault meant for a row of the model swapped the
