@@ -205,7 +205,9 @@ unless the row names another run; "open" means the row is not yet met and stands
      - ``.ci/run`` on a clean clone of commit e75894a: 1469 s on eight cores and 164 CPU-minutes, with
        ``offset`` at four corners and the lane's nine runs in it, and the model's margin with doubled
        wire loads read from the lane's runs (M5). A lane run takes 10-11 minutes of one core against
-       the plan's 8. Open until the flow is in CI within the aim.
+       the plan's 8. With the flow and the four planted faults in it, ``.ci/run`` on a clean clone of
+       commit ae069e7 took 2067 s and 223 CPU-minutes, 4.5 minutes over the aim: the flow's fault runs
+       after every row, and the flow's eight threads slowed the lane runs to 9.2-11.1 minutes. Open.
    * - M1
      - With no signal after calibration (a silent far end, a stuck data latch) adapt counted only words
        with d[12] = 1, so it made no update and no LMS time-out could fire: the sequencer sat in adapt

@@ -34,29 +34,29 @@ extracted: ASAP7 analog is not drawn here, and the 0.15 fF wire loads stand for 
 transient proves no low error rate; the bit counts are those simulated.
 
 Unless a row names another run, the figures are from the whole `signoff run` of `.ci/run` on a clean
-clone of commit e75894a (verdict `SIGNOFF OPEN`: every failing row stands in `signoff/pending`),
+clone of commit ae069e7 (verdict `SIGNOFF OPEN`: every failing row stands in `signoff/pending`),
 tabulated in `runs/signoff.md` by `bench/tabulate.py`. Each lane run simulated 176 bits (4 UI of rest,
 16 of preamble, 160 of PRBS7), compared 128 at the word output and scored the margin on 157.
 
 | figure | tt | ss | ss_rlow | ff | limit |
 |---|---|---|---|---|---|
 | PRBS7 errors at the word output, of 128 bits | 0 | 0 | 0 | 0 | 0 |
-| sampling margin at the latch input (mV) | 67.72 | 57.31 | 32.09 | 66.24 | at least 25 |
-| the model's margin (mV) | 76.69 | 61.84 | 30.76 | 61.84 | at least 25 |
-| the model against the transistors on the lane's bits (%) | 18.52 | 29.46 | 33.93 | 3.72 | at most 20 (open at ss, ss_rlow) |
-| codes the logic trained on the model's slice: CTLE, tap, threshold, trims d and e | 8, 7, 19, 1, 2 | 6, 7, 15, 1, 0 | 8, 5, 8, 2, -3 | 11, 3, 15, 2, 4 | no time-out (0 at each) |
-| opening at 1e-12, estimate (UI) | 0.683 | 0.584 | 0.525 | 0.645 | at least 0.3 (stretch) |
-| margin with every wire load doubled (mV) | 66.48 | 55.56 | 41.78 | 66.65 | at least 15 (stretch) |
+| sampling margin at the latch input (mV) | 67.71 | 53.35 | 32.09 | 66.24 | at least 25 |
+| the model's margin (mV) | 76.69 | 55.58 | 30.76 | 61.84 | at least 25 |
+| the model against the transistors on the lane's bits (%) | 18.55 | 27.33 | 33.93 | 3.72 | at most 20 (open at ss, ss_rlow) |
+| codes the logic trained on the model's slice: CTLE, tap, threshold, trims d and e | 8, 7, 19, 1, 1 | 6, 8, 16, 1, -1 | 8, 5, 8, 2, -3 | 11, 3, 15, 2, 4 | no time-out (0 at each) |
+| opening at 1e-12, estimate (UI) | 0.683 | 0.581 | 0.525 | 0.645 | at least 0.3 (stretch) |
+| margin with every wire load doubled (mV) | 66.47 | 55.56 | 41.78 | 66.65 | at least 15 (stretch) |
 | the model's margin with every wire load doubled (mV) | 75.63 | 58.28 | 29.83 | 61.78 | at least 25 (project row) |
 | latency, last bit at the pad to the word register (UI) | 19.16 | 19.96 | 19.68 | 18.70 | at most 96 |
-| energy (pJ/bit), whole slice with clocks, bias and DACs | 0.4894 (9.79 mW) | 0.3904 | 0.5267 | 0.6317 | at most 1.4, at tt |
+| energy (pJ/bit), whole slice with clocks, bias and DACs | 0.4894 (9.79 mW) | 0.3902 | 0.5267 | 0.6317 | at most 1.4, at tt |
 | pad return loss 0.1-5 / 5-10 GHz (dB) | -18.2 / -12.5 | -16.2 / -11.5 | -17.7 / -12.8 | -17.6 / -12.8 | -10 / -8 |
 | CTLE boost at 10 GHz, code 15 (dB) | 15.74 | 15.33 | 15.06 | 14.95 | at least 11 |
 | tap's share of the master at 90 %, from the launching edge (ps) | 40.8 | 44.3 | 47.7 | 39.5 | at most 35 (open) |
 | tap's share at the decision, after a toggle / after a repeat | 0.811 / 0.812 | 0.780 / 0.791 | 0.716 / 0.729 | 0.827 / 0.827 | (model input) |
 | DFE flip-flop: data errors with h1 at the tap's reach, of 24 | 0 | 0 | 0 | 0 | 0 (project row) |
 | threshold by readout against the latch's decisions, tap on (mV) | 3.73 | 0.77 | 7.05 | 5.88 | at most 5 (project row, open at ss_rlow, ff) |
-| error-latch decisions against the sign of its input less thr, lane | 0 of 114 | 0 of 118 | 0 of 97 | 0 of 93 | 0 (project row) |
+| error-latch decisions against the sign of its input less thr, lane | 0 of 108 | 0 of 128 | 0 of 97 | 0 of 93 | 0 (project row) |
 | back end: set-up / hold below 20 GHz, least of all captures (ps) | 25.6 / 14.7 | 26.6 / 13.6 | 27.2 / 15.0 | 29.4 / 15.6 | 10 each (project rows) |
 | the same with every wire load doubled (ps) | 25.2 / 14.7 | 26.2 / 13.6 | 27.0 / 15.0 | 26.5 / 15.5 | 10 each (project rows) |
 | err against word bit 12, words wrong of 6, loads once / doubled | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 (project rows) |
@@ -69,12 +69,14 @@ The opening is an estimate, as is every error rate the model prints: it assumes 
 2.36, 2.33, 1.97 and 2.24 mV rms (tt, ss, ss_rlow, ff; the front end's `.noise` through the latch's
 aperture) and 0.5 ps rms of random jitter, and no other impairment. The backplane loses 16.00 dB at
 10 GHz, and its pulse agrees with the inverse FFT of its response within 0.004 % (`channel`). At ss
-with 0 °C and R x0.85 the lane made no error in 128 bits, with a margin of 40.9 mV (`lane_cold_errors`).
+with 0 °C and R x0.85 the lane made no error in 128 bits, with a margin of 47.2 mV (`lane_cold_errors`).
 The logic's bench passed its 12 cases (`logic`), and 103 output bits of the logic's top were known
 after reset (`reset`).
 
 The logic goes through the kit's stock OpenROAD flow at the slow and fast libraries with a 5 % derate
-early and late, at 1.6 ns (`flow`, "The logic's OpenROAD flow" in `doc/`): FLOWRESULT
+early and late, at 1.6 ns (`flow`, "The logic's OpenROAD flow" in `doc/`): routed with no DRC marker,
+antenna, slew, capacitance or fanout violation, with worst setup slacks of 31.6 ps at the slow library
+and 224.6 ps at the fast one, and worst hold slacks of 52.1 and 26.8 ps (556 s wall, 1370 s CPU in CI).
 
 Four planted faults, each a slip a designer could make, are patches in `tests/faults/` that signoff
 applies to a copy of the project; each must turn a passing row into a failing one:
@@ -133,13 +135,17 @@ shortest bench at the crossings of the specified ranges, recorded in `runs/cross
 from the last whole `signoff run`); `make bathtub` (the model's estimated bathtub at tt); `make offset CORNER=tt`
 (the mismatch run by hand: 20 data and 20 error latches, untrimmed and after the logic's trim search).
 
-A whole `.ci/run` took 1469 s (24.5 minutes) on a clean clone of commit e75894a on this machine's eight
-cores, against CI's aim of 30 minutes, and 164 minutes of CPU (user and system time of the whole run),
-against the 240 that a machine with fewer cores allows. From the first to the last file each job wrote
-in its run folder, the lane's nine runs took 6.7 to 10.2 minutes, the back end's eight 6.8 to 8.1, the
-model's four about 1.8, the flip-flop deck's eight about 1, and the offset bench's four about 3 each, in
-which its ngspice runs took 289-309 s of CPU a corner (`cpu_s`): each slice is a deck of its own, five
-at once.
+A whole `.ci/run` took 2067 s (34.5 minutes) on a clean clone of commit ae069e7 on this machine's eight
+cores, against CI's aim of 30 minutes, and 223 minutes of CPU (user 13119 s and system 240 s of the
+whole run), against the 240 that a machine with fewer cores allows. Of that, signoff's rows took 1626 s
+and its four faults 409 s after them. From the first to the last file each job wrote in its run folder,
+the lane's nine runs took 9.2 to 11.1 minutes, the flow 9.3 (on eight threads beside the lane runs), the
+back end's eight 6.9 to 8.9, the offset bench's four about 3.5 each, in which its ngspice runs took
+344-372 s of CPU a corner (`cpu_s`; each slice is a deck of its own, five at once), the model's four
+about 1.9, and the flip-flop deck's eight about 1. Among the faults, the flow's took 6.8 minutes and the
+model's 3.5. The run is 4.5 minutes over the aim: the flow's run in the faults comes after every row's
+run, and its eight threads slowed the lane runs beside it (6.7-10.2 minutes on commit e75894a, before
+the flow was in CI).
 The model's margin with every wire load doubled is read from the lane's own runs there, so the model
 bench runs only at the four corners.
 

@@ -106,7 +106,7 @@ Each lane run simulated 176 bits (4 UI of rest, 16 of preamble, 160 of PRBS7), c
 output and scored the margin on 157. A row that misses stands in `signoff/pending` with its reason.
 
 <!-- generated: source -->
-From the run folder of `signoff run signoff/anolat.toml` on commit e75894a, written by `python3 bench/datasheet.py`.
+From the run folder of `signoff run signoff/anolat.toml` on commit ae069e7, written by `python3 bench/datasheet.py`.
 <!-- end -->
 
 <!-- generated: locked -->
@@ -114,11 +114,11 @@ From the run folder of `signoff run signoff/anolat.toml` on commit e75894a, writ
 |---|---|---|---|---|---|---|---|---|
 | prbs7_errors | ≤ 0 | errors | 0 | 0 | 0 | 0 | schematic | met |
 | prbs7_bits | ≥ 127 | bits | 128 | 128 | 128 | 128 | schematic | met |
-| sampling_margin | ≥ 25 | mV | 67.72 | 57.31 | 32.09 | 66.24 | schematic | met |
-| model_agreement | ≤ 20 | % | 18.52 | 29.46 | 33.93 | 3.72 | model and schematic | missed |
+| sampling_margin | ≥ 25 | mV | 67.71 | 53.35 | 32.09 | 66.24 | schematic | met |
+| model_agreement | ≤ 20 | % | 18.55 | 27.33 | 33.93 | 3.72 | model and schematic | missed |
 | latency | ≤ 96 | UI | 19.16 | 19.96 | 19.68 | 18.7 | schematic | met |
 | energy | ≤ 1.4 | pJ/bit | 0.4894 | — | — | — | schematic | met |
-| model_margin | ≥ 25 | mV | 76.69 | 61.84 | 30.76 | 61.84 | model | met |
+| model_margin | ≥ 25 | mV | 76.69 | 55.58 | 30.76 | 61.84 | model | met |
 | training_timeouts | ≤ 0 | flags | 0 | 0 | 0 | 0 | model | met |
 | return_loss_5g | ≤ -10 | dB | -18.244 | -16.247 | -17.703 | -17.639 | schematic | met |
 | return_loss_10g | ≤ -8 | dB | -12.476 | -11.535 | -12.797 | -12.765 | schematic | met |
@@ -134,15 +134,15 @@ From the run folder of `signoff run signoff/anolat.toml` on commit e75894a, writ
 | logic_cases | ≥ 4 | cases | 12 | — | — | — | RTL | met |
 | reset_unknowns | ≤ 0 | bits | 0 | — | — | — | RTL | met |
 | reset_coverage | ≥ 64 | bits | 103 | — | — | — | RTL | met |
-| flow_violations | ≤ 0 | markers | — | — | — | — | flow | not measured |
-| flow_period | ≤ 1.6 | ns | — | — | — | — | flow | not measured |
-| flow_derate | ≥ 5 | % | — | — | — | — | flow | not measured |
-| setup_slow | ≥ 0 | ns | — | — | — | — | flow | not measured |
-| hold_slow | ≥ 0 | ns | — | — | — | — | flow | not measured |
-| setup_fast | ≥ 0 | ns | — | — | — | — | flow | not measured |
-| hold_fast | ≥ 0 | ns | — | — | — | — | flow | not measured |
-| eye_width | ≥ 0.3 | UI | 0.683 | 0.584 | 0.525 | 0.645 | model | met (stretch) |
-| margin_wire_doubled | ≥ 15 | mV | 66.48 | 55.56 | 41.78 | 66.65 | schematic | met (stretch) |
+| flow_violations | ≤ 0 | markers | 0 | — | — | — | flow | met |
+| flow_period | ≤ 1.6 | ns | 1.6 | — | — | — | flow | met |
+| flow_derate | ≥ 5 | % | 5 | — | — | — | flow | met |
+| setup_slow | ≥ 0 | ns | 0.0316 | — | — | — | flow | met |
+| hold_slow | ≥ 0 | ns | 0.0521 | — | — | — | flow | met |
+| setup_fast | ≥ 0 | ns | 0.2246 | — | — | — | flow | met |
+| hold_fast | ≥ 0 | ns | 0.0268 | — | — | — | flow | met |
+| eye_width | ≥ 0.3 | UI | 0.683 | 0.581 | 0.525 | 0.645 | model | met (stretch) |
+| margin_wire_doubled | ≥ 15 | mV | 66.47 | 55.56 | 41.78 | 66.65 | schematic | met (stretch) |
 <!-- end -->
 
 The opening is an estimate: Gaussian noise at the latch input from the front end's `.noise` through the
@@ -165,8 +165,8 @@ each block and on the slice's nets between blocks, and see what each margin does
 | data_errors | ≤ 0 | errors | 0 → 0 (+0) | 0 → 0 (+0) | 0 → 0 (+0) | 0 → 0 (+0) |
 | capture_setup | ≥ 10 | ps | 25.56 → 25.18 (-0.38) | 26.55 → 26.24 (-0.31) | 27.17 → 27.04 (-0.13) | 29.36 → 26.53 (-2.83) |
 | capture_hold | ≥ 10 | ps | 14.74 → 14.68 (-0.06) | 13.58 → 13.55 (-0.03) | 15 → 14.97 (-0.03) | 15.6 → 15.53 (-0.07) |
-| model_margin | ≥ 25 | mV | 76.69 → 75.63 (-1.06) | 61.84 → 58.28 (-3.56) | 30.76 → 29.83 (-0.93) | 61.84 → 61.78 (-0.06) |
-| sampling_margin | ≥ 25 | mV | 67.72 → 66.48 (-1.24) | 57.31 → 55.56 (-1.75) | 32.09 → 41.78 (+9.69) | 66.24 → 66.65 (+0.41) |
+| model_margin | ≥ 25 | mV | 76.69 → 75.63 (-1.06) | 55.58 → 58.28 (+2.7) | 30.76 → 29.83 (-0.93) | 61.84 → 61.78 (-0.06) |
+| sampling_margin | ≥ 25 | mV | 67.71 → 66.47 (-1.24) | 53.35 → 55.56 (+2.21) | 32.09 → 41.78 (+9.69) | 66.24 → 66.65 (+0.41) |
 <!-- end -->
 
 ## Energy by block at tt
@@ -183,8 +183,8 @@ and the bias are included.
 | bias | 0.173 | 0.0087 |
 | tia | 2.094 | 0.1047 |
 | ctle | 1.259 | 0.0629 |
-| flip flops | 1.413 | 0.0707 |
-| dacs | 0.731 | 0.0365 |
+| flip flops | 1.411 | 0.0705 |
+| dacs | 0.733 | 0.0367 |
 | clock buffer | 1.594 | 0.0797 |
 | cml divider | 0.770 | 0.0385 |
 | demux | 1.099 | 0.0549 |
@@ -258,7 +258,7 @@ stands in `signoff/pending`.
 | trimmed_sigma_mv | 2.779 | 2.311 | 1.657 | 3.207 |
 | end_stops | 0 | 0 | 0 | 0 |
 | steps_max | 27 | 27 | 27 | 27 |
-| cpu_s | 308.7 | 302 | 289.5 | 309.3 |
+| cpu_s | 358.7 | 356.9 | 344.2 | 371.7 |
 <!-- end -->
 
 ## Plots
