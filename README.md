@@ -79,14 +79,16 @@ antenna, slew, capacitance or fanout violation, with worst setup slacks of 31.6 
 and 224.6 ps at the fast one, and worst hold slacks of 52.1 and 26.8 ps (556 s wall, 1370 s CPU in CI).
 
 Four planted faults, each a slip a designer could make, are patches in `tests/faults/` that signoff
-applies to a copy of the project; each must turn a passing row into a failing one:
+applies to a copy of the project; each must turn a passing row into a failing one. CI's run on commit
+ae069e7 passed its fault check (4 of 4, 409 s); the figures below are from the release run on the same
+commit (`runs/release.md`), whose report gives each fault's figures:
 
-| fault | slip | row that must catch it | hand run on a patched copy | CI |
+| fault | slip | row that must catch it | hand run on a patched copy | signoff's fault check on commit ae069e7 |
 |---|---|---|---|---|
-| `ctle_branches_on_code_bits` | the CTLE's boost branches switched by the code bits instead of their complements, so code 15 gives the least boost | `ctle_boost` | boost at code 15 of 4.1 dB at tt (the ctle bench) | FAULT1 |
-| `tia_degeneration_fourfold` | the TIA's degeneration at four times its value (1140 ohm) | `model_margin` | the model's margin 4.1, -12.3, -12.8 and -5.2 mV (tt, ss, ss_rlow, ff; `python3 bench/model.py`) | FAULT2 |
-| `lms_tap_on_current_bit` | the tap's LMS sample taken on the current bit instead of the one before | `logic_failures` | 3 failures (the logic bench) | FAULT3 |
-| `sdc_without_derate` | the logic's constraints without their on-chip variation derate | `flow_derate` | `derate_pct` 0, every slack met (`python3 bench/flow.py`) | FAULT4 |
+| `ctle_branches_on_code_bits` | the CTLE's boost branches switched by the code bits instead of their complements, so code 15 gives the least boost | `ctle_boost` | boost at code 15 of 4.1 dB at tt (the ctle bench) | caught: 3.65-4.12 dB at the four corners |
+| `tia_degeneration_fourfold` | the TIA's degeneration at four times its value (1140 ohm) | `model_margin` | the model's margin 4.1, -12.3, -12.8 and -5.2 mV (tt, ss, ss_rlow, ff; `python3 bench/model.py`) | caught: -12.78 to 4.09 mV at the four corners |
+| `lms_tap_on_current_bit` | the tap's LMS sample taken on the current bit instead of the one before | `logic_failures` | 3 failures (the logic bench) | caught: 3 failures |
+| `sdc_without_derate` | the logic's constraints without their on-chip variation derate | `flow_derate` | `derate_pct` 0, every slack met (`python3 bench/flow.py`) | caught: 0 % |
 
 Outside CI, `make crossed` on commit 3094f09 ran the pad, CTLE, flip-flop and back-end benches at the
 five crossings of the specified ranges that no locked corner takes (slow and cold, fast and hot at low
@@ -122,6 +124,9 @@ with numpy, scipy and matplotlib, the ASAP7 kit under `$PDK_ROOT`, and `signoff`
 sign-off. `signoff` is a tool the project needs; it is installed on these machines and is not part of
 this repository. Its last line is the verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 every failing row stands in `signoff/pending`; `SIGNOFF FAIL` means something failed that is not listed.
+`signoff run signoff/anolat.toml --release` holds the release bars, under which nothing may be open: on
+commit ae069e7 it failed on the seven rows of `signoff/pending` and passed everything else
+(`runs/release.md`).
 
 Other targets: `make lane CORNER=ss`; `make model CORNER=ss` (the model bench by hand: block runs, the
 budget, the slice file, the logic trained on it); `make logic` and `make reset` (the logic's benches);
