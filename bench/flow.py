@@ -24,6 +24,11 @@ FINAL_COUNTS = {
 }
 
 
+# the figures the flow's rows read; the violations' parts and the run's time are printed as comments
+ROW_FIGURES = ("violations", "period_ns", "derate_pct", "setup_slack_slow_ns", "hold_slack_slow_ns",
+               "setup_slack_fast_ns", "hold_slack_fast_ns")
+
+
 class FlowError(RuntimeError):
     pass
 
@@ -57,27 +62,28 @@ def route_log(text):
     return int(markers[-1]), int(antennas[-1])
 
 
+def once(pattern, text, what):
+    """The one match of pattern's group in text; what names the figure in the error when there is not one."""
+    found = re.findall(pattern, text)
+    if len(found) != 1:
+        raise FlowError(f"{what} {len(found)} times, not once")
+    return found[0]
+
+
 def final_counts(text):
     """The violation counts that the flow's final report prints, each exactly once."""
-    counts = {}
-    for name, label in FINAL_COUNTS.items():
-        found = re.findall(rf"(?m)^{label} (-?\d+)\s*$", text)
-        if len(found) != 1:
-            raise FlowError(f"the final report gives '{label}' {len(found)} times, not once")
-        counts[name] = int(found[0])
-    return counts
+    return {name: int(once(rf"(?m)^{label} (-?\d+)\s*$", text, f"the final report gives '{label}'"))
+            for name, label in FINAL_COUNTS.items()}
 
 
 def final_worst_slack(text):
     """The final report's worst setup slack and its worst hold path's slack over every corner, in its own unit."""
-    setup = re.findall(r"(?m)^worst slack max (-?\d+(?:\.\d+)?)\s*$", text)
-    if len(setup) != 1:
-        raise FlowError(f"the final report gives 'worst slack max' {len(setup)} times, not once")
+    setup = once(r"(?m)^worst slack max (-?\d+(?:\.\d+)?)\s*$", text, "the final report gives 'worst slack max'")
     section = re.search(r"(?ms)^finish report_checks -path_delay min\s*$(.*?)^finish report_checks", text)
     hold = re.findall(r"(?m)^\s+(-?\d+(?:\.\d+)?)\s+slack \((?:MET|VIOLATED)\)\s*$", section.group(1)) if section else []
     if not hold:
         raise FlowError("the final report gives no hold path")
-    return {"max": float(setup[0]), "min": min(float(value) for value in hold)}
+    return {"max": float(setup), "min": min(float(value) for value in hold)}
 
 
 def corner_report(text):
@@ -87,20 +93,17 @@ def corner_report(text):
         raise FlowError("the corner report names no time unit")
     scale = PREFIX[unit[0]]
     number = r"(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
-    periods = re.findall(rf"(?m)^clock {CLOCK} period {number}\s*$", text)
-    if len(periods) != 1:
-        raise FlowError(f"the corner report gives the period of {CLOCK} {len(periods)} times, not once")
-    report = {"scale": scale, "period": float(periods[0]) * scale}
+    period = once(rf"(?m)^clock {CLOCK} period {number}\s*$", text, f"the corner report gives the period of {CLOCK}")
+    report = {"scale": scale, "period": float(period) * scale}
     for corner in CORNERS:
         for check in ("setup", "hold"):
-            found = re.findall(rf"(?m)^corner {corner} {check} worst slack {number}\s*$", text)
-            if len(found) != 1:
-                raise FlowError(f"the corner report gives the {check} slack at {corner} {len(found)} times, not once")
-            slack = float(found[0]) * scale
+            found = once(rf"(?m)^corner {corner} {check} worst slack {number}\s*$", text,
+                         f"the corner report gives the {check} slack at {corner}")
+            slack = float(found) * scale
 
             # an untimed design reports an infinite slack
             if abs(slack) >= report["period"]:
-                raise FlowError(f"the {check} slack at {corner}, {found[0]}, is no slack of a path in one period")
+                raise FlowError(f"the {check} slack at {corner}, {found}, is no slack of a path in one period")
             report[f"{check}_{corner}"] = slack
     return report
 
@@ -205,10 +208,9 @@ def main():
         return 1
     print(f"# violations: {found['drc_markers']} DRC markers, {found['antenna_violations']} antenna nets; final report: "
           + ", ".join(f"{found[name]} {name.split('_')[0]}" for name in FINAL_COUNTS))
-    for name, value in found.items():
+    for name in ROW_FIGURES:
+        value = found[name]
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
-    if not args.read:
-        print(f"wall_s = {wall:.0f}\ncpu_s = {cpu:.0f}")
     return 0
 
 

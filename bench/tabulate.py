@@ -30,10 +30,8 @@ FIGURES = {
                "end_stops", "steps_max", "cpu_s"],
     "logic": ["failures", "cases"],
     "reset": ["x_outputs", "bits_checked"],
-    "flow": ["violations", "drc_markers", "antenna_violations", "slew_violations", "cap_violations",
-             "fanout_violations", "setup_violations", "hold_violations", "period_ns", "derate_pct",
-             "setup_slack_slow_ns", "hold_slack_slow_ns", "setup_slack_fast_ns", "hold_slack_fast_ns", "wall_s",
-             "cpu_s"],
+    "flow": ["violations", "period_ns", "derate_pct", "setup_slack_slow_ns", "hold_slack_slow_ns",
+             "setup_slack_fast_ns", "hold_slack_fast_ns"],
 }
 
 

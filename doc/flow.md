@@ -76,7 +76,7 @@ error, and no figure, when a report is missing, a line cannot be read or a corne
 
 | figure | read from |
 |---|---|
-| `violations` | the sum of the DRC markers of the detailed router's report `5_route_drc.rpt` (which must equal the last count in the route's log), the antenna nets of the route's last `check_antennas` (from its log, since its report file stays empty when nothing breaks the rule), and the final report's counts of max slew, max capacitance, max fanout, setup and hold violations (`6_finish.rpt`); each is printed too |
+| `violations` | the sum of the DRC markers of the detailed router's report `5_route_drc.rpt` (which must equal the last count in the route's log), the antenna nets of the route's last `check_antennas` (from its log, since its report file stays empty when nothing breaks the rule), and the final report's counts of max slew, max capacitance, max fanout, setup and hold violations (`6_finish.rpt`); each part is printed on a comment line (`# violations:`), as are the run's wall and CPU time (`# flow:`) |
 | `period_ns` | the period of `ck625` in the final timing (`6_corners.rpt`), with its time unit |
 | `derate_pct` | the smaller of the early and late derates in `6_corners.sdc`, a file `write_sdc` wrote with a clock; a factor of cell or net delays, data or clock, rise or fall that it leaves unset is 1.0 (0 %), as in OpenSTA, and a derate on a cell or an instance counts in the minimum too |
 | `setup_slack_slow_ns`, `hold_slack_slow_ns`, `setup_slack_fast_ns`, `hold_slack_fast_ns` | each corner's worst slack in `6_corners.rpt`; recovery and removal count as setup and hold. The worse corner must equal the stock report's worst setup slack and its worst hold path's slack |
