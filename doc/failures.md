@@ -190,6 +190,86 @@ UI to settle; the doubled wire adds little to nodes loaded by the devices themse
 they were run with the loads once only, and none came within 35 ps there (best 37.1 ps at tt, with 11
 of 24 data bits wrong), where this row's figures lie within 0.4 ps of the loads-once ones.
 
+**Tap settling, attempt 4 (issue 15): three steps in order, none kept.** The landed flip-flop gives
+40.77, 44.28, 47.67 and 39.53 ps at tt, ss, ss_rlow and ff (`signoff sim signoff/anolat.toml dfe_ff
+--corner C --at wire_load=1.0`, 24 data bits and 7 toggling launches a corner). Each step below was
+run on variants of `rx/rx_dfe_ff.sp`, either through that command on a scratch copy of the tree or,
+for a first look, through stage 3 of the bench deck alone (the same 24 data bits and probes, h1 and
+the trim's shift set to the static reach the bench found for the landed cell; a scratch harness, not
+kept), which gives the landed cell's tap settling within 0.03 ps. Figures from the scratch harness say
+so.
+- *Step 1, the tap's current in within 2-3 ps: clock switches above the tap pair.* The tap pairs'
+  sources sit on the DACs' outputs and their drains on two steering nodes, one a side, each with a
+  switch (ckn) to its summing node and a dump (ckp) to vdd; threshold and trim share the steering
+  nodes, so all three leave alike. The DAC node then stays put through the clock (0.20-0.25 V at tt)
+  and the current arrives fast: 163 µA of 240 one picosecond into the track phase, 233 µA 5 ps in.
+  Harness, tt, 48-fin switches, dumps of 16 to 48 fins: the share reaches 90 % in 30.25-30.54 ps, but
+  16 of 24 data bits are wrong and the bench's own run stops on a bisection that never closes (2.10 mV
+  wide). Cause: the tap leaves 2-4 ps before the input. At the crossing it carries 43-57 % of its
+  tracking current, since the steering nodes (about 230 fins of drains and sources) fall with ckn and
+  feed the DAC instead of the switch. Dumps of 2 to 8 fins under 96- and 128-fin switches keep it in
+  longer and make no data error, but then the steering node sinks to 0.19-0.28 V while regenerating:
+  - the switch passes up to 73-123 µA of tap current in the last picosecond of the regeneration with
+    dumps of 2 and 4 fins (R1 lost);
+  - clock to q grows to 18.7-24.2 ps, and the least q swing falls to 1-132 mV;
+  - the share settles in 40.0-43.7 ps.
+
+  In the landed topology, a wider tap pair (48 or 96 fins) with 48- or 64-fin switches lifts the DAC
+  node from 0.22 to 0.24-0.26 V at tt. It loads the summing nodes instead: 42.5-47.4 ps at tt
+  (harness), and with the stacked regenerate switch of step 2, 4-11 data errors at ss_rlow. A 48-fin
+  pair on the landed 32-fin switch gave 39.7 ps at tt with no lift of the DAC node.
+- *Step 2, regeneration that starts at the crossing.* A single 32-fin regenerate switch passes 7-13 µA
+  on one side and 32-36 µA on the other late in the track phase at ss_rlow (harness), and 50-100 µA 3 ps before
+  the crossing. As an ideal check (harness, tt), the switch's gate was held 0.05-0.2 V below the
+  clock's low level: 37.7-36.9 ps. The buildable form is a stack of two 48-fin switches, with the
+  on-resistance of 24 fins: 10-55 µA 3 ps before the crossing. Late in the track phase it still passes
+  up to 26-32 µA on one side at ss_rlow, so it does not meet 5 µA. `signoff sim ... dfe_ff`, loads
+  once:
+  - tap settling 36.95, 39.89, 38.91 and 35.67 ps (tt, ss, ss_rlow, ff), and with loads doubled
+    37.50, 40.87, 39.85 and 36.14 ps;
+  - no data errors;
+  - threshold_readout 9.42, 13.35, 18.94 and 8.28 mV (against 5);
+  - sensitivity 26.5 mV at ss and 20.0 at ss_rlow.
+
+  Stacks of 32 and 40 fins gave 36.9 ps at tt and 39.2-40.5 at ss_rlow. Cause: the 3-5 ps of
+  regeneration before the crossing is what commits the master there (L2). Started later, the master
+  goes on integrating after the crossing, and the readout at the crossing is no longer the decision.
+- *Between the steps, a clock kick on the tap's source nodes.* 2 fF from ckp to each tap source node,
+  and in proportion to the threshold's and trim's, take the source swing at switch-in from the clock
+  rather than the DAC. `signoff sim ... dfe_ff`:
+  - tap settling 37.32, 41.41, 46.15 and 35.42 ps;
+  - threshold_readout 8.57, 14.55, 19.42 and 7.27 mV;
+  - the share at the decision 0.64-0.70 of the static shift, against 0.72-0.81.
+
+  The kick's other edge, at the end of tracking, cuts the tap before the crossing.
+- *Step 3, the load halved with the cross pair scaled.* Harness, with the DACs' units doubled in the
+  deck. The change: 300 ohm loads, a 1 mA tail, 125 ohm degeneration, and the track, regenerate
+  (stacked), tap, threshold and trim devices doubled. With a 96-fin cross pair: 38.44 ps at tt and
+  47.03 at ss_rlow, clock to q 14.7 and 19.6 ps, 2.25 and 3.04 mA for the data and error flip-flops
+  at tt. With 128 fins: 39.45 and 46.04 ps. A 420 ohm load with an 80-fin cross pair: 45.44 and 46.00
+  ps. The load alone at 0.75 and 0.5 times leaves the cross pair too little gm·R: q swings of 43 mV and
+  7 data errors at ss_rlow. As in the review's two hand-scaled trials, the faster summing node comes
+  with slower regeneration, which raises the value the 90 % point is read against.
+
+What the four attempts show: the row and L2 trade against each other in this flip-flop. The tap has to
+leave the summing nodes as the input does, and the master has to start regenerating before the
+crossing to commit at it. Each change that brought the tap in sooner (switches above the pair, a kick)
+or regeneration later (a stacked switch) moved `threshold_readout` past 7 mV at some corner or cost
+data errors.
+
+One trial outside the issue's steps: a larger clock at the flip-flop. `rx_clkbuf` got a 600-fin tail
+in place of 480, 3.0 mA against 2.4, so about 0.41 V of swing against 0.33 and faster edges, which
+shorten the exit and the track start together. `signoff sim ... dfe_ff`:
+- tap settling 36.41, 39.48, 43.56 and 34.88 ps (tt, ss, ss_rlow, ff), met at ff only;
+- threshold_readout 0.90, 3.36, 10.49 and 0.05 mV;
+- sensitivity 3.4, 31.9, 23.2 and 0.24 mV;
+- no data errors.
+
+Not kept: the slow corners miss both rows, and their sensitivity is two to three times the landed
+one. Not tried: a load switched with the clock (low at the start of tracking, an option the
+architecture names), and a separate exit clock for the tap. The flip-flop and the clock buffer are
+unchanged; tap_settling and tap_settling_wire stay in `signoff/pending` with these figures.
+
 **Threshold readout: where the readout and the decisions part.** Signed, the full tap's readout at its
 bisected threshold is -3.7 mV at tt, +0.8 at ss, +7.0 at ss_rlow and -5.9 at ff (`signoff sim
 signoff/anolat.toml dfe_ff --corner C --at wire_load=1.0`, seven bisection steps, 24 data bits); a
@@ -814,6 +894,30 @@ ss_rlow 8.95 mV against 7.05; the offset bench was not run at ss, tt and ff. The
 was. Best of the three: attempt 1, 10.42-12.31 mV over the four corners. The row stays open because
 each cross pair wide enough to meet it slowed tap settling at tt, and the fourth attempt at tap
 settling changes the cross pair and the load, so the split above wants running again on its design.
+
+**Untrimmed sigma: attempt 1 taken, after the fourth tap-settling attempt (issue 15).** The fourth
+attempt found no flip-flop that meets tap settling (DFE flip-flop and DACs, attempt 4), so the 96-fin
+cross pair is weighed on its own. `signoff sim signoff/anolat.toml dfe_ff --corner C --at
+wire_load=1.0`, 24 data bits a corner, 64-fin figures in brackets:
+- tap settling 41.50 (40.77), 44.40 (44.28), 47.54 (47.67) and 40.17 (39.53) ps at tt, ss, ss_rlow
+  and ff: 0.1-0.7 ps slower at three corners and 0.13 ps sooner at ss_rlow, the row's worst corner;
+- threshold_readout 2.17 (3.73), 1.41 (0.77), 5.65 (7.05) and 4.10 (5.88) mV: met at ff now, still
+  over 5 at ss_rlow;
+- sensitivity 1.0 (1.3), 9.6 (14.0), 4.6 (10.7) and 0.29 (0.29) mV;
+- the error master's swing at full threshold and tap 270 (265), 242 (232), 234 (214) and 287 (285)
+  mV;
+- no data errors.
+
+Model (`signoff sim ... model --corner tt,ss,ss_rlow`): margin 77.6, 65.4 and 35.9 mV, against 76.7,
+55.6 and 30.8. Lane at ss_rlow (`signoff sim ... lane --corner ss_rlow`, 128 PRBS7 bits a run):
+- no errors, margin 41.3 mV against 32.1;
+- the model's margin off the transistors' by 5.4 % against 33.9 %;
+- margin 45.2 mV with every wire load doubled;
+- no errors at 0 C with R x0.85.
+
+The untrimmed sigma is attempt 1's, 10.42-12.31 mV over the four corners. Kept: it meets the row at
+every corner, and it carries the slow corners' sensitivity and readout down. It moves tap settling,
+a row that misses by 5-13 ps, by under 0.8 ps.
 
 ## Planted faults
 
