@@ -124,9 +124,13 @@ unless the row names another run; "open" means the row is not yet met and stands
        flip-flop read -4 ps.
      - high
      - The bench traces the share on two probes whose fb is the data flip-flop's q and its
-       complement, from the launching crossing to the next sampling crossing. Three attempts to bring
-       it under 35 ps (the tap switched in ahead of the track phase, an earlier track phase from the
-       clock buffer, lighter summing nodes) are recorded in ``doc/failures.md``; none was kept.
+       complement, from the launching crossing to the next sampling crossing. Four attempts to bring
+       it under 35 ps are recorded in ``doc/failures.md``; none was kept. The first three were the
+       tap switched in ahead of the track phase, an earlier track phase from the clock buffer, and
+       lighter summing nodes. The fourth took the review's three steps: clock switches above the
+       tap pair, a stacked regenerate switch, and the load halved with the cross pair scaled. Each
+       change that brought the tap in sooner or started regeneration later broke the commit at the
+       crossing (L2): threshold_readout went past 7 mV, or data bits came out wrong.
      - ``dfe_ff`` ``tap_settle_ps``: 40.5, 44.8, 47.7 and 39.2 ps at tt, ss, ss_rlow and ff (12 to 13
        launching edges a corner). Open, in ``signoff/pending``. The model takes the share at the
        decision (``tap_fraction``, 0.73-0.84) from the same trace.
