@@ -19,11 +19,8 @@ Ntrp srcp ckn tailp vss nmos_lvt l=20n nfin=24 delvtrand={agauss(0,sigvt/sqrt(24
 Ntrn srcn ckn tailn vss nmos_lvt l=20n nfin=24 delvtrand={agauss(0,sigvt/sqrt(24),1)}
 
 * cross pair, on while ckp is high
-* 96 fins: its mismatch carries most of the untrimmed offset, 16.9 mV sigma at ss_rlow with 64 fins
-* against 12.3 with 96 (offset bench, 40 latches); low Vgs holds its source above the tail, so it
-* conducts as the clock crosses
-Nxp sumn sump cross vss nmos_lvt l=20n nfin=96 delvtrand={agauss(0,sigvt/sqrt(96),1)}   $ 5.2 uA/fin regenerating
-Nxn sump sumn cross vss nmos_lvt l=20n nfin=96 delvtrand={agauss(0,sigvt/sqrt(96),1)}
+Nxp sumn sump cross vss nmos_lvt l=20n nfin=64 delvtrand={agauss(0,sigvt/sqrt(64),1)}   $ low Vgs holds its source above the tail, so it conducts as the clock crosses
+Nxn sump sumn cross vss nmos_lvt l=20n nfin=64 delvtrand={agauss(0,sigvt/sqrt(64),1)}
 Nrgp cross ckp tailp vss nmos_lvt l=20n nfin=32 delvtrand={agauss(0,sigvt/sqrt(32),1)}
 Nrgn cross ckp tailn vss nmos_lvt l=20n nfin=32 delvtrand={agauss(0,sigvt/sqrt(32),1)}
 

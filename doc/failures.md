@@ -190,8 +190,8 @@ UI to settle; the doubled wire adds little to nodes loaded by the devices themse
 they were run with the loads once only, and none came within 35 ps there (best 37.1 ps at tt, with 11
 of 24 data bits wrong), where this row's figures lie within 0.4 ps of the loads-once ones.
 
-**Tap settling, attempt 4 (issue 15): three steps in order, none kept.** The landed flip-flop gives
-40.77, 44.28, 47.67 and 39.53 ps at tt, ss, ss_rlow and ff (`signoff sim signoff/anolat.toml dfe_ff
+**Tap settling, attempt 4 (issue 15): three steps in order, none kept.** The landed flip-flop, then
+with a 64-fin cross pair, gives 40.77, 44.28, 47.67 and 39.53 ps at tt, ss, ss_rlow and ff (`signoff sim signoff/anolat.toml dfe_ff
 --corner C --at wire_load=1.0`, 24 data bits and 7 toggling launches a corner). Each step below was
 run on variants of `rx/rx_dfe_ff.sp`, either through that command on a scratch copy of the tree or,
 for a first look, through stage 3 of the bench deck alone (the same 24 data bits and probes, h1 and
@@ -251,24 +251,53 @@ so.
   7 data errors at ss_rlow. As in the review's two hand-scaled trials, the faster summing node comes
   with slower regeneration, which raises the value the 90 % point is read against.
 
-What the four attempts show: the row and L2 trade against each other in this flip-flop. The tap has to
-leave the summing nodes as the input does, and the master has to start regenerating before the
-crossing to commit at it. Each change that brought the tap in sooner (switches above the pair, a kick)
-or regeneration later (a stacked switch) moved `threshold_readout` past 7 mV at some corner or cost
-data errors.
+The steps above ran on the 64-fin cross pair. The runs below ran on the 96-fin one, which was taken
+meanwhile and dropped after CI (Offset, untrimmed sigma: attempt 1 taken, then dropped). On it the
+row reads 41.50, 44.40, 47.54 and 40.17 ps.
 
-One trial outside the issue's steps: a larger clock at the flip-flop. `rx_clkbuf` got a 600-fin tail
-in place of 480, 3.0 mA against 2.4, so about 0.41 V of swing against 0.33 and faster edges, which
-shorten the exit and the track start together. `signoff sim ... dfe_ff`:
-- tap settling 36.41, 39.48, 43.56 and 34.88 ps (tt, ss, ss_rlow, ff), met at ff only;
-- threshold_readout 0.90, 3.36, 10.49 and 0.05 mV;
-- sensitivity 3.4, 31.9, 23.2 and 0.24 mV;
-- no data errors.
+*Where the time goes, with ideal parts (harness, 96-fin cross pair).*
+- An ideal DAC (a current source at the probes' DAC nodes, no compliance) gives 41.59 ps at tt and
+  46.78 at ss_rlow: the DAC's node is not what holds the tap back.
+- An ideal tap gives 35.36 ps at tt. Here the DAC's current is switched straight into the summing
+  nodes by fb and the clock, with no devices. So the summing node and the regeneration before the
+  crossing take the row's whole budget at tt even with the tap path taken away.
+- On the summing node, the cross pair conducts while the master tracks. The regenerate switches leak
+  7-36 µA from ckp's low level, and this works as a negative conductance beside the 600 ohm loads. It
+  gives the master its gain at the crossing, and so its sensitivity, and it slows the tap's share.
+- Every change that cut that conduction sped the share and cost gain or the commit at the crossing.
+  Each was run through `signoff sim ... dfe_ff`, 24 data bits a corner, and none made a data error:
+  - A 48-fin track pair raises the tail node under the regenerate switch. Tap settling 38.37, 41.89,
+    43.10 and 36.31 ps (tt, ss, ss_rlow, ff); threshold_readout 11.50, 6.54, 0.90 and 13.46 mV; 10
+    data errors at ff; the tap's reach 181 mV against 201 at tt.
+  - The same with the tap, threshold and trim dumps 0.5-0.7 times as wide, so that the tap leaves as
+    late as the input: 36.66-38.64 ps at tt with readout 0.14-4.77 mV, and 43.53-46.82 ps at ss_rlow
+    with readout 6.80-16.12 mV.
+  - A larger clock swing, which lowers ckp's low level:
+    - `rx_clkbuf` loads of 170 ohm in place of 136 (0.41 V of swing): 37.76, 40.45, 40.43 and 36.31
+      ps; readout +3.71, +5.81, +9.26 and +2.74 mV; sensitivity 2.4, 23.3, 12.5 and 0.29 mV.
+    - The same with a 36-fin track pair and dumps 0.85 times as wide: 36.90, 39.42, 37.99 and 35.40
+      ps; readout +3.33, +5.93, +10.53 and +2.33 mV; sensitivity 25.1 mV at ss.
+    - A 600-fin clock tail (3.0 mA), a 48-fin track pair and dumps 0.6 times as wide: 35.93, 38.58
+      and 37.02 ps at tt, ss and ss_rlow; readout 4.16, 7.22 and 14.02 mV; sensitivity 26.3 mV at ss.
+  - Faster clock edges at the same swing (600 fins and 110 ohm) changed nothing: 41.34, 44.41 and
+    47.62 ps.
 
-Not kept: the slow corners miss both rows, and their sensitivity is two to three times the landed
-one. Not tried: a load switched with the clock (low at the start of tracking, an option the
-architecture names), and a separate exit clock for the tap. The flip-flop and the clock buffer are
-unchanged; tap_settling and tap_settling_wire stay in `signoff/pending` with these figures.
+On the 64-fin cross pair, the 600-fin clock tail alone gave 36.41, 39.48, 43.56 and 34.88 ps, with
+threshold_readout 0.90, 3.36, 10.49 and 0.05 mV and sensitivity 3.4, 31.9, 23.2 and 0.24 mV.
+
+What the four attempts show. The tap has to leave the summing nodes as the input does, and the
+master has to start regenerating before the crossing to commit at it (L2). Each change that brought
+the tap in sooner (switches above the pair, a kick) or started regeneration later (a stacked switch)
+moved `threshold_readout` past 7 mV at some corner or cost data errors. Within those bounds, the
+summing node's gain and bandwidth trade against each other through the cross pair's conduction while
+tracking. The best settling seen with no data error was 35.9, 38.6 and 37.0 ps at tt, ss and
+ss_rlow. It came with about 2.7 times the sensitivity at the slow corners and readouts of 7-14 mV
+there. The row needs more transconductance
+per unit of summing-node capacitance, not a faster node at the same gm/C. Not tried: a load switched
+with the clock (low at the start of tracking, an option the architecture names), and a separate exit
+clock for the tap. The flip-flop is as it landed (64-fin cross pair, tap path, regenerate switch
+and load), and the clock buffer is unchanged. tap_settling and tap_settling_wire stay in
+`signoff/pending` with these figures.
 
 **Threshold readout: where the readout and the decisions part.** Signed, the full tap's readout at its
 bisected threshold is -3.7 mV at tt, +0.8 at ss, +7.0 at ss_rlow and -5.9 at ff (`signoff sim
@@ -895,9 +924,9 @@ was. Best of the three: attempt 1, 10.42-12.31 mV over the four corners. The row
 each cross pair wide enough to meet it slowed tap settling at tt, and the fourth attempt at tap
 settling changes the cross pair and the load, so the split above wants running again on its design.
 
-**Untrimmed sigma: attempt 1 taken, after the fourth tap-settling attempt (issue 15).** The fourth
-attempt found no flip-flop that meets tap settling (DFE flip-flop and DACs, attempt 4), so the 96-fin
-cross pair is weighed on its own. `signoff sim signoff/anolat.toml dfe_ff --corner C --at
+**Untrimmed sigma: attempt 1 taken after the fourth tap-settling attempt (issue 15), then dropped
+after CI.** The fourth attempt found no flip-flop that meets tap settling (DFE flip-flop and DACs,
+attempt 4), so the 96-fin cross pair was weighed on its own. `signoff sim signoff/anolat.toml dfe_ff --corner C --at
 wire_load=1.0`, 24 data bits a corner, 64-fin figures in brackets:
 - tap settling 41.50 (40.77), 44.40 (44.28), 47.54 (47.67) and 40.17 (39.53) ps at tt, ss, ss_rlow
   and ff: 0.1-0.7 ps slower at three corners and 0.13 ps sooner at ss_rlow, the row's worst corner;
@@ -915,9 +944,31 @@ Model (`signoff sim ... model --corner tt,ss,ss_rlow`): margin 77.6, 65.4 and 35
 - margin 45.2 mV with every wire load doubled;
 - no errors at 0 C with R x0.85.
 
-The untrimmed sigma is attempt 1's, 10.42-12.31 mV over the four corners. Kept: it meets the row at
-every corner, and it carries the slow corners' sensitivity and readout down. It moves tap settling,
-a row that misses by 5-13 ps, by under 0.8 ps.
+The untrimmed sigma is attempt 1's, 10.42-12.31 mV over the four corners. Taken on these runs, in
+commit d87c8f6: it met the row at every corner, and it carried the slow corners' sensitivity and
+readout down.
+
+Then `.ci/run` on a clean clone of commit 30d5b2d, empty HOME: SIGNOFF FAIL, 1894 s, 209 CPU-minutes.
+- As expected: offset_untrimmed_sigma met at every corner (its pending row then had nothing under it),
+  threshold_readout met at ff, and model_agreement met at ss_rlow.
+- But lane_err_threshold missed at ss: 2 of 106 error-latch decisions, with the loads once and again
+  with them doubled. A hand run of the lane at ss, with the check's mismatches printed (not kept),
+  shows both: the latch input 15.3 and 16.3 mV above the threshold, just past the check's 15 mV
+  guard, and err 0 after an err of 0. That is the latch's memory of its last decision.
+- Its memory band at ss is 39.5 mV in the lane, half of it 19.8 mV, and 42.2 mV mean and 58.5 mV
+  worst over the offset bench's 40 latches, against 36.7 and 51.5 with 64 fins.
+- The 64-fin latch has the same 39.4 mV band in its lane at ss, and no mismatch in 103 decisions (CI
+  on commit ae069e7). Where those decisions fell against the guard was not examined.
+
+Two trims of the leak that holds the last decision, on the 96-fin pair (`signoff sim ... dfe_ff`,
+four corners), each moved threshold_readout past 5 mV at tt or ff:
+- a 24-fin regenerate switch: 4.95, 0.38, 4.51 and 6.19 mV;
+- a 32-fin track pair: 5.92, 1.07, 3.77 and 7.37 mV.
+
+Dropped: the change does not hold every row the flip-flop feeds. The cross pair is 64 fins again, and
+offset_untrimmed_sigma stays in `signoff/pending` with attempt 1 as its best figure. The memory band
+at ss is over twice the lane check's guard with either pair, so a change that halves the memory is
+what would let a wider cross pair stand.
 
 ## Planted faults
 
