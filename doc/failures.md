@@ -251,6 +251,13 @@ so.
   7 data errors at ss_rlow. As in the review's two hand-scaled trials, the faster summing node comes
   with slower regeneration, which raises the value the 90 % point is read against.
 
+  Scaled again with the 96-fin cross pair, currents 1.6 and 2 times with loads and degeneration in
+  the inverse ratio, and the DACs' units to match. Only the devices that carry the master's current
+  were widened, the cross pair at 80 to 128 fins and a single regenerate switch: 48.1-48.3 ps at tt
+  and 47.9-48.4 at ss_rlow (harness). The share, read against its value at the crossing, rises no
+  sooner than the landed cell's, since the tap's path still sets it. It then levels at 0.76-0.83,
+  because the stronger master regenerates 17-24 % before the crossing.
+
 The steps above ran on the 64-fin cross pair. The runs below ran on the 96-fin one, which was taken
 meanwhile and dropped after CI (Offset, untrimmed sigma: attempt 1 taken, then dropped). On it the
 row reads 41.50, 44.40, 47.54 and 40.17 ps.
