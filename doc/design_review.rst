@@ -131,9 +131,9 @@ unless the row names another run; "open" means the row is not yet met and stands
        tap pair, a stacked regenerate switch, and the load halved with the cross pair scaled. Each
        change that brought the tap in sooner or started regeneration later broke the commit at the
        crossing (L2): threshold_readout went past 7 mV, or data bits came out wrong.
-     - ``dfe_ff`` ``tap_settle_ps``: 40.5, 44.8, 47.7 and 39.2 ps at tt, ss, ss_rlow and ff (12 to 13
-       launching edges a corner). Open, in ``signoff/pending``. The model takes the share at the
-       decision (``tap_fraction``, 0.73-0.84) from the same trace.
+     - ``dfe_ff`` ``tap_settle_ps`` in CI on commit f9df656: 40.8, 44.3, 47.7 and 39.5 ps at tt, ss,
+       ss_rlow and ff (7 toggling launches a corner). Open, in ``signoff/pending``. The model takes
+       the share at the decision (``tap_fraction``, 0.72-0.83) from the same trace.
    * - L2
      - The master decided after the clock crossing, when tap, threshold and trim had already left the
        summing nodes: at tt the decisions saw 75 mV of a 196 mV static tap, the readout and decision
@@ -211,7 +211,8 @@ unless the row names another run; "open" means the row is not yet met and stands
        wire loads read from the lane's runs (M5). A lane run takes 10-11 minutes of one core against
        the plan's 8. With the flow and the four planted faults in it, ``.ci/run`` on a clean clone of
        commit ae069e7 took 2067 s and 223 CPU-minutes, 4.5 minutes over the aim: the flow's fault runs
-       after every row, and the flow's eight threads slowed the lane runs to 9.2-11.1 minutes. Open.
+       after every row, and the flow's eight threads slowed the lane runs to 9.2-11.1 minutes. On
+       commit f9df656, with the same circuits, 1849 s and 194 CPU-minutes, 0.8 minutes over. Open.
    * - M1
      - With no signal after calibration (a silent far end, a stuck data latch) adapt counted only words
        with d[12] = 1, so it made no update and no LMS time-out could fire: the sequencer sat in adapt

@@ -34,7 +34,7 @@ extracted: ASAP7 analog is not drawn here, and the 0.15 fF wire loads stand for 
 transient proves no low error rate; the bit counts are those simulated.
 
 Unless a row names another run, the figures are from the whole `signoff run` of `.ci/run` on a clean
-clone of commit ae069e7 (verdict `SIGNOFF OPEN`: every failing row stands in `signoff/pending`),
+clone of commit f9df656 (verdict `SIGNOFF OPEN`: every failing row stands in `signoff/pending`),
 tabulated in `runs/signoff.md` by `bench/tabulate.py`. Each lane run simulated 176 bits (4 UI of rest,
 16 of preamble, 160 of PRBS7), compared 128 at the word output and scored the margin on 157.
 
@@ -76,12 +76,14 @@ after reset (`reset`).
 The logic goes through the kit's stock OpenROAD flow at the slow and fast libraries with a 5 % derate
 early and late, at 1.6 ns (`flow`, "The logic's OpenROAD flow" in `doc/`): routed with no DRC marker,
 antenna, slew, capacitance or fanout violation, with worst setup slacks of 31.6 ps at the slow library
-and 224.6 ps at the fast one, and worst hold slacks of 52.1 and 26.8 ps (556 s wall, 1370 s CPU in CI).
+and 224.6 ps at the fast one, and worst hold slacks of 52.1 and 26.8 ps (500 s wall, 1222 s CPU in CI).
 
 Four planted faults, each a slip a designer could make, are patches in `tests/faults/` that signoff
 applies to a copy of the project; each must turn a passing row into a failing one. CI's run on commit
-ae069e7 passed its fault check (4 of 4, 409 s); the figures below are from the release run on the same
-commit (`runs/release.md`), whose report gives each fault's figures:
+f9df656 passed its fault check (4 of 4, 422 s). The figures below are from the release run on commit
+ae069e7 (`runs/release.md`), whose report gives each fault's figures. Since then the circuits, the
+faults and every bench but the flow's are unchanged, and the flow bench changed only in which figures
+it prints:
 
 | fault | slip | row that must catch it | hand run on a patched copy | signoff's fault check on commit ae069e7 |
 |---|---|---|---|---|
@@ -140,17 +142,18 @@ shortest bench at the crossings of the specified ranges, recorded in `runs/cross
 from the last whole `signoff run`); `make bathtub` (the model's estimated bathtub at tt); `make offset CORNER=tt`
 (the mismatch run by hand: 20 data and 20 error latches, untrimmed and after the logic's trim search).
 
-A whole `.ci/run` took 2067 s (34.5 minutes) on a clean clone of commit ae069e7 on this machine's eight
-cores, against CI's aim of 30 minutes, and 223 minutes of CPU (user 13119 s and system 240 s of the
-whole run), against the 240 that a machine with fewer cores allows. Of that, signoff's rows took 1626 s
-and its four faults 409 s after them. From the first to the last file each job wrote in its run folder,
-the lane's nine runs took 9.2 to 11.1 minutes, the flow 9.3 (on eight threads beside the lane runs), the
-back end's eight 6.9 to 8.9, the offset bench's four about 3.5 each, in which its ngspice runs took
-344-372 s of CPU a corner (`cpu_s`; each slice is a deck of its own, five at once), the model's four
-about 1.9, and the flip-flop deck's eight about 1. Among the faults, the flow's took 6.8 minutes and the
-model's 3.5. The run is 4.5 minutes over the aim: the flow's run in the faults comes after every row's
-run, and its eight threads slowed the lane runs beside it (6.7-10.2 minutes on commit e75894a, before
-the flow was in CI).
+A whole `.ci/run` took 1849 s (30.8 minutes) on a clean clone of commit f9df656 on this machine's eight
+cores, against CI's aim of 30 minutes, and 194 minutes of CPU (user 11416 s and system 224 s of the
+whole run), against the 240 that a machine with fewer cores allows. Of that, signoff's rows took 1393 s
+and its four faults 422 s after them. From the first to the last file each job wrote in its run folder,
+the lane's nine runs took 7.8 to 10.0 minutes, the flow 8.3 (500 s wall and 1222 s CPU on eight
+threads beside the lane runs), the back end's eight 5.4 to 7.4, the offset bench's four about 3.0 each,
+in which its ngspice runs took 311-332 s of CPU a corner (`cpu_s`; each slice is a deck of its own, five
+at once), the model's four 1.6 to 1.9, and the flip-flop deck's eight 0.6 to 1.2. Among the faults, the
+flow's took 7.0 minutes and the model's 1.5 to 1.9. The run is 0.8 minutes over the aim: the flow's run
+in the faults comes after every row's run, and its eight threads slowed the lane runs beside it
+(6.7-10.2 minutes on commit e75894a, before the flow was in CI). The run before it, on commit ae069e7
+with the same circuits and the same figures, took 2067 s and 223 CPU-minutes on the same machine.
 The model's margin with every wire load doubled is read from the lane's own runs there, so the model
 bench runs only at the four corners.
 

@@ -106,7 +106,7 @@ Each lane run simulated 176 bits (4 UI of rest, 16 of preamble, 160 of PRBS7), c
 output and scored the margin on 157. A row that misses stands in `signoff/pending` with its reason.
 
 <!-- generated: source -->
-From the run folder of `signoff run signoff/anolat.toml` on commit ae069e7, written by `python3 bench/datasheet.py`.
+From the run folder of `signoff run signoff/anolat.toml` on commit f9df656, written by `python3 bench/datasheet.py`.
 <!-- end -->
 
 <!-- generated: locked -->
@@ -258,7 +258,7 @@ stands in `signoff/pending`.
 | trimmed_sigma_mv | 2.779 | 2.311 | 1.657 | 3.207 |
 | end_stops | 0 | 0 | 0 | 0 |
 | steps_max | 27 | 27 | 27 | 27 |
-| cpu_s | 358.7 | 356.9 | 344.2 | 371.7 |
+| cpu_s | 331.7 | 310.8 | 315.9 | 331.1 |
 <!-- end -->
 
 ## Plots

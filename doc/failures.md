@@ -191,8 +191,9 @@ they were run with the loads once only, and none came within 35 ps there (best 3
 of 24 data bits wrong), where this row's figures lie within 0.4 ps of the loads-once ones.
 
 **Tap settling, attempt 4 (issue 15): three steps in order, none kept.** The landed flip-flop, then
-with a 64-fin cross pair, gives 40.77, 44.28, 47.67 and 39.53 ps at tt, ss, ss_rlow and ff (`signoff sim signoff/anolat.toml dfe_ff
---corner C --at wire_load=1.0`, 24 data bits and 7 toggling launches a corner). Each step below was
+with a 64-fin cross pair, gives 40.77, 44.28, 47.67 and 39.53 ps at tt, ss, ss_rlow and ff
+(`signoff sim signoff/anolat.toml dfe_ff --corner C --at wire_load=1.0`, 24 data bits and 7 toggling
+launches a corner). Each step below was
 run on variants of `rx/rx_dfe_ff.sp`, either through that command on a scratch copy of the tree or,
 for a first look, through stage 3 of the bench deck alone (the same 24 data bits and probes, h1 and
 the trim's shift set to the static reach the bench found for the landed cell; a scratch harness, not
@@ -219,8 +220,8 @@ so.
   (harness), and with the stacked regenerate switch of step 2, 4-11 data errors at ss_rlow. A 48-fin
   pair on the landed 32-fin switch gave 39.7 ps at tt with no lift of the DAC node.
 - *Step 2, regeneration that starts at the crossing.* A single 32-fin regenerate switch passes 7-13 µA
-  on one side and 32-36 µA on the other late in the track phase at ss_rlow (harness), and 50-100 µA 3 ps before
-  the crossing. As an ideal check (harness, tt), the switch's gate was held 0.05-0.2 V below the
+  on one side and 32-36 µA on the other late in the track phase at ss_rlow (harness), and 50-100 µA 3
+  ps before the crossing. As an ideal check (harness, tt), the switch's gate was held 0.05-0.2 V below the
   clock's low level: 37.7-36.9 ps. The buildable form is a stack of two 48-fin switches, with the
   on-resistance of 24 fins: 10-55 µA 3 ps before the crossing. Late in the track phase it still passes
   up to 26-32 µA on one side at ss_rlow, so it does not meet 5 µA. `signoff sim ... dfe_ff`, loads
@@ -239,7 +240,7 @@ so.
   rather than the DAC. `signoff sim ... dfe_ff`:
   - tap settling 37.32, 41.41, 46.15 and 35.42 ps;
   - threshold_readout 8.57, 14.55, 19.42 and 7.27 mV;
-  - the share at the decision 0.64-0.70 of the static shift, against 0.72-0.81.
+  - the share at the decision 0.64-0.70 of the static shift, against 0.72-0.83.
 
   The kick's other edge, at the end of tracking, cuts the tap before the crossing.
 - *Step 3, the load halved with the cross pair scaled.* Harness, with the DACs' units doubled in the
@@ -272,7 +273,8 @@ row reads 41.50, 44.40, 47.54 and 40.17 ps.
   7-36 µA from ckp's low level, and this works as a negative conductance beside the 600 ohm loads. It
   gives the master its gain at the crossing, and so its sensitivity, and it slows the tap's share.
 - Every change that cut that conduction sped the share and cost gain or the commit at the crossing.
-  Each was run through `signoff sim ... dfe_ff`, 24 data bits a corner, and none made a data error:
+  Each was run through `signoff sim ... dfe_ff`, 24 data bits a corner; only the first made data
+  errors:
   - A 48-fin track pair raises the tail node under the regenerate switch. Tap settling 38.37, 41.89,
     43.10 and 36.31 ps (tt, ss, ss_rlow, ff); threshold_readout 11.50, 6.54, 0.90 and 13.46 mV; 10
     data errors at ff; the tap's reach 181 mV against 201 at tt.
@@ -299,8 +301,8 @@ moved `threshold_readout` past 7 mV at some corner or cost data errors. Within t
 summing node's gain and bandwidth trade against each other through the cross pair's conduction while
 tracking. The best settling seen with no data error was 35.9, 38.6 and 37.0 ps at tt, ss and
 ss_rlow. It came with about 2.7 times the sensitivity at the slow corners and readouts of 7-14 mV
-there. The row needs more transconductance
-per unit of summing-node capacitance, not a faster node at the same gm/C. Not tried: a load switched
+there. The row needs more transconductance per unit of summing-node capacitance, not a faster node
+at the same gm/C. Not tried: a load switched
 with the clock (low at the start of tracking, an option the architecture names), and a separate exit
 clock for the tap. The flip-flop is as it landed (64-fin cross pair, tap path, regenerate switch
 and load), and the clock buffer is unchanged. tap_settling and tap_settling_wire stay in
@@ -933,8 +935,8 @@ settling changes the cross pair and the load, so the split above wants running a
 
 **Untrimmed sigma: attempt 1 taken after the fourth tap-settling attempt (issue 15), then dropped
 after CI.** The fourth attempt found no flip-flop that meets tap settling (DFE flip-flop and DACs,
-attempt 4), so the 96-fin cross pair was weighed on its own. `signoff sim signoff/anolat.toml dfe_ff --corner C --at
-wire_load=1.0`, 24 data bits a corner, 64-fin figures in brackets:
+attempt 4), so the 96-fin cross pair was weighed on its own. `signoff sim signoff/anolat.toml dfe_ff
+--corner C --at wire_load=1.0`, 24 data bits a corner, 64-fin figures in brackets:
 - tap settling 41.50 (40.77), 44.40 (44.28), 47.54 (47.67) and 40.17 (39.53) ps at tt, ss, ss_rlow
   and ff: 0.1-0.7 ps slower at three corners and 0.13 ps sooner at ss_rlow, the row's worst corner;
 - threshold_readout 2.17 (3.73), 1.41 (0.77), 5.65 (7.05) and 4.10 (5.88) mV: met at ff now, still

@@ -103,7 +103,8 @@ From `signoff sim signoff/anolat.toml flow --corner tt` on commit 69e0b67 (NUM_C
 In CI's whole run on a clean clone of commit ae069e7, whose sequencer registers its samples together
 (commit 65f9ec1), the bench found no violation, a 1.6 ns period, 5 % derates, setup slacks of 31.6 ps at
 slow and 224.6 ps at fast and hold slacks of 52.1 and 26.8 ps, in 556 s of wall time and 1370 s of CPU
-on eight threads beside the lane's runs (`runs/signoff.md`). The planted fault `sdc_without_derate`
+on eight threads beside the lane's runs. CI's run on commit f9df656 gave the same figures in 500 s and
+1222 s of CPU (`runs/signoff.md`). The planted fault `sdc_without_derate`
 (the constraints without their derate) is caught by `flow_derate`: its run reads `derate_pct = 0`.
 The worst setup path at slow runs from the PRBS checker's generator (`history[27]`) through the word's
 compare and the adders of the mismatch count into `pattern_check.wrong[4]`, 1500 ps of logic. The
