@@ -215,6 +215,14 @@ so.
   - clock to q grows to 18.7-24.2 ps, and the least q swing falls to 1-132 mV;
   - the share settles in 40.0-43.7 ps.
 
+  Two more placements, harness first:
+  - The dumps on the DAC nodes instead of the steering nodes: 34.9-37.7 ps at tt, but 9-16 of 24
+    data bits wrong. Checked with `signoff sim ... dfe_ff` for 32-fin switches: 34.88 ps and 16
+    errors at tt, 45.98 ps and 13 errors at ss_rlow.
+  - The switches' gates fed from ckn through 0.5 to 2 kohm, to hold the tap in later: 36.2-42.5 ps at
+    tt, with 15-16 errors up to 1 kohm and none at 2 kohm (42.5 ps), and 13 errors at ss_rlow for
+    each.
+
   In the landed topology, a wider tap pair (48 or 96 fins) with 48- or 64-fin switches lifts the DAC
   node from 0.22 to 0.24-0.26 V at tt. It loads the summing nodes instead: 42.5-47.4 ps at tt
   (harness), and with the stacked regenerate switch of step 2, 4-11 data errors at ss_rlow. A 48-fin
