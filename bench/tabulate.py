@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from flow import ROW_FIGURES as FLOW_FIGURES
+
 FIGURES = {
     "lane": ["prbs7_errors", "prbs7_bits", "margin_mv", "model_error_pct", "model_error_toggle_pct",
              "model_error_repeat_pct", "model_margin_same_bits_mv",
@@ -30,8 +32,7 @@ FIGURES = {
                "end_stops", "steps_max", "cpu_s"],
     "logic": ["failures", "cases"],
     "reset": ["x_outputs", "bits_checked"],
-    "flow": ["violations", "period_ns", "derate_pct", "setup_slack_slow_ns", "hold_slack_slow_ns",
-             "setup_slack_fast_ns", "hold_slack_fast_ns"],
+    "flow": list(FLOW_FIGURES),
 }
 
 
