@@ -6,8 +6,13 @@ Vddc vddc 0 {vdd}
 Iref vdd iref 50u
 xbias iref vbn vdd 0 rx_bias
 
-* rx_tia drives the CTLE, so the input sees the real common mode and source impedance
-xtia padp padn inp inn vbn vdd 0 rx_tia
+* rx_tia drives the CTLE, so the input sees the real common mode and source impedance; termination code 8, full gain
+xtia padp padn inp inn rt3 rt2 rt1 rt0 gain vbn vdd 0 rx_tia
+Vrt3 rt3 0 {vdd}
+Vrt2 rt2 0 0
+Vrt1 rt1 0 0
+Vrt0 rt0 0 0
+Vgain gain 0 0
 xctle inp inn outp outn cal c3 c2 c1 c0 vbn vddc 0 rx_ctle
 Vcal cal 0 0
 V3 c3 0 {vdd}

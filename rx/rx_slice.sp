@@ -1,11 +1,11 @@
 * rx_slice: the receiver slice, pad pair to rxd[15:0], err and ck625
-.subckt rx_slice inp inn ckp ckn iref rstn cal ctle3 ctle2 ctle1 ctle0 tap5 tap4 tap3 tap2 tap1 tap0 thr5 thr4 thr3 thr2 thr1 thr0 trimd5 trimd4 trimd3 trimd2 trimd1 trimd0 trime5 trime4 trime3 trime2 trime1 trime0 rxd15 rxd14 rxd13 rxd12 rxd11 rxd10 rxd9 rxd8 rxd7 rxd6 rxd5 rxd4 rxd3 rxd2 rxd1 rxd0 err ck625 vdd vss
+.subckt rx_slice inp inn ckp ckn iref ircal rstn cal ctle3 ctle2 ctle1 ctle0 tap5 tap4 tap3 tap2 tap1 tap0 thr5 thr4 thr3 thr2 thr1 thr0 trimd5 trimd4 trimd3 trimd2 trimd1 trimd0 trime5 trime4 trime3 trime2 trime1 trime0 rterm3 rterm2 rterm1 rterm0 gain chop rcal_en rxd15 rxd14 rxd13 rxd12 rxd11 rxd10 rxd9 rxd8 rxd7 rxd6 rxd5 rxd4 rxd3 rxd2 rxd1 rxd0 err ck625 rcal_hi vdd vss
 
 * bias
 xbias iref vbn vdd vss rx_bias
 
 * front end
-xtia inp inn tiap tian vbn vdd vss rx_tia
+xtia inp inn tiap tian rterm3 rterm2 rterm1 rterm0 gain vbn vdd vss rx_tia
 xctle tiap tian dp dn cal ctle3 ctle2 ctle1 ctle0 vbn vdd vss rx_ctle
 
 * DFE flip-flops: data (fb from its own q) and error (fb from the data q)
@@ -40,6 +40,10 @@ xclkdiv ck10 rstn ck5 ck2p5 ck1g25 ck625 vdd vss rx_clkdiv
 xdes_ev ev ck10 ck5 ck2p5 ck1g25 rxd14 rxd12 rxd10 rxd8 rxd6 rxd4 rxd2 rxd0 vdd vss rx_deser8
 xdes_od od ck10 ck5 ck2p5 ck1g25 rxd15 rxd13 rxd11 rxd9 rxd7 rxd5 rxd3 rxd1 vdd vss rx_deser8
 xret er ck10 ck1g25 err vdd vss rx_retime
+
+* termination replica, clocked by the logic's clock while the search runs. It comes last, so that the
+* mismatch drawn for every block above does not depend on its size.
+xrcal ircal rterm3 rterm2 rterm1 rterm0 ck625 rcal_en chop rcal_hi vbn vdd vss rx_rcal
 
 * wires between blocks
 Cw1 iref vss {0.15f*wire_load}
@@ -133,4 +137,13 @@ Cw88 rxd5 vss {0.15f*wire_load}
 Cw89 rxd3 vss {0.15f*wire_load}
 Cw90 rxd1 vss {0.15f*wire_load}
 Cw91 err vss {0.15f*wire_load}
+Cw92 ircal vss {0.15f*wire_load}
+Cw93 rterm3 vss {0.15f*wire_load}
+Cw94 rterm2 vss {0.15f*wire_load}
+Cw95 rterm1 vss {0.15f*wire_load}
+Cw96 rterm0 vss {0.15f*wire_load}
+Cw97 gain vss {0.15f*wire_load}
+Cw98 chop vss {0.15f*wire_load}
+Cw99 rcal_hi vss {0.15f*wire_load}
+Cw100 rcal_en vss {0.15f*wire_load}
 .ends rx_slice
