@@ -11,16 +11,22 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 HARNESS = ROOT / "build/logic/Vlogic_bench"
 TT_SLICE = ROOT / "tests/cases/logic/slice_tt.txt"
+SHORT_LINE_SLICE = ROOT / "tests/cases/logic/slice_ff_half.txt"
 SEED = 1
 ERR_INDEX = 12
 CODES = 16
 TABLE = 63
+RTERM_CODES = 16
+VERSION = ["anolat_slice", "3"]
 FLAGS = ("trim_d", "trim_e", "tap", "thr")
 TABLES = ("tap_mv", "thr_mv", "trim_d_mv", "trim_e_mv")
+CURSORS = ("cursors_mv", "cursors_gain1_mv")
 INTEGERS = ("err_index", "mission_ctle", "cursor_first")
-REALS = ("ui_ps", "phase_ps", "tap_fraction_toggle", "tap_fraction_repeat", "noise_mv", "offset_d_mv", "offset_e_mv",
-         "tia_offset_mv", "memory_d_mv", "memory_e_mv")
-KEYS = ("corner",) + INTEGERS + REALS + TABLES
+REALS = ("ui_ps", "phase_ps", "tap_fraction_toggle", "tap_fraction_repeat", "noise_mv", "noise_gain1_mv", "offset_d_mv",
+         "offset_e_mv", "tia_offset_mv", "tia_offset_gain1_mv", "memory_d_mv", "memory_e_mv", "rcal_offset_mv",
+         "rcal_noise_mv")
+NOT_NEGATIVE = ("noise_mv", "noise_gain1_mv", "memory_d_mv", "memory_e_mv", "rcal_noise_mv")
+KEYS = ("corner",) + INTEGERS + REALS + TABLES + ("rcal_mv",)
 # the harness's exit codes: a bad slice file, and a logic that did not behave
 BAD_FILE = 2
 MISBEHAVED = 3
@@ -32,6 +38,12 @@ LMS_TOLERANCE = 2
 NEAR_REACH_TOLERANCE = 2
 # the widest band of a latch measured (offset bench, 40 latches a corner: 51.5 mV at tt and ss), rounded up
 LARGEST_BAND_MV = 52.0
+# the replica's voltage at the target, which its impedance scales around
+RCAL_REFERENCE_MV = 100.0
+TERM_SCALES = (0.85, 1.0, 1.15)
+H1_SEEDS = range(SEED, SEED + 8)
+# TERM with both overrides set: rterm 5 and gain 0, where the short line trains gain 1
+TERM_OVERRIDE = 0x215
 
 
 class LogicError(RuntimeError):
@@ -57,40 +69,43 @@ def read_slice(path):
         lines = path.read_text().splitlines()
     except (OSError, UnicodeDecodeError) as error:
         raise LogicError(f"slice file {path}: cannot open ({error})") from None
-    slice_ = {"cursors_mv": {}}
+    slice_ = {key: {} for key in CURSORS}
     headed = False
     count = None
+    version = " ".join(VERSION)
     for number, line in enumerate(lines, 1):
         where = f"slice file {path} line {number}"
         words = line.split()
         if not words or words[0].startswith("#"):
             continue
         if not headed:
-            if words != ["anolat_slice", "2"]:
-                raise LogicError(f"{where}: the first line must be 'anolat_slice 2'")
+            if words != VERSION:
+                raise LogicError(f"{where}: the first line must be '{version}'")
             headed = True
             continue
         key, values = words[0], words[1:]
-        if key == "cursors_mv":
+        if key in CURSORS:
             if len(values) < 2:
-                raise LogicError(f"{where}: cursors_mv needs a code and its cursors")
+                raise LogicError(f"{where}: {key} needs a code and its cursors")
             code = _number(values[0], key, where, integer=True)
             if not 0 <= code < CODES:
-                raise LogicError(f"{where}: cursors_mv: code {code} is not 0..15")
-            if code in slice_["cursors_mv"]:
-                raise LogicError(f"{where}: cursors_mv: code {code} given twice")
+                raise LogicError(f"{where}: {key}: code {code} is not 0..15")
+            if code in slice_[key]:
+                raise LogicError(f"{where}: {key}: code {code} given twice")
+            # one count for both keys, set by the first cursor line of either
             count = len(values) - 1 if count is None else count
             if len(values) - 1 != count:
-                raise LogicError(f"{where}: cursors_mv: {len(values) - 1} cursors where the first line had {count}")
-            slice_["cursors_mv"][code] = [_number(v, key, where) for v in values[1:]]
+                raise LogicError(f"{where}: {key}: {len(values) - 1} cursors where the first line had {count}")
+            slice_[key][code] = [_number(v, key, where) for v in values[1:]]
             continue
         if key not in KEYS:
             raise LogicError(f"{where}: unknown key '{key}'")
         if key in slice_:
             raise LogicError(f"{where}: {key} given twice")
-        if key in TABLES:
-            if len(values) != TABLE:
-                raise LogicError(f"{where}: {key}: {len(values)} values, not {TABLE}")
+        if key in TABLES or key == "rcal_mv":
+            size = TABLE if key in TABLES else RTERM_CODES
+            if len(values) != size:
+                raise LogicError(f"{where}: {key}: {len(values)} values, not {size}")
             slice_[key] = [_number(v, key, where) for v in values]
             continue
         if len(values) != 1:
@@ -106,54 +121,80 @@ def read_slice(path):
         if key == "cursor_first" and value > 0:
             raise LogicError(f"{where}: cursor_first {value} leaves out h0")
         positive = key == "ui_ps" or key.startswith("tap_fraction")
-        if (positive and value <= 0) or (key in ("noise_mv", "memory_d_mv", "memory_e_mv") and value < 0):
+        if (positive and value <= 0) or (key in NOT_NEGATIVE and value < 0):
             raise LogicError(f"{where}: {key} {value} is out of range")
         slice_[key] = value
     where = f"slice file {path} line {len(lines) + 1}"
     if not headed:
-        raise LogicError(f"{where}: no 'anolat_slice 2' line (end of file)")
+        raise LogicError(f"{where}: no '{version}' line (end of file)")
     for key in KEYS:
         if key not in slice_:
             raise LogicError(f"{where}: missing key {key} (end of file)")
-    for code in range(CODES):
-        if code not in slice_["cursors_mv"]:
-            raise LogicError(f"{where}: no cursors_mv line for code {code} (end of file)")
+    for key in CURSORS:
+        for code in range(CODES):
+            if code not in slice_[key]:
+                raise LogicError(f"{where}: no {key} line for code {code} (end of file)")
     if slice_["cursor_first"] + count - 1 < 8:
         raise LogicError(f"{where}: cursors_mv lines end before h8 (end of file)")
     return slice_
 
 
-def write_slice(slice_, path, note):
-    lines = [f"# {note}", "anolat_slice 2"]
+def write_slice(slice_, path, notes):
+    notes = [notes] if isinstance(notes, str) else notes
+    lines = [f"# {note}" for note in notes] + [" ".join(VERSION)]
     for key in ("corner",) + INTEGERS + REALS:
         lines.append(f"{key} {slice_[key]}")
-    for code in range(CODES):
-        lines.append(f"cursors_mv {code} " + " ".join(f"{v:.6g}" for v in slice_["cursors_mv"][code]))
-    for key in TABLES:
+    for key in CURSORS:
+        for code in range(CODES):
+            lines.append(f"{key} {code} " + " ".join(f"{v:.6g}" for v in slice_[key][code]))
+    for key in TABLES + ("rcal_mv",):
         lines.append(f"{key} " + " ".join(f"{v:.6g}" for v in slice_[key]))
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def cursor(slice_, ctle, k):
-    return slice_["cursors_mv"][ctle][k - slice_["cursor_first"]]
+def cursor(slice_, ctle, k, gain=0):
+    return slice_[CURSORS[gain]][ctle][k - slice_["cursor_first"]]
 
 
-def ideal_codes(slice_, ctle, trim_e=None):
+def tap_share(slice_):
+    """The tap's share at the decision: the mean of its shares after a toggle and after a repeat, which
+    PRBS takes about equally often."""
+    return (slice_["tap_fraction_toggle"] + slice_["tap_fraction_repeat"]) / 2
+
+
+def ideal_codes(slice_, ctle, trim_e=None, gain=0):
     """The codes that cancel the slice file's offsets, match h1 with the tap and put the error latch's
-    threshold at h0. The threshold is taken with the trim_e code given (the one trained), or the ideal.
-
-    The tap's share is the mean of its shares after a toggle and after a repeat, which PRBS takes about
-    equally often."""
+    threshold at h0, at the gain step given. The threshold is taken with the trim_e code given (the one
+    trained), or the ideal."""
     def best(table, target):
         return min(range(-31, 32), key=lambda code: abs(table[code + 31] - target))
     codes = {"trim_d": best(slice_["trim_d_mv"], -slice_["offset_d_mv"]),
              "trim_e": best(slice_["trim_e_mv"], -slice_["offset_e_mv"])}
     trim_e = codes["trim_e"] if trim_e is None else trim_e
-    share = (slice_["tap_fraction_toggle"] + slice_["tap_fraction_repeat"]) / 2
-    codes["tap"] = best([share * v for v in slice_["tap_mv"]], cursor(slice_, ctle, 1))
-    threshold = slice_["offset_e_mv"] + slice_["tia_offset_mv"] + slice_["trim_e_mv"][trim_e + 31]
-    codes["thr"] = best(slice_["thr_mv"], cursor(slice_, ctle, 0) - threshold)
+    codes["tap"] = best([tap_share(slice_) * v for v in slice_["tap_mv"]], cursor(slice_, ctle, 1, gain))
+    tia = slice_["tia_offset_gain1_mv" if gain else "tia_offset_mv"]
+    threshold = slice_["offset_e_mv"] + tia + slice_["trim_e_mv"][trim_e + 31]
+    codes["thr"] = best(slice_["thr_mv"], cursor(slice_, ctle, 0, gain) - threshold)
     return codes
+
+
+def term_outcomes(rcal_mv, offset_mv, noise_mv):
+    """The codes the termination search can end on with the file's comparator: the rounded mean of the two
+    chop passes' codes. A decision whose margin is within 3 sigma of the comparator's noise can go either
+    way, so each such step is followed both ways."""
+    def passes(chop, code, bit):
+        if not bit:
+            return {code}
+        margin = (-rcal_mv[code | bit] if chop else rcal_mv[code | bit]) + offset_mv
+        raws = {True, False} if abs(margin) < 3 * noise_mv else {margin > 0}
+        return set().union(*(passes(chop, code | bit if raw != bool(chop) else code, bit >> 1) for raw in raws))
+    return {(first + second + 1) // 2 for first in passes(0, 0, 8) for second in passes(1, 0, 8)}
+
+
+def term_target(rcal_mv):
+    """The largest code whose impedance lies above the target, or 0 when none does."""
+    above = [code for code in range(RTERM_CODES) if rcal_mv[code] > 0]
+    return max(above, default=0)
 
 
 # ---- the harness ----
@@ -210,10 +251,10 @@ def train(slice_path, *args, seed=SEED):
 
 # ---- cases ----
 
-def check_codes(figures, slice_, ctle, prefix=""):
+def check_codes(figures, slice_, ctle, prefix="", gain=0):
     problems = []
     trained = dict(zip(FLAGS, need(figures, *(f"{prefix}{name}_code" for name in FLAGS))))
-    ideal = ideal_codes(slice_, ctle, trim_e=trained["trim_e"])
+    ideal = ideal_codes(slice_, ctle, trim_e=trained["trim_e"], gain=gain)
     for name in FLAGS:
         tolerance = TRIM_TOLERANCE if name.startswith("trim") else LMS_TOLERANCE
         if abs(trained[name] - ideal[name]) > tolerance:
@@ -223,7 +264,25 @@ def check_codes(figures, slice_, ctle, prefix=""):
 
 def no_flags(figures, prefix=""):
     raised = [name for name in FLAGS if need(figures, f"{prefix}flag_{name}")[0]]
-    return [f"{prefix}time-out flag {name} raised" for name in raised]
+    problems = [f"{prefix}time-out flag {name} raised" for name in raised]
+    if need(figures, f"{prefix}flag_rterm")[0]:
+        problems.append(f"{prefix}termination flag raised")
+    return problems
+
+
+def check_gain(figures, wanted, prefix=""):
+    gain = need(figures, f"{prefix}gain_code")[0]
+    return [] if gain == wanted else [f"{prefix}gain step {gain}, not {wanted}"]
+
+
+def check_term(figures, slice_, prefix=""):
+    """The termination code against the search's answers with the file's comparator."""
+    expected = term_outcomes(slice_["rcal_mv"], slice_["rcal_offset_mv"], slice_["rcal_noise_mv"])
+    code = need(figures, f"{prefix}rterm_code")[0]
+    if code not in expected:
+        return [f"{prefix}rterm code {code}, the search on the file's comparator gives "
+                f"{' or '.join(map(str, sorted(expected)))}"]
+    return []
 
 
 def clean_check(figures, name, bits):
@@ -246,7 +305,8 @@ def case_tt(folder, slice_path):
                               "--prbs31-bits", 10_000_000)
     if problems:
         return problems, figures
-    problems += no_flags(figures) + check_codes(figures, slice_, slice_["mission_ctle"])
+    problems += no_flags(figures) + check_codes(figures, slice_, slice_["mission_ctle"]) + check_gain(figures, 0)
+    problems += check_term(figures, slice_)
     problems += clean_check(figures, "prbs7", 1_000_000) + clean_check(figures, "prbs31", 10_000_000)
     return problems, figures
 
@@ -287,14 +347,43 @@ def silent_far_end(folder, slice_path):
 
 
 def h0_beyond_threshold(folder, slice_path):
+    """Every cursor scaled so that h0 is 1.25 x the threshold's full scale at both gain steps."""
     slice_ = read_slice(slice_path)
     ctle = slice_["mission_ctle"]
-    scale = 1.25 * slice_["thr_mv"][-1] / cursor(slice_, ctle, 0)
-    for code in range(CODES):
-        slice_["cursors_mv"][code] = [v * scale for v in slice_["cursors_mv"][code]]
+    scales = []
+    for gain, key in enumerate(CURSORS):
+        scales.append(1.25 * slice_["thr_mv"][-1] / cursor(slice_, ctle, 0, gain))
+        for code in range(CODES):
+            slice_[key][code] = [v * scales[-1] for v in slice_[key][code]]
     path = folder / "slice_h0_beyond_threshold.txt"
-    write_slice(slice_, path, f"{slice_path} with every cursor x{scale:.3f}, h0 at 1.25 x the threshold's full scale")
+    write_slice(slice_, path, f"{slice_path} with every cursor x{scales[0]:.3f} and every gain-1 cursor "
+                              f"x{scales[1]:.3f}, h0 at 1.25 x the threshold's full scale at both gain steps")
     return path
+
+
+def term_scaled(folder, slice_path, scale):
+    """The replica's impedance, and so its voltage, scaled with R; the reference stays."""
+    slice_ = read_slice(slice_path)
+    slice_["rcal_mv"] = [scale * (RCAL_REFERENCE_MV + v) - RCAL_REFERENCE_MV for v in slice_["rcal_mv"]]
+    path = folder / f"slice_term_r{scale:g}.txt"
+    write_slice(slice_, path, f"{slice_path} with the replica's voltage scaled x{scale:g} about a reference of "
+                              f"{RCAL_REFERENCE_MV:g} mV")
+    return path
+
+
+def h1_between_codes(folder, slice_path):
+    """h1 at the mission code placed midway between the tap's shifts at the ideal tap code k and at k + 1
+    (shares averaged), so that either code leaves exactly half a step; returns the path and k."""
+    slice_ = read_slice(slice_path)
+    ctle = slice_["mission_ctle"]
+    low = ideal_codes(slice_, ctle)["tap"]
+    share = tap_share(slice_)
+    h1 = share * (slice_["tap_mv"][low + 31] + slice_["tap_mv"][low + 32]) / 2
+    slice_["cursors_mv"][ctle][1 - slice_["cursor_first"]] = h1
+    path = folder / "slice_h1_between_codes.txt"
+    write_slice(slice_, path, f"{slice_path} with h1 at CTLE code {ctle} moved to {h1:.3f} mV, midway between tap "
+                              f"codes {low} and {low + 1}")
+    return path, low
 
 
 def case_band_near_reach(folder, slice_path):
@@ -345,13 +434,84 @@ def case_offset_beyond_trim(folder, slice_path):
 
 
 def case_h0_beyond_threshold(folder, slice_path):
-    """h0 beyond the threshold DAC's reach raises the threshold loop's flag (design review R6)."""
+    """h0 beyond the threshold DAC's reach at both gain steps: the sequencer takes the gain step, adapts
+    again and raises the threshold loop's flag (design review R6)."""
     figures, problems = train(h0_beyond_threshold(folder, slice_path), "--prbs7-bits", 32768)
     if problems:
         return problems, figures
     if not need(figures, "flag_thr")[0]:
         problems.append("the threshold loop's flag not raised")
+    return problems + check_gain(figures, 1), figures
+
+
+def case_term_search(folder, slice_path):
+    """The replica at R x 0.85, 1 and 1.15: the search ends on a code that the file's comparator can give,
+    and within one code of the largest code whose impedance is above the target, since the offset moves
+    each pass by up to a code and the mean of the two is rounded half up."""
+    problems, figures = [], {}
+    for scale in TERM_SCALES:
+        path = term_scaled(folder, slice_path, scale)
+        slice_ = read_slice(path)
+        figures, failed = train(path)
+        if not failed:
+            target = term_target(slice_["rcal_mv"])
+            code = need(figures, "rterm_code")[0]
+            failed = check_term(figures, slice_) + no_flags(figures)
+            if abs(code - target) > 1:
+                failed.append(f"rterm code {code}, more than one code from {target}")
+            figures[f"rterm_code_r{scale:g}"] = code
+        problems += [f"R x{scale:g}: {problem}" for problem in failed]
     return problems, figures
+
+
+def case_rcal_stuck(folder, slice_path):
+    """A comparator stuck high ends the search at 15, one stuck low at 0, each with the termination's
+    flag; the sequencer goes on to mission."""
+    problems = []
+    for level, end in (("high", 15), ("low", 0)):
+        figures, failed = train(slice_path, "--prbs7-bits", 32768, "--rcal-stuck", level)
+        if not failed:
+            code, flag = need(figures, "rterm_code", "flag_rterm")
+            if code != end or not flag:
+                failed.append(f"rterm code {code} and flag {flag}, not {end} and 1")
+        problems += [f"stuck {level}: {problem}" for problem in failed]
+    return problems, {}
+
+
+def case_gain_step(folder, slice_path):
+    """The 0.5-length line at ff needs the gain step: mission with gain = 1, no flag, and the codes of the
+    gain-1 cursors (design review N1, N12). Then TERM's overrides put their values on the pins, and
+    clearing them gives the trained values back."""
+    slice_ = read_slice(SHORT_LINE_SLICE)
+    figures, problems = train(SHORT_LINE_SLICE, "--prbs7-bits", 65536, "--term-override", TERM_OVERRIDE)
+    if problems:
+        return problems, figures
+    problems += no_flags(figures) + check_gain(figures, 1) + check_codes(figures, slice_, slice_["mission_ctle"], gain=1)
+    problems += clean_check(figures, "prbs7", 65536)
+    rterm, gain, read_back, released = need(figures, "override_rterm_code", "override_gain_code", "override_read",
+                                            "override_released")
+    if (rterm, gain, read_back) != (5, 0, TERM_OVERRIDE) or not released:
+        problems.append(f"TERM override: pins {rterm} and {gain}, read {read_back:#x}, released {released}")
+    return problems, figures
+
+
+def case_h1_between_codes(folder, slice_path):
+    """h1 midway between two tap codes: on every seed the tap freezes on one of them, with a residual of
+    at most half a step, since the freeze takes the rounded mean of the last codes (design review N4)."""
+    path, low = h1_between_codes(folder, slice_path)
+    slice_ = read_slice(path)
+    problems = []
+    for seed in H1_SEEDS:
+        figures, failed = train(path, "--prbs7-bits", 32768, seed=seed)
+        if not failed:
+            tap = need(figures, "tap_code")[0]
+            failed = no_flags(figures) + clean_check(figures, "prbs7", 32768)
+            if tap not in (low, low + 1):
+                h1 = cursor(slice_, slice_["mission_ctle"], 1)
+                residual = h1 - tap_share(slice_) * slice_["tap_mv"][tap + 31]
+                failed.append(f"tap code {tap}, residual {residual:.2f} mV, not code {low} or {low + 1}")
+        problems += [f"seed {seed}: {problem}" for problem in failed]
+    return problems, {}
 
 
 def case_ctle_rewrite(folder, slice_path):
@@ -426,7 +586,8 @@ def case_generator(folder, slice_path):
 
 
 def case_seeds(folder, slice_path):
-    """The tt slice, the offset past the trim and h0 past the threshold, each with twenty other seeds."""
+    """The tt slice, the offset past the trim and h0 past the threshold (with the gain step taken), each with
+    twenty other seeds."""
     slice_ = read_slice(slice_path)
     beyond_trim = offset_beyond_trim(folder, slice_path)
     beyond_threshold = h0_beyond_threshold(folder, slice_path)
@@ -436,9 +597,12 @@ def case_seeds(folder, slice_path):
         if not failed:
             failed = no_flags(figures) + check_codes(figures, slice_, slice_["mission_ctle"])
             failed += clean_check(figures, "prbs7", 32768)
-        for path, flag in ((beyond_trim, "flag_trim_d"), (beyond_threshold, "flag_thr")):
+        for path, flag, gain in ((beyond_trim, "flag_trim_d", 0), (beyond_threshold, "flag_thr", 1)):
             figures, trouble = train(path, "--prbs7-bits", 32768, seed=seed)
-            failed += trouble or ([] if need(figures, flag)[0] else [f"{path.name}: {flag} not raised"])
+            if not trouble:
+                trouble = [] if need(figures, flag)[0] else [f"{flag} not raised"]
+                trouble += check_gain(figures, gain)
+            failed += [f"{path.name}: {problem}" for problem in trouble]
         problems += [f"seed {seed}: {problem}" for problem in failed]
     return problems, {}
 
@@ -458,7 +622,10 @@ def garbles(text):
     header = index["anolat_slice"]
     noise = index["noise_mv"]
     tap = index["tap_mv"]
+    rcal = index["rcal_mv"]
+    rcal_noise = index["rcal_noise_mv"]
     first_cursor = next(n for n, line in enumerate(lines, 1) if line.startswith("cursors_mv"))
+    gain1_cursor = next(n for n, line in enumerate(lines, 1) if line.startswith("cursors_gain1_mv 3 "))
 
     def replaced(number, line):
         return "\n".join(lines[:number - 1] + [line] + lines[number:]) + "\n"
@@ -468,9 +635,10 @@ def garbles(text):
 
     tap_values = lines[tap - 1].split()
     cursor_values = lines[first_cursor].split()
+    gain1_values = lines[gain1_cursor - 1].split()
     end = len(lines)
     return [
-        ("wrong version", replaced(header, "anolat_slice 1"), header),
+        ("wrong version", replaced(header, "anolat_slice 2"), header),
         ("not a number", replaced(noise, "noise_mv 1.5mV"), noise),
         ("62 tap values", replaced(tap, " ".join(tap_values[:-1])), tap),
         ("unknown key", replaced(noise, "noise_rms_mv 1.5"), noise),
@@ -479,6 +647,10 @@ def garbles(text):
         ("missing key", dropped(tap), end),
         ("cut short", "\n".join(lines[:first_cursor + 3]) + "\n", first_cursor + 4),
         ("no header", "\n".join(line for line in lines if not line.startswith("anolat_slice")) + "\n", header),
+        ("15 rcal values", replaced(rcal, " ".join(lines[rcal - 1].split()[:-1])), rcal),
+        ("gain-1 cursor count", replaced(gain1_cursor, " ".join(gain1_values[:-1])), gain1_cursor),
+        ("no gain-1 line for a code", dropped(gain1_cursor), end),
+        ("negative comparator noise", replaced(rcal_noise, "rcal_noise_mv -0.3"), rcal_noise),
     ]
 
 
@@ -507,6 +679,10 @@ CASES = [
     ("generator_reference", case_generator),
     ("lock_lost_and_regained", case_lock_regained),
     ("twenty_seeds", case_seeds),
+    ("term_search", case_term_search),
+    ("rcal_stuck", case_rcal_stuck),
+    ("gain_step_short_line", case_gain_step),
+    ("h1_between_tap_codes", case_h1_between_codes),
 ]
 
 
@@ -518,7 +694,8 @@ def bench(folder):
         failures += bool(problems)
         print(f"case {name}: {'FAILED: ' + '; '.join(problems) if problems else 'ok'}")
         if name == "tt_trains_and_checks":
-            for key in ("words_to_mission", "tap_code", "thr_code", "trim_d_code", "trim_e_code", "prbs31_bits"):
+            for key in ("words_to_mission", "tap_code", "thr_code", "trim_d_code", "trim_e_code", "rterm_code",
+                        "prbs31_bits"):
                 if key in figures:
                     print(f"tt_{key} = {figures[key]}")
     print(f"failures = {failures}\ncases = {len(CASES)}")
@@ -532,7 +709,8 @@ def one_slice(path, seed, trace):
     code, figures, error = run_harness(*args)
     if code:
         raise LogicError(error)
-    names = [f"{name}_code" for name in ("ctle",) + FLAGS] + [f"flag_{name}" for name in FLAGS]
+    names = [f"{name}_code" for name in ("ctle",) + FLAGS + ("rterm", "gain")]
+    names += [f"flag_{name}" for name in FLAGS + ("rterm",)]
     names += ["timeouts", "prbs7_errors", "prbs7_bits", "words_to_mission"]
     values = dict(zip(names, need(figures, *names)))
     if not need(figures, "prbs7_lock")[0]:
@@ -569,9 +747,9 @@ def plot(trace, png):
         axis.step(data["word"], data[name], where="post", label=name, linewidth=1)
     states = axis.twinx()
     states.step(data["word"], data["state"], where="post", color="0.6", linewidth=0.8, linestyle="--")
-    states.set_yticks(range(8), ["idle", "load", "cal d", "cal e", "settle", "adapt", "freeze", "mission"],
+    states.set_yticks(range(9), ["idle", "load", "cal d", "cal e", "settle", "adapt", "freeze", "mission", "rterm"],
                       fontsize=6)
-    states.set_ylim(-0.5, 7.5)
+    states.set_ylim(-0.5, 8.5)
     axis.set_xlabel("word (625 MHz)", fontsize=7)
     axis.set_ylabel("code", fontsize=7)
     states.set_ylabel("state (dashed)", fontsize=7)

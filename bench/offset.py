@@ -460,7 +460,8 @@ class TrimSearch:
     A step holds one code; step() takes the sum of its samples and does what the RTL does at the step's
     last word: a step that sets the state (the trim at a far end) must decide zero at +31 and one at
     -31, or the search stops there with its time-out flag; three such checks come first (+31, -31,
-    +31); each bisection step follows a set step; the lower edge is bisected after zeros, the upper
+    +31); each bisection probe is taken twice, each trial after a set step of its own, and counts as
+    leaving the state only if both trials left it; the lower edge is bisected after zeros, the upper
     after ones, and the code ends at the middle of the two. `end` is "centre" or "stop"."""
 
     TOP, BOTTOM = 31, -31
@@ -470,6 +471,8 @@ class TrimSearch:
         self.phase = "check"
         self.check = 0
         self.probing = False
+        self.second = False
+        self.first_left = False
         self.low, self.high = self.BOTTOM, self.TOP
         self.lower_edge = 0
         self.steps = 0
@@ -482,6 +485,9 @@ class TrimSearch:
         self.steps += 1
         decision = total > 0
         wanted = self.code == self.BOTTOM
+        held = self.phase == "upper"
+        far_end = self.BOTTOM if held else self.TOP
+        left = decision != held
         if not self.probing and decision != wanted:
             self.done = self.timeout = True
             self.end = "stop"
@@ -494,14 +500,19 @@ class TrimSearch:
         elif not self.probing:
             self.probing = True
             self.code = (self.low + self.high) >> 1
-        else:
+        elif not self.second:
             self.probing = False
-            if decision:
+            self.second = True
+            self.first_left = left
+            self.code = far_end
+        else:
+            self.probing = self.second = False
+            if (left and self.first_left) != held:
                 self.low = self.code
             else:
                 self.high = self.code
             if self.high - self.low != 1:
-                self.code = self.TOP if self.phase == "lower" else self.BOTTOM
+                self.code = far_end
             elif self.phase == "lower":
                 self.lower_edge = self.low
                 self.phase = "upper"
@@ -525,7 +536,11 @@ def search(trim, code):
     there lies far past the edge, and the part of the step that the DAC has made by the first decision
     pushes the same way, so a first decision that takes the state stands; one that does not waits for
     the settled DAC, so that a stop is read only from that. Where the code stays, as from the last check
-    to the first set step, one decision is enough."""
+    to the first set step, one decision is enough.
+
+    Both trials of a probe are simulated, although the simulation has no noise. The second trial's set
+    step follows the first trial's probe rather than the previous probe, so the latch reaches the code
+    from another history, and near an edge the two trials can disagree."""
     while not trim.done:
         moved = trim.code != code
         code = trim.code

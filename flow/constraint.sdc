@@ -29,6 +29,11 @@ set_input_delay -clock ck625 -min 0 $host_inputs
 set_output_delay -clock ck625 -max $host_budget [all_outputs]
 set_output_delay -clock ck625 -min 0 [all_outputs]
 
+# rcal_hi comes from the termination replica's comparator, clocked by ck625 through the slice's own
+# delays, so its phase to our clock is unknown. It reaches only the two flops of term_search's
+# synchroniser, where a late bit costs at most one of a step's seven samples, so it is left untimed.
+set_false_path -from [get_ports rcal_hi]
+
 # rst_n is asynchronous and reaches only the two flops of reset_sync, which time its release
 set_false_path -from [get_ports rst_n]
 

@@ -4,12 +4,14 @@
 // sign of the sum (no step on a zero or empty sum, which still counts as an update). The search is done
 // once the step direction has reversed DITHER times (counted only while count_reversals is high); it
 // times out after LIMIT updates without that. The code saturates at +-31 and never wraps; done and
-// timeout only report, and the code keeps moving for as long as run is high.
+// timeout only report, and the code keeps moving for as long as run is high. On freeze the code takes
+// the rounded mean of the codes after the last HISTORY updates, so it ends in the middle of its dither.
 module code_loop #(
     parameter int SAMPLE_WIDTH = 6,
     parameter int SUM_WIDTH    = 10,
     parameter int DITHER       = 8,
-    parameter int LIMIT        = 127
+    parameter int LIMIT        = 127,
+    parameter int HISTORY      = 16
 ) (
     input  logic                           ck625,
     input  logic                           rst_n,
@@ -21,14 +23,18 @@ module code_loop #(
     input  logic                           accumulate,
     input  logic                           update,
     input  logic                           count_reversals,
+    input  logic                           freeze,
     input  logic signed [SAMPLE_WIDTH-1:0] sample,
     output logic signed [5:0]              code,
+    output logic signed [5:0]              mean,
     output logic                           done,
     output logic                           timeout
 );
 
     localparam logic [6:0] UPDATES_LAST   = 7'(LIMIT - 1);
     localparam logic [3:0] REVERSALS_LAST = 4'(DITHER - 1);
+    localparam int         SHIFT          = $clog2(HISTORY);
+    localparam int         TOTAL_WIDTH    = 6 + SHIFT;
 
     logic signed [SUM_WIDTH-1:0] total;
     logic signed [SUM_WIDTH-1:0] sum;
@@ -41,6 +47,12 @@ module code_loop #(
     logic                        step;
     logic                        blocked;
     logic                        reversal;
+    logic signed [5:0]           stepped_code;
+    logic [HISTORY-1:0][5:0]     history;
+    logic signed [TOTAL_WIDTH-1:0] history_total;
+    logic signed [TOTAL_WIDTH-1:0] kept_total;
+    logic signed [TOTAL_WIDTH-1:0] total_up;
+    logic signed [TOTAL_WIDTH-1:0] total_down;
 
     assign sum      = accumulate ? total + SUM_WIDTH'(sample) : total;
     assign up       = (sum > 0);
@@ -48,6 +60,17 @@ module code_loop #(
     assign step     = run && update && (up || down);
     assign blocked  = (up && code == 6'sd31) || (down && code == -6'sd31);
     assign reversal = step && stepped && (up != last_up) && count_reversals;
+
+    assign stepped_code = (step && !blocked) ? (up ? code + 6'sd1 : code - 6'sd1) : code;
+
+    // mean of the history, rounded half up
+    assign mean = 6'((history_total + TOTAL_WIDTH'(HISTORY / 2)) >>> SHIFT);
+
+    // The next total from registers alone, one each for a step up, none and a step down. The step
+    // arrives late through the sum and its sign, so it only picks one of the three.
+    assign kept_total = history_total + TOTAL_WIDTH'(code) - TOTAL_WIDTH'(signed'(history[HISTORY-1]));
+    assign total_up   = kept_total + TOTAL_WIDTH'(1);
+    assign total_down = kept_total - TOTAL_WIDTH'(1);
 
     // code
     always_ff @(posedge ck625 or negedge rst_n) begin
@@ -57,8 +80,30 @@ module code_loop #(
             code <= '0;
         else if (load)
             code <= load_code;
-        else if (step && !blocked)
-            code <= up ? code + 6'sd1 : code - 6'sd1;
+        else if (freeze)
+            code <= mean;
+        else
+            code <= stepped_code;
+    end
+
+    // codes after the last updates and their running total
+    always_ff @(posedge ck625 or negedge rst_n) begin
+        if (!rst_n) begin
+            history       <= '0;
+            history_total <= '0;
+        end else if (zero) begin
+            history       <= '0;
+            history_total <= '0;
+        end else if (load) begin
+            history       <= {HISTORY{load_code}};
+            history_total <= TOTAL_WIDTH'(load_code) <<< SHIFT;
+        end else if (begin_search) begin
+            history       <= {HISTORY{code}};
+            history_total <= TOTAL_WIDTH'(code) <<< SHIFT;
+        end else if (run && update) begin
+            history       <= {history[HISTORY-2:0], stepped_code};
+            history_total <= (step && !blocked) ? (up ? total_up : total_down) : kept_total;
+        end
     end
 
     // sum, direction and the search's own counts

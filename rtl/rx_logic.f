@@ -3,6 +3,7 @@ rtl/prbs_gen.sv
 rtl/prbs_check.sv
 rtl/code_loop.sv
 rtl/trim_search.sv
+rtl/term_search.sv
 rtl/rx_sequencer.sv
 rtl/rx_registers.sv
 rtl/reset_sync.sv

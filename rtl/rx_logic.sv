@@ -1,8 +1,8 @@
 `timescale 1ps/1ps
-// The slice's logic at 625 MHz: final 1:2, register block, bring-up sequencer with its four code
-// loops, and the PRBS checker. The sequencer drives the codes through the loops; the registers can
-// also load every code, and read back the codes, flags, state and counters. Every code leaves
-// through a register, so the DAC and CTLE inputs never glitch, and every output is a flop.
+// The slice's logic at 625 MHz: final 1:2, register block, termination search, bring-up sequencer
+// with its four code loops, and the PRBS checker. The sequencer drives the codes through the loops; the
+// registers can also load every code or override rterm and gain, and read back the codes, flags, state
+// and counters. Every code leaves through a register, so the analog inputs never glitch.
 module rx_logic
     import rx_logic_pkg::*;
 #(
@@ -15,6 +15,7 @@ module rx_logic
     input  logic [3:0]  reg_address,
     input  logic [31:0] reg_write_data,
     input  logic        reg_write,
+    input  logic        rcal_hi,
     output logic [31:0] reg_read_data,
     output logic [3:0]  ctle,
     output logic [5:0]  tap,
@@ -22,6 +23,11 @@ module rx_logic
     output logic [5:0]  trim_d,
     output logic [5:0]  trim_e,
     output logic        cal,
+    output logic [3:0]  rterm,
+    output logic        gain,
+    output logic        chop,
+    output logic        rcal_en,
+    output logic        rterm_flag,
     output logic [31:0] word,
     output logic        word_err,
     output logic        lock,
@@ -43,6 +49,20 @@ module rx_logic
     logic signed [5:0] thr_code;
     logic signed [5:0] trim_d_code;
     logic signed [5:0] trim_e_code;
+    logic signed [5:0] thr_mean;
+    logic signed [5:0] unused_tap_mean;
+    logic              rterm_override;
+    logic [3:0]        rterm_value;
+    logic              gain_override;
+    logic              gain_value;
+    logic [3:0]        term_code;
+    logic              term_chop;
+    logic              term_done;
+    logic              term_flag;
+    logic              begin_term;
+    logic              run_term;
+    logic              sequencer_gain;
+    logic              freeze;
     logic              trim_d_done;
     logic              trim_e_done;
     logic              tap_done;
@@ -85,32 +105,51 @@ module rx_logic
     );
 
     rx_registers registers (
-        .ck625        (ck625),
-        .rst_n        (reset_n),
-        .address      (reg_address),
-        .write_data   (reg_write_data),
-        .write        (reg_write),
-        .read_data    (reg_read_data),
-        .ctle         (ctle),
-        .prbs31       (prbs31),
-        .start        (start),
-        .clear        (clear),
-        .ctle_written (ctle_written),
-        .codes_written(codes_written),
-        .tap_load     (tap_load),
-        .thr_load     (thr_load),
-        .trim_d_load  (trim_d_load),
-        .trim_e_load  (trim_e_load),
-        .state        (state),
-        .cal          (cal),
-        .lock         (lock),
-        .flags        (flags),
-        .tap          (tap_code),
-        .thr          (thr_code),
-        .trim_d       (trim_d_code),
-        .trim_e       (trim_e_code),
-        .bits         (bits),
-        .errors       (errors)
+        .ck625          (ck625),
+        .rst_n          (reset_n),
+        .address        (reg_address),
+        .write_data     (reg_write_data),
+        .write          (reg_write),
+        .read_data      (reg_read_data),
+        .ctle           (ctle),
+        .prbs31         (prbs31),
+        .start          (start),
+        .clear          (clear),
+        .ctle_written   (ctle_written),
+        .codes_written  (codes_written),
+        .tap_load       (tap_load),
+        .thr_load       (thr_load),
+        .trim_d_load    (trim_d_load),
+        .trim_e_load    (trim_e_load),
+        .rterm_override (rterm_override),
+        .rterm_value    (rterm_value),
+        .gain_override  (gain_override),
+        .gain_value     (gain_value),
+        .state          (state),
+        .cal            (cal),
+        .lock           (lock),
+        .flags          (flags),
+        .tap            (tap_code),
+        .thr            (thr_code),
+        .trim_d         (trim_d_code),
+        .trim_e         (trim_e_code),
+        .bits           (bits),
+        .errors         (errors),
+        .rterm          (rterm),
+        .gain           (gain),
+        .rterm_flag     (rterm_flag)
+    );
+
+    term_search termination (
+        .ck625       (ck625),
+        .rst_n       (reset_n),
+        .begin_search(begin_term),
+        .run         (run_term),
+        .rcal_hi     (rcal_hi),
+        .code        (term_code),
+        .chop        (term_chop),
+        .done        (term_done),
+        .flag        (term_flag)
     );
 
     rx_sequencer #(.ERR_INDEX(ERR_INDEX)) sequencer (
@@ -118,14 +157,20 @@ module rx_logic
         .rst_n         (reset_n),
         .start         (start),
         .ctle_written  (ctle_written),
+        .term_done     (term_done),
         .word          (word),
         .word_err      (word_err),
         .trim_d_done   (trim_d_done),
         .trim_e_done   (trim_e_done),
         .tap_done      (tap_done),
         .thr_done      (thr_done),
+        .thr_code      (thr_code),
+        .thr_mean      (thr_mean),
         .state         (state),
         .cal           (cal),
+        .gain          (sequencer_gain),
+        .begin_term    (begin_term),
+        .run_term      (run_term),
         .begin_trim_d  (begin_trim_d),
         .begin_trim_e  (begin_trim_e),
         .begin_lms     (begin_lms),
@@ -133,6 +178,7 @@ module rx_logic
         .run_trim_d    (run_trim_d),
         .run_trim_e    (run_trim_e),
         .run_lms       (run_lms),
+        .freeze        (freeze),
         .accumulate    (accumulate),
         .update        (update),
         .trim_d_sample (trim_d_sample),
@@ -184,8 +230,10 @@ module rx_logic
         .accumulate     (accumulate),
         .update         (update),
         .count_reversals(1'b1),
+        .freeze         (freeze),
         .sample         (error_sample),
         .code           (thr_code),
+        .mean           (thr_mean),
         .done           (thr_done),
         .timeout        (thr_timeout)
     );
@@ -201,8 +249,10 @@ module rx_logic
         .accumulate     (accumulate),
         .update         (update),
         .count_reversals(thr_done),
+        .freeze         (freeze),
         .sample         (tap_sample),
         .code           (tap_code),
+        .mean           (unused_tap_mean),
         .done           (tap_done),
         .timeout        (tap_timeout)
     );
@@ -233,6 +283,24 @@ module rx_logic
             trim_d <= sign_magnitude(trim_d_code);
             trim_e <= sign_magnitude(trim_e_code);
             flags  <= {thr_timeout, tap_timeout, trim_e_timeout, trim_d_timeout};
+        end
+    end
+
+    // termination and gain step, each with its register override; the comparator is clocked only
+    // while the search runs
+    always_ff @(posedge ck625 or negedge reset_n) begin
+        if (!reset_n) begin
+            rterm      <= 4'd8;
+            gain       <= 1'b0;
+            chop       <= 1'b0;
+            rcal_en    <= 1'b0;
+            rterm_flag <= 1'b0;
+        end else begin
+            rterm      <= rterm_override ? rterm_value : term_code;
+            gain       <= gain_override ? gain_value : sequencer_gain;
+            chop       <= term_chop;
+            rcal_en    <= run_term;
+            rterm_flag <= term_flag;
         end
     end
 

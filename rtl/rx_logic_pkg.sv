@@ -11,6 +11,7 @@ package rx_logic_pkg;
     localparam logic [3:0] STATE_ADAPT   = 4'd5;
     localparam logic [3:0] STATE_FREEZE  = 4'd6;
     localparam logic [3:0] STATE_MISSION = 4'd7;
+    localparam logic [3:0] STATE_TERM    = 4'd8;
 
     // register addresses
     localparam logic [3:0] REG_CONTROL = 4'd0;
@@ -19,6 +20,7 @@ package rx_logic_pkg;
     localparam logic [3:0] REG_STATUS  = 4'd3;
     localparam logic [3:0] REG_BITS    = 4'd4;
     localparam logic [3:0] REG_ERRORS  = 4'd5;
+    localparam logic [3:0] REG_TERM    = 4'd6;
 
     // The next 32 bits of the pattern after a history of 31 bits (bit 30 the latest), bit 0 first
     // in time. PRBS7 is b(n) = b(n-6) ^ b(n-7) (x^7 + x^6 + 1); PRBS31 is b(n) = b(n-28) ^ b(n-31)

@@ -20,6 +20,10 @@ module rx_registers
     output logic signed [5:0] thr_load,
     output logic signed [5:0] trim_d_load,
     output logic signed [5:0] trim_e_load,
+    output logic              rterm_override,
+    output logic [3:0]        rterm_value,
+    output logic              gain_override,
+    output logic              gain_value,
     input  logic [3:0]        state,
     input  logic              cal,
     input  logic              lock,
@@ -29,7 +33,10 @@ module rx_registers
     input  logic signed [5:0] trim_d,
     input  logic signed [5:0] trim_e,
     input  logic [31:0]       bits,
-    input  logic [31:0]       errors
+    input  logic [31:0]       errors,
+    input  logic [3:0]        rterm,
+    input  logic              gain,
+    input  logic              rterm_flag
 );
 
     logic [31:0] selected;
@@ -49,11 +56,21 @@ module rx_registers
 
     always_ff @(posedge ck625 or negedge rst_n) begin
         if (!rst_n) begin
-            ctle   <= '0;
-            prbs31 <= 1'b0;
+            ctle           <= '0;
+            prbs31         <= 1'b0;
+            rterm_value    <= '0;
+            rterm_override <= 1'b0;
+            gain_value     <= 1'b0;
+            gain_override  <= 1'b0;
         end else if (write) begin
             if (address == REG_CONTROL) prbs31 <= write_data[1];
             if (address == REG_CTLE) ctle <= write_data[3:0];
+            if (address == REG_TERM) begin
+                rterm_value    <= write_data[3:0];
+                rterm_override <= write_data[4];
+                gain_value     <= write_data[8];
+                gain_override  <= write_data[9];
+            end
         end
     end
 
@@ -67,6 +84,7 @@ module rx_registers
             REG_STATUS:  selected = {19'd0, cal, flags, 3'd0, lock, state};
             REG_BITS:    selected = bits;
             REG_ERRORS:  selected = errors;
+            REG_TERM:    selected = {19'd0, rterm_flag, 2'd0, gain_override, gain, 3'd0, rterm_override, rterm};
             default:     selected = '0;
         endcase
     end

@@ -1,10 +1,10 @@
 `timescale 1ps/1ps
 // Offset trim search for a latch that holds its last decision over a band about its threshold, with its
-// input shorted. Every probe first sets the latch's state with the trim at a far end, then steps to the
-// code probed and sums the latch's decisions there; two bisections find the code where it leaves a zero
-// (the lower edge) and the code where it leaves a one (the upper edge), and the search ends midway
-// between them. A latch that does not flip with its trim at a far end has its offset beyond the trim's
-// reach: the search stops at that end with the time-out flag.
+// input shorted. Each probe sets the latch's state with the trim at a far end, steps to the code probed
+// and sums the decisions there, and is taken twice. The latch counts as having left its state only if it
+// left in both trials. Two bisections find where it leaves a zero (the lower edge) and a one (the upper
+// edge), and the search ends midway between them, or stops with the time-out flag at a far end that
+// does not flip the latch.
 module trim_search #(
     parameter int SAMPLE_WIDTH = 6,
     parameter int SUM_WIDTH    = 10,
@@ -33,6 +33,8 @@ module trim_search #(
     phase_t                      phase;
     logic [1:0]                  check;
     logic                        probing;
+    logic                        second;
+    logic                        first_left;
     logic signed [5:0]           low;
     logic signed [5:0]           high;
     logic signed [5:0]           lower_edge;
@@ -41,6 +43,10 @@ module trim_search #(
     logic signed [SUM_WIDTH-1:0] sum;
     logic                        decision;
     logic                        wanted;
+    logic                        held;
+    logic                        left;
+    logic                        probe_decision;
+    logic signed [5:0]           far_end;
     logic signed [5:0]           middle;
     logic signed [5:0]           centre;
     logic signed [5:0]           next_low;
@@ -50,8 +56,16 @@ module trim_search #(
     assign decision = (sum > 0);
     // a far end of +31 must leave the latch at zero, one of -31 at one
     assign wanted   = (code == BOTTOM);
-    assign next_low  = decision ? code : low;
-    assign next_high = decision ? high : code;
+
+    // A probe counts as leaving only when both of its trials left. One noise event can flip a latch that
+    // should stay, and its memory then holds the new state for the rest of the step, while a latch past
+    // its edge leaves in every trial.
+    assign held           = (phase == UPPER);
+    assign far_end        = held ? BOTTOM : TOP;
+    assign left           = (decision != held);
+    assign probe_decision = (left && first_left) != held;
+    assign next_low       = probe_decision ? code : low;
+    assign next_high      = probe_decision ? high : code;
     // the bracket's middle, and the middle of the two edges, each of which lies half a code above the
     // last code that decided one, rounded
     assign middle   = 6'((7'(low) + 7'(high)) >>> 1);
@@ -63,6 +77,8 @@ module trim_search #(
             phase      <= CHECK;
             check      <= '0;
             probing    <= 1'b0;
+            second     <= 1'b0;
+            first_left <= 1'b0;
             low        <= BOTTOM;
             high       <= TOP;
             lower_edge <= '0;
@@ -75,6 +91,8 @@ module trim_search #(
             phase      <= CHECK;
             check      <= '0;
             probing    <= 1'b0;
+            second     <= 1'b0;
+            first_left <= 1'b0;
             low        <= BOTTOM;
             high       <= TOP;
             count      <= '0;
@@ -105,12 +123,18 @@ module trim_search #(
                 end else if (!probing) begin
                     probing <= 1'b1;
                     code    <= middle;
+                end else if (!second) begin
+                    probing    <= 1'b0;
+                    second     <= 1'b1;
+                    first_left <= left;
+                    code       <= far_end;
                 end else begin
                     probing <= 1'b0;
+                    second  <= 1'b0;
                     low     <= next_low;
                     high    <= next_high;
                     if (7'(next_high) - 7'(next_low) != 7'sd1) begin
-                        code <= (phase == LOWER) ? TOP : BOTTOM;
+                        code <= far_end;
                     end else if (phase == LOWER) begin
                         lower_edge <= next_low;
                         phase      <= UPPER;

@@ -20,6 +20,7 @@ constexpr int REG_CODES = 2;
 constexpr int REG_STATUS = 3;
 constexpr int REG_BITS = 4;
 constexpr int REG_ERRORS = 5;
+constexpr int REG_TERM = 6;
 constexpr int STATE_MISSION = 7;
 constexpr uint32_t START = 1;
 constexpr uint32_t PRBS31 = 2;
@@ -48,16 +49,19 @@ struct Options {
     int inject = 0;
     bool burst = false;
     bool silent_after_cal = false;
+    Stuck rcal_stuck = Stuck::none;
+    long term_override = -1;
     long generator_bits = 0;
 };
 
 class Bench {
   public:
-    Bench(const Slice* slice, uint64_t seed, bool silent_after_cal = false)
+    Bench(const Slice* slice, uint64_t seed, bool silent_after_cal = false, Stuck rcal_stuck = Stuck::none)
         : context_(new VerilatedContext),
           top_(new Vlogic_bench(context_.get())),
           slice_(slice),
-          silent_after_cal_(silent_after_cal) {
+          silent_after_cal_(silent_after_cal),
+          rcal_stuck_(rcal_stuck) {
         if (slice_) model_.reset(new SliceModel(*slice_, seed));
         // a falling edge of rst_n, so the asynchronous resets act before any clock
         top_->ck625 = 1;
@@ -72,9 +76,10 @@ class Bench {
     // one word: the first half on the rising edge of ck1g25, ck625 falls, the second half, ck625 rises
     void step() {
         SliceModel::Word word;
+        const Codes& codes = pending_.front();
+        top_->rcal_hi = model_ ? model_->rcal_hi(codes, rcal_stuck_) : 0;
         if (model_ && words_ >= DECISION_LAG) {
             const size_t first = (words_ - DECISION_LAG) * 32;
-            const Codes& codes = pending_.front();
             // a far end that falls silent once cal has been and gone
             cal_been_ = cal_been_ || codes.cal;
             silent_ = silent_ || (silent_after_cal_ && cal_been_ && !codes.cal);
@@ -133,6 +138,10 @@ class Bench {
         codes.trim_d = signed_code(top_->trim_d);
         codes.trim_e = signed_code(top_->trim_e);
         codes.cal = top_->cal;
+        codes.rterm = top_->rterm;
+        codes.gain = top_->gain;
+        codes.chop = top_->chop;
+        codes.rcal_en = top_->rcal_en;
         return codes;
     }
 
@@ -167,14 +176,20 @@ class Bench {
         const uint32_t codes = read(REG_CODES);
         const uint32_t status = read(REG_STATUS);
         const uint32_t ctle = read(REG_CTLE);
+        const uint32_t term = read(REG_TERM);
         const Codes pins = outputs();
         const int tap = signed_code(codes & 0x3f), thr = signed_code((codes >> 8) & 0x3f);
         const int trim_d = signed_code((codes >> 16) & 0x3f), trim_e = signed_code((codes >> 24) & 0x3f);
+        const int rterm = term & 0xf, gain = (term >> 8) & 1, flag_rterm = (term >> 12) & 1;
         if (tap != pins.tap || thr != pins.thr || trim_d != pins.trim_d || trim_e != pins.trim_e ||
             int(ctle) != pins.ctle || ((status >> 8) & 0xf) != top_->flags || (status & 0xf) != top_->state)
             throw Failure("the register block reads back other codes or flags than the pins carry");
+        if (rterm != pins.rterm || gain != int(pins.gain) || flag_rterm != top_->rterm_flag)
+            throw Failure("the TERM register reads back another rterm, gain or flag than the pins carry");
         std::printf("%sctle_code = %u\n%stap_code = %d\n%sthr_code = %d\n%strim_d_code = %d\n%strim_e_code = %d\n",
                     prefix, ctle, prefix, tap, prefix, thr, prefix, trim_d, prefix, trim_e);
+        std::printf("%srterm_code = %d\n%sgain_code = %d\n%sflag_rterm = %d\n", prefix, rterm, prefix, gain, prefix,
+                    flag_rterm);
         int raised = 0;
         for (int i = 0; i < 4; ++i) {
             const int flag = (status >> (8 + i)) & 1;
@@ -305,6 +320,22 @@ class Bench {
                 << "word,state,cal,ctle,tap,thr,trim_d,trim_e,flags\n";
     }
 
+    // TERM written with its override bits: the pins must carry the register's values, and again the
+    // search's and sequencer's once the overrides are cleared.
+    void override_term(uint32_t value) {
+        const Codes before = outputs();
+        write(REG_TERM, value);
+        run(2);
+        const Codes forced = outputs();
+        const uint32_t term = read(REG_TERM);
+        write(REG_TERM, 0);
+        run(2);
+        const Codes after = outputs();
+        std::printf("override_rterm_code = %d\noverride_gain_code = %d\noverride_read = %u\n"
+                    "override_released = %d\n", forced.rterm, int(forced.gain), term,
+                    int(after.rterm == before.rterm && after.gain == before.gain));
+    }
+
     uint64_t words() const { return words_; }
 
   private:
@@ -370,6 +401,7 @@ class Bench {
     bool tracing_ = false;
     bool prbs31_ = false;
     bool silent_after_cal_ = false;
+    Stuck rcal_stuck_ = Stuck::none;
     bool cal_been_ = false;
     bool silent_ = false;
 };
@@ -378,7 +410,7 @@ void usage() {
     std::fprintf(stderr,
                  "usage: Vlogic_bench --slice FILE [--seed N] [--trace CSV] [--ctle CODE] [--train-words N]\n"
                  "                    [--prbs7-bits N] [--retrain CODE] [--prbs31-bits N] [--inject N] [--burst]\n"
-                 "                    [--silent-after-cal]\n"
+                 "                    [--silent-after-cal] [--rcal-stuck high|low] [--term-override VALUE]\n"
                  "       Vlogic_bench --generator-check BITS\n");
 }
 
@@ -407,6 +439,11 @@ Options parse(int argc, char** argv) {
         else if (name == "--inject") options.inject = int(integer());
         else if (name == "--burst") options.burst = true;
         else if (name == "--silent-after-cal") options.silent_after_cal = true;
+        else if (name == "--rcal-stuck") {
+            const std::string level = value();
+            if (level != "high" && level != "low") throw Failure("--rcal-stuck takes high or low, not " + level);
+            options.rcal_stuck = level == "high" ? Stuck::high : Stuck::low;
+        } else if (name == "--term-override") options.term_override = integer();
         else if (name == "--generator-check") options.generator_bits = integer();
         else throw Failure("unknown option " + name);
     }
@@ -434,7 +471,7 @@ int main(int argc, char** argv) {
         std::printf("slice = %s\ncorner = %s\nseed = %lu\n", slice.path.c_str(), slice.corner.c_str(),
                     (unsigned long)options.seed);
 
-        Bench bench(&slice, options.seed, options.silent_after_cal);
+        Bench bench(&slice, options.seed, options.silent_after_cal, options.rcal_stuck);
         if (!options.trace.empty()) bench.open_trace(options.trace, slice.path, options.seed);
         bench.reset();
         bench.train(ctle, options.train_words, "");
@@ -445,6 +482,7 @@ int main(int argc, char** argv) {
         }
         if (options.prbs31_bits > 0) bench.check(true, options.prbs31_bits, options.inject, "prbs31");
         if (options.burst) bench.burst("burst");
+        if (options.term_override >= 0) bench.override_term(uint32_t(options.term_override));
         std::printf("words_simulated = %lu\n", (unsigned long)bench.words());
     } catch (const SliceError& error) {
         std::fprintf(stderr, "error: %s\n", error.what());

@@ -1,9 +1,9 @@
 `timescale 1ps/1ps
-// rx_logic held in reset in Icarus: output bits that are X or Z, and bits off their reset value (0)
+// rx_logic held in reset in Icarus: output bits that are X or Z, and bits off their reset values
 module reset_tb;
     import rx_logic_pkg::*;
 
-    localparam int OUTPUTS = 32 + 4 + 4 * 6 + 1 + 32 + 1 + 1 + 4 + 4;
+    localparam int OUTPUTS = 32 + 4 + 4 * 6 + 1 + 4 + 1 + 1 + 1 + 1 + 32 + 1 + 1 + 4 + 4;
 
     logic        ck625 = 1'b0;
     logic        rst_n;
@@ -12,6 +12,7 @@ module reset_tb;
     logic [3:0]  reg_address;
     logic [31:0] reg_write_data;
     logic        reg_write;
+    logic        rcal_hi;
     logic [31:0] reg_read_data;
     logic [3:0]  ctle;
     logic [5:0]  tap;
@@ -19,6 +20,11 @@ module reset_tb;
     logic [5:0]  trim_d;
     logic [5:0]  trim_e;
     logic        cal;
+    logic [3:0]  rterm;
+    logic        gain;
+    logic        chop;
+    logic        rcal_en;
+    logic        rterm_flag;
     logic [31:0] word;
     logic        word_err;
     logic        lock;
@@ -27,7 +33,10 @@ module reset_tb;
 
     rx_logic #(.ERR_INDEX(12)) dut (.*);
 
-    wire [OUTPUTS-1:0] outputs = {reg_read_data, ctle, tap, thr, trim_d, trim_e, cal, word, word_err, lock, flags, state};
+    wire [OUTPUTS-1:0] outputs = {reg_read_data, ctle, tap, thr, trim_d, trim_e, cal, rterm, gain, chop, rcal_en, rterm_flag,
+                                  word, word_err, lock, flags, state};
+    // rterm rests at the nominal code 8, every other bit at 0
+    wire [OUTPUTS-1:0] reset_values = {32'd0, 4'd0, 24'd0, 1'b0, 4'd8, 1'b0, 1'b0, 1'b0, 1'b0, 32'd0, 1'b0, 1'b0, 4'd0, 4'd0};
     logic [OUTPUTS-1:0] unknown = '0;
     logic [OUTPUTS-1:0] wrong = '0;
     integer checks = 0;
@@ -39,13 +48,20 @@ module reset_tb;
         return total;
     endfunction
 
+    // bits off their reset values
+    function automatic integer active_bits(input logic [OUTPUTS-1:0] bits);
+        integer total = 0;
+        for (int i = 0; i < OUTPUTS; i++) total += (bits[i] !== reset_values[i]);
+        return total;
+    endfunction
+
     task automatic check(input string when);
         integer now = 0;
         for (int i = 0; i < OUTPUTS; i++) begin
             if (outputs[i] === 1'bx || outputs[i] === 1'bz) begin
                 unknown[i] = 1'b1;
                 now++;
-            end else if (outputs[i] !== 1'b0) begin
+            end else if (outputs[i] !== reset_values[i]) begin
                 wrong[i] = 1'b1;
             end
         end
@@ -68,6 +84,7 @@ module reset_tb;
         // reset with every input unknown, before the first clock
         rxd            = 'x;
         err            = 1'bx;
+        rcal_hi        = 1'bx;
         reg_address    = 'x;
         reg_write_data = 'x;
         reg_write      = 1'bx;
@@ -78,6 +95,7 @@ module reset_tb;
 
         rxd            = 16'h0000;
         err            = 1'b0;
+        rcal_hi        = 1'b0;
         reg_address    = REG_STATUS;
         reg_write_data = '0;
         reg_write      = 1'b0;
@@ -86,6 +104,8 @@ module reset_tb;
 
         // released, started, then reset again between clock edges
         @(negedge ck625) rst_n = 1'b1;
+        // the release takes two clocks through reset_sync
+        repeat (2) @(posedge ck625);
         write(REG_CTLE, 32'd7);
         write(REG_CODES, 32'h0305_2a11);
         write(REG_CONTROL, 32'd1);
@@ -93,9 +113,10 @@ module reset_tb;
             @(negedge ck625);
             rxd = 16'($urandom);
             err = 1'($urandom);
+            rcal_hi = 1'($urandom);
         end
         // outputs must be active here, or the next check proves nothing
-        active = ones(outputs);
+        active = active_bits(outputs);
         $display("before the second reset: outputs %h", outputs);
         #300 rst_n = 1'b0;
         #1 check("reset asserted between clock edges after 200 clocks");

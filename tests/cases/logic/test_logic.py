@@ -22,14 +22,18 @@ def raises(call, *args, says=""):
 
 
 def linear_slice():
-    """A slice with round numbers: 2 mV a trim code, 6 mV a tap code, 8 mV a threshold code."""
+    """A slice with round numbers: 2 mV a trim code, 6 mV a tap code, 8 mV a threshold code, 3 mV an rterm
+    code with code 8 at the target."""
     table = lambda step: [step * code for code in range(-31, 32)]
     return {
         "corner": "tt", "ui_ps": 50.0, "err_index": 12, "mission_ctle": 3, "phase_ps": -5.0, "cursor_first": -1,
         "cursors_mv": {code: [10.0, 200.0 - code, 60.0, 20.0, 8, 4, 2, 1, 0.5, 0.25] for code in range(16)},
-        "tap_fraction_toggle": 0.4, "tap_fraction_repeat": 0.6, "noise_mv": 1.5, "offset_d_mv": -8.0,
-        "offset_e_mv": 21.0, "tia_offset_mv": 3.0, "memory_d_mv": 10.0, "memory_e_mv": 12.0,
+        "cursors_gain1_mv": {code: [5.0, 100.0 - code, 30.0, 10.0, 4, 2, 1, 0.5, 0.25, 0.125] for code in range(16)},
+        "tap_fraction_toggle": 0.4, "tap_fraction_repeat": 0.6, "noise_mv": 1.5, "noise_gain1_mv": 1.25,
+        "offset_d_mv": -8.0, "offset_e_mv": 21.0, "tia_offset_mv": 3.0, "tia_offset_gain1_mv": 1.5,
+        "memory_d_mv": 10.0, "memory_e_mv": 12.0, "rcal_offset_mv": 1.0, "rcal_noise_mv": 0.25,
         "tap_mv": table(6.0), "thr_mv": table(8.0), "trim_d_mv": table(2.0), "trim_e_mv": table(2.0),
+        "rcal_mv": [3.0 * (8 - code) for code in range(16)],
     }
 
 
@@ -39,15 +43,21 @@ def test_tt_file():
     slice_ = logic.read_slice(HERE / "slice_tt.txt")
     mission = slice_["mission_ctle"]
     assert slice_["corner"] == "tt" and 0 <= mission <= 15 and slice_["cursor_first"] == -1
-    assert sorted(slice_["cursors_mv"]) == list(range(16))
-    h0, h1 = logic.cursor(slice_, mission, 0), logic.cursor(slice_, mission, 1)
-    assert h0 > abs(h1) > 0, (h0, h1)
+    assert sorted(slice_["cursors_mv"]) == list(range(16)) == sorted(slice_["cursors_gain1_mv"])
+    for gain in (0, 1):
+        h0, h1 = logic.cursor(slice_, mission, 0, gain), logic.cursor(slice_, mission, 1, gain)
+        assert h0 > abs(h1) > 0, (gain, h0, h1)
+    assert logic.cursor(slice_, mission, 0, 1) < logic.cursor(slice_, mission, 0), "the gain step adds gain"
+    rcal = slice_["rcal_mv"]
+    assert len(rcal) == 16 and all(later < earlier for earlier, later in zip(rcal, rcal[1:])), \
+        "the replica's voltage must fall as the code rises"
     for table in ("tap_mv", "thr_mv", "trim_d_mv", "trim_e_mv"):
         values = slice_[table]
         assert len(values) == 63 and values[31] == 0.0, table
         assert all(later > earlier for earlier, later in zip(values, values[1:])), f"{table} is not monotonic"
     assert 0 < slice_["tap_fraction_toggle"] <= 1 and 0 < slice_["tap_fraction_repeat"] <= 1
     assert slice_["noise_mv"] > 0 and slice_["memory_d_mv"] >= 0 and slice_["memory_e_mv"] >= 0
+    assert slice_["noise_gain1_mv"] > 0 and slice_["rcal_noise_mv"] >= 0
 
 
 def test_round_trip():
@@ -75,9 +85,30 @@ def test_ideal_codes():
     assert logic.ideal_codes(slice_, 3, trim_e=-10)["thr"] == 24
     # the threshold follows h0 of the CTLE code asked for (h0 = 200 - code): code 11 gives 189, thr 23
     assert logic.ideal_codes(slice_, 11, trim_e=-10)["thr"] == 23
+    # with the gain step: h1 = 30 mV at a share of 0.7 gives tap 7.1, so 7; h0 = 97 mV less 21 + 1.5 - 20
+    # gives thr 11.8, so 12
+    codes = logic.ideal_codes(slice_, 3, trim_e=-10, gain=1)
+    assert codes["tap"] == 7 and codes["thr"] == 12, codes
     # a positive offset needs a negative trim
     slice_["offset_d_mv"] = 8.0
     assert logic.ideal_codes(slice_, 3)["trim_d"] == -4
+
+
+def test_term_outcomes():
+    slice_ = linear_slice()
+    rcal = slice_["rcal_mv"]
+    # code 8 sits at the target; an offset of 1 mV leaves passes 8 and 7, far from the 0.25 mV noise
+    assert logic.term_target(rcal) == 7
+    assert logic.term_outcomes(rcal, 1.0, 0.25) == {8}
+    # an offset of 4 mV moves the passes to 9 and 6, and the mean (16/2) cancels it
+    assert logic.term_outcomes(rcal, 4.0, 0.25) == {8}
+    # the replica 0.5 mV up and no offset: each pass's step at code 8 lies within 3 sigma, so each pass
+    # ends on 7 or 8, and the mean on 7 or 8
+    assert logic.term_outcomes([v + 0.5 for v in rcal], 0.0, 0.25) == {7, 8}
+    # every impedance above the target ends at 15; none ends at 0
+    assert logic.term_outcomes([10.0] * 16, 1.0, 0.25) == {15}
+    assert logic.term_outcomes([-10.0] * 16, 1.0, 0.25) == {0}
+    assert logic.term_target([-10.0] * 16) == 0
 
 
 def test_garbled_files():
@@ -94,7 +125,13 @@ def test_garbled_files():
             (r"err_index .*", "err_index 11", "err_index"),
             (r"mission_ctle .*", "mission_ctle 16", "mission_ctle"),
             (r"cursors_mv 3 ", "cursors_mv 2 ", "given twice"),
+            (r"cursors_gain1_mv 3 ", "cursors_gain1_mv 16 ", "not 0..15"),
+            (r"cursors_gain1_mv 4 ", "cursors_gain1_mv 5 ", "given twice"),
             (r"noise_mv .*", "noise_mv nan", "not a number"),
+            (r"noise_gain1_mv .*", "noise_gain1_mv -1", "out of range"),
+            (r"tia_offset_gain1_mv .*", "tia_offset_gain1_mv", "one value"),
+            (r"rcal_offset_mv .*", "rcal_offset_mv 2mV", "not a number"),
+            (r"rcal_mv .*", "rcal_mv " + " ".join(["1"] * 17), "17 values"),
             (r"ui_ps .*", "ui_ps 0", "out of range"),
             (r"memory_d_mv .*", "memory_d_mv -1", "out of range"),
             (r"corner .*", "corner tt ss", "one value"),
@@ -103,6 +140,12 @@ def test_garbled_files():
             assert bad != text, f"no line {pattern!r} in the tt slice"
             path.write_text(bad)
             raises(logic.read_slice, path, says=says)
+        # a version 2 file, and a file with a key missing
+        path.write_text(text.replace("anolat_slice 3", "anolat_slice 2"))
+        raises(logic.read_slice, path, says="'anolat_slice 3'")
+        for key in ("rcal_noise_mv", "tia_offset_gain1_mv"):
+            path.write_text(re.sub(f"(?m)^{key} .*\n", "", text))
+            raises(logic.read_slice, path, says=f"missing key {key}")
 
 
 def test_figures():

@@ -11,7 +11,7 @@ GOOD = """check 1, reset asserted: 0 bits unknown, outputs 0000
 checks = 5
 x_outputs = 3
 wrong_reset_values = 0
-bits_checked = 103
+bits_checked = 110
 active_bits_before_reset = 21
 """
 
@@ -27,13 +27,13 @@ def raises(text, says):
 
 def test_figures():
     found = reset.figures(GOOD)
-    assert found == {"checks": 5, "x_outputs": 3, "wrong_reset_values": 0, "bits_checked": 103,
+    assert found == {"checks": 5, "x_outputs": 3, "wrong_reset_values": 0, "bits_checked": 110,
                      "active_bits_before_reset": 21}
 
 
 def test_bad_output():
     raises(GOOD.replace("x_outputs = 3\n", ""), "x_outputs")
-    raises(GOOD.replace("bits_checked = 103", "bits_checked = many"), "bits_checked")
+    raises(GOOD.replace("bits_checked = 110", "bits_checked = many"), "bits_checked")
     raises(GOOD + "x_outputs = 0\n", "twice")
     raises("", "checks")
 

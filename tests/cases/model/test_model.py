@@ -251,10 +251,14 @@ def a_slice():
     return {"corner": "tt", "ui_ps": 50.0, "err_index": 12, "mission_ctle": 7, "phase_ps": -5.0, "cursor_first": -1,
             "cursors_mv": {code: [1.0 + code, 200.0 - code, 50.0, -3.0, 2.0, 1.0, 0.5, 0.25, 0.125, 0.0625]
                            for code in range(16)},
-            "tap_fraction_toggle": 0.83, "tap_fraction_repeat": 0.93, "noise_mv": 1.6, "offset_d_mv": -7.2,
-            "offset_e_mv": -23.3, "tia_offset_mv": 0.8, "memory_d_mv": 18.7, "memory_e_mv": 25.7,
+            "cursors_gain1_mv": {code: [0.5 + code, 100.0 - code, 25.0, -1.5, 1.0, 0.5, 0.25, 0.125, 0.0625, 0.03125]
+                                 for code in range(16)},
+            "tap_fraction_toggle": 0.83, "tap_fraction_repeat": 0.93, "noise_mv": 1.6, "noise_gain1_mv": 1.4,
+            "offset_d_mv": -7.2, "offset_e_mv": -23.3, "tia_offset_mv": 0.8, "tia_offset_gain1_mv": 0.45,
+            "memory_d_mv": 18.7, "memory_e_mv": 25.7, "rcal_offset_mv": 1.9, "rcal_noise_mv": 0.35,
             "tap_mv": list(6.0 * np.arange(-31, 32)), "thr_mv": list(7.5 * np.arange(-31, 32)),
-            "trim_d_mv": list(1.8 * np.arange(-31, 32)), "trim_e_mv": list(1.7 * np.arange(-31, 32))}
+            "trim_d_mv": list(1.8 * np.arange(-31, 32)), "trim_e_mv": list(1.7 * np.arange(-31, 32)),
+            "rcal_mv": list(2.6 * (8 - np.arange(16)))}
 
 
 def test_slice_file_round_trip():
@@ -263,13 +267,16 @@ def test_slice_file_round_trip():
         slice_file.write(path, a_slice(), ["made by a test"])
         text = path.read_text()
         lines = [line for line in text.splitlines() if line and not line.startswith("#")]
-        assert lines[0] == "anolat_slice 2", lines[0]
+        assert lines[0] == "anolat_slice 3", lines[0]
         assert text.startswith("# made by a test\n")
         assert sum(line.startswith("cursors_mv ") for line in lines) == 16
+        assert sum(line.startswith("cursors_gain1_mv ") for line in lines) == 16
         assert lines[lines.index("cursor_first -1") + 1].startswith("cursors_mv 0 1.0000 200.0000 50.0000")
+        assert "cursors_gain1_mv 3 3.5000 97.0000 25.0000" in text
         for key in ("tap_mv", "thr_mv", "trim_d_mv", "trim_e_mv"):
             line = next(line for line in lines if line.startswith(key + " "))
             assert len(line.split()) == 64, key
+        assert next(line for line in lines if line.startswith("rcal_mv ")).split()[1:3] == ["20.8000", "18.2000"]
         back = slice_file.read(path)
         original = a_slice()
         for key, value in original.items():
@@ -288,8 +295,8 @@ def test_slice_file_rejects():
         text = good.read_text()
         lines = text.splitlines()
         bad_cases = {
-            "no version line": text.replace("anolat_slice 2\n", ""),
-            "another version": text.replace("anolat_slice 2", "anolat_slice 1"),
+            "no version line": text.replace("anolat_slice 3\n", ""),
+            "another version": text.replace("anolat_slice 3", "anolat_slice 2"),
             "a negative memory band": text.replace("memory_e_mv 25.7", "memory_e_mv -25.7"),
             "a missing key": "\n".join(line for line in lines if not line.startswith("noise_mv")),
             "a missing code": "\n".join(line for line in lines if not line.startswith("cursors_mv 9 ")),
@@ -302,6 +309,16 @@ def test_slice_file_rejects():
                                          for line in lines),
             "a mission code out of range": text.replace("mission_ctle 7", "mission_ctle 16"),
             "a corner of two words": text.replace("corner tt", "corner t t"),
+            "a missing gain-1 key": "\n".join(line for line in lines if not line.startswith("tia_offset_gain1_mv")),
+            "a missing gain-1 code": "\n".join(line for line in lines if not line.startswith("cursors_gain1_mv 9 ")),
+            "a second gain-1 code": text + "cursors_gain1_mv 9 " + " ".join(["1.0"] * 10) + "\n",
+            "a gain-1 cursor count of its own": text.replace("cursors_gain1_mv 3 3.5000", "cursors_gain1_mv 3"),
+            "a negative gain-1 noise": text.replace("noise_gain1_mv 1.4", "noise_gain1_mv -1.4"),
+            "a negative comparator noise": text.replace("rcal_noise_mv 0.35", "rcal_noise_mv -0.35"),
+            "15 rcal values": text.replace("rcal_mv 20.8000 ", "rcal_mv "),
+            "17 rcal values": text.replace("rcal_mv 20.8000 ", "rcal_mv 23.4000 20.8000 "),
+            "a garbled rcal value": text.replace("rcal_mv 20.8000 ", "rcal_mv 20.8O00 "),
+            "a missing rcal_mv": "\n".join(line for line in lines if not line.startswith("rcal_mv")),
         }
         for name, case in bad_cases.items():
             path = Path(folder) / "bad.txt"
@@ -318,6 +335,25 @@ def test_slice_file_rejects():
         broken = a_slice()
         broken["cursors_mv"][4] = broken["cursors_mv"][4][:-1]
         raises(slice_file.SliceFileError, slice_file.write, Path(folder) / "x.txt", broken)
+        broken = a_slice()
+        broken["rcal_mv"] = broken["rcal_mv"][:15]
+        raises(slice_file.SliceFileError, slice_file.write, Path(folder) / "x.txt", broken)
+        broken = a_slice()
+        del broken["cursors_gain1_mv"]
+        raises(slice_file.SliceFileError, slice_file.write, Path(folder) / "x.txt", broken)
+        # a bad line is named by its number
+        path = Path(folder) / "bad.txt"
+        for key, bad in (("rcal_noise_mv", text.replace("rcal_noise_mv 0.35", "rcal_noise_mv x")),
+                         ("rcal_mv", text.replace("rcal_mv 20.8000 ", "rcal_mv ")),
+                         ("cursors_gain1_mv 3 ", text.replace("cursors_gain1_mv 3 3.5000", "cursors_gain1_mv 3"))):
+            path.write_text(bad)
+            number = next(n for n, line in enumerate(text.splitlines(), 1) if line.startswith(key))
+            try:
+                slice_file.read(path)
+            except slice_file.SliceFileError as error:
+                assert f":{number}:" in str(error), error
+            else:
+                raise AssertionError(f"the reader accepted a garbled {key} line")
 
 
 # ---- the bench's readings ----

@@ -170,7 +170,7 @@ def test_search_known():
     for true_offset, code in ((10e-3, -6), (-10e-3, 7), (0.0, 0)):
         trim = searched(Latch(true_offset))
         assert (trim.code, trim.end, trim.timeout) == (code, "centre", False), true_offset
-        assert 3 + 2 * 10 <= trim.steps <= 3 + 2 * 12
+        assert 3 + 4 * 10 <= trim.steps <= 3 + 4 * 12
 
 
 def test_search_memory():
@@ -198,12 +198,13 @@ def test_search_stops():
     # within reach, but a band so wide that -31 does not turn a zero into a one
     trim = searched(Latch(40e-3, 30e-3))
     assert (trim.code, trim.end, trim.timeout) == (-31, "stop", True)
-    # the decisions simulated: two for a probe (the first, before the DAC settles, left out), one for a
-    # far end that the latch takes at once or a step whose code stays: 3 checks, the set step after them
-    # at the same code, 12 probes and the 11 set steps between them
+    # the decisions simulated: two for a probe's trial (the first, before the DAC settles, left out), one
+    # for a far end that the latch takes at once or a step whose code stays: 3 checks, the set step after
+    # them at the same code, 12 probes of two trials and the 23 set steps between the trials
     latch = Latch(0.0)
-    searched(latch)
-    assert latch.decisions == 3 + 1 + 2 * 12 + 11
+    trim = searched(latch)
+    assert latch.decisions == 3 + 1 + 2 * 24 + 23
+    assert trim.steps == 3 + 4 * 12
 
 
 class Recorder(Latch):
@@ -257,14 +258,55 @@ def run_model(totals):
     return rows
 
 
-def latch_totals(latch):
-    """The totals a latch gives the search, one a step, its decision as +-16 words' worth."""
+def latch_totals(latch, flips=()):
+    """The totals a latch gives the search, one a step, its decision as +-16 words' worth. At the steps
+    numbered in `flips` a noise event flips the latch, and its memory keeps the new state."""
     trim, totals = TrimSearch(), []
     while not trim.done:
-        total = 256 if latch.decide(0.0, trim.code) else -256
+        decision = latch.decide(0.0, trim.code)
+        if len(totals) in flips:
+            decision = latch.previous = 1 - decision
+        total = 256 if decision else -256
         totals.append(total)
         trim.step(total)
     return totals
+
+
+def replayed(totals):
+    trim = TrimSearch()
+    for total in totals:
+        trim.step(total)
+    return trim
+
+
+def staying_probes(totals):
+    """The steps at which a probe's trial kept the latch in the state its set step gave it, with the
+    search's phase."""
+    trim, found = TrimSearch(), []
+    for index, total in enumerate(totals):
+        if trim.probing and (total > 0) == (trim.phase == "upper"):
+            found.append((index, trim.phase))
+        trim.step(total)
+    return found
+
+
+def test_search_noise_event():
+    # one noise event that flips a latch in either trial of a probe moves no edge and leaves the code
+    # where the search ends without it; the same event in both trials of the probe does move the edge
+    for true_offset, memory in ((3e-3, 8e-3), (-9e-3, 30e-3), (17e-3, 36e-3), (0.0, 0.0)):
+        clean = latch_totals(Latch(true_offset, memory))
+        outcome = lambda trim: (trim.lower_edge, trim.low, trim.code, trim.end)
+        expected = outcome(replayed(clean))
+        staying = staying_probes(clean)
+        assert {phase for _, phase in staying} == {"lower", "upper"}
+        for index, _ in staying:
+            noisy = latch_totals(Latch(true_offset, memory), flips={index})
+            assert noisy != clean and outcome(replayed(noisy)) == expected, (true_offset, memory, index)
+        # the last staying probe of the lower edge in both its trials: that edge moves up
+        last = max(index for index, phase in staying if phase == "lower")
+        assert (last - 2, "lower") in staying
+        trim = replayed(latch_totals(Latch(true_offset, memory), flips={last - 2, last}))
+        assert trim.lower_edge > expected[0], (true_offset, memory)
 
 
 def test_trim_search_against_rtl():
@@ -280,9 +322,15 @@ def test_trim_search_against_rtl():
         "stop at -31": [-5, -5, -5],
         "stop at the third check": [-1, 1, 1, 1],
         "stop in the lower bisection": checks + [-1, 1, 1],
-        "stop in the upper bisection": checks + [-1, 1] * 6 + [-1] + [1, 1],
+        "stop at the second trial's set step": checks + [-1, 1, -1, 1, 1],
+        "stop in the upper bisection": checks + [-1, 1, -1, 1] * 6 + [-1] + [1, 1],
+        "lower: only the first trial leaves": checks + [-1, 1, -1, -1] * 6 + [1, -1, 1, -1] * 6,
+        "lower: only the second trial leaves": checks + [-1, -1, -1, 1] * 6 + [1, 1, 1, -1] * 6,
+        "upper: only one trial leaves": checks + [-1, 1, -1, 1] * 6 + [1, -1, 1, 1, 1, 1, 1, -1] * 3,
         "latch with memory": latch_totals(Latch(-9e-3, 30e-3)),
         "latch near the top": latch_totals(Latch(-38e-3, 20e-3)),
+        "a noise event in one trial": latch_totals(Latch(-9e-3, 30e-3), flips={6}),
+        "a noise event in both trials": latch_totals(Latch(-9e-3, 30e-3), flips={4, 6}),
     }
     for name, totals in cases.items():
         rtl, model = run_rtl(totals), run_model(totals)
@@ -297,6 +345,15 @@ def test_trim_search_against_rtl():
     assert run_model(cases["stop in the upper bisection"])[-1] == (-31, 1, 1)
     rows = run_model(cases["latch with memory"])
     assert rows[-1] == (6, 1, 0) and rows[-2][1] == 0 and len(rows) == len(cases["latch with memory"])
+    assert len(rows) == 3 + 4 * 12
+    # trials that disagree count as staying: the first probe at code 0 moves high down to 0 and the next
+    # probe goes to -16, where two leaving trials would move low up and send it to 15
+    assert run_model(cases["lower: only the first trial leaves"])[7][0] == -16
+    assert run_model(cases["lower: only the second trial leaves"])[7][0] == -16
+    assert run_model(checks + [-1, 1, -1, 1] * 2)[7][0] == 15
+    assert run_model(cases["stop at the second trial's set step"])[-1] == (31, 1, 1)
+    assert run_model(cases["a noise event in one trial"])[-1] == (6, 1, 0)
+    assert run_model(cases["a noise event in both trials"])[-1] != (6, 1, 0)
 
 
 def test_rtl_bench_missing_input():
@@ -363,9 +420,10 @@ def test_programme():
         assert record["code"] == searched(Latch(true_offset, latch.memory, latch.up, latch.down)).code
         close(offset.middle(record["trimmed"]), true_offset + latch.trim(record["code"]), 0.5e-3)
     # the data latch searches first and parks for 3 cycles; the error latch's fb is held at its q before
-    # the error latch searches, which is as soon as its full-scale thresholds are done
+    # the error latch searches, which is as soon as its full-scale thresholds are done and the data latch
+    # has parked (the data latch's search outlasts them)
     assert marks["d", "code"] < marks["parked"] == marks["d", "code"] + 3 < marks["d", 0]
-    assert marks["parked"] < marks["held"] and marks["e", 0] < marks["held"] < marks["e", "code"] < marks["held"] + 40
+    assert marks["parked"] == marks["held"] and marks["e", 0] < marks["held"] < marks["e", "code"] <= marks["held"] + 75
     assert abs(marks["e", "trimmed"] - marks["d", "trimmed"]) < 15
 
 
