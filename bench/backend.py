@@ -220,7 +220,7 @@ def main(argv=None):
     sweep_ui = len(SWEEP_CODES) * SWEEP_HOLD_UI
     sent = sweep_pattern(pattern, bits, sweep_ui)
     sweep_start = sent["t_first"] + bits * UI
-    codes = {"ctle": 0, "tap": 0, "thr": 0, "trimd": 0, "trime": 0}
+    codes = {"ctle": 0, "tap": 0, "thr": 0, "trimd": 0, "trime": 0, "rterm": 8, "gain": 0, "chop": 0, "rcal_en": 0}
     flops = tspc_flops("xdes_ev") + tspc_flops("xdes_od") + tspc_flops("xret")
     cml = [("demux_even", "xslice.qdp", "xslice.qdn", False), ("demux_odd", "xslice.qdp", "xslice.qdn", True),
            ("error_demux_even", "xslice.qep", "xslice.qen", False)]

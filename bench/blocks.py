@@ -29,18 +29,23 @@ def timed(name, call, *args, **keywords):
 
 # ---- front end ----
 
-def front_end_circuit(setup):
-    """Channel, pads, TIA and CTLE with two flip-flops as their load, the driver's symbol as the AC source."""
+def front_end_circuit(setup, rterm, gain, length=1.0):
+    """Channel, pads, TIA and CTLE with two flip-flops as their load, the driver's symbol as the AC source.
+
+    rterm and gain are the TIA's termination code and gain step; length is the line's, a fraction of the
+    project's backplane."""
     pattern = setup.folder / "ac_pattern.sp"
     pattern.write_text(".subckt tx_pattern sym gnd\nVsym sym gnd dc 0 ac 1\n.ends tx_pattern\n")
     lines = [
         f".include {ROOT}/bench/backplane.sp", f".include {ROOT}/bench/sources.sp", f".include {pattern}",
-        "Xdrv tp tn 0 tx_driver", "Xpadt tp tn 0 pad_esd", "Xline tp tn inp inn 0 backplane", "Xpadr inp inn 0 pad_esd",
+        "Xdrv tp tn 0 tx_driver", "Xpadt tp tn 0 pad_esd", f"Xline tp tn inp inn 0 backplane length={length:g}",
+        "Xpadr inp inn 0 pad_esd",
         "Vdd vdd 0 {vdd}", "Iref vdd iref 50u", "xbias iref vbn vdd 0 rx_bias",
-        "xtia inp inn tiap tian vbn vdd 0 rx_tia",
+        "xtia inp inn tiap tian rterm3 rterm2 rterm1 rterm0 gain vbn vdd 0 rx_tia",
         "xctle tiap tian dp dn cal ctle3 ctle2 ctle1 ctle0 vbn vdd 0 rx_ctle", "Vcal cal 0 0",
-        "Vckp ckp 0 {vdd-0.3}", "Vckn ckn 0 {vdd}",
+        "Vckp ckp 0 {vdd-0.3}", "Vckn ckn 0 {vdd}", f"Vgain gain 0 {setup.vdd if gain else 0}",
     ]
+    lines += [f"Vrterm{bit} rterm{bit} 0 {setup.vdd if (rterm >> bit) & 1 else 0}" for bit in range(4)]
     for instance in ("d", "e"):
         lines.append(f"xff{instance} dp dn ckp ckn q{instance}p q{instance}n q{instance}p q{instance}n "
                      + " ".join(f"open{instance}{k}" for k in range(6)) + " vbn vdd 0 rx_dfe_ff")
@@ -52,40 +57,172 @@ def ctle_bits(setup, code):
     return [f"alter Vctle{bit} = {setup.vdd if (code >> bit) & 1 else 0}" for bit in range(4)]
 
 
-def front_end(setup):
+def front_end(setup, rterm, gain, length=1.0):
     """The small-signal pulse at the latch input at every CTLE code, {code: (time, pulse)}.
 
     The front end in AC at every code; the pulse is the inverse FFT of the response times the spectrum
     of one UI of the driver's symbol, centred on t = 0."""
-    lines = front_end_circuit(setup) + [".control"]
+    name = f"front_end_{length:g}_{gain}"
+    lines = front_end_circuit(setup, rterm, gain, length) + [".control"]
     for code in CODES:
         lines += ctle_bits(setup, code)
         lines += [f"ac lin {AC_POINTS} {AC_STEP:g} {AC_POINTS * AC_STEP:g}", "let re = real(v(dp)-v(dn))",
-                  "let im = imag(v(dp)-v(dn))", f"wrdata ac{code}.txt re im"]
+                  "let im = imag(v(dp)-v(dn))", f"wrdata {name}_{code}.txt re im"]
     lines += [".endc"]
-    spice.run(setup, "ctle_ac", "\n".join(lines), shunt=operating_point.SHUNT)
+    spice.run(setup, name, "\n".join(lines), shunt=operating_point.SHUNT)
     pulses = {}
     for code in CODES:
-        wave = measure.read_wrdata(setup.folder / f"ac{code}.txt", ["re", "im"])
+        wave = measure.read_wrdata(setup.folder / f"{name}_{code}.txt", ["re", "im"])
         pulses[code] = measure.pulse_from_ac(wave["time"], wave["re"] + 1j * wave["im"], UI,
                                              stimulus.ramp_time(stimulus.EDGE_2080))
     return pulses
 
 
-def front_end_noise(setup, code):
+def front_end_noise(setup, code, rterm, gain, length=1.0):
     """The noise density at the latch input (V/sqrt(Hz)) at one CTLE code, from .noise, as (frequency, density).
 
     The driver's pattern source is the noise input: ngspice wants one with an AC value. The solver is
     ngspice's default, since KLU breaks .noise."""
-    lines = front_end_circuit(setup) + [".control", *ctle_bits(setup, code),
-                                        f"noise v(dp,dn) v.xdrv.xpattern.vsym lin {NOISE_POINTS} {NOISE_STEP:g} "
-                                        f"{NOISE_POINTS * NOISE_STEP:g}", "setplot noise1",
-                                        "wrdata noise.txt onoise_spectrum", ".endc"]
-    spice.run(setup, "front_end_noise", "\n".join(lines), shunt=operating_point.SHUNT)
-    density = measure.read_wrdata(setup.folder / "noise.txt", ["onoise"])
+    name = f"front_end_noise_{length:g}_{gain}"
+    lines = front_end_circuit(setup, rterm, gain, length) + [
+        ".control", *ctle_bits(setup, code),
+        f"noise v(dp,dn) v.xdrv.xpattern.vsym lin {NOISE_POINTS} {NOISE_STEP:g} {NOISE_POINTS * NOISE_STEP:g}",
+        "setplot noise1", f"wrdata {name}.txt onoise_spectrum", ".endc"]
+    spice.run(setup, name, "\n".join(lines), shunt=operating_point.SHUNT)
+    density = measure.read_wrdata(setup.folder / f"{name}.txt", ["onoise"])
     if len(density["time"]) != NOISE_POINTS or not np.all(np.isfinite(density["onoise"])):
         raise SimulationError(f"the noise run at CTLE code {code} gave no whole spectrum")
     return density["time"], density["onoise"]
+
+
+# ---- termination replica ----
+
+# The comparator's clock first rises at RCAL_EDGE; rcal_hi holds that decision by RCAL_READ at every
+# corner (0.69 ns after the edge at ss), and the latch's outputs have split by then. Each probe is one
+# decision from the operating point at its current, and a decision still open at RCAL_READ is read
+# again just before the next edge.
+RCAL_EDGE, RCAL_READ, RCAL_LATE = 0.03e-9, 0.8e-9, 1.6e-9
+RCAL_VOLTAGE = "v(xrcal.rinp)-v(xrcal.rinn)-v(xrcal.refp)+v(xrcal.refn)"
+RCAL_SPLIT = "abs(v(xrcal.op)-v(xrcal.on))"
+RCAL_STEPS = 8
+RCAL_CURRENT = 50e-6
+# input-referred rms noise of the comparator: kT/C of its 40 fF sampling capacitors, an estimate
+RCAL_NOISE_MV = 0.3
+
+
+def termination_circuit(setup):
+    """rx_rcal beside rx_bias, with the bench's calibration current and the logic's clock and code bits."""
+    lines = [
+        # the comparator's transients ring under the trapezoidal rule
+        ".option method=gear",
+        "Vdd vdd 0 {vdd}", "Iref vdd iref 50u", f"Ircal vdd ircal {RCAL_CURRENT:g}", "xbias iref vbn vdd 0 rx_bias",
+        "xrcal ircal rterm3 rterm2 rterm1 rterm0 ck en chop rcal_hi vbn vdd 0 rx_rcal",
+        f"Vck cksrc 0 pulse(0 {setup.vdd:g} {RCAL_EDGE:.4g} 20p 20p 780p 1.6n)",
+        "Rck cksrc ck 100", "Ven en 0 {vdd}", "Vchop chop 0 0", "Chi rcal_hi 0 0.5f",
+        "Cwck ck 0 {0.15f*wire_load}", "Cwiref iref 0 {0.15f*wire_load}", "Cwvbn vbn 0 {0.15f*wire_load}",
+        "Cwircal ircal 0 {0.15f*wire_load}", "Cwchop chop 0 {0.15f*wire_load}", "Cwen en 0 {0.15f*wire_load}",
+        "Cwhi rcal_hi 0 {0.15f*wire_load}",
+    ]
+    lines += [f"Vrterm{bit} rterm{bit} 0 0" for bit in range(4)]
+    lines += [f"Cwrterm{bit} rterm{bit} 0 {{0.15f*wire_load}}" for bit in range(4)]
+    return "\n".join(lines)
+
+
+def search_code(rcal_mv, offset_mv):
+    """The logic's termination search on the replica's voltages less the reference (mV, codes 0..15) and the
+    comparator's offset: successive approximation with the comparator's inputs one way, then the other,
+    and the rounded mean of the two codes."""
+    def approximate(high):
+        code = 0
+        for bit in (8, 4, 2, 1):
+            if high(code | bit):
+                code |= bit
+        return code
+    first = approximate(lambda code: rcal_mv[code] + offset_mv > 0)
+    second = approximate(lambda code: rcal_mv[code] - offset_mv > 0)
+    return (first + second + 1) // 2
+
+
+def termination(setup):
+    """The termination replica's voltage less the comparator's reference at every rterm code (mV), and the
+    comparator's flips at the code nearest the target, one with chop at each level.
+
+    chop swaps the comparator's inputs and reverses the current through the replica, whose voltage then
+    differs by its own offset; the search's two passes cancel that too, so the replica's voltage is taken
+    as the mean of the two. Each flip is found by bisection on the bench's calibration current, which moves
+    the replica's voltage in proportion and nothing else, and is read as that mean voltage at the current
+    of the flip. With chop low the comparator turns high where the replica less the reference is minus its
+    offset, and with chop high it turns low where it is plus the offset. Returns rcal_mv (16 values, what
+    the comparator decides on, its own offset aside), offset_mv, the flips, noise_mv and code, the search's
+    result."""
+    session = spice.Session(setup, "termination", termination_circuit(setup))
+
+    def set_code(code):
+        session.send(*[f"alter vrterm{bit} = {setup.vdd if (code >> bit) & 1 else 0}" for bit in range(4)])
+
+    def levels():
+        """The replica's voltage and the reference at the operating point, mV."""
+        text = session.send("op", "let replica = 1e3*(v(xrcal.rinp)-v(xrcal.rinn))",
+                            "let reference = 1e3*(v(xrcal.refp)-v(xrcal.refn))", "print replica reference")
+        values = [re.search(rf"(?m)^{name} = ([-+0-9.eE]+)", text) for name in ("replica", "reference")]
+        if not all(values):
+            raise SimulationError("the replica's operating point printed no voltage")
+        return [float(value[1]) for value in values]
+
+    table = {}
+    for chop in (0, 1):
+        session.send(f"alter vchop = {setup.vdd if chop else 0}")
+        for code in range(16):
+            set_code(code)
+            table[chop, code] = levels()
+    replica = [(table[0, code][0] + table[1, code][0]) / 2 for code in range(16)]
+    reference = float(np.mean([table[key][1] for key in table]))
+    raw = [value - reference for value in replica]
+    if any(later >= earlier for earlier, later in zip(raw, raw[1:])):
+        raise SimulationError("the replica's voltage does not fall with every step of the termination code: "
+                              + " ".join(f"{value:.1f}" for value in raw))
+    code = int(np.argmin(np.abs(raw)))
+    set_code(code)
+
+    def decide(current):
+        text = session.send(f"alter ircal = {current:.6e}", f"tran 2p {RCAL_READ + 20e-12:.4e} 0 3p",
+                            f"meas tran decision find v(rcal_hi) at={RCAL_READ:.4e}",
+                            f"let split = {RCAL_SPLIT}", f"meas tran spread find split at={RCAL_READ:.4e}")
+        spread = re.search(r"(?m)^spread\s*=\s*([-+0-9.eE]+)", text)
+        if spread and float(spread[1]) < setup.vdd / 2:
+            text = session.send(f"tran 2p {RCAL_LATE + 20e-12:.4e} 0 3p",
+                                f"meas tran decision find v(rcal_hi) at={RCAL_LATE:.4e}",
+                                f"let split = {RCAL_SPLIT}", f"meas tran spread max split from={RCAL_EDGE:.4e} "
+                                f"to={RCAL_READ:.4e}")
+            spread = re.search(r"(?m)^spread\s*=\s*([-+0-9.eE]+)", text)
+        decision = re.search(r"(?m)^decision\s*=\s*([-+0-9.eE]+)", text)
+        if not decision or not spread or float(spread[1]) < setup.vdd / 2:
+            raise SimulationError(f"the comparator took no decision at {current:.4g} A")
+        value = float(decision[1])
+        if 0.2 * setup.vdd < value < 0.8 * setup.vdd:
+            raise SimulationError(f"rcal_hi at {value:.3f} V is no logic level")
+        return value > setup.vdd / 2
+
+    flips = []
+    for chop in (0, 1):
+        session.send(f"alter vchop = {setup.vdd if chop else 0}")
+        low, high = 0.85 * RCAL_CURRENT, 1.15 * RCAL_CURRENT
+        state_low = decide(low)
+        if state_low == decide(high):
+            raise SimulationError(f"with chop = {chop} the comparator did not flip between {low:.3g} and {high:.3g} A")
+        for _ in range(RCAL_STEPS):
+            middle = (low + high) / 2
+            if decide(middle) == state_low:
+                low = middle
+            else:
+                high = middle
+        flips.append(replica[code] * (low + high) / 2 / RCAL_CURRENT - reference)
+    session.close()
+    offset = (flips[1] - flips[0]) / 2
+    shift = (flips[0] + flips[1]) / 2
+    rcal_mv = [value - shift for value in raw]
+    return {"rcal_mv": rcal_mv, "offset_mv": offset, "flips_mv": flips, "noise_mv": RCAL_NOISE_MV,
+            "code": search_code(rcal_mv, offset)}
 
 
 # ---- flip-flop ----
@@ -154,8 +291,9 @@ def slice_offsets(setup, codes, trim_mv):
     trim_mv: the trim curve, 63 values for the signed codes -31..+31. Returns a dict of offset_d_mv and
     offset_e_mv (each latch's threshold with every code at zero: minus the trim at the middle of its
     edges), memory_d_mv and memory_e_mv (the trim between the edges), trim_d and trim_e (the codes
-    nearest each threshold), end_d and end_e (an edge beyond the trim's reach), tia_offset_mv (the
-    threshold shift that cal = 0 adds: minus the change of the latch input's DC differential),
+    nearest each threshold), end_d and end_e (an edge beyond the trim's reach), tia_offset_mv and
+    tia_offset_gain1_mv (the threshold shift that cal = 0 adds at each gain: minus the change of the latch
+    input's DC differential),
     clock_path_ps, and probes."""
     trim_mv = np.asarray(trim_mv, dtype=float)
     if trim_mv.shape != (63,) or not np.all(np.isfinite(trim_mv)):
@@ -163,12 +301,15 @@ def slice_offsets(setup, codes, trim_mv):
     began = time.time()
     rest = codes | {"trimd": 0, "trime": 0}
     sweep = [f"dc vcal {setup.vdd} 0 {-setup.vdd / 14:.6g}", f"let latch = v({LATCH_IN[0]})-v({LATCH_IN[1]})", "print latch"]
+    sweep += [f"alter vgain = {setup.vdd}"] + sweep
     operating_point.slice_point(setup, rest, cal=1, shunts=operating_point.FIRM_SHUNTS,
                                 continuations=operating_point.QUICK_CONTINUATIONS, control=sweep)
     rows = re.findall(r"(?m)^\d+\s+([-+0-9.eE]+)\s+([-+0-9.eE]+)\s*$", setup.after_op)
-    if len(rows) != 15 or abs(float(rows[0][0]) - setup.vdd) > 1e-6 or abs(float(rows[-1][0])) > 1e-6:
-        raise SimulationError("the sweep of cal printed no whole table of the latch input")
-    tia_offset_mv = -(float(rows[-1][1]) - float(rows[0][1])) * 1e3
+    tables = [rows[:15], rows[15:]]
+    if len(rows) != 30 or any(abs(float(table[0][0]) - setup.vdd) > 1e-6 or abs(float(table[-1][0])) > 1e-6
+                              for table in tables):
+        raise SimulationError("the sweeps of cal printed no whole table of the latch input at each gain")
+    tia_offset_mv, tia_offset_gain1_mv = (-(float(table[-1][1]) - float(table[0][1])) * 1e3 for table in tables)
 
     print(f"# operating point at cal = 1 and the sweep of cal: {time.time() - began:.1f} s")
     began = time.time()
@@ -237,7 +378,7 @@ def slice_offsets(setup, codes, trim_mv):
     if len(crossings) < len(edges_at_source) or np.ptp(crossings[2:len(edges_at_source)] - edges_at_source[2:]) > 2e-12:
         raise SimulationError("the clock at the flip-flops does not follow the source edge for edge")
     found = {"clock_path_ps": float(np.mean(crossings[2:len(edges_at_source)] - edges_at_source[2:])) * 1e12,
-             "tia_offset_mv": tia_offset_mv, "probes": probes}
+             "tia_offset_mv": tia_offset_mv, "tia_offset_gain1_mv": tia_offset_gain1_mv, "probes": probes}
     for latch in ("d", "e"):
         edges, beyond = [], False
         for search in searches[latch]:

@@ -2,7 +2,8 @@
 """channel bench: the backplane alone, 50 ohm per side, in ngspice.
 
 Prints (name = number):
-  il_10g_db        differential insertion loss at 10 GHz, positive dB (also at 2.5, 5 and 20 GHz)
+  il_10g_db        differential insertion loss at 10 GHz, positive dB (also at 2.5, 5 and 20 GHz, and at
+                   10 GHz for the same ladder at 0.5 and 0.75 of its length: il_10g_half_db, ..._three_quarter_db)
   fit_error_db     worst |loss - target loss| from 10 MHz to 40 GHz (the target formula below)
   sdd11_max_db     worst differential return loss of the line to 20 GHz
   pulse_error_pct  a one-UI pulse (50 ps, 15 ps 20-80 % edges) through the line in a transient run,
@@ -60,6 +61,8 @@ T_MAXSTEP = 0.25e-12
 DT_FFT = 1e-12                             # time step of the inverse FFT (spectrum zero-padded)
 
 BACKPLANE = os.path.join(HERE, "backplane.sp")
+# the short lines the model also trains on, as fractions of the project's line
+SHORT_LINES = {"half": 0.5, "three_quarter": 0.75}
 PLOT = os.path.join(ROOT, "doc", "channel_loss.png")
 
 
@@ -137,37 +140,39 @@ def backplane_text(R, L, fit_err):
     out.append("* ports: ap an (one end), bp bn (other end), gnd; ap->bp and an->bn, uncoupled")
     out.append("* vp, vn: each side's DC voltage, the T line's state when a transient starts from .ic with uic "
                "(ignored otherwise); the line carries no DC current behind AC coupling")
+    out.append("* length: the line's length as a fraction of the project's line: every series element and the "
+               "delay times it, every shunt conductance and capacitance times it, so the loss in dB scales with it")
     out.append("")
-    out.append(".subckt backplane_z a b")
+    out.append(".subckt backplane_z a b params: length=1")
     for k in range(len(R)):
         na = "a" if k == 0 else "z%d" % k
         nb = "b" if k == len(R) - 1 else "z%d" % (k + 1)
-        out.append("R%d %s %s %s" % (k + 1, na, nb, v(R[k])))
-        out.append("L%d %s %s %s" % (k + 1, na, nb, v(L[k])))
+        out.append("R%d %s %s {%s*length}" % (k + 1, na, nb, v(R[k])))
+        out.append("L%d %s %s {%s*length}" % (k + 1, na, nb, v(L[k])))
     out.append(".ends backplane_z")
-    out.append(".subckt backplane_zhalf a b")
+    out.append(".subckt backplane_zhalf a b params: length=1")
     for k in range(len(R)):
         na = "a" if k == 0 else "z%d" % k
         nb = "b" if k == len(R) - 1 else "z%d" % (k + 1)
-        out.append("R%d %s %s %s" % (k + 1, na, nb, v(R[k] / 2)))
-        out.append("L%d %s %s %s" % (k + 1, na, nb, v(L[k] / 2)))
+        out.append("R%d %s %s {%s*length}" % (k + 1, na, nb, v(R[k] / 2)))
+        out.append("L%d %s %s {%s*length}" % (k + 1, na, nb, v(L[k] / 2)))
     out.append(".ends backplane_zhalf")
-    out.append(".subckt backplane_y a gnd")
+    out.append(".subckt backplane_y a gnd params: length=1")
     for k in range(len(R)):
-        out.append("R%d a y%d %s" % (k + 1, k + 1, v(Z0 ** 2 / R[k])))
-        out.append("C%d y%d gnd %s" % (k + 1, k + 1, v(L[k] / Z0 ** 2)))
+        out.append("R%d a y%d {%s/length}" % (k + 1, k + 1, v(Z0 ** 2 / R[k])))
+        out.append("C%d y%d gnd {%s*length}" % (k + 1, k + 1, v(L[k] / Z0 ** 2)))
     out.append(".ends backplane_y")
-    out.append(".subckt backplane_side in out gnd params: vdc=0")
-    out.append("Xz0 in s1 backplane_zhalf")
+    out.append(".subckt backplane_side in out gnd params: vdc=0 length=1")
+    out.append("Xz0 in s1 backplane_zhalf length={length}")
     for i in range(1, N_SECTIONS + 1):
-        out.append("Xy%d s%d gnd backplane_y" % (i, i))
+        out.append("Xy%d s%d gnd backplane_y length={length}" % (i, i))
         nxt = "s%d" % (i + 1) if i < N_SECTIONS else "lossout"
-        out.append("Xz%d s%d %s %s" % (i, i, nxt, "backplane_z" if i < N_SECTIONS else "backplane_zhalf"))
-    out.append("T1 lossout gnd out gnd z0=50 td=%gn rel=10 ic={vdc},0,{vdc},0" % (TD * 1e9))
+        out.append("Xz%d s%d %s %s length={length}" % (i, i, nxt, "backplane_z" if i < N_SECTIONS else "backplane_zhalf"))
+    out.append("T1 lossout gnd out gnd z0=50 td={%g*length} rel=10 ic={vdc},0,{vdc},0" % TD)
     out.append(".ends backplane_side")
-    out.append(".subckt backplane ap an bp bn gnd params: vp=0 vn=0")
-    out.append("Xp ap bp gnd backplane_side vdc={vp}")
-    out.append("Xn an bn gnd backplane_side vdc={vn}")
+    out.append(".subckt backplane ap an bp bn gnd params: vp=0 vn=0 length=1")
+    out.append("Xp ap bp gnd backplane_side vdc={vp} length={length}")
+    out.append("Xn an bn gnd backplane_side vdc={vn} length={length}")
     out.append(".ends backplane")
     return "\n".join(out) + "\n"
 
@@ -237,21 +242,21 @@ DECK_HEAD = """{title}
 .include {backplane}
 Rsp sp ap 50
 Rsn sn an 50
-Xline ap an bp bn 0 backplane
+Xline ap an bp bn 0 backplane length={length}
 Rlp bp 0 50
 Rln bn 0 50
 """
 
 
-def ac_deck(backplane):
+def ac_deck(backplane, length=1.0, out="channel_ac.txt"):
     return (DECK_HEAD.format(title="channel: Sdd21 and Sdd11 of the backplane alone, 50 ohm per side",
-                             backplane=backplane)
+                             backplane=backplane, length=length)
             + "Vp sp 0 dc 0 ac 0.5 0\nVn sn 0 dc 0 ac 0.5 180\n"
             + ".control\nset wr_singlescale\nset wr_vecnames\n"
             + "ac lin %d %g %g\n" % (AC_N, AC_F0, AC_F1)
             + "let s21 = 2*(v(bp)-v(bn))\nlet s11 = (v(ap)-v(an))*2-1\n"
             + "let s21re = real(s21)\nlet s21im = imag(s21)\nlet s11re = real(s11)\nlet s11im = imag(s11)\n"
-            + "wrdata channel_ac.txt s21re s21im s11re s11im\n.endc\n.end\n")
+            + "wrdata %s s21re s21im s11re s11im\n.endc\n.end\n" % out)
 
 
 def pulse_points():
@@ -264,7 +269,7 @@ def tran_deck(backplane):
     pos = stimulus.pwl_text([(t, 0.5 * v) for t, v in pts])
     neg = stimulus.pwl_text([(t, -0.5 * v) for t, v in pts])
     return (DECK_HEAD.format(title="channel: one-UI pulse through the backplane alone, 50 ohm per side",
-                             backplane=backplane)
+                             backplane=backplane, length=1.0)
             + "Vp sp 0 pwl(\n" + pos + "\n+ )\nVn sn 0 pwl(\n" + neg + "\n+ )\n"
             + ".control\nset wr_singlescale\nset wr_vecnames\n"
             + "tran %g %g 0 %g\n" % (T_MAXSTEP, T_STOP, T_MAXSTEP)
@@ -377,7 +382,7 @@ def bench(workdir, plot=False):
     backplane = BACKPLANE
     if not os.path.isfile(backplane):
         raise BenchError("missing %s (python3 bench/channel.py --fit writes it)" % backplane)
-    for name in ("channel_ac.txt", "channel_tran.txt"):
+    for name in ["channel_ac.txt", "channel_tran.txt"] + ["channel_ac_%s.txt" % name for name in SHORT_LINES]:
         if os.path.exists(os.path.join(workdir, name)):
             os.remove(os.path.join(workdir, name))
     with open(os.path.join(workdir, "channel_ac.sp"), "w") as fh:
@@ -386,6 +391,10 @@ def bench(workdir, plot=False):
         fh.write(tran_deck(backplane))
     run_ngspice("channel_ac.sp", workdir)
     run_ngspice("channel_tran.sp", workdir)
+    for name, length in SHORT_LINES.items():
+        with open(os.path.join(workdir, "channel_ac_%s.sp" % name), "w") as fh:
+            fh.write(ac_deck(backplane, length, "channel_ac_%s.txt" % name))
+        run_ngspice("channel_ac_%s.sp" % name, workdir)
 
     f, s21, s11 = s21_table(read_wrdata(os.path.join(workdir, "channel_ac.txt"),
                                         ["s21re", "s21im", "s11re", "s11im"]))
@@ -394,6 +403,10 @@ def bench(workdir, plot=False):
     figures["il_5g_db"] = loss_at(f, s21, 5e9)
     figures["il_10g_db"] = loss_at(f, s21, 10e9)
     figures["il_20g_db"] = loss_at(f, s21, 20e9)
+    for name in SHORT_LINES:
+        f_short, s21_short, _ = s21_table(read_wrdata(os.path.join(workdir, "channel_ac_%s.txt" % name),
+                                                      ["s21re", "s21im", "s11re", "s11im"]))
+        figures["il_10g_%s_db" % name] = loss_at(f_short, s21_short, 10e9)
     band = f <= 40e9
     figures["fit_error_db"] = float(np.max(np.abs(-20 * np.log10(np.abs(s21[band]))
                                                   - target_loss_db(f[band]))))

@@ -13,7 +13,12 @@ CLOCK = ("xslice.ck20p", "xslice.ck20n")
 DATA_Q = ("xslice.qdp", "xslice.qdn")
 ERROR_Q = ("xslice.qep", "xslice.qen")
 
-BUSES = (("ctle", 4), ("tap", 6), ("thr", 6), ("trimd", 6), ("trime", 6))
+BUSES = (("ctle", 4), ("tap", 6), ("thr", 6), ("trimd", 6), ("trime", 6), ("rterm", 4), ("gain", 1), ("chop", 1), ("rcal_en", 1))
+
+
+def bits(bus, width):
+    """A bus's net names, most significant first; a one-bit bus is its own name."""
+    return [f"{bus}{bit}" for bit in range(width - 1, -1, -1)] if width > 1 else [bus]
 
 
 def sources(setup, codes, cal=0, delay=0.0):
@@ -22,27 +27,29 @@ def sources(setup, codes, cal=0, delay=0.0):
         "Vslice vdd 0 {vdd}",
         "Vbench vddb 0 {vdd}",
         "Iref vddb iref 50u",
+        # the calibration current runs only while the termination search does
+        f"Ircal vddb ircal {50e-6 if codes['rcal_en'] else 0:g}",
         f"Xclk ckp ckn 0 clock_source delay={delay:.4e} vcm={{vdd-0.15}}",
         f"Vrstn rstn 0 pwl(0 0 {RESET_RELEASE:.3e} 0 {RESET_RELEASE + 20e-12:.3e} {{vdd}})",
         f"Vcal cal 0 {{{'vdd' if cal else 0}}}",
     ]
     for bus, width in BUSES:
-        for bit in range(width):
+        for bit, net in zip(range(width - 1, -1, -1), bits(bus, width)):
             level = "vdd" if (codes[bus] >> bit) & 1 else "0"
-            lines.append(f"V{bus}{bit} {bus}{bit} 0 {{{level}}}")
+            lines.append(f"V{net} {net} 0 {{{level}}}")
     return "\n".join(lines)
 
 
 def alter_code(setup, bus, code):
     """ngspice commands that set a code bus's bit sources during a run."""
     width = dict(BUSES)[bus]
-    return [f"alter v{bus}{bit} = {setup.vdd if (code >> bit) & 1 else 0}" for bit in range(width)]
+    return [f"alter v{net} = {setup.vdd if (code >> bit) & 1 else 0}"
+            for bit, net in zip(range(width - 1, -1, -1), bits(bus, width))]
 
 
 def slice_line():
-    bus = lambda name, width: " ".join(f"{name}{bit}" for bit in range(width - 1, -1, -1))
-    return (f"Xslice inp inn ckp ckn iref rstn cal {bus('ctle', 4)} {bus('tap', 6)} {bus('thr', 6)} {bus('trimd', 6)} "
-            f"{bus('trime', 6)} {bus('rxd', 16)} err ck625 vdd 0 rx_slice")
+    buses = " ".join(net for bus, width in BUSES for net in bits(bus, width))
+    return f"Xslice inp inn ckp ckn iref ircal rstn cal {buses} {' '.join(bits('rxd', 16))} err ck625 rcal_hi vdd 0 rx_slice"
 
 
 def front(setup, pattern):

@@ -59,7 +59,7 @@ def main(argv=None):
         if args.res_scale is not None:
             text = re.sub(r"res_scale=[0-9.]+", f"res_scale={args.res_scale:g}", text)
         setup.header.write_text(text)
-    codes = {"ctle": 10, "tap": 8, "thr": 20, "trimd": 0, "trime": 0}
+    codes = {"ctle": 10, "tap": 8, "thr": 20, "trimd": 0, "trime": 0, "rterm": 8, "gain": 0, "chop": 0, "rcal_en": 0}
     every = devices()
     volts = lane.slice_point(setup, codes)
     volts["0"] = 0.0

@@ -156,9 +156,10 @@ def main(argv=None):
     model_half.report([line for line in trained if line[0].endswith("_code")])
     model_half.report([line for line in trained if not line[0].endswith("_code")], "model_")
     model_half.report([(name, value, "d") for name, value in sorted(half.flags.items())]
-                      + [("timeouts", int(half.logic["timeouts"]), "d")])
+                      + [("timeouts", int(half.logic["timeouts"]), "d"), ("gain_code", half.codes["gain"], "d")])
     codes = {"ctle": half.choice.code, "tap": signed(half.codes["tap"]), "thr": signed(half.codes["thr"]),
-             "trimd": signed(half.codes["trim_d"]), "trime": signed(half.codes["trim_e"])}
+             "trimd": signed(half.codes["trim_d"]), "trime": signed(half.codes["trim_e"]),
+             "rterm": half.codes["rterm"], "gain": half.codes["gain"], "chop": 0, "rcal_en": 0}
 
     # the whole slice with PRBS7, from an operating point searched once
     blocks.timed("operating point of the lane", front_point, setup, codes, lambda: quiet_front(setup, codes),
@@ -222,7 +223,7 @@ def report(setup, sent, analog, words, half, eye, path, supplies):
     offset_d, offset_e = half.offsets(half.codes)
     tap_shifts = half.tap_shifts(half.codes)
     symbols = 2.0 * stream - 1
-    threshold_d = offset_d + half.found["tia_offset_mv"]
+    threshold_d = offset_d + half.tia_offset
     margins, index = cursors.bit_margins(symbols, half.h, threshold_d, tap_shifts, half.readout)
     linear, _ = cursors.bit_margins(symbols, half.h, threshold_d, tap_shifts)
     # (the last bit decided has no model margin: its precursor was never sent)
@@ -246,7 +247,7 @@ def report(setup, sent, analog, words, half, eye, path, supplies):
     latch_mv = through_aperture(t, analog["latch"], edges[:usable] + centre, half.flip["aperture_width_ps"] * 1e-12) * 1e3
     decisions = 2.0 * np.concatenate([stream[first + shift - 2:first + shift], decided[:usable]]) - 1
     previous = decisions[1:-1]
-    threshold = (offset_e + half.found["tia_offset_mv"] + budget.shift(half.curves["thr_mv"], half.codes["thr"])
+    threshold = (offset_e + half.tia_offset + budget.shift(half.curves["thr_mv"], half.codes["thr"])
                  + cursors.tap_shift_each(decisions, tap_shifts)[2:] * previous)
     expected = (latch_mv > threshold).astype(int)
     clear = np.abs(latch_mv - threshold) > ERR_GUARD_MV

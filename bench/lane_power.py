@@ -5,6 +5,7 @@ import re
 GROUPS = {
     "rx_bias": "bias",
     "rx_tia": "tia",
+    "rx_rcal": "termination_replica",
     "rx_ctle": "ctle",
     "rx_dfe_ff": "flip_flops",
     "rx_idac": "dacs",

@@ -25,11 +25,13 @@ def main(argv=None):
     parser.add_argument("--slice-only", action="store_true", help="stop once the slice file is written")
     parser.add_argument("--comment", action="append", default=[], help="a comment line for the slice file's header")
     parser.add_argument("--bathtub", help="write the estimated bathtub at the trained codes as a PNG here")
+    parser.add_argument("--half-slice", help="write the slice file of the line at half its length here too")
     args = parser.parse_args(argv)
     setup = Setup(args.corner, "model")
     print(f"# model at {setup.corner}, vdd {setup.vdd} V, in {setup.folder}")
 
-    half = model_half.run(setup, args.slice, args.comment, trained=not args.slice_only)
+    half = model_half.run(setup, args.slice, args.comment, trained=not args.slice_only,
+                          short_lines=not args.slice_only)
     report(half.choice_figures())
     print(f"# ber_log10_estimate and eye_width_ui are estimates: Gaussian noise of noise_mv rms at the latch input "
           f"(.noise of the front end through the aperture) and {RJ * 1e12:g} ps rms random jitter")
@@ -41,7 +43,24 @@ def main(argv=None):
     report(half.figures(half.codes))
     report([(name, value, "d") for name, value in sorted(half.flags.items())]
            + [("timeouts", int(half.logic["timeouts"]), "d"), ("mission_errors", int(half.logic["mission_errors"]), "d"),
-              ("mission_bits", int(half.logic["mission_bits"]), "d")])
+              ("mission_bits", int(half.logic["mission_bits"]), "d"), ("gain_code", half.codes["gain"], "d")])
+
+    # the short lines, trained from reset on their own slice files
+    margins, timeouts = [], 0
+    for name, short in half.short.items():
+        figures = {figure: value for figure, value, _ in short.figures(short.codes)}
+        margins.append(figures["margin_mv"])
+        timeouts += int(short.logic["timeouts"])
+        report([(f"{name}_ctle_code", short.choice.code, "d"), (f"{name}_gain_code", short.codes["gain"], "d"),
+                (f"{name}_tap_code", short.codes["tap"], "d"), (f"{name}_thr_code", short.codes["thr"], "d"),
+                (f"{name}_h0_mv", figures["h0_mv"], ".2f"), (f"{name}_margin_mv", figures["margin_mv"], ".2f"),
+                (f"{name}_timeouts", int(short.logic["timeouts"]), "d"),
+                (f"{name}_mission_errors", int(short.logic["mission_errors"]), "d"),
+                (f"{name}_eye_width_ui", figures["eye_width_ui"], ".3f")])
+    report([("short_line_margin_mv", min(margins), ".2f"), ("short_line_timeouts", timeouts, "d")])
+    if args.half_slice:
+        comments = args.comment or [f"copied by bench/model.py --half-slice from its run at {setup.corner}"]
+        slice_file.write(args.half_slice, slice_file.read(half.short["half"].slice_path), comments)
     if args.bathtub:
         plot_bathtub(half, setup, args.bathtub)
     return 0

@@ -99,14 +99,15 @@ class Choice:
     threshold_reached: bool
 
 
-def choose(sampled, ui, first, last, tap_fractions, tap_mv, thr_mv, sensitivity_mv, step=0.25e-12):
+def choose(sampled, ui, first, last, tap_fractions, tap_mv, thr_mv, sensitivity_mv, step=0.25e-12, reach=True):
     """The CTLE code and aperture-centre time tau that maximise the margin, offsets aside (they are
     measured on the slice only at the code chosen).
 
     sampled: {code: (time, y)}, the pulse through the aperture at each code (mV). For each code, tau
     runs over one UI about the peak of y. The tap takes the code whose worse residual, after a toggle or
     after a repeat, is least; a choice whose h0 lies beyond the threshold DAC's reach is taken only when
-    no other is left, and says so."""
+    no other is left, and says so. With reach False the threshold's reach is left out of the choice (it
+    still says whether h0 lies within it)."""
     if not sampled:
         raise BudgetError("no pulse to choose from")
     shares = np.array(fractions(tap_fractions))[:, None] * curve(tap_mv)[None, :]
@@ -129,17 +130,17 @@ def choose(sampled, ui, first, last, tap_fractions, tap_mv, thr_mv, sensitivity_
         margin = h0 - isi - residual[np.arange(len(taus)), tap] - sensitivity_mv
         reached = h0 <= thr_reach
         order = np.argsort(-margin, kind="stable")
-        reachable = order[reached[order]]
+        reachable = order[reached[order]] if reach else order
         index = reachable[0] if len(reachable) else order[0]
         candidate = (bool(reached[index]), float(margin[index]), code, float(taus[index]), int(CODES[tap[index]]),
                      nearest_code(thr_mv, h0[index]))
-        if best is None or rank(candidate) > rank(best):
+        if best is None or rank(candidate, reach) > rank(best, reach):
             best = candidate
     reached, margin, code, tau, tap_code, thr_code = best
     return Choice(code=code, tau=tau, tap_code=tap_code, thr_code=thr_code, margin_mv=margin, threshold_reached=reached)
 
 
-def rank(candidate):
-    """Reachable first, then the larger margin, then the smaller code."""
+def rank(candidate, reach=True):
+    """Reachable first (with reach), then the larger margin, then the smaller code."""
     reached, margin, code = candidate[:3]
-    return (reached, margin, -code)
+    return (reached if reach else True, margin, -code)
