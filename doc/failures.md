@@ -78,6 +78,42 @@ the constant-gm cell's own device). Kept: the present TIA, whose Zin follows R a
 `signoff sim signoff/anolat.toml pad` at each corner); `pad` prints `shunt_share_pct` (86.1-86.9 %),
 and the rows `input_impedance` and `termination_share` stand in `signoff/pending`.
 
+Why feedback alone cannot terminate linearly at this supply. Self-biased through Rf, the input
+device's gate and drain sit at one DC level (0.287 V at ss in the class-A attempt). A differential
+input v a side moves the gate up by v and the drain down by A v, so the device leaves saturation once
+(1 + A) v passes about Vt, near 0.1 V a side for A = 1. PRBS7 puts 0.38 V differential on the pads
+(0.19 V a side), and at 0.2 V a side the drain falls to Vds 0.087 V at Vgs 0.49 V, deep in the triode
+region. The class-A attempt's 1 dB point of 94-129 mV is that onset. A lower gain moves the onset up
+but takes the feedback's share of the termination down with it, so the shunt stays and carries most
+of the termination; `termination_share` carries these four attempts as out of reach.
+
+**Zin follows R: a trimmed shunt and a search on a replica.** With the shunt fixed, Zin a side at
+1 GHz was 51.3, 59.1, 43.7 and 43.6 ohm at tt, ss, ss_rlow and ff (CI on commit f9df656) against
+45-56. ss and ss_rlow differ only in R, so no untrimmed front end holds both. Fix: the shunt became
+a fixed 148.2 ohm (0.76 of its code-8 conductance) and four binary branches of 0.03, 0.06, 0.12 and
+0.24, each split about a PMOS switch at the pads' common mode, where the differential signal has
+none. The switches' fins follow the weights, so each switch is the same 12 % of its branch at every
+corner, and the branches' capacitance sits on a node that is a virtual ground to the signal. Code 8
+gives 50.0 ohm at tt (hand sweep of `bench/pad.sp`, every code at the four corners). The code comes
+from a search at bring-up on `rx_rcal` (Termination replica, below).
+
+**The bank's range against a target that follows vdd.** The replica's reference is a fraction of vdd,
+so the search aims at 50 ohm x vdd / 0.7 V: 47.5 ohm at ss and ss_rlow, 52.5 at ff. At ss that needs
+1.27 times the shunt's code-8 conductance, past code 15's 1.21, and at ff 0.81, against code 0's 0.76.
+The hand sweep gives Zin at code 15 at ss of 49.2 ohm (49.7 with the gain stepped down) and at code 0
+at ff of 53.9 ohm (55.0), both inside the row. So the search may end at an end code at ss. Its flag
+therefore does not fire on an end code alone: it fires only when the comparator's raw output never
+changed over both passes, which a working comparator always does, because its two passes see its
+inputs swapped.
+
+**The gain step came out 4.7 to 6.8 dB.** The step switches part of the TIA's degeneration out with
+an NMOS at the tails' common mode. The first sizing (636 ohm alone, 316 ohm with a 40-fin switch in
+parallel) gave a pad-to-output gain of 0.258 at gain 0 against 0.331, since the switch's resistance
+was about twice the hand estimate; a second (520 and 200 ohm) stepped 4.7 dB at ss_rlow and 6.1 dB at
+ff. At ss_rlow R is low against 1/gm, and the hot switch is weaker. Fix: an 80-fin switch, 540 ohm
+alone and 250 ohm in the switched branch: gain 0.330 at tt and steps of 6.3, 6.1, 5.3 and 6.6 dB at
+tt, ss, ss_rlow and ff (hand runs of `bench/pad.sp` at code 8).
+
 **The first front end was a limiting amplifier.** The first lane run at tt showed the isolated pulse
 at the latch input clipped flat and 2.6 UI wide (h0 293 mV, h1 267 mV, h3 -132 mV), far past the tap's
 reach. The TIA's feedback resistors loaded its outputs, so it clipped near +-0.14 V, which the pad's
@@ -103,6 +139,55 @@ run a few percent short. Fix: 342 ohm loads, 0.284-0.317 V.
 
 **Calibration common mode off by 38 mV** after the TIA change. Fix: the calibration replica resistor
 to 8.3k; the error is -7.1 to +3.4 mV.
+
+## Termination replica
+
+Each note below comes from scratch runs of `rx_rcal` alone at the corner named, or from `signoff sim
+signoff/anolat.toml pad --corner C` where it says so.
+
+**A mirrored copy of the reference current.** The replica needs a current whose value does not follow
+R. A mirror of `iref` off the bias's 10-fin diode carries that diode's mismatch, several per cent of
+current at 34 mV a fin, and a PMOS copy into the replica's input, 0.08 V below vdd, sits in its triode
+region. Fix: the bench's second 50 uA (`ircal`) flows through the replica itself and leaves through an
+NMOS sink whose gate a common-mode loop sets, so the replica's input common mode equals its output's and
+no common-mode current flows in its feedback resistors.
+
+**The common-mode loop's own error.** With no mismatch the loop left 1.4 to 9 mV between the two common
+modes at tt and ss: the weak-inversion PMOS mirror of its first stage ran in its triode region, and the
+stage's gain was about 10. The mirror was degenerated and a second stage added whose operating point
+matches the diode's (72 kohm load). Across seeds its offset then reached 21 mV from the 1-fin current
+sources of that stage; a resistor tail and a resistor load replaced them. With a Miller capacitor the
+loop oscillated by +-300 mV, from its right-half-plane zero; an RC pole at the sink's gate (4 Mohm,
+400 fF) is the dominant pole now: loop gain 39 to 47 dB, phase margin 63 to 82 degrees.
+
+**The replica's offset.** The replica's 17-fin tails and the loop's offset gave 1.2 to 1.5 % and 0.6 to
+0.8 % sigma of the replica's voltage (8 seeds at tt), each over the 1 % allowed to the replica. Fix:
+chop also reverses the current through the replica and swaps the loop amplifier's inputs and mirror, so
+both offsets cancel between the search's two passes as the comparator's does: 0.13 % sigma.
+
+**The comparator's kicks moved the reference.** The reference drifted 4 to 12 mV within a few cycles at
+tt: the latch's and the switches' kicks pumped charge from the replica into the divider, about 1 uA
+while the gates reset with the plates still on the replica. Fix: nested clock windows (the gates let
+go, then the plates move, then the latch inputs hold, then the latch fires, and all undo in reverse), a
+preamplifier ahead of the latch, hold switches on the latch's inputs, a divider at 20 uA and 100-200 fF
+on the replica's sense nodes. A static SR latch at its balance point stopped an operating point with
+"timestep too small"; its feedback now runs only while the clock is high, and 10 Mohm resistors set the
+levels of the nodes that only leakage holds. Loaded by the SR latch, the regenerative latch kept its
+last decision over 3 mV of input, so buffers sit between them.
+
+**The search at ss ended on code 8.** Read 0.65 to 0.7 ns after the clock's edge, `rcal_hi` still held
+its level from before the operating point: at ss it settles 0.69 ns after the edge. Fix: the decision
+is read at 0.8 ns together with the latch's outputs, which must have split, and read again before the
+next edge where they have not. With the headroom of the preamplifier's pair at about 0.08 V the raw
+offset reached 16-20 % at ss_rlow with the wire loads doubled, and the search ended at codes 0 and 15;
+the gates now reset to `refn` and the latch devices have 32 fins: 7.8, 8.4, 8.1 and 8.1 % raw and 0.31,
+0.13, 0.12 and 0.50 % after chopping at tt, ss, ss_rlow and ff (`pad`).
+
+**The comparator ran in every slice transient.** Clocked by `ck625` the comparator fired every word in
+the lane's and the model's slice runs, and the error latch's offset at cal = 1 read 11.5 mV at tt against
+-3.0 (`python3 bench/model.py --corner tt`, the trim searches on the slice). Fix: `rcal_en` from the
+logic gates its clock (ck nand en), so it runs only during the search and rests in its reset phase
+otherwise.
 
 ## DFE flip-flop and DACs
 
@@ -676,6 +761,14 @@ where they were measured and where the trim search needs them, and the budget an
 no band; the readout table carries what the latch keeps of its last decision for the comparison with
 the lane. What the real error latch's memory does to a sign-sign LMS on silicon is not simulated here.
 
+**The short line's choice sat on the threshold's reach.** On the line at half its length the model
+chose CTLE code 5 at tt with h0 212.1 mV against the threshold DAC's 212.4 (code 6 at ff, 223.0 against
+223.0): the choice ranks codes within reach first and the largest margin next, and a phase a little off
+the pulse's peak lowers h0 to just within reach. The logic's threshold then ends at +31 or one below, and
+the gain step is taken or not by chance. Fix: the code and phase are chosen on the largest margin at full
+gain, and where that leaves h0 beyond reach they are chosen on the stepped-down gain, which the logic
+will then take (hand runs of the model's line choice at the four corners).
+
 ## Offset
 
 **Thresholds that moved with the probe before.** Bisecting each edge with every probe following the
@@ -987,6 +1080,25 @@ offset_untrimmed_sigma stays in `signoff/pending` with attempt 1 as its best fig
 at ss is over twice the lane check's guard with either pair, so a change that halves the memory is
 what would let a wider cross pair stand.
 
+**One noise flip moved a trim by two codes.** After the termination search was added ahead of cal,
+the logic bench's case `twenty_seeds` ended `trim_d` on code 2 at seed 14, where the tt slice asks for
+0 +-1. While the search bisected the lower edge, the latch held at zero was probed at a code 10.6 mV
+from its threshold, against 2.36 mV rms of noise: one 4.5-sigma event among the probe's 768 decisions
+flipped it, and its memory held the one for the rest of the probe, so the probe read "left zero". On
+200 seeds (2 to 201) the search ended two codes off on 1 seed, and on 2 before the termination search
+(its draws of noise moved). Fix: every bisection probe is taken twice, each after its own set step,
+and the latch has left its state only when it left in both, so a flip needs a second one on the same
+code: 0 of 200 seeds off. A search now takes at most 51 steps (27 before), 2448 words for both trims.
+
+**The second trial of a probe is not a repeat on the transistors.** The offset bench was to feed a
+probe's second trial the first one's decision, since its transient has no noise. A hand run at tt with
+both trials simulated (20 slices) found 4 of 450 probe pairs that disagreed, and two of the 40 latches
+ended one code apart from the shortcut's answer (e12 at -4 against -3, e14 at 2 against 1). The second
+trial's set step follows the first trial's probe at the same code, so the latch reaches the probe from
+another history, and within the bench's 1 mV or so of an edge the decision can change. Fix: both trials
+are simulated, as the RTL takes them: 435.7 CPU-seconds at tt against 331.7 (`signoff sim
+signoff/anolat.toml offset --corner tt` on a copy of the tree, trimmed 8.527 mV against 8.556).
+
 ## Planted faults
 
 **A fault that stops its bench is no catch.** The first fault meant for a row of the model swapped the
@@ -1028,3 +1140,10 @@ unset factor counts as 1.0 (0 %), and the file must be one that `write_sdc` wrot
 planted fault `sdc_without_derate` on a copy of commit f551151 (`NUM_CORES=2 python3 bench/flow.py`,
 683 s wall, 1061 s CPU) then routed clean and met every slack (setup 79.1 ps at slow, hold 30.8 ps at
 fast) with `derate_pct = 0`, against the row's 5 %.
+
+**Setup missed through the LMS freeze's running total.** The first flow run with the freeze that takes
+the mean of a loop's last 16 codes missed setup at the slow corner by 122 ps, with 5 violations (`python3
+bench/flow.py`). The path ran from the word register through the tap's sample, the LMS sum and its sign
+into the loop's running total of codes: a second 10-bit adder behind the sum. Fix: the three totals a
+step can give (no step, up, down) are formed from flops, and the step only selects one: setup slack
+48 ps at slow and 221 ps at fast, hold 47 and 29 ps, no violation (the same command).
