@@ -115,8 +115,9 @@ def termination_circuit(setup):
     lines = [
         # the comparator's transients ring under the trapezoidal rule
         ".option method=gear",
-        "Vdd vdd 0 {vdd}", "Iref vdd iref 50u", f"Ircal vdd ircal {RCAL_CURRENT:g}", "xbias iref vbn vdd 0 rx_bias",
+        # the replica ahead of the bias, as in rx_slice, so its devices draw the slice's mismatch
         "xrcal ircal rterm3 rterm2 rterm1 rterm0 ck en chop rcal_hi vbn vdd 0 rx_rcal",
+        "Vdd vdd 0 {vdd}", "Iref vdd iref 50u", f"Ircal vdd ircal {RCAL_CURRENT:g}", "xbias iref vbn vdd 0 rx_bias",
         f"Vck cksrc 0 pulse(0 {setup.vdd:g} {RCAL_EDGE:.4g} 20p 20p 780p 1.6n)",
         "Rck cksrc ck 100", "Ven en 0 {vdd}", "Vchop chop 0 0", "Chi rcal_hi 0 0.5f",
         "Cwck ck 0 {0.15f*wire_load}", "Cwiref iref 0 {0.15f*wire_load}", "Cwvbn vbn 0 {0.15f*wire_load}",

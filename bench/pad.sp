@@ -4,6 +4,17 @@
 Vdd vdd 0 {vdd}
 Vddt vddt 0 {vdd}
 Vddr vddr 0 {vdd}
+
+* termination replica with its calibration current and the logic's 625 MHz clock. It comes first, as
+* in rx_slice, so every device here draws the mismatch it draws in the slice.
+Ircal vdd ircal 50u
+xrcal ircal rterm3 rterm2 rterm1 rterm0 ck ren chop rcal_hi vbn vddr 0 rx_rcal
+Vren ren 0 {vdd}
+Vcksrc cksrc 0 pulse(0 {vdd} 0.03n 20p 20p 780p 1.6n)
+Rck cksrc ck 100
+Chi rcal_hi 0 0.5f
+Vchop chop 0 0
+
 Iref vdd iref 50u
 xbias iref vbn vdd 0 rx_bias
 
@@ -52,16 +63,6 @@ Ndt1 sd1 vbn 0 0 nmos_lvt l=20n nfin=40
 Ndp2 vdd outp sd2 0 nmos_lvt l=20n nfin=32
 Ndn2 vdd outn sd2 0 nmos_lvt l=20n nfin=32
 Ndt2 sd2 vbn 0 0 nmos_lvt l=20n nfin=40
-
-* termination replica with its calibration current and the logic's 625 MHz clock, placed after the
-* front end so that the front end's devices draw the same mismatch as in a deck without it
-Ircal vdd ircal 50u
-xrcal ircal rterm3 rterm2 rterm1 rterm0 ck ren chop rcal_hi vbn vddr 0 rx_rcal
-Vren ren 0 {vdd}
-Vcksrc cksrc 0 pulse(0 {vdd} 0.03n 20p 20p 780p 1.6n)
-Rck cksrc ck 100
-Chi rcal_hi 0 0.5f
-Vchop chop 0 0
 
 * pads and a 50 ohm differential port, AC-coupled as on the board
 Cpadp padp 0 150f

@@ -1,6 +1,10 @@
 * rx_slice: the receiver slice, pad pair to rxd[15:0], err and ck625
 .subckt rx_slice inp inn ckp ckn iref ircal rstn cal ctle3 ctle2 ctle1 ctle0 tap5 tap4 tap3 tap2 tap1 tap0 thr5 thr4 thr3 thr2 thr1 thr0 trimd5 trimd4 trimd3 trimd2 trimd1 trimd0 trime5 trime4 trime3 trime2 trime1 trime0 rterm3 rterm2 rterm1 rterm0 gain chop rcal_en rxd15 rxd14 rxd13 rxd12 rxd11 rxd10 rxd9 rxd8 rxd7 rxd6 rxd5 rxd4 rxd3 rxd2 rxd1 rxd0 err ck625 rcal_hi vdd vss
 
+* termination replica, clocked by the logic's clock while the search runs. It comes first, so its
+* devices draw the mismatch they draw in the pad bench and the model's runs of the replica.
+xrcal ircal rterm3 rterm2 rterm1 rterm0 ck625 rcal_en chop rcal_hi vbn vdd vss rx_rcal
+
 * bias
 xbias iref vbn vdd vss rx_bias
 
@@ -40,10 +44,6 @@ xclkdiv ck10 rstn ck5 ck2p5 ck1g25 ck625 vdd vss rx_clkdiv
 xdes_ev ev ck10 ck5 ck2p5 ck1g25 rxd14 rxd12 rxd10 rxd8 rxd6 rxd4 rxd2 rxd0 vdd vss rx_deser8
 xdes_od od ck10 ck5 ck2p5 ck1g25 rxd15 rxd13 rxd11 rxd9 rxd7 rxd5 rxd3 rxd1 vdd vss rx_deser8
 xret er ck10 ck1g25 err vdd vss rx_retime
-
-* termination replica, clocked by the logic's clock while the search runs. It comes last, so that the
-* mismatch drawn for every block above does not depend on its size.
-xrcal ircal rterm3 rterm2 rterm1 rterm0 ck625 rcal_en chop rcal_hi vbn vdd vss rx_rcal
 
 * wires between blocks
 Cw1 iref vss {0.15f*wire_load}
