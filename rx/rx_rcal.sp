@@ -115,14 +115,15 @@ Crn refn vss {100f*cap_scale}
 * back to the node it came from before the plates move on; with the gates reset while the plates were
 * still on the replica, about 1 uA flowed from the replica into the divider. The tN chain gives
 * about 40 ps a stage at tt, 60 at ss and 25 at ff, which leaves the plates 120 ps to settle at ff.
-* With en low the comparator rests as if ck were high, its latches regenerated and static, so it
-* draws no clock power and an operating point of the slice finds it settled; the common-mode loop is off.
+* With en low the comparator rests in its reset phase with the SR latch held at zero and the
+* common-mode loop off, so it draws no clock power and no node of it is left to leakage or to a latch's
+* balance: an operating point of the slice then finds it in one state at every corner.
 Npe0 enb en vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}           $ static control
 Nne0 enb en vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}
-Np1 ce ck vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}              $ ck nor enb, two in series at twice the fins
-Npe1 c1 enb ce vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}
-Nn1 c1 ck vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}
-Nne1 c1 enb vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}
+Np1 c1 ck vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}              $ ck nand en
+Npe1 c1 en vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}
+Nn1 c1 ck ce vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}               $ two in series at twice the fins
+Nne1 ce en vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}
 Np2 ckr c1 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}
 Nn2 ckr c1 vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}
 Np3 k1 ckr vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}
@@ -273,6 +274,8 @@ Nqb2c qbu c1 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}
 Nqb3 qb opd qbm vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}
 Nqb4 qbm q qbd vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}
 Nqb4c qbd ckr vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}
+Nqf q enb vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}            $ held at zero with en low
+Nqbf qb en vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}
 Npo rcal_hi qb vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}
 Nno rcal_hi qb vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}
 
