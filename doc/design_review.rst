@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit existed (R1 to R10), and a second reading of the plan and the
 specification found two more cases (S1, S2). The landed lane was reviewed again; the rows L1 to L7
 below are that review's cases. The trained slice, with the logic, the model, the corners and the doubled
-wire loads in, was reviewed a third time (M1 to M6). Each row gives the failing case, how severe it is, what was done, and
+wire loads in, was reviewed a third time (M1 to M6), and the built specification with the transmitter's
+plan a fourth (N1 to N12; N5 to N7, N10 and N11 are for later work). Each row gives the failing case, how severe it is, what was done, and
 the test or run that covers it now. Figures over the corners (tt, ss, ss_rlow, ff) are from the whole
 ``signoff run`` of ``.ci/run`` on a clean clone of commit 3e640b5, tabulated in ``runs/signoff.md``,
 unless the row names another run; "open" means the row is not yet met and stands in
@@ -282,3 +283,87 @@ unless the row names another run; "open" means the row is not yet met and stands
        they are; the TIA itself is unchanged (L6).
      - Rows ``input_impedance`` and ``termination_share`` stay in ``signoff/pending`` with their four
        recorded attempts (L6).
+   * - N1
+     - A short line drives h0 past the threshold DAC and the loops flag: a 9.7 dB channel at tt gave
+       h0 211 mV at CTLE code 1, the threshold at 0.98 of its reach, two time-outs.
+     - high
+     - ``rx_tia`` steps its gain down by 5.3 to 6.4 dB (``gain``, part of its degeneration switched
+       out), and the sequencer takes the step when the threshold ends at +31, then runs the trims and
+       LMS once more. The model trains the project's line at 0.5 and 0.75 of its length (7.9 and 11.9 dB).
+     - Rows ``gain_step``, ``short_line_margin`` and ``short_line_timeouts`` at every corner (``pad``,
+       ``model``); ``logic`` case ``gain_step_short_line``. Met.
+   * - N2
+     - Zin follows the resistors: 51.3, 59.1, 43.7 and 43.6 ohm a side at tt, ss, ss_rlow and ff
+       against 45-56, and no untrimmed front end holds both ss and ss_rlow.
+     - high
+     - A 4-bit conductance bank on the shunt (``rterm``, 0.76 + 0.03 x code, code 8 at 50 ohm at tt)
+       and a search at bring-up on ``rx_rcal`` (N8), run by the logic.
+     - Rows ``input_impedance`` and ``input_impedance_gain1`` at the code the search finds on the
+       replica (``pad``), also with the wire loads doubled; the crossings of ``make crossed`` by hand
+       (46.4-52.5 ohm). Met; the row has left ``signoff/pending``.
+   * - N3
+     - Tap settling is bounded by the latch: an ideal tap gives 35.4 ps at tt, and four attempts broke
+       the commit at the crossing or the readout.
+     - medium
+     - None in this flip-flop. ``tap_settling`` and ``offset_untrimmed_sigma`` carry
+       ``out_of_reach`` in the lock, ``tap_settling_wire`` and ``threshold_readout`` in
+       ``signoff/anolat.toml``, each with its records.
+     - The release run prints them as unmet with their figures; each stands in ``signoff/pending`` as
+       one line. Out of reach.
+   * - N4
+     - A sign-sign loop freezes on whichever side of its dither it stands: ss ended one tap step off,
+       the lane's margin fell from 57.3 to 53.4 mV and the model's h1 residual is -6.7 mV.
+     - medium
+     - ``code_loop`` keeps its last 16 codes, and freeze loads their rounded mean.
+     - ``logic`` case ``h1_between_tap_codes`` (h1 midway between two codes: ends on one of them,
+       8 seeds); the trained codes at every corner in ``model``. Met.
+   * - N5
+     - The documents read as a run log.
+     - low
+     - For later work. The pending rows of this work are one line each.
+     - Reading.
+   * - N6
+     - Benches import benches, and ``bench/model.py`` shadows the ``model`` package.
+     - low
+     - For later work.
+     - Open.
+   * - N7
+     - The model misses the master's readout of a moving input at the slow corners
+       (``model_agreement`` 27.3 and 33.9 % at ss and ss_rlow).
+     - medium
+     - For later work.
+     - ``model_agreement`` stays in ``signoff/pending``.
+   * - N8
+     - A resistor replica cannot set a termination whose feedback part follows gm.
+     - high
+     - ``rx_rcal`` is the TIA itself at 1/20 with the same bank and bias; the bench's calibration current
+       crosses it as a pure differential current (a mirrored copy would carry several per cent of
+       mismatch), and a chopped comparator holds it against a fraction of vdd. The replica's voltage
+       matches the TIA's 1 GHz Zin within 0.2 %.
+     - ``pad`` at every corner: the search's code and Zin there, the comparator's offset after
+       chopping (row ``termination_comparator_offset``, 0.0 to 0.5 %); the ss sweep of every code in the
+       design failures (Termination replica). Met.
+   * - N9
+     - A termination by feedback alone cannot be linear at this supply: the input device leaves
+       saturation near 0.1 V a side, where PRBS7 puts 0.19 V.
+     - medium
+     - The shunt stays and carries most of the termination; ``termination_share`` carries its four
+       attempts and this analysis as out of reach.
+     - The release run prints it with its figure (88-92 %). Out of reach.
+   * - N10
+     - The transmitter's three muxes get no one-UI shifts from its serialisers.
+     - high
+     - For later work, the transmitter's first cut (retiming latches on both clock phases).
+     - Open.
+   * - N11
+     - The transmitter's energy budget was spent before its serialisers.
+     - medium
+     - For later work: a budget by block, 0.64 pJ/bit against 0.8.
+     - Open.
+   * - N12
+     - The model could not train the gain step: its block runs covered gain 0 only.
+     - high
+     - The block runs take the front end's pulse at every CTLE code and the TIA's offset at both gains;
+       the slice file (version 3) and the logic's slice model carry both.
+     - ``logic`` case ``gain_step_short_line`` on the model's slice of the line at half its length at ff
+       (``make slice-half``): mission with gain 1 and no flag. Met.

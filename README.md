@@ -17,14 +17,17 @@ SystemVerilog.
  clock 20 GHz ─ 50 Ω ─► rx_clkbuf ─┬──────────────┘ (both samplers)                               │
                                    └─► rx_div2 (10 GHz, opposite phase) ─► rx_c2c ─► rx_clkdiv ─► ck5, ck2p5, ck1g25, ck625
  iref 50 µA ─► rx_bias (replica, holds I·R) ─► every tail and the five rx_idac (tap x2, threshold, trim x2)
+ ircal 50 µA ─► rx_rcal (the TIA at 1/20 with the same rterm bank, chopped comparator) ─► rcal_hi ─► search ─► rterm[3:0]
 ```
 
-The pad pair is terminated mostly by a 116 Ω resistor across it, which carries about 89 % of the
+The pad pair is terminated mostly by a resistor across it, which carries 88 to 92 % of the
 termination's conductance, in parallel with the input of the shunt-shunt feedback TIA, which carries
-the rest; the specification's termination formed by the feedback alone is not met (`termination_share`
-and `input_impedance` in `signoff/pending`). The logic trims each latch's offset with the input shorted
-by a search that sees the latch's memory of its last decision, then adapts the tap and the error
-latch's threshold by sign-sign LMS.
+the rest; the specification's termination formed by the feedback alone is out of reach at this supply
+(`termination_share` in `signoff/pending`). A 4-bit code (`rterm`) trims the resistor, and the logic
+sets it at bring-up by a search on `rx_rcal`, a copy of the TIA at 1/20 that the bench's calibration
+current crosses, against a fraction of vdd. The logic then trims each latch's offset with the input
+shorted, adapts the tap and the error latch's threshold by sign-sign LMS, and steps the front end's gain
+down by 6 dB (`gain`) when the threshold ends at its end stop, as it does on short lines.
 
 ## Results
 

@@ -2,8 +2,9 @@
 
 anolat is a 20 Gb/s NRZ receiver slice for a backplane lane, on ASAP7 low-threshold FinFETs at
 0.7 V ±5 % and 0 to 105 °C. It takes a differential pad pair through a 16 dB backplane to a 32-bit
-word at 625 MHz, and trains itself: the logic trims both latches' offsets, then adapts the DFE tap
-and the error latch's threshold by sign-sign LMS. The DFE is a merged-summer flip-flop at full rate,
+word at 625 MHz, and trains itself: the logic sets the termination's code on a replica of the front
+end, trims both latches' offsets, then adapts the DFE tap and the error latch's threshold by sign-sign
+LMS, and steps the front end's gain down by 6 dB when the threshold runs out of reach on a short line. The DFE is a merged-summer flip-flop at full rate,
 after "A 21-Gb/s 87-mW Transceiver with FFE/DFE/Linear Equalizer in 65-nm CMOS Technology" (section III).
 
 The design is pre-layout. Every analog figure here is from the transistor schematic in ngspice on the
@@ -20,8 +21,8 @@ every rate from the model is an estimate, with the noise and jitter it assumes.
 | temperature | 0 to 105 °C |
 | data rate | 20 Gb/s NRZ, UI 50 ps |
 | sampling clock | 20 GHz differential at `ckp`/`ckn`, from 50 Ω with real edges, its phase set by the model |
-| reference current | 50 µA into `iref` |
-| channel (the project's own model) | stripline RLGC ladder, 16.0 dB loss at 10 GHz, 150 fF of pad at each end; driver 0.8 Vppd from 50 Ω with 15 ps edges; AC-coupled |
+| reference currents | 50 µA into `iref`; 50 µA into `ircal` while the termination search runs (the pin sits 0.1-0.2 V below vdd, so its source must comply up to there) |
+| channel (the project's own model) | stripline RLGC ladder, 16.0 dB loss at 10 GHz, 150 fF of pad at each end; driver 0.8 Vppd from 50 Ω with 15 ps edges; AC-coupled. The model also trains on the same ladder at 0.5 and 0.75 of its length (7.9 and 11.9 dB) |
 | corners | tt: 0.70 V, 25 °C, R and C nominal; ss: 0.665 V, 105 °C, R and C ×1.15; ss_rlow: ss with R ×0.85; ff: 0.735 V, 0 °C, R and C ×0.85 |
 | further conditions in CI | every corner with every wire load doubled; the slow process at 0.665 V, 0 °C, R ×0.85 (the lane) |
 | mismatch | a threshold offset on every transistor from a fixed seed, σ set so that an untrimmed latch has about 11 mV |
@@ -32,18 +33,24 @@ every rate from the model is an estimate, with the noise and jitter it assumes.
 
 | port | width | direction | meaning |
 |---|---|---|---|
-| `inp`, `inn` | 1 each | in | the pad pair, AC-coupled on the board; terminated at about 50 Ω a side, mostly by a 116 Ω differential resistor across the pair (see Front end) |
+| `inp`, `inn` | 1 each | in | the pad pair, AC-coupled on the board; terminated at about 50 Ω a side, mostly by a trimmed differential resistor across the pair (see Front end) |
 | `ckp`, `ckn` | 1 each | in | 20 GHz sampling clock, CML, terminated at `rx_clkbuf` |
 | `iref` | 1 | in | 50 µA reference current into the bias replica |
+| `ircal` | 1 | in | 50 µA calibration current through the termination's replica, needed only while `rcal_en` is high |
 | `rstn` | 1 | in | active-low reset of the TSPC dividers, so that every divider starts in one phase |
 | `cal` | 1 | in | high: the CTLE's inputs disconnected and tied to their common mode, for the offset trims |
 | `ctle3`…`ctle0` | 4 | in | CTLE boost code, 0 to 15 |
 | `tap5`…`tap0` | 6 | in | DFE tap code, sign-magnitude (bit 5 the sign), shared by both latches |
 | `thr5`…`thr0` | 6 | in | error latch's threshold code, sign-magnitude |
 | `trimd5`…`trimd0`, `trime5`…`trime0` | 6 each | in | offset trims of the data and error latches, sign-magnitude |
+| `rterm3`…`rterm0` | 4 | in | termination code: the shunt's conductance is 0.76 + 0.03 × code of its code-8 value, in the TIA and its replica alike |
+| `gain` | 1 | in | high: the front end's gain 6 dB lower (5.3 to 6.4 dB over the corners) |
+| `chop` | 1 | in | swaps the replica comparator's inputs and reverses the current through the replica |
+| `rcal_en` | 1 | in | clocks the replica's comparator and runs its common-mode loop; low, the replica rests with no clock power |
 | `rxd15`…`rxd0` | 16 | out | half a word at 1.25 GHz, CMOS, bit 0 first in time |
 | `err` | 1 | out | the error latch's decision on one fixed bit of the even channel, retimed to 1.25 GHz |
 | `ck625` | 1 | out | 625 MHz word clock for the logic |
+| `rcal_hi` | 1 | out | the replica comparator's decision, CMOS, asynchronous to the logic; with `chop` low it is high when the termination lies above its target |
 | `vdd`, `vss` | 1 each | supply | 0.70 V and ground |
 
 ### Logic (`rx_logic`, SystemVerilog at 625 MHz)
@@ -52,8 +59,11 @@ every rate from the model is an estimate, with the noise and jitter it assumes.
 |---|---|---|---|
 | `ck625`, `rst_n` | 1 each | in | word clock from the slice, active-low reset (synchronised inside) |
 | `rxd`, `err` | 16, 1 | in | from the slice |
+| `rcal_hi` | 1 | in | from the slice's replica comparator (two-flop synchroniser inside) |
 | `reg_address`, `reg_write_data`, `reg_write`, `reg_read_data` | 4, 32, 1, 32 | in, in, in, out | register port; a read returns one clock after its address |
 | `ctle`, `tap`, `thr`, `trim_d`, `trim_e`, `cal` | 4, 6 ×4, 1 | out | the slice's code inputs, each from a flop |
+| `rterm`, `gain`, `chop`, `rcal_en` | 4, 1, 1, 1 | out | the termination code, the gain step and the replica's controls, each from a flop |
+| `rterm_flag` | 1 | out | the termination search found its comparator stuck |
 | `word`, `word_err` | 32, 1 | out | the word register and the `err` bit paired with it |
 | `lock`, `flags`, `state` | 1, 4, 4 | out | the checker's lock, the four time-out flags, the bring-up state |
 
@@ -69,34 +79,68 @@ The register map, bit by bit, is in "The slice's logic", section Registers; in s
 | 3 | `STATUS` | bring-up state, the checker's lock, the four time-out flags, `cal` | read |
 | 4 | `BITS` | bits checked while locked, saturating | read |
 | 5 | `ERRORS` | bit errors while locked, saturating | read |
+| 6 | `TERM` | `rterm` and `gain` as the pins carry them, each with an override bit that puts the written value on the pin; the search's flag | read/write |
 
 ## Modes
 
 | mode | how it is entered | what runs |
 |---|---|---|
 | idle | reset | nothing; the codes are those last written |
-| bring-up | write 1 to `CONTROL[0]` | load (codes settle, `cal` = 1), trim of the data latch, trim of the error latch, settle (`cal` = 0), sign-sign LMS on tap and threshold, freeze |
+| bring-up | write 1 to `CONTROL[0]` | termination search (`rcal_en` = 1), load (codes settle, `cal` = 1), trim of the data latch, trim of the error latch, settle (`cal` = 0), sign-sign LMS on tap and threshold; if the threshold ends at +31 with the gain step off, the gain step goes on and the trims and LMS run once more; freeze |
 | mission | the end of bring-up | codes held; the checker locks to PRBS7 or PRBS31 and counts bits and errors |
 | codes by hand | write `CODES` | each code loop takes the value written; in idle and in mission, where no loop runs, the codes hold |
 
-Each trim search sets its latch's state with the trim at a far end before every probe, finds the codes
+The termination search is a successive approximation on `rterm`, a majority of 7 of the replica
+comparator's decisions a step after 16 words of settling, run once with `chop` low and once high; it
+ends on the rounded mean of the two codes, which cancels the comparator's offset of about 8 %. A
+comparator whose raw output never changed over both passes sets `rterm_flag`, and the search keeps its
+first pass's end code. Each trim search sets its latch's state with the trim at a far end before every
+probe (twice a probe, each after its own set step), finds the codes
 where the latch leaves a zero and where it leaves a one, and ends midway between them, so the latch's
 memory of its last decision does not move the code it reaches. A latch that does not flip with its
 trim at a far end raises its trim's time-out flag, and its code stays at that end. An LMS loop that has
 not settled within 127 updates raises its flag; its updates count every 136 words whether or not a word
-passed its data filter, so a silent input also ends in the flags. After a flag bring-up goes on with
-the code the loop has. The logic's bench has a case for each of these.
+passed its data filter, so a silent input also ends in the flags. At freeze each LMS code takes the
+rounded mean of its last 16 codes, so a loop dithering between two codes ends on the nearer one. After
+a flag bring-up goes on with the code the loop has. The logic's bench has a case for each of these.
 
 ## Front end
 
-The pad pair is terminated by a 116 Ω resistor across it (58 Ω a side) in parallel with the input of a
-shunt-shunt feedback amplifier (600 Ω from each output back to its input, gain near 0.35). The
-resistor carries about 89 % of the termination's conductance at 100 MHz (88.5 to 88.8 % over the
-corners, `pad.shunt_share_pct`, in the sign-off run on commit 14e1f3e) and the feedback the rest, so the termination is mostly passive: its
-impedance follows the resistors' spread, 43.6 to 59.1 Ω a side at 1 GHz over the corners against the
-45 to 56 Ω the design aims at. A termination formed by the feedback alone, as the specification
-describes it, would have to sink about 2.5 mA a side at 0.25 V on the pad; the four attempts within the
-6 mA budget are in the design failures, "Front end". The return-loss rows are met at every corner.
+The pad pair is terminated by a differential resistor across it in parallel with the input of a
+shunt-shunt feedback amplifier (600 Ω from each output back to its input, gain near 0.33). The
+resistor carries 88 to 92 % of the termination's conductance at 100 MHz and the feedback the rest, so
+the termination is mostly passive and follows the resistors' spread. It is held at about 50 Ω a side by
+`rterm`: the resistor is a fixed 0.76 of its code-8 conductance and four binary branches of 0.03, 0.06,
+0.12 and 0.24, each split about a PMOS switch at the pads' common mode. Code 8 gives 50.0 Ω at tt.
+
+The code comes from a search at bring-up on `rx_rcal`, a copy of the TIA at 1/20 of its widths and 20
+times its resistors with the same bank. The bench's calibration current crosses the replica from one
+input to the other and leaves through a sink that a common-mode loop sets, so the replica's differential
+voltage is 2 × 20 × `ircal` × Zin. A switched-capacitor comparator holds it against a fraction of vdd,
+0.1 V at 50 Ω and 0.70 V, so the target follows the supply (47.5 Ω at 0.665 V, 52.5 Ω at 0.735 V). The
+search ends on the largest code whose impedance lies above the target, averaged over two passes with
+`chop` swapping the comparator's inputs and the replica's current; the comparator's raw offset of 7.8 to
+8.4 % of its reference is then 0.0 to 0.5 %.
+
+`gain` switches part of the TIA's degeneration out, which lowers the pad-to-TIA gain by 5.3 to 6.4 dB
+and raises Zin by 0.5 to 1.0 Ω. The logic takes it when the threshold's loop ends at its end stop, as it
+does on short lines, where h0 at full gain lies beyond the threshold DAC's reach.
+
+| figure | tt | ss | ss_rlow | ff | limit |
+|---|---|---|---|---|---|
+| code the search finds | 8 | 15 | 5 | 1 | |
+| Zin a side at 1 GHz, gain 0 / gain 1 (Ω) | 50.0 / 50.7 | 49.2 / 49.7 | 46.9 / 47.5 | 52.2 / 53.1 | 45 to 56 |
+| return loss to 5 / to 10 GHz, the worse gain (dB) | -18.3 / -12.5 | -18.5 / -12.7 | -18.3 / -12.7 | -17.7 / -12.1 | -10 / -8 |
+| gain step (dB) | 6.28 | 5.90 | 5.30 | 6.42 | 5 to 7 |
+| comparator offset after chopping (% of its reference) | 0.10 | 0.11 | 0.00 | 0.52 | within ±1 |
+| shunt's share of the termination, the larger gain (%) | 90.2 | 91.7 | 89.2 | 87.9 | 20 (out of reach) |
+
+From `signoff sim signoff/anolat.toml pad` at each corner, the transistor schematic with seed 1. At ss
+the search ends at code 15, the top of the range, because the target there (47.5 Ω) lies below what
+code 15 reaches with R at 1.15. A termination formed by the feedback alone, as the specification
+describes it, would have to sink about 2.5 mA a side at 0.25 V on the pad and leaves its saturation
+region near 0.1 V a side at this supply; the four attempts and that analysis are in the design
+failures, "Front end".
 
 ## Figures at every corner
 

@@ -183,11 +183,39 @@ offset reached 16-20 % at ss_rlow with the wire loads doubled, and the search en
 the gates now reset to `refn` and the latch devices have 32 fins: 7.8, 8.4, 8.1 and 8.1 % raw and 0.31,
 0.13, 0.12 and 0.50 % after chopping at tt, ss, ss_rlow and ff (`pad`).
 
+**Three copies of the replica, three draws of mismatch.** The pad deck's search ended on code 8 at tt
+(passes 7 and 9) where the model's runs of the replica put it at 9 (passes 12 and 5), and their
+comparator offsets differed by 6 mV. Every transistor draws its mismatch from one sequence in the
+order the deck lists it, and the replica came after the front end in the pad deck, right after the
+bias in the model's runs and after every block in the slice, so each was another chip. Fix: the replica
+comes first in all three: the model's runs now predict the code of the pad deck's search at every corner
+(8, 15, 5 and 1 at tt, ss, ss_rlow and ff). The front end's 15 new devices (bank, gain switch and their
+drivers) and the replica ahead of them move the draw of every block of the slice, so the lane's slice is
+another chip than before: its data latch's offset at cal = 1 is -35.5 mV at tt against -0.8.
+
+**The slice's operating point took minutes with the replica in it.** With the replica's common-mode
+loop running, the slice's search of its operating point by continuation in the shunt (10 kohm to
+10 Mohm on every node, `bench/operating_point.py`) failed over to source stepping or to ngspice's
+transient operating point at tt and ff: 15-21 s, and later more than 5 minutes. The loop's 4 Mohm pole
+and the comparator's 10 Mohm level resistors sit at the shunt's own values, so each step of the ladder
+moves them far. Resting the comparator as if its clock were high left its latches to regenerate at the
+operating point, which failed at tt once the mismatch draw moved. Fix: with `rcal_en` low the loop's
+tail and sink are off, the comparator rests in its reset phase and its SR latch is held at zero: 4.5 to
+5.6 s at the four corners (`slice_point` at cal = 1, hand runs).
+
 **The comparator ran in every slice transient.** Clocked by `ck625` the comparator fired every word in
 the lane's and the model's slice runs, and the error latch's offset at cal = 1 read 11.5 mV at tt against
 -3.0 (`python3 bench/model.py --corner tt`, the trim searches on the slice). Fix: `rcal_en` from the
 logic gates its clock (ck nand en), so it runs only during the search and rests in its reset phase
 otherwise.
+
+**The error latch's memory at the edge of the lane's guard.** On the new mismatch draw (above) the lane
+at tt compared 113 error-latch decisions and found 2 that differ from the sign of the latch input less
+the threshold beyond the 15 mV guard: both at -15.0 and -15.4 mV from the threshold, both deciding one
+just after a one (`python3 bench/lane.py --corner tt`, 176 bits, with each decision printed). The error
+latch's memory band on this draw is 33.4 mV, so a latch that decided one holds one down to 16.7 mV below
+its threshold, past the guard. The same fragility was seen at ss with the 96-fin cross pair (Offset). The
+check and its guard are unchanged.
 
 ## DFE flip-flop and DACs
 
