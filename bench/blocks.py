@@ -190,15 +190,22 @@ def termination(setup):
                             f"meas tran decision find v(rcal_hi) at={RCAL_READ:.4e}",
                             f"let split = {RCAL_SPLIT}", f"meas tran spread find split at={RCAL_READ:.4e}")
         spread = re.search(r"(?m)^spread\s*=\s*([-+0-9.eE]+)", text)
-        if spread and float(spread[1]) < setup.vdd / 2:
+        decision = re.search(r"(?m)^decision\s*=\s*([-+0-9.eE]+)", text)
+        if spread and decision and (float(spread[1]) < setup.vdd / 2
+                                    or 0.2 * setup.vdd < float(decision[1]) < 0.8 * setup.vdd):
+            # a slow decision: the latch may split late in its phase and the SR latch settle later still,
+            # so the split is taken over the whole phase and rcal_hi just before the next edge
             text = session.send(f"tran 2p {RCAL_LATE + 20e-12:.4e} 0 3p",
                                 f"meas tran decision find v(rcal_hi) at={RCAL_LATE:.4e}",
                                 f"let split = {RCAL_SPLIT}", f"meas tran spread max split from={RCAL_EDGE:.4e} "
-                                f"to={RCAL_READ:.4e}")
+                                f"to={RCAL_READ + 30e-12:.4e}")
             spread = re.search(r"(?m)^spread\s*=\s*([-+0-9.eE]+)", text)
-        decision = re.search(r"(?m)^decision\s*=\s*([-+0-9.eE]+)", text)
-        if not decision or not spread or float(spread[1]) < setup.vdd / 2:
-            raise SimulationError(f"the comparator took no decision at {current:.4g} A")
+            decision = re.search(r"(?m)^decision\s*=\s*([-+0-9.eE]+)", text)
+        if not decision or not spread:
+            raise SimulationError(f"the comparator's probe at {current:.4g} A printed no decision")
+        if float(spread[1]) < setup.vdd / 2:
+            # no split in the whole phase: the replica sits on the comparator's flip, within its noise
+            return None
         value = float(decision[1])
         if 0.2 * setup.vdd < value < 0.8 * setup.vdd:
             raise SimulationError(f"rcal_hi at {value:.3f} V is no logic level")
@@ -208,12 +215,16 @@ def termination(setup):
     for chop in (0, 1):
         session.send(f"alter vchop = {setup.vdd if chop else 0}")
         low, high = 0.85 * RCAL_CURRENT, 1.15 * RCAL_CURRENT
-        state_low = decide(low)
-        if state_low == decide(high):
+        state_low, state_high = decide(low), decide(high)
+        if state_low is None or state_high is None or state_low == state_high:
             raise SimulationError(f"with chop = {chop} the comparator did not flip between {low:.3g} and {high:.3g} A")
         for _ in range(RCAL_STEPS):
             middle = (low + high) / 2
-            if decide(middle) == state_low:
+            state = decide(middle)
+            if state is None:
+                low = high = middle
+                break
+            if state == state_low:
                 low = middle
             else:
                 high = middle

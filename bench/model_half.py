@@ -258,7 +258,9 @@ def trained_codes(half, values, flags):
     if int(values["ctle_code"]) != half.choice.code:
         raise SimulationError(f"the logic trained CTLE code {values['ctle_code']:g}, not the mission code "
                               f"{half.choice.code}")
-    if int(values["rterm_code"]) != half.termination["code"]:
+    # The slice model's comparator has its noise, so a replica voltage within it of a step's flip may end
+    # the search one code away; more than that is no noise.
+    if abs(int(values["rterm_code"]) - half.termination["code"]) > 1:
         raise SimulationError(f"the logic's termination search ended on code {values['rterm_code']:g}, where the "
                               f"replica's voltages put it at {half.termination['code']}")
     half.codes = {"tap": int(values["tap_code"]), "thr": int(values["thr_code"]), "trim_d": int(values["trim_d_code"]),

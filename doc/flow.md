@@ -62,6 +62,7 @@ holds them (`write_sdc`), derates included.
 | `reg_address`, `reg_write_data`, `reg_write` | 0 to 400 ps after the rising edge | the host's flops and wires, a quarter of the period |
 | every output | 0 to 400 ps before the rising edge, 4 fF | the host's flops and wires; the codes and `cal` change at most once a word and are timed the same way |
 | `rst_n` | false path | asynchronous; it reaches only the two flops of `reset_sync`, whose release is timed (recovery and removal) |
+| `rcal_hi` | false path | the replica comparator's decision, with no known phase to `ck625`; it reaches only the termination search's two-flop synchroniser |
 | every input | driven by `BUFx2_ASAP7_75t_R` | |
 | every cell and net | derate 0.95 early, 1.05 late | on-chip variation, data and clock |
 

@@ -191,10 +191,12 @@ steps follow dp at random and would look like dithering. With 16 samples an upda
 one to two codes short of h1 on most seeds, because near the answer the tap's drift (about 0.1 a
 sample) was lost in the sum's noise, so the LMS takes about 64.
 
-On the tt slice (`tests/cases/logic/slice_tt.txt`) the logic reaches mission in about 6300 to 6900
-words (about 10 µs). When the input gives no word with d[12] = 1, both LMS loops time out after 127
-updates (about 19,000 words to mission). When the threshold cannot reach h0 even after the gain step,
-mission comes after about 26,600 words.
+On the tt slice (`tests/cases/logic/slice_tt.txt`) the logic reaches mission in about 7500 to 8700
+words (12 to 14 µs; seeds 2 to 201 of the slice written before the one now committed, 7614 words at
+seed 1 on the committed one). When the input gives no word with d[12] = 1, both LMS loops time out
+after 127 updates (about 20,000 words to mission). When the threshold cannot reach h0 even after the
+gain step, mission comes after about 29,000 words (28,913 at seed 1), since the trims and the LMS run
+twice.
 
 ### Gain step
 
@@ -343,8 +345,8 @@ that check would prove nothing and the bench ends with an error.
 
 ## Synthesis
 
-`make logic-synth` runs Yosys's generic `synth` on `rx_logic` (`read_slang`, built in): 669 flops
-(17 on the falling edge, in the final 1:2) and 4000 cells in all. The two LMS loops' code histories
+`make logic-synth` runs Yosys's generic `synth` on `rx_logic` (`read_slang`, built in): 676 flops
+(17 on the falling edge, in the final 1:2) and 4017 cells in all. The two LMS loops' code histories
 account for 192 of the flops. `make lint` runs Verilator's `-Wall` on the logic and on the harness
 wrapper. The logic's place and route, on the kit's stock OpenROAD flow, is described in "The logic's
 OpenROAD flow".
