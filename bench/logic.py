@@ -711,15 +711,18 @@ def one_slice(path, seed, trace):
         raise LogicError(error)
     names = [f"{name}_code" for name in ("ctle",) + FLAGS + ("rterm", "gain")]
     names += [f"flag_{name}" for name in FLAGS + ("rterm",)]
-    names += ["timeouts", "prbs7_errors", "prbs7_bits", "words_to_mission"]
+    names += ["timeouts", "words_to_mission"]
     values = dict(zip(names, need(figures, *names)))
-    if not need(figures, "prbs7_lock")[0]:
-        raise LogicError("the PRBS7 checker found no lock after training, so mission errors can't be counted")
     print(f"seed = {seed}")
-    for name in names[:-3]:
+    for name in names:
         print(f"{name} = {values[name]}")
-    print(f"mission_errors = {values['prbs7_errors']}\nmission_bits = {values['prbs7_bits']}\n"
-          f"words_to_mission = {values['words_to_mission']}")
+    # A slice too weak to lock still has its codes and flags; its mission errors are then not counted, and
+    # mission_lock says so.
+    locked = need(figures, "prbs7_lock")[0]
+    print(f"mission_lock = {int(bool(locked))}")
+    if locked:
+        errors, bits = need(figures, "prbs7_errors", "prbs7_bits")
+        print(f"mission_errors = {errors}\nmission_bits = {bits}")
 
 
 def read_trace(path):

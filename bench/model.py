@@ -42,8 +42,8 @@ def main(argv=None):
 
     report(half.figures(half.codes))
     report([(name, value, "d") for name, value in sorted(half.flags.items())]
-           + [("timeouts", int(half.logic["timeouts"]), "d"), ("mission_errors", int(half.logic["mission_errors"]), "d"),
-              ("mission_bits", int(half.logic["mission_bits"]), "d"), ("gain_code", half.codes["gain"], "d")])
+           + [("timeouts", int(half.logic["timeouts"]), "d"), ("gain_code", half.codes["gain"], "d")]
+           + mission(half.logic))
 
     # the short lines, trained from reset on their own slice files
     margins, timeouts = [], 0
@@ -55,7 +55,7 @@ def main(argv=None):
                 (f"{name}_tap_code", short.codes["tap"], "d"), (f"{name}_thr_code", short.codes["thr"], "d"),
                 (f"{name}_h0_mv", figures["h0_mv"], ".2f"), (f"{name}_margin_mv", figures["margin_mv"], ".2f"),
                 (f"{name}_timeouts", int(short.logic["timeouts"]), "d"),
-                (f"{name}_mission_errors", int(short.logic["mission_errors"]), "d"),
+                *[(f"{name}_{figure}", value, form) for figure, value, form in mission(short.logic)],
                 (f"{name}_eye_width_ui", figures["eye_width_ui"], ".3f")])
     report([("short_line_margin_mv", min(margins), ".2f"), ("short_line_timeouts", timeouts, "d")])
     if args.half_slice:
@@ -64,6 +64,14 @@ def main(argv=None):
     if args.bathtub:
         plot_bathtub(half, setup, args.bathtub)
     return 0
+
+
+def mission(logic):
+    """The PRBS7 check after training, as figures: the errors and bits where the checker locked."""
+    lines = [("mission_lock", int(logic["mission_lock"]), "d")]
+    if logic["mission_lock"]:
+        lines += [("mission_errors", int(logic["mission_errors"]), "d"), ("mission_bits", int(logic["mission_bits"]), "d")]
+    return lines
 
 
 def plot_bathtub(half, setup, path):

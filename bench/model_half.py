@@ -20,7 +20,7 @@ FIRST, LAST = -1, 60
 RJ = 0.5e-12
 BER_LEVEL = -12.0
 LOGIC_FIGURES = ("ctle_code", "tap_code", "thr_code", "trim_d_code", "trim_e_code", "rterm_code", "gain_code",
-                 "flag_rterm", "timeouts", "mission_errors", "mission_bits", "words_to_mission")
+                 "flag_rterm", "timeouts", "mission_lock", "words_to_mission")
 GAINS = (0, 1)
 # the project's line at these fractions of its length, about 8 and 12 dB at 10 GHz
 SHORT_LINES = {"half": 0.5, "three_quarter": 0.75}
