@@ -273,7 +273,8 @@ unless the row names another run; "open" means the row is not yet met and stands
        latches run together; a far end takes one decision once the latch takes its state. The
        model's margin with every wire load doubled is read from the lane's runs there, so the model
        bench no longer runs at doubled loads.
-     - ``offset`` in CI on commit e75894a: 289-309 CPU-seconds a corner. ``.ci/run`` on a clean clone
+     - ``offset`` in CI on commit e75894a: 289-309 CPU-seconds a corner (262-272 on commit de60dfd, with
+       every probe of the search taken twice, 51 steps). ``.ci/run`` on a clean clone
        of that commit: 1469 s and 164 CPU-minutes. Met.
    * - M6
      - The datasheet said the TIA's feedback forms the termination, while a 116 ohm shunt carries
@@ -287,7 +288,7 @@ unless the row names another run; "open" means the row is not yet met and stands
      - A short line drives h0 past the threshold DAC and the loops flag: a 9.7 dB channel at tt gave
        h0 211 mV at CTLE code 1, the threshold at 0.98 of its reach, two time-outs.
      - high
-     - ``rx_tia`` steps its gain down by 5.3 to 6.4 dB (``gain``, part of its degeneration switched
+     - ``rx_tia`` steps its gain down by 5.1 to 6.3 dB (``gain``, part of its degeneration switched
        out), and the sequencer takes the step when the threshold ends at +31, then runs the trims and
        LMS once more. The model trains the project's line at 0.5 and 0.75 of its length (7.9 and 11.9 dB).
      - Rows ``gain_step``, ``short_line_margin`` and ``short_line_timeouts`` at every corner (``pad``,
@@ -299,8 +300,9 @@ unless the row names another run; "open" means the row is not yet met and stands
      - A 4-bit conductance bank on the shunt (``rterm``, 0.76 + 0.03 x code, code 8 at 50 ohm at tt)
        and a search at bring-up on ``rx_rcal`` (N8), run by the logic.
      - Rows ``input_impedance`` and ``input_impedance_gain1`` at the code the search finds on the
-       replica (``pad``), also with the wire loads doubled; the crossings of ``make crossed`` by hand
-       (46.4-52.5 ohm). Met; the row has left ``signoff/pending``.
+       replica (``pad``): 50.0, 49.2, 46.9 and 52.1 ohm at tt, ss, ss_rlow and ff (50.7 to 53.1 with the
+       gain stepped down), the same with the wire loads doubled, and 46.4 to 53.2 ohm at the crossings
+       (``runs/crossed_pad.md``). Met; the row has left ``signoff/pending``.
    * - N3
      - Tap settling is bounded by the latch: an ideal tap gives 35.4 ps at tt, and four attempts broke
        the commit at the crossing or the readout.
@@ -341,7 +343,7 @@ unless the row names another run; "open" means the row is not yet met and stands
        mismatch), and a chopped comparator holds it against a fraction of vdd. The replica's voltage
        matches the TIA's 1 GHz Zin within 0.2 %.
      - ``pad`` at every corner: the search's code and Zin there, the comparator's offset after
-       chopping (row ``termination_comparator_offset``, 0.0 to 0.5 %); the ss sweep of every code in the
+       chopping (row ``termination_comparator_offset``, -0.01 to 0.37 %, from 2.8 to 4.2 % raw); the ss sweep of every code in the
        design failures (Termination replica). Met.
    * - N9
      - A termination by feedback alone cannot be linear at this supply: the input device leaves

@@ -44,7 +44,7 @@ every rate from the model is an estimate, with the noise and jitter it assumes.
 | `thr5`…`thr0` | 6 | in | error latch's threshold code, sign-magnitude |
 | `trimd5`…`trimd0`, `trime5`…`trime0` | 6 each | in | offset trims of the data and error latches, sign-magnitude |
 | `rterm3`…`rterm0` | 4 | in | termination code: the shunt's conductance is 0.76 + 0.03 × code of its code-8 value, in the TIA and its replica alike |
-| `gain` | 1 | in | high: the front end's gain 6 dB lower (5.3 to 6.4 dB over the corners) |
+| `gain` | 1 | in | high: the front end's gain 6 dB lower (5.1 to 6.3 dB over the corners) |
 | `chop` | 1 | in | swaps the replica comparator's inputs and reverses the current through the replica |
 | `rcal_en` | 1 | in | clocks the replica's comparator and runs its common-mode loop; low, the replica rests with no clock power |
 | `rxd15`…`rxd0` | 16 | out | half a word at 1.25 GHz, CMOS, bit 0 first in time |
@@ -119,23 +119,26 @@ input to the other and leaves through a sink that a common-mode loop sets, so th
 voltage is 2 × 20 × `ircal` × Zin. A switched-capacitor comparator holds it against a fraction of vdd,
 0.1 V at 50 Ω and 0.70 V, so the target follows the supply (47.5 Ω at 0.665 V, 52.5 Ω at 0.735 V). The
 search ends on the largest code whose impedance lies above the target, averaged over two passes with
-`chop` swapping the comparator's inputs and the replica's current; the comparator's raw offset of 7.8 to
-8.4 % of its reference is then 0.0 to 0.5 %.
+`chop` swapping the comparator's inputs and the replica's current; the comparator's raw offset of 2.8 to
+4.2 % of its reference is then within 0.4 %.
 
-`gain` switches part of the TIA's degeneration out, which lowers the pad-to-TIA gain by 5.3 to 6.4 dB
+`gain` switches part of the TIA's degeneration out, which lowers the pad-to-TIA gain by 5.1 to 6.3 dB
 and raises Zin by 0.5 to 1.0 Ω. The logic takes it when the threshold's loop ends at its end stop, as it
 does on short lines, where h0 at full gain lies beyond the threshold DAC's reach.
 
 | figure | tt | ss | ss_rlow | ff | limit |
 |---|---|---|---|---|---|
 | code the search finds | 8 | 15 | 5 | 1 | |
-| Zin a side at 1 GHz, gain 0 / gain 1 (Ω) | 50.0 / 50.7 | 49.2 / 49.7 | 46.9 / 47.5 | 52.2 / 53.1 | 45 to 56 |
-| return loss to 5 / to 10 GHz, the worse gain (dB) | -18.3 / -12.5 | -18.5 / -12.7 | -18.3 / -12.7 | -17.7 / -12.1 | -10 / -8 |
-| gain step (dB) | 6.28 | 5.90 | 5.30 | 6.42 | 5 to 7 |
-| comparator offset after chopping (% of its reference) | 0.10 | 0.11 | 0.00 | 0.52 | within ±1 |
-| shunt's share of the termination, the larger gain (%) | 90.2 | 91.7 | 89.2 | 87.9 | 20 (out of reach) |
+| Zin a side at 1 GHz, gain 0 / gain 1 (Ω) | 50.0 / 50.7 | 49.2 / 49.7 | 46.9 / 47.5 | 52.1 / 53.1 | 45 to 56 |
+| return loss to 5 / to 10 GHz, the worse gain (dB) | -18.3 / -12.5 | -18.5 / -12.7 | -18.3 / -12.7 | -17.8 / -12.1 | -10 / -8 |
+| gain step (dB) | 6.16 | 5.74 | 5.08 | 6.31 | 5 to 7 |
+| comparator offset, raw / after chopping (% of its reference) | 3.3 / 0.22 | 3.0 / 0.09 | 2.8 / -0.01 | 4.2 / 0.37 | after chopping within ±1 |
+| shunt's share of the termination, the larger gain (%) | 90.1 | 91.6 | 89.1 | 87.8 | 20 (out of reach) |
+| replica's supply current with its 50 µA (mA) | 0.28 | 0.25 | 0.31 | 0.33 | |
 
-From `signoff sim signoff/anolat.toml pad` at each corner, the transistor schematic with seed 1. At ss
+From the whole sign-off run of CI on commit de60dfd (bench `pad`), the transistor schematic with seed 1; with
+every wire load doubled the same codes and Zin within 0.01 Ω. At the crossings of the specified ranges
+(`runs/crossed_pad.md`) Zin lies between 46.4 and 52.4 Ω at gain 0 and 47.0 and 53.2 Ω at gain 1. At ss
 the search ends at code 15, the top of the range, because the target there (47.5 Ω) lies below what
 code 15 reaches with R at 1.15. A termination formed by the feedback alone, as the specification
 describes it, would have to sink about 2.5 mA a side at 0.25 V on the pad and leaves its saturation
@@ -150,43 +153,43 @@ Each lane run simulated 176 bits (4 UI of rest, 16 of preamble, 160 of PRBS7), c
 output and scored the margin on 157. A row that misses stands in `signoff/pending` with its reason.
 
 <!-- generated: source -->
-From the run folder of `signoff run signoff/anolat.toml` on commit f9df656, written by `python3 bench/datasheet.py`.
+From the run folder of `signoff run signoff/anolat.toml` on commit de60dfd, written by `python3 bench/datasheet.py`.
 <!-- end -->
 
 <!-- generated: locked -->
 | row | limit | unit | tt | ss | ss_rlow | ff | from | status |
 |---|---|---|---|---|---|---|---|---|
 | prbs7_errors | ≤ 0 | errors | 0 | 0 | 0 | 0 | schematic | met |
-| prbs7_bits | ≥ 127 | bits | 128 | 128 | 128 | 128 | schematic | met |
-| sampling_margin | ≥ 25 | mV | 67.71 | 53.35 | 32.09 | 66.24 | schematic | met |
-| model_agreement | ≤ 20 | % | 18.55 | 27.33 | 33.93 | 3.72 | model and schematic | missed |
-| latency | ≤ 96 | UI | 19.16 | 19.96 | 19.68 | 18.7 | schematic | met |
-| energy | ≤ 1.4 | pJ/bit | 0.4894 | — | — | — | schematic | met |
-| model_margin | ≥ 25 | mV | 76.69 | 55.58 | 30.76 | 61.84 | model | met |
+| prbs7_bits | ≥ 127 | bits | 128 | 128 | 128 | 160 | schematic | met |
+| sampling_margin | ≥ 25 | mV | 78.21 | 62.98 | 47.91 | 87.36 | schematic | met |
+| model_agreement | ≤ 20 | % | 4.09 | 10.98 | 7.25 | 12.02 | model and schematic | met |
+| latency | ≤ 96 | UI | 19.02 | 19.68 | 19.48 | 18.52 | schematic | met |
+| energy | ≤ 1.4 | pJ/bit | 0.5243 | — | — | — | schematic | met |
+| model_margin | ≥ 25 | mV | 71.25 | 53.65 | 38.79 | 68.77 | model | met |
 | training_timeouts | ≤ 0 | flags | 0 | 0 | 0 | 0 | model | met |
-| return_loss_5g | ≤ -10 | dB | -18.244 | -16.247 | -17.703 | -17.639 | schematic | met |
-| return_loss_10g | ≤ -8 | dB | -12.476 | -11.535 | -12.797 | -12.765 | schematic | met |
-| ctle_boost | ≥ 11 | dB | 15.742 | 15.329 | 15.058 | 14.947 | schematic | met |
+| return_loss_5g | ≤ -10 | dB | -18.297 | -18.481 | -18.261 | -17.753 | schematic | met |
+| return_loss_10g | ≤ -8 | dB | -12.49 | -12.675 | -12.656 | -12.142 | schematic | met |
+| ctle_boost | ≥ 11 | dB | 15.815 | 15.424 | 15.144 | 15.001 | schematic | met |
 | tap_settling | ≤ 35 | ps | 40.767 | 44.278 | 47.665 | 39.527 | schematic | missed |
-| offset_trimmed | ≤ 10 | mV | 8.556 | 8.378 | 3.811 | 7.869 | schematic | met |
-| offset_untrimmed_sigma | ≥ 9 and ≤ 13 | mV | 12.54 | 14.59 | 16.93 | 12.49 | schematic | missed |
+| offset_trimmed | ≤ 10 | mV | 8.527 | 8.378 | 4.437 | 7.355 | schematic | met |
+| offset_untrimmed_sigma | ≥ 9 and ≤ 13 | mV | 12.48 | 14.59 | 16.92 | 12.5 | schematic | missed |
 | mismatch_samples | ≥ 20 | samples | 20 | 20 | 20 | 20 | schematic | met |
-| trim_span | ≥ 40 | mV | 40.92 | 43.29 | 43.43 | 40.02 | schematic | met |
+| trim_span | ≥ 40 | mV | 40.92 | 43.29 | 43.92 | 40.02 | schematic | met |
 | channel_loss | ≥ 15.75 and ≤ 16.25 | dB | 16.004 | 16.004 | 16.004 | 16.004 | channel model | met |
 | channel_pulse | ≤ 5 | % | 0.0043991 | 0.0043991 | 0.0043991 | 0.0043991 | channel model | met |
 | logic_failures | ≤ 0 | failures | 0 | — | — | — | RTL | met |
-| logic_cases | ≥ 4 | cases | 12 | — | — | — | RTL | met |
+| logic_cases | ≥ 4 | cases | 16 | — | — | — | RTL | met |
 | reset_unknowns | ≤ 0 | bits | 0 | — | — | — | RTL | met |
-| reset_coverage | ≥ 64 | bits | 103 | — | — | — | RTL | met |
+| reset_coverage | ≥ 64 | bits | 111 | — | — | — | RTL | met |
 | flow_violations | ≤ 0 | markers | 0 | — | — | — | flow | met |
 | flow_period | ≤ 1.6 | ns | 1.6 | — | — | — | flow | met |
 | flow_derate | ≥ 5 | % | 5 | — | — | — | flow | met |
-| setup_slow | ≥ 0 | ns | 0.0316 | — | — | — | flow | met |
-| hold_slow | ≥ 0 | ns | 0.0521 | — | — | — | flow | met |
-| setup_fast | ≥ 0 | ns | 0.2246 | — | — | — | flow | met |
+| setup_slow | ≥ 0 | ns | 0.0126 | — | — | — | flow | met |
+| hold_slow | ≥ 0 | ns | 0.0576 | — | — | — | flow | met |
+| setup_fast | ≥ 0 | ns | 0.2163 | — | — | — | flow | met |
 | hold_fast | ≥ 0 | ns | 0.0268 | — | — | — | flow | met |
-| eye_width | ≥ 0.3 | UI | 0.683 | 0.581 | 0.525 | 0.645 | model | met (stretch) |
-| margin_wire_doubled | ≥ 15 | mV | 66.47 | 55.56 | 41.78 | 66.65 | schematic | met (stretch) |
+| eye_width | ≥ 0.3 | UI | 0.645 | 0.575 | 0.55 | 0.651 | model | met (stretch) |
+| margin_wire_doubled | ≥ 15 | mV | 82.38 | 62.84 | 48.22 | 89.21 | schematic | met (stretch) |
 <!-- end -->
 
 The opening is an estimate: Gaussian noise at the latch input from the front end's `.noise` through the
@@ -202,15 +205,15 @@ each block and on the slice's nets between blocks, and see what each margin does
 <!-- generated: wire -->
 | margin | limit | unit | tt | ss | ss_rlow | ff |
 |---|---|---|---|---|---|---|
-| return_loss_5g | ≤ -10 | dB | -18.244 → -18.229 (+0.015) | -16.247 → -16.236 (+0.0109) | -17.703 → -17.692 (+0.0112) | -17.639 → -17.628 (+0.011) |
-| return_loss_10g | ≤ -8 | dB | -12.476 → -12.461 (+0.0147) | -11.535 → -11.522 (+0.0134) | -12.797 → -12.783 (+0.0135) | -12.765 → -12.751 (+0.0133) |
-| ctle_boost | ≥ 11 | dB | 15.742 → 15.749 (+0.0071) | 15.329 → 15.322 (-0.0065) | 15.058 → 15.062 (+0.0042) | 14.947 → 14.969 (+0.0224) |
+| return_loss_5g | ≤ -10 | dB | -18.297 → -18.259 (+0.0385) | -18.481 → -18.465 (+0.016) | -18.261 → -18.232 (+0.0293) | -17.753 → -17.716 (+0.0376) |
+| return_loss_10g | ≤ -8 | dB | -12.49 → -12.453 (+0.0367) | -12.675 → -12.659 (+0.0156) | -12.656 → -12.627 (+0.0296) | -12.142 → -12.105 (+0.0373) |
+| ctle_boost | ≥ 11 | dB | 15.815 → 15.822 (+0.0072) | 15.424 → 15.418 (-0.0063) | 15.144 → 15.149 (+0.0043) | 15.001 → 15.024 (+0.0226) |
 | tap_settling | ≤ 35 | ps | 40.767 → 40.852 (+0.0856) | 44.278 → 44.684 (+0.406) | 47.665 → 47.649 (-0.0165) | 39.527 → 39.546 (+0.0183) |
 | data_errors | ≤ 0 | errors | 0 → 0 (+0) | 0 → 0 (+0) | 0 → 0 (+0) | 0 → 0 (+0) |
-| capture_setup | ≥ 10 | ps | 25.56 → 25.18 (-0.38) | 26.55 → 26.24 (-0.31) | 27.17 → 27.04 (-0.13) | 29.36 → 26.53 (-2.83) |
-| capture_hold | ≥ 10 | ps | 14.74 → 14.68 (-0.06) | 13.58 → 13.55 (-0.03) | 15 → 14.97 (-0.03) | 15.6 → 15.53 (-0.07) |
-| model_margin | ≥ 25 | mV | 76.69 → 75.63 (-1.06) | 55.58 → 58.28 (+2.7) | 30.76 → 29.83 (-0.93) | 61.84 → 61.78 (-0.06) |
-| sampling_margin | ≥ 25 | mV | 67.71 → 66.47 (-1.24) | 53.35 → 55.56 (+2.21) | 32.09 → 41.78 (+9.69) | 66.24 → 66.65 (+0.41) |
+| capture_setup | ≥ 10 | ps | 23.77 → 22.38 (-1.39) | 26.26 → 25.35 (-0.91) | 26.53 → 25.77 (-0.76) | 25.5 → 22.32 (-3.18) |
+| capture_hold | ≥ 10 | ps | 14.92 → 14.86 (-0.06) | 13.84 → 13.8 (-0.04) | 15.31 → 15.27 (-0.04) | 15.68 → 15.62 (-0.06) |
+| model_margin | ≥ 25 | mV | 71.25 → 75.17 (+3.92) | 53.65 → 52.84 (-0.81) | 38.79 → 37.28 (-1.51) | 68.77 → 67.54 (-1.23) |
+| sampling_margin | ≥ 25 | mV | 78.21 → 82.38 (+4.17) | 62.98 → 62.84 (-0.14) | 47.91 → 48.22 (+0.31) | 87.36 → 89.21 (+1.85) |
 <!-- end -->
 
 ## Energy by block at tt
@@ -224,19 +227,20 @@ and the bias are included.
 <!-- generated: energy -->
 | block | power, mW | energy, pJ/bit |
 |---|---|---|
-| bias | 0.173 | 0.0087 |
-| tia | 2.094 | 0.1047 |
-| ctle | 1.259 | 0.0629 |
-| flip flops | 1.411 | 0.0705 |
-| dacs | 0.733 | 0.0367 |
-| clock buffer | 1.594 | 0.0797 |
-| cml divider | 0.770 | 0.0385 |
-| demux | 1.099 | 0.0549 |
-| converters | 0.557 | 0.0279 |
+| bias | 0.183 | 0.0091 |
+| tia | 2.235 | 0.1118 |
+| termination replica | 0.141 | 0.0071 |
+| ctle | 1.308 | 0.0654 |
+| flip flops | 1.503 | 0.0752 |
+| dacs | 0.703 | 0.0351 |
+| clock buffer | 1.598 | 0.0799 |
+| cml divider | 0.854 | 0.0427 |
+| demux | 1.177 | 0.0588 |
+| converters | 0.683 | 0.0342 |
 | tspc divider | 0.037 | 0.0019 |
 | deserialisers | 0.047 | 0.0023 |
-| retimer | 0.014 | 0.0007 |
-| whole slice | 9.788 | 0.4894 |
+| retimer | 0.016 | 0.0008 |
+| whole slice | 10.486 | 0.5243 |
 <!-- end -->
 
 ## Latency, stage by stage, at tt
@@ -251,17 +255,17 @@ change for this bit, its time is that edge plus the node's median delay after it
 <!-- generated: latency -->
 | stage | UI | ps |
 |---|---|---|
-| front end | 0.16 | 8.0 |
-| sampling wait | -0.09 | -4.5 |
-| flip flop | 0.13 | 6.5 |
-| demux | 0.82 | 41.0 |
-| converter | 0.40 | 20.0 |
-| deser capture | 1.41 | 70.5 |
-| deser ck5 | 1.33 | 66.5 |
-| deser ck2p5 | 2.42 | 121.0 |
-| deser ck1g25 | 4.61 | 230.5 |
-| word register | 7.95 | 397.5 |
-| pad to word register | 19.16 | 958.0 |
+| front end | 0.19 | 9.5 |
+| sampling wait | -0.07 | -3.5 |
+| flip flop | 0.14 | 7.0 |
+| demux | 0.81 | 40.5 |
+| converter | 0.34 | 17.0 |
+| deser capture | 1.43 | 71.5 |
+| deser ck5 | 1.31 | 65.5 |
+| deser ck2p5 | 2.40 | 120.0 |
+| deser ck1g25 | 4.53 | 226.5 |
+| word register | 7.94 | 397.0 |
+| pad to word register | 19.02 | 951.0 |
 <!-- end -->
 
 ## Latch offsets
@@ -272,8 +276,9 @@ clocked at 20 GHz with the tap at zero. Each latch's threshold is bisected on it
 decision of either sign, and is the middle of the two edges; their distance is the band over which the
 latch holds its last decision. The trim's reach is read the same way at codes +31 and -31. Each latch
 then runs the logic's trim search (`rtl/trim_search.sv`, modelled step for step and checked against the
-RTL in the bench's tests): every probe sets the latch's state with the trim at a far end, two bisections
-find the codes where it leaves a zero and a one, and the code ends midway. The trimmed threshold is read
+RTL in the bench's tests): every probe is taken twice, each time after the latch's state is set with
+the trim at a far end, two bisections find the codes where it leaves a zero and a one (51 steps at
+most), and the code ends midway. The trimmed threshold is read
 at that code. The error latch runs alongside its data latch, with its fb driven by the parked data
 latch's q, as it is while the slice trims it. A search that ends at a stop is counted (`end_stops`).
 
@@ -286,23 +291,23 @@ stands in `signoff/pending`.
 <!-- generated: offset -->
 | figure | tt | ss | ss_rlow | ff |
 |---|---|---|---|---|
-| trimmed_mv | 8.556 | 8.378 | 3.811 | 7.869 |
-| sigma_mv | 12.54 | 14.59 | 16.93 | 12.49 |
+| trimmed_mv | 8.527 | 8.378 | 4.437 | 7.355 |
+| sigma_mv | 12.48 | 14.59 | 16.92 | 12.5 |
 | samples | 20 | 20 | 20 | 20 |
-| trim_span_mv | 40.92 | 43.29 | 43.43 | 40.02 |
-| mean_mv | 0.4125 | -0.25 | -0.4125 | 0.5125 |
-| sigma_data_mv | 12.29 | 14.82 | 17.53 | 11.98 |
-| sigma_error_mv | 13.1 | 14.74 | 16.76 | 13.26 |
-| trim_span_data_mv | 48.98 | 55.32 | 60.18 | 47.14 |
-| trim_span_error_mv | 40.92 | 43.29 | 43.43 | 40.02 |
-| trim_lsb_up_mv | 1.925 | 1.981 | 1.946 | 1.966 |
-| trim_lsb_down_mv | 1.937 | 1.985 | 1.951 | 1.976 |
-| memory_mean_mv | 30.88 | 36.7 | 25.38 | 29.23 |
-| memory_max_mv | 51.5 | 51.5 | 35.5 | 49.5 |
-| trimmed_sigma_mv | 2.779 | 2.311 | 1.657 | 3.207 |
+| trim_span_mv | 40.92 | 43.29 | 43.92 | 40.02 |
+| mean_mv | 0.4125 | -0.25 | -0.4125 | 0.575 |
+| sigma_data_mv | 12.23 | 14.83 | 17.53 | 11.99 |
+| sigma_error_mv | 13.04 | 14.73 | 16.74 | 13.28 |
+| trim_span_data_mv | 48.98 | 55.49 | 60.18 | 47.14 |
+| trim_span_error_mv | 40.92 | 43.29 | 43.92 | 40.02 |
+| trim_lsb_up_mv | 1.923 | 1.98 | 1.946 | 1.958 |
+| trim_lsb_down_mv | 1.936 | 1.982 | 1.95 | 1.975 |
+| memory_mean_mv | 30.93 | 36.7 | 25.43 | 29.3 |
+| memory_max_mv | 51.5 | 51.5 | 35.5 | 51.5 |
+| trimmed_sigma_mv | 2.804 | 2.319 | 1.671 | 3.058 |
 | end_stops | 0 | 0 | 0 | 0 |
-| steps_max | 27 | 27 | 27 | 27 |
-| cpu_s | 331.7 | 310.8 | 315.9 | 331.1 |
+| steps_max | 51 | 51 | 51 | 51 |
+| cpu_s | 267.4 | 262.4 | 261.9 | 272.4 |
 <!-- end -->
 
 ## Plots
@@ -313,6 +318,6 @@ stands in `signoff/pending`.
 
 ![Estimated bathtub at tt on the trained codes: make bathtub on commit 6430e03, the model's estimate with 2.36 mV rms of Gaussian noise at the latch input and 0.5 ps rms of random jitter; 0.679 UI open at 1e-12](bathtub_tt.png)
 
-![Training from reset on the tt slice that the model wrote at commit 4815824 (make slice, then make training-trace)](training_tt.png)
+![Training from reset on the tt slice that the model wrote at commit 09ff90d (make slice, then make training-trace)](training_tt.png)
 
-![The logic routed by the kit's stock OpenROAD flow at the slow and fast libraries with a 5 % derate: make flow, then make flow-png, on commit 69e0b67; M1 grey, M2 blue, M3 red, M4 green, M5 orange, M6 purple](logic_layout.png)
+![The logic routed by the kit's stock OpenROAD flow at the slow and fast libraries with a 5 % derate: CI's flow run on commit de60dfd, drawn by flow/layout_png.py; M1 grey, M2 blue, M3 red, M4 green, M5 orange, M6 purple](logic_layout.png)

@@ -181,7 +181,9 @@ is read at 0.8 ns together with the latch's outputs, which must have split, and 
 next edge where they have not. With the headroom of the preamplifier's pair at about 0.08 V the raw
 offset reached 16-20 % at ss_rlow with the wire loads doubled, and the search ended at codes 0 and 15;
 the gates now reset to `refn` and the latch devices have 32 fins: 7.8, 8.4, 8.1 and 8.1 % raw and 0.31,
-0.13, 0.12 and 0.50 % after chopping at tt, ss, ss_rlow and ff (`pad`).
+0.13, 0.12 and 0.50 % after chopping at tt, ss, ss_rlow and ff (`pad`, with the replica placed after the
+front end; with it first, as now, CI on commit de60dfd gave 3.3, 3.0, 2.8 and 4.2 % raw and 0.22, 0.09,
+-0.01 and 0.37 % after chopping).
 
 **Three copies of the replica, three draws of mismatch.** The pad deck's search ended on code 8 at tt
 (passes 7 and 9) where the model's runs of the replica put it at 9 (passes 12 and 5), and their
@@ -1138,6 +1140,13 @@ the logic then found no PRBS lock after training, and the model bench stopped th
 `python3 bench/model.py` on patched copies of commit 88dfb71). Fix: the fault takes the degeneration to
 four times its value (1140 ohm), which leaves h0 at 14-18 mV and the model's margin at 4.1, -12.3,
 -12.8 and -5.2 mV at tt, ss, ss_rlow and ff, each run ending normally.
+
+**The planted TIA fault left the ff slice without lock.** With the front end's new degeneration at four
+times its values, the model's slice at ff trained to codes and flags, but its PRBS7 checker found no lock
+after training, and the model bench stopped there with an error: no figure, so signoff's fault check
+counted no catch at ff (CI on commit dcd0bcf; tt, ss and ss_rlow gave 4.28, -7.60 and -3.54 mV). Fix:
+the bench gives the codes, flags and margin of a slice that finds no lock, with `mission_lock = 0` and no
+mission errors counted. The fault is unchanged.
 
 ## Logic flow
 

@@ -11,8 +11,8 @@ layout plot's script. Nothing of `$FLOW_HOME` is copied.
 ![The routed logic: M1 grey, M2 blue, M3 red, M4 green, M5 orange, M6 purple](logic_layout.png)
 
 The plot is written by `make flow-png` (`flow/layout_png.py`, KLayout through `$PYTHON_EXE`) from the
-final GDS of the last `make flow`. The die is 40.9 µm square. Synthesis gives 3008 cells, and the
-final report puts the placed cells, tap and tie cells included, at 479 µm², 36 % of the core. The M5 and M6 stripes are the stock power grid, and the pins sit on M4 and M5 at the
+final GDS of CI's flow run on commit de60dfd. The die is 49.0 µm square. Synthesis gives 4289 cells, and the
+final report puts the placed cells, tap and tie cells included, at 701 µm², 35 % of the core. The M5 and M6 stripes are the stock power grid, and the pins sit on M4 and M5 at the
 edges.
 
 ## Running it
@@ -105,7 +105,9 @@ In CI's whole run on a clean clone of commit ae069e7, whose sequencer registers 
 (commit 65f9ec1), the bench found no violation, a 1.6 ns period, 5 % derates, setup slacks of 31.6 ps at
 slow and 224.6 ps at fast and hold slacks of 52.1 and 26.8 ps, in 556 s of wall time and 1370 s of CPU
 on eight threads beside the lane's runs. CI's run on commit f9df656 gave the same figures in 500 s and
-1222 s of CPU (`runs/signoff.md`). The planted fault `sdc_without_derate`
+1222 s of CPU. With the termination search, the gain step and the LMS codes' histories (CI on commit
+de60dfd, `runs/signoff.md`) the bench found no violation and setup slacks of 12.6 ps at slow and
+216.3 ps at fast, hold slacks of 57.6 and 26.8 ps, in 455 s of wall time and 1195 s of CPU. The planted fault `sdc_without_derate`
 (the constraints without their derate) is caught by `flow_derate`: its run reads `derate_pct = 0`.
 The worst setup path at slow runs from the PRBS checker's generator (`history[27]`) through the word's
 compare and the adders of the mismatch count into `pattern_check.wrong[4]`, 1500 ps of logic. The
