@@ -177,5 +177,5 @@ latches; its tables are written by `make datasheet` from the same run. Mismatch 
 | `rtl/`, `tb/` | the logic (final 1:2, PRBS generators and checker, code loops, sequencer, registers) and its benches: the Verilator harness around the slice model, the reset test, the replay of the lane's rxd |
 | `signoff/` | the configuration, the locked limits, the pending list |
 | `tests/` | unit tests of the measurements and the model, and the logic's test inputs (`tests/cases/`), planted faults (`tests/faults/`) |
-| `doc/` | the datasheet, design review table, design failures, the model, the logic and its flow, headroom tables, plots |
+| `doc/` | the datasheet, design review table, design failures, the records of each out-of-reach row's attempts (`doc/attempts/`), the model, the logic and its flow, headroom tables, plots |
 | `runs/` | results of the longer sweeps and the last whole signoff run's figures |
