@@ -193,7 +193,8 @@ bias in the model's runs and after every block in the slice, so each was another
 comes first in all three: the model's runs now predict the code of the pad deck's search at every corner
 (8, 15, 5 and 1 at tt, ss, ss_rlow and ff). The front end's 15 new devices (bank, gain switch and their
 drivers) and the replica ahead of them move the draw of every block of the slice, so the lane's slice is
-another chip than before: its data latch's offset at cal = 1 is -35.5 mV at tt against -0.8.
+another chip than before: its latches' offsets at cal = 1 are 2.5 and 17.9 mV at tt against -0.8 and
+-3.0, and its error latch's memory band 33.4 mV against 27.1 (CI on commit de60dfd).
 
 **The slice's operating point took minutes with the replica in it.** With the replica's common-mode
 loop running, the slice's search of its operating point by continuation in the shunt (10 kohm to
