@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""Back end from the DFE flip-flops to rxd, err and the word register: capture timing at every stage, the err
-pairing, and the error sampler against its threshold."""
+"""Back end bench, from the DFE flip-flops to rxd, err and the word register."""
 import argparse
 import sys
 from pathlib import Path
@@ -8,44 +7,39 @@ from pathlib import Path
 import numpy as np
 
 sys.dont_write_bytecode = True
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import blocks  # noqa: E402
-import headroom  # noqa: E402
-import lane  # noqa: E402
-import measure  # noqa: E402
-import operating_point  # noqa: E402
-import stimulus  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from sim import blocks, decks, measure, netlist, operating_point, replay, stimulus  # noqa: E402
+from sim.corner import ROOT, Setup  # noqa: E402
+from sim.decks import UI  # noqa: E402
+from sim.spice import SimulationError  # noqa: E402
 
-ROOT = lane.ROOT
-UI = lane.UI
 WORDS = 3
 
-# threshold sweep after the words checked at thr = 0: (code, the driver's amplitude) for each step
-# At the driver's full swing the latch input settles at 175-293 mV at CTLE code 0 over the corners and
-# their crossings, past the threshold DAC's full scale on the decisions (170-222 mV), so the sweep
-# drives 0.45 of the swing: the input then settles at 91-161 mV at the locked corners, with codes of
-# the sweep on both sides of it. At 0 C it settles at 127-208 mV (make crossed), too near the full
-# scale for any bit to fall clearly below the threshold, so the three highest codes are swept again
-# at 0.25 of the swing.
+# threshold sweep, (code, amplitude) a step
+# We drive the sweep at 0.45 of the swing, because at full swing the latch input settles at 175-293 mV
+# at CTLE code 0 over the corners and their crossings, past the threshold DAC's full scale (170-222 mV).
+# At 0.45 it settles at 91-161 mV at the locked corners, with sweep codes on both sides. At 0 C it
+# settles at 127-208 mV (make crossed), too near full scale for any bit to fall clearly below the
+# threshold, so we sweep the three highest codes again at 0.25 of the swing.
 SWEEP = ((3, 0.45), (8, 0.45), (14, 0.45), (20, 0.45), (26, 0.45), (31, 0.45), (20, 0.25), (26, 0.25), (31, 0.25))
 SWEEP_CODES = tuple(code for code, _ in SWEEP)
 SWEEP_HOLD_UI = 10
-# Each code sees mostly ones, at three levels: the first after a zero, the second, and settled. A zero
-# input decides nothing about the threshold.
+# Mostly ones, since a zero decides nothing about the threshold. Each code sees three levels, the first
+# after a zero, the second and settled.
 SWEEP_UNIT = (1, 1, 0, 1, 1, 1, 0, 1, 1, 1)
-# a code's DAC current settles within 0.1 ns, its bits switch in 20 ps, and the latch takes the
-# threshold in the half UI before its edge
+# A code's DAC settles within 0.1 ns and its bits switch in 20 ps. The latch takes the threshold in
+# the half UI before its edge.
 SWEEP_SETTLE = 0.15e-9
 CODE_EDGE = 20e-12
-# The latch input is read at the clock's crossing, so each bit's guard band adds how far the input
-# moves across the latch's aperture; the trims stay at zero here, so the error latch keeps its
-# untrimmed offset (about 20 mV on seed 1): 15 mV for the readout and 25 mV for the offset.
+# We read the latch input at the clock's crossing, so each bit's guard band adds how far the input moves
+# across the aperture. The trims stay at zero here and the error latch keeps its untrimmed offset (about
+# 20 mV on seed 1), so the band is 15 mV for the readout and 25 mV for the offset.
 GUARD_MV = 40
-# At a clock delay of zero the latch input crossed zero 7-12 ps after the sampling edges (tt), so
-# the clock comes 10 ps earlier and the aperture's centre falls mid-eye.
+# At zero clock delay the latch input crossed zero 7-12 ps after the sampling edges (tt), so we move
+# the clock 10 ps earlier to put the aperture's centre mid-eye.
 CLOCK_DELAY = -10e-12
-# q of a latch is read half a UI after its edge, where it had regenerated to 150 mV or more at ss (hand
-# runs of this bench at ss with the loads once and doubled); less than this is no decision
+# A latch's q is read half a UI after its edge, where it had regenerated to 150 mV or more at ss in
+# hand runs of this bench, with the loads once and doubled. Less than this is no decision.
 Q_CLEAR_MV = 50
 
 
@@ -55,7 +49,7 @@ def tspc_flops(instance):
     A flop is the devices N<name>1, N<name>2, ...: the first has the data on its gate, the second
     the clock. A PMOS clock device makes the master transparent while the clock is low, so the flop
     captures on the rising edge; an NMOS one, on the falling edge."""
-    devices = {name: (drain, gate, source, kind) for block, name, drain, gate, source, kind, _ in headroom.devices()
+    devices = {name: (drain, gate, source, kind) for block, name, drain, gate, source, kind, _ in netlist.devices()
                if block == instance}
     flops = []
     for name, (drain, gate, _, _) in devices.items():
@@ -64,7 +58,7 @@ def tspc_flops(instance):
             continue
         flops.append((f"{instance}.{name[1:-1]}", gate, clock[1], clock[3].startswith("pmos")))
     if not flops:
-        raise lane.LaneError(f"found no TSPC flop in {instance}")
+        raise SimulationError(f"found no TSPC flop in {instance}")
     return flops
 
 
@@ -77,14 +71,14 @@ def sweep_pattern(path, prbs_bits, sweep_bits):
     """The driver pattern: the preamble and prbs_bits of PRBS7 at full swing, then sweep_bits of SWEEP_UNIT
     repeated, each at its step's amplitude. Returns the bits sent, the preamble and the first PRBS bit's time."""
     bits = stimulus.prbs7(prbs_bits) + [SWEEP_UNIT[k % len(SWEEP_UNIT)] for k in range(sweep_bits)]
-    preamble = stimulus.preamble(lane.PREAMBLE_UI)
+    preamble = stimulus.preamble(decks.PREAMBLE_UI)
     symbols = ([0] * stimulus.LEAD_UI + [1 if b else -1 for b in preamble]
                + [1 if b else -1 for b in bits[:prbs_bits]]
                + [(1 if b else -1) * sweep_amplitude(k) for k, b in enumerate(bits[prbs_bits:])])
     points = stimulus.pwl_points(symbols, UI)
     Path(path).write_text(".subckt tx_pattern sym gnd\nVsym sym gnd pwl(\n" + stimulus.pwl_text(points)
                           + "\n+ )\n.ends tx_pattern\n")
-    return {"bits": bits, "preamble": preamble, "t_first": (stimulus.LEAD_UI + lane.PREAMBLE_UI) * UI}
+    return {"bits": bits, "preamble": preamble, "t_first": (stimulus.LEAD_UI + decks.PREAMBLE_UI) * UI}
 
 
 def code_sources(name, width, start, codes, hold, vdd):
@@ -204,17 +198,17 @@ def err_pairing(word_bits, flags, positions, first, thr_zero_end, shift, known):
 
 
 def main(argv=None):
-    sys.stdout.reconfigure(line_buffering=True)  # a run stopped by its time-out still shows how far it got
+    sys.stdout.reconfigure(line_buffering=True)  # so a run stopped by its time-out shows how far it got
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     args = parser.parse_args(argv)
-    setup = lane.Setup(args.corner, "backend")
+    setup = Setup(args.corner, "backend")
 
-    # the threshold DAC's mV per code and the latch's aperture, from the flip-flop bench at this corner
+    # threshold curve and aperture
     flip, curves = blocks.flip_flop(setup)
     thr_mv = np.asarray(curves["thr_mv"])
 
-    # the pads driven straight by the driver, no backplane; tap at zero, threshold at zero until the sweep
+    # pattern, codes and probes
     pattern = setup.folder / "backend_pattern.sp"
     bits = WORDS * 32 + 32
     sweep_ui = len(SWEEP_CODES) * SWEEP_HOLD_UI
@@ -229,23 +223,23 @@ def main(argv=None):
     def circuit(rest):
         """The driver straight on the pads; at rest (the operating point) its pattern stays at zero and the
         threshold code at zero."""
-        supplies = lane.sources(setup, codes, delay=CLOCK_DELAY)
+        supplies = decks.sources(setup, codes, delay=CLOCK_DELAY)
         if not rest:
             supplies = "\n".join(line for line in supplies.splitlines() if not line.startswith("Vthr"))
             supplies += "\n" + code_sources("thr", 6, sweep_start, SWEEP_CODES, SWEEP_HOLD_UI * UI, setup.vdd)
         return "\n".join([
             f".include {ROOT}/rx/rx_slice.sp", f".include {ROOT}/bench/sources.sp",
-            f".include {lane.rest_pattern(setup) if rest else pattern}",
-            "Xdrv inp inn 0 tx_driver", "Xpadr inp inn 0 pad_esd", lane.slice_line(), supplies,
+            f".include {decks.rest_pattern(setup) if rest else pattern}",
+            "Xdrv inp inn 0 tx_driver", "Xpadr inp inn 0 pad_esd", decks.slice_line(), supplies,
         ])
-    # With these codes (CTLE code 0, every DAC at zero) the search from 10 kohm at ff finds no point by
-    # source stepping and falls into ngspice's transient operating point for minutes; from 3 kohm the
-    # short ladder takes 10-14 s at tt, ss, ss_rlow and ff (hand runs of slice_point, one each)
-    blocks.timed("operating point of the back end", lane.front_point, setup, codes, lambda: circuit(True),
+    # We start the ladder at 3 kohm, because with every code at zero the search from 10 kohm at ff falls
+    # into ngspice's transient operating point for minutes. From 3 kohm it took 10-14 s at tt, ss, ss_rlow
+    # and ff (one hand run of slice_point each).
+    blocks.timed("operating point of the back end", operating_point.front_point, setup, codes, lambda: circuit(True),
                  shunts=operating_point.FIRM_SHUNTS, continuations=operating_point.QUICK_CONTINUATIONS)
-    lane.transient(setup, "backend", circuit(False), stop, [
+    operating_point.transient(setup, "backend", circuit(False), stop, [
         "wrdata backend_cml.txt v(xslice.qdp,xslice.qdn) v(xslice.qep,xslice.qen) v(xslice.ck10p,xslice.ck10n) "
-        f"v({lane.LATCH_IN[0]},{lane.LATCH_IN[1]}) v({lane.CLOCK[0]},{lane.CLOCK[1]})",
+        f"v({decks.LATCH_IN[0]},{decks.LATCH_IN[1]}) v({decks.CLOCK[0]},{decks.CLOCK[1]})",
         "wrdata backend_tspc.txt " + " ".join(f"v({net})" for net in nets),
         f"wrdata lane_digital.txt v(ck625) v(err) {' '.join(f'v(rxd{bit})' for bit in range(16))}",
     ])
@@ -253,14 +247,13 @@ def main(argv=None):
     tspc = measure.read_wrdata(setup.folder / "backend_tspc.txt", nets)
     digital = measure.read_wrdata(setup.folder / "lane_digital.txt", ["ck625", "err"] + [f"rxd{bit}" for bit in range(16)])
 
-    # words against the pattern, and err against word bit ERR_INDEX
-    words = lane.replay(setup, lane.events(setup, digital))
+    # words against the pattern
+    words = replay.replay(setup, replay.events(setup, digital))
     stream = np.concatenate([np.array(sent["preamble"]), np.array(sent["bits"])])
     got = np.array([[(value >> k) & 1 for k in range(32)] for _, value, _ in words])
     offset, errors, compared_bits = measure.word_alignment(got, stream, len(sent["preamble"]), least=WORDS * 32 - 32)
 
-    # error sampler against its threshold: the input at each sampling edge, the data and error decisions
-    # half a UI after it, and the code in force
+    # error sampler against its threshold
     t = analog["time"]
     sampling = measure.crossings(t, analog["sample_clock"])
     sampling = sampling[(sampling > sent["t_first"]) & (sampling < t[-1] - UI)]
@@ -286,22 +279,21 @@ def main(argv=None):
     mismatches, compared, above, below = threshold_check(inputs_mv[swept], thr_mv[code[swept] + 31],
                                                          flagged[swept], GUARD_MV + moves_mv)
 
-    # err on every word of the pattern: the word's bit ERR_INDEX where that bit was sent 3 UI or more
-    # before the sweep, while thr was still zero; from there on, the error latch's own decision at the
-    # bit's sampling edge. The threshold check judges that decision against the input, but at ss both
-    # sweep words' bits lay inside its guard band or too soon after a code change for it to tell. The
-    # edges are named by lining the data decisions at full swing up with the bits sent.
+    # err on every word
+    # A bit sent 3 UI or more before the sweep, while thr is zero, pairs with itself. In the sweep we pair
+    # err with the error latch's own decision, not with the input, because at ss both sweep words' bits
+    # lay inside the threshold check's guard band or too soon after a code change.
     shift, slips = measure.align(decided[full], stream)
     if slips:
         raise measure.MeasureError(f"the data decisions at full swing differ from the bits sent on {slips} bits "
                                    "wherever they are lined up, so no sampling edge can be named for a word's bit")
-    positions = offset + 32 * np.arange(len(words)) + lane.ERR_INDEX
+    positions = offset + 32 * np.arange(len(words)) + decks.ERR_INDEX
     err_mismatches, err_words, err_words_swept, answers = err_pairing(
-        [(value >> lane.ERR_INDEX) & 1 for _, value, _ in words], [flag for _, _, flag in words], positions,
+        [(value >> decks.ERR_INDEX) & 1 for _, value, _ in words], [flag for _, _, flag in words], positions,
         len(sent["preamble"]), len(sent["preamble"]) + bits - 2, shift, decision_answers(error_q * 1e3, Q_CLEAR_MV))
 
-    # capture windows: CML demux masters on the 10 GHz clock, every TSPC flop, and the word register
-    start = lane.RESET_RELEASE + 2e-9
+    # capture windows
+    start = decks.RESET_RELEASE + 2e-9
     report = {}
     for name, key, rising in (("demux_even", "data", False), ("demux_odd", "data", True), ("error_demux_even", "error", False)):
         data = measure.transitions(t, analog[key], 0)
@@ -324,6 +316,7 @@ def main(argv=None):
         if found:
             report[f"word_rxd{bit}"] = found
 
+    # report
     worst_setup = min(report.items(), key=lambda item: item[1][0])
     worst_hold = min(report.items(), key=lambda item: item[1][1])
     for name, (setup_s, hold_s) in report.items():
@@ -349,6 +342,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (lane.LaneError, measure.MeasureError) as error:
+    except (SimulationError, measure.MeasureError) as error:
         print(f"backend failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,34 +1,5 @@
 #!/usr/bin/env python3
-"""channel bench: the backplane alone, 50 ohm per side, in ngspice.
-
-Prints (name = number):
-  il_10g_db        differential insertion loss at 10 GHz, positive dB (also at 2.5, 5 and 20 GHz, and at
-                   10 GHz for the same ladder at 0.5 and 0.75 of its length: il_10g_half_db, ..._three_quarter_db)
-  fit_error_db     worst |loss - target loss| from 10 MHz to 40 GHz (the target formula below)
-  sdd11_max_db     worst differential return loss of the line to 20 GHz
-  pulse_error_pct  a one-UI pulse (50 ps, 15 ps 20-80 % edges) through the line in a transient run,
-                   against the same pulse from an inverse FFT of the AC run's Sdd21: worst |difference|
-                   over the inverse-FFT pulse's peak, in %, on one absolute time axis (the 1 ns of the
-                   T line is in both, so no realignment is done)
-  pulse_peak_mv    peak of the transient pulse for a 1 V open-circuit differential pulse
-Exits non-zero if ngspice fails or a figure can't be computed.
-
-  python3 bench/channel.py            run the bench (in $SIGNOFF_DIR, else a new temp folder)
-  python3 bench/channel.py --plot     also write doc/channel_loss.png
-  python3 bench/channel.py --fit      refit the ladder and rewrite bench/backplane.sp (no simulation)
-
-The line (bench/backplane.sp, written by --fit): each side is a ladder of N_SECTIONS T sections that
-models the loss only, then a lossless T line (z0 = 50, td = 1 ns, rel = 10) that carries the delay.
-Target loss, a stripline's: loss_dB(f) = SKIN_DB * sqrt(f / 1 GHz) + DIEL_DB * f / 1 GHz (skin effect
-~ sqrt(f), dielectric ~ f), 16.0 dB at 10 GHz.  Each series element of the ladder is a chain of R-L
-branches (R_k parallel L_k: a resistance that rises with frequency, as the skin effect's); each shunt
-element is a set of G-C branches (G_k in series with C_k: a conductance that rises with frequency, as a
-lossy dielectric's).  The G-C branches are the duals of the R-L ones (G_k = R_k / Z0^2, C_k = L_k / Z0^2),
-so Z / Y = Z0^2 at every frequency (Heaviside's distortionless condition): the ladder is matched to
-50 ohm and has no line delay of its own, only the minimum-phase dispersion that goes with its loss.  The
-fit: branch corners log-spaced, resistances first by non-negative least squares on Re Z, then all
-values by least squares on the exact cascade's |S21| in dB against the target.
-"""
+"""Channel bench: the backplane alone in ngspice, 50 ohm per side, and the ladder fit that writes it."""
 import argparse
 import os
 import re
@@ -42,26 +13,26 @@ import numpy as np
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.dont_write_bytecode = True   # no __pycache__ in bench/
-sys.path.insert(0, HERE)
-import stimulus  # noqa: E402  (same folder; the pulse uses the driver's edges)
+sys.path.insert(0, ROOT)
+from sim import stimulus  # noqa: E402
 
 Z0 = 50.0
 TD = 1e-9
-SKIN_DB = 1.0          # dB at 1 GHz from the skin effect (sqrt(f))
-DIEL_DB = 1.284        # dB per GHz from the dielectric (f); 1.0*sqrt(10) + 12.84 = 16.0 dB at 10 GHz
+SKIN_DB = 1.0          # skin effect at 1 GHz
+DIEL_DB = 1.284        # dielectric per GHz
 N_SECTIONS = 8
 N_BRANCHES = 8
-CORNER_LO, CORNER_HI = 2e7, 1.2e11   # corner frequencies of the R-L branches
+CORNER_LO, CORNER_HI = 2e7, 1.2e11   # R-L branch corners
 FIT_F = (1e7, 40e9, 400)             # fit band, log-spaced points
 
-AC_N, AC_F0, AC_F1 = 4096, 10e6, 40.96e9   # linear AC grid, 10 MHz step (the FFT's grid)
-T_PULSE = 200e-12                          # start of the one-UI pulse at the source
+AC_N, AC_F0, AC_F1 = 4096, 10e6, 40.96e9   # linear grid for the FFT
+T_PULSE = 200e-12                          # one-UI pulse start
 T_STOP = 3e-9
 T_MAXSTEP = 0.25e-12
-DT_FFT = 1e-12                             # time step of the inverse FFT (spectrum zero-padded)
+DT_FFT = 1e-12                             # inverse FFT step, zero-padded
 
 BACKPLANE = os.path.join(HERE, "backplane.sp")
-# the short lines the model also trains on, as fractions of the project's line
+# short lines, fraction of length
 SHORT_LINES = {"half": 0.5, "three_quarter": 0.75}
 PLOT = os.path.join(ROOT, "doc", "channel_loss.png")
 
@@ -70,9 +41,10 @@ class BenchError(Exception):
     """A simulation failed or a figure can't be computed."""
 
 
-# ---------------------------------------------------------------- the target and the ladder fit
+# target and ladder fit
 
 def target_loss_db(f):
+    """A stripline's loss in positive dB: skin effect as sqrt(f), the dielectric as f."""
     g = np.asarray(f, float) / 1e9
     return SKIN_DB * np.sqrt(g) + DIEL_DB * g
 
@@ -84,7 +56,11 @@ def series_impedance(f, R, L):
 
 
 def ladder_abcd(f, R, L, n=N_SECTIONS):
-    """ABCD of Z/2, Y, Z, Y, ..., Y, Z/2 with Y = Z / Z0^2 (n shunt elements)."""
+    """ABCD of Z/2, Y, Z, Y, ..., Y, Z/2 with Y = Z / Z0^2 (n shunt elements).
+
+    Each G-C branch of Y is the dual of an R-L branch of Z, so Z / Y = Z0^2 at every frequency
+    (Heaviside's condition): the ladder is matched and has no delay of its own, only the minimum-phase
+    dispersion that goes with its loss."""
     Z = series_impedance(f, R, L)
     Y = Z / Z0 ** 2
     A, B, C, D = np.ones_like(Z), Z / 2, np.zeros_like(Z), np.ones_like(Z)
@@ -108,12 +84,15 @@ def fit_ladder():
     f = np.logspace(np.log10(FIT_F[0]), np.log10(FIT_F[1]), FIT_F[2])
     fk = np.logspace(np.log10(CORNER_LO), np.log10(CORNER_HI), N_BRANCHES)
     alpha_np = target_loss_db(f) / (20 / np.log(10))
-    M = np.array([(f / c) ** 2 / (1 + (f / c) ** 2) for c in fk]).T   # Re Z of a branch with R = 1
+
+    # resistances by NNLS
+    M = np.array([(f / c) ** 2 / (1 + (f / c) ** 2) for c in fk]).T   # Re Z per unit R
     R0, _ = nnls(M, Z0 * alpha_np / N_SECTIONS)
     R0 = np.maximum(R0, 1e-3)
     L0 = R0 / (2 * np.pi * fk)
     K = N_BRANCHES
 
+    # every value on |S21|
     def residual(p):
         s21, _ = ladder_s(f, np.exp(p[:K]), np.exp(p[K:]))
         return 20 * np.log10(np.abs(s21)) + target_loss_db(f)
@@ -129,6 +108,8 @@ def backplane_text(R, L, fit_err):
         return "%.6g" % x
     il = -20 * np.log10(np.abs(ladder_s(np.array([2.5e9, 5e9, 10e9, 20e9]), R, L)[0]))
     out = []
+
+    # header
     out.append("* backplane: differential stripline, odd mode, 50 ohm per side, 16 dB at 10 GHz "
                "(generated by bench/channel.py --fit; edit that, then regenerate)")
     out.append("* each side: a loss-only ladder of %d T sections (series R-L skin branches, shunt G-C "
@@ -143,6 +124,8 @@ def backplane_text(R, L, fit_err):
     out.append("* length: the line's length as a fraction of the project's line: every series element and the "
                "delay times it, every shunt conductance and capacitance times it, so the loss in dB scales with it")
     out.append("")
+
+    # series and shunt elements
     out.append(".subckt backplane_z a b params: length=1")
     for k in range(len(R)):
         na = "a" if k == 0 else "z%d" % k
@@ -162,6 +145,8 @@ def backplane_text(R, L, fit_err):
         out.append("R%d a y%d {%s/length}" % (k + 1, k + 1, v(Z0 ** 2 / R[k])))
         out.append("C%d y%d gnd {%s*length}" % (k + 1, k + 1, v(L[k] / Z0 ** 2)))
     out.append(".ends backplane_y")
+
+    # one side, then the pair
     out.append(".subckt backplane_side in out gnd params: vdc=0 length=1")
     out.append("Xz0 in s1 backplane_zhalf length={length}")
     for i in range(1, N_SECTIONS + 1):
@@ -184,7 +169,7 @@ def write_backplane(path=BACKPLANE):
     return err
 
 
-# ---------------------------------------------------------------- ngspice runs and their output
+# ngspice runs
 
 FAIL_PATTERNS = re.compile(r"(^|\s)(error|fatal)\b|simulation interrupted|no simulations run|"
                            r"timestep too small|singular matrix|aborted", re.IGNORECASE)
@@ -260,7 +245,7 @@ def ac_deck(backplane, length=1.0, out="channel_ac.txt"):
 
 
 def pulse_points():
-    """The one-UI pulse, 1 V open-circuit differential, with the driver's edges (bench/stimulus.py)."""
+    """The one-UI pulse, 1 V open-circuit differential, with the driver's edges (sim/stimulus.py)."""
     return stimulus.pwl_points([1, 0], stimulus.UI, stimulus.EDGE_2080, t_start=T_PULSE)
 
 
@@ -277,7 +262,7 @@ def tran_deck(backplane):
             + "wrdata channel_tran.txt vin vout\n.endc\n.end\n")
 
 
-# ---------------------------------------------------------------- measurements (product code, tested)
+# measurements
 
 def pwl_spectrum(points, f):
     """Exact Fourier transform of a piecewise-linear waveform that is 0 before its first corner and
@@ -352,7 +337,7 @@ def pulse_error_pct(reference, test):
     return 100.0 * np.max(np.abs(x - r)) / peak
 
 
-# ---------------------------------------------------------------- the bench
+# bench
 
 def plot_loss(f, s21, path):
     import matplotlib
@@ -382,6 +367,8 @@ def bench(workdir, plot=False):
     backplane = BACKPLANE
     if not os.path.isfile(backplane):
         raise BenchError("missing %s (python3 bench/channel.py --fit writes it)" % backplane)
+
+    # decks and runs
     for name in ["channel_ac.txt", "channel_tran.txt"] + ["channel_ac_%s.txt" % name for name in SHORT_LINES]:
         if os.path.exists(os.path.join(workdir, name)):
             os.remove(os.path.join(workdir, name))
@@ -396,6 +383,7 @@ def bench(workdir, plot=False):
             fh.write(ac_deck(backplane, length, "channel_ac_%s.txt" % name))
         run_ngspice("channel_ac_%s.sp" % name, workdir)
 
+    # insertion and return loss
     f, s21, s11 = s21_table(read_wrdata(os.path.join(workdir, "channel_ac.txt"),
                                         ["s21re", "s21im", "s11re", "s11im"]))
     figures = {}
@@ -412,6 +400,7 @@ def bench(workdir, plot=False):
                                                   - target_loss_db(f[band]))))
     figures["sdd11_max_db"] = float(20 * np.log10(np.max(np.abs(s11[f <= 20e9]))))
 
+    # Both pulses carry the T line's 1 ns, so we compare them on one time axis with no realignment.
     tr = read_wrdata(os.path.join(workdir, "channel_tran.txt"), ["vin", "vout"])
     if tr[-1, 0] < T_STOP * 0.999:
         raise BenchError("transient stopped at %g s" % tr[-1, 0])

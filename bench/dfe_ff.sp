@@ -1,5 +1,5 @@
-dfe_ff: merged-summer DFE flip-flops at 20 GHz, waveforms for bench/flipflop.py
-* Three stages share this deck (.if on stage); each writes its waveforms into the run folder.
+dfe_ff: merged-summer DFE flip-flops at 20 GHz, waveforms for sim/flipflop.py
+* Four stages share this deck (.if on stage); each writes its waveforms into the run folder.
 *   1 DC: the static threshold of every tap, threshold and trim code with the clock held in the track
 *     phase (dc_curves.txt).
 *   2 bisection: sixteen flip-flops, each with its own input level, stepped together seven times or
@@ -11,12 +11,18 @@ dfe_ff: merged-summer DFE flip-flops at 20 GHz, waveforms for bench/flipflop.py
 *     whose fb is the data flip-flop's q and its complement, for the tap's share of the master after
 *     launches where that q toggles and where it repeats; and
 *     (compression.txt) two flip-flops reading held levels up to 300 mV, for the input's compression.
+*   4 moving inputs (moving.txt): four flip-flops as the slice's data flip-flop, the tap DAC at tapcode,
+*     reading levels that move through the aperture as the lane's latch input does, after a held level
+*     of either sign. The lane runs this stage alone at its trained tap code and at the slice's
+*     common mode of the latch input, about 11 mV below vcm at tt, which raises the reading by 4 mV.
 * Every flip-flop, DAC, buffer and the bias have sigvt = 0: this deck checks the design, the offset
 * bench the mismatch. Each group of two flip-flops has its own rx_clkbuf, loaded as in the slice.
 * Inputs are driven through 100 ohm a side, and levels are the source's differential.
 
 .param stage=1
 .param amargin=0.06 h1=0.19 trimpos=0.05 trimneg=0.05 apulse=0.06
+.param tapcode=8 tapsize={abs(tapcode)}
+.csparam tapcode={tapcode}
 .param vcm={vdd-0.15}
 
 * Every operating point here failed its first Newton attempt; gmin stepping starts from zero whether
@@ -96,6 +102,17 @@ Rp sp dp 100
 Rn sn dn 100
 xwire dp dn slice_wire
 .ends input_drive
+
+* a flip-flop as the slice's data flip-flop: fb from its own q, the tap DAC at the code given,
+* threshold and trim at zero
+.subckt moving_flip_flop level ckp ckn tapsign tap4 tap3 tap2 tap1 tap0 vbn vdd
+xin dp dn level input_drive
+xtap tapsign tap4 tap3 tap2 tap1 tap0 tapp tapn vbn vdd 0 rx_idac unit=5 lower=7 sigvt=0
+xwtap tapp tapn slice_wire
+xbleed blp bln vbn dac_bleed
+xff dp dn ckp ckn qp qn qp qn tapp tapn blp bln blp bln vbn vdd 0 rx_dfe_ff sigvt=0
+xload qp qn vbn vdd demux_input
+.ends moving_flip_flop
 
 * fb held at +1
 Vfbp sfbp 0 {vdd}
@@ -302,7 +319,7 @@ xwdac15 t15p t15n slice_wire
 xb15 b15p b15n vbn dac_bleed
 xf15 d15p d15n ck7p ck7n q15p q15n sfbp sfbn b15p b15n b15p b15n t15p t15n vbn vdd 0 rx_dfe_ff sigvt=0
 
-.else
+.elseif (stage == 3)
 
 * ---- stage 3: 20 GHz ----
 * Rising crossings at the sources at 50 + 50k ps, k = 0..27. Bit k's level holds until 20 ps after
@@ -385,6 +402,44 @@ xcmin cmp cmn stair input_drive scale=-1
 xcfm cmp cmn ccp ccn qmp qmn sfbp sfbn bcmp bcmn bcmp bcmn bcmp bcmn vbn vdd 0 rx_dfe_ff sigvt=0
 xcbm bcmp bcmn vbn dac_bleed
 xloadm qmp qmn vbn vdd demux_input
+
+.else
+
+* ---- stage 4: moving inputs ----
+* Flip-flop i holds the previous level p = +200, +100, -100, -200 mV (i = 0..3) for a lead bit, then
+* reads six slots of p, p and a present level of 25, 50, 100, 150, 200 and 250 mV (bits 3, 6 .. 18).
+* Every edge is linear from 40 ps before the source's rising crossing to 5 ps after it (27 ps 20-80 %),
+* so it is still moving through the aperture, about 1 ps after that crossing, as the lane's latch input
+* is: at tt the lane's mean edge, from one bit's level to the next, is 41 % of the way at 25 ps before
+* the aperture's centre and 91 % at 5 ps before, against 39 and 88 % here.
+Bmove0 move0 0 v=pwl(time, 0p,0.2, 160p,0.2, 205p,0.025, 210p,0.025, 255p,0.2, 310p,0.2, 355p,0.05,
++ 360p,0.05, 405p,0.2, 460p,0.2, 505p,0.1, 510p,0.1, 555p,0.2, 610p,0.2, 655p,0.15, 660p,0.15, 705p,0.2,
++ 910p,0.2, 955p,0.25, 1,0.25)
+Bmove1 move1 0 v=pwl(time, 0p,0.1, 160p,0.1, 205p,0.025, 210p,0.025, 255p,0.1, 310p,0.1, 355p,0.05,
++ 360p,0.05, 405p,0.1, 610p,0.1, 655p,0.15, 660p,0.15, 705p,0.1, 760p,0.1, 805p,0.2, 810p,0.2, 855p,0.1,
++ 910p,0.1, 955p,0.25, 1,0.25)
+Bmove2 move2 0 v=pwl(time, 0p,-0.1, 160p,-0.1, 205p,0.025, 210p,0.025, 255p,-0.1, 310p,-0.1, 355p,0.05,
++ 360p,0.05, 405p,-0.1, 460p,-0.1, 505p,0.1, 510p,0.1, 555p,-0.1, 610p,-0.1, 655p,0.15, 660p,0.15,
++ 705p,-0.1, 760p,-0.1, 805p,0.2, 810p,0.2, 855p,-0.1, 910p,-0.1, 955p,0.25, 1,0.25)
+Bmove3 move3 0 v=pwl(time, 0p,-0.2, 160p,-0.2, 205p,0.025, 210p,0.025, 255p,-0.2, 310p,-0.2, 355p,0.05,
++ 360p,0.05, 405p,-0.2, 460p,-0.2, 505p,0.1, 510p,0.1, 555p,-0.2, 610p,-0.2, 655p,0.15, 660p,0.15,
++ 705p,-0.2, 760p,-0.2, 805p,0.2, 810p,0.2, 855p,-0.2, 910p,-0.2, 955p,0.25, 1,0.25)
+
+* tap code, sign and magnitude
+Vtapsign tapsign 0 {tapcode < 0 ? vdd : 0}
+Vtap4 tap4 0 {vdd*(floor(tapsize/16) - 2*floor(tapsize/32))}
+Vtap3 tap3 0 {vdd*(floor(tapsize/8) - 2*floor(tapsize/16))}
+Vtap2 tap2 0 {vdd*(floor(tapsize/4) - 2*floor(tapsize/8))}
+Vtap1 tap1 0 {vdd*(floor(tapsize/2) - 2*floor(tapsize/4))}
+Vtap0 tap0 0 {vdd*(tapsize - 2*floor(tapsize/2))}
+
+* flip-flops 0 and 1 on one clock group, 2 and 3 on the other
+xclockm0 cm0p cm0n vbn vdd clock_group first=50p
+xclockm1 cm1p cm1n vbn vdd clock_group first=50p
+xmove0 move0 cm0p cm0n tapsign tap4 tap3 tap2 tap1 tap0 vbn vdd moving_flip_flop
+xmove1 move1 cm0p cm0n tapsign tap4 tap3 tap2 tap1 tap0 vbn vdd moving_flip_flop
+xmove2 move2 cm1p cm1n tapsign tap4 tap3 tap2 tap1 tap0 vbn vdd moving_flip_flop
+xmove3 move3 cm1p cm1n tapsign tap4 tap3 tap2 tap1 tap0 vbn vdd moving_flip_flop
 
 .endif
 
@@ -564,5 +619,13 @@ tran 0.5p 1440p 0 1.5p
 linearize
 wrdata main.txt v(pattern) v(score) v(segment) v(din) v(probe) v(cap,can) v(cbp,cbn) v(qdp,qdn) v(xdata.sump,xdata.sumn) v(xerror.sump,xerror.sumn) v(qep,qen) v(xprobeup.sump,xprobeup.sumn) v(xprobedown.sump,xprobedown.sumn) i(vddd) i(vdde)
 wrdata compression.txt v(stair) v(ccp,ccn) v(xcfl.sump,xcfl.sumn) v(xcfm.sump,xcfm.sumn)
+
+* ---- stage 4 ----
+alterparam stage=4
+reset
+tran 0.5p 970p 0 1.5p
+linearize
+wrdata moving.txt v(xmove0.dp,xmove0.dn) v(xmove0.xff.sump,xmove0.xff.sumn) v(xmove1.dp,xmove1.dn) v(xmove1.xff.sump,xmove1.xff.sumn) v(xmove2.dp,xmove2.dn) v(xmove2.xff.sump,xmove2.xff.sumn) v(xmove3.dp,xmove3.dn) v(xmove3.xff.sump,xmove3.xff.sumn) v(cm0p,cm0n) v(cm1p,cm1n)
+echo "$&tapcode" > moving_tap.txt
 .endc
 .end

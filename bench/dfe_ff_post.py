@@ -5,8 +5,8 @@ import sys
 from pathlib import Path
 
 sys.dont_write_bytecode = True
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import flipflop  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from sim import flipflop  # noqa: E402
 
 
 def main():

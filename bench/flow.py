@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Bench flow: rx_logic through the stock ORFS flow on asap7 (flow/run.sh), figures from its final reports."""
+"""Flow bench: rx_logic through the stock ORFS flow on asap7 (flow/run.sh), figures from its final reports."""
 import argparse
 import os
 import re
@@ -23,8 +23,7 @@ FINAL_COUNTS = {
     "hold_violations": "hold violation count",
 }
 
-
-# the figures the flow's rows read; the violations' parts and the run's time are printed as comments
+# figures the flow's rows read
 ROW_FIGURES = ("violations", "period_ns", "derate_pct", "setup_slack_slow_ns", "hold_slack_slow_ns",
                "setup_slack_fast_ns", "hold_slack_fast_ns")
 
@@ -101,7 +100,7 @@ def corner_report(text):
                          f"the corner report gives the {check} slack at {corner}")
             slack = float(found) * scale
 
-            # an untimed design reports an infinite slack
+            # An untimed design reports an infinite slack, so we refuse any slack beyond a period.
             if abs(slack) >= report["period"]:
                 raise FlowError(f"the {check} slack at {corner}, {found}, is no slack of a path in one period")
             report[f"{check}_{corner}"] = slack
@@ -116,6 +115,8 @@ def derate_pct(sdc):
     counts in the minimum too."""
     if not re.search(r"(?m)^# Created by write_sdc\s*$", sdc) or not re.search(r"(?m)^create_clock ", sdc):
         raise FlowError("the final timing's SDC is not one that write_sdc wrote with a clock")
+
+    # factors the SDC sets
     factors = {}
     local = []
     for line in sdc.splitlines():
@@ -141,6 +142,8 @@ def derate_pct(sdc):
                 for path in paths:
                     for edge in edges:
                         factors[(kind, path, edge, early_late)] = value
+
+    # defaults for the rest
     for key in ((kind, path, edge, early_late) for kind in ("cell_delay", "net_delay") for path in ("data", "clock")
                 for edge in ("rise", "fall") for early_late in ("early", "late")):
         factors.setdefault(key, 1.0)
@@ -149,6 +152,7 @@ def derate_pct(sdc):
 
 
 def figures(folder):
+    # router and final reports
     reports = Path(folder) / REPORTS
     markers = drc_markers(read(reports / "5_route_drc.rpt"))
     logged, antennas = route_log(read(Path(folder) / LOGS / "5_2_route.log"))
@@ -159,7 +163,7 @@ def figures(folder):
     corners = corner_report(read(reports / "6_corners.rpt"))
     derate = derate_pct(read(reports / "6_corners.sdc"))
 
-    # the stock report's worst slack is the worse corner's
+    # stock report against our corners
     worst = final_worst_slack(final)
     for kind, check in (("max", "setup"), ("min", "hold")):
         ours = min(corners[f"{check}_{corner}"] for corner in CORNERS) / corners["scale"]

@@ -10,28 +10,19 @@ from pathlib import Path
 import numpy as np
 
 sys.dont_write_bytecode = True
-# the project's root ahead of bench/, so that `model` is the package, not bench/model.py
-sys.path[:0] = [str(Path(__file__).resolve().parent.parent), str(Path(__file__).resolve().parent)]
-import blocks  # noqa: E402
-import lane_latency  # noqa: E402
-import lane_power  # noqa: E402
-import measure  # noqa: E402
-import model_half  # noqa: E402
-import operating_point  # noqa: E402
-import stimulus  # noqa: E402
-# backend.py and headroom.py reach these through lane
-from corner import ROOT, Setup  # noqa: E402,F401
-from decks import (CLOCK, DATA_Q, ERR_INDEX, ERROR_Q, LATCH_IN, MASTER, PREAMBLE_UI, RESET_RELEASE, UI,  # noqa: E402,F401
-                   front, quiet_front, rest_pattern, signed, slice_line, sources)
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import budget, cursors, slice_file  # noqa: E402
-from operating_point import SHUNT, front_point, slice_point, transient  # noqa: E402,F401
-from spice import SimulationError as LaneError  # noqa: E402
+from sim import blocks, lane_latency, lane_power, measure, model_run, operating_point, stimulus  # noqa: E402
+from sim.corner import ROOT, Setup  # noqa: E402
+from sim.decks import (CLOCK, DATA_Q, ERR_INDEX, ERROR_Q, LATCH_IN, MASTER, PREAMBLE_UI, RESET_RELEASE, UI, front,  # noqa: E402
+                       quiet_front, signed, sources)
+from sim.operating_point import SHUNT, front_point, transient  # noqa: E402
+from sim.replay import events, read_decisions, replay, through_aperture  # noqa: E402
+from sim.spice import SimulationError as LaneError  # noqa: E402
 
 # Bits of the error latch whose input lies closer to its threshold than this are not compared with err: the
 # latch input is read from its waveform through the model's aperture, which is good to a few mV.
 ERR_GUARD_MV = 15.0
-# a decision is read from q in the slave's hold phase, this far after its clock crossing
-Q_READ = 0.6 * UI
 # stop once the last whole word has been loaded: flight about 22 UI and latency about 21 UI
 STOP_AFTER_UI = 48
 # the last bit of a word leaves on rxd15, q7 of the odd deserialiser, so it takes the demux's odd path:
@@ -96,49 +87,6 @@ def lane(setup, codes, delay, prbs_bits):
     return sent, analog, digital, stages, supplies, meters
 
 
-def events(setup, digital):
-    """Edges of ck625, rxd and err at half supply, as the RTL replay reads them."""
-    t = digital["time"]
-    level = setup.vdd / 2
-    changes = []
-    for name in ["ck625", "err"] + [f"rxd{bit}" for bit in range(16)]:
-        for rising in (True, False):
-            for at in measure.crossings(t, digital[name], level, rising):
-                changes.append((int(round(at * 1e12)), name, int(rising)))
-    changes.sort()
-    state = {name: int(digital[name][0] > level) for name in ["ck625", "err"] + [f"rxd{bit}" for bit in range(16)]}
-    release = int(round((RESET_RELEASE + 2e-9) * 1e12))
-    lines = []
-    for at, name, value in changes:
-        state[name] = value
-        word = sum(state[f"rxd{bit}"] << bit for bit in range(16))
-        lines.append(f"{at} {state['ck625']} {word:04x} {state['err']} {int(at >= release)}")
-    path = setup.folder / "events.txt"
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
-def replay(setup, path):
-    """The final 1:2 and word register in RTL (Verilator) on the captured ck625, rxd and err."""
-    build = setup.folder / "verilator"
-    binary = build / "Vlane_word_tb"
-    if not binary.exists():
-        command = ["verilator", "--binary", "--timing", "-Wall", "-Wno-UNUSEDSIGNAL", "-Wno-ZERODLY", "-j", "1",
-                   f"-DERR_INDEX={ERR_INDEX}", "--top-module", "lane_word_tb", "-Mdir", str(build),
-                   str(ROOT / "rtl/rx_word.sv"), str(ROOT / "tb/lane_word_tb.sv")]
-        done = subprocess.run(command, capture_output=True, text=True)
-        if done.returncode != 0 or not binary.exists():
-            raise LaneError("verilator failed: " + done.stdout[-400:] + done.stderr[-400:])
-    done = subprocess.run([str(binary), f"+events={path}"], capture_output=True, text=True)
-    if done.returncode != 0:
-        raise LaneError("the RTL replay failed: " + done.stdout[-400:] + done.stderr[-400:])
-    words = [(int(at) * 1e-12, int(value, 16), int(flag))
-             for at, value, flag in re.findall(r"(?m)^word (\d+) ([0-9a-f]{8}) ([01])$", done.stdout)]
-    if not words:
-        raise LaneError("the RTL replay loaded no word")
-    return words
-
-
 def main(argv=None):
     sys.stdout.reconfigure(line_buffering=True)  # a run stopped by its time-out still shows how far it got
     parser = argparse.ArgumentParser(description=__doc__)
@@ -150,16 +98,20 @@ def main(argv=None):
     print(f"lane at {setup.corner}, vdd {setup.vdd} V, in {setup.folder}")
 
     # the model's half: its codes and phase, and the codes the logic reached on its slice
-    half = model_half.run(setup)
-    model_half.report(half.choice_figures())
+    half = model_run.run(setup)
+    model_run.report(half.choice_figures())
     trained = half.figures(half.codes)
-    model_half.report([line for line in trained if line[0].endswith("_code")])
-    model_half.report([line for line in trained if not line[0].endswith("_code")], "model_")
-    model_half.report([(name, value, "d") for name, value in sorted(half.flags.items())]
+    model_run.report([line for line in trained if line[0].endswith("_code")])
+    model_run.report([line for line in trained if not line[0].endswith("_code")], "model_")
+    model_run.report([(name, value, "d") for name, value in sorted(half.flags.items())]
                       + [("timeouts", int(half.logic["timeouts"]), "d"), ("gain_code", half.codes["gain"], "d")])
     codes = {"ctle": half.choice.code, "tap": signed(half.codes["tap"]), "thr": signed(half.codes["thr"]),
              "trimd": signed(half.codes["trim_d"]), "trime": signed(half.codes["trim_e"]),
              "rterm": half.codes["rterm"], "gain": half.codes["gain"], "chop": 0, "rcal_en": 0}
+
+    # the master's readout of moving inputs at the trained tap code
+    moving = blocks.timed(f"flip-flop deck's stage 4 at tap code {half.codes['tap']}", blocks.moving_readout, setup,
+                          half.codes["tap"], half.flip, half.common_mode)
 
     # the whole slice with PRBS7, from an operating point searched once
     blocks.timed("operating point of the lane", front_point, setup, codes, lambda: quiet_front(setup, codes),
@@ -167,22 +119,11 @@ def main(argv=None):
     sent, analog, digital, stages, supplies, meters = blocks.timed("lane transient", lane, setup, codes, half.delay,
                                                                    args.bits)
     words = replay(setup, events(setup, digital))
-    report(setup, sent, analog, words, half, args.eye, (digital, stages), (supplies, meters))
+    report(setup, sent, analog, words, half, moving, args.eye, (digital, stages), (supplies, meters))
     return 0
 
 
-def read_decisions(time, q, edges):
-    """Each clock crossing's decision, read from q in the slave's hold phase."""
-    return (measure.sample(time, q, edges + Q_READ) > 0).astype(int)
-
-
-def through_aperture(time, value, instants, width):
-    """The waveform as a latch with the model's aperture (centred on each instant) sees it."""
-    u, window = cursors.aperture(0.25e-12, width)
-    return np.array([np.dot(measure.sample(time, value, instant + u), window) for instant in instants])
-
-
-def report(setup, sent, analog, words, half, eye, path, supplies):
+def report(setup, sent, analog, words, half, moving, eye, path, supplies):
     t = analog["time"]
     bits = np.array(sent["bits"])
     stream = np.concatenate([np.array(sent["preamble"]), bits])
@@ -216,15 +157,16 @@ def report(setup, sent, analog, words, half, eye, path, supplies):
     worst, _ = measure.margin(master_mv[:usable], bits[shift:shift + usable])
 
     # the model on the same bits and phase: each decision's margin from the cursors, the data latch's
-    # trimmed offset, the TIA's offset and the tap's share after a toggle or a repeat at the codes the
-    # logic reached, the latch input taken as the master reads it (the flip-flop bench's readout table,
-    # which carries the latch's memory of its last decision), since the transistors' margin is read
+    # trimmed offset and the TIA's offset at the codes the logic reached, the latch input taken as the
+    # master reads it after the move from the bit before (the flip-flop deck's stage 4 at the trained tap
+    # code, which carries the tap's share and the latch's memory), since the transistors' margin is read
     # there; the latch's sensitivity is left out, as that readout leaves it out
     offset_d, offset_e = half.offsets(half.codes)
     tap_shifts = half.tap_shifts(half.codes)
     symbols = 2.0 * stream - 1
     threshold_d = offset_d + half.tia_offset
-    margins, index = cursors.bit_margins(symbols, half.h, threshold_d, tap_shifts, half.readout)
+    margins, index = cursors.moving_margins(symbols, half.h, threshold_d, moving)
+    held, _ = cursors.bit_margins(symbols, half.h, threshold_d, tap_shifts, half.readout)
     linear, _ = cursors.bit_margins(symbols, half.h, threshold_d, tap_shifts)
     # (the last bit decided has no model margin: its precursor was never sent)
     by_bit = dict(zip(index.tolist(), margins.tolist()))
@@ -236,6 +178,7 @@ def report(setup, sent, analog, words, half, eye, path, supplies):
     transistor_each = signed[both]
     model_worst, transistor_worst, model_error = measure.agreement(model_each, transistor_each)
     linear_worst = min(dict(zip(index.tolist(), linear.tolist()))[first + shift + j] for j in both)
+    held_worst = min(dict(zip(index.tolist(), held.tolist()))[first + shift + j] for j in both)
     # the same on the bits whose previous decision toggled, and on those where it repeated the one before
     toggled = cursors.toggled(symbols)[[first + shift + j for j in both]]
     sets = {kind: measure.agreement(model_each[chosen], transistor_each[chosen])
@@ -257,6 +200,11 @@ def report(setup, sent, analog, words, half, eye, path, supplies):
                    for n in [offset + 32 * index + ERR_INDEX] if 0 <= n - first - shift < usable and clear[n - first - shift]]
     word_mismatches = sum(int(want != flag) for want, flag in word_checks)
 
+    split = worst_bit(t, analog, edges, both, transistor_each, symbols, first + shift, half, moving, threshold_d,
+                      offset_d, tap_shifts[1])
+    remainder = readout_remainder(t, analog, edges[:usable], symbols[first + shift:first + shift + usable], half,
+                                  moving, offset_d, master_mv[:usable])
+
     window = (t >= sent["t_first"] + flight) & (t <= sent["t_first"] + flight + len(bits) * UI)
     power = measure.mean_power(t, -analog["supply"], setup.vdd, t[window][0], t[window][-1])
     groups = block_powers(setup, supplies, power, t[window][0], t[window][-1])
@@ -269,12 +217,15 @@ def report(setup, sent, analog, words, half, eye, path, supplies):
                                 start + (last_bit + 0.5) * UI + flight, words[worst_word][0])
     lane_latency.check_sum(stages, max(latency) * UI, UI)
     print(f"prbs7_errors = {errors}\nprbs7_bits = {compared}\nmargin_mv = {worst:.2f}\n"
-          f"model_margin_same_bits_mv = {model_worst:.2f}\nmodel_margin_linear_same_bits_mv = {linear_worst:.2f}\n"
+          f"model_margin_same_bits_mv = {model_worst:.2f}\nmodel_margin_held_same_bits_mv = {held_worst:.2f}\n"
+          f"model_margin_linear_same_bits_mv = {linear_worst:.2f}\n"
           f"transistor_margin_same_bits_mv = {transistor_worst:.2f}\n"
           f"model_error_pct = {model_error:.2f}")
     for (kind, (model, transistor, pct)), chosen in zip(sets.items(), (toggled, ~toggled)):
         print(f"model_error_{kind}_pct = {pct:.2f}\nmodel_margin_{kind}_mv = {model:.2f}\n"
               f"transistor_margin_{kind}_mv = {transistor:.2f}\n{kind}_bits = {np.count_nonzero(chosen)}")
+    for name, value in split + remainder:
+        print(f"{name} = {value:.2f}" if isinstance(value, float) else f"{name} = {value}")
     print(f"err_threshold_mismatches = {latch_mismatches + word_mismatches}\n"
           f"err_threshold_decisions = {int(np.count_nonzero(clear))}\nerr_threshold_words = {len(word_checks)}\n"
           f"error_latch_ones = {int(np.count_nonzero(error_latch[clear]))}\n"
@@ -291,6 +242,51 @@ def report(setup, sent, analog, words, half, eye, path, supplies):
           f"latency_nodes = {len(lane_latency.STAGES) - 3}")
     if eye:
         plot_eye(analog, edges, master_mv[:usable], bits[shift:shift + usable], eye, setup)
+
+
+def worst_bit(t, analog, edges, both, transistor_each, symbols, start, half, moving, threshold, offset, tap_share):
+    """The transistors' worst bit term by term, each in the bit's direction: the model's cursor sum, its
+    moving readout less the tap's share, the tap's share (after a repeat, as the readout carries it) and
+    the offset, which add up to the model's margin; the transistors' latch input through the aperture, the
+    moving readout of that input less the data latch's offset (the TIA's offset is in the input), and the
+    master over the tracking gain. worst_bit_front_end_mv is what the cursors leave out of the latch input
+    as the master reads it, and worst_bit_remainder_mv what the readout leaves out of the master's reading
+    of the transistors' own input."""
+    j = both[int(np.argmin(transistor_each))]
+    n = start + j
+    sign, before = symbols[n], symbols[n - 1]
+    x, _ = cursors.signal(symbols, half.h)
+    read = float(cursors.read_moving(x[n], x[n - 1], before, moving))
+    centre, width = half.flip["aperture_center_ps"] * 1e-12, half.flip["aperture_width_ps"] * 1e-12
+    latch, latch_before = through_aperture(t, analog["latch"], [edges[j] + centre, edges[j] + centre - UI], width) * 1e3
+    latch_read = float(cursors.read_moving(latch, latch_before, before, moving)) - offset
+    master = measure.sample(t, analog["master"], [edges[j]])[0] * 1e3 / half.flip["track_gain"]
+    model = sign * (read - threshold)
+    return [
+        ("worst_bit_index", j), ("worst_bit_after_same", int(sign == before)),
+        ("worst_bit_cursor_sum_mv", float(sign * x[n])), ("worst_bit_previous_cursor_sum_mv", float(sign * x[n - 1])),
+        ("worst_bit_readout_mv", float(sign * (read + before * tap_share))),
+        ("worst_bit_tap_mv", float(-sign * before * tap_share)), ("worst_bit_offset_mv", float(-sign * threshold)),
+        ("worst_bit_model_mv", float(model)),
+        ("worst_bit_latch_input_mv", float(sign * latch)), ("worst_bit_latch_readout_mv", float(sign * latch_read)),
+        ("worst_bit_master_mv", float(sign * master)),
+        ("worst_bit_front_end_mv", float(model - sign * latch_read)),
+        ("worst_bit_remainder_mv", float(sign * (master - latch_read))),
+    ]
+
+
+def readout_remainder(t, analog, edges, symbols, half, moving, offset, master_mv):
+    """Over the bits decided, the master over the tracking gain less the moving readout of the transistors'
+    own latch input and the offset, in each bit's direction: the mean after a decision of the same sign and
+    after one of the other."""
+    centre, width = half.flip["aperture_center_ps"] * 1e-12, half.flip["aperture_width_ps"] * 1e-12
+    latch = through_aperture(t, analog["latch"], edges + centre, width) * 1e3
+    before = through_aperture(t, analog["latch"], edges + centre - UI, width) * 1e3
+    previous = np.concatenate([[0.0], symbols[:-1]])
+    remainder = symbols * (master_mv - cursors.read_moving(latch, before, previous, moving) + offset)
+    same = symbols * previous > 0
+    return [("readout_remainder_same_mv", float(np.mean(remainder[1:][same[1:]]))),
+            ("readout_remainder_other_mv", float(np.mean(remainder[1:][~same[1:]])))]
 
 
 def block_powers(setup, supplies, total, begin, end):

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """The logic bench: rx_logic in Verilator trains slice models and checks PRBS, or trains one slice file."""
 import argparse
-import math
 import os
 import re
 import subprocess
@@ -9,40 +8,33 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.dont_write_bytecode = True
+sys.path.insert(0, str(ROOT))
+from model import slice_file  # noqa: E402
+
 HARNESS = ROOT / "build/logic/Vlogic_bench"
 TT_SLICE = ROOT / "tests/cases/logic/slice_tt.txt"
 SHORT_LINE_SLICE = ROOT / "tests/cases/logic/slice_ff_half.txt"
 SEED = 1
 ERR_INDEX = 12
-CODES = 16
-TABLE = 63
-RTERM_CODES = 16
-VERSION = ["anolat_slice", "3"]
 FLAGS = ("trim_d", "trim_e", "tap", "thr")
-TABLES = ("tap_mv", "thr_mv", "trim_d_mv", "trim_e_mv")
-CURSORS = ("cursors_mv", "cursors_gain1_mv")
-INTEGERS = ("err_index", "mission_ctle", "cursor_first")
-REALS = ("ui_ps", "phase_ps", "tap_fraction_toggle", "tap_fraction_repeat", "noise_mv", "noise_gain1_mv", "offset_d_mv",
-         "offset_e_mv", "tia_offset_mv", "tia_offset_gain1_mv", "memory_d_mv", "memory_e_mv", "rcal_offset_mv",
-         "rcal_noise_mv")
-NOT_NEGATIVE = ("noise_mv", "noise_gain1_mv", "memory_d_mv", "memory_e_mv", "rcal_noise_mv")
-KEYS = ("corner",) + INTEGERS + REALS + TABLES + ("rcal_mv",)
-# the harness's exit codes: a bad slice file, and a logic that did not behave
+# harness exit codes
 BAD_FILE = 2
 MISBEHAVED = 3
-# PRBS7 after training in --slice mode
+# PRBS7 bits after --slice training
 SLICE_PRBS7_BITS = 65536
-# tolerances of the trained codes against the codes the slice file asks for
+# trained code tolerances
 TRIM_TOLERANCE = 1
 LMS_TOLERANCE = 2
 NEAR_REACH_TOLERANCE = 2
-# the widest band of a latch measured (offset bench, 40 latches a corner: 51.5 mV at tt and ss), rounded up
+# We take the widest latch band the offset bench measured (40 latches a corner, 51.5 mV at tt and ss),
+# rounded up.
 LARGEST_BAND_MV = 52.0
-# the replica's voltage at the target, which its impedance scales around
+# replica voltage at the target
 RCAL_REFERENCE_MV = 100.0
 TERM_SCALES = (0.85, 1.0, 1.15)
 H1_SEEDS = range(SEED, SEED + 8)
-# TERM with both overrides set: rterm 5 and gain 0, where the short line trains gain 1
+# TERM with both overrides on, rterm 5 and gain 0 (the short line trains gain 1)
 TERM_OVERRIDE = 0x215
 
 
@@ -50,110 +42,29 @@ class LogicError(RuntimeError):
     pass
 
 
-# ---- slice files ----
-
-def _number(text, key, where, integer=False):
-    try:
-        value = int(text) if integer else float(text)
-    except ValueError:
-        raise LogicError(f"{where}: {key}: '{text}' is not {'an integer' if integer else 'a number'}") from None
-    if not integer and not math.isfinite(value):
-        raise LogicError(f"{where}: {key}: '{text}' is not a number")
-    return value
-
+# slice files
 
 def read_slice(path):
-    """The slice file as a dict; anything but the format raises LogicError naming the line."""
-    path = Path(path)
+    """A slice file through the model's reader, with the logic's own rule on err_index."""
     try:
-        lines = path.read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise LogicError(f"slice file {path}: cannot open ({error})") from None
-    slice_ = {key: {} for key in CURSORS}
-    headed = False
-    count = None
-    version = " ".join(VERSION)
-    for number, line in enumerate(lines, 1):
-        where = f"slice file {path} line {number}"
-        words = line.split()
-        if not words or words[0].startswith("#"):
-            continue
-        if not headed:
-            if words != VERSION:
-                raise LogicError(f"{where}: the first line must be '{version}'")
-            headed = True
-            continue
-        key, values = words[0], words[1:]
-        if key in CURSORS:
-            if len(values) < 2:
-                raise LogicError(f"{where}: {key} needs a code and its cursors")
-            code = _number(values[0], key, where, integer=True)
-            if not 0 <= code < CODES:
-                raise LogicError(f"{where}: {key}: code {code} is not 0..15")
-            if code in slice_[key]:
-                raise LogicError(f"{where}: {key}: code {code} given twice")
-            # one count for both keys, set by the first cursor line of either
-            count = len(values) - 1 if count is None else count
-            if len(values) - 1 != count:
-                raise LogicError(f"{where}: {key}: {len(values) - 1} cursors where the first line had {count}")
-            slice_[key][code] = [_number(v, key, where) for v in values[1:]]
-            continue
-        if key not in KEYS:
-            raise LogicError(f"{where}: unknown key '{key}'")
-        if key in slice_:
-            raise LogicError(f"{where}: {key} given twice")
-        if key in TABLES or key == "rcal_mv":
-            size = TABLE if key in TABLES else RTERM_CODES
-            if len(values) != size:
-                raise LogicError(f"{where}: {key}: {len(values)} values, not {size}")
-            slice_[key] = [_number(v, key, where) for v in values]
-            continue
-        if len(values) != 1:
-            raise LogicError(f"{where}: {key}: one value expected, {len(values)} given")
-        if key == "corner":
-            slice_[key] = values[0]
-            continue
-        value = _number(values[0], key, where, integer=key in INTEGERS)
-        if key == "err_index" and value != ERR_INDEX:
-            raise LogicError(f"{where}: err_index {value}: the logic pairs err with word bit {ERR_INDEX}")
-        if key == "mission_ctle" and not 0 <= value < CODES:
-            raise LogicError(f"{where}: mission_ctle {value} is not 0..15")
-        if key == "cursor_first" and value > 0:
-            raise LogicError(f"{where}: cursor_first {value} leaves out h0")
-        positive = key == "ui_ps" or key.startswith("tap_fraction")
-        if (positive and value <= 0) or (key in NOT_NEGATIVE and value < 0):
-            raise LogicError(f"{where}: {key} {value} is out of range")
-        slice_[key] = value
-    where = f"slice file {path} line {len(lines) + 1}"
-    if not headed:
-        raise LogicError(f"{where}: no '{version}' line (end of file)")
-    for key in KEYS:
-        if key not in slice_:
-            raise LogicError(f"{where}: missing key {key} (end of file)")
-    for key in CURSORS:
-        for code in range(CODES):
-            if code not in slice_[key]:
-                raise LogicError(f"{where}: no {key} line for code {code} (end of file)")
-    if slice_["cursor_first"] + count - 1 < 8:
-        raise LogicError(f"{where}: cursors_mv lines end before h8 (end of file)")
+        slice_ = slice_file.read(path)
+    except slice_file.SliceFileError as error:
+        raise LogicError(f"slice file {error}") from None
+    if slice_["err_index"] != ERR_INDEX:
+        raise LogicError(f"slice file {path}: err_index {slice_['err_index']}: the logic pairs err with word bit "
+                         f"{ERR_INDEX}")
     return slice_
 
 
 def write_slice(slice_, path, notes):
-    notes = [notes] if isinstance(notes, str) else notes
-    lines = [f"# {note}" for note in notes] + [" ".join(VERSION)]
-    for key in ("corner",) + INTEGERS + REALS:
-        lines.append(f"{key} {slice_[key]}")
-    for key in CURSORS:
-        for code in range(CODES):
-            lines.append(f"{key} {code} " + " ".join(f"{v:.6g}" for v in slice_[key][code]))
-    for key in TABLES + ("rcal_mv",):
-        lines.append(f"{key} " + " ".join(f"{v:.6g}" for v in slice_[key]))
-    Path(path).write_text("\n".join(lines) + "\n")
+    try:
+        slice_file.write(path, slice_, [notes] if isinstance(notes, str) else notes)
+    except slice_file.SliceFileError as error:
+        raise LogicError(f"slice file {path}: {error}") from None
 
 
 def cursor(slice_, ctle, k, gain=0):
-    return slice_[CURSORS[gain]][ctle][k - slice_["cursor_first"]]
+    return slice_[slice_file.CURSORS[gain]][ctle][k - slice_["cursor_first"]]
 
 
 def tap_share(slice_):
@@ -193,11 +104,11 @@ def term_outcomes(rcal_mv, offset_mv, noise_mv):
 
 def term_target(rcal_mv):
     """The largest code whose impedance lies above the target, or 0 when none does."""
-    above = [code for code in range(RTERM_CODES) if rcal_mv[code] > 0]
+    above = [code for code in range(slice_file.RTERM_CODES) if rcal_mv[code] > 0]
     return max(above, default=0)
 
 
-# ---- the harness ----
+# harness
 
 def parse_figures(text):
     """'name = value' lines: numbers as int or float, other values as text; a name twice is an error."""
@@ -249,7 +160,7 @@ def train(slice_path, *args, seed=SEED):
     return figures, ([error] if code else [])
 
 
-# ---- cases ----
+# cases
 
 def check_codes(figures, slice_, ctle, prefix="", gain=0):
     problems = []
@@ -351,9 +262,9 @@ def h0_beyond_threshold(folder, slice_path):
     slice_ = read_slice(slice_path)
     ctle = slice_["mission_ctle"]
     scales = []
-    for gain, key in enumerate(CURSORS):
+    for gain, key in enumerate(slice_file.CURSORS):
         scales.append(1.25 * slice_["thr_mv"][-1] / cursor(slice_, ctle, 0, gain))
-        for code in range(CODES):
+        for code in range(slice_file.CODES):
             slice_[key][code] = [v * scales[-1] for v in slice_[key][code]]
     path = folder / "slice_h0_beyond_threshold.txt"
     write_slice(slice_, path, f"{slice_path} with every cursor x{scales[0]:.3f} and every gain-1 cursor "
@@ -388,7 +299,7 @@ def h1_between_codes(folder, slice_path):
 
 def case_band_near_reach(folder, slice_path):
     """Bands of the largest width measured with each far edge two codes inside the trim's reach: both
-    searches end within two codes of the centre, with no flag (design review M2)."""
+    searches end within two codes of the centre, with no flag."""
     path = band_near_reach(folder, slice_path)
     slice_ = read_slice(path)
     figures, problems = train(path, "--prbs7-bits", 32768)
@@ -406,7 +317,7 @@ def case_band_near_reach(folder, slice_path):
 
 def case_silent_after_cal(folder, slice_path):
     """The far end falls silent as cal ends and the data latch decides zero: adapt's updates are empty,
-    count to the LMS limit, and both LMS flags are set on the way to mission (design review M1)."""
+    count to the LMS limit, and both LMS flags are set on the way to mission."""
     figures, problems = train(silent_far_end(folder, slice_path), "--silent-after-cal")
     if problems:
         return problems, figures
@@ -435,7 +346,7 @@ def case_offset_beyond_trim(folder, slice_path):
 
 def case_h0_beyond_threshold(folder, slice_path):
     """h0 beyond the threshold DAC's reach at both gain steps: the sequencer takes the gain step, adapts
-    again and raises the threshold loop's flag (design review R6)."""
+    again and raises the threshold loop's flag."""
     figures, problems = train(h0_beyond_threshold(folder, slice_path), "--prbs7-bits", 32768)
     if problems:
         return problems, figures
@@ -480,8 +391,8 @@ def case_rcal_stuck(folder, slice_path):
 
 def case_gain_step(folder, slice_path):
     """The 0.5-length line at ff needs the gain step: mission with gain = 1, no flag, and the codes of the
-    gain-1 cursors (design review N1, N12). Then TERM's overrides put their values on the pins, and
-    clearing them gives the trained values back."""
+    gain-1 cursors. Then TERM's overrides put their values on the pins, and clearing them gives the
+    trained values back."""
     slice_ = read_slice(SHORT_LINE_SLICE)
     figures, problems = train(SHORT_LINE_SLICE, "--prbs7-bits", 65536, "--term-override", TERM_OVERRIDE)
     if problems:
@@ -497,7 +408,7 @@ def case_gain_step(folder, slice_path):
 
 def case_h1_between_codes(folder, slice_path):
     """h1 midway between two tap codes: on every seed the tap freezes on one of them, with a residual of
-    at most half a step, since the freeze takes the rounded mean of the last codes (design review N4)."""
+    at most half a step, since the freeze takes the rounded mean of the last codes."""
     path, low = h1_between_codes(folder, slice_path)
     slice_ = read_slice(path)
     problems = []
@@ -518,7 +429,7 @@ def case_ctle_rewrite(folder, slice_path):
     """A CTLE code written in mission re-runs cal, and the codes retrain to the new code's cursors."""
     slice_ = read_slice(slice_path)
     mission = slice_["mission_ctle"]
-    other = mission + 3 if mission + 3 < CODES else mission - 3
+    other = mission + 3 if mission + 3 < slice_file.CODES else mission - 3
     figures, problems = train(slice_path, "--prbs7-bits", 65536, "--retrain", other)
     if problems:
         return problems, figures
@@ -572,7 +483,7 @@ def case_generator(folder, slice_path):
     if code:
         return [error], figures
     problems = []
-    # PRBS7 runs six zeros in every period; PRBS31 never more than 30
+    # PRBS7 has a run of six zeros in every period, PRBS31 none longer than 30
     for name, longest in (("prbs7", range(6, 7)), ("prbs31", range(20, 31))):
         mismatches, ones, zeros = need(figures, f"generator_{name}_mismatches", f"generator_{name}_ones",
                                        f"generator_{name}_longest_zeros")
@@ -617,6 +528,7 @@ def case_missing_file(folder, slice_path):
 
 def garbles(text):
     """Broken copies of a good slice file, each with the line the harness must name."""
+    # line numbers of the keys
     lines = text.splitlines()
     index = {line.split()[0]: n for n, line in enumerate(lines, 1) if line.split() and not line.startswith("#")}
     header = index["anolat_slice"]
@@ -637,6 +549,8 @@ def garbles(text):
     cursor_values = lines[first_cursor].split()
     gain1_values = lines[gain1_cursor - 1].split()
     end = len(lines)
+
+    # broken copies
     return [
         ("wrong version", replaced(header, "anolat_slice 2"), header),
         ("not a number", replaced(noise, "noise_mv 1.5mV"), noise),
@@ -666,6 +580,7 @@ def case_garbled_file(folder, slice_path):
     return problems, {}
 
 
+# run order
 CASES = [
     ("tt_trains_and_checks", case_tt),
     ("offset_beyond_trim", case_offset_beyond_trim),
@@ -716,8 +631,8 @@ def one_slice(path, seed, trace):
     print(f"seed = {seed}")
     for name in names:
         print(f"{name} = {values[name]}")
-    # A slice too weak to lock still has its codes and flags; its mission errors are then not counted, and
-    # mission_lock says so.
+    # A slice too weak to lock still prints its codes and flags. We leave its mission errors out, and
+    # mission_lock = 0 says so.
     locked = need(figures, "prbs7_lock")[0]
     print(f"mission_lock = {int(bool(locked))}")
     if locked:

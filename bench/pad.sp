@@ -5,8 +5,9 @@ Vdd vdd 0 {vdd}
 Vddt vddt 0 {vdd}
 Vddr vddr 0 {vdd}
 
-* termination replica with its calibration current and the logic's 625 MHz clock. It comes first, as
-* in rx_slice, so every device here draws the mismatch it draws in the slice.
+* termination replica and 625 MHz clock
+* We place the replica first, as in rx_slice, so that every device here draws the mismatch it draws
+* in the slice.
 Ircal vdd ircal 50u
 xrcal ircal rterm3 rterm2 rterm1 rterm0 ck ren chop rcal_hi vbn vddr 0 rx_rcal
 Vren ren 0 {vdd}
@@ -18,15 +19,15 @@ Vchop chop 0 0
 Iref vdd iref 50u
 xbias iref vbn vdd 0 rx_bias
 
-* code bits, shared by the TIA and its replica as in the slice, and the gain step
+* termination code and gain step
 Vrterm3 rterm3 0 0
 Vrterm2 rterm2 0 0
 Vrterm1 rterm1 0 0
 Vrterm0 rterm0 0 0
 Vgain gain 0 0
 
-* front end: TIA into the CTLE at code 15, cal off; the probes read the current into each TIA pin
-Vprobep padp tinp 0
+* front end, CTLE code 15
+Vprobep padp tinp 0 $ current into each TIA pin
 Vproben padn tinn 0
 xtia tinp tinn tiap tian rterm3 rterm2 rterm1 rterm0 gain vbn vddt 0 rx_tia
 xctle tiap tian outp outn cal c3 c2 c1 c0 vbn vdd 0 rx_ctle
@@ -56,7 +57,7 @@ Cwrterm1 rterm1 0 {0.15f*wire_load}
 Cwrterm0 rterm0 0 {0.15f*wire_load}
 Cwgain gain 0 {0.15f*wire_load}
 
-* two samplers' input pairs as the CTLE load
+* sampler input pairs as load
 Ndp1 vdd outp sd1 0 nmos_lvt l=20n nfin=32
 Ndn1 vdd outn sd1 0 nmos_lvt l=20n nfin=32
 Ndt1 sd1 vbn 0 0 nmos_lvt l=20n nfin=40
@@ -64,7 +65,7 @@ Ndp2 vdd outp sd2 0 nmos_lvt l=20n nfin=32
 Ndn2 vdd outn sd2 0 nmos_lvt l=20n nfin=32
 Ndt2 sd2 vbn 0 0 nmos_lvt l=20n nfin=40
 
-* pads and a 50 ohm differential port, AC-coupled as on the board
+* pads and AC-coupled port
 Cpadp padp 0 150f
 Cpadn padn 0 150f
 Ccp padp portp 100n
@@ -74,13 +75,13 @@ Rsn portn srcn 50
 Vsp srcp 0 dc 0 ac 0.5
 Vsn srcn 0 dc 0 ac 0.5 180
 
-* differential current into the pads for the TIA's large-signal gain
+* drive for TIA compression
 Ihard padn padp dc 0
 
-* The comparator's transients ring under the trapezoidal rule: from some operating points the solver
-* crawled at 0.1 ps and 20 iterations a step (40 s for one trial instead of 1.5 s). They take steps of
-* 3 ps at most, since with 5 ps the solver gave up at some corners (timestep too small). KLU would be
-* a quarter faster, but its operating point failed at about one current in 80 where Sparse's did not.
+* We use Gear because the comparator's transients ring under the trapezoidal rule, where from some
+* operating points the solver crawled at 0.1 ps and 20 iterations a step (40 s a trial instead of 1.5 s).
+* Steps stay at 3 ps at most, since at 5 ps the solver gave up at some corners (timestep too small). KLU
+* would be a quarter faster, but its operating point failed at about one current in 80 where Sparse's did not.
 .option method=gear
 
 .control
@@ -95,14 +96,7 @@ set high = "$&high"
 let half = 0.5*v(vdd)
 set half = "$&half"
 
-* Termination search as the logic runs it: successive approximation on rterm, MSB first, keeping a bit
-* while the replica reads above the reference (rcal_hi xor chop), once each way of chop, then the
-* rounded mean. Each trial is one decision from the operating point at its code: ck first rises at
-* 0.03 ns, and by 0.8 ns the latch has decided and rcal_hi holds it at every corner (the latch's
-* outputs op and on are read too, since rcal_hi starts at a valid level), unless the replica sits
-* within a fraction of a millivolt of the reference; such a trial runs again to 1.6 ns, where the
-* logic would sample it. The first trial runs a whole clock period, over which the block's supply
-* current is averaged.
+* termination search as in the logic
 foreach chop 0 1
   alter vchop = $chop*$full
   set b3 = 0
@@ -111,12 +105,14 @@ foreach chop 0 1
   set b0 = 0
   set kept_$chop = 0
   set dropped_$chop = 0
+* successive approximation, MSB first
   foreach bit 3 2 1 0
     set b$bit = 1
     alter vrterm3 = $b3*$full
     alter vrterm2 = $b2*$full
     alter vrterm1 = $b1*$full
     alter vrterm0 = $b0*$full
+* The first trial runs a whole clock period, over which we average the replica's supply current.
     if $chop = 0
       if $bit = 3
         tran 2p 1.63n 0 3p
@@ -130,6 +126,10 @@ foreach chop 0 1
     else
       tran 2p 0.82n 0 3p
     end
+* Each trial decides from the operating point at its code, and ck first rises at 0.03 ns. By 0.8 ns the
+* latch has decided and rcal_hi holds it at every corner, unless the replica sits within a fraction of
+* a millivolt of the reference. Such a trial runs again to 1.6 ns, where the logic would sample it. We
+* read the latch's op and on too, because rcal_hi starts at a valid level.
     meas tran decision find v(rcal_hi) at=0.8n
     let gap = abs(v(xrcal.op) - v(xrcal.on))
     meas tran spread find gap at=0.8n
@@ -154,6 +154,7 @@ foreach chop 0 1
     if $bit = 3
       set msb_$chop = "$&trial_volts"
     end
+* kept while rcal_hi xor chop
     let above = (decision gt $low) + $chop - 2*(decision gt $low)*$chop
     if above = 0
       set b$bit = 0
@@ -165,6 +166,7 @@ foreach chop 0 1
   let code = 8*$b3 + 4*$b2 + 2*$b1 + $b0
   set code$chop = "$&code"
 end
+* rounded mean of passes
 let rterm_code = floor(($code0 + $code1 + 1)/2)
 set rterm = "$&rterm_code"
 echo "rterm_code = $rterm"
@@ -179,7 +181,7 @@ alter vrterm1 = bit1*$full
 alter vrterm0 = bit0*$full
 alter vchop = 0
 
-* operating point at the code found
+* operating point at that code
 op
 let tia_ma = -1000*i(Vddt)
 let pad_cm = v(padp)
@@ -188,12 +190,11 @@ echo "pad_cm_v = $&pad_cm"
 let found_volts = v(xrcal.rinp) - v(xrcal.rinn)
 set found_volts = "$&found_volts"
 
-* The port's open-circuit differential is 1 V, so Sdd11 = 2*vd - 1. The share of the termination not
-* carried by the feedback resistors is read at 100 MHz: each pin's current less its feedback resistor's
-* current, over the pin's current (real parts, the conductances).
+* return loss, impedance, gain
 foreach step 0 1
   alter vgain = $step*$full
   ac dec 50 1e8 1e10
+* the port's open circuit is 1 V differential, so Sdd11 = 2*vd - 1
   let vd = v(padp) - v(padn)
   let sdd_db = db(2*vd - 1)
   let zdiff = 100*vd/(1 - vd)
@@ -205,6 +206,8 @@ foreach step 0 1
   meas ac cin find cside at=1e9
   let gain_vv = mag((v(tiap) - v(tian))/vd)
   meas ac gain_1g find gain_vv at=1e9
+* Shunt share at 100 MHz, the termination not carried by the feedback resistors: each pin's current
+* less its feedback resistor's, over the pin's current (real parts, the conductances).
   let feedback_p = (v(tinp) - v(tian))/@r.xtia.rfp[resistance]
   let feedback_n = (v(tinn) - v(tiap))/@r.xtia.rfn[resistance]
   let share_p = 100*real(i(Vprobep) - feedback_p)/real(i(Vprobep))
@@ -233,9 +236,7 @@ echo "cin_ff = $&cin_ff"
 echo "tia_gain = $gain_0"
 echo "gain_step_db = $&gain_step_db"
 
-* 1 dB compression of the TIA, pad differential to TIA output, each polarity from the operating point.
-* With gain = 1 the sweep may end before the point, so each crossing is looked for by hand, and the
-* figure is printed only where both polarities have one; that sweep runs to 10 mA in steps twice as long.
+* TIA 1 dB compression, each polarity
 foreach step 0 1
   alter vgain = $step*$full
   set count = 0
@@ -250,6 +251,8 @@ foreach step 0 1
     let out = $sign*(v(tiap) - v(tian) - (v(tiap)[0] - v(tian)[0]))
     let slope = deriv(out)/deriv(in)
     let ratio = out/(slope[0]*in + 1e-9)
+* With gain = 1 the sweep (to 10 mA, in steps twice as long) may end before the point, so we look for
+* each crossing by hand and print the figure only where both polarities have one.
     let index = 1
     let point = 0
     while index lt length(ratio)
@@ -285,19 +288,16 @@ if $p1db_1 gt 0
 end
 alter vgain = 0
 
-* Comparator flips at the code found, one each way of chop, by bisection on the calibration current,
-* which moves the replica's voltage and nothing else; below the flip the replica reads below the
-* reference. A pass of the search ends with its last kept trial at code c and its last dropped one at
-* c + 1, so its flip lies between the currents that scale the found code's voltage to those two
-* trials' voltages (each read at the start of its transient; chop reverses the replica and its
-* offset, so with chop = 1 the found code's voltage is scaled by the two passes' ratio at code 8).
-* That bracket, widened by 1 % at each end for the replica's nonlinearity, takes four steps to 0.3 %;
-* a pass that ended at 0 or 15 has one end only, and its bracket runs 25 % from it in six steps.
-* Each flip is the mean of the replica's voltage less the reference, in per cent of the reference, at
-* the operating points of the two steps that close the bracket. A bracket that never left one of its
-* ends holds no flip.
+* comparator flips at the code found, each way of chop
 foreach chop 0 1
   alter vchop = $chop*$full
+* We bisect on the calibration current, which moves the replica's voltage and nothing else. A pass that
+* ended with its last kept trial at code c and its last dropped one at c + 1 flips between the currents
+* that scale the found code's voltage to those two trials' voltages, each read at the start of its
+* transient. Chop reverses the replica and its offset, so with chop = 1 the found code's voltage is
+* scaled by the two passes' ratio at code 8. The bracket is widened 1 % at each end for the replica's
+* nonlinearity and takes four steps to 0.3 %. A pass that ended at 0 or 15 has one end only, and its
+* bracket runs 25 % from it in six steps.
   if $chop = 0
     set kept = $kept_0
     set dropped = $dropped_0
@@ -348,6 +348,7 @@ foreach chop 0 1
         end
       end
     end
+* replica less reference, in %
     let level = 100*(v(xrcal.rinp)[0] - v(xrcal.rinn)[0] - v(xrcal.refp)[0] + v(xrcal.refn)[0])/(v(xrcal.refp)[0] - v(xrcal.refn)[0])
     let above = (decision gt $low) + $chop - 2*(decision gt $low)*$chop
     if above = 0
@@ -362,6 +363,7 @@ foreach chop 0 1
     let step = $step + 1
     set step = "$&step"
   end
+* A bracket that never left one of its ends holds no flip.
   if $lo_moved = 0
     echo "Error: with chop = $chop the comparator did not flip where its search placed it"
     quit 1
@@ -370,6 +372,7 @@ foreach chop 0 1
     echo "Error: with chop = $chop the comparator did not flip where its search placed it"
     quit 1
   end
+* mean of closing steps
   let flip = ($level_lo + $level_hi)/2
   set flip_$chop = "$&flip"
 end

@@ -37,6 +37,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     binary = folder / "reset_tb.vvp"
     try:
+        # build and run
         done = subprocess.run(["iverilog", "-g2012", "-o", str(binary), "-s", "reset_tb", *sources()],
                               capture_output=True, text=True)
         if done.returncode != 0:
@@ -45,6 +46,8 @@ def main():
         (folder / "reset_tb.log").write_text(done.stdout + done.stderr)
         if done.returncode != 0:
             raise ResetError("vvp failed:\n" + done.stderr[-2000:])
+
+        # figures
         found = figures(done.stdout)
         if found["active_bits_before_reset"] == 0:
             raise ResetError("every output was 0 before the second reset, so that check tests nothing")

@@ -5,7 +5,7 @@ The plan was reviewed before any circuit existed (R1 to R10), and a second readi
 specification found two more cases (S1, S2). The landed lane was reviewed again; the rows L1 to L7
 below are that review's cases. The trained slice, with the logic, the model, the corners and the doubled
 wire loads in, was reviewed a third time (M1 to M6), and the built specification with the transmitter's
-plan a fourth (N1 to N12; N5 to N7, N10 and N11 are for later work). Each row gives the failing case, how severe it is, what was done, and
+plan a fourth (N1 to N12; N10 and N11 are for later work). Each row gives the failing case, how severe it is, what was done, and
 the test or run that covers it now. Figures over the corners (tt, ss, ss_rlow, ff) are from the whole
 ``signoff run`` of ``.ci/run`` on a clean clone of commit 3e640b5, tabulated in ``runs/signoff.md``,
 unless the row names another run; "open" means the row is not yet met and stands in
@@ -36,7 +36,7 @@ unless the row names another run; "open" means the row is not yet met and stands
        holds its drop at 3/7 of vdd; every tail and DAC unit mirrors it.
      - Hand operating-point runs of the replica: swing 0.284-0.314 V over the corners without
        mismatch, 5 % lower on seed 1. Headroom tables at ss (0.665 V, R x1.15) and at ss, 0 C,
-       R x0.85 in ``doc/headroom.md`` (``bench/headroom.py``).
+       R x0.85 in ``runs/headroom.md`` (``tools/headroom.py``).
    * - R3
      - 276 fF of shunt capacitance per pad cannot meet the return-loss budget.
      - medium
@@ -117,7 +117,7 @@ unless the row names another run; "open" means the row is not yet met and stands
        more tail current and higher thresholds.
      - high
      - The headroom table is also made there, and the lane runs there as a project row.
-     - ``doc/headroom.md`` (second table: tails at least 0.113 V, against 0.146 V at ss); row
+     - ``runs/headroom.md`` (second table: tails at least 0.113 V, against 0.146 V at ss); row
        ``lane_cold_errors`` (``lane`` at ss, 0 C, R x0.85): 0 errors in 128 bits, margin 53.5 mV.
    * - L1
      - The bench's tap settling was clock to q plus the lead fb needs (15.4 ps at tt); traced on the
@@ -183,7 +183,7 @@ unless the row names another run; "open" means the row is not yet met and stands
      - The flip-flop bench kept failed measurements as figures: no q transition gave -4 ps of tap
        settling, no clock crossing a delay of -1 ps, a failed half-width search a 45 ps aperture.
      - high
-     - The deck only writes waveforms; ``bench/flipflop.py`` measures them, runs as the bench's post
+     - The deck only writes waveforms; ``sim/flipflop.py`` measures them, runs as the bench's post
        script and raises wherever it finds no crossing, transition, bracket or rise to 90 %.
      - ``tests/cases/dfe_ff/test_flipflop.py`` in ``make unit``: known answers, and the stuck
        flip-flop, missing crossing, trace without a rise to 90 % and failed bisection, each of which
@@ -203,7 +203,7 @@ unless the row names another run; "open" means the row is not yet met and stands
      - A lane run cost three times its budget, and CI would not hold its aim once the model, the
        offset bench and the flow came in.
      - high
-     - The lane's preparation is the model bench's own code (``bench/model_half.py``): one flip-flop
+     - The lane's preparation is the model bench's own code (``sim/model_run.py``): one flip-flop
        deck, AC at the 16 codes, one operating point at ``cal = 1`` whose DC sweep gives the TIA's
        offset, one transient for both trim searches. The lane's operating point is searched once,
        by a short ladder in the shunt, and its transient starts from it.
@@ -322,13 +322,21 @@ unless the row names another run; "open" means the row is not yet met and stands
    * - N5
      - The documents read as a run log.
      - low
-     - For later work. The pending rows of this work are one line each.
-     - Reading.
+     - Pending rows of one line each. The README opens with the design, its diagram and a short
+       results table; CI's run time is in ``runs/ci.md``. Comments state the rule rather than a review
+       number, and about three quarters of the comment blocks in ``rx/``, ``rtl/``, ``bench/``,
+       ``sim/`` and ``tools/`` are bare labels. The datasheet says how wire loads add up on a net.
+     - Reading; style is not checked in CI.
    * - N6
      - Benches import benches, and ``bench/model.py`` shadows the ``model`` package.
      - low
-     - For later work.
-     - Open.
+     - What the benches share is in ``sim/``, the report generators in ``tools/``; no module in
+       ``bench/`` imports another, the model bench is ``bench/slice_model.py``, the logic bench reads
+       slice files through ``model/slice_file.py``, and the mismatch bench builds its cells from
+       instances and sizes read from the library.
+     - Every row's figure at tt was the same before and after the move (``signoff sim`` of every
+       bench at tt on the moved code against CI's run before it, 60 rows). The mismatch bench's own
+       cells changed after that, and its figures moved with its draw (design failures, Offset).
    * - N7
      - The model misses the master's readout of a moving input at the slow corners
        (``model_agreement`` 27.3 and 33.9 % at ss and ss_rlow).

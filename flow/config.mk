@@ -8,7 +8,7 @@ export VERILOG_FILES      = $(addprefix $(PROJECT_DIR)/,$(shell cat $(PROJECT_DI
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(PROJECT_DIR)/flow/constraint.sdc
 
-# synthesis maps to the slow library; the flow times and repairs both corners
+# corners, slow library for synthesis
 export CORNER         = WC
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
@@ -20,8 +20,8 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
 export PLACE_DENSITY     = 0.40
 
-# hold repaired past zero, so the fast corner keeps its margin after routing
+# We repair hold past zero, so the fast corner keeps its margin after routing.
 export HOLD_SLACK_MARGIN = 20
 
-# each corner's worst slack, the clock and the derates, from the final timing
+# corner report
 export POST_FINAL_REPORT_TCL = $(PROJECT_DIR)/flow/corners.tcl

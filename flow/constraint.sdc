@@ -4,7 +4,7 @@ current_design rx_logic
 set period 1600
 create_clock -name ck625 -period $period [get_ports ck625]
 
-# slice outputs and the host's flops drive the inputs
+# input drive and output load
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs]
 set_load 4 [all_outputs]
 
@@ -19,13 +19,14 @@ set_input_delay -clock ck625 -min [expr {$half_window - $slice_skew}] $slice_inp
 set_input_delay -clock ck625 -clock_fall -add_delay -max [expr {$half_window + $slice_skew}] $slice_inputs
 set_input_delay -clock ck625 -clock_fall -add_delay -min [expr {$half_window - $slice_skew}] $slice_inputs
 
-# host register port, launched on the rising edge: a quarter period for its flops and wires
+# host register port
 set host_budget [expr {$period / 4}]
 set host_inputs [get_ports {reg_address[*] reg_write_data[*] reg_write}]
 set_input_delay -clock ck625 -max $host_budget $host_inputs
 set_input_delay -clock ck625 -min 0 $host_inputs
 
-# word and readback to the host; the codes and cal are held for many words but timed the same way
+# outputs
+# The codes and cal hold for many words, but we time them as the word and the readback.
 set_output_delay -clock ck625 -max $host_budget [all_outputs]
 set_output_delay -clock ck625 -min 0 [all_outputs]
 

@@ -11,10 +11,11 @@ foreach corner $::env(CORNERS) {
 }
 close $corner_file
 
+# paths per corner
 foreach corner $::env(CORNERS) {
   report_checks -path_delay max -corner $corner -format full_clock_expanded >> $corner_report
   report_checks -path_delay min -corner $corner -format full_clock_expanded >> $corner_report
 }
 
-# the constraints as the final timing holds them, derates among them
+# final constraints with derates
 write_sdc -no_timestamp $::env(REPORTS_DIR)/6_corners.sdc

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import klayout.lay as lay
 
-# asap7 GDS layers, drawn in this order: name, layer/datatype, colour, KLayout dither pattern
+# metal layers in drawing order
 LAYERS = [
     ("M1", "19/0", 0xc8c8c8, 5),
     ("M2", "20/0", 0x2f6fd6, 5),
@@ -17,7 +17,7 @@ LAYERS = [
 parser = argparse.ArgumentParser(description=__doc__)
 parser.add_argument("gds")
 parser.add_argument("png")
-parser.add_argument("--pixels", type=int, default=900)
+parser.add_argument("--pixels", type=int, default=600)
 args = parser.parse_args()
 if not Path(args.gds).is_file():
     raise SystemExit(f"no GDS at {args.gds}")

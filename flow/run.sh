@@ -5,13 +5,14 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 work=$(realpath -m "${1:-$root/build/flow}")
 : "${FLOW_HOME:?FLOW_HOME names the ORFS flow folder}"
 
+# fresh work folder
 rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results"
 mkdir -p "$work"
 cd "$work"
 export TMPDIR=/tmp
 
-# signoff sets OMP_NUM_THREADS=1 for its single-thread benches, and GNU nproc obeys it; the flow's
-# tools take their thread count from NUM_CORES instead
+# We count cores with OMP_NUM_THREADS unset, because signoff sets it to 1 for its single-thread benches
+# and GNU nproc obeys it. The flow's tools take their thread count from NUM_CORES.
 cores=${NUM_CORES:-$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)}
 unset OMP_NUM_THREADS OMP_THREAD_LIMIT
 echo "NUM_CORES=$cores"

@@ -95,6 +95,48 @@ def read_through(x, previous, readout):
     return np.where(same, np.interp(x, levels, tables[0]), np.interp(x, levels, tables[1]))
 
 
+def read_moving(x, previous_level, previous_decision, table):
+    """x as the master reads it when the input has just moved to x from previous_level, after
+    previous_decision (+1 or -1), all in mV. table holds rows (sim/flipflop.moving_table) taken after a
+    decision of the present level's sign ("same") and of the other sign ("other"): each row, one magnitude
+    of the previous level, gives the reading at its present levels. The reading is interpolated along the
+    rows at x and then between them at the previous level's magnitude; beyond the levels and rows measured
+    it stays at the last one. A negative x reads as minus the reading of -x after the opposite decision."""
+    for kind in ("same", "other"):
+        rows = table[kind]
+        if len(rows["previous"]) < 1 or np.any(np.diff(rows["previous"]) <= 0):
+            raise CursorError(f"a moving readout needs rows of rising previous levels after the {kind} sign")
+        for level, reading in zip(rows["level"], rows["reading"]):
+            level, reading = np.asarray(level, dtype=float), np.asarray(reading, dtype=float)
+            if len(level) < 2 or np.any(np.diff(level) <= 0) or level.shape != reading.shape:
+                raise CursorError("each row of a moving readout needs rising levels, with a reading at each")
+    x = np.asarray(x, dtype=float)
+    previous_level = np.broadcast_to(np.asarray(previous_level, dtype=float), x.shape)
+    previous_decision = np.broadcast_to(np.asarray(previous_decision, dtype=float), x.shape)
+    sign = np.where(x < 0, -1.0, 1.0)
+    read = np.empty(x.shape)
+    for n in np.ndindex(x.shape):
+        rows = table["same" if previous_decision[n] * sign[n] > 0 else "other"]
+        along = [np.interp(x[n] * sign[n], level, reading) for level, reading in zip(rows["level"], rows["reading"])]
+        read[n] = sign[n] * np.interp(abs(previous_level[n]), rows["previous"], along)
+    return read
+
+
+def moving_margins(symbols, h, threshold, table):
+    """Each decision's margin s_n (r_n - threshold), where r_n is x_n as the master reads it after moving from
+    x_(n-1) with the decision s_(n-1) (read_moving), the previous decisions taken as right. The table is
+    taken with the tap at its code, so r_n carries the tap's share and the latch's memory. Returns the
+    margins of the bits whose cursors all fall inside the sequence, and their indices."""
+    symbols = np.asarray(symbols, dtype=float)
+    x, known = signal(symbols, h)
+    before = np.concatenate([[0.0], x[:-1]])
+    previous = np.concatenate([[0.0], symbols[:-1]])
+    known &= previous != 0
+    margins = symbols * (read_moving(x, before, previous, table) - threshold)
+    index = np.nonzero(known)[0]
+    return margins[index], index
+
+
 def toggled(symbols):
     """For each decision n, whether the tap's decision s_(n-1) differs from the one before it, s_(n-2).
     Symbols before the sequence are 0 (at rest), by the same rule; where s_(n-1) is 0 there is no tap."""

@@ -61,7 +61,7 @@ def log10_ber(time, y, taus, ui, first, last, tap_shifts, threshold, sensitivity
     slope = np.gradient(y, time)
     every = patterns(len(k))
     s1, s2 = every[:, k == 1][:, 0], every[:, k == 2][:, 0]
-    # the data latch's threshold moves by this times the previous decision
+    # tap feedback per pattern
     feedback = np.where(s1 != s2, shifts[0], shifts[1])
     result = []
     for tau in np.atleast_1d(taus):
@@ -71,7 +71,8 @@ def log10_ber(time, y, taus, ui, first, last, tap_shifts, threshold, sensitivity
         h, dh = np.interp(instants, time, y), np.interp(instants, time, slope)
         level = h[0] + every @ h[1:len(k) + 1] - feedback * s1
         sigma = np.sqrt(noise ** 2 + np.sum(h[len(k) + 1:] ** 2) + (jitter * (dh[0] + every @ dh[1:len(k) + 1])) ** 2)
-        # a one errs below the threshold plus the sensitivity, a zero (the pattern negated) above it less that
+        # A one errs below the threshold plus the sensitivity, and a zero (the pattern negated) above the
+        # threshold less the sensitivity.
         terms = np.concatenate([log_ndtr((sensitivity - level + threshold) / sigma),
                                 log_ndtr((sensitivity - level - threshold) / sigma)])
         result.append((logsumexp(terms) - np.log(len(terms))) / LOG10)

@@ -48,6 +48,16 @@ def integer(text):
         raise SliceFileError(f"not an integer: {text!r}") from None
 
 
+def check_value(key, value):
+    """The range of one number of the format."""
+    if key == "mission_ctle" and not 0 <= value < CODES:
+        raise SliceFileError(f"mission_ctle {value} lies outside 0..15")
+    if key in ("ui_ps", "tap_fraction_toggle", "tap_fraction_repeat") and value <= 0:
+        raise SliceFileError(f"{key} must be positive")
+    if key in NOT_NEGATIVE and value < 0:
+        raise SliceFileError(f"{key} must not be negative")
+
+
 def check(slice_):
     """Every rule of the format, on the values of one slice; returns the slice."""
     for key in ("corner", *NUMBERS, *INTEGERS, *CURSORS, *CURVES, "rcal_mv"):
@@ -55,13 +65,8 @@ def check(slice_):
             raise SliceFileError(f"no {key}")
     if not slice_["corner"] or len(slice_["corner"].split()) != 1:
         raise SliceFileError("the corner must be one word")
-    if not 0 <= slice_["mission_ctle"] < CODES:
-        raise SliceFileError(f"mission_ctle {slice_['mission_ctle']} lies outside 0..15")
-    if slice_["ui_ps"] <= 0 or slice_["tap_fraction_toggle"] <= 0 or slice_["tap_fraction_repeat"] <= 0:
-        raise SliceFileError("ui_ps and the tap fractions must be positive")
-    for key in NOT_NEGATIVE:
-        if slice_[key] < 0:
-            raise SliceFileError(f"{key} must not be negative")
+    for key in NUMBERS + INTEGERS:
+        check_value(key, slice_[key])
     for key in CURSORS:
         if sorted(slice_[key]) != list(range(CODES)):
             raise SliceFileError(f"{key} needs one line for each CTLE code 0..15")
@@ -125,6 +130,8 @@ def read_line(slice_, key, values, first_count):
         if len(values) != 1:
             raise SliceFileError(f"{key} takes one value")
         slice_[key] = values[0] if key == "corner" else integer(values[0]) if key in INTEGERS else number(values[0])
+        if key != "corner":
+            check_value(key, slice_[key])
     else:
         raise SliceFileError(f"unknown key {key}")
 

@@ -1,11 +1,10 @@
 `timescale 1ps/1ps
-// One bang-bang loop on a signed DAC code (-31..+31), one of the two LMS codes. It sums signed samples
-// while the sequencer says accumulate and, on the sequencer's update, steps the code by one toward the
-// sign of the sum (no step on a zero or empty sum, which still counts as an update). The search is done
-// once the step direction has reversed DITHER times (counted only while count_reversals is high); it
-// times out after LIMIT updates without that. The code saturates at +-31 and never wraps; done and
-// timeout only report, and the code keeps moving for as long as run is high. On freeze the code takes
-// the rounded mean of the codes after the last HISTORY updates, so it ends in the middle of its dither.
+// A bang-bang loop on one signed LMS code (-31..+31). It sums samples while accumulate is high and on each
+// update steps the code by one toward the sign of the sum, saturating at +-31; a zero or empty sum makes no
+// step but still counts as an update. done rises after DITHER reversals of the step's direction (counted
+// only while count_reversals is high) and timeout after LIMIT updates without them, but both only report,
+// and the code keeps moving for as long as run is high. On freeze the code takes the rounded mean of the
+// codes after the last HISTORY updates, so it ends in the middle of its dither.
 module code_loop #(
     parameter int SAMPLE_WIDTH = 6,
     parameter int SUM_WIDTH    = 10,
@@ -63,11 +62,11 @@ module code_loop #(
 
     assign stepped_code = (step && !blocked) ? (up ? code + 6'sd1 : code - 6'sd1) : code;
 
-    // mean of the history, rounded half up
+    // history mean, rounded half up
     assign mean = 6'((history_total + TOTAL_WIDTH'(HISTORY / 2)) >>> SHIFT);
 
-    // The next total from registers alone, one each for a step up, none and a step down. The step
-    // arrives late through the sum and its sign, so it only picks one of the three.
+    // We form the next total from registers alone, for a step up, none and a step down, because the step
+    // arrives late through the sum and its sign. It only picks one of the three.
     assign kept_total = history_total + TOTAL_WIDTH'(code) - TOTAL_WIDTH'(signed'(history[HISTORY-1]));
     assign total_up   = kept_total + TOTAL_WIDTH'(1);
     assign total_down = kept_total - TOTAL_WIDTH'(1);
@@ -86,7 +85,7 @@ module code_loop #(
             code <= stepped_code;
     end
 
-    // codes after the last updates and their running total
+    // code history and its total
     always_ff @(posedge ck625 or negedge rst_n) begin
         if (!rst_n) begin
             history       <= '0;
@@ -106,7 +105,7 @@ module code_loop #(
         end
     end
 
-    // sum, direction and the search's own counts
+    // sum, direction and counts
     always_ff @(posedge ck625 or negedge rst_n) begin
         if (!rst_n) begin
             total     <= '0;

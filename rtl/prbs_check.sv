@@ -1,12 +1,10 @@
 `timescale 1ps/1ps
-// Self-synchronising PRBS7 or PRBS31 checker.
-// While seeking it loads its own generator from one received word (an all-zero word is skipped,
-// since neither pattern holds 32 zeros in a row) and from then on predicts every word, so an error
-// in the received bits counts once and never spreads into the prediction. LOCK_WORDS matching words
-// in a row give lock. While locked each word adds 32 to the bit counter and its mismatches to the
-// error counter, both saturating; more than WINDOW_ERRORS bit errors inside one window of
-// WINDOW_WORDS words drop lock and the search starts again, as does a change of pattern. A word's
-// mismatches are counted into a register first, so they reach the window and the counter a word later.
+// Self-synchronising PRBS7 or PRBS31 checker. While seeking it seeds its own generator from one received
+// word, skipping an all-zero word because neither pattern holds 32 zeros in a row, and then predicts every
+// word, so an error counts once and never spreads into the prediction; LOCK_WORDS matching words in a row
+// give lock. While locked each word adds 32 to the bit counter and its mismatches, a word later through a
+// register, to the error counter, both saturating. More than WINDOW_ERRORS bit errors in one window of
+// WINDOW_WORDS words, or a change of pattern, drop lock and start the search again.
 module prbs_check
     import rx_logic_pkg::*;
 #(
@@ -100,8 +98,8 @@ module prbs_check
         end
     end
 
-    // The popcount is a long carry chain at the slow corner, so it ends in a flop. In TEST the words
-    // that count all matched, so the first locked word adds no stale count.
+    // We end the popcount in a flop because its carry chain is long at the slow corner. The words counted
+    // in TEST all matched, so the first locked word adds no stale count.
     always_ff @(posedge ck625 or negedge rst_n) begin
         if (!rst_n)
             wrong <= '0;

@@ -1,8 +1,8 @@
 `timescale 1ps/1ps
-// The slice's logic at 625 MHz: final 1:2, register block, termination search, bring-up sequencer
-// with its four code loops, and the PRBS checker. The sequencer drives the codes through the loops; the
-// registers can also load every code or override rterm and gain, and read back the codes, flags, state
-// and counters. Every code leaves through a register, so the analog inputs never glitch.
+// The slice's logic at 625 MHz. The sequencer trains the codes through the termination search, the two
+// trim searches and the two LMS loops, then hands the word to the PRBS checker. The registers can also
+// load every code, override rterm and gain, and read back the codes, flags, state and counters. Every code
+// leaves through a flop, so the analog inputs never glitch.
 module rx_logic
     import rx_logic_pkg::*;
 #(
@@ -216,9 +216,7 @@ module rx_logic
         .timeout     (trim_e_timeout)
     );
 
-    // Sign-sign LMS. Both codes start from zero and keep adapting until both are done. The tap
-    // counts its reversals only once the threshold is done, because while the threshold is still
-    // far below h0 every err is 1 and the tap's steps reverse at random.
+    // sign-sign LMS codes
     code_loop #(.SUM_WIDTH(9)) thr_loop (
         .ck625          (ck625),
         .rst_n          (reset_n),
@@ -238,6 +236,8 @@ module rx_logic
         .timeout        (thr_timeout)
     );
 
+    // The tap counts its reversals only once the threshold is done, because while the threshold is
+    // still far below h0 every err is 1 and the tap's steps reverse at random.
     code_loop #(.SUM_WIDTH(9)) tap_loop (
         .ck625          (ck625),
         .rst_n          (reset_n),
@@ -286,8 +286,7 @@ module rx_logic
         end
     end
 
-    // termination and gain step, each with its register override; the comparator is clocked only
-    // while the search runs
+    // termination and gain step
     always_ff @(posedge ck625 or negedge reset_n) begin
         if (!reset_n) begin
             rterm      <= 4'd8;

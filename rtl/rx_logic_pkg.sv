@@ -2,7 +2,7 @@
 // Shared constants and functions of the receive logic
 package rx_logic_pkg;
 
-    // sequencer states, as the status register reports them
+    // sequencer state codes
     localparam logic [3:0] STATE_IDLE    = 4'd0;
     localparam logic [3:0] STATE_LOAD    = 4'd1;
     localparam logic [3:0] STATE_CAL_D   = 4'd2;
@@ -22,9 +22,9 @@ package rx_logic_pkg;
     localparam logic [3:0] REG_ERRORS  = 4'd5;
     localparam logic [3:0] REG_TERM    = 4'd6;
 
-    // The next 32 bits of the pattern after a history of 31 bits (bit 30 the latest), bit 0 first
-    // in time. PRBS7 is b(n) = b(n-6) ^ b(n-7) (x^7 + x^6 + 1); PRBS31 is b(n) = b(n-28) ^ b(n-31)
-    // (x^31 + x^28 + 1). PRBS7 uses only the latest seven bits of the history.
+    // next 32 pattern bits after a 31-bit history (bit 30 the latest), bit 0 first in time
+    //   PRBS7:  b(n) = b(n-6) ^ b(n-7)    (x^7 + x^6 + 1), from the latest seven bits alone
+    //   PRBS31: b(n) = b(n-28) ^ b(n-31)  (x^31 + x^28 + 1)
     function automatic logic [31:0] prbs_next(input logic [30:0] history, input logic prbs31);
         logic [62:0] bits;
         bits = {32'd0, history};
@@ -41,7 +41,7 @@ package rx_logic_pkg;
         return total;
     endfunction
 
-    // two's complement code (-31..+31) to the DACs' sign-magnitude bus, bit 5 the sign
+    // two's complement to sign-magnitude
     function automatic logic [5:0] sign_magnitude(input logic signed [5:0] code);
         logic       negative;
         logic [4:0] magnitude;

@@ -1,6 +1,5 @@
 `timescale 1ps/1ps
-// Register block behind a synchronous port: writes on the rising edge with write high, read data
-// registered one clock after the address
+// Register block on the host's synchronous port
 module rx_registers
     import rx_logic_pkg::*;
 (
@@ -54,6 +53,7 @@ module rx_registers
     assign trim_d_load   = from_sign_magnitude(write_data[21:16]);
     assign trim_e_load   = from_sign_magnitude(write_data[29:24]);
 
+    // register writes
     always_ff @(posedge ck625 or negedge rst_n) begin
         if (!rst_n) begin
             ctle           <= '0;
@@ -89,6 +89,7 @@ module rx_registers
         endcase
     end
 
+    // registered read data
     always_ff @(posedge ck625 or negedge rst_n) begin
         if (!rst_n)
             read_data <= '0;

@@ -1,12 +1,11 @@
 `timescale 1ps/1ps
-// Bring-up sequencer: search the termination code, load the CTLE code, trim both latches with cal high,
-// settle, adapt the tap and threshold by sign-sign LMS, freeze and hand over to the PRBS check. When the
-// threshold ends at +31 with the gain step off, we turn the gain step on and go back to load once. Each
-// trim search keeps its own rhythm and takes its sample from here: the data word's ones less its zeros
-// over two, or +-1 from err, each from a flop, a word after its word.
-// An LMS update follows HOLD_WORDS words left alone after a step (for the codes to reach the slice and
-// its decisions to come back) and LMS_WORDS words more; only words with d[ERR_INDEX] = 1 add a sample
-// (+-1 from err for thr, (2e-1)*dp for the tap), so with no such word the update is empty but counts.
+// Bring-up sequencer. It searches the termination code, loads the CTLE code, trims both latches with cal
+// high, settles, adapts the tap and threshold by sign-sign LMS and freezes them for the PRBS check; if the
+// threshold ends at +31 with the gain step off, we turn the gain step on and go back to load once. The trim
+// searches keep their own rhythm and take their samples from flops here, a word after their word: the data
+// word's ones less its zeros over two, or +-1 from err. An LMS update comes HOLD_WORDS words after a step,
+// for the codes to reach the slice and its decisions to come back, plus LMS_WORDS words in which only words
+// with d[ERR_INDEX] = 1 add a sample (+-1 from err for thr, (2e-1)*dp for the tap).
 module rx_sequencer
     import rx_logic_pkg::*;
 #(
@@ -100,7 +99,7 @@ module rx_sequencer
     assign mission        = (state == STATE_MISSION);
     assign clear_counters = (state == STATE_FREEZE);
 
-    // The first adapt ends once the threshold has stood at +31 for PINNED_LIMIT updates in a row, rather
+    // We end the first adapt once the threshold has stood at +31 for PINNED_LIMIT updates in a row rather
     // than wait for its time-out. The rounded mean of its last codes is then +31 too.
     assign pinned_out = !gain && (pinned == PINNED_LAST);
     assign adapt_over = adapting && (pinned_out || (tap_done && thr_done));
@@ -124,12 +123,14 @@ module rx_sequencer
         else if (restart) next = STATE_LOAD;
     end
 
+    // search starts
     assign begin_term   = start;
     assign begin_trim_d = (next == STATE_CAL_D) && (state != STATE_CAL_D);
     assign begin_trim_e = (next == STATE_CAL_E) && (state != STATE_CAL_E);
     assign begin_lms    = (next == STATE_ADAPT) && (state != STATE_ADAPT);
     assign zero_lms     = (next == STATE_LOAD) || (next == STATE_TERM);
 
+    // state and word count
     always_ff @(posedge ck625 or negedge rst_n) begin
         if (!rst_n) begin
             state <= STATE_IDLE;

@@ -1,8 +1,5 @@
 `timescale 1ps/1ps
-// Final 1:2 of the receive path: two 16-bit halves from the deserialisers become one 32-bit word.
-// rxd changes on the rising edge of ck1g25 and ck625 toggles on its falling edge, so both edges of
-// ck625 land mid-window. The falling edge holds the earlier half; the rising edge loads the word
-// register with both. The error bit pairs with word bit ERR_INDEX and is taken with that half.
+// Final 1:2 of the receive path, two 16-bit halves into one 32-bit word
 module rx_word #(
     parameter int ERR_INDEX = 0
 ) (
@@ -17,6 +14,8 @@ module rx_word #(
     logic [15:0] first_half;
     logic        first_err;
 
+    // We take the earlier half on the falling edge of ck625. rxd changes on the rising edge of ck1g25 and
+    // ck625 toggles on its falling edge, so both edges of ck625 land mid-window.
     always_ff @(negedge ck625 or negedge rst_n) begin
         if (!rst_n) begin
             first_half <= '0;
@@ -27,6 +26,7 @@ module rx_word #(
         end
     end
 
+    // word register and err
     always_ff @(posedge ck625 or negedge rst_n) begin
         if (!rst_n) begin
             word     <= '0;

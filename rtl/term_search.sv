@@ -38,7 +38,7 @@ module term_search #(
     logic       seen_low;
     logic       stuck;
 
-    // rcal_hi comes from the comparator with no known phase to ck625
+    // rcal_hi synchroniser
     always_ff @(posedge ck625 or negedge rst_n) begin
         if (!rst_n)
             sync <= '0;
@@ -57,6 +57,7 @@ module term_search #(
     assign stuck  = !((seen_high || raw) && (seen_low || !raw));
     assign result = stuck ? first_pass : 4'(({1'b0, first_pass} + {1'b0, kept} + 5'd1) >> 1);
 
+    // successive approximation, two passes
     always_ff @(posedge ck625 or negedge rst_n) begin
         if (!rst_n) begin
             code       <= NOMINAL;

@@ -8,7 +8,7 @@ Nin xb inn tail vss nmos_lvt l=20n nfin=24 delvtrand={agauss(0,sigvt/sqrt(24),1)
 Npa xa xa vdd vdd pmos_lvt l=20n nfin=20 delvtrand={agauss(0,sigvt/sqrt(20),1)}          $ 7.5 uA/fin: a small diode drop keeps the input pair's drains near 0.3 V
 Npb xb xb vdd vdd pmos_lvt l=20n nfin=20 delvtrand={agauss(0,sigvt/sqrt(20),1)}         $ matched diode
 
-* out pulled up by side a, pulled down by side b through an NMOS mirror
+* output mirrors
 Npup y xa vdd vdd pmos_lvt l=20n nfin=20 delvtrand={agauss(0,sigvt/sqrt(20),1)}          $ 1:1 pull-up from side a
 Npdn nb xb vdd vdd pmos_lvt l=20n nfin=20 delvtrand={agauss(0,sigvt/sqrt(20),1)}        $ 1:1 into the NMOS mirror
 Nnbd nb nb vss vss nmos_lvt l=20n nfin=12 delvtrand={agauss(0,sigvt/sqrt(12),1)}         $ NMOS mirror, 1:1

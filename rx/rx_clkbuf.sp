@@ -1,7 +1,7 @@
 * rx_clkbuf: 20 GHz CML clock buffer with 50 ohm input termination
 .subckt rx_clkbuf inp inn outp outn vbn vdd vss params: sigvt=34m
 
-* termination to vdd - 0.15 V
+* input termination
 Rtp inp cm {50*res_scale}                                                               $ 50 ohm per side
 Rtn inn cm {50*res_scale}                                                               $ matched
 Rcm vdd cm {3k*res_scale}                                                               $ half the bias replica's 3k drop: cm sits at vdd - 0.15 V

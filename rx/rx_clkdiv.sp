@@ -1,7 +1,10 @@
 * rx_clkdiv: TSPC divide-by-two chain from the 10 GHz CMOS clock, reset to one phase
 .subckt rx_clkdiv ck rstn ck5 ck2p5 ck1g25 ck625 vdd vss params: sigvt=34m
 
-* reset: asserted at once, released on a falling edge of ck two edges after rstn rises
+* reset synchroniser
+* Every flop here takes its input on the falling edge of its clock. rst asserts at once and releases on
+* the second falling edge of ck after rstn rises, ck5 toggles on the rising edge of ck (the falling edge
+* of ckg), and the edges of ck625 fall mid-window of rxd.
 Nsync11 sync1_m rstn vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}             $ master input, 1 fin: only ck's load matters here
 Nsync12 sync1_x ck sync1_m vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}           $ master clock, 1 fin: only ck's load matters here
 Nsync13 sync1_x rstn vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}             $ master input, 1 fin: only ck's load matters here
@@ -31,13 +34,13 @@ Nrstgnb rstg_mid sync2q vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/
 Nrstbp rstnint rst vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}               $ 2 fins: enable of the clock gate
 Nrstbn rstnint rst vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}               $ as the PMOS: P and N fins are about as strong
 
-* ck gated: ckg held high in reset, else the inverse of ck
-Ngatepa ckg ck vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}                   $ 2 fins: drives 9 fins of clock gates in 5 ps
+* clock gate
+Ngatepa ckg ck vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}                   $ 2 fins: drives 9 fins of clock gates in 5 ps; ckg is held high in reset
 Ngatepb ckg rstnint vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}              $ as the PMOS above
 Ngatena ckg ck gate_mid vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}              $ series pair, as the PMOS
 Ngatenb gate_mid rstnint vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}         $ series pair, as the PMOS
 
-* ck5 toggles on the rising edge of ck (falling edge of ckg)
+* ck5 divider
 Ndiv51 div5_m div5_qb vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}            $ feedback from qb makes the toggle, 2 fins: 10 GHz
 Ndiv52 div5_x ckg div5_m vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}             $ master clock, 2 fins: toggles at 10 GHz
 Ndiv53 div5_x div5_qb vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}            $ master input, 2 fins: toggles at 10 GHz
@@ -51,7 +54,7 @@ Ndiv5r div5_qb rst vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(
 Ndiv5op ck5 div5_qb vdd vdd pmos_lvt l=20n nfin=6 delvtrand={agauss(0,sigvt/sqrt(6),1)}              $ q, 6 fins: 36 fins of clock gates and wires in 6 ps
 Ndiv5on ck5 div5_qb vss vss nmos_lvt l=20n nfin=6 delvtrand={agauss(0,sigvt/sqrt(6),1)}              $ as the PMOS: P and N fins are about as strong
 
-* ck2p5 toggles on the falling edge of ck5
+* ck2p5 divider
 Ndiv2p51 div2p5_m div2p5_qb vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}      $ master input, 1 fin: toggles at 5 GHz
 Ndiv2p52 div2p5_x ck5 div2p5_m vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}       $ master clock, 1 fin: toggles at 5 GHz
 Ndiv2p53 div2p5_x div2p5_qb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}      $ master input, 1 fin: toggles at 5 GHz
@@ -65,7 +68,7 @@ Ndiv2p5r div2p5_qb rst vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/s
 Ndiv2p5op ck2p5 div2p5_qb vdd vdd pmos_lvt l=20n nfin=6 delvtrand={agauss(0,sigvt/sqrt(6),1)}        $ q, 6 fins: 67 fins of clock gates and wires in 9 ps
 Ndiv2p5on ck2p5 div2p5_qb vss vss nmos_lvt l=20n nfin=6 delvtrand={agauss(0,sigvt/sqrt(6),1)}        $ as the PMOS: P and N fins are about as strong
 
-* ck1g25 toggles on the falling edge of ck2p5
+* ck1g25 divider
 Ndiv1g251 div1g25_m div1g25_qb vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}   $ master input, 1 fin: toggles at 2.5 GHz
 Ndiv1g252 div1g25_x ck2p5 div1g25_m vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}  $ master clock, 1 fin: toggles at 2.5 GHz
 Ndiv1g253 div1g25_x div1g25_qb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}   $ master input, 1 fin: toggles at 2.5 GHz
@@ -79,7 +82,7 @@ Ndiv1g25r div1g25_qb rst vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt
 Ndiv1g25op ck1g25 div1g25_qb vdd vdd pmos_lvt l=20n nfin=8 delvtrand={agauss(0,sigvt/sqrt(8),1)}     $ q, 8 fins: 136 fins of clock gates and wires in 12 ps
 Ndiv1g25on ck1g25 div1g25_qb vss vss nmos_lvt l=20n nfin=8 delvtrand={agauss(0,sigvt/sqrt(8),1)}     $ as the PMOS: P and N fins are about as strong
 
-* ck625 toggles on the falling edge of ck1g25, mid-window of rxd
+* ck625 divider
 Ndiv6251 div625_m div625_qb vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}      $ master input, 1 fin: toggles at 1.25 GHz
 Ndiv6252 div625_x ck1g25 div625_m vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}    $ master clock, 1 fin: toggles at 1.25 GHz
 Ndiv6253 div625_x div625_qb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}      $ master input, 1 fin: toggles at 1.25 GHz

@@ -1,12 +1,12 @@
 * rx_ctle: two-stage source-degenerated CML equaliser with a 4-bit boost code
 .subckt rx_ctle inp inn outp outn cal ctle3 ctle2 ctle1 ctle0 vbn vdd vss params: sigvt=34m
 
-* calibration: input opened, first-stage gates on a replica of the operating common mode
+* calibration switches
 Ncbp calb cal vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}                    $ static inverter
 Ncbn calb cal vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}
-Nsp g1p cal inp vdd pmos_lvt l=20n nfin=48 delvtrand={agauss(0,sigvt/sqrt(48),1)}                    $ about 150 ohm on at 0.55 V; a PMOS because an NMOS has 0.15 V of drive there
+Nsp g1p cal inp vdd pmos_lvt l=20n nfin=48 delvtrand={agauss(0,sigvt/sqrt(48),1)}                    $ opens the input in cal; about 150 ohm on at 0.55 V, a PMOS since an NMOS has 0.15 V of drive there
 Nsn g1n cal inn vdd pmos_lvt l=20n nfin=48 delvtrand={agauss(0,sigvt/sqrt(48),1)}
-Nhp g1p calb cm vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,sigvt/sqrt(4),1)}                      $ on only in cal; carries no current
+Nhp g1p calb cm vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,sigvt/sqrt(4),1)}                      $ on only in cal, with the gates on the replica common mode; carries no current
 Nhn g1n calb cm vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,sigvt/sqrt(4),1)}
 Rcm vdd cm {8.3k*res_scale}                                                                          $ matches the TIA output common mode: 0.135 V at 16 uA
 Ncm cm vbn vss vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0,sigvt/sqrt(4),1)}                       $ 16 uA replica current from vbn
@@ -26,10 +26,10 @@ N1p o1n g1p s1p vss nmos_lvt l=20n nfin=300 delvtrand={agauss(0,sigvt/sqrt(300),
 N1n o1p g1n s1n vss nmos_lvt l=20n nfin=300 delvtrand={agauss(0,sigvt/sqrt(300),1)}
 Nt1p s1p vbn vss vss nmos_lvt l=20n nfin=100 delvtrand={agauss(0,sigvt/sqrt(100),1)}                 $ 0.5 mA a side; split tails keep DC out of the degeneration
 Nt1n s1n vbn vss vss nmos_lvt l=20n nfin=100 delvtrand={agauss(0,sigvt/sqrt(100),1)}
-R1p vdd o1p {342*res_scale}                                                                          $ 60k/200 plus 14 %: the tails sit at lower Vds than the replica's and run up to 8 % short; 0.28-0.32 V swing
+R1p vdd o1p {342*res_scale}                                                                          $ 60k/200 plus 14 %: the tails run up to 8 % short at a lower Vds than the replica's; 0.28-0.32 V swing
 R1n vdd o1n {342*res_scale}
-* the series resistor holds the high-frequency gain near 2.1 with half its spread in gm
-Rz1p s1p z1p {72.5*res_scale}                                                                        $ 145 ohm with the capacitor: gain limit at high frequency
+* peaking zero
+Rz1p s1p z1p {72.5*res_scale}                                                                        $ 145 ohm with the capacitor: holds the high-frequency gain near 2.1, with half its spread in gm
 Cs1 z1p z1n {100f*cap_scale}                                                                         $ zero near 1.8 GHz at code 15
 Rz1n z1n s1n {72.5*res_scale}
 
@@ -54,16 +54,16 @@ Rb10 x10n s1n {2045*res_scale}
 * stage 2
 N2p outn o1p s2p vss nmos_lvt l=20n nfin=300 delvtrand={agauss(0,sigvt/sqrt(300),1)}                 $ as stage 1; 14 fF of gate keeps the o1 pole near 20 GHz
 N2n outp o1n s2n vss nmos_lvt l=20n nfin=300 delvtrand={agauss(0,sigvt/sqrt(300),1)}
-Nt2p s2p vbn vss vss nmos_lvt l=20n nfin=100 delvtrand={agauss(0,sigvt/sqrt(100),1)}                 $ 0.5 mA a side; split tails keep DC out of the degeneration
+Nt2p s2p vbn vss vss nmos_lvt l=20n nfin=100 delvtrand={agauss(0,sigvt/sqrt(100),1)}                 $ as stage 1
 Nt2n s2n vbn vss vss nmos_lvt l=20n nfin=100 delvtrand={agauss(0,sigvt/sqrt(100),1)}
-R2p vdd outp {342*res_scale}                                                                         $ 60k/200 plus 14 %: the tails sit at lower Vds than the replica's and run up to 8 % short; 0.28-0.32 V swing
+R2p vdd outp {342*res_scale}                                                                         $ as stage 1
 R2n vdd outn {342*res_scale}
-* the series resistor holds the high-frequency gain near 2.1 with half its spread in gm
-Rz2p s2p z2p {72.5*res_scale}                                                                        $ 145 ohm with the capacitor: gain limit at high frequency
-Cs2 z2p z2n {100f*cap_scale}                                                                         $ zero near 1.8 GHz at code 15
+* peaking zero
+Rz2p s2p z2p {72.5*res_scale}                                                                        $ as stage 1
+Cs2 z2p z2n {100f*cap_scale}                                                                         $ as stage 1
 Rz2n z2n s2n {72.5*res_scale}
 
-* degeneration and code branches as in stage 1
+* degeneration and code branches
 Rd2a s2p d2a {310*res_scale}
 Nd2 d2a vdd d2b vss nmos_lvt l=20n nfin=60 delvtrand={agauss(0,sigvt/sqrt(60),1)}
 Rd2b d2b s2n {310*res_scale}

@@ -1,7 +1,7 @@
 * rx_demux2: CML 1:2 at 10 GHz; even (the earlier bit) and odd change together after ckp rises
 .subckt rx_demux2 dp dn ckp ckn evp evn odp odn vbn vdd vss params: sigvt=34m
 
-* even master: tracks while ckp is high, holds the bit at the falling edge
+* even master
 Ne1tl e1tail vbn vss vss nmos_lvt l=20n nfin=36 delvtrand={agauss(0,sigvt/sqrt(36),1)}      $ 180 uA
 Ne1tk e1track ckp e1tail vss nmos_lvt l=20n nfin=28 delvtrand={agauss(0,sigvt/sqrt(28),1)}  $ switches at 0.8x the tail's fins for headroom at ss
 Ne1hd e1hold ckn e1tail vss nmos_lvt l=20n nfin=28 delvtrand={agauss(0,sigvt/sqrt(28),1)}   $ matches the track switch
@@ -23,7 +23,7 @@ Ne2hn e2p e2n e2hold vss nmos_lvt l=20n nfin=32 delvtrand={agauss(0,sigvt/sqrt(3
 Re2p vdd e2p {1944*res_scale}                                                               $ as the even master
 Re2n vdd e2n {1944*res_scale}                                                               $ matched load
 
-* even retimed to the rising edge
+* even retiming latch
 Ne3tl e3tail vbn vss vss nmos_lvt l=20n nfin=36 delvtrand={agauss(0,sigvt/sqrt(36),1)}      $ as the even master
 Ne3tk e3track ckp e3tail vss nmos_lvt l=20n nfin=28 delvtrand={agauss(0,sigvt/sqrt(28),1)}  $ as the even master
 Ne3hd e3hold ckn e3tail vss nmos_lvt l=20n nfin=28 delvtrand={agauss(0,sigvt/sqrt(28),1)}   $ matches the track switch
@@ -34,7 +34,7 @@ Ne3hn evp evn e3hold vss nmos_lvt l=20n nfin=32 delvtrand={agauss(0,sigvt/sqrt(3
 Re3p vdd evp {1944*res_scale}                                                               $ as the even master
 Re3n vdd evn {1944*res_scale}                                                               $ matched load
 
-* odd master: tracks while ckp is low, holds the bit at the rising edge
+* odd master
 No1tl o1tail vbn vss vss nmos_lvt l=20n nfin=36 delvtrand={agauss(0,sigvt/sqrt(36),1)}      $ as the even master
 No1tk o1track ckn o1tail vss nmos_lvt l=20n nfin=28 delvtrand={agauss(0,sigvt/sqrt(28),1)}  $ as the even master
 No1hd o1hold ckp o1tail vss nmos_lvt l=20n nfin=28 delvtrand={agauss(0,sigvt/sqrt(28),1)}   $ matches the track switch

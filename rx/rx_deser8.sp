@@ -1,9 +1,9 @@
 * rx_deser8: TSPC 1:8 tree, q0 the earliest bit, all q change on the rising edge of ck1g25
 .subckt rx_deser8 d ck ck5 ck2p5 ck1g25 q7 q6 q5 q4 q3 q2 q1 q0 vdd vss params: sigvt=34m
 
-* 10 Gb/s capture on the falling edge of ck
-* The capture clock is ck delayed by two inverters. This centres the window on d changing
-* about 10 ps after ck rises (the CML clock-to-q ahead of the converter), and ck sees 2 fins.
+* 10 Gb/s capture
+* We capture on the falling edge of ck delayed by two inverters, which centres the window on d changing
+* about 10 ps after ck rises (the CML clock-to-q ahead of the converter) and leaves ck 2 fins of load.
 Nckbuf1p ck_b ck vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}                 $ 1 fin: the load on ck
 Nckbuf1n ck_b ck vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}                 $ as the PMOS: P and N fins are about as strong
 Nckbuf2p ckd ck_b vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}                $ 2 fins: 5 fins of clock gates and the delay
@@ -55,7 +55,7 @@ Ns5early9 s5early_k s5early_y vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,
 Ns5earlyop w5_0 s5early_qb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}       $ q, 1 fin: two flops' data inputs
 Ns5earlyon w5_0 s5early_qb vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}       $ as the PMOS: P and N fins are about as strong
 
-* 1:2 on ck2p5, positions 1 and 3 of four
+* 1:2 on ck2p5, odd q
 Ns2p5_1late1 s2p5_1late_m w5_1 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}   $ master input, 1 fin: 2.5 GHz
 Ns2p5_1late2 s2p5_1late_x ck2p5 s2p5_1late_m vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)} $ master clock, 1 fin: 2.5 GHz
 Ns2p5_1late3 s2p5_1late_x w5_1 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}   $ master input, 1 fin: 2.5 GHz
@@ -90,7 +90,7 @@ Ns2p5_1early9 s2p5_1early_k s2p5_1early_y vss vss nmos_lvt l=20n nfin=1 delvtran
 Ns2p5_1earlyop w2p5_1 s2p5_1early_qb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)} $ q, 1 fin: two flops' data inputs
 Ns2p5_1earlyon w2p5_1 s2p5_1early_qb vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)} $ as the PMOS: P and N fins are about as strong
 
-* 1:2 on ck2p5, positions 0 and 2 of four
+* 1:2 on ck2p5, even q
 Ns2p5_0late1 s2p5_0late_m w5_0 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}   $ master input, 1 fin: 2.5 GHz
 Ns2p5_0late2 s2p5_0late_x ck2p5 s2p5_0late_m vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)} $ master clock, 1 fin: 2.5 GHz
 Ns2p5_0late3 s2p5_0late_x w5_0 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}   $ master input, 1 fin: 2.5 GHz
@@ -125,7 +125,7 @@ Ns2p5_0early9 s2p5_0early_k s2p5_0early_y vss vss nmos_lvt l=20n nfin=1 delvtran
 Ns2p5_0earlyop w2p5_0 s2p5_0early_qb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)} $ q, 1 fin: two flops' data inputs
 Ns2p5_0earlyon w2p5_0 s2p5_0early_qb vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)} $ as the PMOS: P and N fins are about as strong
 
-* 1:2 on ck1g25, q3 and q7
+* q3 and q7 on ck1g25
 Ns1g25_3late1 s1g25_3late_m w2p5_3 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)} $ master input, 1 fin: 1.25 GHz
 Ns1g25_3late2 s1g25_3late_x ck1g25 s1g25_3late_m vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)} $ master clock, 1 fin: 1.25 GHz
 Ns1g25_3late3 s1g25_3late_x w2p5_3 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)} $ master input, 1 fin: 1.25 GHz
@@ -160,7 +160,7 @@ Ns1g25_3early9 s1g25_3early_k s1g25_3early_y vss vss nmos_lvt l=20n nfin=1 delvt
 Ns1g25_3earlyop q3 s1g25_3early_qb vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)} $ q, 2 fins: the logic's input and its wire
 Ns1g25_3earlyon q3 s1g25_3early_qb vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)} $ as the PMOS: P and N fins are about as strong
 
-* 1:2 on ck1g25, q2 and q6
+* q2 and q6 on ck1g25
 Ns1g25_2late1 s1g25_2late_m w2p5_2 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)} $ master input, 1 fin: 1.25 GHz
 Ns1g25_2late2 s1g25_2late_x ck1g25 s1g25_2late_m vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)} $ master clock, 1 fin: 1.25 GHz
 Ns1g25_2late3 s1g25_2late_x w2p5_2 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)} $ master input, 1 fin: 1.25 GHz
@@ -195,7 +195,7 @@ Ns1g25_2early9 s1g25_2early_k s1g25_2early_y vss vss nmos_lvt l=20n nfin=1 delvt
 Ns1g25_2earlyop q2 s1g25_2early_qb vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)} $ q, 2 fins: the logic's input and its wire
 Ns1g25_2earlyon q2 s1g25_2early_qb vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)} $ as the PMOS: P and N fins are about as strong
 
-* 1:2 on ck1g25, q1 and q5
+* q1 and q5 on ck1g25
 Ns1g25_1late1 s1g25_1late_m w2p5_1 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)} $ master input, 1 fin: 1.25 GHz
 Ns1g25_1late2 s1g25_1late_x ck1g25 s1g25_1late_m vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)} $ master clock, 1 fin: 1.25 GHz
 Ns1g25_1late3 s1g25_1late_x w2p5_1 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)} $ master input, 1 fin: 1.25 GHz
@@ -230,7 +230,7 @@ Ns1g25_1early9 s1g25_1early_k s1g25_1early_y vss vss nmos_lvt l=20n nfin=1 delvt
 Ns1g25_1earlyop q1 s1g25_1early_qb vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)} $ q, 2 fins: the logic's input and its wire
 Ns1g25_1earlyon q1 s1g25_1early_qb vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)} $ as the PMOS: P and N fins are about as strong
 
-* 1:2 on ck1g25, q0 and q4
+* q0 and q4 on ck1g25
 Ns1g25_0late1 s1g25_0late_m w2p5_0 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)} $ master input, 1 fin: 1.25 GHz
 Ns1g25_0late2 s1g25_0late_x ck1g25 s1g25_0late_m vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)} $ master clock, 1 fin: 1.25 GHz
 Ns1g25_0late3 s1g25_0late_x w2p5_0 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)} $ master input, 1 fin: 1.25 GHz

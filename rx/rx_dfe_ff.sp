@@ -1,24 +1,24 @@
 * rx_dfe_ff: merged-summer DFE flip-flop, samples on the rising edge of ckp - ckn
 .subckt rx_dfe_ff dp dn ckp ckn qp qn fbp fbn tapp tapn thrp thrn trimp trimn vbn vdd vss params: sigvt=34m
-* sigvt, one fin's threshold sigma, in every block: 34 mV gives the untrimmed latch the specified
-* sigma of about 11 mV (11.03 mV; 25 mV gave 8.14 mV: the offset bench, 40 latches at tt)
+* sigvt is one fin's threshold sigma in every block. We set 34 mV because it gives the untrimmed latch
+* the specified sigma of about 11 mV (11.03 mV over 40 latches at tt in the offset bench; 25 mV gave 8.14).
 
-* master loads, the summing nodes
+* master loads, summing nodes
 Rmp vdd sump {600*res_scale}   $ 60k/100: 0.3 V with the 500 uA tail
 Rmn vdd sumn {600*res_scale}
 
-* input pair, degenerated between split tails
+* degenerated input pair
 Nip sumn dp srcp vss nmos_lvt l=20n nfin=96 delvtrand={agauss(0,sigvt/sqrt(96),1)}   $ 4 uA/fin at balance: source above 0.16 V at ss and 0 C
 Nin sump dn srcn vss nmos_lvt l=20n nfin=96 delvtrand={agauss(0,sigvt/sqrt(96),1)}
-* The degeneration is cut by a switch on the track clock, so the input stops steering the master
-* as the clock crosses, with the DAC currents, rather than while the tail fades.
+* We cut the degeneration with a switch on the track clock, so the input stops steering the master as
+* the clock crosses, together with the DAC currents, rather than while the tail fades.
 Rdgp srcp degp {250*res_scale}   $ with the switch's 100 ohm, linear to about 0.25 V; no DC drop at balance
 Ndeg degp ckn degn vss nmos_lvt l=20n nfin=48 delvtrand={agauss(0,sigvt/sqrt(48),1)}   $ about 100 ohm while tracking
 Rdgn degn srcn {250*res_scale}
 Ntrp srcp ckn tailp vss nmos_lvt l=20n nfin=24 delvtrand={agauss(0,sigvt/sqrt(24),1)}   $ 10 uA/fin: the tail sits low, so the regenerate switch takes it at the crossing
 Ntrn srcn ckn tailn vss nmos_lvt l=20n nfin=24 delvtrand={agauss(0,sigvt/sqrt(24),1)}
 
-* cross pair, on while ckp is high
+* cross pair
 Nxp sumn sump cross vss nmos_lvt l=20n nfin=64 delvtrand={agauss(0,sigvt/sqrt(64),1)}   $ low Vgs holds its source above the tail, so it conducts as the clock crosses
 Nxn sump sumn cross vss nmos_lvt l=20n nfin=64 delvtrand={agauss(0,sigvt/sqrt(64),1)}
 Nrgp cross ckp tailp vss nmos_lvt l=20n nfin=32 delvtrand={agauss(0,sigvt/sqrt(32),1)}
@@ -28,9 +28,10 @@ Nrgn cross ckp tailn vss nmos_lvt l=20n nfin=32 delvtrand={agauss(0,sigvt/sqrt(3
 Ntlp tailp vbn vss vss nmos_lvt l=20n nfin=50 delvtrand={agauss(0,sigvt/sqrt(50),1)}   $ 250 uA at 5 uA/fin
 Ntln tailn vbn vss vss nmos_lvt l=20n nfin=50 delvtrand={agauss(0,sigvt/sqrt(50),1)}
 
-* tap pairs: tapp raises the threshold after a 1, tapn lowers it
-* Each tail is steered by the clock: to the pair while the master tracks, to vdd while it
-* regenerates, so the DAC's node stays put and the cross pair holds the whole swing.
+* tap pairs
+* tapp raises the threshold after a 1 and tapn lowers it. We steer each DAC current to its pair while the
+* master tracks and to vdd while it regenerates, so the DAC's node stays put and the cross pair holds the
+* whole swing.
 Ntpp sump fbp tapsrcp vss nmos_lvt l=20n nfin=24 delvtrand={agauss(0,sigvt/sqrt(24),1)}   $ full-scale tap at 16 uA/fin; the DAC needs its node above 0.2 V
 Ntpn sumn fbn tapsrcp vss nmos_lvt l=20n nfin=24 delvtrand={agauss(0,sigvt/sqrt(24),1)}
 Ntps tapsrcp ckn tapp vss nmos_lvt l=20n nfin=32 delvtrand={agauss(0,sigvt/sqrt(32),1)}
@@ -40,9 +41,9 @@ Ntmn sump fbn tapsrcn vss nmos_lvt l=20n nfin=24 delvtrand={agauss(0,sigvt/sqrt(
 Ntms tapsrcn ckn tapn vss nmos_lvt l=20n nfin=32 delvtrand={agauss(0,sigvt/sqrt(32),1)}
 Ntmd vdd ckp tapn vss nmos_lvt l=20n nfin=20 delvtrand={agauss(0,sigvt/sqrt(20),1)}
 
-* threshold and trim currents, each through a device like one of the tap pair's with its gate at
-* vdd, then steered as the tap is, at the tap's current densities, so all three leave the summing
-* nodes alike over the corners
+* threshold and trim paths
+* Each current passes a device like the tap pair's with its gate at vdd and is steered as the tap is, at
+* the tap's current densities, so all three leave the summing nodes alike over the corners.
 Nhpt sump vdd thrsrcp vss nmos_lvt l=20n nfin=28 delvtrand={agauss(0,sigvt/sqrt(28),1)}   $ 15 uA/fin at full-scale threshold, as the tap pair
 Nhps thrsrcp ckn thrp vss nmos_lvt l=20n nfin=38 delvtrand={agauss(0,sigvt/sqrt(38),1)}   $ 11 uA/fin, as the tap's switch
 Nhpd vdd ckp thrp vss nmos_lvt l=20n nfin=24 delvtrand={agauss(0,sigvt/sqrt(24),1)}   $ 18 uA/fin, as the tap's dump
@@ -56,7 +57,7 @@ Nmnt sumn vdd trimsrcn vss nmos_lvt l=20n nfin=7 delvtrand={agauss(0,sigvt/sqrt(
 Nmns trimsrcn ckn trimn vss nmos_lvt l=20n nfin=18 delvtrand={agauss(0,sigvt/sqrt(18),1)}
 Nmnd vdd ckp trimn vss nmos_lvt l=20n nfin=12 delvtrand={agauss(0,sigvt/sqrt(12),1)}
 
-* slave, transparent while ckp is high
+* slave latch
 Rsp vdd qp {750*res_scale}   $ 60k/80 for the 0.3 V swing
 Rsn vdd qn {750*res_scale}
 Nsip qn sump slvin vss nmos_lvt l=20n nfin=32 delvtrand={agauss(0,sigvt/sqrt(32),1)}   $ 6 uA/fin at balance; the master's load

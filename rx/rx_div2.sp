@@ -1,7 +1,7 @@
 * rx_div2: CML divide-by-two; both output edges follow the falling edge of ckp - ckn
 .subckt rx_div2 ckp ckn outp outn vbn vdd vss params: sigvt=34m
 
-* latch a: tracks while ckp is high, inverted feedback from latch b
+* latch a
 Natl atail vbn vss vss nmos_lvt l=20n nfin=50 delvtrand={agauss(0,sigvt/sqrt(50),1)}        $ 250 uA
 Natk atrack ckp atail vss nmos_lvt l=20n nfin=40 delvtrand={agauss(0,sigvt/sqrt(40),1)}     $ switches at 0.8x the tail's fins: 6 uA/fin keeps the tail above 0.12 V at ss
 Nahd ahold ckn atail vss nmos_lvt l=20n nfin=40 delvtrand={agauss(0,sigvt/sqrt(40),1)}      $ matches the track switch
@@ -13,7 +13,7 @@ Rap vdd ap {1340*res_scale}                                                     
 Ran vdd an {1340*res_scale}                                                                 $ matched load
 Nstart an vbn vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}           $ 10 uA sets a 13 mV imbalance: the start phase is set by design, not by mismatch
 
-* latch b: tracks while ckn is high, so its edges follow the falling edge of ckp
+* latch b
 Nbtl btail vbn vss vss nmos_lvt l=20n nfin=70 delvtrand={agauss(0,sigvt/sqrt(70),1)}        $ 350 uA for the buffer and latch a
 Nbtk btrack ckn btail vss nmos_lvt l=20n nfin=56 delvtrand={agauss(0,sigvt/sqrt(56),1)}     $ 0.8x the tail's fins, as in latch a
 Nbhd bhold ckp btail vss nmos_lvt l=20n nfin=56 delvtrand={agauss(0,sigvt/sqrt(56),1)}      $ matches the track switch
@@ -24,8 +24,8 @@ Nbhn bp bn bhold vss nmos_lvt l=20n nfin=56 delvtrand={agauss(0,sigvt/sqrt(56),1
 Rbp vdd bp {1000*res_scale}                                                                 $ 70k/70: a full swing into the buffer at ss
 Rbn vdd bn {1000*res_scale}                                                                 $ matched load
 
-* output buffer for the demultiplexers' and the converter's clock inputs
-Notl otail vbn vss vss nmos_lvt l=20n nfin=120 delvtrand={agauss(0,sigvt/sqrt(120),1)}      $ 600 uA: 11 fF of clock gates
+* output buffer
+Notl otail vbn vss vss nmos_lvt l=20n nfin=120 delvtrand={agauss(0,sigvt/sqrt(120),1)}      $ 600 uA: 11 fF of clock gates in the demultiplexers and the converter
 Nop outn bp otail vss nmos_lvt l=20n nfin=96 delvtrand={agauss(0,sigvt/sqrt(96),1)}         $ 6 uA/fin fully steered
 Non outp bn otail vss nmos_lvt l=20n nfin=96 delvtrand={agauss(0,sigvt/sqrt(96),1)}         $ matched pair
 Rop vdd outp {590*res_scale}                                                                $ 71k/120: 0.3 V from a 0.29 V input

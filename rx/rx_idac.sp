@@ -27,7 +27,7 @@ Nut3 u3 vbn m3 vss nmos_lvt l=20n nfin={8*unit} delvtrand={agauss(0,sigvt/sqrt(8
 Nub4 m4 vbn vss vss nmos_lvt l=20n nfin={16*lower} delvtrand={agauss(0,sigvt/sqrt(16*lower),1)}
 Nut4 u4 vbn m4 vss nmos_lvt l=20n nfin={16*unit} delvtrand={agauss(0,sigvt/sqrt(16*unit),1)}
 
-* steering: units that are off go to vdd, so vbn sees a constant load
+* steering, off units to vdd
 Nso0 bus b0 u0 vss nmos_lvt l=20n nfin={unit} delvtrand={agauss(0,sigvt/sqrt(unit),1)}
 Nsd0 vdd b0b u0 vss nmos_lvt l=20n nfin={unit} delvtrand={agauss(0,sigvt/sqrt(unit),1)}
 Nso1 bus b1 u1 vss nmos_lvt l=20n nfin={unit} delvtrand={agauss(0,sigvt/sqrt(unit),1)}
@@ -39,15 +39,14 @@ Nsd3 vdd b3b u3 vss nmos_lvt l=20n nfin={4*unit} delvtrand={agauss(0,sigvt/sqrt(
 Nso4 bus b4 u4 vss nmos_lvt l=20n nfin={8*unit} delvtrand={agauss(0,sigvt/sqrt(8*unit),1)}
 Nsd4 vdd b4b u4 vss nmos_lvt l=20n nfin={8*unit} delvtrand={agauss(0,sigvt/sqrt(8*unit),1)}
 
-* sign: b5 = 0 puts the current on ioutp
+* sign switches
 Nsp ioutp b5b bus vss nmos_lvt l=20n nfin={16*unit} delvtrand={agauss(0,sigvt/sqrt(16*unit),1)}  $ half the full-scale fins
 Nsn ioutn b5 bus vss nmos_lvt l=20n nfin={16*unit} delvtrand={agauss(0,sigvt/sqrt(16*unit),1)}
 
-* bleed: one fin on each output, so that a zero code leaves neither output nor the steering nets
-* behind it floating; equal on both sides, so no differential current
-Nbpl bleedp vbn vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}       $ 1 fin, about 2.5 uA, under one trim LSB
+* bleeds
+Nbpl bleedp vbn vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}       $ 1 fin, about 2.5 uA, under one trim LSB: a zero code leaves no output or steering net floating
 Nbpu ioutp vbn bleedp vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}
-Nbnl bleedn vbn vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}       $ matched to the ioutp bleed
+Nbnl bleedn vbn vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}       $ matched to the ioutp bleed, so no differential current
 Nbnu ioutn vbn bleedn vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}
 
 * wire loads

@@ -1,18 +1,20 @@
 * rx_rcal: termination calibration on a scaled replica of rx_tia, against a fraction of vdd
 .subckt rx_rcal ircal rterm3 rterm2 rterm1 rterm0 ck en chop rcal_hi vbn vdd vss params: sigvt=34m
 
-* The calibration current crosses the replica from one pad to the other and leaves through the sink,
-* so the replica carries it as a pure differential current and rinp - rinn is 2 I k Zin (k = 20).
-* chop reverses it through the replica, which turns the replica's own offset (its 17-fin tails' mismatch,
-* about 1.5 % of the voltage) into one the search's two passes cancel. rinp stays the side the current
-* enters, so the comparator and the bench see the same polarity either way.
+* calibration current
+* The current crosses the replica from one pad to the other and leaves through the sink, so the replica
+* carries it as a pure differential current and rinp - rinn is 2 I k Zin (k = 20). chop reverses it, which
+* turns the replica's own offset (its 17-fin tails' mismatch, about 1.5 % of the voltage) into one that the
+* search's two passes cancel.
 Nci1 ircal chop padp vdd pmos_lvt l=20n nfin=16 delvtrand={agauss(0,sigvt/sqrt(16),1)}   $ 25 mV at 50 uA; a current passes it, so it sets nothing
 Nci2 ircal chopb padn vdd pmos_lvt l=20n nfin=16 delvtrand={agauss(0,sigvt/sqrt(16),1)}
 Nco1n sink chopb padn vss nmos_lvt l=20n nfin=8 delvtrand={agauss(0,sigvt/sqrt(8),1)}
 Nco1p sink chop padn vdd pmos_lvt l=20n nfin=16 delvtrand={agauss(0,sigvt/sqrt(16),1)}
 Nco2n sink chop padp vss nmos_lvt l=20n nfin=8 delvtrand={agauss(0,sigvt/sqrt(8),1)}
 Nco2p sink chopb padp vdd pmos_lvt l=20n nfin=16 delvtrand={agauss(0,sigvt/sqrt(16),1)}
-Nrs1n padp chopb rinp vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}    $ sense: no DC current
+
+* sense switches
+Nrs1n padp chopb rinp vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}    $ no DC current; rinp stays the side the current enters, one polarity for comparator and bench
 Nrs1p padp chop rinp vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,sigvt/sqrt(4),1)}
 Nrs2n padn chop rinp vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}
 Nrs2p padn chopb rinp vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,sigvt/sqrt(4),1)}
@@ -21,12 +23,12 @@ Nrs3p padn chop rinn vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,sigvt/sqrt(4)
 Nrs4n padp chop rinn vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}
 Nrs4p padp chopb rinn vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,sigvt/sqrt(4),1)}
 
-* replica of rx_tia at 1/20: every width / 20, every resistor x 20
+* rx_tia replica at 1/20
 Nip routn padp rsp vss nmos_lvt l=20n nfin=30 delvtrand={agauss(0,sigvt/sqrt(30),1)}    $ 600 / 20
 Nin routp padn rsn vss nmos_lvt l=20n nfin=30 delvtrand={agauss(0,sigvt/sqrt(30),1)}
 Ntp rsp vbn vss vss nmos_lvt l=20n nfin=17 delvtrand={agauss(0,sigvt/sqrt(17),1)}       $ 340 / 20
 Ntn rsn vbn vss vss nmos_lvt l=20n nfin=17 delvtrand={agauss(0,sigvt/sqrt(17),1)}
-Rdega rsp rsn {10.8k*res_scale}
+Rdega rsp rsn {10.8k*res_scale}                                                         $ 540 x 20, as every resistor here
 Rdegp rsp rdgp {5k*res_scale}
 Rdegn rdgn rsn {5k*res_scale}
 Ndsw rdgp vdd rdgn vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0,sigvt/sqrt(4),1)}      $ 80 / 20, held on: the TIA's gain = 0
@@ -61,9 +63,10 @@ Nni2 rtb2 rterm2 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1)
 Npi3 rtb3 rterm3 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}
 Nni3 rtb3 rterm3 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}
 
-* common-mode loop: sink the current until the input common mode equals the output's, so no
-* common-mode current flows in Rfp and Rfn. A loop offset Vos leaves an error of Vos / (k Rf I), so chop
-* swaps the pair's inputs and the mirror's sides as well, and its offset also cancels between the passes.
+* common-mode loop
+* The sink takes the current until the input common mode equals the output's, so no common-mode current
+* flows in Rfp and Rfn. A loop offset Vos leaves an error of Vos / (k Rf I), so chop also swaps the pair's
+* inputs and the mirror's sides, and the offset cancels between the passes too.
 Rcmp routp cmo {400k*res_scale}                                                         $ loads the replica's outputs by 0.4 %
 Rcmn routn cmo {400k*res_scale}
 Ccmp routp cmo {20f*cap_scale}                                                          $ cancels the sensing pole at the pair's gate
@@ -100,24 +103,20 @@ Rfl sg sgf {4meg*res_scale}                                                     
 Cfl sgf vss {400f*cap_scale}
 Nsnd sgf enb vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}         $ with en low the loop is off and the sink with it
 
-* reference: refp - refn is 0.141 vdd, centred on the replica's common mode (0.81 vdd). That is 0.1 V at
-* 50 ohm x vdd/0.7 less half a code step, so the search ends on the code nearest the target. The
-* divider runs at 20 uA because the switches' charge moves its taps by the current's I*R.
+* reference
+* refp - refn is 0.141 vdd about the replica's common mode (0.81 vdd): 0.1 V at 50 ohm x vdd/0.7 less
+* half a code step, so the search ends on the code nearest the target. We run the divider at 20 uA
+* because the switches' charge moves its taps by the current's I*R.
 Rra vdd refp {4.065k*res_scale}
 Rrb refp refn {4.935k*res_scale}
 Rrc refn vss {26k*res_scale}
 Crp refp vss {100f*cap_scale}
 Crn refn vss {100f*cap_scale}
 
-* clocks: nested windows. As ck rises the gates let go of refn (ckw), the plates move from the
-* reference to the replica (refwin), the latch's inputs hold (t6) and the latch fires (t8); as ck
-* falls they undo in the reverse order. The charge each switch kicks through the plates then goes
-* back to the node it came from before the plates move on; with the gates reset while the plates were
-* still on the replica, about 1 uA flowed from the replica into the divider. The tN chain gives
-* about 40 ps a stage at tt, 60 at ss and 25 at ff, which leaves the plates 120 ps to settle at ff.
-* With en low the comparator rests in its reset phase with the SR latch held at zero and the
-* common-mode loop off, so it draws no clock power and no node of it is left to leakage or to a latch's
-* balance: an operating point of the slice then finds it in one state at every corner.
+* clock gating by en
+* With en low the comparator rests in its reset phase, its SR latch held at zero and its common-mode loop
+* off. It then draws no clock power and leaves no node to leakage or to a latch's balance, so an operating
+* point of the slice finds it in one state at every corner.
 Npe0 enb en vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}           $ static control
 Nne0 enb en vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}
 Np1 c1 ck vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}              $ ck nand en
@@ -126,11 +125,13 @@ Nn1 c1 ck ce vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}    
 Nne1 ce en vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}
 Np2 ckr c1 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}
 Nn2 ckr c1 vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}
+
+* delay chain
 Np3 k1 ckr vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}
 Nn3 k1 ckr vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}
 Np4 k2 k1 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}
 Nn4 k2 k1 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}
-Npt1 t1 ckr vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}
+Npt1 t1 ckr vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}         $ about 40 ps a stage at tt, 60 at ss and 25 at ff: 120 ps for the plates to settle at ff
 Nnt1 t1 ckr vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}
 Npt2 t2 t1 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}
 Nnt2 t2 t1 vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}
@@ -160,7 +161,13 @@ Ct7 t7 vss {2f*cap_scale}
 Ct8 t8 vss {2f*cap_scale}
 Ct9 t9 vss {2f*cap_scale}
 Ct10 t10 vss {2f*cap_scale}
-* ckw = ckr or t10, refwin = k2 or t8, fire = ckr and t8; t6 holds the latch's inputs
+
+* nested windows
+* As ck rises the gates let go of refn (ckw = ckr or t10), the plates move from the reference to the
+* replica (refwin = k2 or t8), the latch's inputs hold (t6) and the latch fires (fire = ckr and t8). As
+* ck falls they undo in reverse order, so the charge each switch kicks through the plates goes back to
+* its own node before the plates move on. With the gates reset while the plates were still on the
+* replica, about 1 uA flowed from the replica into the divider.
 Nrwa ckwb ckr ckwbm vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}
 Nrwb ckwbm t10 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}
 Nrwc ckwb ckr vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}
@@ -180,7 +187,7 @@ Nasd fsbm t8 vss vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0,sigvt/sqrt(4),1)}
 Nps fire fsb vdd vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,sigvt/sqrt(4),1)}
 Nns fire fsb vss vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0,sigvt/sqrt(4),1)}
 
-* chop: swap the comparator's inputs, replica and reference alike
+* comparator input chop
 Npc chopb chop vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}  $ static control
 Nnc chopb chop vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}
 Nm1n rinp chopb ainp vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}  $ no DC current; sized so the plates settle in 100 ps
@@ -215,28 +222,30 @@ Crinn rinn vss {100f*cap_scale}
 Csp platep gp {40f*cap_scale}                                                           $ eight times the preamplifier's gate
 Csn platen gn {40f*cap_scale}
 
-* gates reset to refn while ck is low, which leaves the preamplifier's pair 0.1 V more headroom than refp
-Nrgp gp ckw refn vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,sigvt/sqrt(4),1)}
+* gate reset, ck low
+Nrgp gp ckw refn vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,sigvt/sqrt(4),1)}        $ to refn, not refp: 0.1 V more headroom for the preamplifier's pair
 Nrgn gn ckw refn vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,sigvt/sqrt(4),1)}
 
-* preamplifier: the latch's kick lands on its resistive outputs, never on the floating gates, the
-* plates or the replica; it pumped charge from the replica into the divider when the latch sat on them
+* preamplifier
+* The latch's kick lands on the preamplifier's resistive outputs, never on the floating gates, the plates
+* or the replica. With the latch on them, the kick pumped charge from the replica into the divider.
 Npa1 pa1 gp pt vss nmos_lvt l=20n nfin=96 delvtrand={agauss(0,sigvt/sqrt(96),1)}        $ 5 mV of offset, which the chop removes
 Npa2 pa2 gn pt vss nmos_lvt l=20n nfin=96 delvtrand={agauss(0,sigvt/sqrt(96),1)}
 Npt pt vbn vss vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0,sigvt/sqrt(4),1)}          $ 15-20 uA from the bias
 Rpa1 vdd pa1 {11k*res_scale}                                                            $ 0.1 V at every corner, as the bias holds I*R; a gain of 2.5 and 70 ps
 Rpa2 vdd pa2 {11k*res_scale}
 
-* the latch's inputs hold the preamplifier's outputs from t6 on, so its kick stays off the preamplifier,
-* whose gate-drain capacitance passed it to the gates (90 mV) and on to the plates and the replica
+* latch input hold
+* The latch's inputs hold the preamplifier's outputs from t6 on, so the kick stays off the preamplifier,
+* whose gate-drain capacitance passed it to the gates (90 mV) and on to the plates and the replica.
 Nh1n pa1 t5 sa1 vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0,sigvt/sqrt(4),1)}
 Nh1p pa1 t6 sa1 vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,sigvt/sqrt(4),1)}
 Nh2n pa2 t5 sa2 vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0,sigvt/sqrt(4),1)}
 Nh2p pa2 t6 sa2 vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,sigvt/sqrt(4),1)}
 
-* StrongARM latch: sa2 above sa1 (gp above gn) pulls on low
+* StrongARM latch
 Nst st fire vss vss nmos_lvt l=20n nfin=48 delvtrand={agauss(0,sigvt/sqrt(48),1)}
-Nip1 xa sa2 st vss nmos_lvt l=20n nfin=96 delvtrand={agauss(0,sigvt/sqrt(96),1)}      $ 5 mV of offset, 2 mV at the input
+Nip1 xa sa2 st vss nmos_lvt l=20n nfin=96 delvtrand={agauss(0,sigvt/sqrt(96),1)}      $ 5 mV of offset, 2 mV at the input; sa2 above sa1 (gp above gn) pulls on low
 Nin1 xb sa1 st vss nmos_lvt l=20n nfin=96 delvtrand={agauss(0,sigvt/sqrt(96),1)}
 Nxa on op xa vss nmos_lvt l=20n nfin=32 delvtrand={agauss(0,sigvt/sqrt(32),1)}
 Nxb op on xb vss nmos_lvt l=20n nfin=32 delvtrand={agauss(0,sigvt/sqrt(32),1)}
@@ -247,8 +256,9 @@ Npr2 op fire vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}
 Npr3 xa fire vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}
 Npr4 xb fire vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}
 
-* buffers: the latch's outputs see the same load whatever the SR latch holds; loaded by the SR latch
-* itself, the latch kept its last decision over 3 mV of input
+* output buffers
+* We buffer the latch's outputs so they see one load whatever the SR latch holds. Loaded by the SR latch
+* itself, the latch kept its last decision over 3 mV of input.
 Npb1 onb on vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}
 Nnb1 onb on vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}
 Npb2 opb op vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}
@@ -258,10 +268,10 @@ Nnb3 ond onb vss vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0,sigvt/sqrt(4),1)}
 Npb4 opd opb vdd vdd pmos_lvt l=20n nfin=4 delvtrand={agauss(0,sigvt/sqrt(4),1)}
 Nnb4 opd opb vss vss nmos_lvt l=20n nfin=4 delvtrand={agauss(0,sigvt/sqrt(4),1)}
 
-* SR latch: holds the decision through the reset phase. Its feedback runs only while ck is high and
-* its nodes hold by charge while ck is low (they droop 10 % in a reset phase), so an operating point
-* taken with ck low has one solution; a static latch there sat at its balance point, where the
-* transient stalled.
+* SR latch
+* It holds the decision through the reset phase. Its feedback runs only while ck is high and its nodes
+* hold by charge while ck is low (they droop 10 % in a reset phase), so an operating point taken with ck
+* low has one solution. A static latch sat at its balance point there, and the transient stalled.
 Nq1 q ond vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}
 Nq2 q qb qu vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}
 Nq2c qu c1 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}
@@ -279,8 +289,9 @@ Nqbf qb en vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}
 Npo rcal_hi qb vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}
 Nno rcal_hi qb vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}
 
-* levels for the nodes that only leakage sets while ck is low (the latch's tail, the stacks, the SR
-* latch), so that the operating point has one well-defined solution
+* leakage levels
+* The 10 Mohm resistors set the nodes that only leakage sets while ck is low (the latch's tail, the
+* stacks, the SR latch), so the operating point has one solution.
 Rdst st vss {10meg*res_scale}
 Rdfs fsbm vss {10meg*res_scale}
 Rdq q vss {10meg*res_scale}

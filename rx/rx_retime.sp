@@ -1,20 +1,24 @@
 * rx_retime: the error bit in rxd's timing, paired with q6 of the even rx_deser8
 .subckt rx_retime d ck ck1g25 q vdd vss params: sigvt=34m
 
-* 10 Gb/s capture as in rx_deser8, then moved to the rising edge of ck
-* The move puts the bit's 100 ps window around the edges of ck1g25, which lag ck by three
-* divider delays (about 80 ps). The move has half a period after the capture's clock-to-q (25-35 ps
-* at ss), so its clock comes two inverters after the capture's. Clocked by ckd itself, with every
-* wire load doubled, a zero after a one had only partly lifted the master node by the edge and reached
-* held late or not at all.
+* capture clock
 Nckbuf1p ck_b ck vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}                 $ 1 fin: as in rx_deser8
 Nckbuf1n ck_b ck vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}                 $ as the PMOS: P and N fins are about as strong
 Nckbuf2p ckd ck_b vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}                $ 2 fins: as in rx_deser8
 Nckbuf2n ckd ck_b vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}                $ as the PMOS: P and N fins are about as strong
+
+* move clock
+* The move to the rising edge of ck puts the bit's 100 ps window around the edges of ck1g25, which lag
+* ck by three divider delays (about 80 ps). It has half a period after the capture's clock-to-q (25-35 ps
+* at ss), so we clock it two inverters after the capture. Clocked by ckd itself, with every wire load
+* doubled, a zero after a one had only partly lifted the master node by the edge and reached held late
+* or not at all.
 Nckm1p ckm_b ckd vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}                 $ 1 fin: the move's clock, 15-20 ps after ckd at ss
 Nckm1n ckm_b ckd vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}                 $ as the PMOS: P and N fins are about as strong
 Nckm2p ckm ckm_b vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}                 $ 2 fins: the move's 6 fins of clock gates
 Nckm2n ckm ckm_b vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}                 $ as the PMOS: P and N fins are about as strong
+
+* capture, as in rx_deser8
 Ncap1 cap_m d vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}                    $ master input, 1 fin: as in rx_deser8
 Ncap2 cap_x ckd cap_m vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}                $ master clock, 1 fin: as in rx_deser8
 Ncap3 cap_x d vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}                    $ master input, 1 fin: as in rx_deser8
@@ -26,6 +30,8 @@ Ncap8 cap_qb ckd cap_k vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(
 Ncap9 cap_k cap_y vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}                $ output stage, 1 fin: drives the output inverter
 Ncapop bit cap_qb vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}                $ q, 2 fins: as in rx_deser8
 Ncapon bit cap_qb vss vss nmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}                $ as the PMOS: P and N fins are about as strong
+
+* move to ck's rising edge
 Nmove1 move_m bit vdd vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}                $ master input, 2 fins: the series pair lifts move_x for a zero in time with 0.6 fF of wire
 Nmove2 move_x ckm move_m vdd pmos_lvt l=20n nfin=2 delvtrand={agauss(0,sigvt/sqrt(2),1)}             $ master clock, 2 fins as above
 Nmove3 move_x bit vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}                $ master input, 1 fin: 10 GHz with 0.3 fF a node
@@ -38,7 +44,7 @@ Nmove9 move_k move_y vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqr
 Nmoveop held move_qb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}             $ q, 1 fin: one flop's data input
 Nmoveon held move_qb vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}             $ as the PMOS: P and N fins are about as strong
 
-* one bit a word: the falling edge of ck1g25, then out on its rising edge with rxd
+* pick on falling ck1g25
 Npick1 pick_m held vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}               $ master input, 1 fin: 1.25 GHz
 Npick2 pick_x ck1g25 pick_m vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}          $ master clock, 1 fin: 1.25 GHz
 Npick3 pick_x held vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}               $ master input, 1 fin: 1.25 GHz
@@ -50,6 +56,8 @@ Npick8 pick_qb ck1g25 pick_k vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt
 Npick9 pick_k pick_y vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}             $ output stage, 1 fin: drives the output inverter
 Npickop picked pick_qb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}           $ q, 1 fin: one flop's data input
 Npickon picked pick_qb vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}           $ as the PMOS: P and N fins are about as strong
+
+* out on rising ck1g25
 Nout1 out_m picked vdd vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}               $ master input, 1 fin: 1.25 GHz
 Nout2 out_x ck1g25 out_m vdd pmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}             $ master clock, 1 fin: 1.25 GHz
 Nout3 out_x picked vss vss nmos_lvt l=20n nfin=1 delvtrand={agauss(0,sigvt/sqrt(1),1)}               $ master input, 1 fin: 1.25 GHz

@@ -1,5 +1,4 @@
-// Replays ck625, rxd and err captured from the transistor lane into rx_word and prints each word
-// register load with its time. Input lines: time_ps ck625 rxd_hex err rst_n
+// rx_word on ck625, rxd and err captured from the transistor lane
 `timescale 1ps/1ps
 `ifndef ERR_INDEX
 `define ERR_INDEX 0
@@ -20,6 +19,7 @@ module lane_word_tb;
     logic [15:0] next_rxd;
     string       path;
 
+    // replay, one event a line
     initial begin
         if (!$value$plusargs("events=%s", path)) $fatal(1, "no +events=FILE");
         events = $fopen(path, "r");
@@ -45,6 +45,7 @@ module lane_word_tb;
         $finish;
     end
 
+    // word register loads
     always @(posedge ck625) begin
         #1 $display("word %0d %08h %b", $time - 1, word, word_err);
     end

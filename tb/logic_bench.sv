@@ -1,5 +1,5 @@
 `timescale 1ps/1ps
-// rx_logic beside the transmitting PRBS generator, for the Verilator harness around the slice model
+// rx_logic and the transmitting PRBS generator, for the Verilator harness
 module logic_bench (
     input  logic        ck625,
     input  logic        rst_n,

@@ -25,9 +25,9 @@ constexpr int STATE_MISSION = 7;
 constexpr uint32_t START = 1;
 constexpr uint32_t PRBS31 = 2;
 constexpr uint32_t CLEAR = 4;
-// words between the transmitter and the slice's decisions (one word of look-ahead for h-1)
+// The slice decides DECISION_LAG words behind the transmitter, which leaves a word of look-ahead for h-1,
+// and uses each code CODE_LAG words after it leaves the logic.
 constexpr size_t DECISION_LAG = 2;
-// words between a code leaving the logic and the slice deciding with it
 constexpr size_t CODE_LAG = 3;
 const char* FLAG_NAMES[4] = {"trim_d", "trim_e", "tap", "thr"};
 
@@ -63,7 +63,7 @@ class Bench {
           silent_after_cal_(silent_after_cal),
           rcal_stuck_(rcal_stuck) {
         if (slice_) model_.reset(new SliceModel(*slice_, seed));
-        // a falling edge of rst_n, so the asynchronous resets act before any clock
+        // We give rst_n a falling edge, so the asynchronous resets act before any clock.
         top_->ck625 = 1;
         top_->rst_n = 1;
         top_->eval();
@@ -73,14 +73,14 @@ class Bench {
     }
     ~Bench() { top_->final(); }
 
-    // one word: the first half on the rising edge of ck1g25, ck625 falls, the second half, ck625 rises
+    // one word, in two halves
     void step() {
         SliceModel::Word word;
         const Codes& codes = pending_.front();
         top_->rcal_hi = model_ ? model_->rcal_hi(codes, rcal_stuck_) : 0;
         if (model_ && words_ >= DECISION_LAG) {
             const size_t first = (words_ - DECISION_LAG) * 32;
-            // a far end that falls silent once cal has been and gone
+            // silent far end after cal
             cal_been_ = cal_been_ || codes.cal;
             silent_ = silent_ || (silent_after_cal_ && cal_been_ && !codes.cal);
             word = model_->decide(sent_, first, codes, silent_);
@@ -145,7 +145,7 @@ class Bench {
         return codes;
     }
 
-    // Trains from the start write to mission; returns the words it took.
+    // training to mission
     long train(int ctle, long limit, const char* prefix) {
         write(REG_CTLE, uint32_t(ctle));
         return retrain(START | (prbs31_ ? PRBS31 : 0), REG_CONTROL, limit, prefix);
@@ -171,7 +171,7 @@ class Bench {
         return taken;
     }
 
-    // Codes read through the register port, checked against the code pins
+    // readback against the pins
     void report_codes(const char* prefix) {
         const uint32_t codes = read(REG_CODES);
         const uint32_t status = read(REG_STATUS);
@@ -199,12 +199,12 @@ class Bench {
         std::printf("%stimeouts = %d\n", prefix, raised);
     }
 
-    // PRBS check in mission: clear, wait for lock, count until the logic's bit counter reaches bits
+    // PRBS check in mission
     void check(bool prbs31, long bits, int inject, const char* name) {
         prbs31_ = prbs31;
         top_->tx_prbs31 = prbs31;
         write(REG_CONTROL, (prbs31 ? PRBS31 : 0) | CLEAR);
-        // the lock bit answers one clock after the write
+        // lock answers a clock later
         step();
         long waited = 1;
         while (!top_->lock && waited < 4000) {
@@ -236,7 +236,7 @@ class Bench {
         if (inject) std::printf("%s_injected_errors = %d\n", name, injected_);
     }
 
-    // A burst of inverted words must drop lock; the checker must then find the pattern again.
+    // burst of inverted words
     void burst(const char* name) {
         top_->reg_address = REG_ERRORS;
         run(2);
@@ -264,7 +264,7 @@ class Bench {
                     later - after_relock);
     }
 
-    // The transmitter against a bit-serial form of its recurrence
+    // transmitter against its recurrence
     void generator_check(long bits) {
         for (int prbs31 = 0; prbs31 < 2; ++prbs31) {
             top_->tx_prbs31 = prbs31;
@@ -297,7 +297,7 @@ class Bench {
             std::printf("generator_%s_mismatches = %ld\ngenerator_%s_ones = %ld\ngenerator_%s_longest_zeros = %ld\n",
                         name, mismatches, name, ones, name, longest_zeros);
             if (!prbs31) {
-                // shortest period of the bits after the first 31
+                // shortest period after the seed
                 long period = 0;
                 for (long p = 1; p <= 200 && !period; ++p) {
                     bool repeats = true;
@@ -320,8 +320,7 @@ class Bench {
                 << "word,state,cal,ctle,tap,thr,trim_d,trim_e,flags\n";
     }
 
-    // TERM written with its override bits: the pins must carry the register's values, and again the
-    // search's and sequencer's once the overrides are cleared.
+    // TERM override and release
     void override_term(uint32_t value) {
         const Codes before = outputs();
         write(REG_TERM, value);
@@ -357,8 +356,7 @@ class Bench {
         }
     }
 
-    // Errors at known places: one bit in a word every 250 words, walking through the bit positions,
-    // and every tenth word a second bit in the same word.
+    // errors at known bits
     void plan_injections(int count) {
         injected_ = 0;
         next_injection_ = 0;
@@ -373,7 +371,7 @@ class Bench {
         }
     }
 
-    // decisions that differ from the symbols sent: the slice's own errors
+    // the slice's own errors
     void count_channel(uint32_t data, size_t first) {
         for (int bit = 0; bit < 32; ++bit) channel_errors_ += (((data >> bit) & 1) ? 1 : -1) != sent_[first + bit];
     }

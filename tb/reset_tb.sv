@@ -1,5 +1,5 @@
 `timescale 1ps/1ps
-// rx_logic held in reset in Icarus: output bits that are X or Z, and bits off their reset values
+// rx_logic's outputs in reset, under Icarus
 module reset_tb;
     import rx_logic_pkg::*;
 
@@ -35,7 +35,7 @@ module reset_tb;
 
     wire [OUTPUTS-1:0] outputs = {reg_read_data, ctle, tap, thr, trim_d, trim_e, cal, rterm, gain, chop, rcal_en, rterm_flag,
                                   word, word_err, lock, flags, state};
-    // rterm rests at the nominal code 8, every other bit at 0
+    // expected reset values
     wire [OUTPUTS-1:0] reset_values = {32'd0, 4'd0, 24'd0, 1'b0, 4'd8, 1'b0, 1'b0, 1'b0, 1'b0, 32'd0, 1'b0, 1'b0, 4'd0, 4'd0};
     logic [OUTPUTS-1:0] unknown = '0;
     logic [OUTPUTS-1:0] wrong = '0;
@@ -81,7 +81,7 @@ module reset_tb;
     always #800 ck625 = ~ck625;
 
     initial begin
-        // reset with every input unknown, before the first clock
+        // reset, no clock, inputs unknown
         rxd            = 'x;
         err            = 1'bx;
         rcal_hi        = 1'bx;
@@ -102,9 +102,8 @@ module reset_tb;
         repeat (4) @(posedge ck625);
         #1 check("four more clocks in reset, inputs known");
 
-        // released, started, then reset again between clock edges
+        // release, start, reset between edges
         @(negedge ck625) rst_n = 1'b1;
-        // the release takes two clocks through reset_sync
         repeat (2) @(posedge ck625);
         write(REG_CTLE, 32'd7);
         write(REG_CODES, 32'h0305_2a11);
@@ -115,7 +114,7 @@ module reset_tb;
             err = 1'($urandom);
             rcal_hi = 1'($urandom);
         end
-        // outputs must be active here, or the next check proves nothing
+        // The outputs must be active here, or the next check proves nothing.
         active = active_bits(outputs);
         $display("before the second reset: outputs %h", outputs);
         #300 rst_n = 1'b0;

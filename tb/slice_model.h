@@ -68,7 +68,7 @@ inline bool parse_integer(const std::string& text, long& value) {
     return end != start && *end == '\0' && errno == 0;
 }
 
-// Reads the slice file; anything but the format raises SliceError naming the file and the line.
+// slice file reader
 inline Slice read_slice(const std::string& path) {
     std::ifstream file(path);
     if (!file) throw SliceError("slice file " + path + ": cannot open");
@@ -112,6 +112,7 @@ inline Slice read_slice(const std::string& path) {
         for (std::string word; fields >> word;) words.push_back(word);
         if (words.empty() || words[0][0] == '#') continue;
 
+        // version line
         if (!headed) {
             if (words.size() != 2 || words[0] != "anolat_slice" || words[1] != "3")
                 fail("the first line must be 'anolat_slice 3'");
@@ -128,7 +129,7 @@ inline Slice read_slice(const std::string& path) {
             if (code < 0 || code >= CODES) fail(key + ": code " + values[0] + " is not 0..15");
             if (!(gain1 ? gain1_codes_seen : codes_seen).insert(int(code)).second)
                 fail(key + ": code " + values[0] + " given twice");
-            // one count for both keys, set by the first cursor line of either
+            // one cursor count, both keys
             if (cursor_count == 0) cursor_count = values.size() - 1;
             if (values.size() - 1 != cursor_count)
                 fail(key + ": " + std::to_string(values.size() - 1) + " cursors where the first line had " +
@@ -140,6 +141,7 @@ inline Slice read_slice(const std::string& path) {
         if (!keys.count(key)) fail("unknown key '" + key + "'");
         if (!seen.insert(key).second) fail(key + " given twice");
 
+        // DAC curves
         if (key == "tap_mv" || key == "thr_mv" || key == "trim_d_mv" || key == "trim_e_mv") {
             if (values.size() != TABLE)
                 fail(key + ": " + std::to_string(values.size()) + " values, not " + std::to_string(TABLE));
@@ -192,6 +194,7 @@ inline Slice read_slice(const std::string& path) {
         }
     }
 
+    // end-of-file checks
     ++number;
     if (!headed) fail("no 'anolat_slice 3' line (end of file)");
     for (const auto& key : keys)
@@ -220,7 +223,8 @@ struct Codes {
 
 enum class Stuck { none, high, low };
 
-// Gaussian samples by Marsaglia's polar method on mt19937_64, whose sequence the standard fixes
+// We draw Gaussian samples by Marsaglia's polar method on mt19937_64, because the standard fixes that
+// engine's sequence and leaves std::normal_distribution's open.
 class Gaussian {
   public:
     explicit Gaussian(uint64_t seed) : random_(seed) {}

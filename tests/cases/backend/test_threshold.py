@@ -7,9 +7,10 @@ from pathlib import Path
 import numpy as np
 
 sys.dont_write_bytecode = True
-sys.path.insert(0, str(Path(__file__).resolve().parents[3] / "bench"))
+ROOT = Path(__file__).resolve().parents[3]
+sys.path[:0] = [str(ROOT), str(ROOT / "bench")]
 import backend  # noqa: E402
-import measure  # noqa: E402
+from sim import measure  # noqa: E402
 
 
 def raises(call, *args):

@@ -11,9 +11,9 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
 sys.dont_write_bytecode = True
-sys.path.insert(0, os.path.join(ROOT, "bench"))
+sys.path[:0] = [ROOT, os.path.join(ROOT, "bench")]
 import channel  # noqa: E402
-import stimulus  # noqa: E402
+from sim import stimulus  # noqa: E402
 
 
 def raises(fn, *args, exc=Exception):

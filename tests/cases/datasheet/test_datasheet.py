@@ -6,7 +6,7 @@ import tempfile
 from pathlib import Path
 
 sys.dont_write_bytecode = True
-sys.path.insert(0, str(Path(__file__).resolve().parents[3] / "bench"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[3] / "tools"))
 import datasheet  # noqa: E402
 import tabulate  # noqa: E402
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Known answers for the flip-flop bench's measurements (bench/flipflop.py) on synthetic waveforms."""
+"""Known answers for the flip-flop bench's measurements (sim/flipflop.py) on synthetic waveforms."""
 import sys
 import tempfile
 from pathlib import Path
@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 
 sys.dont_write_bytecode = True
-sys.path.insert(0, str(Path(__file__).resolve().parents[3] / "bench"))
-import flipflop  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parents[3]))
+from sim import flipflop  # noqa: E402
 
 PS = 1e-12
 
@@ -326,6 +326,61 @@ def test_readout_table():
     raises(flipflop.compression_readings, {key: value[:400] for key, value in wave.items()}, 1.5)
     # enough edges, but the 200 and 250 mV levels never held
     raises(flipflop.readout_table, flipflop.compression_readings({key: value[:2200] for key, value in wave.items()}, 1.5))
+
+
+def moving_wave(read, rows=(0.2, 0.1, -0.1, -0.2), flip=None):
+    """Stage 4 as the deck lays it out, each flip-flop's master at 1.5 read(level, previous level) (mV) through
+    each bit; the levels change 25 ps after each rising crossing, clear of the aperture. flip names a
+    flip-flop whose master decides against its held level."""
+    t = np.arange(0, 950, 0.25) * PS
+    edges = 10 * PS + 50 * PS * np.arange(19)
+    index = np.clip(np.searchsorted(edges + 25 * PS, t), 0, 18)
+    wave = {"time": t, "clock0": clock(t), "clock1": clock(t)}
+    for i, previous in enumerate(rows):
+        levels = [previous]
+        for present in (0.025, 0.05, 0.1, 0.15, 0.2, 0.25):
+            levels += [previous, previous, present]
+        levels = np.array(levels)
+        before = np.concatenate([[levels[0]], levels[:-1]])
+        wave[f"level{i}"] = levels[index]
+        master = np.array([1.5 * read(1e3 * a, 1e3 * b) / 1e3 for a, b in zip(levels, before)])
+        if i == flip:
+            master = np.where(levels == previous, -master, master)
+        wave[f"master{i}"] = master[index]
+    return wave
+
+
+def test_moving_table():
+    # a reading of 0.8 of the level plus a tenth of the level before, over a gain of 1.5
+    read = lambda level, before: 0.8 * level + 0.1 * before
+    readings = flipflop.moving_readings(moving_wave(read), 1.5, -3 * PS, 6 * PS)
+    assert len(readings) == 24
+    table = flipflop.moving_table(readings)
+    levels = [25, 50, 100, 150, 200, 250]
+    for kind, sign in (("same", 1), ("other", -1)):
+        assert table[kind]["previous"] == [100.0, 200.0]
+        for previous, level, reading in zip(table[kind]["previous"], table[kind]["level"], table[kind]["reading"]):
+            assert np.allclose(level, levels) and np.allclose(reading, 0.8 * level + 0.1 * sign * previous)
+    # previous levels a few mV apart share a row, at their mean
+    spread = flipflop.moving_table([(p + (3.0 if k % 2 else -1.0), x, r) for k, (p, x, r) in enumerate(readings)])
+    assert len(spread["same"]["previous"]) == 2 and abs(spread["same"]["previous"][0] - 101.0) < 1e-9
+    # a negative present level is the mirror of a positive one
+    mirrored = flipflop.moving_table([(-p, -x, -r) for p, x, r in readings])
+    assert np.allclose(mirrored["other"]["reading"][1], table["other"]["reading"][1])
+    # a tenth of the level before is 10 mV for every 100 mV of it, on both kinds of row
+    assert abs(flipflop.previous_effect(table) - 10.0) < 1e-9
+    # against a held table of 0.8 of the level, with a tap's share of 5 mV taken out
+    held = {"level": np.concatenate([-np.array(levels[::-1]), levels]).astype(float)}
+    held["same"] = held["other"] = 0.8 * held["level"]
+    shifts = flipflop.moving_shifts(readings, held, 5.0)
+    assert all(abs(shift - (0.1 * previous + 5.0 * np.sign(previous))) < 1e-9 for previous, _, shift in shifts)
+    # a held level decided as the other sign, a reading that falls with the level and a short run must raise
+    raises(flipflop.moving_readings, moving_wave(read, flip=2), 1.5, -3 * PS, 6 * PS)
+    raises(flipflop.moving_table, [(previous, level, -reading) for previous, level, reading in readings])
+    wave = moving_wave(read)
+    raises(flipflop.moving_readings, {key: value[:3000] for key, value in wave.items()}, 1.5, -3 * PS, 6 * PS)
+    # rows after only one sign
+    raises(flipflop.moving_table, [r for r in readings if r[0] > 0])
 
 
 def test_bisection_steps():

@@ -6,9 +6,9 @@ from pathlib import Path
 import numpy as np
 
 sys.dont_write_bytecode = True
-sys.path.insert(0, str(Path(__file__).resolve().parents[3] / "bench"))
-import lane_latency  # noqa: E402
-from lane_latency import Clock, Wave  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parents[3]))
+from sim import lane_latency  # noqa: E402
+from sim.lane_latency import Clock, Wave  # noqa: E402
 
 UI = 50e-12
 PS = 1e-12

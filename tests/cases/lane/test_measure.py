@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 
 sys.dont_write_bytecode = True
-sys.path.insert(0, str(Path(__file__).resolve().parents[3] / "bench"))
-import measure  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parents[3]))
+from sim import measure  # noqa: E402
 
 
 def raises(call, *args):

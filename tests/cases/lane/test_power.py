@@ -4,8 +4,8 @@ import sys
 from pathlib import Path
 
 sys.dont_write_bytecode = True
-sys.path.insert(0, str(Path(__file__).resolve().parents[3] / "bench"))
-import lane_power  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parents[3]))
+from sim import lane_power  # noqa: E402
 
 CELLS = """\
 .subckt rx_bias iref vbn vdd vss params: sigvt=25m

@@ -117,23 +117,25 @@ def test_garbled_files():
         for name, garbled, line in logic.garbles(text):
             path = Path(folder) / "garbled.txt"
             path.write_text(garbled)
-            raises(logic.read_slice, path, says=f"line {line}:")
-        raises(logic.read_slice, Path(folder) / "none.txt", says="cannot open")
+            # the shared reader names the line, or the end of the file where a line is missing
+            says = "end of file" if line > len(garbled.splitlines()) else f":{line}:"
+            raises(logic.read_slice, path, says=says)
+        raises(logic.read_slice, Path(folder) / "none.txt", says="no slice file")
         path = Path(folder) / "more.txt"
         # whole lines replaced, since the model writes the file and its values move
         for pattern, line, says in (
             (r"err_index .*", "err_index 11", "err_index"),
             (r"mission_ctle .*", "mission_ctle 16", "mission_ctle"),
-            (r"cursors_mv 3 ", "cursors_mv 2 ", "given twice"),
-            (r"cursors_gain1_mv 3 ", "cursors_gain1_mv 16 ", "not 0..15"),
-            (r"cursors_gain1_mv 4 ", "cursors_gain1_mv 5 ", "given twice"),
-            (r"noise_mv .*", "noise_mv nan", "not a number"),
-            (r"noise_gain1_mv .*", "noise_gain1_mv -1", "out of range"),
+            (r"cursors_mv 3 ", "cursors_mv 2 ", "a second cursors_mv line"),
+            (r"cursors_gain1_mv 3 ", "cursors_gain1_mv 16 ", "outside 0..15"),
+            (r"cursors_gain1_mv 4 ", "cursors_gain1_mv 5 ", "a second cursors_gain1_mv line"),
+            (r"noise_mv .*", "noise_mv nan", "not a finite number"),
+            (r"noise_gain1_mv .*", "noise_gain1_mv -1", "must not be negative"),
             (r"tia_offset_gain1_mv .*", "tia_offset_gain1_mv", "one value"),
             (r"rcal_offset_mv .*", "rcal_offset_mv 2mV", "not a number"),
             (r"rcal_mv .*", "rcal_mv " + " ".join(["1"] * 17), "17 values"),
-            (r"ui_ps .*", "ui_ps 0", "out of range"),
-            (r"memory_d_mv .*", "memory_d_mv -1", "out of range"),
+            (r"ui_ps .*", "ui_ps 0", "must be positive"),
+            (r"memory_d_mv .*", "memory_d_mv -1", "must not be negative"),
             (r"corner .*", "corner tt ss", "one value"),
         ):
             bad = re.sub(f"(?m)^{pattern}", line, text, count=1)
@@ -145,7 +147,7 @@ def test_garbled_files():
         raises(logic.read_slice, path, says="'anolat_slice 3'")
         for key in ("rcal_noise_mv", "tia_offset_gain1_mv"):
             path.write_text(re.sub(f"(?m)^{key} .*\n", "", text))
-            raises(logic.read_slice, path, says=f"missing key {key}")
+            raises(logic.read_slice, path, says=f"end of file: no {key}")
 
 
 def test_figures():

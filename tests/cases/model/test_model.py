@@ -10,10 +10,10 @@ from scipy.stats import norm
 
 ROOT = Path(__file__).resolve().parents[3]
 sys.dont_write_bytecode = True
-sys.path[:0] = [str(ROOT), str(ROOT / "bench")]
-import blocks  # noqa: E402
+sys.path.insert(0, str(ROOT))
 from model import budget, cursors, estimate, slice_file  # noqa: E402
-from spice import SimulationError  # noqa: E402
+from sim import blocks  # noqa: E402
+from sim.spice import SimulationError  # noqa: E402
 
 UI = 50e-12
 STEP = 0.25e-12
@@ -122,6 +122,26 @@ def test_read_through():
     assert np.allclose(plain, [100.0, 100.0, 100.0]) and np.allclose(read, [50.0, 50.0, 100.0]), (plain, read)
     raises(cursors.CursorError, cursors.read_through, x, previous, readout | {"level": [200.0, 100.0, -100.0, -200.0]})
     raises(cursors.CursorError, cursors.read_through, x, previous, readout | {"other": [1.0, 2.0]})
+
+
+def test_read_moving():
+    # after a decision of the level's sign, 0.9 of the level plus a tenth of the previous level above 100 mV;
+    # after one of the other sign, 0.9 of the level less 20 mV whatever the previous level
+    table = {"same": {"previous": [100.0, 200.0], "level": [[0.0, 200.0], [0.0, 200.0]],
+                      "reading": [[0.0, 180.0], [10.0, 190.0]]},
+             "other": {"previous": [100.0], "level": [[0.0, 200.0]], "reading": [[-20.0, 160.0]]}}
+    x = [100.0, 100.0, 100.0, 300.0, 100.0, -100.0, -100.0]
+    previous_level = [150.0, 50.0, 300.0, 100.0, -150.0, -150.0, 120.0]
+    previous_decision = [1.0, 1.0, 1.0, 1.0, -1.0, -1.0, 1.0]
+    assert np.allclose(cursors.read_moving(x, previous_level, previous_decision, table),
+                       [95.0, 90.0, 100.0, 180.0, 70.0, -95.0, -70.0])
+    # h0 100 and h1 50 mV at a threshold of 5 mV: x = 150, -50, -150 after 100, 150, -50
+    margins, index = cursors.moving_margins(np.array([1, 1, -1, -1]), {0: 100.0, 1: 50.0}, 5.0, table)
+    assert list(index) == [1, 2, 3] and np.allclose(margins, [130.0, 30.0, 140.0]), (margins, index)
+    bad = table | {"same": table["same"] | {"previous": [200.0, 100.0]}}
+    raises(cursors.CursorError, cursors.read_moving, x, previous_level, previous_decision, bad)
+    bad = table | {"other": {"previous": [100.0], "level": [[200.0, 0.0]], "reading": [[-20.0, 160.0]]}}
+    raises(cursors.CursorError, cursors.read_moving, x, previous_level, previous_decision, bad)
 
 
 # ---- budget ----
@@ -397,7 +417,7 @@ def test_edge_search():
 
 
 def test_clock_delay():
-    import model_half as bench
+    from sim import model_run as bench
     # aperture centre wanted 1072.4 ps after a bit's centre; the bit is centred 25 ps after a whole UI;
     # the flip-flops sample 4.45 ps ahead of a crossing that comes 4.24 ps after the source's
     delay = bench.clock_delay(1072.4e-12, -4.45e-12, 4.24e-12)

@@ -6,15 +6,17 @@ import subprocess
 import sys
 import tempfile
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 
 sys.dont_write_bytecode = True
 ROOT = Path(__file__).resolve().parents[3]
-sys.path.insert(0, str(ROOT / "bench"))
+sys.path[:0] = [str(ROOT), str(ROOT / "bench")]
 import offset  # noqa: E402
-from measure import MeasureError  # noqa: E402
-from offset import Edge, TrimSearch  # noqa: E402
+from sim import offset_circuit, trim_replay  # noqa: E402
+from sim.measure import MeasureError  # noqa: E402
+from sim.trim_replay import Edge, TrimSearch  # noqa: E402
 
 
 class Latch:
@@ -108,8 +110,8 @@ def test_edge_failures():
 
 
 def measure_threshold(latch, code=0):
-    return drive(offset.threshold(code, Edge(-0.064, 0.064), lambda low: Edge(low, low + offset.MEMORY_REACH),
-                                  offset.MEMORY_REACH), latch)
+    reach = trim_replay.MEMORY_REACH
+    return drive(trim_replay.threshold(code, Edge(-0.064, 0.064), lambda low: Edge(low, low + reach), reach), latch)
 
 
 def test_threshold_memory():
@@ -118,10 +120,10 @@ def test_threshold_memory():
         edges = measure_threshold(Latch(true_offset, memory))
         close(edges[1], true_offset - memory / 2, 0.5e-3)
         close(edges[0], true_offset + memory / 2, 0.5e-3)
-        close(offset.middle(edges), true_offset, 0.5e-3)
+        close(trim_replay.middle(edges), true_offset, 0.5e-3)
     # a trim code moves both edges by its shift
     edges = measure_threshold(Latch(-5e-3, 10e-3, up=1.5e-3), code=20)
-    close(offset.middle(edges), -5e-3 + 30e-3, 0.5e-3)
+    close(trim_replay.middle(edges), -5e-3 + 30e-3, 0.5e-3)
 
 
 def test_threshold_predicted():
@@ -131,19 +133,20 @@ def test_threshold_predicted():
     for gain, memory_at_code, shift in ((1.6e-3, 20e-3, 49.6e-3), (1.6e-3, 20e-3, 30e-3), (2.2e-3, 12e-3, 49.6e-3),
                                         (1.6e-3, 29e-3, 49.6e-3), (1.3e-3, 16e-3, 49.6e-3)):
         latch = Latch(base, memory_at_code, up=gain)
-        edges = drive(offset.threshold(31, *offset.predicted(base + shift, memory, 12e-3)), latch)
+        edges = drive(trim_replay.threshold(31, *trim_replay.predicted(base + shift, memory, 12e-3)), latch)
         close(edges[1], base + 31 * gain - memory_at_code / 2, 0.5e-3)
         close(edges[0], base + 31 * gain + memory_at_code / 2, 0.5e-3)
-        close(offset.memory(edges), memory_at_code, 1e-3)
+        close(trim_replay.memory(edges), memory_at_code, 1e-3)
     # a good prediction takes 5 probes for the first edge and 3 for the second, each after a hold
     latch = Latch(base, memory)
-    drive(offset.threshold(31, *offset.predicted(base + 49.6e-3, memory, 12e-3)), latch)
+    drive(trim_replay.threshold(31, *trim_replay.predicted(base + 49.6e-3, memory, 12e-3)), latch)
     assert latch.decisions == 2 * (5 + 3)
     # a memory given as a range: 14-20 mV give or take 4, 5 probes for the second edge
     for memory_at_code in (14.5e-3, 18e-3, 23e-3):
         latch = Latch(base, memory_at_code)
-        edges = drive(offset.threshold(31, *offset.predicted(base + 49.6e-3, memory, 12e-3, 4e-3, 14e-3)), latch)
-        close(offset.memory(edges), memory_at_code, 1e-3)
+        predicted = trim_replay.predicted(base + 49.6e-3, memory, 12e-3, 4e-3, 14e-3)
+        edges = drive(trim_replay.threshold(31, *predicted), latch)
+        close(trim_replay.memory(edges), memory_at_code, 1e-3)
         assert latch.decisions == 2 * (5 + 4)
 
 
@@ -159,7 +162,7 @@ def test_threshold_failures():
 
 def searched(latch):
     trim = TrimSearch()
-    drive(offset.search(trim, 0), latch)
+    drive(trim_replay.search(trim, 0), latch)
     return trim
 
 
@@ -381,7 +384,7 @@ def run_unit(data, error, fb_shift=0.0):
     records = {"d": {"kind": "d"}, "e": {"kind": "e"}}
     unit = {}
     latches = {"d": data, "e": error}
-    programmes = {kind: offset.programme(records[kind], unit) for kind in "de"}
+    programmes = {kind: trim_replay.programme(records[kind], unit) for kind in "de"}
     actions = {kind: next(steps) for kind, steps in programmes.items()}
     cycles, marks, held = 0, {}, None
     while programmes:
@@ -412,13 +415,13 @@ def test_programme():
     records, marks, held = run_unit(data, error)
     for kind, latch, true_offset in (("d", data, 9e-3), ("e", error, -6e-3)):
         record = records[kind]
-        close(offset.middle(record[0]), true_offset, 0.5e-3)
+        close(trim_replay.middle(record[0]), true_offset, 0.5e-3)
         close(record[0][0] - record[0][1], latch.memory, 1e-3)
-        close(offset.middle(record[31]) - offset.middle(record[0]), 31 * latch.up, 1e-3)
-        close(offset.middle(record[0]) - offset.middle(record[-31]), 31 * latch.down, 1e-3)
+        close(trim_replay.middle(record[31]) - trim_replay.middle(record[0]), 31 * latch.up, 1e-3)
+        close(trim_replay.middle(record[0]) - trim_replay.middle(record[-31]), 31 * latch.down, 1e-3)
         # the trimmed threshold is the one at the code that the search reached
         assert record["code"] == searched(Latch(true_offset, latch.memory, latch.up, latch.down)).code
-        close(offset.middle(record["trimmed"]), true_offset + latch.trim(record["code"]), 0.5e-3)
+        close(trim_replay.middle(record["trimmed"]), true_offset + latch.trim(record["code"]), 0.5e-3)
     # the data latch searches first and parks for 3 cycles; the error latch's fb is held at its q before
     # the error latch searches, which is as soon as its full-scale thresholds are done and the data latch
     # has parked (the data latch's search outlasts them)
@@ -440,9 +443,9 @@ def test_programme_parked_state():
         assert held == alone.previous
         states.add(held)
         shifted = -6e-3 + (0.0 if held else 5e-3)
-        close(offset.middle(records["e"][0]), -6e-3, 0.5e-3)
+        close(trim_replay.middle(records["e"][0]), -6e-3, 0.5e-3)
         assert records["e"]["code"] == searched(Latch(shifted, 18e-3)).code
-        close(offset.middle(records["e"]["trimmed"]), shifted + 1.6e-3 * records["e"]["code"], 0.5e-3)
+        close(trim_replay.middle(records["e"]["trimmed"]), shifted + 1.6e-3 * records["e"]["code"], 0.5e-3)
     assert states == {0, 1}
 
 
@@ -458,11 +461,11 @@ def test_settled():
 def test_from_search():
     # edges at codes -5 and 3 meet zero input at -4.5 and 3.5: the threshold is zero at -0.5, so at code
     # 2 it lies 2.5 codes above zero input, and at -4 3.5 below
-    close(offset.from_search(2, -5, 3, 2e-3), 5e-3, 1e-12)
-    close(offset.from_search(-4, -5, 3, 2e-3), -7e-3, 1e-12)
-    close(offset.from_search(0, 0, 0, 1.5e-3), -0.75e-3, 1e-12)
-    raises(offset.from_search, 0, 3, -5, 2e-3)
-    raises(offset.from_search, 0, -5, 3, -2e-3)
+    close(trim_replay.from_search(2, -5, 3, 2e-3), 5e-3, 1e-12)
+    close(trim_replay.from_search(-4, -5, 3, 2e-3), -7e-3, 1e-12)
+    close(trim_replay.from_search(0, 0, 0, 1.5e-3), -0.75e-3, 1e-12)
+    raises(trim_replay.from_search, 0, 3, -5, 2e-3)
+    raises(trim_replay.from_search, 0, -5, 3, -2e-3)
 
 
 def test_programme_flagged():
@@ -470,7 +473,7 @@ def test_programme_flagged():
     records, _, _ = run_unit(Latch(3e-3, 20e-3), Latch(62e-3, 20e-3))
     record = records["e"]
     assert (record["code"], record["end"]) == (-31, "stop")
-    close(offset.middle(record["trimmed"]), 62e-3 - 31 * 1.6e-3, 0.5e-3)
+    close(trim_replay.middle(record["trimmed"]), 62e-3 - 31 * 1.6e-3, 0.5e-3)
 
 
 def record(untrimmed, trimmed=0.0, up=48.0, down=48.0, memory=10.0, end="centre"):
@@ -484,7 +487,7 @@ def test_summary():
     records = {("d", 0): record(1.0, trimmed=2.0, up=50.0, down=44.0), ("d", 1): record(3.0, trimmed=-9.0, memory=30.0),
                ("e", 0): record(5.0, trimmed=4.0, up=41.0, down=47.0, end="stop"), ("e", 1): record(7.0, trimmed=1.0),
                ("e", 2): record(4.0)}
-    figures, rows = offset.summary(records)
+    figures, rows = trim_replay.summary(records)
     close(figures["sigma_mv"], np.std([1, 3, 5, 7, 4], ddof=1), 1e-9)
     close(figures["sigma_data_mv"], np.sqrt(2), 1e-9)
     close(figures["sigma_error_mv"], np.std([5, 7, 4], ddof=1), 1e-9)
@@ -499,7 +502,7 @@ def test_summary():
     # the worst of unequal values in the other order
     records[("d", 1)], records[("e", 1)] = record(3.0, trimmed=1.0), record(7.0, trimmed=-9.5, memory=30.0)
     records[("d", 0)], records[("e", 0)] = record(1.0, up=41.0, down=47.0), record(5.0, up=50.0, down=44.0)
-    figures, _ = offset.summary(records)
+    figures, _ = trim_replay.summary(records)
     close(figures["trimmed_mv"], 9.5, 1e-9)
     close(figures["trim_span_mv"], 41.0, 1e-9)
     close(figures["trim_span_data_mv"], 41.0, 1e-9)
@@ -507,10 +510,10 @@ def test_summary():
     # a latch without its trimmed threshold, a search that ended otherwise, or a kind with one latch
     broken = dict(records)
     del broken[("d", 1)]["trimmed"]
-    raises(offset.summary, broken, says="trimmed")
-    raises(offset.summary, {**records, ("d", 1): record(3.0, end="limit")}, says="ended with")
-    raises(offset.summary, {("d", 0): record(1.0), ("e", 0): record(2.0), ("e", 1): record(3.0)}, says="too few")
-    raises(offset.summary, {})
+    raises(trim_replay.summary, broken, says="trimmed")
+    raises(trim_replay.summary, {**records, ("d", 1): record(3.0, end="limit")}, says="ended with")
+    raises(trim_replay.summary, {("d", 0): record(1.0), ("e", 0): record(2.0), ("e", 1): record(3.0)}, says="too few")
+    raises(trim_replay.summary, {})
 
 
 def test_histogram():
@@ -540,77 +543,88 @@ def test_read_decisions():
 
 
 def test_unit_wiring():
-    lines = {line.split()[0]: line.split() for line in offset.unit_lines(3)}
+    lines = {line.split()[0]: line.split() for line in offset_circuit.unit_lines(3)}
     data, error = lines["xffd3"], lines["xffe3"]
     pins = "dp dn ckp ckn qp qn fbp fbn tapp tapn thrp thrn trimp trimn vbn vdd vss".split()
     data, error = dict(zip(pins, data[1:])), dict(zip(pins, error[1:]))
     # data: fb its own q, threshold on its trim nets; error: fb held at the levels of a parked data q
-    # behind the slave's load resistor, a threshold DAC of its own; the data q drives a copy of its fb gates
+    # behind the slave's load resistor, a threshold DAC of its own; the data q drives a load of its fb gates
     assert (data["fbp"], data["fbn"], data["thrp"], data["thrn"]) == ("qd3p", "qd3n", "trimd3p", "trimd3n")
     assert (error["fbp"], error["fbn"], error["thrp"], error["thrn"]) == ("fe3p", "fe3n", "thr3p", "thr3n")
     assert lines["Rfh3p"][1:] == ["fh3p", "fe3p", "{750*res_scale}"] and lines["Rfh3n"][1:3] == ["fh3n", "fe3n"]
     # each side's sources in series from fh to ground, the first at the clock's frequency and the mean
     for side, start in (("p", "{vdd}"), ("n", "{vdd-0.3}")):
-        chain = [lines[f"Vh{order}_3{side}"] for order in range(1, offset.HARMONICS + 1)]
+        chain = [lines[f"Vh{order}_3{side}"] for order in range(1, offset_circuit.HARMONICS + 1)]
         assert chain[0][1] == f"fh3{side}" and chain[-1][2] == "0"
         assert all(a[2] == b[1] for a, b in zip(chain, chain[1:]))
         assert chain[0][3] == f"sin({start}" and [line[5] for line in chain] == [f"{20 * o}g" for o in range(1, 5)]
-    assert lines["xfbload3"][1:] == ["qd3p", "qd3n", "mid", "fb_load"]
+    assert lines["xfbload3"][1:] == ["qd3p", "qd3n", "mid", "fb_load", "fins=48", "wire={0.15f*wire_load}"]
     assert (data["ckp"], error["ckp"]) == ("ck3p", "ck3p") and data["dp"] != error["dp"]
-    assert lines["xthr3"][1:3] == ["thr3p", "thr3n"] and lines["xthr3"][-3:] == ["dac_zero", "unit=5", "lower=8"]
-    assert lines["xtapd3"][1:3] == ["tapd3p", "tapd3n"] and lines["xtapd3"][-3:] == ["dac_zero", "unit=5", "lower=7"]
-    # each trim DAC takes its bits b5 (the sign) first, as rx_idac's pins, then their complements, each
-    # from a source of its own, the complements at vdd for code 0
+
+
+def test_zero_dacs():
+    # the tap and threshold DACs at code 0 are dac_off at the fins rx_idac gives the slice's instance
+    lines = {line.split()[0]: line.split() for line in offset_circuit.unit_lines(3)}
+    for name, net, instance in (("xthr3", "thr3", "xdac_thr"), ("xtapd3", "tapd3", "xdac_tapd"),
+                                ("xtape3", "tape3", "xdac_tape")):
+        assert lines[name][1:3] == [f"{net}p", f"{net}n"] and lines[name][3:7] == ["vbn3", "vdd", "0", "dac_off"]
+        assert lines[name][7:] == offset_circuit.DAC_OFF[instance].split()
+    # unit=5: a sign switch of 16 units, steering switches of 1 + 1 + 2 + 4 + 8 units, a bleed of one fin
+    assert offset_circuit.DAC_OFF["xdac_thr"] == "bleed=1 sign=80 steer=80"
+    text = (ROOT / "rx/rx_idac.sp").read_text()
+    assert offset_circuit.dac_off_sizes(text, "unit=2 lower=3") == "bleed=1 sign=32 steer=32"
+    raises(offset_circuit.dac_off_sizes, text.replace("Nso3 ", "Nsx3 "), "unit=2 lower=3", says="Nso3")
+    raises(offset_circuit.dac_off_sizes, text, "lower=3", says="parameters")
+    # the deck defines the bench's own parts and no other, and the trim DACs are the library's
+    deck = offset_circuit.circuit([0, 1])
+    assert re.findall(r"(?m)^\.subckt (\S+)", deck) == ["clock_sine", "divider_load", "demux_input", "fb_load",
+                                                        "dac_off"]
+    assert len(re.findall(r"(?m)^x\S+ .* rx_idac unit=", deck)) == 2 * 2
+    assert len(re.findall(r"(?m)^x\S+ .* dac_off bleed=", deck)) == 2 * 3
+
+
+class Sent:
+    """A session that keeps the commands it was sent."""
+
+    def __init__(self):
+        self.commands = []
+
+    def send(self, *commands):
+        self.commands += commands
+        return ""
+
+
+def test_trim_dacs():
+    lines = {line.split()[0]: line.split() for line in offset_circuit.unit_lines(3)}
+    # each trim DAC is rx_idac with its inverters, as the slice places it, its bits b5 (the sign) first,
+    # each from a source of its own, at code 0 to begin with
     assert lines["xtrimd3"][1:7] == [f"bd3_{bit}" for bit in range(5, -1, -1)]
-    assert lines["xtrimd3"][7:13] == [f"cd3_{bit}" for bit in range(5, -1, -1)]
-    assert lines["xtrimd3"][13:15] == ["trimd3p", "trimd3n"] and lines["xtrime3"][13:15] == ["trime3p", "trime3n"]
-    assert lines["xtrime3"][-3:] == ["trim_dac"] + offset.DAC["xdac_trime"].split()
-    assert all(lines[f"Vbe3_{bit}"][3] == "0" and lines[f"Vce3_{bit}"][3] == "{vdd}" for bit in range(6))
+    assert lines["xtrimd3"][7:9] == ["trimd3p", "trimd3n"] and lines["xtrime3"][7:9] == ["trime3p", "trime3n"]
+    assert lines["xtrimd3"][12:] == ["rx_idac"] + offset_circuit.DAC["xdac_trimd"].split()
+    assert lines["xtrime3"][12:] == ["rx_idac", "unit=1", "lower=8"]
+    assert all(lines[f"Vbe3_{bit}"][1:] == [f"be3_{bit}", "0", "0"] for bit in range(6))
+    # a new code alters only the bits that change: 0 to -5 (sign-magnitude 100101), then to 6 (000110)
+    latches = offset.Latches.__new__(offset.Latches)
+    latches.setup, latches.vcm, latches.session = SimpleNamespace(vdd=0.7), 0.55, Sent()
+    latches.applied = {("e", 3): (0.0, 0)}
+    latches.apply({("e", 3): (0.0, -5)})
+    assert latches.session.commands == ["alter vbe3_0 = 0.7", "alter vbe3_2 = 0.7", "alter vbe3_5 = 0.7"]
+    latches.session.commands = []
+    latches.apply({("e", 3): (0.01, 6)})
+    assert latches.session.commands == ["alter vpe3 = 0.555", "alter vne3 = 0.545", "alter vbe3_0 = 0",
+                                        "alter vbe3_1 = 0.7", "alter vbe3_5 = 0"]
 
 
-def test_dac_zero():
-    text = (ROOT / "rx/rx_idac.sp").read_text()
-    lines = {line.split()[0]: line.split() for line in offset.dac_zero(text).splitlines()}
-    assert lines[".subckt"][1:6] == ["dac_zero", "ioutp", "ioutn", "vbn", "vdd"]
-    # the bleeds as in the cell; the sign switch of ioutp on, that of ioutn off, and one steering switch
-    # of the five's fins, off
-    assert lines["Nbpu"][1:5] == ["ioutp", "vbn", "bleedp", "vss"] and "agauss" in lines["Nbpu"][-1]
-    assert lines["Nsp"][1:4] == ["ioutp", "vdd", "bus"] and lines["Nsn"][1:4] == ["ioutn", "vss", "bus"]
-    assert lines["Nso"][1:4] == ["bus", "vss", "vdd"]
-    assert lines["Nso"][7] == "nfin={(unit)+(unit)+(2*unit)+(4*unit)+(8*unit)}"
-    assert not any(name.startswith(("Nub", "Nut", "Npi", "Nni", "Nso0", "Nsd")) for name in lines)
-    raises(offset.dac_zero, text.replace("Nsn ioutn", "Nxx ioutn"), says="Nsn")
-    raises(offset.dac_zero, text.replace("Nso3 bus", "Nso3 vdd"), says="Nso3")
-    raises(offset.dac_zero, text.replace("params:", ""), says="params")
-
-
-def test_trim_dac():
-    text = (ROOT / "rx/rx_idac.sp").read_text()
-    lines = [line.split() for line in offset.trim_dac(text).splitlines() if line.strip()]
-    devices = {line[0]: line for line in lines if line[0].startswith("N")}
-    assert lines[0][:15] == [".subckt", "trim_dac"] + [f"b{bit}" for bit in range(5, -1, -1)] + \
-        [f"b{bit}b" for bit in range(5, -1, -1)] + ["ioutp"]
-    # every device of the cell but its 12 inverters, as the cell has it
-    cell = {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("N")}
-    assert set(cell) - set(devices) == {f"N{kind}i{bit}" for kind in "pn" for bit in range(6)}
-    assert all(devices[name] == cell[name] for name in devices)
-    assert devices["Nsd3"][2] == "b3b" and devices["Nsp"][2] == "b5b"
-    raises(offset.trim_dac, text.replace("Nni2 b2b b2", "Nni2 b2b b3"), says="inverters")
-    raises(offset.trim_dac, text.replace("rx_idac b5 b4", "rx_idac b4 b5"), says="bits")
-
-
-def test_fb_load():
+def test_fb_gates():
     text = (ROOT / "rx/rx_dfe_ff.sp").read_text()
-    lines = {line.split()[0]: line.split() for line in offset.fb_load(text).splitlines()}
-    # each fb net's two gates of 24 fins as one of 48, drain and source on mid, no mismatch
-    assert lines["Nfbp"][1:5] == ["mid", "fbp", "mid", "0"] and lines["Nfbp"][7] == "nfin=48"
-    assert lines["Nfbn"][1:5] == ["mid", "fbn", "mid", "0"] and lines["Nfbn"][7] == "nfin=48"
-    assert not any("delvtrand" in word for line in lines.values() for word in line)
-    assert lines["Cfbp"][1:] == ["fbp", "0", "{0.15f*wire_load}"]
-    raises(offset.fb_load, text.replace("Ntmn sump fbn", "Ntmn sump qn"), says="Ntmn")
-    raises(offset.fb_load, text.replace("Ntpn ", "Nxpn "), says="Ntpn")
-    assert offset.slave_resistance(text) == "{750*res_scale}"
-    raises(offset.slave_resistance, text.replace("Rsp vdd qp", "Rsp qp vdd"), says="Rsp")
+    # two gates of 24 fins on each fb net (Ntpp and Ntmp on fbp), and the cell's wire load there
+    assert offset_circuit.fb_gates(text) == (48, "{0.15f*wire_load}")
+    assert offset_circuit.transistors(text)["Ntmp"][1:] == ("fbp", "tapsrcn", "vss", "nmos_lvt", "20n", "24")
+    raises(offset_circuit.fb_gates, text.replace("Ntmn sump fbn", "Ntmn sump qn"), says="unequal")
+    raises(offset_circuit.fb_gates, text.replace("fbn tapsrcp vss nmos_lvt", "fbn tapsrcp vss pmos_lvt"), says="Ntpn")
+    raises(offset_circuit.fb_gates, text.replace("Cw7 fbp", "Cw7 fbq"), says="wire load")
+    assert offset_circuit.slave_resistance(text) == "{750*res_scale}"
+    raises(offset_circuit.slave_resistance, text.replace("Rsp vdd qp", "Rsp qp vdd"), says="Rsp")
 
 
 def test_fourier():
@@ -618,47 +632,47 @@ def test_fourier():
     # amplitude and phase, and its sum again through sine_terms as ngspice's sin() reads them
     time = np.sort(np.concatenate((np.linspace(0, 150e-12, 301), [37.3e-12, 121.9e-12, 149.1e-12])))
     wave = lambda t: 0.55 + 0.03 * np.sin(2 * np.pi * 20e9 * t + 0.4) - 0.012 * np.cos(2 * np.pi * 60e9 * t)
-    mean, harmonics = offset.fourier(time, wave(time))
+    mean, harmonics = offset_circuit.fourier(time, wave(time))
     close(mean, 0.55, 1e-5)
-    assert len(harmonics) == offset.HARMONICS
+    assert len(harmonics) == offset_circuit.HARMONICS
     close(abs(harmonics[0]), 0.03, 1e-4)
     close(abs(harmonics[1]), 0.0, 1e-4)
     close(abs(harmonics[2]), 0.012, 1e-4)
     t = np.linspace(100e-12, 150e-12, 17)
     rebuilt = sum(level + amplitude * np.sin(2 * np.pi * frequency * t + np.radians(phase))
-                  for level, amplitude, frequency, _, _, phase in offset.sine_terms(mean, harmonics))
+                  for level, amplitude, frequency, _, _, phase in offset_circuit.sine_terms(mean, harmonics))
     close(np.max(np.abs(rebuilt - wave(t))), 0.0, 2e-4)
-    assert [term[2] for term in offset.sine_terms(mean, harmonics)] == [20e9, 40e9, 60e9, 80e9]
+    assert [term[2] for term in offset_circuit.sine_terms(mean, harmonics)] == [20e9, 40e9, 60e9, 80e9]
     # a ramp from 0.4 to 0.7 V over 150 ps: its last 50 ps average 0.65 V
-    close(offset.fourier(time, 0.4 + 2e9 * time)[0], 0.65, 1e-6)
+    close(offset_circuit.fourier(time, 0.4 + 2e9 * time)[0], 0.65, 1e-6)
     # a record shorter than a cycle, or a value not a number
-    raises(offset.fourier, time[time < 40e-12], 0.5 + 0 * time[time < 40e-12], says="no whole")
-    raises(offset.fourier, time, np.where(time > 140e-12, np.nan, 0.5), says="no whole")
+    raises(offset_circuit.fourier, time[time < 40e-12], 0.5 + 0 * time[time < 40e-12], says="no whole")
+    raises(offset_circuit.fourier, time, np.where(time > 140e-12, np.nan, 0.5), says="no whole")
 
 
 def test_q_wave():
     time = np.linspace(0, 100e-12, 201)
-    found = offset.q_wave(time, 0.69 + 0 * time, 0.41 + 0.01 * np.sin(2 * np.pi * 20e9 * time), 1, 0.15)
+    found = offset_circuit.q_wave(time, 0.69 + 0 * time, 0.41 + 0.01 * np.sin(2 * np.pi * 20e9 * time), 1, 0.15)
     close(found["p"][0], 0.69, 1e-6)
     close(found["n"][0], 0.41, 1e-5)
     close(abs(found["n"][1][0]), 0.01, 1e-4)
-    assert offset.q_wave(time, 0.41 + 0 * time, 0.69 + 0 * time, 0, 0.15)["n"][0] > 0.6
+    assert offset_circuit.q_wave(time, 0.41 + 0 * time, 0.69 + 0 * time, 0, 0.15)["n"][0] > 0.6
     # a swing too small for the state, or the other way round
-    raises(offset.q_wave, time, 0.60 + 0 * time, 0.50 + 0 * time, 1, 0.15, says="on average")
-    assert offset.q_wave(time, 0.60 + 0 * time, 0.50 + 0 * time, 1, 0.01)["p"][0] > 0.55
-    raises(offset.q_wave, time, 0.69 + 0 * time, 0.41 + 0 * time, 0, 0.01, says="state 0")
-    raises(offset.q_wave, time, 0.41 + 0 * time, 0.69 + 0 * time, 1, 0.01, says="state 1")
+    raises(offset_circuit.q_wave, time, 0.60 + 0 * time, 0.50 + 0 * time, 1, 0.15, says="on average")
+    assert offset_circuit.q_wave(time, 0.60 + 0 * time, 0.50 + 0 * time, 1, 0.01)["p"][0] > 0.55
+    raises(offset_circuit.q_wave, time, 0.69 + 0 * time, 0.41 + 0 * time, 0, 0.01, says="state 0")
+    raises(offset_circuit.q_wave, time, 0.41 + 0 * time, 0.69 + 0 * time, 1, 0.01, says="state 1")
 
 
 def test_dac_parameters():
     text = (ROOT / "rx/rx_slice.sp").read_text()
-    found = offset.dac_parameters(text)
+    found = offset_circuit.dac_parameters(text)
     assert set(found) == {"xdac_tapd", "xdac_tape", "xdac_thr", "xdac_trimd", "xdac_trime"}
     assert all(value.startswith("unit=") and "lower=" in value for value in found.values())
     fake = "xdac_tapd a b rx_idac unit=5 lower=7\nxdac_tape a b rx_idac unit=5 lower=7\nxdac_thr a b rx_idac unit=5 lower=8\n"
     fake += "xdac_trimd a b rx_idac unit=1 lower=3\nxdac_trime a b rx_idac unit=2 lower=6\n"
-    assert offset.dac_parameters(fake)["xdac_trime"] == "unit=2 lower=6"
-    raises(offset.dac_parameters, fake.replace("xdac_thr", "xdac_threshold"), says="xdac_thr")
+    assert offset_circuit.dac_parameters(fake)["xdac_trime"] == "unit=2 lower=6"
+    raises(offset_circuit.dac_parameters, fake.replace("xdac_thr", "xdac_threshold"), says="xdac_thr")
 
 
 def test_deck_seed_and_split():

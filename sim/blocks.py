@@ -4,15 +4,15 @@ import time
 
 import numpy as np
 
-import decks
-import flipflop
-import measure
-import operating_point
-import spice
-import stimulus
-from corner import ROOT
-from decks import CLOCK, DATA_Q, ERROR_Q, LATCH_IN, UI
-from spice import SimulationError
+from sim import decks
+from sim import flipflop
+from sim import measure
+from sim import operating_point
+from sim import spice
+from sim import stimulus
+from sim.corner import ROOT
+from sim.decks import CLOCK, DATA_Q, ERROR_Q, LATCH_IN, UI
+from sim.spice import SimulationError
 
 CODES = range(16)
 AC_POINTS, AC_STEP = 512, 100e6
@@ -29,13 +29,15 @@ def timed(name, call, *args, **keywords):
 
 # ---- front end ----
 
-def front_end_circuit(setup, rterm, gain, length=1.0):
-    """Channel, pads, TIA and CTLE with two flip-flops as their load, the driver's symbol as the AC source.
+def front_end_circuit(setup, rterm, gain, length=1.0, pattern=None):
+    """Channel, pads, TIA and CTLE with two flip-flops as their load, the driver's symbol as the AC source
+    unless a pattern file is given.
 
     rterm and gain are the TIA's termination code and gain step; length is the line's, a fraction of the
     project's backplane."""
-    pattern = setup.folder / "ac_pattern.sp"
-    pattern.write_text(".subckt tx_pattern sym gnd\nVsym sym gnd dc 0 ac 1\n.ends tx_pattern\n")
+    if pattern is None:
+        pattern = setup.folder / "ac_pattern.sp"
+        pattern.write_text(".subckt tx_pattern sym gnd\nVsym sym gnd dc 0 ac 1\n.ends tx_pattern\n")
     lines = [
         f".include {ROOT}/bench/backplane.sp", f".include {ROOT}/bench/sources.sp", f".include {pattern}",
         "Xdrv tp tn 0 tx_driver", "Xpadt tp tn 0 pad_esd", f"Xline tp tn inp inn 0 backplane length={length:g}",
@@ -76,6 +78,29 @@ def front_end(setup, rterm, gain, length=1.0):
         pulses[code] = measure.pulse_from_ac(wave["time"], wave["re"] + 1j * wave["im"], UI,
                                              stimulus.ramp_time(stimulus.EDGE_2080))
     return pulses
+
+
+PULSE_LEAD_UI = 4
+PULSE_RECORD_UI = 96
+
+
+def front_end_pulse(setup, code, rterm, gain, length=1.0):
+    """The pulse at the latch input at the lane's swing: a transient at one CTLE code of one UI of the
+    driver's symbol at +1 from rest, with the lane's edges, as (time, pulse) on a grid of 0.25 ps, the bit
+    centred on t = 0."""
+    name = f"front_end_pulse_{length:g}_{gain}"
+    symbols = [0] * PULSE_LEAD_UI + [1] + [0] * (PULSE_RECORD_UI - PULSE_LEAD_UI - 1)
+    points = stimulus.pwl_points(symbols, UI, stimulus.EDGE_2080)
+    pattern = setup.folder / f"{name}_pattern.sp"
+    pattern.write_text(".subckt tx_pattern sym gnd\nVsym sym gnd pwl(\n" + stimulus.pwl_text(points)
+                       + "\n+ )\n.ends tx_pattern\n")
+    lines = front_end_circuit(setup, rterm, gain, length, pattern) + [
+        ".control", *ctle_bits(setup, code), f"tran 0.5p {PULSE_RECORD_UI * UI:.4e} 0 1p",
+        f"wrdata {name}.txt v(dp,dn)", ".endc"]
+    spice.run(setup, name, "\n".join(lines), shunt=operating_point.SHUNT)
+    wave = measure.read_wrdata(setup.folder / f"{name}.txt", ["latch"])
+    time = np.arange(-(PULSE_LEAD_UI + 0.5) * UI, wave["time"][-1] - (PULSE_LEAD_UI + 0.5) * UI, 0.25e-12)
+    return time, np.interp(time + (PULSE_LEAD_UI + 0.5) * UI, wave["time"], wave["latch"])
 
 
 def front_end_noise(setup, code, rterm, gain, length=1.0):
@@ -242,13 +267,29 @@ def termination(setup):
 def flip_flop(setup):
     """The flip-flop bench at this corner: its figures, and the DACs' threshold shift against code.
 
-    The deck writes its waveforms into the run folder and bench/flipflop.py measures them. Returns
+    The deck writes its waveforms into the run folder and sim/flipflop.py measures them. Returns
     (figures, curves): curves has tap_mv, thr_mv and trim_mv, 63 values each for the signed codes
     -31..+31, in mV of threshold shift at the latch input, positive raising the threshold (tap: after
     a previous 1)."""
     deck = (ROOT / "bench/dfe_ff.sp").read_text()
     spice.run(setup, "dfe_ff", deck.split("\n", 1)[1].replace(".end\n", "\n"))
     return flipflop.measure(setup.folder), flipflop.dac_curves(setup.folder)
+
+
+def moving_readout(setup, tap_code, flip, common_mode):
+    """The flip-flop deck's stage 4 alone, its tap DAC at tap_code and its inputs about common_mode (V): the
+    master's readout of moving inputs, as flipflop.moving_table gives it. flip holds the deck's figures (the
+    tracking gain and the aperture)."""
+    deck = (ROOT / "bench/dfe_ff.sp").read_text()
+    netlist, control = deck.split("\n", 1)[1].split("\n.control\n")
+    stage = control[control.index("* ---- stage 4 ----"):control.index(".endc")]
+    name = f"moving_tap{tap_code}"
+    control = "\n".join([".control", "set noaskquit", f"alterparam tapcode={tap_code}",
+                          f"alterparam vcm={common_mode:.6g}",
+                          stage.replace("moving.txt", f"{name}.txt").replace("moving_tap.txt", f"{name}_code.txt"),
+                          ".endc"])
+    spice.run(setup, f"dfe_ff_{name}", f"{netlist}\n{control}")
+    return flipflop.moving_curve(setup.folder, flip, f"{name}.txt")
 
 
 # ---- offsets, TIA offset and clock path on the slice ----

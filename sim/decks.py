@@ -1,5 +1,5 @@
-"""Deck pieces shared by the lane and the model: sources, the slice's instance line, pads and driver."""
-from corner import ROOT
+"""Deck pieces shared by the lane and the model."""
+from sim.corner import ROOT
 
 UI = 50e-12
 PREAMBLE_UI = 16
@@ -27,7 +27,7 @@ def sources(setup, codes, cal=0, delay=0.0):
         "Vslice vdd 0 {vdd}",
         "Vbench vddb 0 {vdd}",
         "Iref vddb iref 50u",
-        # the calibration current runs only while the termination search does
+        # calibration current with rcal_en only
         f"Ircal vddb ircal {50e-6 if codes['rcal_en'] else 0:g}",
         f"Xclk ckp ckn 0 clock_source delay={delay:.4e} vcm={{vdd-0.15}}",
         f"Vrstn rstn 0 pwl(0 0 {RESET_RELEASE:.3e} 0 {RESET_RELEASE + 20e-12:.3e} {{vdd}})",
@@ -76,7 +76,7 @@ def pads_open(setup, codes, cal=0, delay=0.0):
 
 def quiet_front(setup, codes):
     """Driver, backplane and slice with the pattern at rest: the operating point of every pattern deck,
-    each of whose patterns is zero until after 4 UI."""
+    since each pattern stays at zero for its first 4 UI."""
     return "\n".join([front(setup, rest_pattern(setup)), sources(setup, codes)])
 
 

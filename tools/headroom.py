@@ -6,43 +6,14 @@ import sys
 from pathlib import Path
 
 sys.dont_write_bytecode = True
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import lane  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from sim.corner import Setup  # noqa: E402
+from sim.netlist import devices  # noqa: E402
+from sim.operating_point import slice_point  # noqa: E402
+from sim.spice import SimulationError  # noqa: E402
 
-ROOT = lane.ROOT
 LEAST_VDS = 0.1
 CMOS = {"xclkdiv", "xdes_ev", "xdes_od", "xret"}
-
-
-def devices():
-    """(block instance, device, drain, gate, source, kind, fins) of every transistor in rx_slice, by full net name."""
-    slice_text = (ROOT / "rx/rx_slice.sp").read_text()
-    # the slice's ports keep their names at the top of the deck (lane.slice_line), vss being ground
-    top = set(re.search(r"(?m)^\.subckt rx_slice (.*)$", slice_text)[1].split())
-    found = []
-    for line in slice_text.splitlines():
-        words = line.split()
-        if not words or not words[0].startswith("x"):
-            continue
-        instance, cell = words[0], next(word for word in words if word.startswith("rx_"))
-        nets = words[1:words.index(cell)]
-        text = (ROOT / f"rx/{cell}.sp").read_text()
-        ports = re.search(rf"(?m)^\.subckt {cell} (.*?) params:", text)[1].split()
-        outside = dict(zip(ports, nets))
-
-        def net(name):
-            inner = outside.get(name)
-            if inner is None:
-                return f"xslice.{instance}.{name}"
-            if inner in top:
-                return "0" if inner == "vss" else inner
-            return f"xslice.{inner}"
-
-        for words in (line.split() for line in text.splitlines()):
-            if words and words[0].startswith("N"):
-                fins = re.search(r"nfin=\{?([^ }]+)", " ".join(words))[1]
-                found.append((instance, words[0], net(words[1]), net(words[2]), net(words[3]), words[5], fins))
-    return found
 
 
 def main(argv=None):
@@ -51,7 +22,9 @@ def main(argv=None):
     parser.add_argument("--temp", type=float, help="override the corner's temperature")
     parser.add_argument("--res-scale", type=float, help="override the corner's res_scale")
     args = parser.parse_args(argv)
-    setup = lane.Setup(args.corner, "headroom")
+    setup = Setup(args.corner, "headroom")
+
+    # header overrides
     if args.temp is not None or args.res_scale is not None:
         text = setup.header.read_text()
         if args.temp is not None:
@@ -59,21 +32,25 @@ def main(argv=None):
         if args.res_scale is not None:
             text = re.sub(r"res_scale=[0-9.]+", f"res_scale={args.res_scale:g}", text)
         setup.header.write_text(text)
+
+    # operating point
     codes = {"ctle": 10, "tap": 8, "thr": 20, "trimd": 0, "trime": 0, "rterm": 8, "gain": 0, "chop": 0, "rcal_en": 0}
     every = devices()
-    volts = lane.slice_point(setup, codes)
+    volts = slice_point(setup, codes)
     volts["0"] = 0.0
     nets = sorted({net for _, _, *terminals, _, _ in every for net in terminals})
     if missing := [net for net in nets if net.lower() not in volts]:
-        raise lane.LaneError(f"the operating point printed no voltage for {missing[0]}")
+        raise SimulationError(f"the operating point printed no voltage for {missing[0]}")
 
+    # table
     header = re.search(r"(?m)^\.temp (.*)$", setup.header.read_text())[1]
     scale = re.search(r"res_scale=([0-9.]+)", setup.header.read_text())[1]
     print(f"Headroom at {setup.corner}, {setup.vdd} V, {header} C, R x{scale}: tap 8, threshold 20, CTLE 10, "
-          f"clock source at rest (ckp low), pads open. Written by bench/headroom.py.\n")
+          f"clock source at rest (ckp low), pads open. Written by tools/headroom.py.\n")
     print("| block | device | kind | fins | Vds (V) | Vgs (V) | note |\n|---|---|---|---|---|---|---|")
     tails, flags = [], 0
-    # a vbn device under another vbn device is the lower half of a stacked mirror: the pair is one tail
+    # A vbn device under another vbn device is the lower half of a stacked mirror, so we count the
+    # pair as one tail.
     stacked = {source for _, _, _, gate, source, _, _ in every if gate == "xslice.vbn" and source != "0"}
     for instance, name, drain, gate, source, kind, fins in every:
         if instance in CMOS:
@@ -104,6 +81,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except lane.LaneError as error:
+    except SimulationError as error:
         print(f"headroom failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-# below this share of bits with the right sign, the latch input follows the bits too loosely to place their centre
+# least sign agreement
 LEAST_AGREEMENT = 0.9
 STAGES = ("front_end", "sampling_wait", "flip_flop", "demux", "converter", "deser_capture", "deser_ck5",
           "deser_ck2p5", "deser_ck1g25", "word_register")
@@ -112,18 +112,17 @@ def trace(waves, clocks, value, pad_centre, sample_edge, load, since, pattern):
     bit's centre at the pad, sample_edge the flip-flop's crossing that decided it, load the word register's
     load; pattern holds the bits sent, their centres at the pad and the shifts tried from there to the
     latch input. Returns the stage times in seconds, by name, and how many nodes changed for this bit."""
-    # front end: the centre of the latch input's eye over the whole pattern, from the bits' centres at the pad
+    # front end to eye centre
     at_latch = pad_centre + eye_centre(waves["latch"], *pattern)
 
-    # the capture edges, back from the word register's load
+    # capture edges, back from load
     ck1g25 = clocks["ck1g25"].last_before(load)
     ck2p5 = clocks["ck2p5"].last_before(ck1g25)
     ck5 = clocks["ck5"].last_before(ck2p5)
     capture = clocks["capture"].last_before(ck5)
     demux = clocks["demux"].last_before(capture)
 
-    # forward from the sampling crossing, each node checked where the next stage takes it; the converter
-    # has no clock, so its delay is read from the demux output's crossings
+    # stages forward from sampling
     times, own = [pad_centre, at_latch, sample_edge], []
     path = [("q", clocks["sample"], sample_edge, demux), ("demux", clocks["demux"], demux, capture),
             ("converter", None, None, capture), ("capture", clocks["capture"], capture, ck5),
@@ -131,6 +130,7 @@ def trace(waves, clocks, value, pad_centre, sample_edge, load, since, pattern):
             ("rxd", clocks["ck1g25"], ck1g25, load)]
     for name, clock, edge, taken in path:
         wave = waves[name]
+        # The converter has no clock, so we read its delay from the demux output's crossings.
         if clock is None:
             clock, edge = Clock(waves["demux"].name, waves["demux"].crossings()), times[-1]
         at, changed = settled(wave, clock, edge, since)

@@ -1,20 +1,18 @@
 #!/usr/bin/env python3
-"""The model bench: block runs at the corner, the peak-distortion model, its slice file, and the logic trained on it."""
+"""The model bench: the peak-distortion model of the slice at one corner, and the logic trained on it."""
 import argparse
 import sys
 from pathlib import Path
 
 sys.dont_write_bytecode = True
-# the project's root ahead of bench/, so that `model` is the package, not this script
-sys.path[:0] = [str(Path(__file__).resolve().parent.parent), str(Path(__file__).resolve().parent)]
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np  # noqa: E402
 
-import measure  # noqa: E402
-import model_half  # noqa: E402
-from corner import Setup  # noqa: E402
 from model import budget, cursors, slice_file  # noqa: E402
-from model_half import RJ, report  # noqa: E402
-from spice import SimulationError  # noqa: E402
+from sim import measure, model_run  # noqa: E402
+from sim.corner import Setup  # noqa: E402
+from sim.model_run import RJ, report  # noqa: E402
+from sim.spice import SimulationError  # noqa: E402
 
 
 def main(argv=None):
@@ -30,7 +28,8 @@ def main(argv=None):
     setup = Setup(args.corner, "model")
     print(f"# model at {setup.corner}, vdd {setup.vdd} V, in {setup.folder}")
 
-    half = model_half.run(setup, args.slice, args.comment, trained=not args.slice_only,
+    # model and its own codes
+    half = model_run.run(setup, args.slice, args.comment, trained=not args.slice_only,
                           short_lines=not args.slice_only)
     report(half.choice_figures())
     print(f"# ber_log10_estimate and eye_width_ui are estimates: Gaussian noise of noise_mv rms at the latch input "
@@ -40,12 +39,13 @@ def main(argv=None):
     if args.slice_only:
         return 0
 
+    # trained codes
     report(half.figures(half.codes))
     report([(name, value, "d") for name, value in sorted(half.flags.items())]
            + [("timeouts", int(half.logic["timeouts"]), "d"), ("gain_code", half.codes["gain"], "d")]
            + mission(half.logic))
 
-    # the short lines, trained from reset on their own slice files
+    # short lines from reset
     margins, timeouts = [], 0
     for name, short in half.short.items():
         figures = {figure: value for figure, value, _ in short.figures(short.codes)}
@@ -58,8 +58,10 @@ def main(argv=None):
                 *[(f"{name}_{figure}", value, form) for figure, value, form in mission(short.logic)],
                 (f"{name}_eye_width_ui", figures["eye_width_ui"], ".3f")])
     report([("short_line_margin_mv", min(margins), ".2f"), ("short_line_timeouts", timeouts, "d")])
+
+    # half-line slice file and bathtub
     if args.half_slice:
-        comments = args.comment or [f"copied by bench/model.py --half-slice from its run at {setup.corner}"]
+        comments = args.comment or [f"copied by bench/slice_model.py --half-slice from its run at {setup.corner}"]
         slice_file.write(args.half_slice, slice_file.read(half.short["half"].slice_path), comments)
     if args.bathtub:
         plot_bathtub(half, setup, args.bathtub)
@@ -80,8 +82,8 @@ def plot_bathtub(half, setup, path):
     import matplotlib.pyplot as plt
     taus, rates, tau = half.bathtub(half.codes)
     figure, axes = plt.subplots(figsize=(5.0, 3.2), dpi=100)
-    axes.plot((taus - tau) / model_half.UI, rates, color="tab:blue")
-    axes.axhline(model_half.BER_LEVEL, color="grey", linestyle=":", linewidth=1)
+    axes.plot((taus - tau) / model_run.UI, rates, color="tab:blue")
+    axes.axhline(model_run.BER_LEVEL, color="grey", linestyle=":", linewidth=1)
     axes.set_xlabel("sampling phase from the model's, UI")
     axes.set_ylabel("log10 error rate (estimate)")
     axes.set_ylim(max(-40.0, float(np.min(rates)) - 1), 0)

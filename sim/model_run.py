@@ -1,20 +1,22 @@
 """The model's half of a run: block runs at the corner, the peak-distortion model, its slice file, and the
 logic trained on it. Bench `model` prints it; the lane runs it first and takes its codes and phase."""
+import copy
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-import blocks
-import flipflop
-import spice
-from corner import ROOT
-from decks import ERR_INDEX, UI
+from sim import blocks
+from sim import flipflop
+from sim import spice
+from sim.corner import ROOT
+from sim.decks import ERR_INDEX, UI
 from model import budget, cursors, estimate, slice_file
-from spice import SimulationError
+from sim.spice import SimulationError
 
 FIRST, LAST = -1, 60
 RJ = 0.5e-12
@@ -24,6 +26,10 @@ LOGIC_FIGURES = ("ctle_code", "tap_code", "thr_code", "trim_d_code", "trim_e_cod
 GAINS = (0, 1)
 # the project's line at these fractions of its length, about 8 and 12 dB at 10 GHz
 SHORT_LINES = {"half": 0.5, "three_quarter": 0.75}
+# The model keeps the small-signal cursors while the pulse at the lane's swing gives h0 and h1 within this
+# share of h0 of theirs. At tt that is 2.5 mV, which moves the worst bit's margin by less than a fifth of
+# model_agreement's 20 %.
+LARGE_SIGNAL_BOUND = 0.02
 
 
 @dataclass
@@ -36,6 +42,7 @@ class Line:
     choice: budget.Choice
     tables: dict
     noises: dict
+    gain: int
 
 
 @dataclass
@@ -50,6 +57,8 @@ class Half:
     termination: dict
     slice_path: object
     model_codes: dict
+    large_signal: dict = None
+    common_mode: float = None
     codes: dict = None
     logic: dict = None
     flags: dict = None
@@ -142,7 +151,7 @@ class Half:
         h0_largest = max(h[0] for h in self.line.tables[0].values())
         h1_largest = max(abs(h[1]) for h in self.line.tables[0].values())
         found, flip, curves = self.found, self.flip, self.curves
-        return [
+        lines = [
             ("ctle_code", self.choice.code, "d"), ("clock_delay_ps", self.delay * 1e12, ".2f"),
             ("clock_path_ps", found["clock_path_ps"], ".2f"), ("aperture_center_ps", flip["aperture_center_ps"], ".2f"),
             ("aperture_width_ps", flip["aperture_width_ps"], ".2f"),
@@ -156,6 +165,16 @@ class Half:
             ("thr_reach_ratio", budget.shift(curves["thr_mv"], 31) / h0_largest, ".3f"),
             ("tap_reach_ratio", min(self.fractions) * budget.shift(curves["tap_mv"], 31) / h1_largest, ".3f"),
         ]
+        if self.common_mode is not None:
+            lines.append(("latch_common_mode_mv", self.common_mode * 1e3, ".1f"))
+        if self.large_signal is not None:
+            large = self.large_signal
+            lines += [(f"pulse_{kind}_signal_h{k}_mv", large[kind][k], ".2f")
+                      for kind in ("small", "large") for k in (0, 1)]
+            lines += [("pulse_large_signal_h0_pct", large["h0_pct"], ".2f"),
+                      ("pulse_large_signal_h1_pct", large["h1_pct"], ".2f"),
+                      ("pulse_large_signal_taken", int(large["taken"]), "d")]
+        return lines
 
 
 def report(lines, prefix=""):
@@ -171,7 +190,7 @@ def wrap(delay):
 def clock_delay(tau, aperture_center, clock_path):
     """The bench clock's delay that puts the aperture centre at tau after the centre of a bit at the driver.
 
-    A bit at the driver is centred (k + 1/2) UI after a whole UI (bench/stimulus.py), and the clock
+    A bit at the driver is centred (k + 1/2) UI after a whole UI (sim/stimulus.py), and the clock
     source's rising crossing falls at delay + k UI (bench/sources.sp); the flip-flops see it clock_path
     later and sample aperture_center after that (negative: before the crossing)."""
     return wrap(tau + UI / 2 - aperture_center - clock_path)
@@ -210,9 +229,11 @@ def line_model(setup, name, length, rterm, flip, curves):
                          for code, (t, p) in pulses.items()}
     choice = budget.choose(sampled[0], UI, FIRST, LAST, fractions, curves["tap_mv"], curves["thr_mv"],
                            flip["sensitivity_mv"], reach=False)
+    mission_gain = 0
     if not choice.threshold_reached:
         choice = budget.choose(sampled[1], UI, FIRST, LAST, fractions, curves["tap_mv"], curves["thr_mv"],
                                flip["sensitivity_mv"])
+        mission_gain = 1
     tables = {gain: {code: cursors.at(t, y, choice.tau, UI, FIRST, LAST) for code, (t, y) in sampled[gain].items()}
               for gain in GAINS}
     noises = {}
@@ -220,7 +241,23 @@ def line_model(setup, name, length, rterm, flip, curves):
         spectrum = blocks.timed(f"front end in .noise at the mission code, {name} line, gain {gain}",
                                 blocks.front_end_noise, setup, choice.code, rterm, gain, length)
         noises[gain] = estimate.noise_rms(*spectrum, width) * 1e3
-    return Line(name=name, length=length, sampled=sampled, choice=choice, tables=tables, noises=noises)
+    return Line(name=name, length=length, sampled=sampled, choice=choice, tables=tables, noises=noises,
+                gain=mission_gain)
+
+
+def large_signal(setup, line, rterm, flip):
+    """The pulse at the lane's swing at the mission code and gain against the small-signal one, at the model's
+    phase, and whether the model takes its cursors: where h0 or h1 differ by more than LARGE_SIGNAL_BOUND of
+    h0."""
+    code = line.choice.code
+    time, pulse = blocks.timed(f"front end in a transient at the lane's swing, CTLE code {code}, gain {line.gain}",
+                               blocks.front_end_pulse, setup, code, rterm, line.gain, line.length)
+    y = cursors.sampled(time, cursors.settled(time, pulse, UI), flip["aperture_width_ps"] * 1e-12) * 1e3
+    large = cursors.at(time, y, line.choice.tau, UI, FIRST, LAST)
+    small = line.tables[line.gain][code]
+    taken = max(abs(large[k] - small[k]) for k in (0, 1)) > LARGE_SIGNAL_BOUND * small[0]
+    return {"small": small, "large": large, "taken": taken, "h0_pct": (large[0] / small[0] - 1) * 100,
+            "h1_pct": (large[1] / small[1] - 1) * 100}
 
 
 def offsets_at(setup, code, rterm, trim_mv):
@@ -270,6 +307,29 @@ def trained_codes(half, values, flags):
     return half
 
 
+def line_setup(setup, name):
+    """A copy of the run's setup whose runs go to a folder of their own, with no operating point yet."""
+    other = copy.copy(setup)
+    other.folder = setup.folder / name
+    other.folder.mkdir(exist_ok=True)
+    other.start, other.points = {}, {}
+    return other
+
+
+def short_line(setup, name, length, termination, flip, curves, readout, centre):
+    """The model and the logic's training on the project's line at `length` of its own."""
+    short = line_model(setup, name, length, termination["code"], flip, curves)
+    short_found = offsets_at(setup, short.choice.code, termination["code"], curves["trim_mv"])
+    short_delay = clock_delay(short.choice.tau, centre, short_found["clock_path_ps"] * 1e-12)
+    short_path = setup.folder / f"slice_{name}.txt"
+    slice_file.write(short_path, slice_content(setup, short, short_delay, flip, curves, short_found, termination),
+                     [f"written by bench/slice_model.py at {setup.corner} on the line at {length:g} of its length"
+                      + (" (hand run)" if setup.hand_run else "")])
+    other = Half(line=short, delay=short_delay, flip=flip, curves=curves, readout=readout, found=short_found,
+                 termination=termination, slice_path=short_path, model_codes={})
+    return trained_codes(other, *blocks.timed(f"logic bench on the {name} line's slice", train, setup, short_path))
+
+
 def run(setup, slice_copy=None, comments=(), trained=True, short_lines=False):
     """Block runs, the model's choice of CTLE code and phase, the slice file, and (trained) the logic's codes;
     with short_lines, the same on the project's line at 0.5 and 0.75 of its length."""
@@ -286,24 +346,34 @@ def run(setup, slice_copy=None, comments=(), trained=True, short_lines=False):
               f"sum |h2..h{LAST}| {sum(abs(h[k]) for k in range(2, LAST + 1)):.1f} mV at the model's phase")
     if not line.choice.threshold_reached:
         print("# no code and phase leaves h0 within the threshold DAC's reach")
+    large = large_signal(setup, line, termination["code"], flip)
 
     # offsets, TIA offset and clock path on the slice at the mission code
     found = offsets_at(setup, line.choice.code, termination["code"], curves["trim_mv"])
+    point = setup.points["op_cal"]
+    common_mode = (point["xslice.dp"] + point["xslice.dn"]) / 2
     centre = flip["aperture_center_ps"] * 1e-12
     delay = clock_delay(line.choice.tau, centre, found["clock_path_ps"] * 1e-12)
 
     # the slice file
     path = setup.folder / "slice.txt"
     content = slice_content(setup, line, delay, flip, curves, found, termination)
-    comments = list(comments) or [f"written by bench/model.py at {setup.corner}" + (" (hand run)" if setup.hand_run else "")]
+    comments = list(comments) or [f"written by bench/slice_model.py at {setup.corner}" + (" (hand run)" if setup.hand_run else "")]
     slice_file.write(path, content, comments)
     if slice_copy:
         slice_file.write(slice_copy, content, comments)
     print(f"# slice file {path}")
+
+    # The slice file keeps the small-signal cursors at every code and gain: the transient covers one of
+    # them, and a set that mixed the two would describe no one front end. The model's own margin takes the
+    # large-signal cursors where they differ.
+    if large["taken"]:
+        line.tables[line.gain][line.choice.code] = large["large"]
     model_codes = {"tap": line.choice.tap_code, "thr": line.choice.thr_code, "trim_d": found["trim_d"],
                    "trim_e": found["trim_e"]}
     half = Half(line=line, delay=delay, flip=flip, curves=curves, readout=readout, found=found,
-                termination=termination, slice_path=path, model_codes=model_codes)
+                termination=termination, slice_path=path, model_codes=model_codes, large_signal=large,
+                common_mode=common_mode)
     if not trained:
         return half
 
@@ -312,18 +382,10 @@ def run(setup, slice_copy=None, comments=(), trained=True, short_lines=False):
     if not short_lines:
         return half
 
-    # the short lines, each with its own CTLE code, phase and offsets
-    half.short = {}
-    for name, length in SHORT_LINES.items():
-        short = line_model(setup, name, length, termination["code"], flip, curves)
-        short_found = offsets_at(setup, short.choice.code, termination["code"], curves["trim_mv"])
-        short_delay = clock_delay(short.choice.tau, centre, short_found["clock_path_ps"] * 1e-12)
-        short_path = setup.folder / f"slice_{name}.txt"
-        slice_file.write(short_path, slice_content(setup, short, short_delay, flip, curves, short_found, termination),
-                         [f"written by bench/model.py at {setup.corner} on the line at {length:g} of its length"
-                          + (" (hand run)" if setup.hand_run else "")])
-        other = Half(line=short, delay=short_delay, flip=flip, curves=curves, readout=readout, found=short_found,
-                     termination=termination, slice_path=short_path, model_codes={})
-        half.short[name] = trained_codes(other, *blocks.timed(f"logic bench on the {name} line's slice", train, setup,
-                                                              short_path))
+    # the short lines, each with its own CTLE code, phase and offsets, at once in folders of their own
+    with ThreadPoolExecutor(max_workers=len(SHORT_LINES)) as pool:
+        running = {name: pool.submit(short_line, line_setup(setup, name), name, length, termination, flip, curves,
+                                     readout, centre)
+                   for name, length in SHORT_LINES.items()}
+        half.short = {name: future.result() for name, future in running.items()}
     return half

@@ -1,35 +1,24 @@
 #!/usr/bin/env python3
-"""Driver stimulus for the lane: PRBS7 and the PWL pattern that bench/sources.sp's tx_driver plays.
-
-The pattern is a normalised differential symbol (+1 for bit 1, -1 for bit 0, 0 at rest) written as a
-SPICE include that defines `.subckt tx_pattern sym gnd`; tx_driver scales it to the line.
-
-Timeline at the driver (R9 of the design review: the AC coupling stores whatever the driver holds
-during the operating point):
-  0 .. lead_ui*UI               symbol 0 (zero differential through the operating point and 4 UI)
-  then preamble_ui UI           DC-balanced preamble, 0011 repeated (equal ones and zeros; it ends
-                                in 11, so the PRBS7 run of six zeros that follows the seed is not lengthened)
-  then the PRBS7 bits           x^7 + x^6 + 1, seed 0b1111111 unless told
-  after the last bit            the last level is held
-Each bit k of the PRBS occupies [t_first + k*UI, t_first + (k+1)*UI). Edges are linear ramps centred on
-the bit boundaries; a 20-80 % time of edge_2080 is a 0-100 % ramp of edge_2080/0.6 (15 ps -> 25 ps).
-"""
+"""Driver stimulus for the lane: PRBS7 and the PWL pattern that bench/sources.sp's tx_driver plays."""
 import argparse
 import sys
 
 UI = 50e-12
 EDGE_2080 = 15e-12
+# We hold zero through the operating point and the first LEAD_UI, because the AC coupling stores
+# whatever the driver holds there.
 LEAD_UI = 4
 PREAMBLE_UI = 16
+# The balanced preamble ends in 11, so the six zeros that open PRBS7 from seed 0x7F stay six.
 PREAMBLE_UNIT = (0, 0, 1, 1)
 PRBS7_SEED = 0x7F
 
 
 def prbs7(n, seed=PRBS7_SEED):
-    """n bits of PRBS7, polynomial x^7 + x^6 + 1 (Fibonacci LFSR, period 127).
+    """n bits of PRBS7, x^7 + x^6 + 1 (Fibonacci LFSR, period 127).
 
-    The register holds 7 bits; each step the new bit is bit6 xor bit5 (taps 7 and 6), it is shifted in
-    at the bottom and also output.  seed is the register's start value (1..127, nonzero).
+    Each step the new bit, bit6 xor bit5, is shifted in at the bottom and output. seed is the 7-bit
+    start state and must be nonzero. A bad n or seed raises ValueError.
     """
     n = int(n)
     if n < 0:
@@ -58,9 +47,9 @@ def ramp_time(edge_2080):
 
 
 def pwl_points(levels, ui=UI, edge_2080=EDGE_2080, t_start=0.0):
-    """(time, value) corners of a PWL that starts at 0, then plays levels[k] over
-    [t_start + k*ui, t_start + (k+1)*ui) with linear edges centred on the boundaries; it holds the
-    last level.  The value is 0 before t_start."""
+    """(time, value) corners of a PWL that is 0 before t_start, then plays levels[k] over
+    [t_start + k*ui, t_start + (k+1)*ui) with linear edges centred on the boundaries, and holds the
+    last level."""
     tr = ramp_time(edge_2080)
     if not 0 < tr < ui:
         raise ValueError("pwl_points: the 0-100 % edge must be shorter than a UI")
@@ -89,10 +78,10 @@ def pwl_text(points, per_line=6):
 
 def write_stimulus(path, prbs_bits, preamble_ui=PREAMBLE_UI, ui=UI, edge_2080=EDGE_2080,
                    lead_ui=LEAD_UI, seed=PRBS7_SEED, bits_path=None):
-    """Write the tx_pattern include to path and the bits sent to bits_path (default path + '.bits').
+    """Write the tx_pattern include to path and the PRBS7 bits sent to bits_path (default path + '.bits').
 
-    prbs_bits: how many PRBS7 bits to send.  Returns dict(bits=[PRBS bits], t_first=time of the first
-    PRBS bit's start at the driver in s, preamble=[...], ui=..., lead_ui=..., path=..., bits_path=...).
+    sym is the normalised symbol: +1 for a one, -1 for a zero, 0 at rest. Returns dict(bits, t_first,
+    preamble, ui, lead_ui, path, bits_path), t_first being the first PRBS bit's start at the driver in s.
     """
     if lead_ui < 1:
         raise ValueError("write_stimulus: lead_ui must be >= 1 (zero through the operating point)")
@@ -101,8 +90,10 @@ def write_stimulus(path, prbs_bits, preamble_ui=PREAMBLE_UI, ui=UI, edge_2080=ED
     symbols = [0] * lead_ui + [1 if b else -1 for b in pre] + [1 if b else -1 for b in bits]
     pts = pwl_points(symbols, ui, edge_2080, t_start=0.0)
     t_first = (lead_ui + preamble_ui) * ui
-    head = ("* tx_pattern: written by bench/stimulus.py (regenerate with "
-            "python3 bench/stimulus.py --bits %d --out FILE)\n"
+
+    # pattern include
+    head = ("* tx_pattern: written by sim/stimulus.py (regenerate with "
+            "python3 -m sim.stimulus --bits %d --out FILE)\n"
             "* symbol 0 for %d UI, preamble %s x%d, then PRBS7 x^7+x^6+1 seed 0x%02X, %d bits; "
             "UI %g ps, edges %g ps 20-80 %%; first PRBS bit at %.6g ps\n"
             % (prbs_bits, lead_ui, "".join(map(str, PREAMBLE_UNIT)),
@@ -112,6 +103,8 @@ def write_stimulus(path, prbs_bits, preamble_ui=PREAMBLE_UI, ui=UI, edge_2080=ED
             + "\n+ )\n.ends tx_pattern\n")
     with open(path, "w") as fh:
         fh.write(text)
+
+    # bits file
     if bits_path is None:
         bits_path = path + ".bits"
     with open(bits_path, "w") as fh:

@@ -1,12 +1,12 @@
-"""The ngspice runner of the lane and the model: one deck a run in the run folder, its log checked."""
+"""ngspice runs in the run folder, each log checked for errors."""
 import re
 import subprocess
 
-# Options tried in turn when a deck's operating point fails; a later option overrides an earlier one.
+# operating-point retries, in order
 CONTINUATIONS = ("", "gminsteps=0", "rshunt=1e8")
 
-# Only lines that start with "Error", or name a time-step failure or an abort, fail a run: node names
-# such as xerror.sump appear in every operating-point listing.
+# We fail a run only on lines that start with "Error" or name a time-step failure or an abort,
+# because node names such as xerror.sump appear in every operating-point listing.
 FAILURE = re.compile(r"(?im)^\s*(error\b.*|.*timestep too small.*|.*simulation interrupted.*|.*aborted.*)$")
 
 
@@ -15,16 +15,15 @@ class SimulationError(RuntimeError):
 
 
 def deck_text(setup, name, option, body, first=""):
-    """A deck around body: `first` goes ahead of the corner's header, for what ngspice takes only once."""
+    """A deck around body. `first` goes ahead of the corner's header, for commands ngspice takes only once."""
     first = f"{first}\n" if first else ""
     return f"* anolat: {name}\n{first}.include {setup.header}\n.include {setup.netlist}\n{option}\n{body}\n.end\n"
 
 
 def run(setup, name, body, shunt=None, continuations=CONTINUATIONS):
-    """Run one deck in the run folder; any error in the log fails it.
+    """Run one deck in the run folder and return its log. An error in the log raises SimulationError.
 
-    With a shunt, the deck searches an operating point, and is run again with the next continuation
-    setting while that fails."""
+    With a shunt, a deck whose operating point fails is run again with the next continuation."""
     deck = setup.folder / f"{name}.sp"
     log = setup.folder / f"{name}.log"
     for options in continuations if shunt else (None,):
@@ -50,10 +49,10 @@ def figures(text):
 
 
 class Session:
-    """One ngspice run fed its commands through a pipe, so that a search can choose each step from the last.
+    """One ngspice process fed its commands through a pipe, so that a search can choose each step from the last.
 
-    A transient is stopped with `stop when time > T` and continued with `resume`; ngspice reports each
-    stop as an interrupted simulation, which is no failure here."""
+    A transient is paused with `stop when time > T` and continued with `resume`. ngspice reports each
+    pause as an interrupted simulation, which we do not count as a failure."""
 
     MARK = "@@session_ready"
 

@@ -1,15 +1,10 @@
 """Figures of the DFE flip-flop from the waveforms that bench/dfe_ff.sp writes into its run folder."""
-import sys
 from pathlib import Path
 
 import numpy as np
 
-sys.dont_write_bytecode = True
-# bench/ behind whatever the caller put first: the model's callers need the project's `model` package
-# ahead of bench/model.py
-if str(Path(__file__).resolve().parent) not in sys.path:
-    sys.path.append(str(Path(__file__).resolve().parent))
-from measure import MeasureError, crossings, read_wrdata  # noqa: E402
+from model.cursors import aperture as aperture_window
+from sim.measure import MeasureError, crossings, read_wrdata
 
 UI = 50e-12
 FULL_CODE = 31
@@ -444,6 +439,108 @@ def readout_curve(folder):
     return readout_table(compression_readings(read_wrdata(folder / "compression.txt", COMPRESSION), gain))
 
 
+# ---- stage 4: moving inputs ----
+
+MOVING_FLIP_FLOPS = 4
+MOVING = [f"{kind}{i}" for i in range(MOVING_FLIP_FLOPS) for kind in ("level", "master")] + ["clock0", "clock1"]
+# the bits read, each after two bits at its flip-flop's previous level
+MOVING_READS = range(3, 19, 3)
+ROW_SPAN = 20.0
+
+
+def moving_readings(wave, gain, centre, width):
+    """(previous level, present level, reading) in mV at each bit read: the flip-flop's own input through the
+    aperture (centre after the crossing, FWHM width) at that bit's crossing and at the one before, and the
+    master at the crossing over the tracking gain. The two decisions before the bit must be the previous
+    level's sign.
+
+    The levels are read at the flip-flop's input, not at the source, because that is where the lane reads
+    its latch input: behind 100 ohm the input lags the source and takes the master's kickback, 2.7 mV in
+    the bit's direction after a decision of the other sign at tt."""
+    t = wave["time"]
+    u, window = aperture_window(0.25e-12, width)
+    readings = []
+    for i in range(MOVING_FLIP_FLOPS):
+        clock = wave[f"clock{i // 2}"]
+        rising, falling = crossings(t, clock, 0.0, True), crossings(t, clock, 0.0, False)
+        if len(rising) <= max(MOVING_READS) or len(falling) < max(MOVING_READS):
+            raise FlipFlopError(f"moving flip-flop {i} saw {len(rising)} clock edges, too few")
+        level = lambda at: float(np.dot(np.interp(at + centre + u, t, wave[f"level{i}"]), window))
+        for k in MOVING_READS:
+            previous = level(rising[k - 1])
+            for j in (k - 2, k - 1):
+                fall = falling[falling > rising[j]][0]
+                if (float(np.interp(fall - SWING_READ, t, wave[f"master{i}"])) > 0) != (previous > 0):
+                    raise FlipFlopError(f"moving flip-flop {i} decided its held {previous * 1e3:.0f} mV as the "
+                                        f"other sign at bit {j}")
+            reading = float(np.interp(rising[k], t, wave[f"master{i}"])) / gain
+            readings.append((previous * 1e3, level(rising[k]) * 1e3, reading * 1e3))
+    return readings
+
+
+def moving_table(readings):
+    """The readings in rows: after a previous decision of the present level's sign ("same") and of the other
+    sign ("other"), one row for each magnitude of the previous level, rising, with its present levels, rising,
+    and their readings, mV. A negative present level is taken as its mirror, as the circuit is symmetric.
+
+    {"same": {"previous": [...], "level": [[...], ...], "reading": [[...], ...]}, "other": {...}}"""
+    mirrored = {"same": [], "other": []}
+    for previous, level, reading in readings:
+        if level < 0:
+            previous, level, reading = -previous, -level, -reading
+        mirrored["same" if previous > 0 else "other"].append((abs(previous), level, reading))
+    table = {}
+    for kind, found in mirrored.items():
+        if not found:
+            raise FlipFlopError(f"the moving readout has no row after a decision of the {kind} sign")
+        # readings whose previous levels lie within ROW_SPAN of the row's first share its row
+        rows = []
+        for previous, level, reading in sorted(found):
+            if not rows or previous - rows[-1][0][0] > ROW_SPAN:
+                rows.append([])
+            rows[-1].append((previous, level, reading))
+        table[kind] = {"previous": [], "level": [], "reading": []}
+        for row in rows:
+            previous = float(np.mean([p for p, _, _ in row]))
+            level, reading = np.array(sorted((x, r) for _, x, r in row)).T
+            if len(level) < 3 or np.any(np.diff(level) <= 0):
+                raise FlipFlopError(f"the moving readout after {previous:.0f} mV of the {kind} sign has too few "
+                                    "levels")
+            if np.any(np.diff(reading) <= 0):
+                raise FlipFlopError(f"the moving readout after {previous:.0f} mV of the {kind} sign does not rise "
+                                    "with the level")
+            table[kind]["previous"].append(previous)
+            table[kind]["level"].append(level)
+            table[kind]["reading"].append(reading)
+    return table
+
+
+def moving_curve(folder, flip, name="moving.txt"):
+    """The moving readout from one run of stage 4, with the tracking gain and the aperture of flip."""
+    wave = read_wrdata(Path(folder) / name, MOVING)
+    return moving_table(moving_readings(wave, flip["track_gain"], flip["aperture_center_ps"] * 1e-12,
+                                        flip["aperture_width_ps"] * 1e-12))
+
+
+def moving_shifts(readings, held, tap_share):
+    """Each reading with the tap's share taken out (tap_share, mV, raises the threshold after a 1) less the
+    held readout at its level after a decision of the same kind, where the held table reaches, as
+    (previous level, present level, shift)."""
+    levels = np.asarray(held["level"], dtype=float)
+    low, high = levels[levels > 0].min(), levels.max()
+    shifts = []
+    for previous, level, reading in readings:
+        if level < 0:
+            previous, level, reading = -previous, -level, -reading
+        key = "same" if previous > 0 else "other"
+        if low <= level <= high:
+            without = reading + np.sign(previous) * tap_share
+            shifts.append((previous, level, without - float(np.interp(level, held["level"], held[key]))))
+    if not any(p > 0 for p, _, _ in shifts) or not any(p < 0 for p, _, _ in shifts):
+        raise FlipFlopError("the moving readout has no level inside the held table after both signs")
+    return shifts
+
+
 # ---- the figures ----
 
 def measure_all(folder):
@@ -506,7 +603,49 @@ def measure_all(folder):
         "tap_launches": float(len(toggles)),
         "tap_repeats": float(len(events) - len(toggles)),
     }
+
+    # the moving readout against the held one, the tap's share at the deck's code taken out
+    code = moving_code(folder)
+    wave = read_wrdata(folder / "moving.txt", MOVING)
+    readings = moving_readings(wave, gain, centre, width)
+    table = moving_table(readings)
+    tap_share = curves(dc, shifts)["tap_mv"][code + FULL_CODE] * figures["tap_fraction_repeat"]
+    found = moving_shifts(readings, readout, tap_share)
+    same = [shift for previous, _, shift in found if previous > 0]
+    other = [shift for previous, _, shift in found if previous < 0]
+    figures |= {
+        "readout_moving_tap_code": float(code),
+        "readout_moving_shift_mv": float(np.mean(same + other)),
+        "readout_moving_shift_same_mv": float(np.mean(same)),
+        "readout_moving_shift_other_mv": float(np.mean(other)),
+        "readout_moving_previous_mv": previous_effect(table),
+    }
     return figures, dc, shifts
+
+
+def moving_code(folder):
+    path = Path(folder) / "moving_tap.txt"
+    try:
+        return int(float(path.read_text().split()[0]))
+    except (OSError, ValueError, IndexError):
+        raise FlipFlopError(f"{path} is missing or garbled") from None
+
+
+def previous_effect(table):
+    """The reading's rise for a previous level 100 mV higher (signed, with the present level positive): the
+    mean over each pair of neighbouring rows of the moving table of their difference over their common
+    levels."""
+    effects = []
+    for kind, sign in (("same", 1.0), ("other", -1.0)):
+        rows = table[kind]
+        for a in range(len(rows["previous"]) - 1):
+            low, high = rows["level"][a], rows["level"][a + 1]
+            common = np.linspace(max(low[0], high[0]), min(low[-1], high[-1]), 9)
+            difference = np.interp(common, high, rows["reading"][a + 1]) - np.interp(common, low, rows["reading"][a])
+            effects.append(sign * float(np.mean(difference)) / (rows["previous"][a + 1] - rows["previous"][a]) * 100)
+    if not effects:
+        raise FlipFlopError("the moving readout has one previous level of each sign, so no effect of it")
+    return float(np.mean(effects))
 
 
 def measure(folder):

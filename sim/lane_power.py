@@ -1,7 +1,7 @@
 """The slice's supply current by block: a copy of rx_slice whose instances each draw vdd through a 0 V source."""
 import re
 
-# blocks by subcircuit, as the lane prints them
+# group names by subcircuit
 GROUPS = {
     "rx_bias": "bias",
     "rx_tia": "tia",
@@ -17,7 +17,6 @@ GROUPS = {
     "rx_deser8": "deserialisers",
     "rx_retime": "retimer",
 }
-# the blocks' powers must add up to the slice's within this fraction
 SUM_TOLERANCE = 0.005
 METER_NOTE = ("* supply meters: each instance draws vdd through its own 0 V source, a measuring instrument and nothing"
               " else; every other line is that of rx/rx_slice.sp")
@@ -94,6 +93,8 @@ def metered_slice(text, ports, name="rx_slice"):
     lines = text.splitlines()
     start, end = _slice_span(lines, name)
     taken = {word.lower() for line in lines for word in re.split(r"[\s()=,]+", line) if word}
+
+    # rewire each supply pin
     meters = {}
     for k in range(start + 1, end):
         words = lines[k].split()
@@ -110,6 +111,8 @@ def metered_slice(text, ports, name="rx_slice"):
         meters[instance] = cell
     if not meters:
         raise PowerError(f"{name} has no instance to meter")
+
+    # meters before .ends
     block = [METER_NOTE] + [f"{meter_source(instance)} vdd {supply_net(instance)} 0" for instance in meters]
     metered = "\n".join(lines[:end] + block + lines[end:]) + "\n"
     check_metered(text, metered, ports, meters, name)

@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
-"""The datasheet's tables from the folder of a whole signoff run, written between their marks in the datasheet:
-    python3 bench/datasheet.py RUN_FOLDER doc/datasheet.md
-A mark is a line `<!-- generated: NAME -->` and the table runs to the next `<!-- end -->`."""
+"""Usage: python3 tools/datasheet.py RUN_FOLDER doc/datasheet.md, to fill the datasheet's generated tables."""
 import csv
 import re
 import subprocess
@@ -18,13 +16,15 @@ CONFIG = ROOT / "signoff" / "anolat.toml"
 CORNERS = ("tt", "ss", "ss_rlow", "ff")
 DOUBLED = "wire_load=2.0"
 
-# each margin, and the row that reads it again with every wire load doubled
+# margins with wire load doubled
 WIRE_PAIRS = (
     ("return_loss_5g", "return_loss_5g_wire"), ("return_loss_10g", "return_loss_10g_wire"),
     ("ctle_boost", "ctle_boost_wire"), ("tap_settling", "tap_settling_wire"), ("data_errors", "data_errors_wire"),
     ("capture_setup", "capture_setup_wire"), ("capture_hold", "capture_hold_wire"),
     ("model_margin", "model_margin_wire"), ("sampling_margin", "margin_wire_doubled"),
 )
+
+# source of each row
 SOURCES = {"model": "model", "channel": "channel model", "logic": "RTL", "reset": "RTL", "flow": "flow"}
 SOURCE_OF_ROW = {"model_agreement": "model and schematic"}
 
@@ -163,7 +163,7 @@ def offset_table(run):
 
 
 def fill(text, tables):
-    """The text with each marked table replaced."""
+    """The text with each table between `<!-- generated: NAME -->` and the next `<!-- end -->` replaced."""
     for name, lines in tables.items():
         pattern = re.compile(rf"(<!-- generated: {name} -->\n).*?(<!-- end -->)", re.S)
         if not pattern.search(text):
@@ -180,7 +180,7 @@ def main(argv):
     rows, values = specs(), measured(run)
     commit = subprocess.run(["git", "-C", str(run), "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
     source = [f"From the run folder of `signoff run signoff/anolat.toml` on commit {commit.stdout.strip() or 'unknown'}, "
-              "written by `python3 bench/datasheet.py`."]
+              "written by `python3 tools/datasheet.py`."]
     tables = {"source": source, "locked": locked_table(rows, values), "wire": wire_table(rows, values),
               "energy": energy_table(run), "latency": latency_table(run), "offset": offset_table(run)}
     sheet.write_text(fill(sheet.read_text(), tables))

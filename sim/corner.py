@@ -3,7 +3,7 @@ import os
 import tomllib
 from pathlib import Path
 
-from spice import SimulationError
+from sim.spice import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -27,9 +27,11 @@ class Setup:
             self._hand_run(corner)
             self.hand_run = True
         self.start = {}
+        self.points = {}
         self.pads = (0.0, 0.0)
 
     def _hand_run(self, name):
+        # corner header
         limits = tomllib.loads((ROOT / "signoff/anolat.limits.toml").read_text())
         corner = next((c for c in limits["corner"] if c["name"] == name), None)
         if corner is None:
@@ -41,6 +43,8 @@ class Setup:
         self.header = self.folder / "header.spice"
         self.header.write_text(f"* {name}, hand run\n.include {pdk}/ngspice/7nm_{corner['process'].upper()}.pm\n"
                                f".option seed=1\n.temp {corner['temp']}\n.param vdd={self.vdd}\n.param {params}\n")
+
+        # cells and start-up file
         config = tomllib.loads((ROOT / "signoff/anolat.toml").read_text())
         cells = config["library"]["cells"]
         self.netlist = self.folder / "cells.spice"

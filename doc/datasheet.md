@@ -198,9 +198,23 @@ impairment.
 
 ## Every wire load doubled
 
-On ASAP7 nothing analog is drawn, so the layout step is to double the 0.15 fF on every net, inside
-each block and on the slice's nets between blocks, and see what each margin does. Each cell reads
-"once → doubled (change)"; every figure is from the schematic but the model's margin.
+On ASAP7 nothing analog is drawn, so each net carries a wire load of 0.15 fF a piece in place of its
+wiring. Every block puts one piece on each of its pins and internal nets, and `rx_slice` puts one more
+on each net between blocks and on each of its own ports. The pieces on a net add up, so a net that runs
+from one block's pin to n other pins carries 0.15·(n + 2) fF:
+
+| net | pins | wire load (fF) |
+|---|---|---|
+| `tiap`, `tian` (TIA to CTLE) | 2 | 0.45 |
+| `dp`, `dn` (CTLE to both flip-flops) | 3 | 0.60 |
+| `ck20p`, `ck20n` (clock buffer to both flip-flops and the divider) | 4 | 0.75 |
+| `qdp`, `qdn` (data q to its own fb, the error flip-flop and the demux) | 4 | 0.75 |
+| `ck10` (to the deserialisers, retiming and clock divider) | 5 | 0.90 |
+| `vbn` (every CML tail) | 19 | 3.00 |
+
+The layout step is to double every piece, inside each block and on the slice's nets, and see what
+each margin does. Each cell reads "once → doubled (change)". Every figure is from the schematic except
+the model's margin.
 
 <!-- generated: wire -->
 | margin | limit | unit | tt | ss | ss_rlow | ff |

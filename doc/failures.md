@@ -595,6 +595,12 @@ small"); the lane runs at 2 ps and its decks are checked for that message.
 
 ## Benches
 
+**A short line's operating point seeded from the main line's took longer.** With the planted TIA fault
+at ff the short lines' operating points at cal = 1 (CTLE code 0) fell to source stepping, about 200 s
+each. Seeding each from the main line's point at the last shunt failed into ngspice's transient
+operating point and then the ladder, 666 s in all (`python3 bench/slice_model.py --corner ff` on a
+patched copy of the tree). Fix: none kept; the ladder from 3 kohm stands.
+
 **The lane's error check matched node names.** The first log check flagged any line containing
 "error", and the operating-point listing of the error flip-flop (`xerror.sump`) failed a good run.
 Fix: only lines that start with "Error", or name a time-step failure or an abort, fail a run.
@@ -799,6 +805,24 @@ the pulse's peak lowers h0 to just within reach. The logic's threshold then ends
 the gain step is taken or not by chance. Fix: the code and phase are chosen on the largest margin at full
 gain, and where that leaves h0 beyond reach they are chosen on the stepped-down gain, which the logic
 will then take (hand runs of the model's line choice at the four corners).
+
+**The bench read the slice's latch input low.** At tt the flip-flop deck's moving-input stage, at the
+bench's input common mode, read the lane's own latch input 8-11 mV below the lane's master. Replaying
+the lane's latch input into a bench flip-flop read it 9.0 mV low at 550 mV of common mode and 4.6 mV low
+at the slice's 539 mV. The slice's latch input sits below the bench's common mode (509 against 515 mV
+at ss, 567 against 620 at ff), and the master reads about 4 mV more there at tt. Fix: the lane runs
+the moving-input stage at the slice's latch-input common mode from the model's operating point at cal
+= 1; on the replayed input the table then agrees with the bench flip-flop within -1.0 and +0.7 mV on
+average (`python3 bench/lane.py --corner tt`).
+
+**The moving readout was keyed on the source.** Behind 100 ohm the flip-flop's input lags its source
+and takes the master's kickback, about 2.7 mV against the bit after a decision of the other sign at
+tt. Fix: the stage writes the flip-flop's own input, and the table is read there, as the lane reads
+its latch input.
+
+**The large-signal pulse was compared at the wrong gain.** The first lane run at tt compared the
+front end's transient pulse at gain 1 (h0 62.6 mV) while the mission gain was 0: the loop over both
+gains reused the variable that held the choice's gain. Fix: the mission gain has a name of its own.
 
 ## Offset
 
@@ -1129,6 +1153,17 @@ trial's set step follows the first trial's probe at the same code, so the latch 
 another history, and within the bench's 1 mV or so of an edge the decision can change. Fix: both trials
 are simulated, as the RTL takes them: 435.7 CPU-seconds at tt against 331.7 (`signoff sim
 signoff/anolat.toml offset --corner tt` on a copy of the tree, trimmed 8.527 mV against 8.556).
+
+**The whole DAC at code 0 cost two thirds more time.** When the bench's cells came to be built from the
+library's netlists instead of edited copies, every DAC was first placed as `rx_idac` itself. A hand run at
+tt (`python3 bench/offset.py --corner tt`, 20 slices) took 491.5 CPU-seconds against 291.7, since a slice
+grew from 173 to 290 transistors and the kit's models are evaluated for every device at every iteration.
+The three code-0 DACs made about 50 % of it and the trim DACs' inverters about 18 %. Fix: the trim DACs
+stay `rx_idac` with their inverters, and the tap and threshold DACs at code 0 are `dac_off`, a load of the
+bench's own whose fins are read from `rx_idac` at the slice's instance parameters: 277.9 CPU-seconds at
+tt (the same command, 3 decks at once). The mismatch draw of every latch changed with the devices ahead
+of it, so the figures are those of another sample: untrimmed sigma 11.87 mV against 12.48, worst trimmed
+offset 6.42 against 8.53, least trim reach 45.9 against 40.9.
 
 ## Planted faults
 

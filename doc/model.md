@@ -2,7 +2,7 @@
 
 The model predicts the data latch's worst sampling margin at a corner from block runs made at that
 corner, chooses the CTLE code and the sampling phase, and writes the slice file that the logic's bench
-trains. It is `model/` (numpy and scipy); `bench/model.py` makes the block runs and drives it, and
+trains. It is `model/` (numpy and scipy); `bench/slice_model.py` makes the block runs and drives it, and
 signoff runs that script as the bench `model` at every corner. Every figure it prints comes from the
 model on block runs of the schematic, never from the whole transistor lane.
 
@@ -53,7 +53,7 @@ puts the aperture centre at tau is
 
     delay = tau + UI/2 - aperture_center - clock_path   (folded into -25..+25 ps)
 
-because a bit at the driver is centred half a UI after a whole UI (`bench/stimulus.py`), the clock
+because a bit at the driver is centred half a UI after a whole UI (`sim/stimulus.py`), the clock
 source's rising crossing falls at delay + k UI (`bench/sources.sp`), the flip-flops see that crossing
 clock_path later, and they sample aperture_center after it (a negative figure is before it). The lane
 can use this delay as it stands.
@@ -103,7 +103,7 @@ times are those of CI's run on a clean clone of commit 6cb3dda (`.ci/run`, eight
 
 | run | circuit | gives | time at tt |
 |---|---|---|---|
-| `dfe_ff` | `bench/dfe_ff.sp` as it stands, measured by `bench/flipflop.py` | tracking gain, aperture centre and width on the decision, sensitivity, the tap's share at the decision after a toggle and after a repeat from the L1 trace, clock-to-q, every code's DAC curve on the decisions, the readout table | 146 s |
+| `dfe_ff` | `bench/dfe_ff.sp` as it stands, measured by `sim/flipflop.py` | tracking gain, aperture centre and width on the decision, sensitivity, the tap's share at the decision after a toggle and after a repeat from the L1 trace, clock-to-q, every code's DAC curve on the decisions, the readout table | 146 s |
 | `ctle_ac` | driver, backplane, pads, TIA, CTLE, two flip-flops as load; AC at the 16 codes | the pulse at every code, by inverse FFT of the response times one UI of the driver's symbol | 8.1 s |
 | `op_cal` | `rx_slice` with its pads open, cal = 1, the mission code | the operating point (a short ladder in the shunt from 10 kohm to 10 Mohm), then a DC sweep of cal to 0 for the TIA's offset | 14.4 s |
 | `trim_session` | the same slice from that point, one transient of 1.33 ns | both latches' thresholds and their memory (12 probes, below), and the clock path's delay from the source's crossing to the flip-flops' | 51.3 s |
@@ -187,7 +187,7 @@ of its dither), which costs 7.5 mV of residual there.
 
 ## The model against the transistors
 
-The lane runs this same code (`bench/model_half.py`) at its corner, then its transistor deck on the
+The lane runs this same code (`sim/model_run.py`) at its corner, then its transistor deck on the
 codes the logic reached at the model's phase (176 bits simulated, 157 scored, about half of them after
 a toggle). In the same CI run:
 
