@@ -187,27 +187,36 @@ of its dither), which costs 7.5 mV of residual there.
 
 ## The model against the transistors
 
-The lane runs this same code (`sim/model_run.py`) at its corner, then its transistor deck on the
-codes the logic reached at the model's phase (176 bits simulated, 157 scored, about half of them after
-a toggle). In the same CI run:
+The lane runs this same code (`sim/model_run.py`) at its corner, then its transistor deck on the codes
+the logic reached at the model's phase. Its model margin on the lane's bits differs from the one above
+in three ways, each taken from a transistor run at the lane's own conditions.
 
-| figure | tt | ss | ss_rlow | ff |
-|---|---|---|---|---|
-| model's margin on the lane's bits (mV) | 80.27 | 74.20 | 42.98 | 68.70 |
-| transistors' margin (mV) | 67.72 | 57.31 | 32.09 | 66.24 |
-| model_error_pct | 18.52 | 29.46 | 33.93 | 3.72 |
-| after a toggle: model, transistors (mV), model_error_toggle_pct | 83.45, 67.72, 23.21 | 77.18, 59.40, 29.95 | 44.68, 32.34, 38.15 | 70.16, 66.24, 5.92 |
-| after a repeat: model, transistors (mV), model_error_repeat_pct | 80.27, 69.96, 14.73 | 74.20, 57.31, 29.46 | 42.98, 32.09, 33.93 | 68.70, 68.27, 0.63 |
+- The master's readout is that of a moving input. The flip-flop deck's stage 4 holds a level for two
+  bits, then moves to another with an edge like the lane's latch input (27 ps 20-80 %), after either
+  previous decision. The lane runs that stage alone at the trained tap code and at the slice's
+  latch-input common mode, taken from the model's operating point at cal = 1, and reads each bit's cursor
+  sum through the table it gives, indexed by the previous level, the present level and the previous
+  decision. The table already carries the tap's share and the latch's memory.
+- The common mode matters as much as the movement. The slice's latch input sits 6 to 53 mV below the
+  bench's over the corners, and 11 mV of it is worth about 4 mV of reading at tt.
+- Where the front end's pulse at the lane's swing falls more than 2 % of h0 from the small-signal one,
+  the margin takes the large-signal cursors. They did at every corner (h0 2.9 to 6.7 % lower). The slice
+  file keeps the small-signal set, so the codes the logic trains are unchanged.
 
-Against the specification's 20 % the model misses at ss and ss_rlow, on both sets of bits. The
-failure notes (Model) record the four attempts: the share after a repeat was not the cause.
+Against the held staircase, a moving input after a decision of the other sign reads about 11 mV lower
+at tt and 15 mV at ss, and after one of the same sign 0 to 3 mV lower. The lane prints the split of its
+worst bit (`worst_bit_*`): the model's cursor sum, its readout, the tap's share and the offset, against
+the transistors' latch input through the aperture, the readout of that input, and the master.
+
+<!-- agreement table: filled from the final CI run -->
 
 ## What is open
 
-The model's cursors come from the front end's small-signal pulse. In the lane runs of the fourth
-attempt (design failures, Model), the latch input followed them over the lane's bits with a slope of
-0.90 at ss, 0.93 at tt and 0.96 at ss_rlow and ff, the master read the lane's own latch input 4 to 10
-mV below the readout table at tt, ss and ss_rlow, and at ff, with the tap at code 5, the lane acted as
-if the tap and the memory fed back about 6 mV more than the flip-flop bench gives. The
-sensitivity at ss and ss_rlow (14.0 and 10.7 mV) is above the plan's 5 mV, and the h1 residual at
-ss_rlow (7.5 mV) above its 5 mV; the margin holds both.
+On the transistors' worst bit the cursors match the latch input within 1.5 mV at tt, ss_rlow and ff
+(5.1 mV at ss). What is left is the slice's data flip-flop reading 4 to 9 mV more than the bench
+flip-flop after a decision of the other sign, which the lane prints as `readout_remainder_other_mv`.
+Replaying the lane's latch input into a bench flip-flop leaves 6.0 to 6.5 mV of it, and we have not yet
+separated mismatch, common-mode movement and the trim DAC. The held table, the tracking gain and the
+tap's shares are still measured at the bench's common mode, since moving them would change the flip-flop
+bench's figures. The sensitivity at ss and ss_rlow (14.0 and 10.7 mV) is above the plan's 5 mV, and the
+margin carries it.
