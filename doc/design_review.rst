@@ -341,8 +341,11 @@ unless the row names another run; "open" means the row is not yet met and stands
      - The model misses the master's readout of a moving input at the slow corners
        (``model_agreement`` 27.3 and 33.9 % at ss and ss_rlow).
      - medium
-     - For later work.
-     - ``model_agreement`` stays in ``signoff/pending``.
+     - The flip-flop deck measures the master's readout on moving inputs (stage 4), and the lane reads
+       its model margin through it at the trained tap code and the slice's latch-input common mode. The
+       model's margin takes the front end's pulse at the lane's swing where it differs from the
+       small-signal one by more than 2 % of h0. The lane prints its worst bit's split.
+     - ``model_agreement`` in ``lane`` at every corner (``doc/model.md``). Met.
    * - N8
      - A resistor replica cannot set a termination whose feedback part follows gm.
      - high

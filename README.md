@@ -28,24 +28,26 @@ end's gain down by 6 dB when the threshold runs out of reach, as it does on shor
 
 ## Results
 
-From the whole `signoff run` of `.ci/run` on a clean clone of commit de60dfd (verdict `SIGNOFF OPEN`),
-on the transistor schematic with seed 1 of the mismatch draw. Each lane run simulated 176 bits and
-compared 128 at the word output (160 at ff). The datasheet (`doc/datasheet.md`) holds every row.
+From the whole `signoff run` of `.ci/run` on a clean clone of commit e6db793, on the transistor
+schematic with seed 1 of the mismatch draw. Each lane run simulated 176 bits and compared 128 at the
+word output (160 at ff). The datasheet (`doc/datasheet.md`) holds every row.
 
 | figure | tt | ss | ss_rlow | ff | limit |
 |---|---|---|---|---|---|
 | PRBS7 errors at the word output | 0 | 0 | 0 | 0 | 0 |
 | sampling margin at the latch input (mV) | 78.21 | 62.98 | 47.91 | 87.36 | at least 25 |
-| the model's margin (mV) | 71.25 | 53.65 | 38.79 | 68.77 | at least 25 |
-| the model against the transistors (%) | 4.09 | 10.98 | 7.25 | 12.02 | at most 20 |
+| the model's margin (mV) | 63.05 | 47.91 | 36.46 | 62.30 | at least 25 |
+| the model against the transistors (%) | 9.64 | 7.03 | 7.18 | 14.37 | at most 20 |
 | Zin a side at 1 GHz, at the code the search finds (Ω) | 50.0 | 49.2 | 46.9 | 52.1 | 45 to 56 |
-| latch offset after the trim search, worst of 40 (mV) | 8.53 | 8.38 | 4.44 | 7.36 | at most 10 |
+| latch offset after the trim search, worst of 40 (mV) | 6.42 | 12.04 | 4.62 | 7.44 | at most 10 |
 | energy (pJ/bit) | 0.524 | 0.415 | 0.555 | 0.679 | at most 1.4 at tt |
 
 The rows still open are listed in `signoff/pending`. Four of them are out of reach, each with its
 records of attempts in `doc/attempts/`: the tap's settling (40-48 ps against 35), the threshold's
 readout at ss_rlow and ff, the shunt's share of the termination, and the untrimmed offset's sigma at the
-slow corners.
+slow corners. Two have no attempt yet: two error-latch decisions at tt and one at ss lie just past the
+lane check's guard, and at ss one error latch of the mismatch bench's 40 lies beyond its trim's reach
+less half its memory band.
 
 ![Eye at the latch input and the margin of each bit at tt](doc/eye_tt.png)
 ![Training from reset on the tt slice](doc/training_tt.png)

@@ -153,7 +153,7 @@ Each lane run simulated 176 bits (4 UI of rest, 16 of preamble, 160 of PRBS7), c
 output and scored the margin on 157. A row that misses stands in `signoff/pending` with its reason.
 
 <!-- generated: source -->
-From the run folder of `signoff run signoff/anolat.toml` on commit de60dfd, written by `python3 bench/datasheet.py`.
+From the run folder of `signoff run signoff/anolat.toml` on commit e6db793, written by `python3 tools/datasheet.py`.
 <!-- end -->
 
 <!-- generated: locked -->
@@ -162,19 +162,19 @@ From the run folder of `signoff run signoff/anolat.toml` on commit de60dfd, writ
 | prbs7_errors | ≤ 0 | errors | 0 | 0 | 0 | 0 | schematic | met |
 | prbs7_bits | ≥ 127 | bits | 128 | 128 | 128 | 160 | schematic | met |
 | sampling_margin | ≥ 25 | mV | 78.21 | 62.98 | 47.91 | 87.36 | schematic | met |
-| model_agreement | ≤ 20 | % | 4.09 | 10.98 | 7.25 | 12.02 | model and schematic | met |
+| model_agreement | ≤ 20 | % | 9.64 | 7.03 | 7.18 | 14.37 | model and schematic | met |
 | latency | ≤ 96 | UI | 19.02 | 19.68 | 19.48 | 18.52 | schematic | met |
 | energy | ≤ 1.4 | pJ/bit | 0.5243 | — | — | — | schematic | met |
-| model_margin | ≥ 25 | mV | 71.25 | 53.65 | 38.79 | 68.77 | model | met |
+| model_margin | ≥ 25 | mV | 63.05 | 47.91 | 36.46 | 62.3 | model | met |
 | training_timeouts | ≤ 0 | flags | 0 | 0 | 0 | 0 | model | met |
 | return_loss_5g | ≤ -10 | dB | -18.297 | -18.481 | -18.261 | -17.753 | schematic | met |
 | return_loss_10g | ≤ -8 | dB | -12.49 | -12.675 | -12.656 | -12.142 | schematic | met |
 | ctle_boost | ≥ 11 | dB | 15.815 | 15.424 | 15.144 | 15.001 | schematic | met |
 | tap_settling | ≤ 35 | ps | 40.767 | 44.278 | 47.665 | 39.527 | schematic | missed |
-| offset_trimmed | ≤ 10 | mV | 8.527 | 8.378 | 4.437 | 7.355 | schematic | met |
-| offset_untrimmed_sigma | ≥ 9 and ≤ 13 | mV | 12.48 | 14.59 | 16.92 | 12.5 | schematic | missed |
+| offset_trimmed | ≤ 10 | mV | 6.423 | 12.04 | 4.623 | 7.435 | schematic | missed |
+| offset_untrimmed_sigma | ≥ 9 and ≤ 13 | mV | 11.87 | 13.93 | 16.02 | 11.7 | schematic | missed |
 | mismatch_samples | ≥ 20 | samples | 20 | 20 | 20 | 20 | schematic | met |
-| trim_span | ≥ 40 | mV | 40.92 | 43.29 | 43.92 | 40.02 | schematic | met |
+| trim_span | ≥ 40 | mV | 45.92 | 46.18 | 43.34 | 45.52 | schematic | met |
 | channel_loss | ≥ 15.75 and ≤ 16.25 | dB | 16.004 | 16.004 | 16.004 | 16.004 | channel model | met |
 | channel_pulse | ≤ 5 | % | 0.0043991 | 0.0043991 | 0.0043991 | 0.0043991 | channel model | met |
 | logic_failures | ≤ 0 | failures | 0 | — | — | — | RTL | met |
@@ -226,7 +226,7 @@ the model's margin.
 | data_errors | ≤ 0 | errors | 0 → 0 (+0) | 0 → 0 (+0) | 0 → 0 (+0) | 0 → 0 (+0) |
 | capture_setup | ≥ 10 | ps | 23.77 → 22.38 (-1.39) | 26.26 → 25.35 (-0.91) | 26.53 → 25.77 (-0.76) | 25.5 → 22.32 (-3.18) |
 | capture_hold | ≥ 10 | ps | 14.92 → 14.86 (-0.06) | 13.84 → 13.8 (-0.04) | 15.31 → 15.27 (-0.04) | 15.68 → 15.62 (-0.06) |
-| model_margin | ≥ 25 | mV | 71.25 → 75.17 (+3.92) | 53.65 → 52.84 (-0.81) | 38.79 → 37.28 (-1.51) | 68.77 → 67.54 (-1.23) |
+| model_margin | ≥ 25 | mV | 63.05 → 65.96 (+2.91) | 47.91 → 47.5 (-0.41) | 36.46 → 34.99 (-1.47) | 62.3 → 61.09 (-1.21) |
 | sampling_margin | ≥ 25 | mV | 78.21 → 82.38 (+4.17) | 62.98 → 62.84 (-0.14) | 47.91 → 48.22 (+0.31) | 87.36 → 89.21 (+1.85) |
 <!-- end -->
 
@@ -305,23 +305,23 @@ stands in `signoff/pending`.
 <!-- generated: offset -->
 | figure | tt | ss | ss_rlow | ff |
 |---|---|---|---|---|
-| trimmed_mv | 8.527 | 8.378 | 4.437 | 7.355 |
-| sigma_mv | 12.48 | 14.59 | 16.92 | 12.5 |
+| trimmed_mv | 6.423 | 12.04 | 4.623 | 7.435 |
+| sigma_mv | 11.87 | 13.93 | 16.02 | 11.7 |
 | samples | 20 | 20 | 20 | 20 |
-| trim_span_mv | 40.92 | 43.29 | 43.92 | 40.02 |
-| mean_mv | 0.4125 | -0.25 | -0.4125 | 0.575 |
-| sigma_data_mv | 12.23 | 14.83 | 17.53 | 11.99 |
-| sigma_error_mv | 13.04 | 14.73 | 16.74 | 13.28 |
-| trim_span_data_mv | 48.98 | 55.49 | 60.18 | 47.14 |
-| trim_span_error_mv | 40.92 | 43.29 | 43.92 | 40.02 |
-| trim_lsb_up_mv | 1.923 | 1.98 | 1.946 | 1.958 |
-| trim_lsb_down_mv | 1.936 | 1.982 | 1.95 | 1.975 |
-| memory_mean_mv | 30.93 | 36.7 | 25.43 | 29.3 |
-| memory_max_mv | 51.5 | 51.5 | 35.5 | 51.5 |
-| trimmed_sigma_mv | 2.804 | 2.319 | 1.671 | 3.058 |
-| end_stops | 0 | 0 | 0 | 0 |
+| trim_span_mv | 45.92 | 46.18 | 43.34 | 45.52 |
+| mean_mv | 3.7 | 3.4 | 3.337 | 3.938 |
+| sigma_data_mv | 7.755 | 8.74 | 9.921 | 8.094 |
+| sigma_error_mv | 14.16 | 17.2 | 20.05 | 13.48 |
+| trim_span_data_mv | 47.08 | 54.49 | 59.22 | 45.52 |
+| trim_span_error_mv | 45.92 | 46.18 | 43.34 | 45.99 |
+| trim_lsb_up_mv | 1.929 | 1.984 | 1.945 | 1.964 |
+| trim_lsb_down_mv | 1.945 | 1.991 | 1.947 | 1.985 |
+| memory_mean_mv | 30.4 | 36.2 | 25.32 | 29.12 |
+| memory_max_mv | 56.5 | 52.5 | 38.5 | 54.5 |
+| trimmed_sigma_mv | 2.259 | 3.181 | 1.824 | 2.484 |
+| end_stops | 0 | 1 | 1 | 0 |
 | steps_max | 51 | 51 | 51 | 51 |
-| cpu_s | 267.4 | 262.4 | 261.9 | 272.4 |
+| cpu_s | 340.9 | 335.6 | 327.3 | 336.2 |
 <!-- end -->
 
 ## Plots

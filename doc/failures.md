@@ -601,6 +601,14 @@ each. Seeding each from the main line's point at the last shunt failed into ngsp
 operating point and then the ladder, 666 s in all (`python3 bench/slice_model.py --corner ff` on a
 patched copy of the tree). Fix: none kept; the ladder from 3 kohm stands.
 
+**The sweep of cal restarts from no solution.** The slow part of that case is not the operating point but
+the DC sweep of cal after it: its first point is found afresh, source stepping fails there with gmin
+stepping off, and ngspice falls back to its transient operating point (about 220 s) before the deck is
+run again with gmin stepping on (40 s). Replacing each sweep with two operating points (`alter vcal`,
+then `op`) took the faulted deck to 26 s and gave the latch input within 1e-8 V of the sweep at ss, but
+at tt on the good slice the operating point at cal = 0 fell into the same fallback (ngspice by hand on
+CI's decks of commit e6db793). Fix: none kept; the sweep stands, and CI's time is in `runs/ci.md`.
+
 **The lane's error check matched node names.** The first log check flagged any line containing
 "error", and the operating-point listing of the error flip-flop (`xerror.sump`) failed a good run.
 Fix: only lines that start with "Error", or name a time-step failure or an abort, fail a run.
@@ -1164,6 +1172,17 @@ bench's own whose fins are read from `rx_idac` at the slice's instance parameter
 tt (the same command, 3 decks at once). The mismatch draw of every latch changed with the devices ahead
 of it, so the figures are those of another sample: untrimmed sigma 11.87 mV against 12.48, worst trimmed
 offset 6.42 against 8.53, least trim reach 45.9 against 40.9.
+
+**On the new draw one error latch lies beyond its trim.** With the bench's DACs built from the library's
+cells, CI on commit e6db793 drew another sample of the 40 latches, and at ss the error latch e16 sits at
++54.3 mV untrimmed with a memory band of 47.5 mV. A latch held at one leaves its state only below
+54.3 + 23.8 = 78 mV, past the trim's -63.9 mV at code -31, so the search stops at its far end with the
+time-out flag and leaves the latch 12.04 mV off (`offset_trimmed`, at most 10). The design did not
+change: the landed sample's worst latch at ss was within reach. With the untrimmed sigma at 13.9 mV
+at ss, a latch beyond 2.9 sigma meets this, about one sample of 40 latches in seven. Fix: not yet. The
+error latch's trim must reach past its offset and half its memory band at the slow corners, for
+example `xdac_trime` at twice its unit, which needs the model and the flip-flop bench to carry a trim
+curve for each latch. The row stands in `signoff/pending`.
 
 ## Planted faults
 

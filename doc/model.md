@@ -208,7 +208,22 @@ at tt and 15 mV at ss, and after one of the same sign 0 to 3 mV lower. The lane 
 worst bit (`worst_bit_*`): the model's cursor sum, its readout, the tap's share and the offset, against
 the transistors' latch input through the aperture, the readout of that input, and the master.
 
-<!-- agreement table: filled from the final CI run -->
+In the whole `signoff run` of `.ci/run` on commit e6db793 (176 bits simulated at each corner, 157
+scored):
+
+| figure | tt | ss | ss_rlow | ff |
+|---|---|---|---|---|
+| model's margin on the lane's bits (mV) | 70.67 | 67.40 | 51.35 | 74.80 |
+| the same through the held table (mV) | 69.20 | 66.67 | 50.09 | 71.91 |
+| transistors' margin (mV) | 78.21 | 62.98 | 47.91 | 87.36 |
+| `model_error_pct` (at most 20) | 9.64 | 7.03 | 7.18 | 14.37 |
+| after a toggle / after a repeat (%) | 9.64 / 14.23 | 3.60 / 8.31 | 7.18 / 8.26 | 11.91 / 14.93 |
+| large-signal h0 against small-signal (%) | -6.71 | -5.38 | -2.87 | -4.73 |
+| `readout_remainder_other_mv` | 5.38 | 4.98 | 3.58 | 9.09 |
+
+The row is met at every corner. Before this work it read 4.09, 10.98, 7.25 and 12.02 % (CI on commit
+de60dfd): at tt two errors cancelled, the front end over-reading the input by about 8 mV and the
+bench flip-flop under-reading it, and the large-signal cursors removed the first.
 
 ## What is open
 

@@ -40,12 +40,12 @@ happened.
 Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the project, and a
 row must turn from passing to failing on it.
 
-| fault | slip | row that must catch it |
-|---|---|---|
-| `ctle_branches_on_code_bits` | the CTLE's boost branches switched by the code bits instead of their complements | `ctle_boost` |
-| `tia_degeneration_fourfold` | the TIA's degeneration resistors at four times their values | `model_margin` |
-| `lms_tap_on_current_bit` | the tap's LMS sample taken on the current bit instead of the one before | `logic_failures` |
-| `sdc_without_derate` | the logic's constraints without their on-chip variation derate | `flow_derate` |
+| fault | slip | row that must catch it | CI on commit e6db793 |
+|---|---|---|---|
+| `ctle_branches_on_code_bits` | the CTLE's boost branches switched by the code bits instead of their complements | `ctle_boost` | caught: 3.66-4.14 dB (at least 11) |
+| `tia_degeneration_fourfold` | the TIA's degeneration resistors at four times their values | `model_margin` | caught: -8.59 to 4.98 mV (at least 25) |
+| `lms_tap_on_current_bit` | the tap's LMS sample taken on the current bit instead of the one before | `logic_failures` | caught: 5 failures |
+| `sdc_without_derate` | the logic's constraints without their on-chip variation derate | `flow_derate` | caught: 0 % (at least 5) |
 
 ## Outside CI
 
