@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""The lane: the model's half (block runs, model, the logic trained on its slice), then the whole transistor
-slice with PRBS7 at the codes the logic reached and the model's phase."""
+"""The lane: the model's half, then the whole transistor slice on PRBS7 at the trained codes."""
 import argparse
 import re
 import subprocess
@@ -147,7 +146,7 @@ def report(setup, sent, analog, words, half, moving, eye, path, supplies):
     whole = [index for index in range(len(words)) if first <= offset + 32 * index <= len(stream) - 32]
     latency = [(words[index][0] - (start + (offset + 32 * index + 31.5) * UI + flight)) / UI for index in whole]
 
-    # margin: the master's differential at the start of regeneration, over the tracking gain (R8)
+    # margin: the master's differential at the start of regeneration, over the tracking gain
     edges = measure.crossings(t, analog["clock"])
     edges = edges[(edges > sent["t_first"] + flight + 3 * UI) & (edges < t[-1] - UI)]
     master_mv = measure.sample(t, analog["master"], edges) * 1e3 / gain
@@ -184,7 +183,7 @@ def report(setup, sent, analog, words, half, moving, eye, path, supplies):
     sets = {kind: measure.agreement(model_each[chosen], transistor_each[chosen])
             for kind, chosen in (("toggle", toggled), ("repeat", ~toggled))}
 
-    # the error latch against its threshold (L3): each decision, and each err of the words, against the
+    # the error latch against its threshold: each decision, and each err of the words, against the
     # sign of the latch input, corrected by the tap, less the threshold
     centre = half.flip["aperture_center_ps"] * 1e-12
     latch_mv = through_aperture(t, analog["latch"], edges[:usable] + centre, half.flip["aperture_width_ps"] * 1e-12) * 1e3

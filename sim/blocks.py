@@ -326,7 +326,7 @@ LATE = 5e-12
 
 def slice_offsets(setup, codes, trim_mv):
     """Both latches' thresholds with cal = 1 on the rx_slice netlist itself, the TIA's offset, and the
-    clock path's delay (R5).
+    clock path's delay.
 
     One operating point, at cal = 1 by the quick continuation, serves both cal states: a DC sweep of
     cal down to 0 from it gives the latch input's DC differential at cal = 0 in two seconds, where a

@@ -1,5 +1,4 @@
-"""The model's half of a run: block runs at the corner, the peak-distortion model, its slice file, and the
-logic trained on it. Bench `model` prints it; the lane runs it first and takes its codes and phase."""
+"""The model's half of a run: block runs, the model, its slice file and the logic trained on it."""
 import copy
 import os
 import subprocess
