@@ -28,7 +28,7 @@ end's gain down by 6 dB when the threshold runs out of reach, as it does on shor
 
 ## Results
 
-From the whole `signoff run` of `.ci/run` on a clean clone of commit e6db793, on the transistor
+From the whole `signoff run` of `.ci/run` on a clean clone of commit 64e0f9a, on the transistor
 schematic with seed 1 of the mismatch draw. Each lane run simulated 176 bits and compared 128 at the
 word output (160 at ff). The datasheet (`doc/datasheet.md`) holds every row.
 
@@ -65,7 +65,7 @@ Python 3 with numpy, scipy and matplotlib, the ASAP7 kit under `$PDK_ROOT`, and 
 `signoff` is a tool the project needs; it is installed on these machines and is not part of this
 repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that every failing row stands in `signoff/pending`. `signoff run signoff/anolat.toml --release` holds
-the release bars (`runs/release.md`). CI's run time is recorded in `runs/ci.md`.
+the release bars; on commit 8294e8b it failed on the seven open rows (`runs/release.md`). CI's run time is recorded in `runs/ci.md`.
 
 | target | what it does |
 |---|---|

@@ -153,7 +153,7 @@ Each lane run simulated 176 bits (4 UI of rest, 16 of preamble, 160 of PRBS7), c
 output and scored the margin on 157. A row that misses stands in `signoff/pending` with its reason.
 
 <!-- generated: source -->
-From the run folder of `signoff run signoff/anolat.toml` on commit e6db793, written by `python3 tools/datasheet.py`.
+From the run folder of `signoff run signoff/anolat.toml` on commit 64e0f9a, written by `python3 tools/datasheet.py`.
 <!-- end -->
 
 <!-- generated: locked -->
@@ -321,7 +321,7 @@ stands in `signoff/pending`.
 | trimmed_sigma_mv | 2.259 | 3.181 | 1.824 | 2.484 |
 | end_stops | 0 | 1 | 1 | 0 |
 | steps_max | 51 | 51 | 51 | 51 |
-| cpu_s | 340.9 | 335.6 | 327.3 | 336.2 |
+| cpu_s | 309.5 | 304.9 | 298.4 | 309.6 |
 <!-- end -->
 
 ## Plots

@@ -208,7 +208,7 @@ at tt and 15 mV at ss, and after one of the same sign 0 to 3 mV lower. The lane 
 worst bit (`worst_bit_*`): the model's cursor sum, its readout, the tap's share and the offset, against
 the transistors' latch input through the aperture, the readout of that input, and the master.
 
-In the whole `signoff run` of `.ci/run` on commit e6db793 (176 bits simulated at each corner, 157
+In the whole `signoff run` of `.ci/run` on commit 64e0f9a (176 bits simulated at each corner, 157
 scored):
 
 | figure | tt | ss | ss_rlow | ff |

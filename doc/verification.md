@@ -40,7 +40,7 @@ happened.
 Each planted fault is a patch in `tests/faults/` that signoff applies to a copy of the project, and a
 row must turn from passing to failing on it.
 
-| fault | slip | row that must catch it | CI on commit e6db793 |
+| fault | slip | row that must catch it | CI on commit 64e0f9a |
 |---|---|---|---|
 | `ctle_branches_on_code_bits` | the CTLE's boost branches switched by the code bits instead of their complements | `ctle_boost` | caught: 3.66-4.14 dB (at least 11) |
 | `tia_degeneration_fourfold` | the TIA's degeneration resistors at four times their values | `model_margin` | caught: -8.59 to 4.98 mV (at least 25) |
