@@ -185,8 +185,9 @@ def report(setup, sent, analog, words, half, moving, eye, path, supplies):
 
     # the error latch against its threshold: each decision, and each err of the words, against the
     # sign of the latch input, corrected by the tap, less the threshold
-    centre = half.flip["aperture_center_ps"] * 1e-12
-    latch_mv = through_aperture(t, analog["latch"], edges[:usable] + centre, half.flip["aperture_width_ps"] * 1e-12) * 1e3
+    centre, width = half.flip["aperture_center_ps"] * 1e-12, half.flip["aperture_width_ps"] * 1e-12
+    latch_mv = through_aperture(t, analog["latch"], edges[:usable] + centre, width) * 1e3
+    latch_before_mv = through_aperture(t, analog["latch"], edges[:usable] + centre - UI, width) * 1e3
     decisions = 2.0 * np.concatenate([stream[first + shift - 2:first + shift], decided[:usable]]) - 1
     previous = decisions[1:-1]
     threshold = (offset_e + half.tia_offset + budget.shift(half.curves["thr_mv"], half.codes["thr"])
@@ -199,10 +200,10 @@ def report(setup, sent, analog, words, half, moving, eye, path, supplies):
                    for n in [offset + 32 * index + ERR_INDEX] if 0 <= n - first - shift < usable and clear[n - first - shift]]
     word_mismatches = sum(int(want != flag) for want, flag in word_checks)
 
-    split = worst_bit(t, analog, edges, both, transistor_each, symbols, first + shift, half, moving, threshold_d,
-                      offset_d, tap_shifts[1])
-    remainder = readout_remainder(t, analog, edges[:usable], symbols[first + shift:first + shift + usable], half,
-                                  moving, offset_d, master_mv[:usable])
+    latch = (latch_mv, latch_before_mv, master_mv[:usable])
+    split = worst_bit(latch, both, transistor_each, symbols, first + shift, half, moving, threshold_d, offset_d,
+                      tap_shifts[1])
+    remainder = readout_remainder(latch, symbols[first + shift:first + shift + usable], moving, offset_d)
 
     window = (t >= sent["t_first"] + flight) & (t <= sent["t_first"] + flight + len(bits) * UI)
     power = measure.mean_power(t, -analog["supply"], setup.vdd, t[window][0], t[window][-1])
@@ -243,23 +244,22 @@ def report(setup, sent, analog, words, half, moving, eye, path, supplies):
         plot_eye(analog, edges, master_mv[:usable], bits[shift:shift + usable], eye, setup)
 
 
-def worst_bit(t, analog, edges, both, transistor_each, symbols, start, half, moving, threshold, offset, tap_share):
+def worst_bit(latch, both, transistor_each, symbols, start, half, moving, threshold, offset, tap_share):
     """The transistors' worst bit term by term, each in the bit's direction: the model's cursor sum, its
     moving readout less the tap's share, the tap's share (after a repeat, as the readout carries it) and
     the offset, which add up to the model's margin; the transistors' latch input through the aperture, the
     moving readout of that input less the data latch's offset (the TIA's offset is in the input), and the
     master over the tracking gain. worst_bit_front_end_mv is what the cursors leave out of the latch input
     as the master reads it, and worst_bit_remainder_mv what the readout leaves out of the master's reading
-    of the transistors' own input."""
+    of the transistors' own input. latch holds, at each bit decided, the latch input through the aperture,
+    the same a UI earlier, and the master over the tracking gain (mV)."""
     j = both[int(np.argmin(transistor_each))]
     n = start + j
     sign, before = symbols[n], symbols[n - 1]
     x, _ = cursors.signal(symbols, half.h)
     read = float(cursors.read_moving(x[n], x[n - 1], before, moving))
-    centre, width = half.flip["aperture_center_ps"] * 1e-12, half.flip["aperture_width_ps"] * 1e-12
-    latch, latch_before = through_aperture(t, analog["latch"], [edges[j] + centre, edges[j] + centre - UI], width) * 1e3
-    latch_read = float(cursors.read_moving(latch, latch_before, before, moving)) - offset
-    master = measure.sample(t, analog["master"], [edges[j]])[0] * 1e3 / half.flip["track_gain"]
+    latch_input, latch_before, master = (values[j] for values in latch)
+    latch_read = float(cursors.read_moving(latch_input, latch_before, before, moving)) - offset
     model = sign * (read - threshold)
     return [
         ("worst_bit_index", j), ("worst_bit_after_same", int(sign == before)),
@@ -267,22 +267,20 @@ def worst_bit(t, analog, edges, both, transistor_each, symbols, start, half, mov
         ("worst_bit_readout_mv", float(sign * (read + before * tap_share))),
         ("worst_bit_tap_mv", float(-sign * before * tap_share)), ("worst_bit_offset_mv", float(-sign * threshold)),
         ("worst_bit_model_mv", float(model)),
-        ("worst_bit_latch_input_mv", float(sign * latch)), ("worst_bit_latch_readout_mv", float(sign * latch_read)),
+        ("worst_bit_latch_input_mv", float(sign * latch_input)), ("worst_bit_latch_readout_mv", float(sign * latch_read)),
         ("worst_bit_master_mv", float(sign * master)),
         ("worst_bit_front_end_mv", float(model - sign * latch_read)),
         ("worst_bit_remainder_mv", float(sign * (master - latch_read))),
     ]
 
 
-def readout_remainder(t, analog, edges, symbols, half, moving, offset, master_mv):
+def readout_remainder(latch, symbols, moving, offset):
     """Over the bits decided, the master over the tracking gain less the moving readout of the transistors'
     own latch input and the offset, in each bit's direction: the mean after a decision of the same sign and
     after one of the other."""
-    centre, width = half.flip["aperture_center_ps"] * 1e-12, half.flip["aperture_width_ps"] * 1e-12
-    latch = through_aperture(t, analog["latch"], edges + centre, width) * 1e3
-    before = through_aperture(t, analog["latch"], edges + centre - UI, width) * 1e3
+    latch_input, before, master_mv = latch
     previous = np.concatenate([[0.0], symbols[:-1]])
-    remainder = symbols * (master_mv - cursors.read_moving(latch, before, previous, moving) + offset)
+    remainder = symbols * (master_mv - cursors.read_moving(latch_input, before, previous, moving) + offset)
     same = symbols * previous > 0
     return [("readout_remainder_same_mv", float(np.mean(remainder[1:][same[1:]]))),
             ("readout_remainder_other_mv", float(np.mean(remainder[1:][~same[1:]])))]

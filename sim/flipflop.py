@@ -3,8 +3,8 @@ from pathlib import Path
 
 import numpy as np
 
-from model.cursors import aperture as aperture_window
 from sim.measure import MeasureError, crossings, read_wrdata
+from sim.replay import through_aperture
 
 UI = 50e-12
 FULL_CODE = 31
@@ -458,14 +458,13 @@ def moving_readings(wave, gain, centre, width):
     its latch input: behind 100 ohm the input lags the source and takes the master's kickback, 2.7 mV in
     the bit's direction after a decision of the other sign at tt."""
     t = wave["time"]
-    u, window = aperture_window(0.25e-12, width)
     readings = []
     for i in range(MOVING_FLIP_FLOPS):
         clock = wave[f"clock{i // 2}"]
         rising, falling = crossings(t, clock, 0.0, True), crossings(t, clock, 0.0, False)
         if len(rising) <= max(MOVING_READS) or len(falling) < max(MOVING_READS):
             raise FlipFlopError(f"moving flip-flop {i} saw {len(rising)} clock edges, too few")
-        level = lambda at: float(np.dot(np.interp(at + centre + u, t, wave[f"level{i}"]), window))
+        level = lambda at: float(through_aperture(t, wave[f"level{i}"], [at + centre], width)[0])
         for k in MOVING_READS:
             previous = level(rising[k - 1])
             for j in (k - 2, k - 1):
