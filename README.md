@@ -21,10 +21,11 @@ subcircuit of transistors, and the logic is SystemVerilog.
 ```
 
 The pads are terminated mostly by a trimmed resistor across them, in parallel with the input of a
-shunt-feedback TIA. At bring-up the logic sets the resistor's 4-bit code by a search on `rx_rcal`, a
-copy of the TIA at 1/20 that a calibration current crosses. It then trims each latch's offset with the
-input shorted, adapts the tap and the error latch's threshold by sign-sign LMS, and steps the front
-end's gain down by 6 dB when the threshold runs out of reach, as it does on short lines.
+shunt-feedback TIA. At bring-up the logic runs a search for the resistor's 4-bit code on `rx_rcal`, a
+copy of the TIA at 1/20 that a calibration current crosses. On the transistors that search ends at code
+0 (datasheet, Front end). The logic then trims each latch's offset with the input shorted, adapts the
+tap and the error latch's threshold by sign-sign LMS, and steps the front end's gain down by 6 dB when
+the threshold runs out of reach, as it does on short lines.
 
 ## Results
 
@@ -38,7 +39,7 @@ word output (160 at ff). The datasheet (`doc/datasheet.md`) holds every row.
 | sampling margin at the latch input (mV) | 78.21 | 62.98 | 47.91 | 87.36 | at least 25 |
 | the model's margin (mV) | 63.05 | 47.91 | 36.46 | 62.30 | at least 25 |
 | the model against the transistors (%) | 9.64 | 7.03 | 7.18 | 14.37 | at most 20 |
-| Zin a side at 1 GHz, at the code the search finds (Ω) | 50.0 | 49.2 | 46.9 | 52.1 | 45 to 56 |
+| Zin a side at 1 GHz (Ω), at the code from the replica's operating points (the search in bring-up ends at 0) | 50.0 | 49.2 | 46.9 | 52.1 | 45 to 56 |
 | latch offset after the trim search, worst of 40 (mV) | 6.42 | 12.04 | 4.62 | 7.44 | at most 10 |
 | energy (pJ/bit) | 0.524 | 0.415 | 0.555 | 0.679 | at most 1.4 at tt |
 

@@ -2,10 +2,12 @@
 
 anolat is a 20 Gb/s NRZ receiver slice for a backplane lane, on ASAP7 low-threshold FinFETs at
 0.7 V ±5 % and 0 to 105 °C. It takes a differential pad pair through a 16 dB backplane to a 32-bit
-word at 625 MHz, and trains itself: the logic sets the termination's code on a replica of the front
-end, trims both latches' offsets, then adapts the DFE tap and the error latch's threshold by sign-sign
-LMS, and steps the front end's gain down by 6 dB when the threshold runs out of reach on a short line. The DFE is a merged-summer flip-flop at full rate,
-after "A 21-Gb/s 87-mW Transceiver with FFE/DFE/Linear Equalizer in 65-nm CMOS Technology" (section III).
+word at 625 MHz, and trains itself: the logic runs a search for the termination's code on a replica of
+the front end, which on the transistors ends at code 0 (see Front end), trims both latches' offsets,
+then adapts the DFE tap and the error latch's threshold by sign-sign LMS, and steps the front end's gain
+down by 6 dB when the threshold runs out of reach on a short line. The DFE is a merged-summer flip-flop
+at full rate, after "A 21-Gb/s 87-mW Transceiver with FFE/DFE/Linear Equalizer in 65-nm CMOS
+Technology" (section III).
 
 The design is pre-layout. Every analog figure here is from the transistor schematic in ngspice on the
 kit's predictive models, with 0.15 fF on every net standing for its wiring, or from the project's
@@ -33,7 +35,7 @@ every rate from the model is an estimate, with the noise and jitter it assumes.
 
 | port | width | direction | meaning |
 |---|---|---|---|
-| `inp`, `inn` | 1 each | in | the pad pair, AC-coupled on the board; terminated at about 50 Ω a side, mostly by a trimmed differential resistor across the pair (see Front end) |
+| `inp`, `inn` | 1 each | in | the pad pair, AC-coupled on the board; terminated at the impedance of the `rterm` code, mostly by a trimmed differential resistor across the pair (see Front end) |
 | `ckp`, `ckn` | 1 each | in | 20 GHz sampling clock, CML, terminated at `rx_clkbuf` |
 | `iref` | 1 | in | 50 µA reference current into the bias replica |
 | `ircal` | 1 | in | 50 µA calibration current through the termination's replica, needed only while `rcal_en` is high |
@@ -109,18 +111,23 @@ a flag bring-up goes on with the code the loop has. The logic's bench has a case
 The pad pair is terminated by a differential resistor across it in parallel with the input of a
 shunt-shunt feedback amplifier (600 Ω from each output back to its input, gain near 0.33). The
 resistor carries 88 to 92 % of the termination's conductance at 100 MHz and the feedback the rest, so
-the termination is mostly passive and follows the resistors' spread. It is held at about 50 Ω a side by
-`rterm`: the resistor is a fixed 0.76 of its code-8 conductance and four binary branches of 0.03, 0.06,
-0.12 and 0.24, each split about a PMOS switch at the pads' common mode. Code 8 gives 50.0 Ω at tt.
+the termination is mostly passive and follows the resistors' spread. `rterm` sets it: the resistor is a
+fixed 0.76 of its code-8 conductance and four binary branches of 0.03, 0.06, 0.12 and 0.24, each split
+about a PMOS switch at the pads' common mode. Code 8 gives 50.0 Ω at tt.
 
 The code comes from a search at bring-up on `rx_rcal`, a copy of the TIA at 1/20 of its widths and 20
 times its resistors with the same bank. The bench's calibration current crosses the replica from one
 input to the other and leaves through a sink that a common-mode loop sets, so the replica's differential
 voltage is 2 × 20 × `ircal` × Zin. A switched-capacitor comparator holds it against a fraction of vdd,
-0.1 V at 50 Ω and 0.70 V, so the target follows the supply (47.5 Ω at 0.665 V, 52.5 Ω at 0.735 V). The
-search ends on the largest code whose impedance lies above the target, averaged over two passes with
-`chop` swapping the comparator's inputs and the replica's current; the comparator's raw offset of 2.8 to
-4.2 % of its reference is then within 0.4 %.
+0.1 V at 50 Ω and 0.70 V, so the target follows the supply (47.5 Ω at 0.665 V, 52.5 Ω at 0.735 V). On a
+settled replica the search ends on the largest code whose impedance lies above the target, averaged
+over two passes with `chop` swapping the comparator's inputs and the replica's current; the
+comparator's raw offset of 2.8 to 4.2 % of its reference is then within 0.4 %.
+
+In bring-up on the transistor replica the search ends at code 0 with no flag. The replica's common-mode
+loop is off while `rcal_en` is low and settles over microseconds after `rcal_en` rises, so every trial
+reads below the target. The code, Zin and return loss in the table below are those of a search decided
+from the replica's operating point at each code.
 
 `gain` switches part of the TIA's degeneration out, which lowers the pad-to-TIA gain by 5.1 to 6.3 dB
 and raises Zin by 0.5 to 1.0 Ω. The logic takes it when the threshold's loop ends at its end stop, as it
@@ -128,22 +135,22 @@ does on short lines, where h0 at full gain lies beyond the threshold DAC's reach
 
 | figure | tt | ss | ss_rlow | ff | limit |
 |---|---|---|---|---|---|
-| code the search finds | 8 | 15 | 5 | 1 | |
-| Zin a side at 1 GHz, gain 0 / gain 1 (Ω) | 50.0 / 50.7 | 49.2 / 49.7 | 46.9 / 47.5 | 52.1 / 53.1 | 45 to 56 |
-| return loss to 5 / to 10 GHz, the worse gain (dB) | -18.3 / -12.5 | -18.5 / -12.7 | -18.3 / -12.7 | -17.8 / -12.1 | -10 / -8 |
+| code from the replica's operating points (the search in bring-up ends at 0) | 8 | 15 | 5 | 1 | |
+| Zin a side at 1 GHz at that code, gain 0 / gain 1 (Ω) | 50.0 / 50.7 | 49.2 / 49.7 | 46.9 / 47.5 | 52.1 / 53.1 | 45 to 56 |
+| return loss to 5 / to 10 GHz at that code, the worse gain (dB) | -18.3 / -12.5 | -18.5 / -12.7 | -18.3 / -12.7 | -17.8 / -12.1 | -10 / -8 |
 | gain step (dB) | 6.16 | 5.74 | 5.08 | 6.31 | 5 to 7 |
 | comparator offset, raw / after chopping (% of its reference) | 3.3 / 0.22 | 3.0 / 0.09 | 2.8 / -0.01 | 4.2 / 0.37 | after chopping within ±1 |
 | shunt's share of the termination, the larger gain (%) | 90.1 | 91.6 | 89.1 | 87.8 | 20 (out of reach) |
 | replica's supply current with its 50 µA (mA) | 0.28 | 0.25 | 0.31 | 0.33 | |
 
-From the whole sign-off run of CI on commit de60dfd (bench `pad`), the transistor schematic with seed 1; with
-every wire load doubled the same codes and Zin within 0.01 Ω. At the crossings of the specified ranges
-(`runs/crossed_pad.md`) Zin lies between 46.4 and 52.4 Ω at gain 0 and 47.0 and 53.2 Ω at gain 1. At ss
-the search ends at code 15, the top of the range, because the target there (47.5 Ω) lies below what
-code 15 reaches with R at 1.15. A termination formed by the feedback alone, as the specification
-describes it, would have to sink about 2.5 mA a side at 0.25 V on the pad and leaves its saturation
-region near 0.1 V a side at this supply; the four attempts and that analysis are in the design
-failures, "Front end".
+From the whole sign-off run of CI on commit de60dfd (bench `pad`), the transistor schematic with seed 1;
+with every wire load doubled the same codes and Zin within 0.01 Ω. At the crossings of the specified
+ranges (`runs/crossed_pad.md`), each at its code from the operating points, Zin lies between 46.4 and
+52.4 Ω at gain 0 and 47.0 and 53.2 Ω at gain 1. At ss the operating points give code 15, the top of the
+range, because the target there (47.5 Ω) lies below what code 15 reaches with R at 1.15. A termination
+formed by the feedback alone, as the specification describes it, would have to sink about 2.5 mA a side
+at 0.25 V on the pad and leaves its saturation region near 0.1 V a side at this supply; the four
+attempts and that analysis are in the design failures, "Front end".
 
 ## Figures at every corner
 

@@ -220,6 +220,20 @@ latch's memory band on this draw is 33.4 mV, so a latch that decided one holds o
 its threshold, past the guard. The same fragility was seen at ss with the 96-fin cross pair (Offset). The
 check and its guard are unchanged.
 
+**The search in time ends at code 0.** In a co-simulation of `rx_logic` in Icarus with `rx_rcal` and
+`rx_bias` in ngspice through d_cosim (schematic, seed 1, `ck625` at 625 MHz, 50 uA into `ircal`; the
+setup is not in the repository), both passes dropped every bit and the search ended at code 0 with no
+flag at tt, ss and ss_rlow. At ff the transient did not converge at the enable edge. While `rcal_en` was
+high the replica's voltage sat at 0.41, 0.20 and 0.35 of the comparator's reference at tt, ss and
+ss_rlow. Cause: with `rcal_en` low the common-mode loop's tail and sink are off (see the operating-point
+note above), and when it rises the sink's gate charges through the loop's 4 Mohm into 400 fF, 1.6 us,
+so for microseconds `ircal` flows common mode through the feedback resistors instead of across the
+replica. The search decides its first bit 16 words (26 ns) after `rcal_en` rises and ends about 0.3 us
+after it. The `pad` deck holds `rcal_en` high from the operating point, and the logic's bench and the
+model take the settled replica's voltage, so no bench saw it. Fix: none yet in the circuit or the
+logic. The documents give the code from the replica's operating points and say that the search in
+bring-up ends at 0.
+
 ## DFE flip-flop and DACs
 
 **Master did not regenerate.** A 24-fin cross pair had gm*R near 1 at 0.3 V of swing. Fix: 48 fins.

@@ -110,15 +110,15 @@ impedance lies above the target, so the code must go up. `chop` swaps the compar
 `chop` at 1 the raw output is high when the impedance is below the target. The search un-chops every
 sample (`rcal_hi` XOR `chop`) after a two-flop synchroniser.
 
-The search is a successive approximation on the four bits, MSB first. Each step puts the trial code
-(the code so far with the next bit set) on `rterm`, waits 16 words, then takes 7 samples and keeps the
-bit when at least 4 of them are high. The wait covers the output flop, the replica's settling of a few
-ns, the comparator's clock and the synchroniser. One pass takes 4 steps of 23 words and finds the
-largest code whose impedance lies above the target. We run it twice, with `chop` at 0 and at 1, and end
-on (c0 + c1 + 1) / 2 rounded down, the mean of the two rounded half up. The comparator's offset moves
-the two answers by the same amount in opposite directions, so it cancels in the mean. For example, an
-offset worth one code gives 9 and 7 where the true answer is 8, and the search ends on 8. The whole
-search takes 185 words (0.30 µs).
+The search is a successive approximation on the four bits, MSB first. Each step puts the trial code (the
+code so far with the next bit set) on `rterm`, waits 16 words, then takes 7 samples and keeps the bit
+when at least 4 of them are high. After a code step the wait covers the output flop, the replica's
+settling of a few ns, the comparator's clock and the synchroniser. One pass takes 4 steps of 23 words
+and, on a settled replica, finds the largest code whose impedance lies above the target. We run it
+twice, with `chop` at 0 and at 1, and end on (c0 + c1 + 1) / 2 rounded down, the mean of the two rounded
+half up. The comparator's offset moves the two answers by the same amount in opposite directions, so it
+cancels in the mean. For example, an offset worth one code gives 9 and 7 where the true answer is 8, and
+the search ends on 8. The whole search takes 185 words (0.30 µs).
 
 A working comparator's raw output changes between the two passes even when the answer is an end code,
 because the passes see opposite signs. A stuck one never changes. Its two passes end at 15 and 0, and
@@ -126,6 +126,10 @@ their mean would look like a good answer, so the search takes the first pass's c
 high, 0 when stuck low) and sets `rterm_flag` when the raw samples never took both values. The
 sequencer goes on to load either way. `rterm` rests at 8, the nominal code, from reset until the
 first search.
+
+On the transistors the search ends at code 0 with no flag. The wait does not cover the start of the
+replica's common-mode loop, which is off while `rcal_en` is low and settles over microseconds after
+`rcal_en` rises, so every trial of both passes reads below the target (datasheet, Front end).
 
 ### Trim searches
 
