@@ -67,7 +67,7 @@ Python 3 with numpy, scipy and matplotlib, the ASAP7 kit under `$PDK_ROOT`, and 
 repository. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that every failing row stands in `signoff/pending`. `signoff run signoff/anolat.toml --release` holds
 the release bars; on commit 8294e8b it failed on the seven open rows (`runs/release.md`). CI's last whole run, on a clean clone of commit
-64e0f9a, took 37.0 minutes and 232 CPU-minutes on eight cores (`runs/ci.md`).
+6c7e834, took 32.4 minutes and 206 CPU-minutes on eight cores (`runs/ci.md`).
 
 | target | what it does |
 |---|---|

@@ -8,6 +8,7 @@ The aim is 30 minutes of wall time and at most 200 CPU-minutes (240 on a machine
 | de60dfd | `SIGNOFF OPEN` | 2047 s (34.1 min) | 186 min (11050 + 123 s) | 1185 s | 842 s |
 | e6db793 | `SIGNOFF FAIL` | 2038 s (34.0 min) | 216 min (12833 + 153 s) | 1325 s | 690 s |
 | 64e0f9a | `SIGNOFF OPEN` | 2221 s (37.0 min) | 232 min (13724 + 172 s) | 1358 s | 831 s |
+| 6c7e834 | `SIGNOFF OPEN` | 1945 s (32.4 min) | 206 min (12107 + 226 s) | 1269 s | 643 s |
 
 Commit e6db793 failed on `offset_trimmed` at ss, which was not yet in `signoff/pending` (design
 failures, Offset); every other failing row was listed. Commit 64e0f9a has the same code with that row
@@ -15,7 +16,8 @@ listed, and every figure the same. Every run misses the 30-minute aim, and the t
 the 200 CPU-minutes too, though they stay under the 240 that a machine with fewer cores allows. The same
 code took 3 minutes and 16 CPU-minutes more on the second run, most of it in the faults (690 s against
 831 s): the faulted model at ff starts after others finish, so its place in signoff's queue sets the
-faults' time.
+faults' time. Commit 6c7e834 changes documents only against c9aff42 and was timed by bash's `time`
+rather than `/usr/bin/time -v`.
 
 ## Where the time goes on e6db793
 
