@@ -301,8 +301,8 @@ unless the row names another run; "open" means the row is not yet met and stands
        and a search at bring-up on ``rx_rcal`` (N8), run by the logic.
      - Rows ``input_impedance`` and ``input_impedance_gain1`` at the code from the replica's operating
        points (``pad``; the search in bring-up ends at 0, N13): 50.0, 49.2, 46.9 and 52.1 ohm at tt, ss,
-       ss_rlow and ff (50.7 to 53.1 with the gain stepped down), the same with the wire loads doubled, and 46.4 to 53.2 ohm at the crossings
-       (``runs/crossed_pad.md``). Met; the row has left ``signoff/pending``.
+       ss_rlow and ff (50.7 to 53.1 with the gain stepped down), the same with the wire loads doubled,
+       and 46.4 to 53.2 ohm at the crossings (``runs/crossed_pad.md``). Met; the row has left ``signoff/pending``.
    * - N3
      - Tap settling is bounded by the latch: an ideal tap gives 35.4 ps at tt, and four attempts broke
        the commit at the crossing or the readout.

@@ -12,7 +12,7 @@ The aim is 30 minutes of wall time and at most 200 CPU-minutes (240 on a machine
 
 Commit e6db793 failed on `offset_trimmed` at ss, which was not yet in `signoff/pending` (design
 failures, Offset); every other failing row was listed. Commit 64e0f9a has the same code with that row
-listed, and every figure the same. Every run misses the 30-minute aim, and the two since this work miss
+listed, and every figure the same. Every run misses the 30-minute aim, and the three after de60dfd miss
 the 200 CPU-minutes too, though they stay under the 240 that a machine with fewer cores allows. The same
 code took 3 minutes and 16 CPU-minutes more on the second run, most of it in the faults (690 s against
 831 s): the faulted model at ff starts after others finish, so its place in signoff's queue sets the
